@@ -1,0 +1,1 @@
+"""TUBAS: the Translinear Unity-Buffer Auto-Sizer."""
