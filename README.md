@@ -1,0 +1,44 @@
+# TUBAS — Translinear Unity-Buffer Auto-Sizer
+
+TUBAS sizes current-mode blocks on the sky130 process and carries them to signed-off layout. Its
+first block is the class-AB translinear-loop DCCII with super-source-follower x ports of the DCCII
+paper, moved to one 1.8 V supply with the signal ground at 0.9 V; with it come the paper's
+first-order all-pass filter, a bias cell and hand-over views (symbol, LEF, Verilog-A model,
+datasheet). The next release sizes the FDCCII and its biquad.
+
+The specification is signoff/dccii.limits.toml (locked). What is not met or not built yet is listed
+in signoff/pending, one row each; CI prints it. docs/design.md is the design record (topology
+study at nine corner points, device map, tubs, derived targets); docs/review.md maps the design
+review's findings to tests and runs.
+
+## Two commands
+
+On a fresh machine, from the repository's root (each creates the Python environment .venv first):
+
+    make          # builds the committed hand-sized conveyor (netlist, layout) and signs it off
+    make test     # builds, runs the tests and own checks, then `signoff run signoff/dccii.toml` whole
+
+The sizing study (Optuna over ngspice) is a later step; until it lands, `make` builds and signs off
+the committed design in design/dccii.toml. Other targets: `make netlist`, `make layout`,
+`make topology` (the topology study of docs/design.md), `make signoff`, and `make release`, which
+refuses while signoff/pending holds a row.
+
+## Tools the project needs
+
+- `signoff`, the machine's sign-off command. Its last line is the verdict, and only a last line of
+  **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+  list.
+- ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`.
+- Python 3.11 with numpy, scipy, optuna, jinja2, spicelib, gdstk and pytest (installed into .venv
+  by `make venv` from pyproject.toml).
+
+## Layout of the repository
+
+    templates/   jinja2 SPICE templates of each cell     design/   committed sizes (dccii.toml)
+    benches/     ngspice decks, shared by study and sign-off
+    tubas/       netlist, header, topology study, layout generators, release
+    studies/     candidate netlists of the topology study
+    signoff/     dccii.toml, the locked limits, pending
+    docs/        design.md, review.md
+    tests/       pytest; cases (own inputs), fixtures (taken from elsewhere), faults (patches)
+    build/       everything generated; never committed
