@@ -1,0 +1,20 @@
+offset: y-to-x offset V(x) - V(y) at DC (rows vos_p, vos_n, mV; signoff draws the mismatch samples)
+* y at {vcm} from an ideal source; each x port loaded by 10 kohm, z by 1 kohm to {vcm}.
+.include $ROOT/benches/bias_model.sp
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm cm 0 {vcm}
+Vy y 0 {vcm}
+Rxp xp cm 10k
+Rxn xn cm 10k
+Rz z cm 1k
+Xdut y xp xn z ibias vdd vss dccii
+Xbias ibias vdd vss bias_model
+.control
+set num_threads=1
+op
+let vos_p = (v(xp) - v(y))*1e3
+let vos_n = (v(xn) - v(y))*1e3
+print vos_p vos_n
+.endc
+.end

@@ -1,0 +1,21 @@
+psrr: supply rejection to the x ports at 100 kHz, -20 log10 |Vx/Vdd| (rows psrr_p, psrr_n, dB)
+* ac 1 on the supply, which feeds the bias model too; y held at {vcm} by an ideal source;
+* each x port loaded by 10 kohm, z by 1 kohm to {vcm}.
+.include $ROOT/benches/bias_model.sp
+Vdd vdd 0 dc {vdd} ac 1
+Vss vss 0 0
+Vcm cm 0 {vcm}
+Vy y 0 {vcm}
+Rxp xp cm 10k
+Rxn xn cm 10k
+Rz z cm 1k
+Xdut y xp xn z ibias vdd vss dccii
+Xbias ibias vdd vss bias_model
+.control
+set num_threads=1
+ac lin 1 100k 100k
+let psrr_p = -db(v(xp)/v(vdd))
+let psrr_n = -db(v(xn)/v(vdd))
+print psrr_p psrr_n
+.endc
+.end
