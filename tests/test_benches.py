@@ -1,0 +1,180 @@
+"""Each bench on the ideal conveyor of tests/cases prints the figure that its values give.
+
+The header is the corner header of tubas.header (the kit's continuous models at tt, vdd = 1.8 V,
+vcm = 0.9 V); the deck follows without its title line and with $ROOT resolved, as signoff runs it.
+"""
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tubas.header import CORNERS, model_header, spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+IDEAL = ROOT / "tests" / "cases" / "ideal_dccii.sp"
+ZSIGN = ROOT / "tests" / "cases" / "ideal_dccii_zsign.sp"
+VDD, VCM = 1.8, 0.9
+RX_LOAD, RZ_LOAD = 10e3, 1e3  # the bench loads of the locked header: 10 kohm on x, 1 kohm on z
+F_REF = 1e6  # the figures' reference frequency, 1 MHz
+
+# The ideal conveyor's chosen values (tests/cases/ideal_dccii.sp).
+RXP, RXN = 50.0, 60.0
+BETA_P, BETA_N = 0.99, 0.985
+VOS_P, VOS_N = 2e-3, -3e-3
+ALPHA_P, ALPHA_N = 0.99, 0.98
+FP_P, FP_N = 400e6, 250e6
+K_P, K_N = 1e-3, 2e-3
+RZ, RY = 100e3, 200e3
+IDD_CELL = 200e-6
+TAU_LAG = 200e-6  # the supply current follows vdd through this lag
+RAMP, SETTLE = 1e-3, 100e-6
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
+
+
+def parse_figures(log: str, names: list[str]) -> dict[str, float]:
+    """The figures printed as 'name = number'; a missing, repeated or garbled figure raises."""
+    found: dict[str, float] = {}
+    for line in log.splitlines():
+        m = FIGURE_LINE.match(line)
+        if not m or m.group(1) not in names:
+            continue
+        name, text = m.group(1), m.group(2).strip()
+        value = float(text)  # ValueError on anything but one number
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {text}")
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError(f"figures not printed: {missing}")
+    return found
+
+
+def run_deck(body: str, cell: Path, folder: Path) -> str:
+    """Run header, cell and deck body in its own folder with ngspice; its log."""
+    (folder / ".spiceinit").write_text(spiceinit())
+    deck = folder / "run.sp"
+    deck.write_text(f"* {folder.name}\n{model_header(CORNERS['tt'], VDD, VCM)}"
+                    f".include {cell}\n{body}")
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+    log = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck}:\n{log[-2000:]}")
+    return log
+
+
+def run_bench(bench: str, cell: Path, folder: Path) -> str:
+    """A bench as signoff runs it: its title line dropped, $ROOT the project's folder."""
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    return run_deck(text.split("\n", 1)[1].replace("$ROOT", str(ROOT)), cell, folder)
+
+
+def load(r_port: float, r_load: float) -> float:
+    """The divider that a port resistance makes with its bench load."""
+    return r_load / (r_load + r_port)
+
+
+def f_3db(fp: float) -> float:
+    """Where a first-order pole at fp falls 3 dB below its value at F_REF."""
+    return fp * math.sqrt((1 + (F_REF / fp) ** 2) * 10 ** 0.3 - 1)
+
+
+def alpha_seen(alpha: float, fp: float) -> float:
+    """In-phase part of Iz/Ix at F_REF: the pole and the share of the current that Rz leaves z."""
+    return alpha / (1 + (F_REF / fp) ** 2) * load(RZ_LOAD, RZ)
+
+
+def lag_after_ramp() -> float:
+    """A first-order lag of tau on a 0-to-1 ramp of RAMP, SETTLE after the ramp's end."""
+    at_end = 1 - TAU_LAG / RAMP * (1 - math.exp(-RAMP / TAU_LAG))
+    return 1 - (1 - at_end) * math.exp(-SETTLE / TAU_LAG)
+
+
+def bias_supply_current(folder: Path) -> tuple[float, float]:
+    """Supply current (A) and output current of the bias model alone, iout held at 0.6 V."""
+    body = (f".include {ROOT / 'benches' / 'bias_model.sp'}\n"
+            "Vdd vdd 0 {vdd}\nVo o 0 0.6\nXbias o vdd 0 bias_model\n"
+            ".control\nset num_threads=1\nop\nlet bias_idd = -i(vdd)*1e6\n"
+            "let bias_iout = i(vo)*1e6\nprint bias_idd bias_iout\n.endc\n.end\n")
+    # an empty subcircuit file stands in for the cell, which this deck does not use
+    empty = folder / "none.sp"
+    empty.write_text("* no cell\n")
+    figs = parse_figures(run_deck(body, empty, folder), ["bias_idd", "bias_iout"])
+    return figs["bias_idd"], figs["bias_iout"]
+
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory) -> tuple[float, float]:
+    return bias_supply_current(tmp_path_factory.mktemp("bias"))
+
+
+def expected(bench: str, bias_idd_ua: float) -> dict[str, float]:
+    """Each bench's figures on the ideal conveyor, in the rows' units."""
+    cell_ratio = lag_after_ramp()
+    return {
+        "xport": {"rxp": RXP, "rxn": RXN},
+        "itransfer": {"alpha_p": alpha_seen(ALPHA_P, FP_P), "alpha_n": alpha_seen(ALPHA_N, FP_N),
+                      "bw_p": f_3db(FP_P) / 1e6, "bw_n": f_3db(FP_N) / 1e6},
+        "vtransfer": {"beta_p": BETA_P * load(RXP, RX_LOAD), "beta_n": BETA_N * load(RXN, RX_LOAD)},
+        "supply": {"idd": IDD_CELL * 1e6 + bias_idd_ua},
+        "psrr": {"psrr_p": -20 * math.log10(K_P * load(RXP, RX_LOAD)),
+                 "psrr_n": -20 * math.log10(K_N * load(RXN, RX_LOAD))},
+        "rampup": {"idd_ratio": (IDD_CELL * 1e6 * cell_ratio + bias_idd_ua)
+                                / (IDD_CELL * 1e6 + bias_idd_ua)},
+        "zport": {"rz": RZ / 1e3},
+        "yport": {"ry": RY / 1e3},
+        "offset": {"vos_p": VOS_P * 1e3 * load(RXP, RX_LOAD), "vos_n": VOS_N * 1e3 * load(RXN, RX_LOAD)},
+    }[bench]
+
+
+def test_bias_model_sources_its_current(bias):
+    """The bench-side reference gives about 4.7 uA at tt 27 C, from three branches of the supply."""
+    bias_idd, bias_iout = bias
+    assert bias_iout == pytest.approx(4.7, rel=0.02)
+    assert bias_idd == pytest.approx(3 * bias_iout, rel=0.02)
+
+
+@pytest.mark.parametrize("bench", ["xport", "itransfer", "vtransfer", "supply", "psrr", "rampup",
+                                   "zport", "yport", "offset"])
+def test_bench_on_ideal_conveyor(bench, bias, tmp_path):
+    want = expected(bench, bias[0])
+    got = parse_figures(run_bench(bench, IDEAL, tmp_path), list(want))
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, rel=0.02), f"{bench}.{name}"
+
+
+def test_rampup_catches_a_slow_start(bias):
+    """The ideal conveyor's lagging supply current must read below the startup row's 0.95."""
+    assert expected("rampup", bias[0])["idd_ratio"] < 0.95
+
+
+def test_swapped_z_sign_leaves_the_alpha_window(tmp_path):
+    got = parse_figures(run_bench("itransfer", ZSIGN, tmp_path), ["alpha_p", "alpha_n"])
+    for name in ("alpha_p", "alpha_n"):
+        assert not 0.97 <= got[name] <= 1.02, f"{name} = {got[name]} with the z sign swapped"
+
+
+@pytest.mark.parametrize("log", [
+    "rxp = 50.0\n",                         # rxn missing
+    "rxp = 50.0\nrxn = 6O.0\n",             # letter O for zero
+    "rxp = 50.0\nrxn =\n",                  # no value
+    "rxp = 50.0\nrxn = 60.0 ohm\n",         # a unit after the number
+    "rxp = 50.0\nrxn = nan\n",              # not finite
+    "rxp = 50.0\nrxn = 60.0\nrxn = 61.0\n",  # printed twice
+    "",                                     # nothing printed
+])
+def test_parser_refuses_missing_or_garbled_figures(log):
+    with pytest.raises(ValueError):
+        parse_figures(log, ["rxp", "rxn"])
+
+
+def test_parser_reads_ngspice_print_lines():
+    log = "Doing analysis\nrxp = 5.000000e+01\nf3db_p               =  4.0e+08\nrxn = 6.0e+01\n"
+    assert parse_figures(log, ["rxp", "rxn"]) == {"rxp": 50.0, "rxn": 60.0}
