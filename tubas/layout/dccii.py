@@ -1,0 +1,264 @@
+"""Layout of the conveyor `dccii`, generated from its rendered netlist.
+
+    python -m tubas.layout.dccii build/netlist/dccii.spice build/gds/dccii.gds
+
+Sizes and connections come from the netlist, never from this file. The style is the simple
+one of a first layout: transistors in rows by well, each terminal taken by a vertical met2
+stub to a horizontal met3 track of its net that runs over its own row, and a vertical met2
+trunk per net at the left edge joining that net's tracks in several rows (ports are labelled on
+their trunks). Rows from the top: P devices in n-wells tied to their body (vdd first), then the
+deep n-well tub whose isolated p-well and n-well ring are both tied to the tub's body net, then
+N devices in the substrate tapped to the ground net. Every row has its tap strip along its top,
+so that no diffusion is further from a tap than its own width (LU.2, LU.3).
+"""
+from __future__ import annotations
+
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from tubas.layout.primitives import (BAR, STUB_END, STUB_PITCH, STUB_W, TAP_GAP, TAP_H,
+                                     TRACK_PITCH, Canvas, Fet, Mos, Tub, deep_nwell_tub, grow, mos,
+                                     mos_size, nwell, stub, tap_strip, track, via2)
+from tubas.layout.rules import nm
+
+GROUND = "vss"            # the one net that taps the substrate
+FEEDBACK_WIRE = ("M12", "g")  # the xn follower's feedback wire: net dn to the gate of M12
+
+ROW_MAX = 36_000          # nm; rows about as wide as the widest single transistor
+SLOT_GAP = 500            # between transistor slots: lvtn.2 and nsd.2 between their markers
+ROW_LEFT = 700            # row start to its first slot: room for the tap strip's own stub
+ROW_RIGHT = 300
+SAME_WELL_GAP = 600       # between rows of one well: poly.5 and met1.2 from gate bar to taps
+NW_MARGIN = 200           # n-well beyond a row's implants: difftap.8 and difftap.10 with room
+TUB_MARGIN = 300          # tub hole beyond the rows inside it: difftap.9 and difftap.11
+TRUNK_X0 = 300
+TRUNK_RING_ROOM = 2_500   # last trunk to the rows: clears the tub ring that sticks out left
+
+
+def read_netlist(path: Path) -> tuple[str, list[str], list[Fet]]:
+    """The subcircuit's name, its ports in order, and its transistors (one line each)."""
+    name, ports, fets = "", [], []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name, ports = words[1], words[2:]
+        elif words[0][0] in "Xx" and len(words) >= 6:
+            params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            fets.append(Fet(name=words[0][1:], d=words[1], g=words[2], s=words[3], b=words[4],
+                            model=words[5].split("__")[-1], w=float(params["w"]),
+                            l=float(params["l"]), m=int(params.get("m", "1"))))
+    if not name:
+        raise ValueError(f"{path}: no .subckt line")
+    return name, ports, fets
+
+
+@dataclass
+class Row:
+    """One row of transistors in one well: kind "nw" (P in an n-well), "tub" (N in the deep
+    n-well tub's p-well) or "sub" (N in the substrate); net is the body net that taps it."""
+    kind: str
+    net: str
+    fets: list[Fet]
+    x0: int = 0
+    x1: int = 0
+    ytop: int = 0          # the diffusions' common top edge
+    top: int = 0           # FEOL extent
+    bottom: int = 0
+    region: tuple[int, int] = (0, 0)   # y span its met3 tracks may use
+    mos: list[Mos] = field(default_factory=list)
+
+
+def well_of(f: Fet) -> tuple[str, str]:
+    """Where a transistor sits, from its body terminal."""
+    if f.polarity == "p":
+        return "nw", f.b
+    return ("sub", f.b) if f.b == GROUND else ("tub", f.b)
+
+
+def split_rows(fets: list[Fet]) -> list[Row]:
+    """Group by well (n-wells with vdd first, then tubs, then the substrate) and cut each group
+    into rows of about equal width, keeping the netlist's order."""
+    groups: dict[tuple[str, str], list[Fet]] = {}
+    for f in fets:
+        groups.setdefault(well_of(f), []).append(f)
+    order = {"nw": 0, "tub": 1, "sub": 2}
+    tubs = [k for k in groups if k[0] == "tub"]
+    if len(tubs) > 1:
+        raise ValueError(f"one deep n-well tub is drawn; the netlist asks for {len(tubs)}")
+    rows: list[Row] = []
+    for kind, net in sorted(groups, key=lambda k: (order[k[0]], k[1] != "vdd", k[1])):
+        group = groups[(kind, net)]
+        widths = [mos_size(f)[0] + SLOT_GAP for f in group]
+        n = 1 if kind == "tub" else math.ceil(sum(widths) / ROW_MAX)
+        target = sum(widths) / n
+        current: list[Fet] = []
+        used = 0
+        for f, w in zip(group, widths):
+            if current and n > 1 and used + w / 2 > target:
+                rows.append(Row(kind, net, current))
+                current, used, n = [], 0, n - 1
+            current.append(f)
+            used += w
+        rows.append(Row(kind, net, current))
+    return rows
+
+
+def row_gap(upper: Row, lower: Row) -> int:
+    """FEOL-to-FEOL distance between consecutive rows (a tub row's extent is its ring)."""
+    if (upper.kind, upper.net) == (lower.kind, lower.net):
+        return SAME_WELL_GAP
+    if upper.kind == "nw" and lower.kind == "nw":
+        return nm("nwell.2a") + 2 * NW_MARGIN
+    if "tub" in (upper.kind, lower.kind) and "nw" in (upper.kind, lower.kind):
+        return nm("nwell.7") + NW_MARGIN - nm("nwell.5a")
+    if "nw" in (upper.kind, lower.kind):
+        return max(SAME_WELL_GAP, nm("difftap.9") + NW_MARGIN)
+    return SAME_WELL_GAP
+
+
+@dataclass
+class Stub:
+    net: str
+    x: int
+    y: int           # its via1
+    row: int
+
+
+@dataclass
+class Plan:
+    rows: list[Row]
+    stubs: dict[tuple[str, str], Stub]
+    tracks: dict[tuple[int, str], int]        # (row, net) -> y
+    trunks: dict[str, int]                     # net -> x
+    tubs: list[Tub] = field(default_factory=list)
+
+
+def row_nets(row: Row) -> list[str]:
+    """The nets a row's stubs reach, in order of first use."""
+    nets = [row.net]
+    for f in row.fets:
+        nets += [f.d, f.s, f.g]
+    return list(dict.fromkeys(nets))
+
+
+def draw(cv: Canvas, ports: list[str], fets: list[Fet]) -> Plan:
+    """Place and draw every row and well; return where each terminal's stub lands."""
+    rows = split_rows(fets)
+    seen: dict[str, int] = {}
+    for row in rows:
+        for net in row_nets(row):
+            seen[net] = seen.get(net, 0) + 1
+    trunk_nets = list(dict.fromkeys([*ports, *(n for n, k in seen.items() if k > 1)]))
+    trunks = {net: TRUNK_X0 + i * STUB_PITCH for i, net in enumerate(trunk_nets)}
+    x0 = TRUNK_X0 + (len(trunk_nets) - 1) * STUB_PITCH + TRUNK_RING_ROOM
+
+    stubs: dict[tuple[str, str], Stub] = {}
+    tracks: dict[tuple[int, str], int] = {}
+    tubs: list[Tub] = []
+    above = TAP_GAP + TAP_H + nm("psd.5a")       # diffusion top to the tap strip's implant top
+    ring = TUB_MARGIN + nm("nwell.6") + nm("nwell.5a")
+    floor = 0           # the lowest extent or track drawn so far
+    prev: Row | None = None
+    for r, row in enumerate(rows):
+        nets = row_nets(row)
+        need = len(nets) * TRACK_PITCH
+        depth = max(mos_size(f)[2] for f in row.fets)
+        top = floor if prev is None else floor - row_gap(prev, row)   # this row's extent top
+        row.ytop = top - above - (ring if row.kind == "tub" else 0)
+        row.top, row.bottom = row.ytop + above, row.ytop - depth
+        row.x0, x = x0, x0 + ROW_LEFT
+        for f in row.fets:
+            m = mos(cv, f, x, row.ytop)
+            row.mos.append(m)
+            for t in "dsg":
+                stubs[(f.name, t)] = Stub(getattr(f, t), *m.landing[t], r)
+            x += m.width + SLOT_GAP
+        row.x1 = x - SLOT_GAP + ROW_RIGHT
+        bar = tap_strip(cv, row.x0, row.x1, row.ytop + TAP_GAP, "n" if row.kind == "nw" else "p")
+        stubs[("tap", str(r))] = Stub(row.net, row.x0 + ROW_LEFT // 2 - 50, bar[1] + BAR // 2, r)
+
+        if row.kind == "tub":
+            # tracks run over the tub's p-well, which grows down if they need more room
+            hole = grow((row.x0, row.bottom, row.x1, row.top), TUB_MARGIN)
+            hole = (hole[0], min(hole[1], hole[3] - need), hole[2], hole[3])
+            tub = deep_nwell_tub(cv, hole)
+            tubs.append(tub)
+            row.region = (hole[1], hole[3])
+            row.bottom = tub.outer[1]
+        else:
+            row.region = (min(row.bottom, row.top - need), row.top)
+        for k, net in enumerate(nets):
+            tracks[(r, net)] = row.region[1] - TRACK_PITCH // 2 - k * TRACK_PITCH
+        if row.kind == "tub":   # the ring takes a via1 on its left side, at its net's track
+            stubs[("ring", str(r))] = Stub(row.net, tubs[-1].ring_x, tracks[(r, row.net)], r)
+        floor = min(row.bottom, row.region[0])
+        prev = row
+
+    # n-wells: one per run of consecutive rows with the same body net
+    runs: list[list[Row]] = []
+    for row in rows:
+        if row.kind == "nw" and runs and (runs[-1][-1].kind, runs[-1][-1].net) == ("nw", row.net):
+            runs[-1].append(row)
+        elif row.kind == "nw":
+            runs.append([row])
+    for run in runs:
+        nwell(cv, grow((x0, min(w.bottom for w in run), max(w.x1 for w in run), run[0].top), NW_MARGIN))
+    return Plan(rows, stubs, tracks, trunks, tubs)
+
+
+def draw_stub(cv: Canvas, plan: Plan, key: tuple[str, str]) -> None:
+    """One terminal's met2 stub, from its via1 to the via2 on its net's track in its row."""
+    s = plan.stubs[key]
+    stub(cv, s.x, s.y, plan.tracks[(s.row, s.net)])
+
+
+def route(cv: Canvas, plan: Plan, ports: list[str], skip: tuple[str, str]) -> None:
+    """Every stub but `skip`, every track, every trunk, and the port labels."""
+    for key in plan.stubs:
+        if key != skip:
+            draw_stub(cv, plan, key)
+    for (r, net), y in plan.tracks.items():
+        xs = [s.x for s in plan.stubs.values() if s.row == r and s.net == net]
+        if net in plan.trunks:
+            xs.append(plan.trunks[net])
+            via2(cv, plan.trunks[net], y)
+        track(cv, y, min(xs), max(xs))
+    for net, x in plan.trunks.items():
+        ys = [y for (r, n), y in plan.tracks.items() if n == net]
+        top = max(ys) + 400
+        h = STUB_W // 2
+        cv.rect("met2", (x - h, min(ys) - STUB_END, x + h, top + STUB_END))
+        if net in ports:
+            cv.pin("met2", (x - h, top - STUB_END, x + h, top + STUB_END), net)
+
+
+def build(netlist: Path, out: Path) -> gdstk.Library:
+    name, ports, fets = read_netlist(netlist)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = lib.new_cell(name)
+    cv = Canvas(cell)
+    plan = draw(cv, ports, fets)
+    route(cv, plan, ports, skip=FEEDBACK_WIRE)
+    draw_stub(cv, plan, FEEDBACK_WIRE)  # the xn follower's feedback wire: dn to M12's gate
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+    return lib
+
+
+def main(argv: list[str]) -> int:
+    netlist, out = Path(argv[1]), Path(argv[2])
+    lib = build(netlist, out)
+    (x0, y0), (x1, y1) = lib.top_level()[0].bounding_box()
+    print(f"wrote {out}: {x1 - x0:.2f} um x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

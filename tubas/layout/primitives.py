@@ -1,0 +1,319 @@
+"""Drawn sky130 primitives in gdstk: a multi-finger MOS, tap strips, wells, vias and a deep
+n-well tub. Everything is computed in integer nanometres on the 5 nm grid; every rule value
+comes from tubas.layout.rules by its rule id.
+
+A MOS is drawn with vertical gate fingers over one diffusion shared between fingers; its
+source/drain columns alternate s, d, s, d ... from the left. Its three terminals end on met1
+bars that span the device's whole slot, so that a met2 stub can land anywhere along them:
+  - drain: a met1 bus above the diffusion, fed by a met1 strip on each drain column;
+  - source: an li1 bus under the diffusion, fed by the li1 of each source column, with a met1
+    bus on top of it;
+  - gate: a poly bar under the source bus that joins every finger, contacted through npc to a
+    li1 bar and a met1 bar.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+from tubas.layout.rules import GRID, LABEL_DATATYPE, LAYER, PIN_DATATYPE, nm
+
+Box = tuple[int, int, int, int]  # x0, y0, x1, y1 in nm
+
+STEP = round(GRID * 1000)
+
+
+def snap(v: float) -> int:
+    """Down to the manufacturing grid (x.1b)."""
+    return int(v // STEP) * STEP
+
+
+def grow(b: Box, d: int) -> Box:
+    return (b[0] - d, b[1] - d, b[2] + d, b[3] + d)
+
+
+def union(boxes: list[Box]) -> Box:
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def cuts(lo: int, hi: int, size: int, space: int) -> list[int]:
+    """Lower edges of as many cuts of `size` as fit in [lo, hi] at `space` apart, centred."""
+    n = max(1, (hi - lo - size) // (size + space) + 1)
+    used = n * size + (n - 1) * space
+    start = lo + snap((hi - lo - used) / 2)
+    return [start + k * (size + space) for k in range(n)]
+
+
+# Derived sizes. Each is the smallest that its rules allow unless a comment says why it is more.
+SD = nm("licon.1") + 2 * max(nm("licon.11"), nm("licon.5c"))   # source/drain column, >= poly.7
+assert SD >= nm("poly.7")
+BAR = max(nm("via.1a") + 2 * nm("via.4a"),                       # met1 bar a via lands on
+          nm("ct.1") + 2 * nm("met1.5"))                         # ... and that holds mcons
+TAP_H = nm("licon.1") + 2 * nm("licon.7")                        # tap strip height
+STUB_W = max(nm("via2.1a") + 2 * nm("via2.4"),                   # met2 stub width,
+             nm("via.1a") + 2 * nm("met2.4")) + 20                   # 10 nm to spare a side
+STUB_END = max(nm("via2.1a") // 2 + nm("via2.5"), nm("via.1a") // 2 + nm("met2.5")) + 15
+STUB_PITCH = 500          # stubs of one device: STUB_W + met2.2 with room for via.2 and via2.2
+TRACK_W = nm("via2.1a") + 2 * nm("met3.5")                       # met3 track width
+TRACK_PITCH = 700         # TRACK_W + met3.2 with 30 nm to spare
+TRACK_END = nm("via2.1a") // 2 + nm("met3.5") + 15
+FEOL_MARGIN = max(nm("lvtn.4b"), nm("nsd.5a"))                   # slot edge to diffusion
+D_BUS_GAP = 200           # diffusion top to drain bus; clears poly.8 endcaps with room
+S_BUS_GAP = 250           # diffusion bottom to source bus: li.3 from the drain li ends (-20)
+G_BAR_GAP = 200           # source bus to gate bar: li.3 and met1.2 with room
+TAP_GAP = D_BUS_GAP + BAR + nm("met1.2") - (TAP_H - BAR) // 2 + 20  # diffusion top to tap strip
+assert TAP_GAP >= nm("poly.6") and TAP_GAP - nm("nsd.5a") - nm("psd.5a") >= 0
+POLY_BAR = nm("licon.1") + 2 * nm("licon.8a")                   # gate poly bar height
+
+
+@dataclass
+class Canvas:
+    """A gdstk cell drawn in nanometres."""
+    cell: gdstk.Cell
+
+    def rect(self, layer: str, b: Box) -> None:
+        num, dt = LAYER[layer]
+        assert b[2] > b[0] and b[3] > b[1], (layer, b)
+        self.cell.add(gdstk.rectangle((b[0] / 1000, b[1] / 1000), (b[2] / 1000, b[3] / 1000),
+                                      layer=num, datatype=dt))
+
+    def polygon(self, layer: str, poly: gdstk.Polygon) -> None:
+        num, dt = LAYER[layer]
+        poly.layer, poly.datatype = num, dt
+        self.cell.add(poly)
+
+    def ring(self, layer: str, outer: Box, inner: Box) -> None:
+        """A closed ring: the outer box less the inner one."""
+        a = gdstk.rectangle((outer[0] / 1000, outer[1] / 1000), (outer[2] / 1000, outer[3] / 1000))
+        b = gdstk.rectangle((inner[0] / 1000, inner[1] / 1000), (inner[2] / 1000, inner[3] / 1000))
+        for p in gdstk.boolean(a, b, "not"):
+            self.polygon(layer, p)
+
+    def pin(self, metal: str, b: Box, text: str) -> None:
+        """A port: a pin shape over drawn metal and a label on the metal's label type."""
+        num, _ = LAYER[metal]
+        self.rect(metal, b)
+        self.cell.add(gdstk.rectangle((b[0] / 1000, b[1] / 1000), (b[2] / 1000, b[3] / 1000),
+                                      layer=num, datatype=PIN_DATATYPE))
+        self.cell.add(gdstk.Label(text, ((b[0] + b[2]) / 2000, (b[1] + b[3]) / 2000),
+                                  layer=num, texttype=LABEL_DATATYPE))
+
+
+def via1(cv: Canvas, x: int, y: int) -> None:
+    h = nm("via.1a") // 2
+    cv.rect("via", (x - h, y - h, x + h, y + h))
+
+
+def via2(cv: Canvas, x: int, y: int) -> None:
+    h = nm("via2.1a") // 2
+    cv.rect("via2", (x - h, y - h, x + h, y + h))
+
+
+def stub(cv: Canvas, x: int, y_from: int, y_to: int) -> None:
+    """A vertical met2 stub from a via1 at y_from to a via2 on a met3 track at y_to."""
+    lo, hi = min(y_from, y_to), max(y_from, y_to)
+    lo, hi = lo - STUB_END, max(hi + STUB_END, lo + 2 * STUB_END + 100)  # met2.6 area
+    cv.rect("met2", (x - STUB_W // 2, lo, x + STUB_W // 2, hi))
+    via1(cv, x, y_from)
+    via2(cv, x, y_to)
+
+
+def track(cv: Canvas, y: int, x_lo: int, x_hi: int) -> None:
+    """A horizontal met3 track through the via2s at x_lo and x_hi; long enough for met3.6."""
+    x_hi = max(x_hi, x_lo + 700)
+    cv.rect("met3", (x_lo - TRACK_END, y - TRACK_W // 2, x_hi + TRACK_END, y + TRACK_W // 2))
+
+
+@dataclass
+class Fet:
+    """What a netlist line says of one transistor."""
+    name: str
+    d: str
+    g: str
+    s: str
+    b: str
+    model: str
+    w: float   # one finger's width, um
+    l: float   # um
+    m: int     # fingers
+
+    @property
+    def polarity(self) -> str:
+        return "p" if "pfet" in self.model else "n"
+
+    @property
+    def lvt(self) -> bool:
+        return self.model.endswith("_lvt")
+
+
+@dataclass
+class Mos:
+    """A drawn transistor: its slot, its FEOL extent, and where each terminal's via1 may land."""
+    fet: Fet
+    x0: int
+    width: int
+    top: int                       # FEOL top (lvtn / implant over the diffusion)
+    bottom: int                    # FEOL bottom (npc of the gate bar)
+    landing: dict[str, tuple[int, int]] = field(default_factory=dict)  # terminal -> via1 point
+
+
+def check_fet(f: Fet) -> None:
+    """Sizes the kit can model and draw."""
+    if f.w * 1000 < nm("difftap.2"):
+        raise ValueError(f"{f.name}: w={f.w} is below difftap.2; no model would bin it")
+    if f.polarity == "p" and f.lvt and f.l * 1000 < nm("poly.1b"):
+        raise ValueError(f"{f.name}: an lvt pfet needs l >= {nm('poly.1b') / 1000} um (poly.1b)")
+    if f.w * 1000 > nm("LU.2") - 2000:
+        raise ValueError(f"{f.name}: w={f.w} too wide for one tap strip (LU.2, LU.3)")
+
+
+def mos_size(f: Fet) -> tuple[int, int, int]:
+    """Slot width, FEOL height above the diffusion top, FEOL depth below it (nm)."""
+    w, l = snap(f.w * 1000), snap(f.l * 1000)
+    diffw = f.m * l + (f.m + 1) * SD
+    width = max(diffw + 2 * FEOL_MARGIN, 3 * STUB_PITCH)
+    gate_centre = w + S_BUS_GAP + BAR + G_BAR_GAP + BAR // 2
+    depth = gate_centre + POLY_BAR // 2 + (nm("licon.15") - nm("licon.8a"))
+    return width, FEOL_MARGIN, depth
+
+
+def mos(cv: Canvas, f: Fet, x0: int, ytop: int) -> Mos:
+    """Draw one transistor in the slot starting at x0, its diffusion's top edge at ytop."""
+    check_fet(f)
+    w, l = snap(f.w * 1000), snap(f.l * 1000)
+    width, _, depth = mos_size(f)
+    diffw = f.m * l + (f.m + 1) * SD
+    dx = x0 + snap((width - diffw) / 2)
+    ybot = ytop - w
+    diff = (dx, ybot, dx + diffw, ytop)
+    cv.rect("diff", diff)
+    cv.rect("psdm" if f.polarity == "p" else "nsdm", grow(diff, nm("nsd.5a")))
+    if f.lvt:
+        cv.rect("lvtn", grow(diff, nm("lvtn.4b")))
+
+    # bars: drain above, source and gate below
+    d_bus = (x0, ytop + D_BUS_GAP, x0 + width, ytop + D_BUS_GAP + BAR)
+    s_top = ybot - S_BUS_GAP
+    s_bus_y = (s_top - BAR, s_top)
+    g_c = s_top - BAR - G_BAR_GAP - BAR // 2
+    cv.rect("met1", d_bus)
+    cv.rect("met1", (x0, s_bus_y[0], x0 + width, s_bus_y[1]))
+    cv.rect("met1", (x0, g_c - BAR // 2, x0 + width, g_c + BAR // 2))
+
+    # source/drain columns
+    licon_ys = cuts(ybot + nm("licon.5c"), ytop - nm("licon.5c"), nm("licon.1"), nm("licon.2"))
+    li_lo, li_hi = licon_ys[0] - nm("li.5"), licon_ys[-1] + nm("licon.1") + nm("li.5")
+    mcon_ys = cuts(licon_ys[0], licon_ys[-1] + nm("licon.1"), nm("ct.1"), nm("ct.2"))
+    s_cols = []
+    for i in range(f.m + 1):
+        cx = dx + i * (SD + l) + (SD - nm("licon.1")) // 2
+        for y in licon_ys:
+            cv.rect("licon1", (cx, y, cx + nm("licon.1"), y + nm("licon.1")))
+        if i % 2 == 0:   # source: li1 down to the source bus
+            s_cols.append(cx)
+            cv.rect("li1", (cx, s_bus_y[0], cx + nm("li.1"), li_hi))
+        else:            # drain: li1 in the column, met1 up to the drain bus
+            cv.rect("li1", (cx, li_lo, cx + nm("li.1"), li_hi))
+            for y in mcon_ys:
+                cv.rect("mcon", (cx, y, cx + nm("ct.1"), y + nm("ct.1")))
+            m1_lo = mcon_ys[0] - nm("met1.5")
+            cv.rect("met1", (cx - nm("met1.4"), m1_lo, cx + nm("ct.1") + nm("met1.4"), d_bus[3]))
+    s_li = (s_cols[0], s_bus_y[0], s_cols[-1] + nm("li.1"), s_bus_y[1])
+    cv.rect("li1", s_li)
+    my = s_bus_y[0] + (BAR - nm("ct.1")) // 2
+    for x in cuts(s_li[0], s_li[2], nm("ct.1"), nm("ct.2")):
+        cv.rect("mcon", (x, my, x + nm("ct.1"), my + nm("ct.1")))
+
+    # gate fingers joined by a poly bar under the source bus
+    bar = (dx + SD, g_c - POLY_BAR // 2, dx + diffw - SD, g_c + POLY_BAR // 2)
+    if bar[2] - bar[0] < POLY_BAR:   # one short finger: widen the bar to hold its contact
+        c = snap((bar[0] + bar[2]) / 2)
+        bar = (c - POLY_BAR // 2, bar[1], c + POLY_BAR // 2, bar[3])
+    for j in range(f.m):
+        fx = dx + SD + j * (SD + l)
+        cv.rect("poly", (fx, bar[1], fx + l, ytop + nm("poly.8")))
+    cv.rect("poly", bar)
+    lx = cuts(bar[0] + nm("licon.8a"), bar[2] - nm("licon.8a"), nm("licon.1"), nm("licon.2"))
+    ly = g_c - nm("licon.1") // 2
+    for x in lx:
+        cv.rect("licon1", (x, ly, x + nm("licon.1"), ly + nm("licon.1")))
+    cv.rect("npc", grow(bar, nm("licon.15") - nm("licon.8a")))
+    g_li = (lx[0] - nm("li.5"), g_c - BAR // 2, lx[-1] + nm("licon.1") + nm("li.5"), g_c + BAR // 2)
+    cv.rect("li1", g_li)
+    for x in cuts(g_li[0] + nm("met1.5"), g_li[2] - nm("met1.5"), nm("ct.1"), nm("ct.2")):
+        cv.rect("mcon", (x, ly, x + nm("ct.1"), ly + nm("ct.1")))
+
+    xc = x0 + snap(width / 2)
+    landing = {"d": (xc - STUB_PITCH, d_bus[1] + BAR // 2),
+               "s": (xc, s_bus_y[0] + BAR // 2),
+               "g": (xc + STUB_PITCH, g_c)}
+    return Mos(f, x0, width, ytop + FEOL_MARGIN, ytop - depth, landing)
+
+
+def tap_strip(cv: Canvas, x0: int, x1: int, ybot: int, kind: str) -> tuple[int, int, int, int]:
+    """A p+ ("p") or n+ ("n") tap strip from x0 to x1 with its bottom at ybot: tap, implant,
+    licons, li1, mcons and a met1 bar. Returns the met1 bar."""
+    tap = (x0, ybot, x1, ybot + TAP_H)
+    cv.rect("tap", tap)
+    cv.rect("psdm" if kind == "p" else "nsdm", grow(tap, nm("psd.5a")))
+    ly = ybot + nm("licon.7")
+    lx = cuts(x0 + nm("licon.7"), x1 - nm("licon.7"), nm("licon.1"), nm("licon.2"))
+    for x in lx:
+        cv.rect("licon1", (x, ly, x + nm("licon.1"), ly + nm("licon.1")))
+    by = ybot + (TAP_H - BAR) // 2
+    li = (lx[0] - nm("li.5"), by, lx[-1] + nm("licon.1") + nm("li.5"), by + BAR)
+    cv.rect("li1", li)
+    for x in cuts(li[0] + nm("met1.5"), li[2] - nm("met1.5"), nm("ct.1"), nm("ct.2")):
+        cv.rect("mcon", (x, ly, x + nm("ct.1"), ly + nm("ct.1")))
+    bar = (x0, by, x1, by + BAR)
+    cv.rect("met1", bar)
+    return bar
+
+
+def nwell(cv: Canvas, b: Box) -> None:
+    assert b[2] - b[0] >= nm("nwell.1") and b[3] - b[1] >= nm("nwell.1")
+    cv.rect("nwell", b)
+
+
+# Deep n-well tub: the n-well ring straddles the deep n-well's edge (nwell.5a outside,
+# nwell.6 inside); an n+ tap ring runs along the middle of the n-well ring.
+TUB_BAND = nm("nwell.5a") + nm("nwell.6")
+TUB_TAP_IN = (TUB_BAND - TAP_H) // 2          # hole edge to the tap ring's inner edge
+TUB_CENTRE = TUB_TAP_IN + TAP_H // 2          # hole edge to the ring's centre line
+assert TUB_TAP_IN >= nm("difftap.10")
+
+
+@dataclass
+class Tub:
+    outer: Box          # the n-well ring's outer edge
+    hole: Box           # the isolated p-well: the n-well ring's inner edge
+    ring_x: int         # centre line of the ring's left side, where its met1 may take a via
+    ring_y: tuple[int, int]  # the y span of that side's met1
+
+
+def deep_nwell_tub(cv: Canvas, hole: Box) -> Tub:
+    """A deep n-well under `hole` and its n-well ring, n+ tapped all round, li1 and met1 on top."""
+    dnw = grow(hole, nm("nwell.6"))
+    assert dnw[2] - dnw[0] >= nm("dnwell.2") and dnw[3] - dnw[1] >= nm("dnwell.2")
+    cv.rect("dnwell", dnw)
+    outer = grow(dnw, nm("nwell.5a"))
+    cv.ring("nwell", outer, hole)
+    t_in, t_out = grow(hole, TUB_TAP_IN), grow(hole, TUB_TAP_IN + TAP_H)
+    cv.ring("tap", t_out, t_in)
+    cv.ring("nsdm", grow(t_out, nm("nsd.5a")), grow(t_in, -nm("nsd.5a")))
+    m_in, m_out = grow(hole, TUB_CENTRE - BAR // 2), grow(hole, TUB_CENTRE + BAR // 2)
+    cv.ring("li1", m_out, m_in)
+    cv.ring("met1", m_out, m_in)
+    c = grow(hole, TUB_CENTRE)          # centre line of the ring
+    keep = TAP_H                        # keep contacts out of the corners (li.5, licon.7)
+    sides = [(c[0] + keep, c[2] - keep, True, c[1]), (c[0] + keep, c[2] - keep, True, c[3]),
+             (c[1] + keep, c[3] - keep, False, c[0]), (c[1] + keep, c[3] - keep, False, c[2])]
+    for lo, hi, horizontal, at in sides:
+        for cut, size, space in (("licon1", nm("licon.1"), nm("licon.2")),
+                                 ("mcon", nm("ct.1"), nm("ct.2"))):
+            for p in cuts(lo, hi, size, space):
+                x, y = (p, at - size // 2) if horizontal else (at - size // 2, p)
+                cv.rect(cut, (x, y, x + size, y + size))
+    return Tub(outer, hole, c[0], (m_out[1], m_out[3]))
