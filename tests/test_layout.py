@@ -55,3 +55,12 @@ def test_lvt_pfet_under_its_minimum_length_is_refused(tmp_path: Path):
     netlist.write_text(".subckt t a b\nXM1 a b a b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.15 m=1\n.ends\n")
     with pytest.raises(ValueError, match="poly.1b"):
         dccii.build(netlist, tmp_path / "short.gds")
+
+
+def test_feedback_wire_joins_dn_to_the_gate_of_m12(built):
+    netlist, _ = built
+    _, ports, fets = dccii.read_netlist(netlist)
+    plan = dccii.draw(dccii.Canvas(gdstk.Cell("scratch")), ports, fets)
+    wire = plan.stubs[dccii.FEEDBACK_WIRE]
+    assert dccii.FEEDBACK_WIRE == ("M12", "g") and wire.net == "dn"
+    assert (wire.row, "dn") in plan.tracks

@@ -21,7 +21,7 @@ LAYER: dict[str, tuple[int, int]] = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
-    "hvtp": (78, 44),
+    "hvtp": (78, 44),     # not drawn: pfet_01v8 is the standard device, with neither marker
     "li1": (67, 20),
     "mcon": (67, 44),
     "met1": (68, 20),
