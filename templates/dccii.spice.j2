@@ -41,6 +41,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 {{ fet("M7", "dn", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M12: N local-feedback device of the xn SSF; it carries the xn signal current
 {{ fet("M12", "cn", "dn", "vss", "vss", "nfet_01v8_lvt") }}
+* M38: P gate capacitor from dn to vdd, the xn SSF's compensation (its loop rings without it)
+{{ fet("M38", "vdd", "dn", "vdd", "vdd", "pfet_01v8_lvt") }}
 * M31: N cascode on M12, so that M12 and its copy M24 see the same drain voltage
 {{ fet("M31", "xn", "vcn", "cn", "vss", "nfet_01v8_lvt") }}
 * ---- xp port: the same stage (paper's M13 to M17, M19)
@@ -54,6 +56,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 {{ fet("M16", "dp", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M19: N local-feedback device of the xp SSF; it carries the xp signal current
 {{ fet("M19", "cp", "dp", "vss", "vss", "nfet_01v8_lvt") }}
+* M39: P gate capacitor from dp to vdd, the xp SSF's compensation
+{{ fet("M39", "vdd", "dp", "vdd", "vdd", "pfet_01v8_lvt") }}
 * M32: N cascode on M19
 {{ fet("M32", "xp", "vcn", "cp", "vss", "nfet_01v8_lvt") }}
 * ---- z: Iz = Ixp - Ixn. xp: an N copy of M19 sinks from z. xn: an N copy of M12 through a P mirror sources into z

@@ -99,7 +99,10 @@ def ref(name: str, model: str, param: str) -> str:
 def study_deck(cand: str, dut: Path, corner: str, vdd: float) -> str:
     devs = devices(dut.read_text())
     margins = []
-    for name, model, _ in devs:
+    for name, model, pins in devs:
+        d, _, src, _ = pins.split()
+        if d == src:
+            continue  # a gate capacitor (drain and source on one net) has no saturation to keep
         vds, vdsat = ref(name, model, "vds"), ref(name, model, "vdsat")
         margins.append(f"let sm=(abs({vds})-abs({vdsat}))*1e3\necho \"sat {name} $&sm\"")
     names = {n: m for n, m, _ in devs}
@@ -111,7 +114,7 @@ def study_deck(cand: str, dut: Path, corner: str, vdd: float) -> str:
                           f"\necho \"fig {label} $&cg\"")
     return DECK.format(cand=cand, corner=corner, vdd=vdd,
                        header=model_header(CORNERS[corner], vdd), dut=dut,
-                       bias=ROOT / "studies" / "bias_study.sp",
+                       bias=ROOT / "benches" / "bias_model.sp",
                        margins="\n".join(margins), copies="\n".join(copies))
 
 
