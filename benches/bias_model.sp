@@ -25,9 +25,15 @@ XMA e1 g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 XMB n2 g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 * MO: P copy of MA and MB that sources the bias current into the conveyor's ibias pin
 XMO iout g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-* Bamp: ideal loop amplifier, gain 1e4 from n2 - e1 to g (the study's Eamp g vss n2 e1 1e4), held
-* within its rails vss..vdd as any real amplifier is. Unbounded, the 0 V supply ramp drove g to
-* +124 V and then -328 V, the PMOS gate tunnelling took over and the transient aborted. At every
-* operating point g lies inside the rails, so DC and ac figures are the unbounded amplifier's.
-Bamp g vss v = min(max(1e4*v(n2,e1), 0), v(vdd,vss))
+* Bamp, Rlp, Clp: ideal loop amplifier, gain 1e3 from n2 - e1, held within its rails vss..vdd as
+* any real amplifier is, with one dominant pole at 1.6 kHz (Rlp, Clp). Clp returns to vdd, as the
+* compensation of a P-gate driver does, so that above the pole g follows vdd and the mirror's
+* current does not move with the supply. Unbounded, the 0 V supply ramp drove g to +124 V and then
+* -328 V and the transient aborted; without the pole the loop rang at tens of MHz in transient runs
+* (supply current spikes of +-130 mA in a 10 uA x-port step run), which no real reference does.
+* DC and ac figures are those of a plain ideal amplifier: at the operating point n2 - e1 is under
+* 1 mV of the 54 mV across R1.
+Bamp gi vss v = min(max(1e3*v(n2,e1), 0), v(vdd,vss))
+Rlp gi g 1meg
+Clp g vdd 100p
 .ends bias_model

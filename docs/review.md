@@ -1,0 +1,26 @@
+# Review table
+
+Each finding of the design review of the plan (DR1 to DR13), and each case of the second review of
+the plan (R2-1 to R2-5), with the test or run that covers it now, or the later step that will.
+"Run" names a command of this repository; "test" names a pytest file and function.
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| DR1 | the bias law moves every branch current; sizing never saw it | benches/bias_model.sp (real pnp_05v5 and res_xhigh_po, ideal amplifier only) in every conveyor bench and in `make topology`; bias current at the nine points in docs/design.md section 4; test test_benches.py::test_bias_model_sources_its_current; the idd row of `signoff run` counts the model's three branches | covered; the real bias cell (within 5 % of the model) is a later step |
+| DR2 | the study's model header was not signoff's | tubas/header.py builds each corner from the continuous parameter files (res and cap corner included); test test_header.py | the comparison with one `signoff sim` deck and with the kit's section is issue step 2 of the gm/ID work |
+| DR3 | the named xn feedback fault may not be catchable | `make topology` column "Rxn at M12 W/10" (443 to 923 ohm at the nine points); [[fault]] xn_feedback_tenth in `signoff run` | covered; the gm/ID bound was not written (R2-5) |
+| DR4 | Rx and supply bind at ff 125 C too | `make topology` at the nine points: saturation margin of every device, Rx and idd at ff 125 C 1.98 V | covered |
+| DR5 | wide pending rows hid regressions; unbuilt rows never read | signoff/pending item by item; `make release` refuses any row: test test_release.py | covered |
+| DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples) | measured and missed (docs/design.md section 7); mirror sizing for mismatch is the sizing step |
+| DR7 | fp prediction with nominal values and no answer for a missing crossing | — | the all-pass filter step |
+| DR8 | the sign of Iz was not fixed | benches take currents into the terminals; test test_benches.py::test_swapped_z_sign_leaves_the_alpha_window (ideal conveyor with the z sign swapped fails alpha) | covered for the conveyor; the filter and the Verilog-A model come later |
+| DR9 | `make` reran the study and rewrote the committed sizes | `make` builds only from design/dccii.toml; fault patches edit the template's device line (tests/faults/xn_feedback_tenth.patch) | covered until the study lands; `make adopt` comes with it |
+| DR10 | the study's cost | — | the Optuna step |
+| DR11 | "meets every binding row before extraction" went stale | — | once sizing lands, `make test` calls `signoff sim ... --schematic` for each bench (pending row unbuilt:sizing:schematic_rows) |
+| DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
+| DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, M2, M14) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
+| R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 1.5 to 5.4 Mohm after extraction, gain Rz/(Rz + 40 kohm) at least 0.974 | conveyor fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
+| R2-2 | no check drives a signal current: class AB untested | studies/classab.sp, run as in docs/design.md section 8 | still open: Iz clips at M12's quiescent current when a port is pulled (docs/design.md section 8) |
+| R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | tub plan: the deep n-well's ring is tied to y too (docs/design.md section 5); layout draws it so | fixed in the plan and layout; a ramp bench with the kit's well diodes is not built |
+| R2-4 | nothing checks the x-port loops' stability | studies/xstep.sp, run as in docs/design.md section 8: a 10 uA step with 0.2 pF and 1 pF on xp | found unstable and fixed (M38, M39); the port is stated for 0.2 pF; an own check on the extracted netlist at nine points is not built |
+| R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2) | fixed |
