@@ -12,12 +12,19 @@ Rxn xn cm 10k
 Rz z cm 1k
 Xdut y xp xn z ibias vdd vss dccii
 Xbias ibias vdd vss bias_model
+* The deep n-well tub of the y-referred NMOS: its p-well and its n-well ring are both tied to y
+* (docs/design.md, section 5), so the kit's p-well to deep n-well diode is shorted; its deep n-well
+* to substrate diode (about 22 um x 14 um of tub) is not in the MOS models, so it is added here.
+Xdnw vss y sky130_fd_pr__model__parasitic__diode_ps2dn area=310 perim=72
 .control
 set num_threads=1
 op
 let idd_dc = -i(vdd)
 set idd_dc = $&idd_dc
 tran 2u 1.1m
+* current into the y pin during the ramp, while y is driven before the supply is up (uA)
+let iy = -i(vy)*1e6
+meas tran iy_ramp max iy from=0 to=1.1m
 * the transient's last point is its stop time, 100 us after the ramp's end
 let idd_end = -i(vdd)[length(time) - 1]
 let idd_ratio = idd_end/$idd_dc

@@ -33,8 +33,9 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 * ---- xn port: super source follower M4 with local feedback M12; M2 is its class-AB partner
 * M10: P source into xn that sets the feedback device's quiescent current (I10 - I7)
 {{ fet("M10", "xn", "pb", "vdd", "vdd", "pfet_01v8_lvt") }}
+* (M2's body is at vss, outside the y tub, so that no junction joins y to vdd while the supply is down)
 * M2: N follower from a, drain at vdd: the class-AB partner that sources large pull currents
-{{ fet("M2", "vdd", "a", "xn", "y", "nfet_01v8_lvt") }}
+{{ fet("M2", "vdd", "a", "xn", "vss", "nfet_01v8_lvt") }}
 * M4: P follower from b, the SSF's follower; its drain dn drives the feedback gate
 {{ fet("M4", "dn", "b", "xn", "y", "pfet_01v8_lvt") }}
 * M7: N sink that fixes M4's current, so Vsg4 = Vsg3 and Vxn = Vy
@@ -48,8 +49,8 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 * ---- xp port: the same stage (paper's M13 to M17, M19)
 * M13: P source into xp
 {{ fet("M13", "xp", "pb", "vdd", "vdd", "pfet_01v8_lvt") }}
-* M14: N follower from a, class-AB partner at xp
-{{ fet("M14", "vdd", "a", "xp", "y", "nfet_01v8_lvt") }}
+* M14: N follower from a, class-AB partner at xp (body at vss, as M2)
+{{ fet("M14", "vdd", "a", "xp", "vss", "nfet_01v8_lvt") }}
 * M15: P follower from b, the xp SSF's follower
 {{ fet("M15", "dp", "b", "xp", "y", "pfet_01v8_lvt") }}
 * M16: N sink that fixes M15's current

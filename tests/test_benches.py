@@ -178,3 +178,18 @@ def test_parser_refuses_missing_or_garbled_figures(log):
 def test_parser_reads_ngspice_print_lines():
     log = "Doing analysis\nrxp = 5.000000e+01\nf3db_p               =  4.0e+08\nrxn = 6.0e+01\n"
     assert parse_figures(log, ["rxp", "rxn"]) == {"rxp": 50.0, "rxn": 60.0}
+
+
+def test_xstep_reports_an_oscillating_port(tmp_path):
+    """The first sizing's x ports oscillate after a step (docs/design.md, section 8): the xstep
+    bench must print a ring far above its 1 mV row, and the committed design's must stay under it."""
+    unstable = ROOT / "tests" / "cases" / "dccii_unstable.spice"
+    bad = parse_figures(run_bench("xstep", unstable, tmp_path), ["ring_p", "ring_n"])
+    assert bad["ring_p"] > 10 and bad["ring_n"] > 10
+    good_dir = tmp_path / "good"
+    good_dir.mkdir()
+    cell = good_dir / "dccii.spice"
+    from tubas.netlist import load_design, render_cell
+    cell.write_text(render_cell("dccii", load_design(ROOT / "design" / "dccii.toml")))
+    good = parse_figures(run_bench("xstep", cell, good_dir), ["ring_p", "ring_n"])
+    assert good["ring_p"] < 1 and good["ring_n"] < 1

@@ -101,8 +101,8 @@ def study_deck(cand: str, dut: Path, corner: str, vdd: float) -> str:
     margins = []
     for name, model, pins in devs:
         d, _, src, _ = pins.split()
-        if d == src:
-            continue  # a gate capacitor (drain and source on one net) has no saturation to keep
+        if d == src or d == pins.split()[1]:
+            continue  # a gate capacitor or a diode-connected device has no saturation to lose
         vds, vdsat = ref(name, model, "vds"), ref(name, model, "vdsat")
         margins.append(f"let sm=(abs({vds})-abs({vdsat}))*1e3\necho \"sat {name} $&sm\"")
     names = {n: m for n, m, _ in devs}
