@@ -6,7 +6,7 @@ PY      := $(VENV)/bin/python
 CELLS   := dccii
 CONFIG  := signoff/dccii.toml
 
-.PHONY: all venv netlist layout topology test pytest signoff release clean
+.PHONY: all venv netlist layout topology rows test pytest signoff release clean
 
 all: signoff
 
@@ -39,10 +39,37 @@ pytest: netlist layout
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: check-model pytest signoff
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
 
 clean:
 	rm -rf build
+
+# Nine-point tables of the binding rows (docs/rows.md) from a whole sign-off run and the
+# schematic runs of each bench.
+ROW_BENCHES := xport itransfer vtransfer supply psrr rampup xstep
+rows: netlist layout
+	signoff run $(CONFIG)
+	for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --schematic > /dev/null || exit 1; done
+	$(PY) -m tubas.rowtable $(CONFIG) docs/rows.md build/signoff/dccii/spec/values.csv \
+	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
+
+# ---- sizing steps (tubas/gmid.py, tubas/check_model.py, tubas/size.py) ------------------------
+# `make gmid`: gm/ID tables of the four 1.8 V flavours at tt, ss -40 C and ff 125 C (build/gmid);
+# `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
+# points; `make size`: starting sizes in build/size/start.toml (never design/dccii.toml).
+.PHONY: gmid check-model size
+
+build/gmid/.done: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
+	$(PY) -m tubas.gmid
+	touch $@
+
+gmid: build/gmid/.done
+
+check-model: netlist build/gmid/.done
+	$(PY) -m tubas.check_model
+
+size: build/gmid/.done
+	$(PY) -m tubas.size --start

@@ -1,5 +1,5 @@
 classab: class-AB range of the current transfer (own stretch rows, percent)
-* A DC current of 40 uA, about three times the feedback device's quiescent current at ss -40 C, is
+* A DC current of 40 uA, about twice the feedback device's quiescent current at ss -40 C, is
 * pushed into and pulled out of each x port in turn (the other port on its 10 kohm load); the
 * figures are the errors of Iz against the ideal Iz = Ixp - Ixn, in percent of the port current.
 .include $ROOT/benches/bias_model.sp

@@ -6,17 +6,19 @@ super source follower (SSF) with local feedback at each x port, the current subt
 mirrors (Rz, equation (5)); and it moves the stage to one 1.8 V supply (1.62 to 1.98 V) with the
 signal ground at 0.9 V.
 
-All figures on this page come from `make topology` (tubas/topology.py: one ngspice run per candidate
-and corner point, the bench-side bias model of section 4, y at 0.9 V, z loaded by 1 kohm, the x
-port not driven loaded by 10 kohm, currents into the terminals) unless a row names another run.
+Figures in sections 1 to 6 come from `make topology` (tubas/topology.py: one ngspice run per
+candidate and corner point with the bench-side bias model of section 4, y at 0.9 V, z loaded by
+1 kohm, the x port not driven loaded by 10 kohm, currents into the terminals) unless a line names
+another run. The rows of the specification on the schematic and after extraction are in
+docs/rows.md (`make rows`, generated from signoff's own runs).
 
 ## 1. Why the paper's stage does not work at 1.8 V
 
-The architecture's study (the SSF headroom study of the plan) found both feedback devices of the
-paper's xn stage off at ss -40 C 1.62 V. Two causes, both structural: two local loops on one x node
-leave the feedback devices' quiescent current unset (KCL at x fixes only their difference), and the
-N follower whose drain drives a P feedback device from vdd needs vdd above x + Vdsat + |Vth,p|.
-Candidate A below confirms it at the nine points with the project's bias model.
+The architecture's SSF headroom study found both feedback devices of the paper's xn stage off at
+ss -40 C 1.62 V. Two causes, both structural: two local loops on one x node leave the feedback
+devices' quiescent current unset (KCL at x fixes only their difference), and the N follower whose
+drain drives a P feedback device from vdd needs vdd above x + Vdsat + |Vth,p|. Candidate A below
+confirms it at the nine points with the project's bias model.
 
 ## 2. Candidates
 
@@ -25,75 +27,75 @@ Candidate A below confirms it at the nine points with the project's bias model.
 | A | the paper as drawn: N follower M2 with P feedback M11, and P follower M4 with N feedback M12, on one node | unset | not built (the stage fails first) |
 | B | one SSF per port: P follower M4 with N feedback M12; N follower M2 (drain at vdd) as the plain class-AB partner | I2 - I7, with I2 mirrored from M1 through the loop | xp: N copy of M19 at z; xn: N copy of M12 into a P mirror into z; no cascodes |
 | C | as B | set by construction: a P source M10 into x gives I12 = I10 + I2 - I7, with M2 narrow | as B, with one N cascode M26 gated from node a |
-| E (chosen) | as C | as C | as C, with every sense device cascoded: N cascodes M31, M32, M33, M26 at vcn; a wide-swing P mirror M21/M28, M18/M27 at vcp |
+| E (chosen) | as C, with smaller followers and a gate capacitor on each feedback gate (section 8) | as C | as C, with every sense device cascoded: N cascodes M31, M32, M33, M26 at vcn; a wide-swing P mirror M21/M28, M18/M27 at vcp |
 
-Every candidate's table (nine points, `make topology`; "least sat. margin" names the device with the
-least |Vds| - Vdsat at that point; Rz of candidate A is its test resistor, since A has no z stage):
+Every candidate's table (nine points, `make topology`; E is the committed design/dccii.toml;
+"least sat. margin" names the device with the least |Vds| - Vdsat at that point, diode-connected
+devices and gate capacitors left out; Rz of candidate A is its 1 Gohm test resistor, since A has no
+z stage):
 
 | cand | corner | vdd | Ibias uA | idd uA | Vx-Vy mV | Rxn ohm | Rxn at M12 W/10 | Rxp ohm | alpha_p | alpha_n | bw_p MHz | bw_n MHz | Rz kohm | copy_p % | copy_n % | least sat. margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A | tt | 1.62 | 4.72 | 52 | -2.5 | 1904 | 2082 | 1904 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 -62 |
-| A | tt | 1.8 | 4.72 | 59 | 0.9 | 214 | 641 | 214 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M10 73 |
-| A | tt | 1.98 | 4.72 | 74 | 2.2 | 60 | 257 | 60 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M10 153 |
-| A | ss_cold | 1.62 | 3.19 | 36 | -2.1 | 2762 | 2762 | 2762 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 -28 |
-| A | ss_cold | 1.8 | 3.19 | 38 | 0.9 | 3903 | 3914 | 3903 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M10 99 |
-| A | ss_cold | 1.98 | 3.19 | 39 | 2.4 | 4162 | 4296 | 4162 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M6 115 |
-| A | ff_hot | 1.62 | 7.41 | 144 | -2.9 | 44 | 299 | 44 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 -133 |
-| A | ff_hot | 1.8 | 7.41 | 268 | -0.3 | 23 | 299 | 23 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 37 |
-| A | ff_hot | 1.98 | 7.41 | 367 | 1.7 | 19 | 294 | 19 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M4 95 |
-| B | tt | 1.62 | 4.72 | 117 | 2.7 | 69 | 367 | 69 | 0.944 | 0.925 | 237 | 163 | 173 | -0.06 | 0.70 | M9 -62 |
-| B | tt | 1.8 | 4.72 | 139 | 3.0 | 57 | 428 | 57 | 0.945 | 0.938 | 262 | 197 | 144 | -0.05 | 2.51 | M9 110 |
-| B | tt | 1.98 | 4.72 | 150 | 3.2 | 53 | 460 | 53 | 0.945 | 0.949 | 267 | 208 | 136 | -0.04 | 4.41 | M4 244 |
-| B | ss_cold | 1.62 | 3.19 | 69 | 7.3 | 112 | 357 | 111 | 0.935 | 0.890 | 127 | 94 | 255 | -0.22 | -2.44 | M26 -45 |
-| B | ss_cold | 1.8 | 3.19 | 84 | 7.6 | 84 | 357 | 84 | 0.940 | 0.928 | 151 | 135 | 196 | -0.20 | 1.46 | M26 91 |
-| B | ss_cold | 1.98 | 3.19 | 92 | 7.8 | 75 | 369 | 75 | 0.942 | 0.947 | 159 | 148 | 177 | -0.19 | 4.33 | M6 115 |
-| B | ff_hot | 1.62 | 7.41 | 196 | -3.1 | 54 | 549 | 54 | 0.942 | 0.933 | 569 | 376 | 122 | 0.06 | 2.63 | M9 -133 |
-| B | ff_hot | 1.8 | 7.41 | 234 | -2.6 | 46 | 630 | 46 | 0.942 | 0.940 | 656 | 463 | 107 | 0.06 | 3.62 | M9 37 |
-| B | ff_hot | 1.98 | 7.41 | 250 | -2.4 | 44 | 653 | 44 | 0.941 | 0.947 | 688 | 490 | 104 | 0.07 | 4.86 | M3 137 |
-| C | tt | 1.62 | 4.72 | 142 | 3.1 | 58 | 951 | 58 | 0.987 | 0.961 | 856 | 621 | 136 | -0.06 | -0.16 | M9 -62 |
-| C | tt | 1.8 | 4.72 | 148 | 3.2 | 56 | 1016 | 56 | 0.987 | 0.977 | 874 | 645 | 135 | -0.05 | 2.20 | M9 110 |
-| C | tt | 1.98 | 4.72 | 152 | 3.2 | 55 | 1072 | 55 | 0.986 | 0.991 | 886 | 661 | 134 | -0.04 | 4.33 | M4 243 |
-| C | ss_cold | 1.62 | 3.19 | 97 | 7.9 | 71 | 635 | 71 | 0.987 | 0.929 | 780 | 175 | 158 | -0.22 | -3.95 | M26 -73 |
-| C | ss_cold | 1.8 | 3.19 | 102 | 8.0 | 69 | 676 | 69 | 0.987 | 0.968 | 801 | 565 | 153 | -0.20 | 0.51 | M26 73 |
-| C | ss_cold | 1.98 | 3.19 | 106 | 8.0 | 67 | 716 | 66 | 0.987 | 0.986 | 823 | 590 | 150 | -0.19 | 3.42 | M6 115 |
-| C | ff_hot | 1.62 | 7.41 | 217 | -2.8 | 51 | 1862 | 51 | 0.985 | 0.971 | 885 | 631 | 107 | 0.05 | 2.04 | M9 -133 |
-| C | ff_hot | 1.8 | 7.41 | 226 | -2.7 | 50 | 1923 | 50 | 0.985 | 0.984 | 905 | 652 | 111 | 0.06 | 3.82 | M9 37 |
-| C | ff_hot | 1.98 | 7.41 | 231 | -2.7 | 49 | 1970 | 49 | 0.985 | 0.995 | 919 | 662 | 114 | 0.07 | 5.38 | M3 137 |
-| dccii | tt | 1.62 | 4.72 | 145 | 2.2 | 39 | 1222 | 39 | 0.996 | 0.990 | 388 | 389 | 3869 | -0.00 | -0.40 | M9 70 |
-| dccii | tt | 1.8 | 4.72 | 149 | 2.2 | 38 | 1338 | 38 | 0.996 | 0.993 | 397 | 399 | 4172 | -0.00 | -0.19 | M18 173 |
-| dccii | tt | 1.98 | 4.72 | 153 | 2.2 | 37 | 1451 | 37 | 0.996 | 0.995 | 406 | 410 | 4219 | -0.00 | 0.00 | M21 176 |
-| dccii | ss_cold | 1.62 | 3.19 | 94 | 5.4 | 52 | 814 | 52 | 0.996 | 0.986 | 349 | 340 | 4566 | -0.00 | -0.68 | M9 70 |
-| dccii | ss_cold | 1.8 | 3.19 | 98 | 5.5 | 50 | 916 | 50 | 0.996 | 0.990 | 361 | 351 | 4826 | -0.00 | -0.39 | M6 104 |
-| dccii | ss_cold | 1.98 | 3.19 | 102 | 5.5 | 48 | 1026 | 48 | 0.996 | 0.994 | 372 | 361 | 4828 | -0.00 | -0.13 | M6 104 |
-| dccii | ff_hot | 1.62 | 7.41 | 232 | -1.4 | 34 | 2241 | 34 | 0.995 | 0.990 | 426 | 459 | 2532 | 0.00 | -0.28 | M9 45 |
-| dccii | ff_hot | 1.8 | 7.41 | 238 | -1.4 | 34 | 2316 | 34 | 0.995 | 0.994 | 436 | 475 | 2855 | 0.00 | -0.04 | M3 139 |
-| dccii | ff_hot | 1.98 | 7.41 | 242 | -1.4 | 33 | 2381 | 33 | 0.995 | 0.996 | 443 | 484 | 2915 | 0.00 | 0.12 | M3 139 |
+| A | tt | 1.62 | 4.75 | 52 | -2.5 | 1904 | 2073 | 1904 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 -63 |
+| A | tt | 1.8 | 4.76 | 59 | 0.9 | 215 | 643 | 215 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M10 71 |
+| A | tt | 1.98 | 4.78 | 75 | 2.2 | 60 | 258 | 60 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M10 152 |
+| A | ss_cold | 1.62 | 3.21 | 36 | -2.2 | 2744 | 2744 | 2744 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 -29 |
+| A | ss_cold | 1.8 | 3.22 | 38 | 0.9 | 3872 | 3883 | 3872 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M10 99 |
+| A | ss_cold | 1.98 | 3.24 | 39 | 2.4 | 4134 | 4263 | 4134 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M6 113 |
+| A | ff_hot | 1.62 | 7.44 | 144 | -2.9 | 44 | 299 | 44 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 -134 |
+| A | ff_hot | 1.8 | 7.46 | 268 | -0.3 | 23 | 300 | 23 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M9 35 |
+| A | ff_hot | 1.98 | 7.48 | 367 | 1.7 | 19 | 294 | 19 | 0.000 | 0.000 | nan | nan | 999001 | nan | nan | M4 95 |
+| B | tt | 1.62 | 4.75 | 117 | 2.7 | 69 | 368 | 69 | 0.944 | 0.925 | 238 | 163 | 172 | -0.06 | 0.70 | M9 -63 |
+| B | tt | 1.8 | 4.76 | 140 | 3.1 | 57 | 430 | 57 | 0.945 | 0.938 | 264 | 198 | 144 | -0.05 | 2.50 | M9 109 |
+| B | tt | 1.98 | 4.78 | 151 | 3.2 | 53 | 463 | 53 | 0.945 | 0.949 | 270 | 210 | 135 | -0.04 | 4.38 | M4 243 |
+| B | ss_cold | 1.62 | 3.21 | 69 | 7.3 | 111 | 357 | 111 | 0.935 | 0.890 | 127 | 94 | 254 | -0.22 | -2.44 | M26 -45 |
+| B | ss_cold | 1.8 | 3.22 | 85 | 7.6 | 83 | 357 | 83 | 0.940 | 0.928 | 152 | 136 | 195 | -0.20 | 1.44 | M26 91 |
+| B | ss_cold | 1.98 | 3.24 | 93 | 7.8 | 75 | 370 | 75 | 0.942 | 0.947 | 162 | 149 | 176 | -0.19 | 4.29 | M6 114 |
+| B | ff_hot | 1.62 | 7.44 | 197 | -3.0 | 54 | 550 | 54 | 0.942 | 0.933 | 571 | 377 | 121 | 0.06 | 2.62 | M9 -134 |
+| B | ff_hot | 1.8 | 7.46 | 235 | -2.6 | 46 | 631 | 46 | 0.941 | 0.939 | 659 | 465 | 107 | 0.06 | 3.60 | M9 35 |
+| B | ff_hot | 1.98 | 7.49 | 252 | -2.4 | 44 | 653 | 44 | 0.941 | 0.946 | 691 | 494 | 104 | 0.07 | 4.83 | M9 211 |
+| C | tt | 1.62 | 4.75 | 142 | 3.1 | 57 | 961 | 57 | 0.987 | 0.961 | 859 | 622 | 136 | -0.06 | -0.17 | M9 -63 |
+| C | tt | 1.8 | 4.76 | 149 | 3.2 | 56 | 1033 | 56 | 0.987 | 0.977 | 878 | 650 | 134 | -0.05 | 2.18 | M9 109 |
+| C | tt | 1.98 | 4.78 | 154 | 3.2 | 54 | 1095 | 54 | 0.986 | 0.990 | 891 | 666 | 133 | -0.04 | 4.29 | M4 242 |
+| C | ss_cold | 1.62 | 3.21 | 98 | 7.9 | 71 | 641 | 71 | 0.987 | 0.929 | 783 | 175 | 157 | -0.22 | -3.97 | M26 -73 |
+| C | ss_cold | 1.8 | 3.22 | 103 | 8.0 | 68 | 686 | 68 | 0.987 | 0.968 | 808 | 569 | 152 | -0.20 | 0.50 | M26 72 |
+| C | ss_cold | 1.98 | 3.24 | 107 | 8.1 | 66 | 731 | 66 | 0.987 | 0.986 | 832 | 596 | 148 | -0.18 | 3.38 | M6 114 |
+| C | ff_hot | 1.62 | 7.44 | 218 | -2.8 | 51 | 1874 | 51 | 0.985 | 0.971 | 887 | 633 | 107 | 0.05 | 2.03 | M9 -134 |
+| C | ff_hot | 1.8 | 7.46 | 227 | -2.7 | 50 | 1939 | 50 | 0.985 | 0.984 | 910 | 655 | 111 | 0.06 | 3.80 | M9 35 |
+| C | ff_hot | 1.98 | 7.49 | 233 | -2.6 | 49 | 1990 | 49 | 0.985 | 0.994 | 925 | 666 | 113 | 0.07 | 5.35 | M9 211 |
+| dccii | tt | 1.62 | 4.75 | 204 | 5.9 | 59 | 799 | 59 | 0.996 | 0.987 | 424 | 403 | 2344 | -0.00 | -0.51 | M9 101 |
+| dccii | tt | 1.8 | 4.77 | 212 | 6.0 | 57 | 849 | 57 | 0.996 | 0.991 | 437 | 419 | 2567 | -0.00 | -0.25 | M18 122 |
+| dccii | tt | 1.98 | 4.78 | 219 | 6.1 | 56 | 899 | 56 | 0.996 | 0.994 | 447 | 432 | 2559 | -0.00 | -0.04 | M18 125 |
+| dccii | ss_cold | 1.62 | 3.21 | 133 | 10.6 | 70 | 605 | 70 | 0.995 | 0.981 | 367 | 334 | 2833 | -0.01 | -0.84 | M18 82 |
+| dccii | ss_cold | 1.8 | 3.23 | 140 | 10.7 | 66 | 649 | 66 | 0.995 | 0.986 | 379 | 346 | 2945 | -0.01 | -0.50 | M18 84 |
+| dccii | ss_cold | 1.98 | 3.24 | 147 | 10.8 | 63 | 698 | 63 | 0.996 | 0.991 | 394 | 362 | 2850 | -0.01 | -0.20 | M6 85 |
+| dccii | ff_hot | 1.62 | 7.46 | 328 | 0.0 | 61 | 1308 | 61 | 0.995 | 0.987 | 476 | 471 | 1405 | -0.00 | -0.39 | M27 68 |
+| dccii | ff_hot | 1.8 | 7.47 | 337 | 0.2 | 60 | 1351 | 60 | 0.995 | 0.993 | 488 | 484 | 1754 | -0.00 | -0.09 | M4 162 |
+| dccii | ff_hot | 1.98 | 7.49 | 345 | 0.3 | 59 | 1390 | 59 | 0.996 | 0.996 | 500 | 498 | 1797 | -0.00 | 0.09 | M4 159 |
 
 Saturation margin |Vds| - Vdsat of every device, least over the nine points (the node-window check:
 a negative margin is a device that has left saturation, and where):
 
-- A: M9 -133 (ff_hot 1.62), M10 -100 (ff_hot 1.62), M13 -100 (ff_hot 1.62), M7 45 (ss_cold 1.62), M16 45 (ss_cold 1.62), M4 95 (ff_hot 1.98), M15 95 (ff_hot 1.98), M6 115 (ss_cold 1.98), M3 137 (ff_hot 1.62), M8 240 (ff_hot 1.62), M2 315 (ff_hot 1.62), M14 315 (ff_hot 1.62), M1 346 (ff_hot 1.62), M5 411 (ff_hot 1.62), M11 501 (ff_hot 1.62), M17 501 (ff_hot 1.62), M25 599 (ss_cold 1.62), M12 660 (ff_hot 1.98), M19 660 (ff_hot 1.98)
-- B: M9 -133 (ff_hot 1.62), M26 -45 (ss_cold 1.62), M6 115 (ss_cold 1.98), M3 137 (ff_hot 1.62), M21 203 (ff_hot 1.62), M4 225 (ff_hot 1.98), M15 225 (ff_hot 1.98), M8 240 (ff_hot 1.62), M7 271 (ff_hot 1.62), M16 271 (ff_hot 1.62), M1 346 (ff_hot 1.62), M5 409 (ff_hot 1.62), M18 445 (ff_hot 1.62), M25 599 (ss_cold 1.62), M2 638 (ff_hot 1.62), M14 638 (ff_hot 1.62), M24 700 (ff_hot 1.98), M12 749 (ff_hot 1.98), M19 749 (ff_hot 1.98), M20 754 (ff_hot 1.98)
-- C: M9 -133 (ff_hot 1.62), M26 -73 (ss_cold 1.62), M6 115 (ss_cold 1.98), M3 137 (ff_hot 1.62), M21 208 (ff_hot 1.62), M4 231 (ss_cold 1.98), M15 231 (ss_cold 1.98), M8 240 (ff_hot 1.62), M7 284 (ff_hot 1.62), M16 284 (ff_hot 1.62), M10 299 (ff_hot 1.62), M13 299 (ff_hot 1.62), M1 346 (ff_hot 1.62), M5 409 (ff_hot 1.62), M18 426 (ff_hot 1.62), M25 599 (ss_cold 1.62), M2 638 (ff_hot 1.62), M14 638 (ff_hot 1.62), M24 707 (ff_hot 1.62), M12 756 (ff_hot 1.98), M19 756 (ff_hot 1.98), M20 760 (ff_hot 1.98)
-- dccii: M9 45 (ff_hot 1.62), M27 69 (ff_hot 1.62), M6 104 (ss_cold 1.98), M18 117 (ss_cold 1.62), M24 124 (ss_cold 1.62), M21 126 (ss_cold 1.98), M20 130 (ss_cold 1.62), M12 130 (ss_cold 1.62), M19 130 (ss_cold 1.62), M26 137 (ff_hot 1.62), M3 139 (ff_hot 1.62), M8 198 (ff_hot 1.62), M4 217 (ss_cold 1.98), M15 217 (ss_cold 1.98), M36 272 (ff_hot 1.62), M28 283 (ff_hot 1.62), M7 300 (ff_hot 1.62), M16 300 (ff_hot 1.62), M1 328 (ff_hot 1.62), M31 339 (ff_hot 1.98), M32 339 (ff_hot 1.98), M33 341 (ff_hot 1.98), M35 350 (ff_hot 1.62), M5 411 (ff_hot 1.62), M34 444 (ff_hot 1.62), M10 450 (ff_hot 1.62), M13 450 (ff_hot 1.62), M37 538 (ff_hot 1.62), M2 646 (ff_hot 1.62), M14 646 (ff_hot 1.62), M25 709 (ss_cold 1.62)
+- A: M9 -134 (ff_hot 1.62), M10 -101 (ff_hot 1.62), M13 -101 (ff_hot 1.62), M7 44 (ss_cold 1.62), M16 44 (ss_cold 1.62), M4 95 (ff_hot 1.98), M15 95 (ff_hot 1.98), M6 113 (ss_cold 1.98), M2 315 (ff_hot 1.62), M14 315 (ff_hot 1.62), M11 502 (ff_hot 1.62), M17 502 (ff_hot 1.62), M25 598 (ss_cold 1.62), M12 660 (ff_hot 1.98), M19 660 (ff_hot 1.98)
+- B: M9 -134 (ff_hot 1.62), M26 -45 (ss_cold 1.62), M6 114 (ss_cold 1.98), M4 224 (ff_hot 1.98), M15 224 (ff_hot 1.98), M7 271 (ff_hot 1.62), M16 271 (ff_hot 1.62), M18 445 (ff_hot 1.62), M25 598 (ss_cold 1.62), M2 638 (ff_hot 1.62), M14 638 (ff_hot 1.62), M24 700 (ff_hot 1.98), M12 749 (ff_hot 1.98), M19 749 (ff_hot 1.98), M20 753 (ff_hot 1.98)
+- C: M9 -134 (ff_hot 1.62), M26 -73 (ss_cold 1.62), M6 114 (ss_cold 1.98), M4 230 (ss_cold 1.98), M15 230 (ss_cold 1.98), M7 284 (ff_hot 1.62), M16 284 (ff_hot 1.62), M10 298 (ff_hot 1.62), M13 298 (ff_hot 1.62), M18 425 (ff_hot 1.62), M25 598 (ss_cold 1.62), M2 638 (ff_hot 1.62), M14 638 (ff_hot 1.62), M24 706 (ff_hot 1.62), M12 755 (ff_hot 1.98), M19 755 (ff_hot 1.98), M20 760 (ff_hot 1.98)
+- dccii: M27 68 (ff_hot 1.62), M18 82 (ss_cold 1.62), M6 85 (ss_cold 1.98), M21 88 (ss_cold 1.98), M9 90 (ss_cold 1.62), M26 90 (ff_hot 1.62), M24 120 (ss_cold 1.62), M20 126 (ss_cold 1.62), M12 126 (ss_cold 1.62), M19 126 (ss_cold 1.62), M4 159 (ff_hot 1.98), M15 159 (ff_hot 1.98), M28 327 (ff_hot 1.62), M33 336 (ff_hot 1.98), M31 337 (ff_hot 1.98), M32 337 (ff_hot 1.98), M7 337 (ff_hot 1.62), M16 337 (ff_hot 1.62), M35 390 (ff_hot 1.62), M10 497 (ff_hot 1.62), M13 497 (ff_hot 1.62), M37 576 (ss_cold 1.62), M2 659 (ff_hot 1.62), M14 659 (ff_hot 1.62), M25 772 (ss_cold 1.62)
 
 What the table shows:
 - A: Rx is 1.9 to 4.2 kohm at ss -40 C and at tt 1.62 V, the plain-follower value; it meets 100 ohm
   only at ff 125 C, where the lvt P feedback device's threshold falls to about 0.14 V. The P sources
   M9, M10 and M13 leave saturation at 1.62 V. A is ruled out.
 - B: the feedback current is a difference of two large currents, and I2 moves exponentially with the
-  few mV of offset that the loop's Vds mismatch leaves: M12 carries 5.7 uA at ss -40 C against 69 uA
-  at ff 125 C in the first sizing, alpha is 0.89 to 0.95 because the wide M2 takes a share gm2/G of
-  the x current, and Rx is 112 ohm at ss -40 C 1.62 V.
+  few mV of offset that the loop's Vds mismatch leaves; alpha is 0.89 to 0.95 because the wide M2
+  takes a share gm2/G of the x current, and Rx is 112 ohm at ss -40 C 1.62 V.
 - C: setting the feedback current by construction brings Rx to 49 to 71 ohm and alpha_p to 0.985;
   alpha_n still misses (0.929 at ss -40 C 1.62 V, copy error -4 % to +5.4 %): the xn path's N copy
   and P mirror see other drain voltages than M12, and a single N cascode gated from a is in triode
   at 1.62 V.
-- E: every sense device and its copy see the same drain voltage by construction (N cascodes at
-  vcn; a wide-swing P mirror whose two halves both sit at vdd - Vsd at vcp), so the copy error is
-  within 0.7 % at all nine points; Rx is 33 to 52 ohm, alpha_p 0.995 to 0.996, alpha_n 0.986 to
-  0.996, bandwidth 340 MHz or more, Rz 2.5 to 4.8 Mohm, idd at most 242 uA with the bias model.
-  Every device keeps at least 45 mV of saturation margin (M9 at ff 125 C 1.62 V).
+- E: every sense device and its copy see the same drain voltage by construction, so the copy error
+  is within 0.9 % at all nine points; Rx is 56 to 70 ohm, alpha_p 0.995 to 0.996, alpha_n 0.981 to
+  0.996, bandwidth 334 MHz or more, Rz 1.4 to 2.9 Mohm, idd at most 345 uA with the bias model, and
+  every device keeps at least 68 mV of saturation margin.
 
 E is chosen: it is the only candidate that meets every row the study measures at all nine points,
 and its margins are set by construction (KCL and matched drain voltages), not by a balance of
@@ -105,19 +107,21 @@ Input loop: M9 sources I0 into node a; M1 (N diode, a to y) and M3 (P diode, y t
 y; M6 sinks it from b. The followers of each x port take their gates from a and b, so by the loop
 Vsg4 = Vsg3 when M4 carries the same current density as M3, and x follows y.
 
-x port (xn; xp is the same with M13 to M16, M19, M32): M4 is the SSF's follower; M7 fixes its
+x port (xn; xp is the same with M13 to M16, M19, M32, M39): M4 is the SSF's follower; M7 fixes its
 current, so its drain dn moves only with the x current; M12, gate on dn, is the local feedback
-device that sinks the x current; M31 cascodes it. M10 sources a fixed current into x, so that
-I12 = I10 + I2 - I7 at rest: the "defined current difference at the x node" of the plan. M2, a
-narrow N follower from a, is the class-AB partner: near cut-off at rest, it sources the current when
-a signal pulls x below y by more than M12's quiescent current (section 6).
+device that sinks the x current; M31 cascodes it; M38, a P gate capacitor from dn to vdd, is the
+loop's compensation. M10 sources a fixed current into x, so that I12 = I10 + I2 - I7 at rest (six
+times the bias current): the "defined current difference at the x node" of the plan. M2, a narrow N
+follower from a with its drain at vdd, is the class-AB partner (section 8).
 
-Small-signal, with r_d the resistance at dn (M4's and M7's output resistances in parallel):
+Small-signal, with Zd the impedance at dn (M4's and M7's output resistances and M38 in parallel):
 
-    1/Rx = gm2 + gm4 (1 + gm12 r_d)          alpha = gm4 gm12 r_d / (gm2 + gm4 (1 + gm12 r_d))
+    1/Rx = gm2 + gm4 (1 + gm12 Zd)          alpha = gm4 gm12 Zd / (gm2 + gm4 (1 + gm12 Zd))
 
-so Rx falls with the loop gain gm12 r_d, and the current that M2 and M4 take (their share of 1/Rx)
-is what keeps alpha below 1. M4, M15 and M3 are 2 um long for r_d; M2 is narrow for a small gm2.
+so Rx falls with the loop gain gm12 Zd, and the current that M2 and M4 take (their share of 1/Rx)
+is what keeps alpha below 1. M4's current does not help Rx much: gm4 Zd is about M4's intrinsic gain
+whatever its current (a study run with twice I7 moved Rx from 94 to 89 ohm at ss -40 C 1.62 V), so
+Rx is set by gm12, i.e. by I10 - I7.
 
 z: Iz = Ixp - Ixn. M20, a copy of M19 with its cascode M33, sinks the xp current from z. M24, a
 copy of M12 with its cascode M26, pulls the xn current from the wide-swing P mirror M21/M28, whose
@@ -148,61 +152,110 @@ from their rails.
 | - | M26, M31, M32, M33 | N cascodes of M24, M12, M19, M20 (1.8 V port) |
 | - | M27, M28 | P cascodes of M18, M21 (1.8 V port) |
 | - | M34, M35, M36, M37 | cascode gate bias: N diode and its source, P diode and its sink (1.8 V port) |
+| - | M38, M39 | P gate capacitors on dn and dp, the SSF loops' compensation (1.8 V port) |
 
 ### 3.2 The xn feedback device and its named fault
 
-M12 runs in moderate inversion (it carries about two thirds of I10; its gm sets the loop gain). The
-design review (DR3) asked for a gm/ID bound on it so that the named fault, M12 at a tenth of its
-width, is caught. A second review of the plan pointed out that such a bound would make the design
-weaker so that a fault gets caught, which the project's rules forbid; the bound is therefore not
-written and M12 is sized on performance. The fault is caught anyway: with M12 at W/10, Rxn is 814 to
-2381 ohm at the nine points (column "Rxn at M12 W/10"), because M12's quiescent current is fixed by
-KCL, so a tenth of the width raises its gate (node dn) by the extra Vgs it needs, which takes M4
-to the edge of saturation (margin 38 mV at ss -40 C 1.62 V, 2 mV at tt 1.8 V, -70 mV at ff 125 C
-1.98 V, from run_point of tubas/topology.py on build/study/dccii_m12_tenth.sp) and cuts the loop
-gain.
+M12 runs in moderate inversion; its gm sets the loop gain. The design review (DR3) asked for a gm/ID
+bound on it so that the named fault, M12 at a tenth of its width, is caught. The second review of
+the plan pointed out that such a bound would make the design weaker so that a fault gets caught,
+which the project's rules forbid; the bound is therefore not written and M12 is sized on
+performance. The fault is caught anyway, because M12's quiescent current is fixed by KCL, so a
+tenth of the width raises its gate by the extra Vgs it needs and cuts the loop gain: Rxn at W/10 is
+605 to 1390 ohm in `make topology`, and 644 to 1615 ohm after extraction in the fault run of
+`signoff run` (fault xn_feedback_tenth). The opened feedback wire (faults feedback_wire_open_lvs and
+_rx) fails LVS (22 nets against 21) and gives Rxn of 22 to 130 kohm.
 
 ## 4. Bias law (design review DR1)
 
 benches/bias_model.sp is a PTAT reference built of the real pnp_05v5 (1:8, eight separate
 instances, since the kit's subcircuit does not scale its area with `mult`) and res_xhigh_po
-(w = 0.35 um, l = 1.6 um), with only its loop amplifier ideal. Its output current into ibias:
+(w = 0.35 um, l = 1.6 um), with only its loop amplifier ideal (bounded to the rails, one dominant
+pole returned to vdd). Its output current into ibias (column "Ibias" of the table above):
 
 | corner | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|
-| tt 27 C | 4.72 uA | 4.72 uA | 4.72 uA |
-| ss -40 C, res high | 3.19 uA | 3.19 uA | 3.19 uA |
-| ff 125 C, res low | 7.41 uA | 7.41 uA | 7.41 uA |
+| tt 27 C | 4.75 uA | 4.77 uA | 4.78 uA |
+| ss -40 C, res high | 3.21 uA | 3.23 uA | 3.24 uA |
+| ff 125 C, res low | 7.46 uA | 7.47 uA | 7.49 uA |
 
-(column "Ibias" of the table above): 0.68x to 1.57x of tt. The conveyor's branch currents scale with
-it, so the supply current peaks at ff 125 C 1.98 V: 242 uA with the model's own three branches,
-against the 400 uA row. A PTAT current keeps the weak-inversion gm of the followers nearly constant
-over temperature, which is why Rx moves only from 33 to 52 ohm.
+That is 0.67x to 1.57x of tt. The conveyor's branch currents scale with it, so the supply current
+peaks at ff 125 C 1.98 V: 345 uA with the model's own three branches, against the 400 uA row. A PTAT
+current keeps the weak-inversion gm of the followers nearly constant over temperature, which is why
+Rx moves only from 56 to 70 ohm.
 
 ## 5. Tubs (design review DR13)
 
 | tub | devices | tied to |
 |---|---|---|
-| one deep n-well tub, isolated p-well | the y-referred NMOS: M1, M2, M14 (sources at y or at an x port) | p-well to y; the deep n-well's n-well ring also to y |
+| one deep n-well tub, isolated p-well | M1, the loop's N diode (source at y) | p-well to y; the deep n-well's n-well ring also to y |
 | one n-well | the y-referred PMOS: M3, M4, M15 | y |
 | n-well(s) | every other PMOS | vdd |
-| p-substrate | every other NMOS | vss (the one ground that taps the substrate) |
+| p-substrate | every other NMOS, M2 and M14 among them | vss (the one ground that taps the substrate) |
 
 The deep n-well's ring is tied to y, not to vdd: the p-well and the deep n-well then sit at the same
 potential, so no junction of the tub is forward-biased when y is driven before the supply comes up,
-and the p-well / deep n-well / substrate PNP has its emitter and base shorted (the second review's
-case on the tub at power-up). The tub's deep n-well to substrate junction is reverse-biased by Vy.
+and the p-well / deep n-well / substrate PNP has its emitter and base shorted. The plan put M2 and
+M14 in the y tub too (their sources sit at the x ports); but their drains are at vdd, and an n+ drain
+at vdd in a p-well at y is a diode from y into the supply while the supply is down: with it the
+rampup bench measured 2.2 mA into y at tt and 9.2 mA at ss -40 C at the start of the ramp
+(`signoff sim signoff/dccii.toml rampup --schematic`, before the change). M2 and M14 now sit in the
+substrate; their threshold rises with Vsb = 0.9 V, which only makes the class-AB partner quieter at
+rest. The own row iy_ramp now reads 0.9 to 23 uA (docs/rows.md).
 
 ## 6. Derived targets (design review DR12)
 
-| target | why | E at the nine points |
+| target | why | E |
 |---|---|---|
-| Rz at least 50 kohm | alpha >= 0.97 into 1 kohm needs 32 kohm with a perfect mirror | 2.5 to 4.8 Mohm |
-| Rz for the all-pass filter's gain | R3 = 40 kohm stands in parallel with Rz: gain Rz / (Rz + R3); 0.95 needs about 760 kohm | gain 0.984 or more at 2.5 Mohm |
-| copy-gain error within 1 % | alpha's window is -3 % / +2 % | -0.68 % to +0.12 % (columns copy_p, copy_n) |
+| Rz at least 50 kohm | alpha >= 0.97 into 1 kohm needs 32 kohm with a perfect mirror | 0.95 to 3.3 Mohm after extraction (`signoff run`, stretch row rz) |
+| Rz for the all-pass filter's gain | R3 = 40 kohm stands in parallel with Rz: gain Rz / (Rz + R3); 0.95 needs about 760 kohm | gain 0.96 or more at 0.95 Mohm |
+| copy-gain error within 1 % | alpha's window is -3 % / +2 % | -0.86 % to +0.09 % (columns copy_p, copy_n) |
 | each copy's reference drain near the copy's drain | copy error from Vds | all sense devices at their cascodes' source voltage |
 
-## 7. Rows on the schematic and after extraction
+## 7. Rows
 
-Filled from `signoff sim signoff/dccii.toml BENCH --schematic` and from the report of
-`signoff run signoff/dccii.toml`; see section 8.
+docs/rows.md holds every binding row, and the project's own binding rows, at the nine points on the
+schematic and after extraction. After extraction the least margins are: beta 0.9525 at ff 125 C
+1.98 V (0.3 % inside 0.95, the thinnest row), alpha_n 0.981 at ss -40 C 1.62 V (1.1 %), idd 345 uA
+at ff 125 C 1.98 V (13.9 %), Rx 71.4 ohm at ss -40 C 1.62 V (28.6 %); bandwidth is 230 MHz or more
+and PSRR 62.9 dB or more. Beta's loss is split about evenly between node b (M6, near the edge of
+saturation at ss -40 C where b sits at 0.17 V, lets I6 move with y) and M4's drain voltage moving
+with the x current; both are for the sizing step.
+
+Stretch rows (`signoff run`): Rz met, vos_p and vos_n met (sigma 2.3 and 2.2 mV), area 5,936 um2 met;
+alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.907 to 1.083 and 0.892 to 1.080): the z-path
+mirrors are not yet sized for mismatch (design review DR6, the sizing step).
+
+## 8. Stability, class AB and power-up (the second review of the plan)
+
+Stability. AC rows say nothing about a loop that oscillates. studies/xstep.sp, and the own rows
+ring_p and ring_n of benches/xstep.sp, step 10 uA into each x port carrying the rated 0.2 pF of user
+wiring and read the peak-to-peak of Vx 120 to 200 ns later. The first sizing of E (long, wide
+followers M4, M15: about 1.9 pF of gate at each x node) oscillated at every corner: 302 and 284 mV
+peak-to-peak (tests/cases/dccii_unstable.spice, test_benches.py::test_xstep_reports_an_oscillating_port),
+and even with 1 fF on x once a step disturbed it. The SSF loop has its poles at dn and at x, and
+stays damped when gm12 Cx < gm4 Cd / 2 roughly; so the followers were made short and small
+(5 um x 1 um, 8 fingers) and dn, dp got the 0.2 pF gate capacitors M38, M39. Now ring_p and ring_n
+read at most 0.1 uV at the nine points, on the schematic and after extraction. The port is rated for
+0.2 pF: with 0.5 pF it still rings (8 to 10 mV peak-to-peak at ff 125 C 120 ns after the step, a
+study run of studies/xstep.sp with CL = 0.5p).
+
+Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
+current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
+class AB (M12 takes any current): 0.3 to 2.3 % at xp, up to 7.2 % at xn at ss -40 C. Pulling is
+class A: once M12 is off, M2 holds Vx but its current does not reach z, so Iz clips at M12's
+quiescent current: 14 % error at tt, 32 % at ss -40 C, under 1 % at ff 125 C where that current is
+largest. Sensing M2's current with a P diode in its drain was tried (devices M44 to M49 in a trial
+netlist): at ss -40 C 1.62 V the diode leaves M14 77 mV of Vds and it carries 3.8 uA of the 40 uA, so
+the pull error stayed at 28 %; the trial was not kept. This stays open.
+
+Power-up. Section 5: the own row iy_ramp (rampup bench, with the kit's deep n-well to substrate
+diode added) limits the current into y while the supply ramps with y held at 0.9 V.
+
+## 9. Layout
+
+tubas/layout/ draws the conveyor from the rendered netlist (`make layout`): rows of devices by well
+(vdd n-wells, the y n-well with M3, M4, M15, the deep n-well tub of M1 with its ring tied to y, the
+substrate rows), met2 stubs, one met3 track per net and met2 trunks. `signoff run`: DRC clean in the
+kit's KLayout deck and Magic's full rules, LVS matched (33 devices, 7 ports), 63.8 um x 93.1 um =
+5,936 um2. Common centroid, dummies and the guard rings are the next layout step.

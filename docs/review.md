@@ -19,8 +19,8 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | DR11 | "meets every binding row before extraction" went stale | — | once sizing lands, `make test` calls `signoff sim ... --schematic` for each bench (pending row unbuilt:sizing:schematic_rows) |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
 | DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, M2, M14) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
-| R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 1.5 to 5.4 Mohm after extraction, gain Rz/(Rz + 40 kohm) at least 0.974 | conveyor fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
-| R2-2 | no check drives a signal current: class AB untested | studies/classab.sp, run as in docs/design.md section 8 | still open: Iz clips at M12's quiescent current when a port is pulled (docs/design.md section 8) |
-| R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | tub plan: the deep n-well's ring is tied to y too (docs/design.md section 5); layout draws it so | fixed in the plan and layout; a ramp bench with the kit's well diodes is not built |
-| R2-4 | nothing checks the x-port loops' stability | studies/xstep.sp, run as in docs/design.md section 8: a 10 uA step with 0.2 pF and 1 pF on xp | found unstable and fixed (M38, M39); the port is stated for 0.2 pF; an own check on the extracted netlist at nine points is not built |
-| R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2) | fixed |
+| R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.95 to 3.3 Mohm after extraction (stretch row rz of `signoff run`), so Rz/(Rz + 40 kohm) is at least 0.96 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
+| R2-2 | no check drives a signal current: class AB untested | benches/classab.sp, stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run` | still open: pulling 40 uA, Iz clips at M12's quiescent current (32 % error at ss -40 C); printed as missed stretch rows in every run |
+| R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 0.9 to 23 uA after extraction now |
+| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at the nine points after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 0.1 uV at most now |
+| R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (644 to 1615 ohm) | fixed |
