@@ -6,10 +6,12 @@ paper, moved to one 1.8 V supply with the signal ground at 0.9 V; with it come t
 first-order all-pass filter, a bias cell and hand-over views (symbol, LEF, Verilog-A model,
 datasheet). The next release sizes the FDCCII and its biquad.
 
-The specification is signoff/dccii.limits.toml (locked). What is not met or not built yet is listed
+The conveyor (cell `dccii`, ports `y xp xn z ibias vdd vss`) takes its bias current into ibias
+(about 4.7 uA at 27 C from a PTAT reference), and each x port is rated for 0.2 pF of load. The
+specification is signoff/dccii.limits.toml (locked). What is not met or not built yet is listed
 in signoff/pending, one row each; CI prints it. docs/design.md is the design record (topology
 study at nine corner points, device map, tubs, derived targets); docs/review.md maps the design
-review's findings to tests and runs.
+review's findings to tests and runs; docs/rows.md gives every binding row at the nine corner points.
 
 ## Two commands
 
