@@ -309,8 +309,11 @@ def from_tables(fets: dict[str, Fet], op: dict[str, dict[str, float]], corner: s
     """(a): every device with the gm/ID tables' parameters at its ID/W, Vds and Vsb.
 
     Vds and Vsb are held within the tables' grid (Vds from 0.05 V, Vsb 0 to 0.9 V). A device longer
-    than the tables (the gate capacitors M38, M39, 5 um) is used only as a capacitor: its gate
-    capacitance is the table's at 2 um and its Vgs, scaled with L.
+    than the tables' 2 um is read as the 2 um device of the same W/L (long-channel scaling): the
+    same current and gm, gds times 2 um / L (the Early voltage grows with L), gate capacitance
+    times (L / 2 um)^2 (its area over the stand-in's), drain capacitance times L / 2 um (its width
+    over the stand-in's). A device with no drain current (the gate capacitors M38, M39) is used
+    only as a capacitor, at its Vgs.
     """
     tables = tables if tables is not None else {}
     out = {}
@@ -321,15 +324,19 @@ def from_tables(fets: dict[str, Fet], op: dict[str, dict[str, float]], corner: s
         v = op[name]
         vds = float(np.clip(abs(v["vds"]), tab.vds[0], tab.vds[-1]))
         vsb = float(np.clip(-v["vbs"], tab.vsb[0], tab.vsb[-1]))
-        width = t.width
-        if t.l > tab.l[-1] + 1e-9:
-            q = tab.at_vgs(min(abs(v["vgs"]), float(tab.vgs[-1])), float(tab.l[-1]), vds, vsb)
-            scale = t.l / float(tab.l[-1])
+        l_max = float(tab.l[-1])
+        stretch = max(t.l / l_max, 1.0)  # 1 within the tables
+        width = t.width / stretch  # the stand-in's width at min(L, 2 um)
+        l = min(t.l, l_max)
+        if t.d == t.s:  # a gate capacitor: drain, source (and bulk) on one node
+            q = tab.at_vgs(min(abs(v["vgs"]), float(tab.vgs[-1])), l, vds, vsb)
             out[name] = replace(t, id=abs(v["id"]), vgs=abs(v["vgs"]), vds=abs(v["vds"]),
-                                cgg=q["cggw"] * width * scale, cgd=0.0, cdd=0.0)
+                                cgg=q["cggw"] * width * stretch ** 2, cgd=0.0, cdd=0.0)
             continue
-        q = tab.at_density(abs(v["id"]) / width, t.l, vds, vsb)
-        out[name] = replace(t, id=abs(v["id"]), gm=q["gmw"] * width, gds=q["gdsw"] * width,
-                            gmb=q["gmbw"] * width, vds=abs(v["vds"]), vsb=vsb, vgs=q["vgs"],
-                            cgg=q["cggw"] * width, cgd=q["cgdw"] * width, cdd=q["cddw"] * width)
+        q = tab.at_density(abs(v["id"]) / width, l, vds, vsb)
+        out[name] = replace(t, id=abs(v["id"]), gm=q["gmw"] * width,
+                            gds=q["gdsw"] * width / stretch, gmb=q["gmbw"] * width,
+                            vds=abs(v["vds"]), vsb=vsb, vgs=q["vgs"],
+                            cgg=q["cggw"] * width * stretch ** 2,
+                            cgd=q["cgdw"] * width * stretch, cdd=q["cddw"] * width * stretch)
     return out
