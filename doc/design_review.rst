@@ -7,7 +7,7 @@ run behind each line, and docs/design.md gives the figures with their runs.
 
 1. **Rz against R3 in the all-pass filter.** Held for the plan: a 50 kohm Rz beside R3 = 40 kohm
    would leave the filter about half its gain, and both filter rows read only phase. The conveyor's
-   z port is now cascoded on both sides (0.95 to 3.3 Mohm after extraction), so the gain loss is
+   z port is now cascoded on both sides (0.99 to 3.6 Mohm after extraction), so the gain loss is
    under 4 %. The filter is not built; its pending row now names a gain-magnitude check.
 
 2. **No signal current drives a port.** Held: every row is small-signal. A DC push and pull of

@@ -63,15 +63,15 @@ z stage):
 | C | ff_hot | 1.62 | 7.44 | 218 | -2.8 | 51 | 1874 | 51 | 0.985 | 0.971 | 887 | 633 | 107 | 0.05 | 2.03 | M9 -134 |
 | C | ff_hot | 1.8 | 7.46 | 227 | -2.7 | 50 | 1939 | 50 | 0.985 | 0.984 | 910 | 655 | 111 | 0.06 | 3.80 | M9 35 |
 | C | ff_hot | 1.98 | 7.49 | 233 | -2.6 | 49 | 1990 | 49 | 0.985 | 0.994 | 925 | 666 | 113 | 0.07 | 5.35 | M9 211 |
-| dccii | tt | 1.62 | 4.75 | 204 | 5.9 | 59 | 799 | 59 | 0.996 | 0.987 | 424 | 403 | 2344 | -0.00 | -0.51 | M9 101 |
-| dccii | tt | 1.8 | 4.77 | 212 | 6.0 | 57 | 849 | 57 | 0.996 | 0.991 | 437 | 419 | 2567 | -0.00 | -0.25 | M18 122 |
-| dccii | tt | 1.98 | 4.78 | 219 | 6.1 | 56 | 899 | 56 | 0.996 | 0.994 | 447 | 432 | 2559 | -0.00 | -0.04 | M18 125 |
-| dccii | ss_cold | 1.62 | 3.21 | 133 | 10.6 | 70 | 605 | 70 | 0.995 | 0.981 | 367 | 334 | 2833 | -0.01 | -0.84 | M18 82 |
-| dccii | ss_cold | 1.8 | 3.23 | 140 | 10.7 | 66 | 649 | 66 | 0.995 | 0.986 | 379 | 346 | 2945 | -0.01 | -0.50 | M18 84 |
-| dccii | ss_cold | 1.98 | 3.24 | 147 | 10.8 | 63 | 698 | 63 | 0.996 | 0.991 | 394 | 362 | 2850 | -0.01 | -0.20 | M6 85 |
-| dccii | ff_hot | 1.62 | 7.46 | 328 | 0.0 | 61 | 1308 | 61 | 0.995 | 0.987 | 476 | 471 | 1405 | -0.00 | -0.39 | M27 68 |
-| dccii | ff_hot | 1.8 | 7.47 | 337 | 0.2 | 60 | 1351 | 60 | 0.995 | 0.993 | 488 | 484 | 1754 | -0.00 | -0.09 | M4 162 |
-| dccii | ff_hot | 1.98 | 7.49 | 345 | 0.3 | 59 | 1390 | 59 | 0.996 | 0.996 | 500 | 498 | 1797 | -0.00 | 0.09 | M4 159 |
+| dccii | tt | 1.62 | 4.75 | 201 | 5.1 | 55 | 785 | 55 | 0.997 | 0.989 | 414 | 393 | 2424 | -0.00 | -0.50 | M9 102 |
+| dccii | tt | 1.8 | 4.77 | 207 | 5.2 | 54 | 825 | 54 | 0.997 | 0.993 | 425 | 405 | 2667 | -0.00 | -0.25 | M18 125 |
+| dccii | tt | 1.98 | 4.78 | 213 | 5.3 | 52 | 865 | 52 | 0.997 | 0.996 | 435 | 417 | 2681 | -0.00 | -0.04 | M18 128 |
+| dccii | ss_cold | 1.62 | 3.21 | 132 | 9.2 | 65 | 606 | 65 | 0.997 | 0.982 | 357 | 327 | 2880 | -0.01 | -0.84 | M6 80 |
+| dccii | ss_cold | 1.8 | 3.23 | 137 | 9.3 | 62 | 642 | 62 | 0.997 | 0.988 | 366 | 337 | 3033 | -0.01 | -0.50 | M6 80 |
+| dccii | ss_cold | 1.98 | 3.24 | 142 | 9.4 | 60 | 682 | 60 | 0.997 | 0.993 | 380 | 349 | 2974 | -0.00 | -0.20 | M6 80 |
+| dccii | ff_hot | 1.62 | 7.46 | 323 | -0.0 | 57 | 1285 | 57 | 0.996 | 0.989 | 463 | 457 | 1484 | -0.00 | -0.38 | M27 69 |
+| dccii | ff_hot | 1.8 | 7.48 | 329 | 0.1 | 57 | 1321 | 57 | 0.997 | 0.994 | 475 | 470 | 1827 | -0.00 | -0.09 | M4 164 |
+| dccii | ff_hot | 1.98 | 7.50 | 336 | 0.2 | 56 | 1354 | 56 | 0.997 | 0.997 | 483 | 479 | 1879 | -0.00 | 0.10 | M4 162 |
 
 Saturation margin |Vds| - Vdsat of every device, least over the nine points (the node-window check:
 a negative margin is a device that has left saturation, and where):
@@ -79,7 +79,7 @@ a negative margin is a device that has left saturation, and where):
 - A: M9 -134 (ff_hot 1.62), M10 -101 (ff_hot 1.62), M13 -101 (ff_hot 1.62), M7 44 (ss_cold 1.62), M16 44 (ss_cold 1.62), M4 95 (ff_hot 1.98), M15 95 (ff_hot 1.98), M6 113 (ss_cold 1.98), M2 315 (ff_hot 1.62), M14 315 (ff_hot 1.62), M11 502 (ff_hot 1.62), M17 502 (ff_hot 1.62), M25 598 (ss_cold 1.62), M12 660 (ff_hot 1.98), M19 660 (ff_hot 1.98)
 - B: M9 -134 (ff_hot 1.62), M26 -45 (ss_cold 1.62), M6 114 (ss_cold 1.98), M4 224 (ff_hot 1.98), M15 224 (ff_hot 1.98), M7 271 (ff_hot 1.62), M16 271 (ff_hot 1.62), M18 445 (ff_hot 1.62), M25 598 (ss_cold 1.62), M2 638 (ff_hot 1.62), M14 638 (ff_hot 1.62), M24 700 (ff_hot 1.98), M12 749 (ff_hot 1.98), M19 749 (ff_hot 1.98), M20 753 (ff_hot 1.98)
 - C: M9 -134 (ff_hot 1.62), M26 -73 (ss_cold 1.62), M6 114 (ss_cold 1.98), M4 230 (ss_cold 1.98), M15 230 (ss_cold 1.98), M7 284 (ff_hot 1.62), M16 284 (ff_hot 1.62), M10 298 (ff_hot 1.62), M13 298 (ff_hot 1.62), M18 425 (ff_hot 1.62), M25 598 (ss_cold 1.62), M2 638 (ff_hot 1.62), M14 638 (ff_hot 1.62), M24 706 (ff_hot 1.62), M12 755 (ff_hot 1.98), M19 755 (ff_hot 1.98), M20 760 (ff_hot 1.98)
-- dccii: M27 68 (ff_hot 1.62), M18 82 (ss_cold 1.62), M6 85 (ss_cold 1.98), M21 88 (ss_cold 1.98), M9 90 (ss_cold 1.62), M26 90 (ff_hot 1.62), M24 120 (ss_cold 1.62), M20 126 (ss_cold 1.62), M12 126 (ss_cold 1.62), M19 126 (ss_cold 1.62), M4 159 (ff_hot 1.98), M15 159 (ff_hot 1.98), M28 327 (ff_hot 1.62), M33 336 (ff_hot 1.98), M31 337 (ff_hot 1.98), M32 337 (ff_hot 1.98), M7 337 (ff_hot 1.62), M16 337 (ff_hot 1.62), M35 390 (ff_hot 1.62), M10 497 (ff_hot 1.62), M13 497 (ff_hot 1.62), M37 576 (ss_cold 1.62), M2 659 (ff_hot 1.62), M14 659 (ff_hot 1.62), M25 772 (ss_cold 1.62)
+- dccii: M27 69 (ff_hot 1.62), M6 80 (ss_cold 1.98), M18 83 (ss_cold 1.62), M21 90 (ss_cold 1.98), M9 91 (ss_cold 1.62), M26 98 (ff_hot 1.62), M24 120 (ss_cold 1.62), M20 125 (ss_cold 1.62), M12 125 (ss_cold 1.62), M19 125 (ss_cold 1.62), M4 162 (ff_hot 1.98), M15 162 (ff_hot 1.98), M28 325 (ff_hot 1.62), M7 328 (ff_hot 1.62), M16 328 (ff_hot 1.62), M33 343 (ff_hot 1.98), M31 343 (ff_hot 1.98), M32 343 (ff_hot 1.98), M35 396 (ff_hot 1.62), M10 499 (ff_hot 1.62), M13 499 (ff_hot 1.62), M37 573 (ss_cold 1.62), M2 659 (ff_hot 1.62), M14 659 (ff_hot 1.62), M25 770 (ss_cold 1.62)
 
 What the table shows:
 - A: Rx is 1.9 to 4.2 kohm at ss -40 C and at tt 1.62 V, the plain-follower value; it meets 100 ohm
@@ -93,9 +93,9 @@ What the table shows:
   and P mirror see other drain voltages than M12, and a single N cascode gated from a is in triode
   at 1.62 V.
 - E: every sense device and its copy see the same drain voltage by construction, so the copy error
-  is within 0.9 % at all nine points; Rx is 56 to 70 ohm, alpha_p 0.995 to 0.996, alpha_n 0.981 to
-  0.996, bandwidth 334 MHz or more, Rz 1.4 to 2.9 Mohm, idd at most 345 uA with the bias model, and
-  every device keeps at least 68 mV of saturation margin.
+  is within 0.9 % at all nine points; Rx is 52 to 65 ohm, alpha_p 0.996 to 0.997, alpha_n 0.982 to
+  0.997, bandwidth 327 MHz or more, Rz 1.5 to 3.0 Mohm, idd at most 336 uA with the bias model, and
+  every device keeps at least 69 mV of saturation margin.
 
 E is chosen: it is the only candidate that meets every row the study measures at all nine points,
 and its margins are set by construction (KCL and matched drain voltages), not by a balance of
@@ -162,9 +162,9 @@ the plan pointed out that such a bound would make the design weaker so that a fa
 which the project's rules forbid; the bound is therefore not written and M12 is sized on
 performance. The fault is caught anyway, because M12's quiescent current is fixed by KCL, so a
 tenth of the width raises its gate by the extra Vgs it needs and cuts the loop gain: Rxn at W/10 is
-605 to 1390 ohm in `make topology`, and 644 to 1615 ohm after extraction in the fault run of
+606 to 1354 ohm in `make topology`, and 646 to 1567 ohm after extraction in the fault run of
 `signoff run` (fault xn_feedback_tenth). The opened feedback wire (faults feedback_wire_open_lvs and
-_rx) fails LVS (22 nets against 21) and gives Rxn of 22 to 130 kohm.
+_rx) fails LVS (22 nets against 21) and gives Rxn of 25 to 142 kohm.
 
 ## 4. Bias law (design review DR1)
 
@@ -180,9 +180,9 @@ pole returned to vdd). Its output current into ibias (column "Ibias" of the tabl
 | ff 125 C, res low | 7.46 uA | 7.47 uA | 7.49 uA |
 
 That is 0.67x to 1.57x of tt. The conveyor's branch currents scale with it, so the supply current
-peaks at ff 125 C 1.98 V: 345 uA with the model's own three branches, against the 400 uA row. A PTAT
+peaks at ff 125 C 1.98 V: 336 uA with the model's own three branches, against the 400 uA row. A PTAT
 current keeps the weak-inversion gm of the followers nearly constant over temperature, which is why
-Rx moves only from 56 to 70 ohm.
+Rx moves only from 52 to 65 ohm.
 
 ## 5. Tubs (design review DR13)
 
@@ -201,29 +201,30 @@ at vdd in a p-well at y is a diode from y into the supply while the supply is do
 rampup bench measured 2.2 mA into y at tt and 9.2 mA at ss -40 C at the start of the ramp
 (`signoff sim signoff/dccii.toml rampup --schematic`, before the change). M2 and M14 now sit in the
 substrate; their threshold rises with Vsb = 0.9 V, which only makes the class-AB partner quieter at
-rest. The own row iy_ramp now reads 0.9 to 23 uA (docs/rows.md).
+rest. The own row iy_ramp now reads 1.1 to 23 uA after extraction (docs/rows.md).
 
 ## 6. Derived targets (design review DR12)
 
 | target | why | E |
 |---|---|---|
-| Rz at least 50 kohm | alpha >= 0.97 into 1 kohm needs 32 kohm with a perfect mirror | 0.95 to 3.3 Mohm after extraction (`signoff run`, stretch row rz) |
-| Rz for the all-pass filter's gain | R3 = 40 kohm stands in parallel with Rz: gain Rz / (Rz + R3); 0.95 needs about 760 kohm | gain 0.96 or more at 0.95 Mohm |
-| copy-gain error within 1 % | alpha's window is -3 % / +2 % | -0.86 % to +0.09 % (columns copy_p, copy_n) |
+| Rz at least 50 kohm | alpha >= 0.97 into 1 kohm needs 32 kohm with a perfect mirror | 0.99 to 3.6 Mohm after extraction (`signoff run`, stretch row rz) |
+| Rz for the all-pass filter's gain | R3 = 40 kohm stands in parallel with Rz: gain Rz / (Rz + R3); 0.95 needs about 760 kohm | gain 0.96 or more at 0.99 Mohm |
+| copy-gain error within 1 % | alpha's window is -3 % / +2 % | -0.84 % to +0.10 % (columns copy_p, copy_n) |
 | each copy's reference drain near the copy's drain | copy error from Vds | all sense devices at their cascodes' source voltage |
 
 ## 7. Rows
 
 docs/rows.md holds every binding row, and the project's own binding rows, at the nine points on the
-schematic and after extraction. After extraction the least margins are: beta 0.9525 at ff 125 C
-1.98 V (0.3 % inside 0.95, the thinnest row), alpha_n 0.981 at ss -40 C 1.62 V (1.1 %), idd 345 uA
-at ff 125 C 1.98 V (13.9 %), Rx 71.4 ohm at ss -40 C 1.62 V (28.6 %); bandwidth is 230 MHz or more
-and PSRR 62.9 dB or more. Beta's loss is split about evenly between node b (M6, near the edge of
-saturation at ss -40 C where b sits at 0.17 V, lets I6 move with y) and M4's drain voltage moving
-with the x current; both are for the sizing step.
+schematic and after extraction. After extraction the least margins are: beta 0.9563 at ff 125 C
+1.98 V (0.7 % inside 0.95, the thinnest row), alpha_n 0.982 at ss -40 C 1.62 V (1.3 %), idd 336 uA
+at ff 125 C 1.98 V (16 %), Rx 66.6 ohm at ss -40 C 1.62 V (33 %); bandwidth is 222 MHz or more and
+PSRR 64.4 dB or more. Beta's loss is split between node b (M6, near the edge of saturation at
+ss -40 C where b sits at 0.17 V, lets I6 move with y; the bias mirrors are 4 um long for that, which
+raised beta at ss -40 C 1.62 V from 0.953 to 0.957 on the schematic), M4's drain voltage moving with
+the x current, and Rx against the 10 kohm load; the rest is for the sizing step.
 
-Stretch rows (`signoff run`): Rz met, vos_p and vos_n met (sigma 2.3 and 2.2 mV), area 5,936 um2 met;
-alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.907 to 1.083 and 0.892 to 1.080): the z-path
+Stretch rows (`signoff run`): Rz met, vos_p and vos_n met (sigma 2.0 and 2.0 mV), area 7,007 um2 met;
+alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.910 to 1.072 and 0.890 to 1.118): the z-path
 mirrors are not yet sized for mismatch (design review DR6, the sizing step).
 
 ## 8. Stability, class AB and power-up (the second review of the plan)
@@ -236,15 +237,15 @@ peak-to-peak (tests/cases/dccii_unstable.spice, test_benches.py::test_xstep_repo
 and even with 1 fF on x once a step disturbed it. The SSF loop has its poles at dn and at x, and
 stays damped when gm12 Cx < gm4 Cd / 2 roughly; so the followers were made short and small
 (5 um x 1 um, 8 fingers) and dn, dp got the 0.2 pF gate capacitors M38, M39. Now ring_p and ring_n
-read at most 0.1 uV at the nine points, on the schematic and after extraction. The port is rated for
+read at most 0.3 uV at the nine points, on the schematic and after extraction. The port is rated for
 0.2 pF: with 0.5 pF it still rings (8 to 10 mV peak-to-peak at ff 125 C 120 ns after the step, a
 study run of studies/xstep.sp with CL = 0.5p).
 
 Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
 current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
-class AB (M12 takes any current): 0.3 to 2.3 % at xp, up to 7.2 % at xn at ss -40 C. Pulling is
+class AB (M12 takes any current): 0.2 to 2.0 % at xp, up to 7.4 % at xn at ss -40 C. Pulling is
 class A: once M12 is off, M2 holds Vx but its current does not reach z, so Iz clips at M12's
-quiescent current: 14 % error at tt, 32 % at ss -40 C, under 1 % at ff 125 C where that current is
+quiescent current: about 14 % error at tt, 32 % at ss -40 C, under 1 % at ff 125 C where that current is
 largest. Sensing M2's current with a P diode in its drain was tried (devices M44 to M49 in a trial
 netlist): at ss -40 C 1.62 V the diode leaves M14 77 mV of Vds and it carries 3.8 uA of the 40 uA, so
 the pull error stayed at 28 %; the trial was not kept. This stays open.
@@ -257,5 +258,5 @@ diode added) limits the current into y while the supply ramps with y held at 0.9
 tubas/layout/ draws the conveyor from the rendered netlist (`make layout`): rows of devices by well
 (vdd n-wells, the y n-well with M3, M4, M15, the deep n-well tub of M1 with its ring tied to y, the
 substrate rows), met2 stubs, one met3 track per net and met2 trunks. `signoff run`: DRC clean in the
-kit's KLayout deck and Magic's full rules, LVS matched (33 devices, 7 ports), 63.8 um x 93.1 um =
-5,936 um2. Common centroid, dummies and the guard rings are the next layout step.
+kit's KLayout deck and Magic's full rules, LVS matched (33 devices, 7 ports), 63.8 um x 109.8 um =
+7,007 um2. Common centroid, dummies and the guard rings are the next layout step.

@@ -8,7 +8,7 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 |---|---|---|---|
 | DR1 | the bias law moves every branch current; sizing never saw it | benches/bias_model.sp (real pnp_05v5 and res_xhigh_po, ideal amplifier only) in every conveyor bench and in `make topology`; bias current at the nine points in docs/design.md section 4; test test_benches.py::test_bias_model_sources_its_current; the idd row of `signoff run` counts the model's three branches | covered; the real bias cell (within 5 % of the model) is a later step |
 | DR2 | the study's model header was not signoff's | tubas/header.py builds each corner from the continuous parameter files (res and cap corner included); test test_header.py | the comparison with one `signoff sim` deck and with the kit's section is issue step 2 of the gm/ID work |
-| DR3 | the named xn feedback fault may not be catchable | `make topology` column "Rxn at M12 W/10" (443 to 923 ohm at the nine points); [[fault]] xn_feedback_tenth in `signoff run` | covered; the gm/ID bound was not written (R2-5) |
+| DR3 | the named xn feedback fault may not be catchable | `make topology` column "Rxn at M12 W/10" (606 to 1354 ohm at the nine points); [[fault]] xn_feedback_tenth in `signoff run` | covered; the gm/ID bound was not written (R2-5) |
 | DR4 | Rx and supply bind at ff 125 C too | `make topology` at the nine points: saturation margin of every device, Rx and idd at ff 125 C 1.98 V | covered |
 | DR5 | wide pending rows hid regressions; unbuilt rows never read | signoff/pending item by item; `make release` refuses any row: test test_release.py | covered |
 | DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples) | measured and missed (docs/design.md section 7); mirror sizing for mismatch is the sizing step |
@@ -18,9 +18,9 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | DR10 | the study's cost | — | the Optuna step |
 | DR11 | "meets every binding row before extraction" went stale | — | once sizing lands, `make test` calls `signoff sim ... --schematic` for each bench (pending row unbuilt:sizing:schematic_rows) |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
-| DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, M2, M14) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
-| R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.95 to 3.3 Mohm after extraction (stretch row rz of `signoff run`), so Rz/(Rz + 40 kohm) is at least 0.96 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
+| DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, ring tied to y) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
+| R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.99 to 3.6 Mohm after extraction (stretch row rz of `signoff run`), so Rz/(Rz + 40 kohm) is at least 0.96 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
 | R2-2 | no check drives a signal current: class AB untested | benches/classab.sp, stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run` | still open: pulling 40 uA, Iz clips at M12's quiescent current (32 % error at ss -40 C); printed as missed stretch rows in every run |
-| R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 0.9 to 23 uA after extraction now |
-| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at the nine points after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 0.1 uV at most now |
-| R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (644 to 1615 ohm) | fixed |
+| R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 1.1 to 23 uA after extraction now |
+| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at the nine points after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 0.3 uV at most now |
+| R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (646 to 1567 ohm) | fixed |
