@@ -47,8 +47,19 @@ OP_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "cg
 TABLE_KEYS = ("idw", "gmw", "gdsw", "gmbw", "cggw", "cgdw", "cddw", "vth", "vdsat")
 
 
-def lengths(flavour: str) -> tuple[float, ...]:
-    return tuple(l for l in L_ALL if l >= L_MIN[flavour] - 1e-9)
+@dataclass(frozen=True)
+class Grid:
+    """The sweep's axes; the full tables use the defaults, a test a few points."""
+    l: tuple[float, ...] = L_ALL
+    vds: tuple[float, ...] = VDS
+    vsb: tuple[float, ...] = VSB
+
+    def lengths(self, flavour: str) -> tuple[float, ...]:
+        return tuple(l for l in self.l if l >= L_MIN[flavour] - 1e-9)
+
+
+FULL = Grid()
+NVGS = int(round(VGS_MAX / VGS_STEP)) + 1
 
 
 def is_p(flavour: str) -> bool:
@@ -60,21 +71,21 @@ def instance(flavour: str, il: int, ib: int) -> str:
     return f"m.xl{il}b{ib}.msky130_fd_pr__{flavour}"
 
 
-def sweep_body(flavour: str) -> str:
+def sweep_body(flavour: str, grid: Grid = FULL) -> str:
     """The deck after the header: sources, one device per (L, Vsb), and one DC sweep per Vds."""
     sign = -1.0 if is_p(flavour) else 1.0  # P: gate and drain below the source, bulk above it
-    lines = ["Vg g 0 0", f"Vd d 0 {sign * VDS[0]:g}"]
-    for ib, vsb in enumerate(VSB):
+    lines = ["Vg g 0 0", f"Vd d 0 {sign * grid.vds[0]:g}"]
+    for ib, vsb in enumerate(grid.vsb):
         lines.append(f"Vb{ib} b{ib} 0 {-sign * vsb:g}")
-    for il, l in enumerate(lengths(flavour)):
-        for ib in range(len(VSB)):
+    for il, l in enumerate(grid.lengths(flavour)):
+        for ib in range(len(grid.vsb)):
             lines.append(f"Xl{il}b{ib} d g 0 b{ib} sky130_fd_pr__{flavour} w={W_UM:g} l={l:g}")
     lines += [".control", "set num_threads=1"]
-    for il in range(len(lengths(flavour))):
-        for ib in range(len(VSB)):
+    for il in range(len(grid.lengths(flavour))):
+        for ib in range(len(grid.vsb)):
             name = instance(flavour, il, ib)
             lines.append("save " + " ".join(f"@{name}[{p}]" for p in OP_PARAMS))
-    for k, vds in enumerate(VDS):
+    for k, vds in enumerate(grid.vds):
         lines += [f"alter vd dc={sign * vds:g}",
                   f"dc vg 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g}",
                   f"write dc{k}.raw"]
@@ -82,12 +93,12 @@ def sweep_body(flavour: str) -> str:
     return "\n".join(lines)
 
 
-def read_sweeps(folder: Path, flavour: str) -> dict[str, np.ndarray]:
+def read_sweeps(folder: Path, flavour: str, grid: Grid = FULL) -> dict[str, np.ndarray]:
     """The raw files of one run as per-width arrays over (L, Vds, Vsb, Vgs)."""
-    ls = lengths(flavour)
-    nvgs = int(round(VGS_MAX / VGS_STEP)) + 1
-    out = {k: np.zeros((len(ls), len(VDS), len(VSB), nvgs)) for k in TABLE_KEYS}
-    for k in range(len(VDS)):
+    ls = grid.lengths(flavour)
+    nvgs = NVGS
+    out = {k: np.zeros((len(ls), len(grid.vds), len(grid.vsb), nvgs)) for k in TABLE_KEYS}
+    for k in range(len(grid.vds)):
         raw = RawRead(str(folder / f"dc{k}.raw"), verbose=False)
         names = {n.lower(): n for n in raw.get_trace_names()}
 
@@ -103,7 +114,7 @@ def read_sweeps(folder: Path, flavour: str) -> dict[str, np.ndarray]:
             return wave
 
         for il in range(len(ls)):
-            for ib in range(len(VSB)):
+            for ib in range(len(grid.vsb)):
                 t = {p: trace(il, ib, p) for p in OP_PARAMS}
                 s = (il, k, ib)
                 out["idw"][s] = np.abs(t["id"]) / W_UM
@@ -118,21 +129,22 @@ def read_sweeps(folder: Path, flavour: str) -> dict[str, np.ndarray]:
     return out
 
 
-def run_sweep(corner: str, flavour: str, out: Path = OUT, kit: str = KIT) -> Path:
+def run_sweep(corner: str, flavour: str, out: Path = OUT, kit: str = KIT,
+              grid: Grid = FULL) -> Path:
     """One flavour at one corner: run its deck in its own folder and write the table."""
     folder = out / "runs" / f"{corner}_{flavour}"
     for old in folder.glob("dc*.raw"):
         old.unlink()
     # the sweep's supply value does not enter the deck; the header's vdd is the nominal 1.8 V
     deck = write_deck(folder, f"gmid sweep of {flavour} at {corner}", CORNERS[corner], 1.8,
-                      sweep_body(flavour), kit=kit, options="")
+                      sweep_body(flavour, grid), kit=kit, options="")
     run_ngspice(deck)
-    arrays = read_sweeps(folder, flavour)
+    arrays = read_sweeps(folder, flavour, grid)
     table = out / corner / f"{flavour}.npz"
     table.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(table, l=np.array(lengths(flavour), dtype=np.float32),
-             vds=np.array(VDS, dtype=np.float32), vsb=np.array(VSB, dtype=np.float32),
-             vgs=np.arange(int(round(VGS_MAX / VGS_STEP)) + 1, dtype=np.float32) * VGS_STEP,
+    np.savez(table, l=np.array(grid.lengths(flavour), dtype=np.float32),
+             vds=np.array(grid.vds, dtype=np.float32), vsb=np.array(grid.vsb, dtype=np.float32),
+             vgs=np.arange(NVGS, dtype=np.float32) * VGS_STEP,
              temp=np.float32(CORNERS[corner].temp), w=np.float32(W_UM),
              **{k: v.astype(np.float32) for k, v in arrays.items()})
     return table
