@@ -10,7 +10,8 @@ Figures in sections 1 to 6 come from `make topology` (tubas/topology.py: one ngs
 candidate and corner point with the bench-side bias model of section 4, y at 0.9 V, z loaded by
 1 kohm, the x port not driven loaded by 10 kohm, currents into the terminals) unless a line names
 another run. The rows of the specification on the schematic and after extraction are in
-docs/rows.md (`make rows`, generated from signoff's own runs).
+docs/rows.md (`make rows`, generated from signoff's own runs); the equation-level port model and its
+comparison with ngspice (`make check-model`) are in docs/equations.md.
 
 ## 1. Why the paper's stage does not work at 1.8 V
 

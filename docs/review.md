@@ -7,11 +7,11 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | DR1 | the bias law moves every branch current; sizing never saw it | benches/bias_model.sp (real pnp_05v5 and res_xhigh_po, ideal amplifier only) in every conveyor bench and in `make topology`; bias current at the nine points in docs/design.md section 4; test test_benches.py::test_bias_model_sources_its_current; the idd row of `signoff run` counts the model's three branches | covered; the real bias cell (within 5 % of the model) is a later step |
-| DR2 | the study's model header was not signoff's | tubas/header.py builds each corner from the continuous parameter files (res and cap corner included); test test_header.py | the comparison with one `signoff sim` deck and with the kit's section is issue step 2 of the gm/ID work |
+| DR2 | the study's model header was not signoff's | tubas/header.py builds each corner from the continuous parameter files (res and cap corner included); tests test_header.py, test_header_deck.py (against the deck of one `signoff sim` run kept in tests/fixtures/, and against the kit's own tt section at one operating point, to 0.1 %) | covered |
 | DR3 | the named xn feedback fault may not be catchable | `make topology` column "Rxn at M12 W/10" (606 to 1354 ohm at the nine points); [[fault]] xn_feedback_tenth in `signoff run` | covered; the gm/ID bound was not written (R2-5) |
 | DR4 | Rx and supply bind at ff 125 C too | `make topology` at the nine points: saturation margin of every device, Rx and idd at ff 125 C 1.98 V | covered |
 | DR5 | wide pending rows hid regressions; unbuilt rows never read | signoff/pending item by item; `make release` refuses any row: test test_release.py | covered |
-| DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples) | measured and missed (docs/design.md section 7); mirror sizing for mismatch is the sizing step |
+| DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples); `tubas size --start` bounds the z-path mirrors' area from the kit's matching (docs/equations.md) | measured and missed (docs/design.md section 7); the mirror area that the bound asks for loads node dn so much that Rx reaches 0.9 to 2.3 kohm in the starting sizes: a conflict left to the sizing step |
 | DR7 | fp prediction with nominal values and no answer for a missing crossing | — | the all-pass filter step |
 | DR8 | the sign of Iz was not fixed | benches take currents into the terminals; test test_benches.py::test_swapped_z_sign_leaves_the_alpha_window (ideal conveyor with the z sign swapped fails alpha) | covered for the conveyor; the filter and the Verilog-A model come later |
 | DR9 | `make` reran the study and rewrote the committed sizes | `make` builds only from design/dccii.toml; fault patches edit the template's device line (tests/faults/xn_feedback_tenth.patch) | covered until the study lands; `make adopt` comes with it |
