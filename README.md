@@ -18,12 +18,15 @@ review's findings to tests and runs; docs/rows.md gives every binding row at the
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # builds the committed hand-sized conveyor (netlist, layout) and signs it off
-    make test     # builds, runs the tests and own checks, then `signoff run signoff/dccii.toml` whole
+    make test     # builds, runs check-model, the tests, then `signoff run signoff/dccii.toml` whole
 
 The sizing study (Optuna over ngspice) is a later step; until it lands, `make` builds and signs off
 the committed design in design/dccii.toml. Other targets: `make netlist`, `make layout`,
-`make topology` (the topology study of docs/design.md), `make signoff`, and `make release`, which
-refuses while signoff/pending holds a row.
+`make topology` (the topology study of docs/design.md), `make gmid` (gm/ID tables from the tool's
+own ngspice sweeps, about 20 s on 4 cores), `make check-model` (equation-level Rx, Ry, Rz against
+ngspice, docs/equations.md), `make size` (starting sizes into build/size/start.toml, never into
+design/), `make rows` (docs/rows.md), `make signoff`, and `make release`, which refuses while
+signoff/pending holds a row. `make test` takes about 2 minutes on 8 cores.
 
 ## Tools the project needs
 
