@@ -6,13 +6,13 @@ vcm = 0.9 V); the deck follows without its title line and with $ROOT resolved, a
 from __future__ import annotations
 
 import math
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from tubas.header import CORNERS, model_header, spiceinit
+from tubas.ngspice import bench_body, parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL = ROOT / "tests" / "cases" / "ideal_dccii.sp"
@@ -33,27 +33,6 @@ IDD_CELL = 200e-6
 TAU_LAG = 200e-6  # the supply current follows vdd through this lag
 RAMP, SETTLE = 1e-3, 100e-6
 
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
-
-
-def parse_figures(log: str, names: list[str]) -> dict[str, float]:
-    """The figures printed as 'name = number'; a missing, repeated or garbled figure raises."""
-    found: dict[str, float] = {}
-    for line in log.splitlines():
-        m = FIGURE_LINE.match(line)
-        if not m or m.group(1) not in names:
-            continue
-        name, text = m.group(1), m.group(2).strip()
-        value = float(text)  # ValueError on anything but one number
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {text}")
-        if name in found:
-            raise ValueError(f"{name} printed twice")
-        found[name] = value
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise ValueError(f"figures not printed: {missing}")
-    return found
 
 
 def run_deck(body: str, cell: Path, folder: Path) -> str:
@@ -72,8 +51,7 @@ def run_deck(body: str, cell: Path, folder: Path) -> str:
 
 def run_bench(bench: str, cell: Path, folder: Path) -> str:
     """A bench as signoff runs it: its title line dropped, $ROOT the project's folder."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    return run_deck(text.split("\n", 1)[1].replace("$ROOT", str(ROOT)), cell, folder)
+    return run_deck(bench_body(bench), cell, folder)
 
 
 def load(r_port: float, r_load: float) -> float:
