@@ -23,10 +23,12 @@ build/netlist/%.spice: templates/%.spice.j2 design/%.toml tubas/netlist.py $(VEN
 
 netlist: $(foreach c,$(CELLS),build/netlist/$(c).spice)
 
-build/gds/dccii.gds: build/netlist/dccii.spice $(wildcard tubas/layout/*.py) $(VENV)/.done
-	$(PY) -m tubas.layout.dccii build/netlist/dccii.spice $@
+# One run draws the layout and writes its LEF abstract from the same cell (lef/ holds the
+# committed copy, which signoff's rebuilt check compares with this one).
+build/gds/dccii.gds build/lef/dccii.lef &: build/netlist/dccii.spice $(wildcard tubas/layout/*.py) $(VENV)/.done
+	$(PY) -m tubas.layout.dccii build/netlist/dccii.spice build/gds/dccii.gds build/lef/dccii.lef
 
-layout: build/gds/dccii.gds
+layout: build/gds/dccii.gds build/lef/dccii.lef
 
 # The topology study of docs/design.md, section 2: four candidates at nine points.
 topology: netlist

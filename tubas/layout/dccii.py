@@ -1,7 +1,10 @@
 """Layout of the conveyor `dccii`, generated from its rendered netlist.
 
-    python -m tubas.layout.dccii build/netlist/dccii.spice build/gds/dccii.gds
+    python -m tubas.layout.dccii build/netlist/dccii.spice build/gds/dccii.gds [build/lef/dccii.lef]
 
+writes the GDS and, from the same drawn cell, its LEF abstract (tubas.layout.lef); with no LEF
+path the LEF goes to the lef folder beside the GDS's folder, so that every build that remakes
+the GDS (the faults' builds too) remakes the LEF with it.
 Sizes and connections come from the netlist, never from this file. The style is the simple
 one of a first layout: transistors in rows by well, each terminal taken by a vertical met2
 stub to a horizontal met3 track of its net that runs over its own row, and a vertical met2
@@ -23,6 +26,7 @@ import gdstk
 from tubas.layout.primitives import (BAR, STUB_END, STUB_PITCH, STUB_W, TAP_GAP, TAP_H,
                                      TRACK_PITCH, Canvas, Fet, Mos, Tub, deep_nwell_tub, grow, mos,
                                      mos_size, nwell, stub, tap_strip, track, via2)
+from tubas.layout.lef import write_lef
 from tubas.layout.rules import nm
 
 GROUND = "vss"            # the one net that taps the substrate
@@ -239,7 +243,8 @@ def route(cv: Canvas, plan: Plan, ports: list[str], skip: tuple[str, str]) -> No
             cv.pin("met2", (x - h, top - STUB_END, x + h, top + STUB_END), net)
 
 
-def build(netlist: Path, out: Path) -> gdstk.Library:
+def build(netlist: Path, out: Path, lef: Path | None = None) -> gdstk.Library:
+    """Draw the cell of `netlist` into the GDS `out`, and its LEF abstract into `lef` if given."""
     name, ports, fets = read_netlist(netlist)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(name)
@@ -249,14 +254,18 @@ def build(netlist: Path, out: Path) -> gdstk.Library:
     draw_stub(cv, plan, FEEDBACK_WIRE)  # the xn follower's feedback wire: dn to M12's gate
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
+    if lef is not None:
+        write_lef(cell, ports, lef, generator="tubas/layout/dccii.py")
     return lib
 
 
 def main(argv: list[str]) -> int:
     netlist, out = Path(argv[1]), Path(argv[2])
-    lib = build(netlist, out)
+    lef = Path(argv[3]) if len(argv) > 3 else out.parent.parent / "lef" / out.with_suffix(".lef").name
+    lib = build(netlist, out, lef)
     (x0, y0), (x1, y1) = lib.top_level()[0].bounding_box()
     print(f"wrote {out}: {x1 - x0:.2f} um x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"wrote {lef}")
     return 0
 
 
