@@ -260,4 +260,7 @@ tubas/layout/ draws the conveyor from the rendered netlist (`make layout`): rows
 (vdd n-wells, the y n-well with M3, M4, M15, the deep n-well tub of M1 with its ring tied to y, the
 substrate rows), met2 stubs, one met3 track per net and met2 trunks. `signoff run`: DRC clean in the
 kit's KLayout deck and Magic's full rules, LVS matched (33 devices, 7 ports), 63.8 um x 109.8 um =
-7,007 um2. Common centroid, dummies and the guard rings are the next layout step.
+7,007 um2. The same generator writes the LEF (lef/dccii.lef, committed, held to the built one by
+signoff's rebuilt check; signoff's lef check passes: 7 pins, all metal under a PIN or OBS), and
+symbols/dccii.sym is the xschem symbol in the port order. Common centroid, dummies and the guard
+rings are the next layout step.
