@@ -26,7 +26,7 @@ the committed design in design/dccii.toml. Other targets: `make netlist`, `make 
 own ngspice sweeps, about 20 s on 4 cores), `make check-model` (equation-level Rx, Ry, Rz against
 ngspice, docs/equations.md), `make size` (starting sizes into build/size/start.toml, never into
 design/), `make rows` (docs/rows.md), `make signoff`, and `make release`, which refuses while
-signoff/pending holds a row. `make test` takes about 2 minutes on 8 cores.
+signoff/pending holds a row. `make test` takes about 2 minutes on 8 cores (`bash .ci/run` on a fresh clone).
 
 ## Tools the project needs
 

@@ -121,7 +121,8 @@ Small-signal, with Zd the impedance at dn (M4's and M7's output resistances and 
 
 so Rx falls with the loop gain gm12 Zd, and the current that M2 and M4 take (their share of 1/Rx)
 is what keeps alpha below 1. M4's current does not help Rx much: gm4 Zd is about M4's intrinsic gain
-whatever its current (a study run with twice I7 moved Rx from 94 to 89 ohm at ss -40 C 1.62 V), so
+whatever its current (tubas/topology.py on a trial netlist with M7, M16 at 8 fingers, M4, M15 at 16 and M10, M13 at 24
+moved Rx from 94 to 89 ohm at ss -40 C 1.62 V), so
 Rx is set by gm12, i.e. by I10 - I7.
 
 z: Iz = Ixp - Ixn. M20, a copy of M19 with its cascode M33, sinks the xp current from z. M24, a
@@ -221,7 +222,8 @@ schematic and after extraction. After extraction the least margins are: beta 0.9
 at ff 125 C 1.98 V (16 %), Rx 66.6 ohm at ss -40 C 1.62 V (33 %); bandwidth is 222 MHz or more and
 PSRR 64.4 dB or more. Beta's loss is split between node b (M6, near the edge of saturation at
 ss -40 C where b sits at 0.17 V, lets I6 move with y; the bias mirrors are 4 um long for that, which
-raised beta at ss -40 C 1.62 V from 0.953 to 0.957 on the schematic), M4's drain voltage moving with
+raised beta at ss -40 C 1.62 V from 0.953 to 0.957 in `signoff sim signoff/dccii.toml vtransfer
+--schematic`), M4's drain voltage moving with
 the x current, and Rx against the 10 kohm load; the rest is for the sizing step.
 
 Stretch rows (`signoff run`): Rz met, vos_p and vos_n met (sigma 2.0 and 2.0 mV), area 7,007 um2 met;
