@@ -5,6 +5,9 @@
 {%- macro fet(name, d, g, s, b, flavour) -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev[name].w }} l={{ dev[name].l }} m={{ dev[name].m }}
 {%- endmacro %}
+{%- macro res(name, a, b, body, kind) -%}
+X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ kind }} w={{ dev[name].w }} l={{ dev[name].l }} m={{ dev[name].m }}
+{%- endmacro %}
 .subckt dccii y xp xn z ibias vdd vss
 * ---- bias: ibias enters an N diode; N sinks, P sources and the two cascode gates follow it
 * M5: N bias diode that receives ibias
@@ -42,8 +45,11 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 {{ fet("M7", "dn", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M12: N local-feedback device of the xn SSF; it carries the xn signal current
 {{ fet("M12", "cn", "dn", "vss", "vss", "nfet_01v8_lvt") }}
-* M38: P gate capacitor from dn to vdd, the xn SSF's compensation (its loop rings without it)
-{{ fet("M38", "vdd", "dn", "vdd", "vdd", "pfet_01v8_lvt") }}
+* M38, R38: lead compensation of the xn SSF loop, a P gate capacitor to vdd behind a poly resistor.
+* R38's zero damps the loop without the follower current that a plain capacitor would need
+* (docs/design.md, section 8); a resistor outside its window overdamps or rings the port.
+{{ fet("M38", "vdd", "dnc", "vdd", "vdd", "pfet_01v8_lvt") }}
+{{ res("R38", "dn", "dnc", "vss", "res_high_po") }}
 * M31: N cascode on M12, so that M12 and its copy M24 see the same drain voltage
 {{ fet("M31", "xn", "vcn", "cn", "vss", "nfet_01v8_lvt") }}
 * ---- xp port: the same stage (paper's M13 to M17, M19)
@@ -57,8 +63,9 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 {{ fet("M16", "dp", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M19: N local-feedback device of the xp SSF; it carries the xp signal current
 {{ fet("M19", "cp", "dp", "vss", "vss", "nfet_01v8_lvt") }}
-* M39: P gate capacitor from dp to vdd, the xp SSF's compensation
-{{ fet("M39", "vdd", "dp", "vdd", "vdd", "pfet_01v8_lvt") }}
+* M39, R39: lead compensation of the xp SSF loop, as M38 and R38
+{{ fet("M39", "vdd", "dpc", "vdd", "vdd", "pfet_01v8_lvt") }}
+{{ res("R39", "dp", "dpc", "vss", "res_high_po") }}
 * M32: N cascode on M19
 {{ fet("M32", "xp", "vcn", "cp", "vss", "nfet_01v8_lvt") }}
 * ---- z: Iz = Ixp - Ixn. xp: an N copy of M19 sinks from z. xn: an N copy of M12 through a P mirror sources into z
