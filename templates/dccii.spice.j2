@@ -45,10 +45,12 @@ X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ kind }} w={{ dev[name].w
 {{ fet("M7", "dn", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M12: N local-feedback device of the xn SSF; it carries the xn signal current
 {{ fet("M12", "cn", "dn", "vss", "vss", "nfet_01v8_lvt") }}
-* M38, R38: lead compensation of the xn SSF loop, a P gate capacitor to vdd behind a poly resistor.
-* R38's zero damps the loop without the follower current that a plain capacitor would need
-* (docs/design.md, section 8); a resistor outside its window overdamps or rings the port.
+* The xn SSF loop's lead compensation: R38's zero damps the loop without the follower current that
+* a plain capacitor would need (docs/design.md, section 8). A resistor far outside 4 to 7 kohm
+* overdamps the port (below) or lets it ring (above).
+* M38: P gate capacitor to vdd behind R38
 {{ fet("M38", "vdd", "dnc", "vdd", "vdd", "pfet_01v8_lvt") }}
+* R38: res_high_po lead resistor from dn to M38's gate
 {{ res("R38", "dn", "dnc", "vss", "res_high_po") }}
 * M31: N cascode on M12, so that M12 and its copy M24 see the same drain voltage
 {{ fet("M31", "xn", "vcn", "cn", "vss", "nfet_01v8_lvt") }}
@@ -63,8 +65,9 @@ X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ kind }} w={{ dev[name].w
 {{ fet("M16", "dp", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M19: N local-feedback device of the xp SSF; it carries the xp signal current
 {{ fet("M19", "cp", "dp", "vss", "vss", "nfet_01v8_lvt") }}
-* M39, R39: lead compensation of the xp SSF loop, as M38 and R38
+* M39: P gate capacitor to vdd behind R39, the xp SSF loop's lead compensation
 {{ fet("M39", "vdd", "dpc", "vdd", "vdd", "pfet_01v8_lvt") }}
+* R39: res_high_po lead resistor from dp to M39's gate
 {{ res("R39", "dp", "dpc", "vss", "res_high_po") }}
 * M32: N cascode on M19
 {{ fet("M32", "xp", "vcn", "cp", "vss", "nfet_01v8_lvt") }}

@@ -158,6 +158,14 @@ def test_parser_reads_ngspice_print_lines():
     assert parse_figures(log, ["rxp", "rxn"]) == {"rxp": 50.0, "rxn": 60.0}
 
 
+def test_parser_reads_meas_lines_without_their_place():
+    log = ("iy_ramp             =  2.243202e+00 at=  0.000000e+00\n"
+           "xp_end              =  9.056904e-01 from=  1.800000e-07 to=  2.200020e-07\n")
+    assert parse_figures(log, ["iy_ramp", "xp_end"]) == {"iy_ramp": 2.243202, "xp_end": 0.9056904}
+    with pytest.raises(ValueError):
+        parse_figures("iy_ramp = 2.2 at=\n", ["iy_ramp"])  # a place with no value
+
+
 def test_xstep_reports_an_oscillating_port(tmp_path):
     """The first sizing's x ports oscillate after a step (docs/design.md, section 8): the xstep
     bench must print a ring far above its 1 mV row, and the committed design's must stay under it."""
@@ -171,3 +179,34 @@ def test_xstep_reports_an_oscillating_port(tmp_path):
     cell.write_text(render_cell("dccii", load_design(ROOT / "design" / "dccii.toml")))
     good = parse_figures(run_bench("xstep", cell, good_dir), ["ring_p", "ring_n"])
     assert good["ring_p"] < 1 and good["ring_n"] < 1
+
+
+def tank_damping(zeta_tank: float) -> float:
+    """Second extreme over the first of the ideal ring case's port after a current step.
+
+    The tank is 0.2 pF, the resistance that sets zeta_tank, and 3.167 uH with 50 ohm in series;
+    consecutive extremes of a damped sine differ by exp(-pi zeta / sqrt(1 - zeta^2))."""
+    cx, lx, rs = 0.2e-12, 3.167e-6, 50.0
+    g = 2 * zeta_tank / math.sqrt(lx / cx)
+    wn = math.sqrt((1 + g * rs) / (lx * cx))
+    zeta = (rs / lx + g / cx) / (2 * wn)
+    if zeta >= 1:
+        return 0.0
+    return math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+@pytest.mark.parametrize("zeta_p, zeta_n", [(0.3, 1.5), (0.44, 0.48), (0.48, 0.44)])
+def test_xstep_damping_of_an_ideal_tank(zeta_p, zeta_n, tmp_path):
+    """damp_p and damp_n against the tank's damping ratio; 0.44 lies just past the 0.2 limit
+    (a damping ratio of 0.46), 0.48 just inside, and the two ports swap them."""
+    case = (ROOT / "tests" / "cases" / "ideal_dccii_ring.sp").read_text()
+    cell = tmp_path / "ring.sp"
+    cell.write_text(case.replace("zeta_p=0.3 zeta_n=1.5", f"zeta_p={zeta_p} zeta_n={zeta_n}"))
+    got = parse_figures(run_bench("xstep", cell, tmp_path), ["damp_p", "damp_n"])
+    for name, zeta in (("damp_p", zeta_p), ("damp_n", zeta_n)):
+        want = tank_damping(zeta)
+        if want == 0.0:
+            assert got[name] < 1e-3, name
+        else:
+            assert got[name] == pytest.approx(want, rel=0.03), name
+        assert (got[name] > 0.2) == (zeta < 0.46), name

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tubas.model import (Fet, cascode_conductance, copy_gain, feedback_share, port_model,
+from tubas.model import (Fet, cascode_conductance, copy_gain, feedback_share, port_model, read_netlist,
                          ry_loop, rx_ssf, rz_out)
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_point.toml"
@@ -102,3 +102,29 @@ def test_port_model_finds_the_roles_in_a_netlist(case):
     assert m["rxp"] == pytest.approx(case["rx"]["rx_dc"], rel=1e-5)
     assert m["ry"] * 1e3 == pytest.approx(r["ry"], rel=1e-5)
     assert m["rz"] * 1e3 == pytest.approx(case["rz"]["rz_dc"], rel=1e-5)
+
+
+def test_a_gate_resistor_is_folded_into_its_driving_node(tmp_path: Path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt dccii y xp xn z ibias vdd vss\n"
+                    "XM4 dn b xn y sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 m=32\n"
+                    "XM38 vdd dnc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=5.0 m=3\n"
+                    "XR38 dn dnc vss sky130_fd_pr__res_high_po w=0.35 l=4.0 m=1\n"
+                    ".ends dccii\n")
+    fets = read_netlist(cell)
+    assert set(fets) == {"M4", "M38"}
+    assert fets["M38"].g == "dn" and fets["M38"].d == "vdd"
+    # the same with the resistor's terminals the other way round
+    cell.write_text(cell.read_text().replace("XR38 dn dnc", "XR38 dnc dn"))
+    assert read_netlist(cell)["M38"].g == "dn"
+
+
+def test_a_resistor_between_drains_is_refused(tmp_path: Path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt dccii y xp xn z ibias vdd vss\n"
+                    "XM4 dn b xn y sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 m=32\n"
+                    "XM7 dm ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=4.0 m=4\n"
+                    "XR1 dn dm vss sky130_fd_pr__res_high_po w=0.35 l=4.0 m=1\n"
+                    ".ends dccii\n")
+    with pytest.raises(ValueError):
+        read_netlist(cell)

@@ -17,7 +17,7 @@ def test_ports_in_symbol_order():
 def test_every_device_has_a_role_comment():
     lines = render_cell("dccii", load_design(ROOT / "design" / "dccii.toml")).splitlines()
     for i, line in enumerate(lines):
-        if line.startswith("XM"):
+        if line.startswith(("XM", "XR")):
             assert lines[i - 1].startswith("* " + line.split()[0][1:] + ":"), line
 
 

@@ -73,9 +73,30 @@ FET_LINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__
                       r"w=(\S+)\s+l=(\S+)\s+m=(\S+)\s*$", re.IGNORECASE)
 
 
+RES_LINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_\w+\s+"
+                      r"w=\S+\s+l=\S+\s+m=\S+\s*$", re.IGNORECASE)
+
+
+def fold_gate_resistors(fets: dict[str, Fet], resistors: list[tuple[str, str, str]]) -> dict[str, Fet]:
+    """Join the far node of each resistor that only feeds gates to its near node.
+
+    The lead resistors R38, R39 sit in series with the gate capacitors M38, M39; their corner,
+    about 5 kohm with 0.6 pF, lies near 50 MHz, so at the model's 1 MHz the capacitor acts on dn
+    and dp as if tied there. A resistor whose far node reaches a drain or source is refused."""
+    out = dict(fets)
+    for name, a, b in resistors:
+        far = b if not any(b in (t.d, t.s) for t in out.values()) else a
+        near = a if far == b else b
+        if any(far in (t.d, t.s) for t in out.values()):
+            raise ValueError(f"resistor {name} ({a}, {b}) does not feed gates only")
+        out = {k: replace(t, g=near if t.g == far else t.g) for k, t in out.items()}
+    return out
+
+
 def read_netlist(path: Path, cell: str = "dccii") -> dict[str, Fet]:
-    """The FETs of one rendered subcircuit; any other element line in it is an error."""
+    """The FETs of one rendered subcircuit, with gate resistors folded; any other line is an error."""
     fets: dict[str, Fet] = {}
+    resistors: list[tuple[str, str, str]] = []
     inside = False
     for line in path.read_text().splitlines():
         low = line.strip().lower()
@@ -86,6 +107,10 @@ def read_netlist(path: Path, cell: str = "dccii") -> dict[str, Fet]:
             continue
         if low.startswith(".ends"):
             break
+        r = RES_LINE.match(line.strip())
+        if r:
+            resistors.append((r.group(1).upper(), r.group(2).lower(), r.group(3).lower()))
+            continue
         m = FET_LINE.match(line.strip())
         if not m:
             raise ValueError(f"{path}: line not understood: {line}")
@@ -94,7 +119,7 @@ def read_netlist(path: Path, cell: str = "dccii") -> dict[str, Fet]:
                                  float(w), float(l), int(mult))
     if not fets:
         raise ValueError(f"{path}: no subcircuit {cell}")
-    return fets
+    return fold_gate_resistors(fets, resistors)
 
 
 # ---- the equations (docs/equations.md) -----------------------------------------------------------

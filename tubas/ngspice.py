@@ -19,6 +19,8 @@ CONFIG = ROOT / "signoff" / "dccii.toml"
 TIMEOUT_S = 300  # a run that has not ended by then is a failed run, never a pass
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=(.*)$")
+# A meas line carries where it was taken after its value: "iy_ramp = 2.2e+00 at= 1.0e-04".
+MEAS_TAIL = re.compile(r"(\s+(at|from|to|with)=\s*\S+)+\s*$")
 # ngspice prints these on a failed parse, a missing model or a failed analysis and still exits 0.
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR)\b|no such vector|is not found|unknown subckt|"
                         r"Circuit not parsed|run simulation\(s\) aborted|could not find",
@@ -69,7 +71,7 @@ def parse_figures(log: str, names: list[str]) -> dict[str, float]:
         m = FIGURE_LINE.match(line)
         if not m or m.group(1) not in names:
             continue
-        name, text = m.group(1), m.group(2).strip()
+        name, text = m.group(1), MEAS_TAIL.sub("", m.group(2)).strip()
         value = float(text)  # ValueError on anything but one number
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite: {text}")
