@@ -48,7 +48,9 @@ def rectangles(polygons: list[gdstk.Polygon]) -> list[Rect]:
         ys = sorted({to_nm(y) for _, y in p.points})
         cuts = [y / 1000 for y in ys[1:-1]]
         slabs = gdstk.slice(p, cuts, "y") if cuts else [[p]]
-        pieces = [box_of(q) for slab in slabs for q in slab]
+        # Merge each slab again: slice leaves a comb's teeth joined by zero-width edges in one
+        # polygon, whose bounding box would cover the gaps between them.
+        pieces = [box_of(q) for slab in slabs for q in gdstk.boolean(slab, [], "or")]
         area = sum((b[2] - b[0]) * (b[3] - b[1]) for b in pieces)
         if abs(area - p.area() * 1e6) > 1:   # a slanted edge would leave a non-rectangle
             raise ValueError(f"a polygon at {box_of(p)} is not rectilinear")
