@@ -23,7 +23,7 @@ def built(tmp_path_factory) -> tuple[Path, gdstk.Library]:
 
 def test_top_cell_labels_every_port_on_metal(built):
     netlist, lib = built
-    _, ports, _ = dccii.read_netlist(netlist)
+    _, ports, _, _ = dccii.read_netlist(netlist)
     assert ports == ["y", "xp", "xn", "z", "ibias", "vdd", "vss"]
     top = lib.top_level()
     assert [c.name for c in top] == ["dccii"]
@@ -35,15 +35,27 @@ def test_top_cell_labels_every_port_on_metal(built):
 
 def test_every_transistor_is_drawn(built):
     netlist, lib = built
-    _, _, fets = dccii.read_netlist(netlist)
+    _, _, fets, resistors = dccii.read_netlist(netlist)
     poly = rules.LAYER["poly"]
-    fingers = [p for p in lib.top_level()[0].polygons if (p.layer, p.datatype) == poly]
-    assert len(fingers) == sum(f.m for f in fets) + len(fets)   # fingers plus one bar each
+    shapes = [p for p in lib.top_level()[0].polygons if (p.layer, p.datatype) == poly]
+    # fingers plus one bar for each transistor, and one strip for each resistor
+    assert len(shapes) == sum(f.m for f in fets) + len(fets) + sum(r.m for r in resistors)
+
+
+def test_every_resistor_is_drawn_with_its_body_length(built):
+    netlist, lib = built
+    _, _, _, resistors = dccii.read_netlist(netlist)
+    assert {r.name for r in resistors} == {"R38", "R39"}
+    marker = rules.LAYER["polyres"]
+    bodies = [p.bounding_box() for p in lib.top_level()[0].polygons
+              if (p.layer, p.datatype) == marker]
+    drawn = sorted((round(x1 - x0, 3), round(y1 - y0, 3)) for (x0, y0), (x1, y1) in bodies)
+    assert drawn == sorted((r.l, r.w) for r in resistors for _ in range(r.m))
 
 
 def test_rule_ids_name_sky130_rules():
     for rule_id, value in rules.RULE.items():
-        assert re.fullmatch(r"(difftap|nwell|dnwell|nsd|psd|lvtn|poly|licon|npc|li|ct|met[1-3]"
+        assert re.fullmatch(r"(difftap|nwell|dnwell|nsd|psd|lvtn|poly|licon|npc|rpm|li|ct|met[1-3]"
                             r"|via2?|LU)\.\d+[a-z]?", rule_id), rule_id
         assert value > 0, rule_id
         area = rule_id in ("li.6", "met1.6", "met2.6", "met3.6")
@@ -59,8 +71,8 @@ def test_lvt_pfet_under_its_minimum_length_is_refused(tmp_path: Path):
 
 def test_feedback_wire_joins_dn_to_the_gate_of_m12(built):
     netlist, _ = built
-    _, ports, fets = dccii.read_netlist(netlist)
-    plan = dccii.draw(dccii.Canvas(gdstk.Cell("scratch")), ports, fets)
+    _, ports, fets, resistors = dccii.read_netlist(netlist)
+    plan = dccii.draw(dccii.Canvas(gdstk.Cell("scratch")), ports, fets, resistors)
     wire = plan.stubs[dccii.FEEDBACK_WIRE]
     assert dccii.FEEDBACK_WIRE == ("M12", "g") and wire.net == "dn"
     assert (wire.row, "dn") in plan.tracks

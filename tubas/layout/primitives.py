@@ -1,6 +1,6 @@
-"""Drawn sky130 primitives in gdstk: a multi-finger MOS, tap strips, wells, vias and a deep
-n-well tub. Everything is computed in integer nanometres on the 5 nm grid; every rule value
-comes from tubas.layout.rules by its rule id.
+"""Drawn sky130 primitives in gdstk: a multi-finger MOS, a p+ poly resistor, tap strips, wells,
+vias and a deep n-well tub. Everything is computed in integer nanometres on the 5 nm grid; every
+rule value comes from tubas.layout.rules by its rule id.
 
 A MOS is drawn with vertical gate fingers over one diffusion shared between fingers; its
 source/drain columns alternate s, d, s, d ... from the left. Its three terminals end on met1
@@ -10,6 +10,8 @@ bars that span the device's whole slot, so that a met2 stub can land anywhere al
     bus on top of it;
   - gate: a poly bar under the source bus that joins every finger, contacted through npc to a
     li1 bar and a met1 bar.
+A poly resistor is drawn horizontally, r0 at the left head and r1 at the right one; each head
+ends on a met1 bar over its licon slot.
 """
 from __future__ import annotations
 
@@ -317,3 +319,84 @@ def deep_nwell_tub(cv: Canvas, hole: Box) -> Tub:
                 x, y = (p, at - size // 2) if horizontal else (at - size // 2, p)
                 cv.rect(cut, (x, y, x + size, y + size))
     return Tub(outer, hole, c[0], (m_out[1], m_out[3]))
+
+
+# P+ poly resistor (res_high_po, xhrpoly in Magic). The polyres marker spans the body from slot
+# to slot, which is the l that Magic extracts: its xpc head takes licon.8a of the marker at each
+# end and its device line adds both back (l=l+0.16).
+HEAD = nm("licon.1c") + nm("licon.8a")          # poly beyond the body at each end
+RES_H = max(nm("rpm.1a"), nm("rpm.1b") + 2 * nm("rpm.3"))   # rpm height
+RES_SIDE = (RES_H - nm("rpm.1b")) // 2          # body side to the rpm's edge
+
+
+@dataclass
+class Resistor:
+    """What a netlist line says of one poly resistor."""
+    name: str
+    r0: str
+    r1: str
+    b: str
+    model: str
+    w: float   # um
+    l: float   # body length, um
+    m: int     # copies in parallel
+
+
+@dataclass
+class PolyResistor:
+    """A drawn resistor: its slot, its FEOL extent (the rpm), its body, and each head's via1."""
+    res: Resistor
+    x0: int
+    width: int
+    top: int
+    bottom: int
+    body: Box
+    landing: dict[str, tuple[int, int]] = field(default_factory=dict)  # terminal -> via1 point
+
+
+def check_resistor(r: Resistor) -> None:
+    """Resistors the heads below can contact and Magic can extract."""
+    if r.model != "res_high_po":
+        raise ValueError(f"{r.name}: {r.model} is not drawn; only res_high_po is")
+    if round(r.w * 1000) != nm("rpm.1b"):
+        raise ValueError(f"{r.name}: w={r.w}; a head holds one licon slot only at "
+                         f"w={nm('rpm.1b') / 1000} um (rpm.1b)")
+    if snap(r.l * 1000) <= 2 * nm("licon.8a"):
+        raise ValueError(f"{r.name}: l={r.l} leaves Magic no body between its heads")
+
+
+def res_size(r: Resistor) -> tuple[int, int]:
+    """Slot width and height (nm): the rpm's."""
+    return snap(r.l * 1000) + 2 * HEAD + 2 * nm("rpm.3"), RES_H
+
+
+def res_high_po(cv: Canvas, r: Resistor, x0: int, top: int) -> PolyResistor:
+    """Draw one p+ poly resistor in the slot starting at x0, its rpm's top edge at top."""
+    check_resistor(r)
+    w, l = snap(r.w * 1000), snap(r.l * 1000)
+    width, height = res_size(r)
+    cy = top - height // 2
+    px = x0 + nm("rpm.3")
+    poly = (px, cy - w // 2, px + l + 2 * HEAD, cy + w // 2)
+    body = (px + HEAD, poly[1], px + HEAD + l, poly[3])
+    cv.rect("rpm", (x0, top - height, x0 + width, top))
+    cv.rect("poly", poly)
+    cv.rect("polyres", body)
+    cv.rect("psdm", grow(poly, nm("rpm.4")))
+    cv.rect("npc", grow(poly, nm("rpm.5")))
+
+    # heads: one licon slot each, from the body's end outwards
+    landing = {}
+    h = nm("licon.1b") // 2
+    for term, lo in (("r0", body[0] - nm("licon.1c")), ("r1", body[2])):
+        hi = lo + nm("licon.1c")
+        cv.rect("licon1", (lo, cy - h, hi, cy + h))
+        cv.rect("li1", (lo - nm("li.5"), cy - h - nm("li.5"), hi + nm("li.5"), cy + h + nm("li.5")))
+        xs = cuts(lo, hi, nm("ct.1"), nm("ct.2"))
+        my = cy - nm("ct.1") // 2
+        for x in xs:
+            cv.rect("mcon", (x, my, x + nm("ct.1"), my + nm("ct.1")))
+        cv.rect("met1", (xs[0] - nm("met1.5"), cy - BAR // 2,
+                         xs[-1] + nm("ct.1") + nm("met1.5"), cy + BAR // 2))
+        landing[term] = ((lo + hi) // 2, cy)
+    return PolyResistor(r, x0, width, top, top - height, body, landing)

@@ -18,6 +18,8 @@ LAYER: dict[str, tuple[int, int]] = {
     "poly": (66, 20),
     "licon1": (66, 44),
     "npc": (95, 20),
+    "rpm": (86, 20),      # p+ poly resistor implant
+    "polyres": (66, 13),  # poly resistor marker over the body
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -69,8 +71,11 @@ RULE: dict[str, float] = {
     "poly.6": 0.30,       # gate spacing to tap
     "poly.7": 0.25,       # diff extension beyond the gate
     "poly.8": 0.13,       # poly endcap beyond diff
+    "poly.9": 0.48,       # poly resistor spacing to poly and diff
     # local interconnect contact
     "licon.1": 0.17,      # licon size
+    "licon.1b": 0.19,     # licon slot width in a poly resistor head
+    "licon.1c": 2.00,     # licon slot length in a poly resistor head
     "licon.2": 0.17,      # licon spacing
     "licon.5a": 0.04,     # diff enclosure of licon
     "licon.5c": 0.06,     # diff enclosure of licon in one direction
@@ -83,6 +88,15 @@ RULE: dict[str, float] = {
     "npc.1": 0.27,        # npc width
     "npc.2": 0.27,        # npc spacing
     "npc.4": 0.09,        # npc spacing to the gate
+    # p+ poly resistor
+    "rpm.1a": 1.27,       # rpm width
+    "rpm.1b": 0.35,       # body width of xhrpoly_0p35, min and max
+    "rpm.2": 0.84,        # rpm spacing
+    "rpm.3": 0.20,        # rpm enclosure of the resistor
+    "rpm.4": 0.11,        # psdm enclosure of the resistor
+    "rpm.5": 0.095,       # npc enclosure of the resistor
+    "rpm.6": 0.20,        # rpm spacing to nsdm
+    "rpm.7": 0.20,        # rpm spacing to poly
     # local interconnect
     "li.1": 0.17,         # li1 width
     "li.3": 0.17,         # li1 spacing
