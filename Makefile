@@ -1,12 +1,10 @@
-# TUBAS flow. `make` builds the committed conveyor and signs it off (the sizing study comes in a
-# later step); `make test` runs the tests, the own checks and `signoff run` whole.
 PYTHON_SYS ?= python3
 VENV    := .venv
 PY      := $(VENV)/bin/python
 CELLS   := dccii
 CONFIG  := signoff/dccii.toml
 
-.PHONY: all venv netlist layout topology rows test pytest signoff release clean
+.PHONY: all venv netlist layout topology rows screen test pytest signoff release clean
 
 all: signoff
 
@@ -30,6 +28,12 @@ build/gds/dccii.gds build/lef/dccii.lef &: build/netlist/dccii.spice $(wildcard 
 
 layout: build/gds/dccii.gds build/lef/dccii.lef
 
+# Screening run at the crossings (docs/design.md, section 10), outside CI after a change that moves
+# the design; its report is committed as docs/screen.md.
+screen: netlist
+	$(PY) -m tubas.screen build/netlist/dccii.spice build/screen
+	cp build/screen/screen.md docs/screen.md
+
 # The topology study of docs/design.md, section 2: four candidates at nine points.
 topology: netlist
 	$(PY) -m tubas.topology build/study/topology.md studies/candidates/A.sp studies/candidates/B.sp \
@@ -41,7 +45,7 @@ pytest: netlist layout
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-test: check-model pytest signoff
+test: check-model check-loop pytest signoff
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
@@ -62,7 +66,7 @@ rows: netlist layout
 # `make gmid`: gm/ID tables of the four 1.8 V flavours at tt, ss -40 C and ff 125 C (build/gmid);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points; `make size`: starting sizes in build/size/start.toml (never design/dccii.toml).
-.PHONY: gmid check-model size
+.PHONY: gmid check-model check-loop size
 
 build/gmid/.done: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
 	$(PY) -m tubas.gmid
@@ -72,6 +76,11 @@ gmid: build/gmid/.done
 
 check-model: netlist build/gmid/.done
 	$(PY) -m tubas.check_model
+
+# `make check-loop`: phase margin of each x port's loop broken at the follower drain, at every
+# corner of the sign-off configuration (the second method behind damp_p and damp_n).
+check-loop: netlist
+	$(PY) -m tubas.loop build/netlist/dccii.spice
 
 size: build/gmid/.done
 	$(PY) -m tubas.size --start

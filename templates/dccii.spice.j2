@@ -46,8 +46,8 @@ X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ kind }} w={{ dev[name].w
 * M12: N local-feedback device of the xn SSF; it carries the xn signal current
 {{ fet("M12", "cn", "dn", "vss", "vss", "nfet_01v8_lvt") }}
 * The xn SSF loop's lead compensation: R38's zero damps the loop without the follower current that
-* a plain capacitor would need (docs/design.md, section 8). A resistor far outside 4 to 7 kohm
-* overdamps the port (below) or lets it ring (above).
+* a plain capacitor would need. A longer R38 lets the port ring, a shorter one leaves a slow pole at
+* dn (docs/design.md, section 8).
 * M38: P gate capacitor to vdd behind R38
 {{ fet("M38", "vdd", "dnc", "vdd", "vdd", "pfet_01v8_lvt") }}
 * R38: res_high_po lead resistor from dn to M38's gate

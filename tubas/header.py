@@ -7,6 +7,7 @@ and capacitors, so the header includes the continuous parameter files one by one
 from __future__ import annotations
 
 import os
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,3 +66,16 @@ def model_header(corner: Corner, vdd: float, vcm: float = 0.9, kit: str = KIT) -
 def spiceinit(kit: str = KIT) -> str:
     """The kit's ngspice start-up lines (hsa compatibility), to be written as .spiceinit."""
     return (kit_root(kit) / "libs.tech" / "combined" / "spinit").read_text()
+
+
+def config_corners(config: Path) -> list[Corner]:
+    """Every [[corner]] of a sign-off configuration and of the files it includes, in order."""
+    with config.open("rb") as f:
+        data = tomllib.load(f)
+    out: list[Corner] = []
+    if data.get("include"):
+        out += config_corners(config.parent.parent / data["include"])
+    for c in data.get("corner", []):
+        out.append(Corner(c["name"], c["process"], float(c["temp"]), c.get("res", "nom"),
+                          c.get("cap", "nom")))
+    return out

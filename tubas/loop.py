@@ -7,20 +7,20 @@ probe node and joins it to the gate node through a 0 V source; Middlebrook's dou
 (voltage in series, then current into the gate node) gives the loop gain with both sides' loading.
 The bench is the xstep bench's: the rated 0.2 pF and 10 kohm on each x port.
 
-Runs at every corner of the sign-off configuration and each of its supplies; the check fails when a
-margin is under 48 deg or when any run fails or does not print its figures.
+Runs at every corner of the sign-off configuration and each of its supplies, or with --crossings at
+the screening run's points; the check fails when a margin is under 48 deg or when any run fails or
+does not print its figures.
 """
 from __future__ import annotations
 
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tubas.header import Corner, SUPPLIES
+from tubas.header import SUPPLIES, Corner, config_corners
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
 
 LIMIT_DEG = 48.0
@@ -123,19 +123,6 @@ def run_point(cell_text: str, corner: Corner, vdd: float, folder: Path) -> list[
     return [Margin(where, p, figs[f"pm_{p}"], figs[f"fcm_{p}"], figs[f"t0_{p}"]) for p in BREAKS]
 
 
-def corners(config: Path = CONFIG) -> list[Corner]:
-    """Every [[corner]] of the configuration and of the files it includes."""
-    with config.open("rb") as f:
-        data = tomllib.load(f)
-    out: list[Corner] = []
-    if data.get("include"):
-        out += corners(ROOT / data["include"])
-    for c in data.get("corner", []):
-        out.append(Corner(c["name"], c["process"], float(c["temp"]), c.get("res", "nom"),
-                          c.get("cap", "nom")))
-    return out
-
-
 def least(margins: list[Margin]) -> Margin:
     """The least margin; a loop with no positive gain at 1 kHz counts first."""
     if not margins:
@@ -143,10 +130,22 @@ def least(margins: list[Margin]) -> Margin:
     return min(margins, key=lambda m: (m.t0 > 0, m.pm))
 
 
+def crossing_points() -> list[tuple[Corner, float]]:
+    """The screening run's 40 crossing points and tt 27 C 1.8 V."""
+    from tubas.screen import crossing_points as screen_points
+    points = [(Corner(p.corner, p.process, p.temp, p.passives, p.passives), p.vdd)
+              for p in screen_points()]
+    return points + [(Corner("tt", "tt", 27.0), 1.8)]
+
+
 def main(argv: list[str]) -> int:
-    cell = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "netlist" / "dccii.spice"
+    args = [a for a in argv[1:] if a != "--crossings"]
+    cell = Path(args[0]) if args else ROOT / "build" / "netlist" / "dccii.spice"
     text = cell.read_text()
-    points = [(c, v) for c in corners() for v in SUPPLIES]
+    if "--crossings" in argv:
+        points = crossing_points()
+    else:
+        points = [(c, v) for c in config_corners(CONFIG) for v in SUPPLIES]
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         futures = [pool.submit(run_point, text, c, v, OUT / f"{c.name}_{v:g}") for c, v in points]
         margins = [m for f in futures for m in f.result()]

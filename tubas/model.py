@@ -80,9 +80,9 @@ RES_LINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_\w+\
 def fold_gate_resistors(fets: dict[str, Fet], resistors: list[tuple[str, str, str]]) -> dict[str, Fet]:
     """Join the far node of each resistor that only feeds gates to its near node.
 
-    The lead resistors R38, R39 sit in series with the gate capacitors M38, M39; their corner,
-    about 5 kohm with 0.6 pF, lies near 50 MHz, so at the model's 1 MHz the capacitor acts on dn
-    and dp as if tied there. A resistor whose far node reaches a drain or source is refused."""
+    The lead resistors R38, R39 (2.95 kohm) sit in series with the gate capacitors M38, M39
+    (0.64 pF); their corner lies near 85 MHz, so at the model's 1 MHz each capacitor acts on dn or
+    dp as if tied there. A resistor whose far node reaches a drain or source is refused."""
     out = dict(fets)
     for name, a, b in resistors:
         far = b if not any(b in (t.d, t.s) for t in out.values()) else a

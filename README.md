@@ -10,8 +10,10 @@ The conveyor (cell `dccii`, ports `y xp xn z ibias vdd vss`) takes its bias curr
 (about 4.7 uA at 27 C from a PTAT reference), and each x port is rated for 0.2 pF of load. The
 specification is signoff/dccii.limits.toml (locked). What is not met or not built yet is listed
 in signoff/pending, one row each; CI prints it. docs/design.md is the design record (topology
-study at nine corner points, device map, tubs, derived targets); docs/review.md maps the design
-review's findings to tests and runs; docs/rows.md gives every binding row at the nine corner points.
+study at nine corner points, device map, tubs, derived targets, damping, crossings); docs/review.md
+maps the design review's findings to tests and runs; docs/rows.md gives every binding row at the
+30 corner points of the sign-off configuration (the nine of the specification and the crossing
+corners that docs/screen.md names).
 
 ## Two commands
 
@@ -24,9 +26,11 @@ The sizing study (Optuna over ngspice) is a later step; until it lands, `make` b
 the committed design in design/dccii.toml. Other targets: `make netlist`, `make layout`,
 `make topology` (the topology study of docs/design.md), `make gmid` (gm/ID tables from the tool's
 own ngspice sweeps, about 20 s on 4 cores), `make check-model` (equation-level Rx, Ry, Rz against
-ngspice, docs/equations.md), `make size` (starting sizes into build/size/start.toml, never into
-design/), `make rows` (docs/rows.md), `make signoff`, and `make release`, which refuses while
-signoff/pending holds a row. `make test` takes about 2 minutes on 8 cores (`bash .ci/run` on a fresh clone).
+ngspice, docs/equations.md), `make check-loop` (phase margin of each x port's loop at every corner
+of the sign-off configuration, held to 48 deg), `make screen` (the shortest benches at the 40
+crossing points, docs/screen.md; run it outside CI after a change that moves the design), `make size`
+(starting sizes into build/size/start.toml, never into design/), `make rows` (docs/rows.md),
+`make signoff`, and `make release`, which refuses while signoff/pending holds a row. `make test` takes about 2 minutes on 8 cores (`bash .ci/run` on a fresh clone).
 
 ## Tools the project needs
 

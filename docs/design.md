@@ -30,7 +30,8 @@ confirms it at the nine points with the project's bias model.
 | C | as B | set by construction: a P source M10 into x gives I12 = I10 + I2 - I7, with M2 narrow | as B, with one N cascode M26 gated from node a |
 | E (chosen) | as C, with smaller followers and a gate capacitor on each feedback gate (section 8) | as C | as C, with every sense device cascoded: N cascodes M31, M32, M33, M26 at vcn; a wide-swing P mirror M21/M28, M18/M27 at vcp |
 
-Every candidate's table (nine points, `make topology`; E is the committed design/dccii.toml;
+Every candidate's table (nine points, `make topology`; E is design/dccii.toml at commit 927acb4,
+before the crossing and damping changes of sections 8 and 10;
 "least sat. margin" names the device with the least |Vds| - Vdsat at that point, diode-connected
 devices and gate capacitors left out; Rz of candidate A is its 1 Gohm test resistor, since A has no
 z stage):
@@ -110,12 +111,13 @@ Vsg4 = Vsg3 when M4 carries the same current density as M3, and x follows y.
 
 x port (xn; xp is the same with M13 to M16, M19, M32, M39): M4 is the SSF's follower; M7 fixes its
 current, so its drain dn moves only with the x current; M12, gate on dn, is the local feedback
-device that sinks the x current; M31 cascodes it; M38, a P gate capacitor from dn to vdd, is the
-loop's compensation. M10 sources a fixed current into x, so that I12 = I10 + I2 - I7 at rest (six
+device that sinks the x current; M31 cascodes it; M38, a P gate capacitor to vdd behind the lead
+resistor R38 from dn, is the loop's compensation (section 8). M10 sources a fixed current into x, so that I12 = I10 + I2 - I7 at rest (six
 times the bias current): the "defined current difference at the x node" of the plan. M2, a narrow N
 follower from a with its drain at vdd, is the class-AB partner (section 8).
 
-Small-signal, with Zd the impedance at dn (M4's and M7's output resistances and M38 in parallel):
+Small-signal, with Zd the impedance at dn (M4's and M7's output resistances and R38 with M38 in
+parallel):
 
     1/Rx = gm2 + gm4 (1 + gm12 Zd)          alpha = gm4 gm12 Zd / (gm2 + gm4 (1 + gm12 Zd))
 
@@ -154,7 +156,8 @@ from their rails.
 | - | M26, M31, M32, M33 | N cascodes of M24, M12, M19, M20 (1.8 V port) |
 | - | M27, M28 | P cascodes of M18, M21 (1.8 V port) |
 | - | M34, M35, M36, M37 | cascode gate bias: N diode and its source, P diode and its sink (1.8 V port) |
-| - | M38, M39 | P gate capacitors on dn and dp, the SSF loops' compensation (1.8 V port) |
+| - | M38, M39 | P gate capacitors behind R38 and R39, the SSF loops' compensation (1.8 V port) |
+| - | R38, R39 | res_high_po lead resistors from dn and dp to the gate capacitors (1.8 V port) |
 
 ### 3.2 The xn feedback device and its named fault
 
@@ -232,17 +235,58 @@ mirrors are not yet sized for mismatch (design review DR6, the sizing step).
 
 ## 8. Stability, class AB and power-up (the second review of the plan)
 
-Stability. AC rows say nothing about a loop that oscillates. studies/xstep.sp, and the own rows
-ring_p and ring_n of benches/xstep.sp, step 10 uA into each x port carrying the rated 0.2 pF of user
-wiring and read the peak-to-peak of Vx 120 to 200 ns later. The first sizing of E (long, wide
-followers M4, M15: about 1.9 pF of gate at each x node) oscillated at every corner: 302 and 284 mV
-peak-to-peak (tests/cases/dccii_unstable.spice, test_benches.py::test_xstep_reports_an_oscillating_port),
-and even with 1 fF on x once a step disturbed it. The SSF loop has its poles at dn and at x, and
-stays damped when gm12 Cx < gm4 Cd / 2 roughly; so the followers were made short and small
-(5 um x 1 um, 8 fingers) and dn, dp got the 0.2 pF gate capacitors M38, M39. Now ring_p and ring_n
-read at most 0.3 uV at the nine points, on the schematic and after extraction. The port is rated for
-0.2 pF: with 0.5 pF it still rings (8 to 10 mV peak-to-peak at ff 125 C 120 ns after the step, a
-study run of studies/xstep.sp with CL = 0.5p).
+Stability. AC rows say nothing about a loop that oscillates. benches/xstep.sp steps 10 uA into each
+x port carrying the rated 0.2 pF of user wiring. The first sizing of E (long, wide followers M4, M15:
+about 1.9 pF of gate at each x node) oscillated at every corner, 302 and 284 mV peak-to-peak
+(tests/cases/dccii_unstable.spice, test_benches.py::test_xstep_reports_an_oscillating_port); short,
+small followers and a plain 0.2 pF gate capacitor on dn and dp stopped the oscillation (own rows
+ring_p, ring_n: peak-to-peak of Vx 120 to 200 ns after the step, at most 1 mV).
+
+Damping (design review DR14). A loop that settles can still ring hard. The own rows damp_p and damp_n
+take the second extreme of Vx over the first, both about the settled value, within 40 ns of the
+step; 0.2 is a damping ratio of 0.46. test_benches.py::test_xstep_damping_of_an_ideal_tank holds the
+figure to exp(-pi zeta / sqrt(1 - zeta^2)) of an ideal parallel tank at zeta = 0.3, 0.44, 0.48 and
+1.5 (0.44 reads above 0.2, 0.48 below). With the plain capacitor the screening run of section 10
+read 0.36 to 0.59 on the sizes of commit 927acb4, worst at ff 125 C low passives 1.98 V (0.594).
+
+In the two-pole model of the port (Cx at x, Cd at dn, the follower gm4, the feedback device gm12)
+
+    1/Zx = s Cx + gm4 + gm4 gm12 / (s Cd),   2 zeta wn = gm4 / Cx,   zeta^2 = gm4 Cd / (4 gm12 Cx)
+
+so with a plain capacitor zeta times wn is fixed by gm4/Cx: more Cd damps the port only by slowing it,
+and at 1 MHz a large Cd also lowers |Zd| and raises Rx (DR15). The plan bought damping with follower
+current instead. We use a lead zero: M38 sits behind the res_high_po resistor R38. With Zd = (1 + s
+R38 C38) / (s C38) the port admittance becomes
+
+    1/Zx = s Cx + gm4 (1 + gm12 R38) + gm4 gm12 / (s C38)
+
+so the damping term grows by 1 + gm12 R38 (about 2.7 at tt: gm12 near 0.57 mS, R38 2.95 kohm) at
+no current and with wn unchanged. The drain and gate capacitance Cp that sits on dn directly adds a
+pole near 1/(R38 Cp), which bounds R38 from above; too small an R38 leaves C38's slow pole in the
+current path, which bounds it from below. Trial netlists with M3, M4, M15 four times wider (section
+10) and M38 at three 5 um x 5 um fingers, run by `python -m tubas.loop NETLIST --crossings` (the 40
+crossing points and tt 27 C 1.8 V) and `python -m tubas.screen NETLIST OUT` (the 40 points):
+
+| R38 body length | R38 at tt | least phase margin | greatest damp_p, damp_n | least bw_n | greatest Rx |
+|---|---|---|---|---|---|
+| 2 um (chosen) | 2.95 kohm | 61.5 deg | 0.022 | 291 MHz | 66.9 ohm |
+| 3 um | 3.95 kohm | 55.2 deg | 0.013 | 393 MHz | 67.0 ohm |
+| 4 um | 4.94 kohm | 45.9 deg | 0.051 | 421 MHz | 67.0 ohm |
+| 6 um | 6.93 kohm | 32.8 deg | not run | not run | not run |
+
+Without R38 the least margin is 20.3 deg on these sizes and 27.0 deg on those of commit 927acb4
+(`python -m tubas.loop NETLIST --crossings`). A fourth and a sixth finger of M38 at
+3 um raised the margin to 58.6 and 61.3 deg but Rx to 71.3 and 81.8 ohm. We chose 2 um for the
+margin of the second method below; its bandwidth is still three times the row.
+
+The second method (DR14) is the phase margin of the loop broken at the follower's drain, on the
+schematic: `make check-loop` (tubas/loop.py) moves M4's and M15's drains to probe nodes and takes
+Middlebrook's double injection there, with the xstep bench's loads, at every corner of the sign-off
+configuration and each supply; it fails under 48 deg and runs in `make test`.
+test_loop.py::test_margins_of_an_ideal_loop_match_the_hand_calculation holds it to an ideal
+two-pole loop (79.5 and 37.2 deg by hand, within 0.1 deg). The two methods do not read the same
+damping ratio: the lead zero shapes Zx so that the step at x settles with almost no second extreme
+while the loop's margin is 61.5 deg; each is held to its own limit.
 
 Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
 current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
@@ -266,3 +310,53 @@ kit's KLayout deck and Magic's full rules, LVS matched (33 devices, 7 ports), 63
 signoff's rebuilt check; signoff's lef check passes: 7 pins, all metal under a PIN or OBS), and
 symbols/dccii.sym is the xschem symbol in the port order. Common centroid, dummies and the guard
 rings are the next layout step.
+
+## 10. Crossings (design review DR18)
+
+The nine points of the specification hide mixed corners. `make screen` (tubas/screen.py) runs the
+benches of every binding row (xport, itransfer, vtransfer, supply, psrr, rampup, xstep) on the
+schematic at every process, -40 and 125 C, both passive sides and both supply ends, 40 points in
+under a minute on 8 cores, and names for each row, and each side of a window, the point where it is
+worst. tests/test_screen.py holds the pick to unequal values in both orders, a value just past a
+limit, a missing point and a bench that does not print its figure.
+
+On the sizes of commit 927acb4 the screen found 24 beta values under 0.95, the least 0.864 at sf
+-40 C low passives 1.98 V, besides the damping rows of section 8. An operating point and a 1 MHz ac
+run of the vtransfer bench's circuit at two of those points (tubas.header's corner header) show two
+mechanisms:
+
+| point | what moves | figures | follows |
+|---|---|---|---|
+| sf -40 C, low passives, 1.62 V | node b at 0.10 V, M6 at the edge of saturation | Vds6 99 mV against Vdsat 98 mV; gds6 19.7 uS against gm3 118 uS | b over y 0.856 |
+| fs 125 C, low passives, 1.98 V | lvt P threshold 0.09 V, M4 in strong inversion | Vsd4 0.31 V against Vdsat 0.23 V; gds4 over gm4 7.9 % | x over b 0.93 |
+
+Both mend with wider loop P devices at the same currents: a lower current density lowers Vsg3, which
+lifts b above M6's knee, and lowers M4's Vdsat. M3, M4 and M15 keep their 1:2:2 ratio of width to
+current, so Vx - Vy stays where it was. The screen on trial netlists with the three devices k times
+wider (plain capacitor on dn and dp):
+
+| k | least beta | greatest Rx | greatest damp | least bw_n |
+|---|---|---|---|---|
+| 1 (commit 927acb4) | 0.864 | 95.0 ohm | 0.594 | 326 MHz |
+| 2 | 0.9465 | 61.9 ohm | 0.646 | 322 MHz |
+| 3 | 0.9602 | 60.0 ohm | 0.701 | 314 MHz |
+| 4 (chosen) | 0.9645 | 60.6 ohm | 0.750 | 305 MHz |
+
+The wider followers load x and raise the damping figure, which the lead resistor of section 8 takes
+back. With both changes the screen of the committed design finds no miss; docs/screen.md is its
+report (generated by `make screen`). Every corner where a row is worst is a corner of
+signoff/dccii.toml, the locked ss_cold among them:
+
+| corner | process | temperature | passives | rows worst there |
+|---|---|---|---|---|
+| sf_cold_low | sf | -40 C | low | beta (least) |
+| sf_cold_high | sf | -40 C | high | alpha_n (least), bw_n |
+| ss_cold (locked) | ss | -40 C | high | Rx, bw_p |
+| fs_cold_high | fs | -40 C | high | psrr |
+| tt_cold_high | tt | -40 C | high | ring (0.7 uV) |
+| fs_hot_low | fs | 125 C | low | alpha_p (least), idd, damp, iy_ramp |
+| fs_hot_high | fs | 125 C | high | alpha (greatest) |
+| sf_hot_high | sf | 125 C | high | beta (greatest) |
+
+Each row with `at` runs at all three supplies of each corner, so `signoff run` judges every binding
+row at 30 points after extraction.

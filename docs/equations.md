@@ -18,8 +18,10 @@ vx at x gives:
   k = g31 / (g31 + gds12) and gcas = gds31 gds12 / (g31 + gds12), the cascode's output conductance;
 - node dn: M4 passes g4 vx - gds4 vdn into dn (g4 = gm4 + gmb4 + gds4; M4's bulk is at y), and dn
   leaves through gds4, gds7 and Cd, so vdn = g4 Zd vx with Zd = 1 / (gds4 + gds7 + s Cd);
-- Cd: the gate of M38 (the compensation capacitor), the gates of M12 and its copy M24, the drains
-  of M4 and M7.
+- Cd: the gate of M38 (the compensation capacitor, behind the 2.95 kohm lead resistor R38), the
+  gates of M12 and its copy M24, the drains of M4 and M7. R38 with M38's 0.64 pF has its corner near
+  85 MHz, so at 1 MHz the model takes M38's gate as tied to dn (tubas.model folds a resistor that
+  feeds only gates into its driving node; tests/test_model.py).
 
 The currents into x (M2, bulk at vss: gm2 + gmb2 + gds2; M10: gds10) add up to
 
@@ -69,29 +71,30 @@ by 1 kohm to vcm) from one ngspice `op` run.
 ## Agreement with ngspice
 
 Run: `make check-model` (tubas/check_model.py) on build/netlist/dccii.spice rendered from
-design/dccii.toml at commit 927acb4; the xport, yport and zport benches under the corner header,
-each in its own folder, against the equations; limit 35 %.
+design/dccii.toml at commit be33f9a; the xport, yport and zport benches under the corner header,
+each in its own folder, against the equations; limit 35 %. rxp and rxn agree to 0.01 ohm.
 
 | point | figure | ngspice AC | eq. (a) tables | error | eq. (b) ngspice op | error |
 |---|---|---|---|---|---|---|
-| tt 27 C 1.8 V | rxp, rxn (ohm) | 53.83 | 55.57 | +3.2 % | 53.57 | -0.5 % |
-| tt 27 C 1.8 V | ry (kohm) | 541 | 545.3 | +0.8 % | 547.9 | +1.3 % |
-| tt 27 C 1.8 V | rz (kohm) | 2495 | 2487 | -0.3 % | 2579 | +3.4 % |
-| ss -40 C 1.62 V | rxp, rxn (ohm) | 65.06 | 63.7 | -2.1 % | 64.7 | -0.5 % |
-| ss -40 C 1.62 V | ry (kohm) | 202.8 | 181.2 | -10.7 % | 201.8 | -0.5 % |
-| ss -40 C 1.62 V | rz (kohm) | 2634 | 2618 | -0.6 % | 2738 | +3.9 % |
-| ff 125 C 1.98 V | rxp, rxn (ohm) | 56.38 | 59.58 | +5.7 % | 56.14 | -0.4 % |
-| ff 125 C 1.98 V | ry (kohm) | 587.3 | 634.3 | +8.0 % | 600 | +2.2 % |
-| ff 125 C 1.98 V | rz (kohm) | 1949 | 1860 | -4.5 % | 1984 | +1.8 % |
+| tt 27 C 1.8 V | rxp, rxn (ohm) | 47.46 | 47.34 | -0.2 % | 46.96 | -1.0 % |
+| tt 27 C 1.8 V | ry (kohm) | 540.5 | 557.1 | +3.1 % | 567.9 | +5.1 % |
+| tt 27 C 1.8 V | rz (kohm) | 2458 | 2456 | -0.1 % | 2548 | +3.7 % |
+| ss -40 C 1.62 V | rxp, rxn (ohm) | 66.88 | 65.27 | -2.4 % | 66.18 | -1.1 % |
+| ss -40 C 1.62 V | ry (kohm) | 245.8 | 204 | -17.0 % | 248.1 | +0.9 % |
+| ss -40 C 1.62 V | rz (kohm) | 2604 | 2575 | -1.1 % | 2704 | +3.8 % |
+| ff 125 C 1.98 V | rxp, rxn (ohm) | 37.04 | 37.43 | +1.1 % | 36.7 | -0.9 % |
+| ff 125 C 1.98 V | ry (kohm) | 571.4 | 632.2 | +10.6 % | 606.9 | +6.2 % |
+| ff 125 C 1.98 V | rz (kohm) | 1907 | 1832 | -3.9 % | 1959 | +2.8 % |
 
-The largest error is Ry from the tables at ss -40 C (-10.7 %): M9 and M6 sit at 0.17 to 0.19 V of
-Vds there, where gds changes fastest between the tables' Vds steps. `signoff sim signoff/dccii.toml
-xport --schematic --corner ss_cold --at vdd=1.62` printed the same rxp and rxn (65.06 ohm).
+The largest error is Ry from the tables at ss -40 C (-17.0 %): M9 and M6 sit near the edge of
+saturation there, where gds changes fastest between the tables' Vds steps; the four times wider
+loop diode M3 (docs/design.md, section 10) moved that error from -10.7 % at commit 927acb4.
 
 ## Starting sizes
 
 `tubas size --start` (tubas/size.py) uses the same Rx equation from the tables, with a hand
 estimate of the x port's DC point (branch currents as the design's multiples of ibias, node
-voltages from the tables' Vgs). On the committed sizes that estimate gives 64.3 ohm at ss -40 C
+voltages from the tables' Vgs). On the sizes of commit 927acb4 that estimate gave 64.3 ohm at ss -40 C
 1.62 V, 60.2 ohm at ff 125 C 1.62 V and 60.2 ohm at ff 125 C 1.98 V, against 65.06, 57.39 and
-56.38 ohm from the xport bench (`signoff sim ... xport --schematic` at those points).
+56.38 ohm from the xport bench (`signoff sim ... xport --schematic` at those points); it has not
+been run again on the present sizes.

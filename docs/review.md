@@ -1,7 +1,8 @@
 # Review table
 
-Each finding of the design review of the plan (DR1 to DR13), and each case of the second review of
-the plan (R2-1 to R2-5), with the test or run that covers it now, or the later step that will.
+Each finding of the design review of the plan (DR1 to DR13) and of its review after the first two
+steps (DR14 to DR18), and each case of the second review of the plan (R2-1 to R2-5), with the test
+or run that covers it now, or the later step that will.
 "Run" names a command of this repository; "test" names a pytest file and function.
 
 | id | finding, in short | covered by | state |
@@ -19,8 +20,13 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | DR11 | "meets every binding row before extraction" went stale | — | once sizing lands, `make test` calls `signoff sim ... --schematic` for each bench (pending row unbuilt:sizing:schematic_rows) |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
 | DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, ring tied to y) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
+| DR14 | the damping row as first written could pass the ringing loop | own binding rows damp_p, damp_n (benches/xstep.sp: second extreme over the first about the settled value, within 40 ns, 0 with no second extreme) at every corner after extraction in `signoff run`; test test_benches.py::test_xstep_damping_of_an_ideal_tank (ideal tank at zeta 0.3, 0.44, 0.48, 1.5 against exp(-pi zeta / sqrt(1 - zeta^2)), both ports swapped); second method `make check-loop` (tubas/loop.py, phase margin with the loop broken at the follower drain, held to 48 deg, in `make test`), test test_loop.py (ideal two-pole loop against the hand calculation, least margin in both orders, a loop whose gain never reaches 1 fails) | covered |
+| DR15 | capacitance alone cannot damp the x-port loop within the bandwidth row | docs/design.md section 8: the two-pole relation, and the lead resistors R38, R39 that multiply the damping term by 1 + gm12 R38 at no current; `make screen` and `python -m tubas.loop NETLIST --crossings` on trial netlists (table in section 8) | fixed by a lead zero instead of follower current; idd unchanged |
+| DR16 | a maximin objective spends idd and bandwidth on an unreachable mismatch window | — | the Optuna step (pending row unbuilt:sizing:optuna) |
+| DR17 | trials that stop early look nearly feasible to TPE | — | the Optuna step (pending row unbuilt:sizing:optuna) |
+| DR18 | the mixed corners were named without the passives that make them worst | `make screen` (tubas/screen.py: 40 crossing points on the schematic, the worst point of each row on each side), report docs/screen.md; tests test_screen.py; the seven crossing corners in signoff/dccii.toml, judged after extraction in `signoff run` | covered |
 | R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.99 to 3.6 Mohm after extraction (stretch row rz of `signoff run`), so Rz/(Rz + 40 kohm) is at least 0.96 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
 | R2-2 | no check drives a signal current: class AB untested | benches/classab.sp, stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run` | still open: pulling 40 uA, Iz clips at M12's quiescent current (32 % error at ss -40 C); printed as missed stretch rows in every run |
 | R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 1.1 to 23 uA after extraction now |
-| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at the nine points after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 0.3 uV at most now |
+| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at every corner after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 0.3 uV at most now |
 | R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (646 to 1567 ohm) | fixed |
