@@ -167,9 +167,10 @@ the plan pointed out that such a bound would make the design weaker so that a fa
 which the project's rules forbid; the bound is therefore not written and M12 is sized on
 performance. The fault is caught anyway, because M12's quiescent current is fixed by KCL, so a
 tenth of the width raises its gate by the extra Vgs it needs and cuts the loop gain: Rxn at W/10 is
-606 to 1354 ohm in `make topology`, and 646 to 1567 ohm after extraction in the fault run of
-`signoff run` (fault xn_feedback_tenth). The opened feedback wire (faults feedback_wire_open_lvs and
-_rx) fails LVS (22 nets against 21) and gives Rxn of 25 to 142 kohm.
+606 to 1354 ohm in `make topology` (commit 927acb4), and 188 to 2853 ohm after extraction at the 30
+corner points in the fault run of `make rows` at commit 9907af6 (fault xn_feedback_tenth). In the
+same run the opened feedback wire (faults feedback_wire_open_lvs and _rx) fails LVS (24 nets against
+23) and gives Rxn of 18.6 to 75 kohm.
 
 ## 4. Bias law (design review DR1)
 
@@ -212,26 +213,37 @@ rest. The own row iy_ramp now reads 1.1 to 23 uA after extraction (docs/rows.md)
 
 | target | why | E |
 |---|---|---|
-| Rz at least 50 kohm | alpha >= 0.97 into 1 kohm needs 32 kohm with a perfect mirror | 0.99 to 3.6 Mohm after extraction (`signoff run`, stretch row rz) |
-| Rz for the all-pass filter's gain | R3 = 40 kohm stands in parallel with Rz: gain Rz / (Rz + R3); 0.95 needs about 760 kohm | gain 0.96 or more at 0.99 Mohm |
+| Rz at least 50 kohm | alpha >= 0.97 into 1 kohm needs 32 kohm with a perfect mirror | 0.81 to 2.2 Mohm after extraction at the 30 corner points (`make rows` at commit 9907af6, stretch row rz) |
+| Rz for the all-pass filter's gain | R3 = 40 kohm stands in parallel with Rz: gain Rz / (Rz + R3); 0.95 needs about 760 kohm | gain 0.953 or more at 0.81 Mohm |
 | copy-gain error within 1 % | alpha's window is -3 % / +2 % | -0.84 % to +0.10 % (columns copy_p, copy_n) |
 | each copy's reference drain near the copy's drain | copy error from Vds | all sense devices at their cascodes' source voltage |
 
 ## 7. Rows
 
-docs/rows.md holds every binding row, and the project's own binding rows, at the nine points on the
-schematic and after extraction. After extraction the least margins are: beta 0.9563 at ff 125 C
-1.98 V (0.7 % inside 0.95, the thinnest row), alpha_n 0.982 at ss -40 C 1.62 V (1.3 %), idd 336 uA
-at ff 125 C 1.98 V (16 %), Rx 66.6 ohm at ss -40 C 1.62 V (33 %); bandwidth is 222 MHz or more and
-PSRR 64.4 dB or more. Beta's loss is split between node b (M6, near the edge of saturation at
-ss -40 C where b sits at 0.17 V, lets I6 move with y; the bias mirrors are 4 um long for that, which
-raised beta at ss -40 C 1.62 V from 0.953 to 0.957 in `signoff sim signoff/dccii.toml vtransfer
---schematic`), M4's drain voltage moving with
-the x current, and Rx against the 10 kohm load; the rest is for the sizing step.
+docs/rows.md holds every binding row, the locked ones and the project's own, at the 30 corner points
+of the sign-off configuration (the nine of the specification and the crossing corners of section 10)
+on the schematic and after extraction (`make rows` at commit 9907af6). Every row is met at every
+point. After extraction the thinnest margins are:
 
-Stretch rows (`signoff run`): Rz met, vos_p and vos_n met (sigma 2.0 and 2.0 mV), area 7,007 um2 met;
-alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.910 to 1.072 and 0.890 to 1.118): the z-path
-mirrors are not yet sized for mismatch (design review DR6, the sizing step).
+| row | value | at | margin |
+|---|---|---|---|
+| alpha_n | 0.9797 | sf -40 C high passives 1.62 V | 1.0 % |
+| beta_p, beta_n | 0.9644 | sf -40 C low passives 1.62 V | 1.5 % |
+| alpha_p | 0.9973 | fs 125 C high passives 1.98 V | 2.2 % |
+| idd | 340.2 uA | fs 125 C low passives 1.98 V | 14.9 % |
+| Rx | 70.7 ohm | ss -40 C 1.62 V | 29.3 % |
+| bw_n | 144.4 MHz | sf -40 C high passives 1.62 V | 44.4 % |
+
+damp_p and damp_n read at most 0.026, psrr 58.7 dB or more, iy_ramp at most 29 uA. Extraction halves
+the bandwidth (bw_n 291 MHz on the schematic at the same point): the wiring on dn and dp and at the
+x nodes. alpha_n's 2 % loss at the cold corners is the share of the xn current that M2 and M4 take
+(section 3), and beta's loss is Rx against the 10 kohm load and the followers' own output
+conductance (section 10); both are for the sizing step.
+
+Stretch rows (same run): Rz 0.81 Mohm or more, vos_p and vos_n met (sigma 0.89 and 1.06 mV), area
+7,963 um2; alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.895 to 1.102 and 0.874 to 1.096),
+since the z-path mirrors are not yet sized for mismatch (design review DR6, the sizing step); the
+class-AB rows of section 8 as before.
 
 ## 8. Stability, class AB and power-up (the second review of the plan)
 
@@ -274,7 +286,8 @@ crossing points and tt 27 C 1.8 V) and `python -m tubas.screen NETLIST OUT` (the
 | 4 um | 4.94 kohm | 45.9 deg | 0.051 | 421 MHz | 67.0 ohm |
 | 6 um | 6.93 kohm | 32.8 deg | not run | not run | not run |
 
-Without R38 the least margin is 20.3 deg on these sizes and 27.0 deg on those of commit 927acb4
+Without R38 (and M38 at one finger) the least margin is 20.3 deg with the wider loop devices and
+27.0 deg on the sizes of commit 927acb4
 (`python -m tubas.loop NETLIST --crossings`). A fourth and a sixth finger of M38 at
 3 um raised the margin to 58.6 and 61.3 deg but Rx to 71.3 and 81.8 ohm. We chose 2 um for the
 margin of the second method below; its bandwidth is still three times the row.
@@ -290,10 +303,10 @@ while the loop's margin is 61.5 deg; each is held to its own limit.
 
 Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
 current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
-class AB (M12 takes any current): 0.2 to 2.0 % at xp, up to 7.4 % at xn at ss -40 C. Pulling is
-class A: once M12 is off, M2 holds Vx but its current does not reach z, so Iz clips at M12's
-quiescent current: about 14 % error at tt, 32 % at ss -40 C, under 1 % at ff 125 C where that current is
-largest. Sensing M2's current with a P diode in its drain was tried (devices M44 to M49 in a trial
+class AB (M12 takes any current): 0.06 to 2.2 % at xp, up to 8.9 % at xn at sf -40 C high passives
+(`make rows` at commit 9907af6). Pulling is class A: once M12 is off, M2 holds Vx but its current
+does not reach z, so Iz clips at M12's quiescent current: 32.0 % at xp and 32.5 % at xn at sf -40 C
+high passives, under 1 % at the hot corners where that current is largest (the same run). Sensing M2's current with a P diode in its drain was tried (devices M44 to M49 in a trial
 netlist): at ss -40 C 1.62 V the diode leaves M14 77 mV of Vds and it carries 3.8 uA of the 40 uA, so
 the pull error stayed at 28 %; the trial was not kept. This stays open.
 
@@ -304,12 +317,16 @@ diode added) limits the current into y while the supply ramps with y held at 0.9
 
 tubas/layout/ draws the conveyor from the rendered netlist (`make layout`): rows of devices by well
 (vdd n-wells, the y n-well with M3, M4, M15, the deep n-well tub of M1 with its ring tied to y, the
-substrate rows), met2 stubs, one met3 track per net and met2 trunks. `signoff run`: DRC clean in the
-kit's KLayout deck and Magic's full rules, LVS matched (33 devices, 7 ports), 63.8 um x 109.8 um =
-7,007 um2. The same generator writes the LEF (lef/dccii.lef, committed, held to the built one by
-signoff's rebuilt check; signoff's lef check passes: 7 pins, all metal under a PIN or OBS), and
-symbols/dccii.sym is the xschem symbol in the port order. Common centroid, dummies and the guard
-rings are the next layout step.
+substrate rows), a row of its own for the lead resistors R38 and R39 at the far end from the tub, met2
+stubs, one met3 track per net and met2 trunks. Each res_high_po is a 0.35 um poly strip with 2.16 um
+contacted heads under rpm, psdm and npc, and a polyres marker over the 2 um body, so that Magic
+extracts it with its drawn length. Magic names it sky130_fd_pr__res_high_po_0p35, the kit's fixed-width
+wrapper of the same res_high_po model at w = 0.35 um (4.943 kohm for both at 4 um, tt, in one ngspice
+run), and netgen matches the two names. `signoff run`: DRC clean in the kit's KLayout deck and Magic's
+full rules, LVS matched (35 devices, 7 ports), 58.35 um x 136.47 um = 7,963 um2. The same generator
+writes the LEF (lef/dccii.lef, committed, held to the built one by signoff's rebuilt check; signoff's
+lef check passes: 7 pins, all metal under a PIN or OBS), and symbols/dccii.sym is the xschem symbol
+in the port order. Common centroid, dummies and the guard rings are the next layout step.
 
 ## 10. Crossings (design review DR18)
 
