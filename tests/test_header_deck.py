@@ -141,3 +141,18 @@ def test_header_matches_kit_tt_section(tmp_path):
     b = parse_figures(run_ngspice(kit / "run.sp"), NAMES)
     for name in NAMES:
         assert a[name] != 0 and a[name] == pytest.approx(b[name], rel=1e-3), name
+
+
+def test_a_crossing_corner_header_matches_signoffs():
+    """The screening run's header at sf -40 C with low passives against signoff's deck of the
+    crossing corner sf_cold_low (tests/fixtures/signoff_vtransfer_sf_cold_low_1.62.sp)."""
+    from tubas.header import Corner
+    from tubas.screen import Point
+    point = Point("sf", -40.0, "low", 1.62)
+    corner = Corner(point.corner, point.process, point.temp, point.passives, point.passives)
+    theirs = header_facts((ROOT / "tests" / "fixtures" / "signoff_vtransfer_sf_cold_low_1.62.sp")
+                          .read_text())
+    ours = header_facts(model_header(corner, point.vdd))
+    assert {f for f in theirs["includes"] if f.startswith("continuous/")} == set(ours["includes"])
+    assert ours["temp"] == theirs["temp"] == -40
+    assert ours["params"]["vdd"] == theirs["params"]["vdd"] == 1.62

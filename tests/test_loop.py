@@ -1,5 +1,3 @@
-"""check-loop: the phase margin of an ideal two-pole loop against its hand calculation, the pick of
-the least margin, and a netlist or run that cannot give the figures."""
 import cmath
 import math
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""The screening run at the crossings: its points, its pick of each row's worst point on each
-side, and a run that does not print a needed figure."""
 from pathlib import Path
 
 import pytest

@@ -1,16 +1,3 @@
-"""`make check-loop`: phase margin of each x port's SSF loop, broken at the follower's drain.
-
-The second method behind the damping rows damp_p and damp_n (design review DR14). The loop runs
-from the feedback gate node (dn, dp) through the feedback device, the x node and the follower back
-to the follower's drain. A copy of the schematic netlist moves the follower's drain (M4, M15) to a
-probe node and joins it to the gate node through a 0 V source; Middlebrook's double injection
-(voltage in series, then current into the gate node) gives the loop gain with both sides' loading.
-The bench is the xstep bench's: the rated 0.2 pF and 10 kohm on each x port.
-
-Runs at every corner of the sign-off configuration and each of its supplies, or with --crossings at
-the screening run's points; the check fails when a margin is under 48 deg or when any run fails or
-does not print its figures.
-"""
 from __future__ import annotations
 
 import os
@@ -23,11 +10,13 @@ from pathlib import Path
 from tubas.header import SUPPLIES, Corner, config_corners
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
 
-LIMIT_DEG = 48.0
-# port: (follower, its drain net, probe node)
+LIMIT_DEG = 48.0  # design review DR14: a damping ratio of about 0.46
+# port: (follower, its drain net, probe node). The loop runs from the gate node through the feedback
+# device, x and the follower back to the follower's drain, where the probe breaks it.
 BREAKS = {"p": ("M15", "dp", "fp"), "n": ("M4", "dn", "fn")}
 OUT = ROOT / "build" / "loop"
 
+# BENCH: the xstep bench's loads, the rated 0.2 pF and 10 kohm on each x port
 BENCH = """.include {cell}
 .include {root}/benches/bias_model.sp
 Vdd vdd 0 {{vdd}}

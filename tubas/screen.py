@@ -1,11 +1,3 @@
-"""Screening run of the conveyor's shortest benches at the crossings (design review DR18).
-
-Every process (tt ss ff sf fs), both temperature extremes, both passive sides and both supply ends
-make 40 points. Each binding row of the sign-off configuration, the locked rows and the project's own,
-is read at every point on the schematic netlist; the point where a row is worst, on each side of a
-two-sided row, names a corner that the configuration should hold. Writes build/screen/screen.md and
-build/screen/values.csv.
-"""
 from __future__ import annotations
 
 import csv
@@ -20,6 +12,7 @@ from tubas.header import Corner
 from tubas.ngspice import CONFIG, bench_body, parse_figures, run_ngspice, write_deck
 from tubas.rowtable import binding_rows, limit_text
 
+# CROSSINGS: every process, both temperature extremes, both passive sides, both supply ends
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40.0, 125.0)
 PASSIVES = ("low", "high")

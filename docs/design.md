@@ -297,7 +297,7 @@ schematic: `make check-loop` (tubas/loop.py) moves M4's and M15's drains to prob
 Middlebrook's double injection there, with the xstep bench's loads, at every corner of the sign-off
 configuration and each supply; it fails under 48 deg and runs in `make test`.
 test_loop.py::test_margins_of_an_ideal_loop_match_the_hand_calculation holds it to an ideal
-two-pole loop (79.5 and 37.2 deg by hand, within 0.1 deg). The two methods do not read the same
+two-pole loop (79.5 and 37.2 deg from its loop-gain formula, within 0.1 deg). The two methods do not read the same
 damping ratio: the lead zero shapes Zx so that the step at x settles with almost no second extreme
 while the loop's margin is 61.5 deg; each is held to its own limit.
 
