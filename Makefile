@@ -4,7 +4,7 @@ PY      := $(VENV)/bin/python
 CELLS   := dccii
 CONFIG  := signoff/dccii.toml
 
-.PHONY: all venv netlist layout topology rows screen test pytest signoff release clean
+.PHONY: all venv netlist layout topology rows screen screen-extracted test pytest signoff release clean
 
 all: signoff
 
@@ -33,6 +33,16 @@ layout: build/gds/dccii.gds build/lef/dccii.lef
 screen: netlist
 	$(PY) -m tubas.screen build/netlist/dccii.spice build/screen
 	cp build/screen/screen.md docs/screen.md
+
+# The same screen on the extracted netlist, about 9 minutes on 6 cores. Magic names the lead
+# resistors res_high_po_0p35, the kit's fixed-width wrapper that the corner header leaves out, so
+# they are written back as the res_high_po at w = 0.35 um that the wrapper instantiates.
+screen-extracted: layout
+	signoff extract $(CONFIG) dccii
+	mkdir -p build/screen-extracted
+	sed 's/sky130_fd_pr__res_high_po_0p35 l=/sky130_fd_pr__res_high_po w=0.35 l=/' \
+	  build/extracted/dccii.spice > build/screen-extracted/dccii.spice
+	$(PY) -m tubas.screen build/screen-extracted/dccii.spice build/screen-extracted
 
 # The topology study of docs/design.md, section 2: four candidates at nine points.
 topology: netlist

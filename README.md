@@ -20,17 +20,26 @@ corners that docs/screen.md names).
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # builds the committed hand-sized conveyor (netlist, layout) and signs it off
-    make test     # builds, runs check-model, the tests, then `signoff run signoff/dccii.toml` whole
+    make test     # builds, runs check-model, check-loop and the tests, then `signoff run signoff/dccii.toml` whole
 
 The sizing study (Optuna over ngspice) is a later step; until it lands, `make` builds and signs off
-the committed design in design/dccii.toml. Other targets: `make netlist`, `make layout`,
-`make topology` (the topology study of docs/design.md), `make gmid` (gm/ID tables from the tool's
-own ngspice sweeps, about 20 s on 4 cores), `make check-model` (equation-level Rx, Ry, Rz against
-ngspice, docs/equations.md), `make check-loop` (phase margin of each x port's loop at every corner
-of the sign-off configuration, held to 48 deg), `make screen` (the shortest benches at the 40
-crossing points, docs/screen.md; run it outside CI after a change that moves the design), `make size`
-(starting sizes into build/size/start.toml, never into design/), `make rows` (docs/rows.md),
-`make signoff`, and `make release`, which refuses while signoff/pending holds a row. `make test` takes about 2 minutes on 8 cores (`bash .ci/run` on a fresh clone).
+the committed design in design/dccii.toml. `make test` took 24 minutes on 2 cores
+(`taskset -c 0,1 bash .ci/run` on a fresh clone at commit a192578) and about 7 minutes on 8.
+
+Other targets:
+
+- `make netlist`, `make layout`, `make signoff`;
+- `make topology`, the topology study of docs/design.md;
+- `make gmid`, gm/ID tables from the tool's own ngspice sweeps, about 20 s on 4 cores;
+- `make check-model`, equation-level Rx, Ry, Rz against ngspice (docs/equations.md);
+- `make check-loop`, the phase margin of each x port's loop at every corner of the sign-off
+  configuration, held to 48 deg;
+- `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the
+  schematic and on the extracted netlist (docs/screen.md), run outside CI after a change that moves
+  the design;
+- `make size`, starting sizes into build/size/start.toml, never into design/;
+- `make rows`, docs/rows.md;
+- `make release`, which refuses while signoff/pending holds a row.
 
 ## Tools the project needs
 

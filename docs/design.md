@@ -266,9 +266,9 @@ In the two-pole model of the port (Cx at x, Cd at dn, the follower gm4, the feed
     1/Zx = s Cx + gm4 + gm4 gm12 / (s Cd),   2 zeta wn = gm4 / Cx,   zeta^2 = gm4 Cd / (4 gm12 Cx)
 
 so with a plain capacitor zeta times wn is fixed by gm4/Cx: more Cd damps the port only by slowing it,
-and at 1 MHz a large Cd also lowers |Zd| and raises Rx (DR15). The plan bought damping with follower
-current instead. We use a lead zero: M38 sits behind the res_high_po resistor R38. With Zd = (1 + s
-R38 C38) / (s C38) the port admittance becomes
+and at 1 MHz a large Cd also lowers |Zd| and raises Rx (DR15). The plan's mend is more follower
+current, 13 to 21 uA a branch at ff 125 C. We use a lead zero instead: M38 sits behind the
+res_high_po resistor R38. With Zd = (1 + s R38 C38) / (s C38) the port admittance becomes
 
     1/Zx = s Cx + gm4 (1 + gm12 R38) + gm4 gm12 / (s C38)
 
@@ -287,19 +287,19 @@ crossing points and tt 27 C 1.8 V) and `python -m tubas.screen NETLIST OUT` (the
 | 6 um | 6.93 kohm | 32.8 deg | not run | not run | not run |
 
 Without R38 (and M38 at one finger) the least margin is 20.3 deg with the wider loop devices and
-27.0 deg on the sizes of commit 927acb4
-(`python -m tubas.loop NETLIST --crossings`). A fourth and a sixth finger of M38 at
-3 um raised the margin to 58.6 and 61.3 deg but Rx to 71.3 and 81.8 ohm. We chose 2 um for the
-margin of the second method below; its bandwidth is still three times the row.
+27.0 deg on the sizes of commit 927acb4 (`python -m tubas.loop NETLIST --crossings`). With R38 at
+3 um, four and six fingers of M38 raised the margin from 55.2 to 58.6 and 61.3 deg but Rx to 71.3
+and 81.8 ohm. We chose 2 um for the margin of the second method below; its least bw_n, 291 MHz on
+the schematic, is 144 MHz after extraction (section 7).
 
 The second method (DR14) is the phase margin of the loop broken at the follower's drain, on the
 schematic: `make check-loop` (tubas/loop.py) moves M4's and M15's drains to probe nodes and takes
 Middlebrook's double injection there, with the xstep bench's loads, at every corner of the sign-off
 configuration and each supply; it fails under 48 deg and runs in `make test`.
 test_loop.py::test_margins_of_an_ideal_loop_match_the_hand_calculation holds it to an ideal
-two-pole loop (79.5 and 37.2 deg from its loop-gain formula, within 0.1 deg). The two methods do not read the same
-damping ratio: the lead zero shapes Zx so that the step at x settles with almost no second extreme
-while the loop's margin is 61.5 deg; each is held to its own limit.
+two-pole loop (79.5 and 37.2 deg from its loop-gain formula, within 0.1 deg). The two methods do
+not read the same damping ratio: the lead zero shapes Zx so that the step at x settles with almost
+no second extreme while the loop's margin is 61.5 deg; each is held to its own limit.
 
 Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
 current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
@@ -376,4 +376,7 @@ signoff/dccii.toml, the locked ss_cold among them:
 | sf_hot_high | sf | 125 C | high | beta (greatest) |
 
 Each row with `at` runs at all three supplies of each corner, so `signoff run` judges every binding
-row at 30 points after extraction.
+row at 30 points after extraction. `make screen-extracted` runs the same screen on the extracted
+netlist of `signoff extract`: it names the same eight corners and no miss (least bw_n 144.4 MHz,
+greatest damp 0.026, least beta 0.9644), and at the configuration's corner points it reads the
+values of `make rows` at commit 9907af6 to the printed digits.

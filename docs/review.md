@@ -24,7 +24,7 @@ or run that covers it now, or the later step that will.
 | DR15 | capacitance alone cannot damp the x-port loop within the bandwidth row | docs/design.md section 8: the two-pole relation, and the lead resistors R38, R39 that multiply the damping term by 1 + gm12 R38 at no current; `make screen` and `python -m tubas.loop NETLIST --crossings` on trial netlists (table in section 8) | fixed by a lead zero instead of follower current; idd unchanged |
 | DR16 | a maximin objective spends idd and bandwidth on an unreachable mismatch window | — | the Optuna step (pending row unbuilt:sizing:optuna) |
 | DR17 | trials that stop early look nearly feasible to TPE | — | the Optuna step (pending row unbuilt:sizing:optuna) |
-| DR18 | the mixed corners were named without the passives that make them worst | `make screen` (tubas/screen.py: 40 crossing points on the schematic, the worst point of each row on each side), report docs/screen.md; tests test_screen.py; the seven crossing corners in signoff/dccii.toml, judged after extraction in `signoff run` | covered |
+| DR18 | the mixed corners were named without the passives that make them worst | `make screen` (tubas/screen.py: 40 crossing points on the schematic, the worst point of each row on each side), report docs/screen.md; the same on the extracted netlist, `make screen-extracted` (same eight corners, no miss); tests test_screen.py; the seven crossing corners in signoff/dccii.toml, judged after extraction in `signoff run` | covered |
 | R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.81 to 2.2 Mohm after extraction at the 30 corner points (stretch row rz, `make rows` at commit 9907af6), so Rz/(Rz + 40 kohm) is at least 0.953 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
 | R2-2 | no check drives a signal current: class AB untested | benches/classab.sp, stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run` | still open: pulling 40 uA, Iz clips at M12's quiescent current (32 % error at ss -40 C); printed as missed stretch rows in every run |
 | R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 1.1 to 23 uA after extraction now |
