@@ -146,10 +146,9 @@ def test_header_matches_kit_tt_section(tmp_path):
 def test_a_crossing_corner_header_matches_signoffs():
     """The screening run's header at sf -40 C with low passives against signoff's deck of the
     crossing corner sf_cold_low (tests/fixtures/signoff_vtransfer_sf_cold_low_1.62.sp)."""
-    from tubas.header import Corner
     from tubas.screen import Point
     point = Point("sf", -40.0, "low", 1.62)
-    corner = Corner(point.corner, point.process, point.temp, point.passives, point.passives)
+    corner = point.header_corner
     theirs = header_facts((ROOT / "tests" / "fixtures" / "signoff_vtransfer_sf_cold_low_1.62.sp")
                           .read_text())
     ours = header_facts(model_header(corner, point.vdd))

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from tubas.header import SUPPLIES, Corner, config_corners
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
+from tubas.screen import crossing_points as screen_points
 
 LIMIT_DEG = 48.0  # design review DR14: a damping ratio of about 0.46
 # port: (follower, its drain net, probe node). The loop runs from the gate node through the feedback
@@ -121,9 +122,7 @@ def least(margins: list[Margin]) -> Margin:
 
 def crossing_points() -> list[tuple[Corner, float]]:
     """The screening run's 40 crossing points and tt 27 C 1.8 V."""
-    from tubas.screen import crossing_points as screen_points
-    points = [(Corner(p.corner, p.process, p.temp, p.passives, p.passives), p.vdd)
-              for p in screen_points()]
+    points = [(p.header_corner, p.vdd) for p in screen_points()]
     return points + [(Corner("tt", "tt", 27.0), 1.8)]
 
 

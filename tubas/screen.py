@@ -36,6 +36,11 @@ class Point:
     def label(self) -> str:
         return f"{self.corner} vdd={self.vdd:g}"
 
+    @property
+    def header_corner(self) -> Corner:
+        """The model header's corner: the process, temperature and one side for res and cap."""
+        return Corner(self.corner, self.process, self.temp, self.passives, self.passives)
+
 
 def crossing_points() -> list[Point]:
     return [Point(p, t, r, v) for p, t, r, v in
@@ -55,7 +60,7 @@ def bench_figures(rows: dict[str, dict]) -> dict[str, list[str]]:
 
 def run_point(point: Point, netlist: Path, need: dict[str, list[str]], runs: Path) -> dict[str, float]:
     """Every needed figure at one point; a bench that fails to run or print raises."""
-    corner = Corner(point.corner, point.process, point.temp, point.passives, point.passives)
+    corner = point.header_corner
     figures: dict[str, float] = {}
     for bench, names in need.items():
         folder = runs / f"{point.corner}_{point.vdd:g}" / bench
