@@ -301,6 +301,11 @@ two-pole loop (79.5 and 37.2 deg from its loop-gain formula, within 0.1 deg). Th
 not read the same damping ratio: the lead zero shapes Zx so that the step at x settles with almost
 no second extreme while the loop's margin is 61.5 deg; each is held to its own limit.
 
+The fault xp_compensation_removed (tests/faults/xp_compensation_removed.patch) leaves M39 and R39
+out. On the schematic the xp port then rings at 29 of the 30 corner points, damp_p up to 1.41 at
+fs 125 C high passives 1.98 V (`signoff sim signoff/dccii.toml xstep --schematic` on the patched
+copy), so the damping row guards the compensation; `signoff run` runs it after extraction.
+
 Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
 current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
 class AB (M12 takes any current): 0.06 to 2.2 % at xp, up to 8.9 % at xn at sf -40 C high passives
