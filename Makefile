@@ -4,7 +4,7 @@ PY      := $(VENV)/bin/python
 CELLS   := dccii
 CONFIG  := signoff/dccii.toml
 
-.PHONY: all venv netlist layout topology rows screen screen-extracted test pytest signoff release clean
+.PHONY: all venv netlist layout topology rows schematic-rows screen screen-extracted test pytest signoff release clean
 
 all: signoff
 
@@ -55,7 +55,18 @@ pytest: netlist layout
 signoff: netlist layout
 	signoff run $(CONFIG)
 
-test: check-model check-loop pytest signoff
+# Benches of the binding rows, run on the schematic by schematic-rows and rows
+ROW_BENCHES := xport itransfer vtransfer supply psrr rampup xstep
+
+# Every binding row on the schematic at each corner point, held to its limit (design review DR11).
+# Pass --samples 0: with the mismatch rows of itransfer in the run, signoff sim runs only at tt.
+schematic-rows: netlist
+	for b in $(ROW_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --schematic --samples 0 > /dev/null || exit 1; done
+	$(PY) -m tubas.rowcheck $(CONFIG) \
+	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
+
+test: check-model check-loop schematic-rows pytest signoff
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
@@ -65,10 +76,9 @@ clean:
 
 # Nine-point tables of the binding rows (docs/rows.md) from a whole sign-off run and the
 # schematic runs of each bench.
-ROW_BENCHES := xport itransfer vtransfer supply psrr rampup xstep
 rows: netlist layout
 	signoff run $(CONFIG)
-	for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --schematic > /dev/null || exit 1; done
+	for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 > /dev/null || exit 1; done
 	$(PY) -m tubas.rowtable $(CONFIG) docs/rows.md build/signoff/dccii/spec/values.csv \
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
 
@@ -76,7 +86,7 @@ rows: netlist layout
 # `make gmid`: gm/ID tables of the four 1.8 V flavours at tt, ss -40 C and ff 125 C (build/gmid);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points; `make size`: starting sizes in build/size/start.toml (never design/dccii.toml).
-.PHONY: gmid check-model check-loop size
+.PHONY: gmid check-model check-loop size adopt size-benchmark
 
 build/gmid/.done: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
 	$(PY) -m tubas.gmid
@@ -92,5 +102,19 @@ check-model: netlist build/gmid/.done
 check-loop: netlist
 	$(PY) -m tubas.loop build/netlist/dccii.spice
 
-size: build/gmid/.done
+# `make size`: the gm/ID start, then the Optuna study from it (tubas/study.py), which writes its
+# proposal and the table of every row at every point under build/size/; `make adopt` writes the
+# proposal as design/dccii.toml and rebuilds lef/dccii.lef, to be committed together.
+SIZE_TRIALS ?= 40
+SIZE_SEED   ?= 7
+size: build/gmid/.done netlist
 	$(PY) -m tubas.size --start
+	$(PY) -m tubas.study run --trials $(SIZE_TRIALS) --seed $(SIZE_SEED)
+
+adopt: $(VENV)/.done
+	$(PY) -m tubas.study adopt build/size/proposal.toml
+
+# TPE against random sampling from the gm/ID start (docs/sizing.md); not part of CI.
+size-benchmark: build/gmid/.done netlist
+	$(PY) -m tubas.size --start
+	$(PY) -m tubas.study benchmark --trials $(SIZE_TRIALS) --seeds 1 2 3

@@ -6,7 +6,8 @@ import sys
 
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    steps = {"gmid": "tubas.gmid", "check-model": "tubas.check_model", "size": "tubas.size"}
+    steps = {"gmid": "tubas.gmid", "check-model": "tubas.check_model", "start": "tubas.size",
+             "size": "tubas.study"}
     if not args or args[0] not in steps:
         print(f"usage: tubas {{{','.join(steps)}}} [options]", file=sys.stderr)
         return 2

@@ -43,8 +43,12 @@ def kit_root(kit: str = KIT) -> Path:
     return root
 
 
-def model_header(corner: Corner, vdd: float, vcm: float = 0.9, kit: str = KIT) -> str:
-    """SPICE lines that load the corner's models and set temperature, vdd and vcm."""
+def model_header(corner: Corner, vdd: float, vcm: float = 0.9, kit: str = KIT,
+                 mismatch: bool = False) -> str:
+    """SPICE lines that load the corner's models and set temperature, vdd and vcm.
+
+    With mismatch, the FET models draw their local variation from ngspice's seed option, as in
+    signoff's sample runs."""
     cont = kit_root(kit) / "libs.tech" / "combined" / "continuous"
     parts = [f"parameters_fet_{corner.process}.spice", f"parameters_res_{corner.res}.spice",
              f"parameters_cap_{corner.cap}.spice", "models_global.spice", "models_fet.spice",
@@ -52,7 +56,7 @@ def model_header(corner: Corner, vdd: float, vcm: float = 0.9, kit: str = KIT) -
              "models_diodes.spice"]
     lines = [f"* models: {kit} continuous, {corner.name} ({corner.process}, res {corner.res}, "
              f"cap {corner.cap})",
-             ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 "
+             f".param mc_mm_switch={int(mismatch)} mc_pr_switch=0 corner_factor=1 process_mc_factor=1 "
              "mismatch_factor=1"]
     for part in parts:
         path = cont / part

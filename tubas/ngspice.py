@@ -34,12 +34,16 @@ def spice_options(config: Path = CONFIG) -> str:
 
 
 def write_deck(folder: Path, title: str, corner: Corner, vdd: float, body: str,
-               vcm: float = 0.9, kit: str = KIT, options: str | None = None) -> Path:
+               vcm: float = 0.9, kit: str = KIT, options: str | None = None,
+               seed: int | None = None) -> Path:
     """Title, corner header, options and body as run.sp in folder, with the kit's .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
-    header = model_header(corner, vdd, vcm, kit=kit)  # a kit that is not installed raises here
+    # a kit that is not installed raises here
+    header = model_header(corner, vdd, vcm, kit=kit, mismatch=seed is not None)
     (folder / ".spiceinit").write_text(spiceinit(kit))
     opts = spice_options() if options is None else options
+    if seed is not None:
+        opts = f"seed={seed} {opts}".strip()
     deck = folder / "run.sp"
     deck.write_text(f"* {title}\n{header}" + (f".option {opts}\n" if opts else "") + body)
     return deck

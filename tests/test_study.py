@@ -1,0 +1,318 @@
+import csv
+import math
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import optuna
+import pytest
+
+from tubas import study
+from tubas.header import CORNERS
+from tubas.ngspice import CONFIG, ROOT
+from tubas.study import Point, Row
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+
+[[spec]]
+name = "gain"
+figure = "ac.gain"
+min = 40
+at = {vdd = [1.62, 1.98]}
+
+[[spec]]
+name = "idd"
+figure = "supply.idd"
+max = 400
+at = {vdd = [1.62, 1.98]}
+
+[[spec]]
+name = "beta"
+figure = "ac.beta"
+min = 0.95
+max = 1.02
+at = {vdd = [1.62, 1.98]}
+
+[[spec]]
+name = "rz"
+figure = "zport.rz"
+min = 20
+stretch = true
+
+[[spec]]
+name = "vos"
+figure = "offset.vos"
+max = 3
+samples = 40
+statistic = "sigma"
+"""
+
+
+def config(tmp_path: Path, own: str = "", limits: str = LIMITS) -> Path:
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "x.limits.toml").write_text(limits)
+    path = tmp_path / "signoff" / "x.toml"
+    path.write_text('include = "signoff/x.limits.toml"\n' + own)
+    return path
+
+
+OWN_ROW = """
+[[spec]]
+name = "damp"
+figure = "xstep.damp"
+max = 0.2
+"""
+
+
+# ---- ROWS AND POINTS ----
+
+def test_rows_from_the_configuration_and_its_include(tmp_path):
+    rows = {r.name: r for r in study.read_rows(config(tmp_path, OWN_ROW))}
+    assert set(rows) == {"gain", "idd", "beta", "damp"}  # stretch and sample rows stay out
+    assert (rows["gain"].min, rows["gain"].max) == (40.0, None)
+    assert (rows["idd"].min, rows["idd"].max) == (None, 400.0)
+    assert (rows["beta"].min, rows["beta"].max) == (0.95, 1.02)
+    assert rows["beta"].vdds == (1.62, 1.98) and rows["damp"].vdds is None
+    assert (rows["damp"].bench, rows["damp"].figure) == ("xstep", "damp")
+
+
+def test_points_cover_every_corner_at_each_named_supply(tmp_path):
+    path = config(tmp_path)
+    labels = [p.label for p in study.read_points(path)]
+    assert labels == ["tt vdd=1.62", "tt vdd=1.98", "ss_cold vdd=1.62", "ss_cold vdd=1.98"]
+
+
+def test_the_project_configuration_gives_thirty_points():
+    rows = study.read_rows(CONFIG)
+    points = study.read_points(CONFIG, rows)
+    assert len(points) == 30 and {"damp_p", "rxn", "iy_ramp"} <= {r.name for r in rows}
+
+
+def test_a_garbled_or_missing_configuration_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        study.read_rows(tmp_path / "signoff" / "none.toml")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        study.read_rows(config(tmp_path, "[[spec]\nname = 1"))
+    with pytest.raises(ValueError):
+        study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "nodot"\nmax = 1\n'))
+    with pytest.raises(ValueError):
+        study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\n'))
+    with pytest.raises(ValueError):
+        study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\nmax = "x"\n'))
+
+
+# ---- CONSTRAINTS ----
+
+GAIN = Row("gain", "ac", "gain", 40.0, None, None)
+IDD = Row("idd", "supply", "idd", None, 400.0, None)
+BETA = Row("beta", "ac", "beta", 0.95, 1.02, None)
+REQUIRED = {"idd": {"max": 380.0}}
+
+
+def test_a_figure_just_past_each_limit_misses():
+    assert study.violation(GAIN, 39.99, {}, {}) > 0 >= study.violation(GAIN, 40.01, {}, {})
+    assert study.violation(BETA, 0.9499, {}, {}) > 0 >= study.violation(BETA, 0.9501, {}, {})
+    assert study.violation(BETA, 1.0201, {}, {}) > 0 >= study.violation(BETA, 1.0199, {}, {})
+
+
+def test_the_required_margin_holds_idd_at_380():
+    assert study.violation(IDD, 380.5, {}, REQUIRED) > 0 >= study.violation(IDD, 379.5, {}, REQUIRED)
+    # the miss is a share of the locked limit, not of the required one
+    assert study.violation(IDD, 384.0, {}, REQUIRED) == pytest.approx(4 / 400)
+
+
+def test_a_miss_is_a_share_of_the_limit_or_of_the_window():
+    assert study.violation(GAIN, 36.0, {}, {}) == pytest.approx(0.1)
+    assert study.violation(BETA, 0.945, {}, {}) == pytest.approx(0.005 / 0.07)
+
+
+def test_guard_bands_move_the_schematic_value_toward_the_limit():
+    rx = Row("rx", "xport", "rx", None, 100.0, None)
+    guard = {"rx": {"low": 1.2, "high": 1.5}, "damp": {"offset": 0.03}}
+    assert study.violation(rx, 66.0, guard, {}) <= 0 < study.violation(rx, 67.0, guard, {})
+    bw = Row("bw", "itransfer", "bw", 100.0, None, None)
+    bw_guard = {"bw": {"low": 0.5, "high": 0.9}}
+    assert study.violation(bw, 201.0, bw_guard, {}) <= 0 < study.violation(bw, 199.0, bw_guard, {})
+    damp = Row("damp", "xstep", "damp", None, 0.2, None)
+    assert study.violation(damp, 0.169, guard, {}) <= 0 < study.violation(damp, 0.171, guard, {})
+
+
+def test_the_binding_row_is_the_greatest_miss_in_either_order():
+    keys = [("gain", "tt vdd=1.62"), ("idd", "ss_cold vdd=1.98")]
+    assert study.binding(keys, [0.3, 0.1])[:2] == ("gain", "tt vdd=1.62")
+    assert study.binding(keys, [0.1, 0.3])[:2] == ("idd", "ss_cold vdd=1.98")
+    assert study.binding(keys, [-0.2, -0.05])[:2] == ("idd", "ss_cold vdd=1.98")
+    with pytest.raises(ValueError):
+        study.binding(keys, [0.1])
+
+
+def test_a_missing_value_is_not_a_pass():
+    points = [Point(CORNERS["tt"], 1.62)]
+    with pytest.raises(KeyError):
+        study.constraints([GAIN, IDD], points, {("gain", "tt vdd=1.62"): 50.0}, {}, {})
+
+
+def test_a_failed_trial_scores_past_anything_seen():
+    assert study.failed_violation([]) >= study.FAILED_VIOLATION
+    assert study.failed_violation([0.2, 5e3, -1.0]) > 5e3
+    assert study.failed_violation([5e3, 0.2]) == study.failed_violation([0.2, 5e3])
+
+
+def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, monkeypatch):
+    rows = [GAIN, IDD]
+    points = [Point(CORNERS["tt"], 1.8)]
+    calls = iter([{("gain", "tt vdd=1.8"): 20.0, ("idd", "tt vdd=1.8"): 900.0}, None])
+
+    def fake_evaluate(netlist, rows, points, folder, workers):
+        values = next(calls)
+        if values is None:
+            raise study.TrialFailed("ngspice reported errors", 17)
+        return values, {f: [1.0, 0.99, 1.01] for f in study.ALPHA_FIGURES}, 17
+
+    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    s = optuna.create_study(sampler=study.sampler_of("tpe", 1))
+    s.optimize(study.make_objective(base, rows, points, tmp_path, 1), n_trials=2)
+    done, failed = s.trials
+    assert "failed" not in done.user_attrs and "ngspice" in failed.user_attrs["failed"]
+    assert min(failed.constraints.values()) > 10 * max(done.constraints.values()) - 1e-9
+    assert set(done.constraints) == {"gain at tt vdd=1.8", "idd at tt vdd=1.8"}
+    assert failed.value > done.value and failed.user_attrs["runs"] == 17
+    assert study.best_trial(s.trials).number == done.number
+
+
+# ---- MISMATCH SPREAD ----
+
+def test_the_spread_against_a_plain_computation():
+    samples = [0.99, 1.01, 0.97, 1.03, 1.0]
+    mean = sum(samples) / 5
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in samples) / 4)
+    low, high = study.spread(samples)
+    assert (low, high) == pytest.approx((mean - 3 * sigma, mean + 3 * sigma))
+    assert sigma == pytest.approx(statistics.stdev(samples))
+    with pytest.raises(ValueError):
+        study.spread([1.0])
+
+
+def test_the_spread_miss_takes_the_worse_side():
+    assert study.spread_miss(0.96, 1.01) == pytest.approx(0.01 / 0.05)
+    assert study.spread_miss(0.98, 1.04) == pytest.approx(0.02 / 0.05)
+    assert study.spread_miss(0.98, 1.01) < 0
+
+
+# ---- GUARD BANDS ----
+
+def test_guard_bands_take_the_least_and_greatest_ratio_in_either_order():
+    labels = ["a", "b"]
+    sch = {(n, l): 1.0 for n in study.GUARD_RATIO + study.GUARD_OFFSET for l in labels}
+    ext = dict(sch)
+    ext[("rxp", "a")], ext[("rxp", "b")] = 1.5, 1.2
+    ext[("damp_p", "a")], ext[("damp_p", "b")] = 1.01, 1.03
+    bands = study.guard_bands(sch, ext, labels)
+    assert bands["rxp"] == {"low": 1.2, "high": 1.5} and bands["damp_p"] == {"offset": 0.03}
+    ext[("rxp", "a")], ext[("rxp", "b")] = 1.2, 1.5
+    assert study.guard_bands(sch, ext, labels)["rxp"] == {"low": 1.2, "high": 1.5}
+    del ext[("bw_n", "b")]
+    with pytest.raises(KeyError):
+        study.guard_bands(sch, ext, labels)
+
+
+# ---- PARAMETERS ----
+
+def test_the_committed_design_is_a_point_of_the_parameter_space():
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    values = study.params_of(base)
+    again = study.apply(base, values)
+    for p in study.PARAMS:
+        for dev in p.devices:
+            assert again["dev"][dev][p.field] == base["dev"][dev][p.field], (p.name, dev)
+
+
+# ---- A SECOND SIMULATION ----
+
+def test_the_study_figure_against_signoff_sim(tmp_path):
+    """itransfer at tt 1.8 V: the study's run of the netlist against `signoff sim --schematic`."""
+    netlist = ROOT / "build" / "netlist" / "dccii.spice"
+    ours = study._job(netlist, tmp_path / "run", "itransfer", ["alpha_p", "alpha_n", "bw_n"],
+                      CORNERS["tt"], 1.8)
+    subprocess.run(["signoff", "sim", "signoff/dccii.toml", "itransfer", "--schematic", "--corner",
+                    "tt"], cwd=ROOT, check=True, capture_output=True)
+    with (ROOT / "build/signoff/dccii.sim.itransfer/spec/values.csv").open() as f:
+        theirs = {r["row"]: float(r["value"]) for r in csv.DictReader(f)
+                  if r["where"] == "tt vdd=1.8" and r["netlist"] == "schematic"}
+    for name in ("alpha_p", "alpha_n", "bw_n"):
+        assert ours[name] == pytest.approx(theirs[name], rel=5e-5), name
+
+
+# ---- SHARED STORAGE ----
+
+WORKER = """
+import sys
+import optuna
+from tubas import study
+
+storage, name, worker = sys.argv[1], sys.argv[2], sys.argv[3]
+s = study.open_study(storage, name, "tpe", int(worker))
+
+def objective(trial):
+    x = trial.suggest_float("x", 0.0, 1.0)
+    trial.set_user_attr("worker", worker)
+    trial.set_constraint("x", x - 0.5)
+    return (x - 0.3) ** 2
+
+s.optimize(objective, n_trials=6)
+"""
+
+
+def test_two_workers_share_one_sqlite_study(tmp_path):
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    script = tmp_path / "worker.py"
+    script.write_text(WORKER)
+    study.open_study(storage, "shared", "tpe", 0)  # create it once, as `make size` does
+    procs = [subprocess.Popen([sys.executable, str(script), storage, "shared", str(w)], cwd=ROOT)
+             for w in (1, 2)]
+    assert [p.wait(timeout=120) for p in procs] == [0, 0]
+    trials = optuna.load_study(study_name="shared", storage=storage).trials
+    assert len(trials) == 12 and len({t.number for t in trials}) == 12
+    assert sorted(t.user_attrs["worker"] for t in trials) == ["1"] * 6 + ["2"] * 6
+    assert all(t.state == optuna.trial.TrialState.COMPLETE for t in trials)
+
+
+# ---- BENCHMARK AND PROPOSAL ----
+
+def _done(number: int, runs: int, cons: list[float]):
+    return optuna.trial.create_trial(
+        value=1.0, params={}, distributions={}, user_attrs={"runs": runs},
+        system_attrs={f"constraints:c{i}": c for i, c in enumerate(cons)})
+
+
+def test_runs_to_the_first_feasible_trial_count_in_trial_order():
+    trials = [_done(0, 10, [0.5]), _done(1, 12, [0.1, -0.2]), _done(2, 14, [-0.1, -0.3])]
+    for t, n in zip(trials, (0, 1, 2)):
+        t.number = n
+    assert study.first_feasible_runs(trials) == 36
+    assert study.first_feasible_runs(list(reversed(trials))) == 36
+    assert study.first_feasible_runs(trials[:2]) is None
+
+
+def test_a_proposal_reads_back_as_the_same_design(tmp_path):
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    text = study.design_text(base, ["study x, seed 7, trial 3, storage sqlite:///s.db"])
+    again = tomllib.loads(text)
+    assert again["dev"] == base["dev"] and again["study"] == base["study"]
+    assert "trial 3" in text.split("[dev]")[0]

@@ -1,0 +1,697 @@
+"""`tubas size`: Optuna refinement of the conveyor's sizes over ngspice.
+
+Every binding row of the sign-off configuration at every corner point is a constraint, and the
+one objective is alpha's spread under mismatch (architecture, section 4; design review DR16, DR17).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from tubas.header import CORNERS, Corner
+from tubas.netlist import load_design, render_cell
+from tubas.ngspice import CONFIG, ROOT, bench_body, parse_figures, run_ngspice, write_deck
+
+DESIGN = ROOT / "design" / "dccii.toml"
+OUT = ROOT / "build" / "size"
+
+# MISMATCH OBJECTIVE
+# The study's own seeds; signoff's samples use seeds 1 to 40 and stay a check on the result.
+SEEDS = tuple(range(1001, 1017))
+ALPHA_WINDOW = (0.97, 1.02)
+ALPHA_FIGURES = ("alpha_p", "alpha_n")
+
+# A trial that fails to run scores at least this, and ten times the worst violation seen.
+FAILED_VIOLATION = 1e3
+FAILED_OBJECTIVE = 1e3
+
+
+# ---- ROWS AND POINTS ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    min: float | None
+    max: float | None
+    vdds: tuple[float, ...] | None  # None: the corner's own supply
+
+    @property
+    def scale(self) -> float:
+        """What a miss is divided by: the window of a two-sided row, else the limit itself."""
+        if self.min is not None and self.max is not None:
+            return self.max - self.min
+        return abs(self.min if self.min is not None else self.max)
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: Corner
+    vdd: float
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner.name} vdd={self.vdd:g}"
+
+
+def _load(config: Path) -> dict:
+    if not config.is_file():
+        raise FileNotFoundError(f"configuration {config} not found")
+    with config.open("rb") as f:
+        data = tomllib.load(f)  # TOMLDecodeError on a garbled file
+    include = data.get("include")
+    parts = [_load(config.parent.parent / include)] if include else []
+    merged: dict = {"spec": [], "corner": []}
+    for part in parts + [data]:
+        merged["spec"] += part.get("spec", [])
+        merged["corner"] += part.get("corner", [])
+    return merged
+
+
+def _number(spec: dict, key: str) -> float | None:
+    if key not in spec:
+        return None
+    value = spec[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"row {spec.get('name')}: {key} is not a number")
+    return float(value)
+
+
+def read_rows(config: Path = CONFIG) -> list[Row]:
+    """The binding rows of a configuration and its include; stretch and sample rows stay out."""
+    rows = []
+    for spec in _load(config)["spec"]:
+        if spec.get("stretch") or "samples" in spec:
+            continue
+        name, figure = spec.get("name"), spec.get("figure", "")
+        if not name or figure.count(".") != 1:
+            raise ValueError(f"row {name!r}: figure {figure!r} is not BENCH.NAME")
+        low, high = _number(spec, "min"), _number(spec, "max")
+        if low is None and high is None:
+            raise ValueError(f"row {name}: no min or max")
+        at = spec.get("at", {}).get("vdd")
+        if at is not None:
+            at = tuple(float(v) for v in (at if isinstance(at, list) else [at]))
+        bench, fig = figure.split(".")
+        rows.append(Row(name, bench, fig, low, high, at))
+    if not rows:
+        raise ValueError(f"{config}: no binding row")
+    return rows
+
+
+def read_points(config: Path = CONFIG, rows: list[Row] | None = None) -> list[Point]:
+    """Every corner of the configuration at each supply that some row names."""
+    rows = read_rows(config) if rows is None else rows
+    points: list[Point] = []
+    for c in _load(config)["corner"]:
+        corner = Corner(c["name"], c["process"], float(c["temp"]), c.get("res", "nom"),
+                        c.get("cap", "nom"))
+        vdds = sorted({v for r in rows for v in (r.vdds or (float(c["vdd"]),))})
+        points += [Point(corner, v) for v in vdds]
+    if not points:
+        raise ValueError("the configuration names no corner")
+    return points
+
+
+def row_points(row: Row, points: list[Point]) -> list[Point]:
+    return [p for p in points if row.vdds is None or p.vdd in row.vdds]
+
+
+# ---- CONSTRAINTS -------------------------------------------------------------------------------
+
+def guarded(row: Row, value: float, guard: dict) -> tuple[float, float]:
+    """The schematic value moved by the extraction guard band: (toward the min, toward the max).
+
+    A row's guard is a ratio pair (extracted over schematic, least and greatest over the points of
+    the last extraction) or an offset (the greatest extracted minus schematic)."""
+    g = guard.get(row.name)
+    if g is None:
+        return value, value
+    if "offset" in g:
+        return value + min(g["offset"], 0.0), value + max(g["offset"], 0.0)
+    ratios = (value * g["low"], value * g["high"])
+    return min(ratios), max(ratios)
+
+
+def violation(row: Row, value: float, guard: dict, required: dict) -> float:
+    """The row's miss at one point as a share of its limit (window): 0 or less is met.
+
+    required may hold a tighter max or min for the row (its required margin); the share is always
+    taken of the locked limit."""
+    low_side, high_side = guarded(row, value, guard)
+    misses = []
+    need = required.get(row.name, {})
+    if row.min is not None:
+        limit = max(row.min, need.get("min", row.min))
+        misses.append((limit - low_side) / row.scale)
+    if row.max is not None:
+        limit = min(row.max, need.get("max", row.max))
+        misses.append((high_side - limit) / row.scale)
+    return max(misses)
+
+
+def constraint_keys(rows: list[Row], points: list[Point]) -> list[tuple[str, str]]:
+    return [(r.name, p.label) for r in rows for p in row_points(r, points)]
+
+
+def constraints(rows: list[Row], points: list[Point], values: dict[tuple[str, str], float],
+                guard: dict, required: dict) -> list[float]:
+    """One violation per row and point, in constraint_keys order; a missing value raises."""
+    by_name = {r.name: r for r in rows}
+    out = []
+    for name, label in constraint_keys(rows, points):
+        if (name, label) not in values:
+            raise KeyError(f"row {name} has no value at {label}")
+        out.append(violation(by_name[name], values[(name, label)], guard, required))
+    return out
+
+
+def failed_violation(seen: list[float]) -> float:
+    """What each constraint of a trial that failed to run scores: past anything seen so far."""
+    worst = max((v for v in seen if math.isfinite(v)), default=0.0)
+    return max(FAILED_VIOLATION, 10.0 * worst)
+
+
+def binding(keys: list[tuple[str, str]], cons: list[float]) -> tuple[str, str, float]:
+    """The row and point with the greatest violation (the least margin); ties keep the first."""
+    if not cons or len(keys) != len(cons):
+        raise ValueError("constraints and keys differ in length")
+    i = max(range(len(cons)), key=lambda k: (cons[k], -k))
+    return keys[i][0], keys[i][1], cons[i]
+
+
+# Rows whose extracted figure the study foresees from the schematic one (design review DR16).
+GUARD_RATIO = ("rxp", "rxn", "beta_p", "beta_n", "bw_p", "bw_n", "idd")
+GUARD_OFFSET = ("damp_p", "damp_n")
+
+
+def guard_bands(schematic: dict[tuple[str, str], float], extracted: dict[tuple[str, str], float],
+                labels: list[str]) -> dict[str, dict[str, float]]:
+    """Extracted against schematic at every point: the least and greatest ratio, or the greatest
+    difference for the damping rows, whose values sit near zero. A point missing on either
+    side raises."""
+    out: dict[str, dict[str, float]] = {}
+    for name in GUARD_RATIO + GUARD_OFFSET:
+        pairs = []
+        for label in labels:
+            if (name, label) not in schematic or (name, label) not in extracted:
+                raise KeyError(f"row {name} has no schematic and extracted pair at {label}")
+            pairs.append((schematic[(name, label)], extracted[(name, label)]))
+        if name in GUARD_OFFSET:
+            out[name] = {"offset": round(max(e - s for s, e in pairs), 4)}
+        else:
+            if any(s == 0 for s, _ in pairs):
+                raise ValueError(f"row {name} is 0 on the schematic; no ratio")
+            ratios = [e / s for s, e in pairs]
+            out[name] = {"low": round(min(ratios), 4), "high": round(max(ratios), 4)}
+    return out
+
+
+# ---- MISMATCH SPREAD ---------------------------------------------------------------------------
+
+def spread(samples: list[float]) -> tuple[float, float]:
+    """mean - 3 sigma and mean + 3 sigma, sigma with n - 1 as signoff's statistic takes it."""
+    if len(samples) < 2:
+        raise ValueError("a spread needs two samples or more")
+    mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
+    return mean - 3 * sigma, mean + 3 * sigma
+
+
+def spread_miss(low: float, high: float, window: tuple[float, float] = ALPHA_WINDOW) -> float:
+    """How far the spread reaches past the window, as a share of the window (negative inside)."""
+    width = window[1] - window[0]
+    return max(window[0] - low, high - window[1]) / width
+
+
+# ---- PARAMETERS --------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Param:
+    name: str
+    devices: tuple[str, ...]
+    field: str  # w, l or m
+    low: float
+    high: float
+    step: float
+
+
+# Matched devices share one parameter. The bounds hold the gm/ID start (build/size/start.toml) and
+# the committed design; branch currents move through the finger counts of sources and sinks.
+PARAMS = (
+    Param("n_mirror_w", ("M19", "M20", "M12", "M24"), "w", 2.0, 8.0, 0.5),
+    Param("n_mirror_l", ("M19", "M20", "M12", "M24"), "l", 0.5, 10.0, 0.25),
+    Param("n_mirror_m", ("M19", "M20", "M12", "M24"), "m", 2, 24, 1),
+    Param("p_mirror_w", ("M21", "M18"), "w", 2.0, 8.0, 0.5),
+    Param("p_mirror_l", ("M21", "M18"), "l", 0.5, 8.0, 0.25),
+    Param("p_mirror_m", ("M21", "M18"), "m", 2, 32, 1),
+    Param("n_cascode_m", ("M31", "M32", "M33", "M26"), "m", 1, 8, 1),
+    Param("p_cascode_m", ("M28", "M27"), "m", 1, 8, 1),
+    Param("follower_m", ("M4", "M15"), "m", 16, 48, 2),
+    Param("source_m", ("M10", "M13"), "m", 10, 28, 1),
+    Param("sink_m", ("M7", "M16"), "m", 2, 6, 1),
+    Param("lead_m", ("M38", "M39"), "m", 1, 6, 1),
+    Param("lead_l", ("R38", "R39"), "l", 1.0, 4.0, 0.25),
+)
+
+
+def suggest(trial, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
+    out = {}
+    for p in params:
+        if p.field == "m":
+            out[p.name] = trial.suggest_int(p.name, int(p.low), int(p.high), step=int(p.step))
+        else:
+            out[p.name] = trial.suggest_float(p.name, p.low, p.high, step=p.step)
+    return out
+
+
+def params_of(design: dict, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
+    """A design's parameter values, each taken from its first device, put on the grid and clipped."""
+    out = {}
+    for p in params:
+        value = design["dev"][p.devices[0]][p.field]
+        value = p.low + round((value - p.low) / p.step) * p.step
+        value = min(max(value, p.low), p.high)
+        out[p.name] = int(value) if p.field == "m" else round(value, 4)
+    return out
+
+
+def apply(base: dict, values: dict[str, float], params: tuple[Param, ...] = PARAMS) -> dict:
+    """A copy of the design with every parameter's devices set to its value."""
+    design = {k: v for k, v in base.items() if k != "dev"}
+    design["dev"] = {n: dict(d) for n, d in base["dev"].items()}
+    for p in params:
+        for dev in p.devices:
+            design["dev"][dev][p.field] = values[p.name]
+    return design
+
+
+# ---- RUNS --------------------------------------------------------------------------------------
+
+class TrialFailed(RuntimeError):
+    def __init__(self, message: str, runs: int = 0):
+        super().__init__(message)
+        self.runs = runs
+
+
+def _job(netlist: Path, folder: Path, bench: str, names: list[str], corner: Corner, vdd: float,
+         seed: int | None = None) -> dict[str, float]:
+    deck = write_deck(folder, f"study {bench} {corner.name} vdd={vdd:g}", corner, vdd,
+                      f".include {netlist.resolve()}\n" + bench_body(bench), seed=seed)
+    return parse_figures(run_ngspice(deck), names)
+
+
+def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path,
+             workers: int) -> tuple[dict[tuple[str, str], float], dict[str, list[float]], int]:
+    """Every row at every point and alpha over the study's mismatch samples at tt 1.8 V.
+
+    Every run goes ahead even when one fails; then the trial fails as a whole."""
+    jobs = []
+    for p in points:
+        benches: dict[str, list[str]] = {}
+        for r in rows:
+            if p in row_points(r, points):
+                benches.setdefault(r.bench, [])
+                if r.figure not in benches[r.bench]:
+                    benches[r.bench].append(r.figure)
+        for bench, names in benches.items():
+            jobs.append((("point", p.label), bench, names, p.corner, p.vdd, None,
+                         folder / f"{p.corner.name}_{p.vdd:g}" / bench))
+    for seed in SEEDS:
+        jobs.append((("sample", seed), "itransfer", list(ALPHA_FIGURES), CORNERS["tt"], 1.8, seed,
+                     folder / f"sample_{seed}"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(_job, netlist, f, b, n, c, v, s) for _, b, n, c, v, s, f in jobs]
+        results, errors = [], []
+        for job, fut in zip(jobs, futures):
+            try:
+                results.append((job, fut.result()))
+            except (RuntimeError, ValueError, OSError) as e:
+                errors.append(f"{job[1]} at {job[0][1]}: {str(e).splitlines()[0]}")
+    if errors:
+        raise TrialFailed(f"{len(errors)} of {len(jobs)} runs failed; first: {errors[0]}",
+                          len(jobs))
+    values: dict[tuple[str, str], float] = {}
+    samples: dict[str, list[float]] = {f: [] for f in ALPHA_FIGURES}
+    for job, figs in results:
+        (kind, where), bench = job[0], job[1]
+        if kind == "sample":
+            for f in ALPHA_FIGURES:
+                samples[f].append(figs[f])
+            continue
+        for r in rows:
+            if r.bench == bench and r.figure in figs:
+                values[(r.name, where)] = figs[r.figure]
+    return values, samples, len(jobs)
+
+
+# ---- STUDY -------------------------------------------------------------------------------------
+
+def design_settings(design: dict) -> tuple[dict, dict]:
+    """The extraction guard bands and required margins that the design file carries."""
+    study = design.get("study", {})
+    return study.get("guard", {}), study.get("required", {})
+
+
+def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, workers: int,
+                   keep_runs: bool = False):
+    guard, required = design_settings(base)
+    keys = constraint_keys(rows, points)
+
+    def objective(trial) -> float:
+        values_of = suggest(trial)
+        design = apply(base, values_of)
+        folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
+        netlist = folder / "dccii.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text(render_cell("dccii", design))
+        try:
+            values, samples, runs = evaluate(netlist, rows, points, folder, workers)
+            cons = constraints(rows, points, values, guard, required)
+            spreads = {f: spread(s) for f, s in samples.items()}
+            score = max(spread_miss(*spreads[f]) for f in ALPHA_FIGURES)
+            trial.set_user_attr("values", {f"{n}|{w}": v for (n, w), v in values.items()})
+            trial.set_user_attr("spread", spreads)
+        except (TrialFailed, KeyError, ValueError) as e:
+            seen = [c for t in trial.study.get_trials(deepcopy=False)
+                    for c in t.constraints.values()]
+            cons = [failed_violation(seen)] * len(keys)
+            score, runs = FAILED_OBJECTIVE, getattr(e, "runs", 0)
+            trial.set_user_attr("failed", str(e))
+        for (row, where), value in zip(keys, cons):
+            trial.set_constraint(f"{row} at {where}", value)
+        trial.set_user_attr("runs", runs)
+        row, where, worst = binding(keys, cons)
+        trial.set_user_attr("binding", f"{row} at {where}")
+        if not keep_runs and "failed" not in trial.user_attrs:
+            shutil.rmtree(folder, ignore_errors=True)
+        return score
+
+    return objective
+
+
+def feasible(trial) -> bool:
+    return bool(trial.constraints) and max(trial.constraints.values()) <= 0.0
+
+
+def best_trial(trials: list):
+    """The feasible trial with the least objective, else the least summed violation."""
+    done = [t for t in trials if t.value is not None and t.constraints]
+    if not done:
+        return None
+    ok = [t for t in done if feasible(t)]
+    if ok:
+        return min(ok, key=lambda t: (t.value, t.number))
+    return min(done, key=lambda t: (sum(max(c, 0.0) for c in t.constraints.values()), t.number))
+
+
+def progress(study, trial) -> str:
+    trials = [t for t in study.get_trials(deepcopy=False) if t.constraints]
+    best = best_trial(trials)
+    n_ok = sum(feasible(t) for t in trials)
+    margin = -max(best.constraints.values())
+    return (f"trial {trial.number}: objective {trial.value:.3f}; feasible {n_ok} of {len(trials)}; "
+            f"best trial {best.number}: objective {best.value:.3f}, margin {100 * margin:+.1f} % "
+            f"({best.user_attrs['binding']})")
+
+
+def sampler_of(kind: str, seed: int):
+    import optuna
+    if kind == "tpe":
+        # the sampler reads each trial's constraints as set_constraint left them
+        return optuna.samplers.TPESampler(seed=seed)
+    if kind == "random":
+        return optuna.samplers.RandomSampler(seed=seed)
+    raise ValueError(f"unknown sampler {kind}")
+
+
+def open_study(storage: str, name: str, sampler: str, seed: int):
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    return optuna.create_study(study_name=name, storage=storage, direction="minimize",
+                               sampler=sampler_of(sampler, seed), load_if_exists=True)
+
+
+def enqueue_starts(study, starts: list[dict]) -> None:
+    """The start designs as the first trials, once: a second worker finds them there."""
+    if study.get_trials(deepcopy=False):
+        return
+    for design in starts:
+        study.enqueue_trial(params_of(design))
+
+
+def start_design(path: Path, base: dict) -> dict:
+    """The gm/ID start's sizes over the committed design (the start leaves some devices out)."""
+    with path.open("rb") as f:
+        start = tomllib.load(f)
+    merged = {k: v for k, v in base.items() if k != "dev"}
+    merged["dev"] = {n: dict(d) for n, d in base["dev"].items()}
+    for name, dev in start.get("dev", {}).items():
+        merged["dev"].setdefault(name, {}).update(dev)
+    return merged
+
+
+def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, workers: int,
+              starts: list[dict], base: dict, out: Path, log=print):
+    rows = read_rows(CONFIG)
+    points = read_points(CONFIG, rows)
+    study = open_study(storage, name, sampler, seed)
+    enqueue_starts(study, starts)
+    objective = make_objective(base, rows, points, out, workers)
+    study.optimize(objective, n_trials=trials, n_jobs=1,
+                   callbacks=[lambda s, t: log(progress(s, t), flush=True)])
+    return study, rows, points
+
+
+# ---- PROPOSAL AND ADOPTION ---------------------------------------------------------------------
+
+def design_text(design: dict, provenance: list[str]) -> str:
+    """A design file: the committed file's form, with the study's provenance in its comments."""
+    lines = ["# Sizes of the conveyor. w is one finger's width in um, l the length in um, m the number",
+             "# of fingers. Written by `make adopt` (tubas/study.py) from the sizing study's proposal:"]
+    lines += [f"#   {p}" for p in provenance]
+    lines += ["# docs/design.md gives the reasons for the topology; docs/sizing.md for the sizes.", "[dev]"]
+    for n, d in design["dev"].items():
+        lines.append(f"{n:<3} = {{w = {d['w']:g}, l = {d['l']:g}, m = {int(d['m'])}}}")
+    study = design.get("study", {})
+    if study:
+        lines += ["", "[study]"]
+        for k, v in study.items():
+            if not isinstance(v, dict):
+                lines.append(f"{k} = {json.dumps(v)}")
+        for k, v in study.items():
+            if isinstance(v, dict):
+                lines += ["", f"[study.{k}]"]
+                for row, entry in v.items():
+                    if isinstance(entry, dict):
+                        inner = ", ".join(f"{a} = {json.dumps(b)}" for a, b in entry.items())
+                        lines.append(f"{row} = {{{inner}}}")
+                    else:
+                        lines.append(f"{row} = {json.dumps(entry)}")
+    return "\n".join(lines) + "\n"
+
+
+def proposal_table(trial, rows: list[Row], points: list[Point]) -> str:
+    values = {tuple(k.split("|")): v for k, v in trial.user_attrs["values"].items()}
+    cons = {(r.name, p.label): trial.constraints[f"{r.name} at {p.label}"]
+            for r in rows for p in row_points(r, points)}
+    names = [r.name for r in rows]
+    lines = ["| point | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 1)]
+    for p in points:
+        cells = []
+        for r in rows:
+            v = values.get((r.name, p.label))
+            cells.append("" if v is None else f"{v:.4g}")
+        lines.append(f"| {p.label} | " + " | ".join(cells) + " |")
+    least = []
+    for r in rows:
+        worst = max((cons[(r.name, p.label)], p.label) for p in row_points(r, points))
+        least.append(f"{-100 * worst[0]:.1f} % at {worst[1]}")
+    lines.append("| least margin | " + " | ".join(least) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def gate_area(values: dict[str, float], prefix: str) -> float:
+    """W L m of one device of a matched group, um^2."""
+    return values[f"{prefix}_w"] * values[f"{prefix}_l"] * values[f"{prefix}_m"]
+
+
+def tradeoff_table(trials: list, count: int = 8) -> str:
+    """The complete trials with the least objective: mirror area against spread, bandwidth,
+    supply current and damping (schematic values, the greatest or least over the points)."""
+    done = [t for t in trials if t.value is not None and "values" in t.user_attrs]
+    done.sort(key=lambda t: (not feasible(t), t.value, t.number))
+    lines = ["| trial | meets every row | N mirror W L (um2) | P mirror W L (um2) | alpha_p spread | "
+             "alpha_n spread | least bw_p, bw_n (MHz) | greatest idd (uA) | greatest damp |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for t in done[:count]:
+        v: dict[str, list[float]] = {}
+        for key, value in t.user_attrs["values"].items():
+            v.setdefault(key.split("|")[0], []).append(value)
+        sp = t.user_attrs["spread"]
+        lines.append(
+            f"| {t.number} | {'yes' if feasible(t) else 'no'} | "
+            f"{gate_area(t.params, 'n_mirror'):.0f} | {gate_area(t.params, 'p_mirror'):.0f} | "
+            f"{sp['alpha_p'][0]:.3f} to {sp['alpha_p'][1]:.3f} | "
+            f"{sp['alpha_n'][0]:.3f} to {sp['alpha_n'][1]:.3f} | "
+            f"{min(v['bw_p']):.0f}, {min(v['bw_n']):.0f} | {max(v['idd']):.0f} | "
+            f"{max(v['damp_p'] + v['damp_n']):.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_proposal(study, base: dict, rows: list[Row], points: list[Point], storage: str,
+                   seed: int, out: Path) -> Path:
+    trial = best_trial(study.get_trials(deepcopy=False))
+    if trial is None or not feasible(trial):
+        raise ValueError("no trial meets every binding row with its margins; nothing to propose")
+    design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
+    spreads = trial.user_attrs["spread"]
+    provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number}, storage {storage}",
+                  f"alpha spread over the study's {len(SEEDS)} samples at tt: "
+                  + ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items())]
+    path = out / "proposal.toml"
+    path.write_text(design_text(design, provenance))
+    md = ["# Sizing proposal", "",
+          f"Written by tubas/study.py (`make size`) from trial {trial.number} of study "
+          f"{study.study_name}; do not edit.", "",
+          "Schematic values on the study's continuous-model header. Margin is after the extraction "
+          "guard bands and required margins of design/dccii.toml, as a share of the limit.", "",
+          proposal_table(trial, rows, points), "",
+          "alpha over the study's mismatch samples at tt 1.8 V (mean -/+ 3 sigma): "
+          + ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items()) + ".", "",
+          "## Trade-off of the best trials", "", tradeoff_table(study.get_trials(deepcopy=False))]
+    (out / "proposal.md").write_text("\n".join(md) + "\n")
+    return path
+
+
+def adopt(proposal: Path, design_path: Path = DESIGN) -> None:
+    """Write the proposal as the committed design and rebuild the LEF from it (DR9)."""
+    load_design(proposal)  # a proposal without w, l, m on some device is refused
+    shutil.copyfile(proposal, design_path)
+    py = sys.executable
+    for cmd in ([py, "-m", "tubas.netlist", "dccii", str(design_path), "build/netlist/dccii.spice"],
+                [py, "-m", "tubas.layout.dccii", "build/netlist/dccii.spice",
+                 "build/gds/dccii.gds", "build/lef/dccii.lef"]):
+        subprocess.run(cmd, cwd=ROOT, check=True)
+    shutil.copyfile(ROOT / "build" / "lef" / "dccii.lef", ROOT / "lef" / "dccii.lef")
+
+
+# ---- BENCHMARK ---------------------------------------------------------------------------------
+
+def first_feasible_runs(trials: list) -> int | None:
+    """ngspice runs up to and including the first trial that meets every row, in trial order."""
+    runs = 0
+    for t in sorted(trials, key=lambda t: t.number):
+        runs += t.user_attrs.get("runs", 0)
+        if feasible(t):
+            return runs
+    return None
+
+
+def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: dict,
+              base: dict, out: Path, log=print) -> str:
+    """TPE against random sampling from the same start, the same trial count and seeds."""
+    lines = ["| sampler | seed | ngspice runs to the first design that meets every row | "
+             "best objective | feasible trials |", "|---|---|---|---|---|"]
+    firsts: dict[str, list[int | None]] = {}
+    for kind in ("tpe", "random"):
+        for seed in seeds:
+            study, *_ = run_study(storage, f"benchmark-{kind}-seed{seed}", kind, seed, trials,
+                                  workers, [start], base, out, log=log)
+            done = study.get_trials(deepcopy=False)
+            ok = [t for t in done if feasible(t)]
+            first = first_feasible_runs(done)
+            firsts.setdefault(kind, []).append(first)
+            best = f"{min(t.value for t in ok):.3f}" if ok else "none feasible"
+            lines.append(f"| {kind} | {seed} | {first if first is not None else 'none'} | {best} | "
+                         f"{len(ok)} of {len(done)} |")
+    found = {k: [v for v in vs if v is not None] for k, vs in firsts.items()}
+    if found["tpe"] and found["random"]:
+        ratio = statistics.fmean(found["tpe"]) / statistics.fmean(found["random"])
+        lines += ["", f"Mean runs to the first feasible design, TPE over random: {ratio:.2f} "
+                      f"({len(found['tpe'])} and {len(found['random'])} of {len(seeds)} seeds "
+                      "found one)."]
+    else:
+        lines += ["", "No ratio: a sampler found no feasible design within the trials at any seed."]
+    return "\n".join(lines) + "\n"
+
+
+# ---- COMMAND -----------------------------------------------------------------------------------
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="tubas.study")
+    sub = ap.add_subparsers(dest="command", required=True)
+    run = sub.add_parser("run", help="run trials and write the proposal")
+    run.add_argument("--trials", type=int, default=40)
+    run.add_argument("--seed", type=int, default=7)
+    run.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    run.add_argument("--storage", default=None, help="an SQLAlchemy URL; default SQLite in build/size")
+    run.add_argument("--name", default=None, help="the study's name in its storage")
+    run.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    run.add_argument("--start", type=Path, default=OUT / "start.toml")
+    bm = sub.add_parser("benchmark", help="TPE against random sampling from the gm/ID start")
+    bm.add_argument("--trials", type=int, default=10)
+    bm.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
+    bm.add_argument("--storage", default=None)
+    bm.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    bm.add_argument("--start", type=Path, default=OUT / "start.toml")
+    gd = sub.add_parser("guards", help="extraction guard bands from signoff's values.csv files")
+    gd.add_argument("extracted", type=Path, help="values.csv of a whole signoff run")
+    gd.add_argument("schematic", type=Path, nargs="+", help="values.csv of signoff sim --schematic")
+    ad = sub.add_parser("adopt", help="write the proposal as design/dccii.toml and rebuild the LEF")
+    ad.add_argument("proposal", type=Path, nargs="?", default=OUT / "proposal.toml")
+    a = ap.parse_args(argv)
+    if a.command == "guards":
+        from tubas.rowtable import read_values
+        rows = read_rows(CONFIG)
+        labels = [p.label for p in read_points(CONFIG, rows)]
+        bands = guard_bands(read_values(a.schematic, "schematic"),
+                            read_values([a.extracted], "layout"), labels)
+        print("[study.guard]")
+        for name, entry in bands.items():
+            print(f"{name} = {{" + ", ".join(f"{k} = {v:g}" for k, v in entry.items()) + "}")
+        return 0
+    if a.command == "benchmark":
+        OUT.mkdir(parents=True, exist_ok=True)
+        base = load_design(DESIGN)
+        t0 = time.time()
+        text = benchmark(a.storage or f"sqlite:///{OUT / 'benchmark.db'}", a.trials, a.seeds,
+                         a.workers, start_design(a.start, base), base, OUT)
+        (OUT / "benchmark.md").write_text(text)
+        print(text + f"\n{a.trials} trials a study in {time.time() - t0:.0f} s")
+        return 0
+    if a.command == "adopt":
+        adopt(a.proposal)
+        print(f"adopted {a.proposal} as {DESIGN.relative_to(ROOT)}; lef/dccii.lef rebuilt")
+        return 0
+    OUT.mkdir(parents=True, exist_ok=True)
+    storage = a.storage or f"sqlite:///{OUT / 'study.db'}"
+    name = a.name or f"dccii-{a.sampler}-seed{a.seed}"
+    base = load_design(DESIGN)
+    starts = [start_design(a.start, base), base]
+    t0 = time.time()
+    study, rows, points = run_study(storage, name, a.sampler, a.seed, a.trials, a.workers, starts,
+                                    base, OUT)
+    print(f"{a.trials} trials in {time.time() - t0:.0f} s")
+    try:
+        path = write_proposal(study, base, rows, points, storage, a.seed, OUT)
+    except ValueError as e:
+        print(f"size: {e}", file=sys.stderr)
+        return 1
+    print(f"wrote {path} and {OUT / 'proposal.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

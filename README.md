@@ -20,10 +20,10 @@ corners that docs/screen.md names).
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # builds the committed hand-sized conveyor (netlist, layout) and signs it off
-    make test     # builds, runs check-model, check-loop and the tests, then `signoff run signoff/dccii.toml` whole
+    make test     # builds, runs check-model, check-loop, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
-The sizing study (Optuna over ngspice) is a later step; until it lands, `make` builds and signs off
-the committed design in design/dccii.toml. `make test` took 24 minutes on 2 cores
+`make` and `make test` build only from the committed sizes in design/dccii.toml; the sizing study
+writes there only through `make adopt`. `make test` took 24 minutes on 2 cores
 (`taskset -c 0,1 bash .ci/run` on a fresh clone at commit a192578) and about 7 minutes on 8.
 
 Other targets:
@@ -37,9 +37,28 @@ Other targets:
 - `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the
   schematic and on the extracted netlist (docs/screen.md), run outside CI after a change that moves
   the design;
-- `make size`, starting sizes into build/size/start.toml, never into design/;
+- `make size`, the gm/ID start (build/size/start.toml) and the Optuna study from it, which writes
+  build/size/proposal.toml and its table of every row at every point, proposal.md (docs/sizing.md);
+- `make adopt`, the proposal as design/dccii.toml with lef/dccii.lef rebuilt, committed together;
+- `make size-benchmark`, TPE against random sampling from the same start (docs/sizing.md);
+- `make schematic-rows`, every binding row on the schematic at the 30 corner points, held to its
+  limit (`signoff sim --schematic` of each bench);
 - `make rows`, docs/rows.md;
 - `make release`, which refuses while signoff/pending holds a row.
+
+## A second sizing worker on another machine
+
+The study keeps its trials in an SQLite file, build/size/study.db, unless `--storage` names any
+SQLAlchemy URL. Several machines can work on one study through a PostgreSQL database that all of
+them reach (the driver, psycopg2, is installed by hand; the project does not need it otherwise):
+
+    # on each machine, from a clone at the same commit, with the gm/ID start built (make size once)
+    .venv/bin/python -m tubas.study run --storage postgresql://USER@HOST/tubas --name dccii-shared \
+        --trials 20
+
+Each worker adds its trials to the one study and samples from all trials so far. Such a study is
+a search, not a reproducible run; only the adopted design/dccii.toml is the record. The study name
+and storage go into the design file's comments on adoption.
 
 ## Tools the project needs
 

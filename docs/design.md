@@ -304,7 +304,8 @@ no second extreme while the loop's margin is 61.5 deg; each is held to its own l
 The fault xp_compensation_removed (tests/faults/xp_compensation_removed.patch) leaves M39 and R39
 out. On the schematic the xp port then rings at 29 of the 30 corner points, damp_p up to 1.41 at
 fs 125 C high passives 1.98 V (`signoff sim signoff/dccii.toml xstep --schematic` on the patched
-copy), so the damping row guards the compensation; `signoff run` runs it after extraction.
+copy). After extraction the fault fails damp_p at all 30 points, 0.53 to 1.00 (`bash .ci/run` on
+a fresh clone at commit 691ca6a), so the damping row guards the compensation.
 
 Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
 current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is

@@ -20,7 +20,7 @@ or run that covers it now, or the later step that will.
 | DR11 | "meets every binding row before extraction" went stale | — | once sizing lands, `make test` calls `signoff sim ... --schematic` for each bench (pending row unbuilt:sizing:schematic_rows) |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
 | DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, ring tied to y) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
-| DR14 | the damping row as first written could pass the ringing loop | own binding rows damp_p, damp_n (benches/xstep.sp: second extreme over the first about the settled value, within 40 ns, 0 with no second extreme) at every corner after extraction in `signoff run`; test test_benches.py::test_xstep_damping_of_an_ideal_tank (ideal tank at zeta 0.3, 0.44, 0.48, 1.5 against exp(-pi zeta / sqrt(1 - zeta^2)), both ports swapped); [[fault]] xp_compensation_removed (M39 and R39 left out) must fail damp_p in `signoff run`; second method `make check-loop` (tubas/loop.py, phase margin with the loop broken at the follower drain, held to 48 deg, in `make test`), test test_loop.py (ideal two-pole loop against the hand calculation, least margin in both orders, a loop whose gain never reaches 1 fails) | covered |
+| DR14 | the damping row as first written could pass the ringing loop | own binding rows damp_p, damp_n (benches/xstep.sp: second extreme over the first about the settled value, within 40 ns, 0 with no second extreme) at every corner after extraction in `signoff run`; test test_benches.py::test_xstep_damping_of_an_ideal_tank (ideal tank at zeta 0.3, 0.44, 0.48, 1.5 against exp(-pi zeta / sqrt(1 - zeta^2)), both ports swapped); [[fault]] xp_compensation_removed (M39 and R39 left out) fails damp_p at all 30 points after extraction, 0.53 to 1.00 (`signoff run` in `bash .ci/run` at commit 691ca6a); second method `make check-loop` (tubas/loop.py, phase margin with the loop broken at the follower drain, held to 48 deg, in `make test`), test test_loop.py (ideal two-pole loop against the hand calculation, least margin in both orders, a loop whose gain never reaches 1 fails) | covered |
 | DR15 | capacitance alone cannot damp the x-port loop within the bandwidth row | docs/design.md section 8: the two-pole relation, and the lead resistors R38, R39 that multiply the damping term by 1 + gm12 R38 at no current; `make screen` and `python -m tubas.loop NETLIST --crossings` on trial netlists (table in section 8) | fixed by a lead zero instead of follower current; idd unchanged |
 | DR16 | a maximin objective spends idd and bandwidth on an unreachable mismatch window | — | the Optuna step (pending row unbuilt:sizing:optuna) |
 | DR17 | trials that stop early look nearly feasible to TPE | — | the Optuna step (pending row unbuilt:sizing:optuna) |
