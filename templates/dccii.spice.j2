@@ -2,8 +2,10 @@
 * Rendered by tubas.netlist from design/dccii.toml; do not edit build/netlist/dccii.spice.
 * Ports in the symbol's order. Currents into the terminals: Vxp = Vxn = Vy, Iz = Ixp - Ixn.
 * Device names follow the DCCII paper's Fig. 2 (M1 to M24); M25 and up are what the 1.8 V port adds.
+{#- mult repeats m: the kit's mismatch term divides by sqrt(l w mult) and never sees m, so without
+    it a device of m fingers draws the mismatch of one finger. -#}
 {%- macro fet(name, d, g, s, b, flavour) -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev[name].w }} l={{ dev[name].l }} m={{ dev[name].m }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev[name].w }} l={{ dev[name].l }} m={{ dev[name].m }} mult={{ dev[name].m }}
 {%- endmacro %}
 {%- macro res(name, a, b, body, kind) -%}
 X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ kind }} w={{ dev[name].w }} l={{ dev[name].l }} m={{ dev[name].m }}

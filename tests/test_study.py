@@ -316,3 +316,25 @@ def test_a_proposal_reads_back_as_the_same_design(tmp_path):
     again = tomllib.loads(text)
     assert again["dev"] == base["dev"] and again["study"] == base["study"]
     assert "trial 3" in text.split("[dev]")[0]
+
+
+def test_the_area_law_fit_recovers_pelgrom():
+    areas = [10.0, 40.0, 160.0, 640.0]
+    k, b = study.area_law(areas, [0.06 / math.sqrt(a / 10) for a in areas])
+    assert (k, b) == pytest.approx((0.06 * math.sqrt(10), 0.5))
+    with pytest.raises(ValueError):
+        study.area_law([10.0, 10.0], [0.1, 0.2])
+    with pytest.raises(ValueError):
+        study.area_law([10.0], [0.1])
+
+
+def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    for scale in (4.0, 21.0):
+        d = study.scaled_mirrors(base, scale)
+        for dev in ("M19", "M20", "M12", "M24", "M21", "M18"):
+            old, new = base["dev"][dev], d["dev"][dev]
+            area = lambda x: x["w"] * x["l"] * x["m"]  # noqa: E731
+            assert area(new) / area(old) == pytest.approx(scale, rel=0.05), (dev, scale)
+            assert (new["w"] * new["m"] / new["l"]) / (old["w"] * old["m"] / old["l"]) == \
+                pytest.approx(1.0, rel=0.1)

@@ -70,7 +70,7 @@ class Fet:
 
 
 FET_LINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+"
-                      r"w=(\S+)\s+l=(\S+)\s+m=(\S+)\s*$", re.IGNORECASE)
+                      r"w=(\S+)\s+l=(\S+)\s+m=(\S+)(?:\s+mult=\S+)?\s*$", re.IGNORECASE)
 
 
 RES_LINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__res_\w+\s+"

@@ -550,6 +550,29 @@ def tradeoff_table(trials: list, count: int = 8) -> str:
     return "\n".join(lines) + "\n"
 
 
+def area_law(areas: list[float], sigmas: list[float]) -> tuple[float, float]:
+    """Least-squares fit of log sigma = log k - b log area: (k, b); b is 0.5 for Pelgrom's law."""
+    if len(areas) != len(sigmas) or len(areas) < 2 or min(areas + sigmas) <= 0:
+        raise ValueError("the fit needs two or more positive pairs")
+    xs, ys = [math.log(a) for a in areas], [math.log(s) for s in sigmas]
+    mx, my = statistics.fmean(xs), statistics.fmean(ys)
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        raise ValueError("the fit needs two areas or more")
+    b = -sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+    return math.exp(my + b * mx), b
+
+
+def xp_area_law(trials: list) -> tuple[float, float, int]:
+    """alpha_p's sigma against the N mirror's gate area over the complete trials."""
+    done = [t for t in trials if t.value is not None and "spread" in t.user_attrs]
+    areas = [gate_area(t.params, "n_mirror") for t in done]
+    sigmas = [(t.user_attrs["spread"]["alpha_p"][1] - t.user_attrs["spread"]["alpha_p"][0]) / 6
+              for t in done]
+    k, b = area_law(areas, sigmas)
+    return k, b, len(done)
+
+
 def write_proposal(study, base: dict, rows: list[Row], points: list[Point], storage: str,
                    seed: int, out: Path) -> Path:
     trial = best_trial(study.get_trials(deepcopy=False))
@@ -571,6 +594,10 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
           "alpha over the study's mismatch samples at tt 1.8 V (mean -/+ 3 sigma): "
           + ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items()) + ".", "",
           "## Trade-off of the best trials", "", tradeoff_table(study.get_trials(deepcopy=False))]
+    k, b, n = xp_area_law(study.get_trials(deepcopy=False))
+    md += ["", f"alpha_p's sigma against the gate area A of each N mirror device over {n} complete "
+               f"trials: {k:.3g} / A^{b:.2f} (A in um2); the window asks for sigma 0.0083 or less "
+               f"at a centred mean, which this law reaches at A = {(k / 0.0083) ** (1 / b):.0f} um2."]
     (out / "proposal.md").write_text("\n".join(md) + "\n")
     return path
 
@@ -627,6 +654,33 @@ def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: 
     return "\n".join(lines) + "\n"
 
 
+# ---- MIRROR AREA SWEEP -------------------------------------------------------------------------
+
+def scaled_mirrors(base: dict, scale: float) -> dict:
+    """The design with both z-path mirrors' gate area times scale at the same W/L: fingers and
+    length each times the square root, on the parameters' grid."""
+    values = params_of(base)
+    root = math.sqrt(scale)
+    for group in ("n_mirror", "p_mirror"):
+        values[f"{group}_m"] = round(values[f"{group}_m"] * root)
+        values[f"{group}_l"] = round(values[f"{group}_l"] * root * 4) / 4
+    return apply(base, values)
+
+
+def sweep(storage: str, scales: list[float], workers: int, base: dict, out: Path,
+          log=print) -> str:
+    """Every row and alpha's spread at each mirror scale: design review DR16's estimate."""
+    designs = [scaled_mirrors(base, k) for k in scales]
+    study, *_ = run_study(storage, "dccii-mirror-sweep", "random", 0, len(designs), workers,
+                          designs, base, out, log=log)
+    trials = sorted(study.get_trials(deepcopy=False), key=lambda t: t.number)
+    head = tradeoff_table(trials, count=len(trials)).splitlines()
+    ordered = [head[0], head[1]]
+    for t in trials:  # in scale order, not by objective
+        ordered += [line for line in head[2:] if line.startswith(f"| {t.number} |")]
+    return "\n".join(ordered) + "\n"
+
+
 # ---- COMMAND -----------------------------------------------------------------------------------
 
 def main(argv: list[str] | None = None) -> int:
@@ -646,6 +700,10 @@ def main(argv: list[str] | None = None) -> int:
     bm.add_argument("--storage", default=None)
     bm.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     bm.add_argument("--start", type=Path, default=OUT / "start.toml")
+    sw = sub.add_parser("sweep", help="both z-path mirrors' gate area scaled at the same W/L")
+    sw.add_argument("--scales", type=float, nargs="+", default=[1, 2, 4, 8, 21])
+    sw.add_argument("--storage", default=None)
+    sw.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     gd = sub.add_parser("guards", help="extraction guard bands from signoff's values.csv files")
     gd.add_argument("extracted", type=Path, help="values.csv of a whole signoff run")
     gd.add_argument("schematic", type=Path, nargs="+", help="values.csv of signoff sim --schematic")
@@ -670,6 +728,13 @@ def main(argv: list[str] | None = None) -> int:
                          a.workers, start_design(a.start, base), base, OUT)
         (OUT / "benchmark.md").write_text(text)
         print(text + f"\n{a.trials} trials a study in {time.time() - t0:.0f} s")
+        return 0
+    if a.command == "sweep":
+        OUT.mkdir(parents=True, exist_ok=True)
+        text = sweep(a.storage or f"sqlite:///{OUT / 'sweep.db'}", a.scales, a.workers,
+                     load_design(DESIGN), OUT)
+        (OUT / "sweep.md").write_text(text)
+        print(text)
         return 0
     if a.command == "adopt":
         adopt(a.proposal)
