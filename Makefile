@@ -74,8 +74,8 @@ release: $(VENV)/.done
 clean:
 	rm -rf build
 
-# Nine-point tables of the binding rows (docs/rows.md) from a whole sign-off run and the
-# schematic runs of each bench.
+# Tables of the binding rows at every corner point (docs/rows.md) from a whole sign-off run and
+# the schematic runs of each bench.
 rows: netlist layout
 	signoff run $(CONFIG)
 	for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 > /dev/null || exit 1; done
@@ -85,7 +85,7 @@ rows: netlist layout
 # ---- sizing steps (tubas/gmid.py, tubas/check_model.py, tubas/size.py) ------------------------
 # `make gmid`: gm/ID tables of the four 1.8 V flavours at tt, ss -40 C and ff 125 C (build/gmid);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
-# points; `make size`: starting sizes in build/size/start.toml (never design/dccii.toml).
+# points.
 .PHONY: gmid check-model check-loop size adopt size-benchmark
 
 build/gmid/.done: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done

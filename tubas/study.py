@@ -1,8 +1,3 @@
-"""`tubas size`: Optuna refinement of the conveyor's sizes over ngspice.
-
-Every binding row of the sign-off configuration at every corner point is a constraint, and the
-one objective is alpha's spread under mismatch (architecture, section 4; design review DR16, DR17).
-"""
 from __future__ import annotations
 
 import argparse
@@ -476,6 +471,16 @@ def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, wor
 
 # ---- PROPOSAL AND ADOPTION ---------------------------------------------------------------------
 
+# Comments that design_text writes above each table of [study]
+STUDY_NOTES = {
+    "study": ["Margins that the sizing study requires of the schematic at every corner point, and",
+              "the run that gave the guard bands."],
+    "required": ["idd keeps 5 % for the real bias cell against the bench model."],
+    "guard": ["Extracted over schematic value, least and greatest over the corner points; the",
+              "damping rows take the greatest difference (`python -m tubas.study guards`)."],
+}
+
+
 def design_text(design: dict, provenance: list[str]) -> str:
     """A design file: the committed file's form, with the study's provenance in its comments."""
     lines = ["# Sizes of the conveyor. w is one finger's width in um, l the length in um, m the number",
@@ -486,13 +491,13 @@ def design_text(design: dict, provenance: list[str]) -> str:
         lines.append(f"{n:<3} = {{w = {d['w']:g}, l = {d['l']:g}, m = {int(d['m'])}}}")
     study = design.get("study", {})
     if study:
-        lines += ["", "[study]"]
+        lines += [""] + [f"# {c}" for c in STUDY_NOTES["study"]] + ["[study]"]
         for k, v in study.items():
             if not isinstance(v, dict):
                 lines.append(f"{k} = {json.dumps(v)}")
         for k, v in study.items():
             if isinstance(v, dict):
-                lines += ["", f"[study.{k}]"]
+                lines += [""] + [f"# {c}" for c in STUDY_NOTES.get(k, [])] + [f"[study.{k}]"]
                 for row, entry in v.items():
                     if isinstance(entry, dict):
                         inner = ", ".join(f"{a} = {json.dumps(b)}" for a, b in entry.items())
@@ -580,7 +585,10 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
         raise ValueError("no trial meets every binding row with its margins; nothing to propose")
     design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
     spreads = trial.user_attrs["spread"]
-    provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number}, storage {storage}",
+    trials = study.get_trials(deepcopy=False)
+    shown = storage.replace(f"sqlite:///{ROOT}/", "sqlite:///")
+    provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number} of {len(trials)}, "
+                  f"storage {shown}; trials that meet every row: {sum(feasible(t) for t in trials)}",
                   f"alpha spread over the study's {len(SEEDS)} samples at tt: "
                   + ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items())]
     path = out / "proposal.toml"
@@ -707,6 +715,10 @@ def main(argv: list[str] | None = None) -> int:
     gd = sub.add_parser("guards", help="extraction guard bands from signoff's values.csv files")
     gd.add_argument("extracted", type=Path, help="values.csv of a whole signoff run")
     gd.add_argument("schematic", type=Path, nargs="+", help="values.csv of signoff sim --schematic")
+    pr = sub.add_parser("propose", help="write the proposal again from a study's storage")
+    pr.add_argument("--seed", type=int, default=7)
+    pr.add_argument("--storage", default=None)
+    pr.add_argument("--name", default=None)
     ad = sub.add_parser("adopt", help="write the proposal as design/dccii.toml and rebuild the LEF")
     ad.add_argument("proposal", type=Path, nargs="?", default=OUT / "proposal.toml")
     a = ap.parse_args(argv)
@@ -735,6 +747,15 @@ def main(argv: list[str] | None = None) -> int:
                      load_design(DESIGN), OUT)
         (OUT / "sweep.md").write_text(text)
         print(text)
+        return 0
+    if a.command == "propose":
+        import optuna
+        storage = a.storage or f"sqlite:///{OUT / 'study.db'}"
+        found = optuna.load_study(study_name=a.name or f"dccii-tpe-seed{a.seed}", storage=storage)
+        rows = read_rows(CONFIG)
+        path = write_proposal(found, load_design(DESIGN), rows, read_points(CONFIG, rows), storage,
+                              a.seed, OUT)
+        print(f"wrote {path} and {OUT / 'proposal.md'}")
         return 0
     if a.command == "adopt":
         adopt(a.proposal)

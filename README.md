@@ -52,7 +52,8 @@ The study keeps its trials in an SQLite file, build/size/study.db, unless `--sto
 SQLAlchemy URL. Several machines can work on one study through a PostgreSQL database that all of
 them reach (the driver, psycopg2, is installed by hand; the project does not need it otherwise):
 
-    # on each machine, from a clone at the same commit, with the gm/ID start built (make size once)
+    # on each machine, from a clone at the same commit, after `make gmid` and
+    # `.venv/bin/python -m tubas.size --start`
     .venv/bin/python -m tubas.study run --storage postgresql://USER@HOST/tubas --name dccii-shared \
         --trials 20
 

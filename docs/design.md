@@ -241,9 +241,10 @@ x nodes. alpha_n's 2 % loss at the cold corners is the share of the xn current t
 conductance (section 10); both are for the sizing step.
 
 Stretch rows (same run): Rz 0.81 Mohm or more, vos_p and vos_n met (sigma 0.89 and 1.06 mV), area
-7,963 um2; alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.895 to 1.102 and 0.874 to 1.096),
-since the z-path mirrors are not yet sized for mismatch (design review DR6, the sizing step); the
-class-AB rows of section 8 as before.
+7,963 um2; alpha_p_mc and alpha_n_mc missed (mean -/+ 3 sigma 0.895 to 1.102 and 0.874 to 1.096).
+docs/sizing.md shows why: the window needs about 20 times the z-path mirrors' gate area, and that
+area loads dn and dp so much that the bandwidth row fails (design review DR6, DR16). The class-AB
+rows of section 8 as before.
 
 ## 8. Stability, class AB and power-up (the second review of the plan)
 

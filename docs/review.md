@@ -12,18 +12,18 @@ or run that covers it now, or the later step that will.
 | DR3 | the named xn feedback fault may not be catchable | `make topology` column "Rxn at M12 W/10" (606 to 1354 ohm at the nine points); [[fault]] xn_feedback_tenth in `signoff run` | covered; the gm/ID bound was not written (R2-5) |
 | DR4 | Rx and supply bind at ff 125 C too | `make topology` at the nine points: saturation margin of every device, Rx and idd at ff 125 C 1.98 V | covered |
 | DR5 | wide pending rows hid regressions; unbuilt rows never read | signoff/pending item by item; `make release` refuses any row: test test_release.py | covered |
-| DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples); `tubas size --start` bounds the z-path mirrors' area from the kit's matching (docs/equations.md) | measured and missed (docs/design.md section 7); the mirror area that the bound asks for loads node dn so much that Rx reaches 0.9 to 2.3 kohm in the starting sizes: a conflict left to the sizing step |
+| DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples); the study's objective, alpha over 16 samples of its own seeds (tubas/study.py); the mirror-area sweep `python -m tubas.study sweep` (docs/sizing.md); test test_study.py::test_the_spread_against_a_plain_computation | measured and missed: the window needs about 20 times the mirrors' gate area, which takes the bandwidth under its row (docs/sizing.md); first of three attempts recorded |
 | DR7 | fp prediction with nominal values and no answer for a missing crossing | — | the all-pass filter step |
 | DR8 | the sign of Iz was not fixed | benches take currents into the terminals; test test_benches.py::test_swapped_z_sign_leaves_the_alpha_window (ideal conveyor with the z sign swapped fails alpha) | covered for the conveyor; the filter and the Verilog-A model come later |
-| DR9 | `make` reran the study and rewrote the committed sizes | `make` builds only from design/dccii.toml; fault patches edit the template's device line (tests/faults/xn_feedback_tenth.patch) | covered until the study lands; `make adopt` comes with it |
-| DR10 | the study's cost | — | the Optuna step |
-| DR11 | "meets every binding row before extraction" went stale | — | once sizing lands, `make test` calls `signoff sim ... --schematic` for each bench (pending row unbuilt:sizing:schematic_rows) |
+| DR9 | `make` reran the study and rewrote the committed sizes | `make` and `make test` build only from design/dccii.toml; `make size` writes build/size/proposal.toml, `make adopt` writes design/dccii.toml and rebuilds lef/dccii.lef (tubas/study.py adopt); trials run in order with a fixed seed; fault patches edit the template's device lines | covered |
+| DR10 | the study's cost | one ngspice process and one thread a run, the corner points of a trial in parallel, on the continuous-model header (test test_header_deck.py against signoff's deck); test test_study.py::test_the_study_figure_against_signoff_sim (itransfer at tt against `signoff sim`, to 5e-5); the time of `make size` in the README and docs/sizing.md | covered |
+| DR11 | "meets every binding row before extraction" went stale | `make schematic-rows` in `make test`: `signoff sim ... --schematic --samples 0` for each conveyor bench, every binding row at the 30 corner points held to its limit by tubas/rowcheck.py; tests test_rowcheck.py | covered |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
 | DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, ring tied to y) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
 | DR14 | the damping row as first written could pass the ringing loop | own binding rows damp_p, damp_n (benches/xstep.sp: second extreme over the first about the settled value, within 40 ns, 0 with no second extreme) at every corner after extraction in `signoff run`; test test_benches.py::test_xstep_damping_of_an_ideal_tank (ideal tank at zeta 0.3, 0.44, 0.48, 1.5 against exp(-pi zeta / sqrt(1 - zeta^2)), both ports swapped); [[fault]] xp_compensation_removed (M39 and R39 left out) fails damp_p at all 30 points after extraction, 0.53 to 1.00 (`signoff run` in `bash .ci/run` at commit 691ca6a); second method `make check-loop` (tubas/loop.py, phase margin with the loop broken at the follower drain, held to 48 deg, in `make test`), test test_loop.py (ideal two-pole loop against the hand calculation, least margin in both orders, a loop whose gain never reaches 1 fails) | covered |
 | DR15 | capacitance alone cannot damp the x-port loop within the bandwidth row | docs/design.md section 8: the two-pole relation, and the lead resistors R38, R39 that multiply the damping term by 1 + gm12 R38 at no current; `make screen` and `python -m tubas.loop NETLIST --crossings` on trial netlists (table in section 8) | fixed by a lead zero instead of follower current; idd unchanged |
-| DR16 | a maximin objective spends idd and bandwidth on an unreachable mismatch window | — | the Optuna step (pending row unbuilt:sizing:optuna) |
-| DR17 | trials that stop early look nearly feasible to TPE | — | the Optuna step (pending row unbuilt:sizing:optuna) |
+| DR16 | a maximin objective spends idd and bandwidth on an unreachable mismatch window | tubas/study.py: every binding row at every point a constraint, idd held at 380 uA, extraction guard bands in design/dccii.toml; the one objective is alpha's spread; the sweep of docs/sizing.md checks the estimate; tests test_study.py (limits, required margin, guard bands) | covered; the window is out of reach with this topology (docs/sizing.md), first attempt recorded |
+| DR17 | trials that stop early look nearly feasible to TPE | every run of a trial goes ahead; each constraint is the miss as a share of the limit or window; a trial that fails to run scores ten times the worst violation seen on every constraint; the start is trial 0; tests test_study.py::test_a_trial_that_fails_to_run_is_worse_than_every_complete_one, test_a_failed_trial_scores_past_anything_seen, test_a_miss_is_a_share_of_the_limit_or_of_the_window | covered |
 | DR18 | the mixed corners were named without the passives that make them worst | `make screen` (tubas/screen.py: 40 crossing points on the schematic, the worst point of each row on each side), report docs/screen.md; the same on the extracted netlist, `make screen-extracted` (same eight corners, no miss); tests test_screen.py; the seven crossing corners in signoff/dccii.toml, judged after extraction in `signoff run` | covered |
 | R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.81 to 2.2 Mohm after extraction at the 30 corner points (stretch row rz, `make rows` at commit 9907af6), so Rz/(Rz + 40 kohm) is at least 0.953 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
 | R2-2 | no check drives a signal current: class AB untested | benches/classab.sp, stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run` | still open: pulling 40 uA, Iz clips at M12's quiescent current (32 % error at ss -40 C); printed as missed stretch rows in every run |

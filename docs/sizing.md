@@ -1,0 +1,131 @@
+# Sizing
+
+TUBAS sizes the conveyor in two steps. `tubas size --start` picks a gm/ID and a length for each
+device role from the gm/ID tables (docs/equations.md). The study (tubas/study.py, `make size`)
+then refines the sizes with Optuna over ngspice. The study never writes design/dccii.toml; it
+writes a proposal under build/size/, and `make adopt` turns the proposal into the committed design
+and rebuilds the LEF in the same commit (design review DR9).
+
+## The study
+
+Each trial renders the conveyor from a parameter set and runs every bench that a binding row
+needs at each of the 30 corner points of the sign-off configuration (the nine of the specification
+and the crossing corners), one ngspice process and one thread a run, in its own folder, on the
+continuous-model header of tubas/header.py. The benches are the decks in benches/ that signoff
+runs, so a figure means the same in both places.
+
+Matched devices share a parameter. Branch currents move through the finger counts of the P sources
+and N sinks that fix the feedback devices' quiescent current.
+
+| parameter | devices | field | bounds | step |
+|---|---|---|---|---|
+| n_mirror_w, _l, _m | M19, M20, M12, M24 | w, l, m | 2 to 8 um, 0.5 to 10 um, 2 to 24 | 0.5, 0.25, 1 |
+| p_mirror_w, _l, _m | M21, M18 | w, l, m | 2 to 8 um, 0.5 to 8 um, 2 to 32 | 0.5, 0.25, 1 |
+| n_cascode_m | M31, M32, M33, M26 | m | 1 to 8 | 1 |
+| p_cascode_m | M28, M27 | m | 1 to 8 | 1 |
+| follower_m | M4, M15 | m | 16 to 48 | 2 |
+| source_m | M10, M13 | m | 10 to 28 | 1 |
+| sink_m | M7, M16 | m | 2 to 6 | 1 |
+| lead_m | M38, M39 | m | 1 to 6 | 1 |
+| lead_l | R38, R39 | l | 1 to 4 um | 0.25 |
+
+The bounds hold both the gm/ID start and the committed hand-sized design; the translinear loop,
+the class-AB partners and the bias devices stay as committed. The gm/ID start is trial 0 and the
+committed design trial 1.
+
+Constraints (design review DR16, DR17):
+
+- Every binding row of signoff/dccii.toml and its include, the project's own rows (damp, ring,
+  iy_ramp) among them, at every point: 17 rows, 510 constraints. A row added to the configuration
+  is priced by the next study.
+- Each constraint is the row's miss as a share of its limit, or of its window for a two-sided
+  row; 0 or less is met. Optuna's TPE sampler ranks infeasible trials by the sum of these.
+- idd must stay at 380 uA or less, for the real bias cell may draw 5 % more than the bench model.
+- The schematic value is moved by the extraction guard band before it is compared. The bands are
+  the least and greatest ratio of extracted to schematic value over the 30 points (the damping
+  rows, whose values sit near zero, take the greatest difference). They live in design/dccii.toml
+  under [study.guard] with the run that gave them (`python -m tubas.study guards`). Extraction
+  halves the bandwidth (bw_n ratio 0.45 to 0.56), so the schematic must show 223 MHz or more.
+- Every run of a trial goes ahead. A trial in which any run fails, or any figure is missing or
+  unparsed, scores ten times the worst violation seen so far (at least 1000) on every constraint,
+  so it never looks nearly feasible.
+
+The one objective is alpha's spread: mean -/+ 3 sigma of alpha_p and alpha_n over 16 mismatch
+samples at tt 1.8 V, with the study's own seeds 1001 to 1016 (signoff's samples use seeds 1 to 40
+and stay a check). The objective is how far the worse of the two spreads reaches past the window
+0.97 to 1.02, as a share of the window; below 0 the spread lies inside.
+
+Trials run in order with a fixed seed, so a seed on one machine gives the same study. The storage
+is an SQLite file, build/size/study.db; the README says how several machines share one study.
+
+## Result of `make size`
+
+`make size SIZE_TRIALS=60` (seed 7, at commit b45c38a) ran 60 trials in 2706 s on 8 cores, 45 s
+a trial: 226 ngspice runs each (7 benches at 30 points and 16 samples). Trial 0 is the gm/ID start,
+trial 1 the committed hand-sized design; trials 2 to 11 are TPE's random start-up.
+
+- Only trial 1 meets every binding row with the required margins and guard bands. The gm/ID start
+  misses Rx by a factor of 11 (rxn 1,101 ohm after the guard at fs -40 C high passives 1.62 V),
+  because its mirrors' long channels (L of 8 and 10 um) load dn and dp.
+- In the other 58 trials the greatest miss is bw_n after the guard band in 26, rxn in 18,
+  alpha_n in 13 and idd in 1: Rx misses where the mirrors grow without more feedback current. Trials that bring alpha's spread inside the window
+  (trial 21: N mirror 81 um2, P mirror 99 um2 a device, alpha_p 0.984 to 1.014, alpha_n 0.970 to
+  1.007) show 31 MHz of bw_n on the schematic, under 15 MHz after the guard.
+- The proposal is therefore the committed design, and `make adopt` wrote it back with the study's
+  provenance; lef/dccii.lef did not change. Its least margins on the schematic, after the guard
+  bands and as a share of the limit (of the window for alpha and beta), from build/size/proposal.md:
+
+| row | least margin | at |
+|---|---|---|
+| startup | 5.3 % | sf_cold_high 1.62 V |
+| idd (against 380 uA, share of 400 uA) | 9.9 % | fs_hot_low 1.98 V |
+| alpha_n | 19.5 % of the window | sf_cold_high 1.62 V |
+| beta_p, beta_n | 20.5 % of the window | sf_cold_low 1.62 V |
+| rxp, rxn | 28.9 % | ss_cold 1.62 V |
+| bw_n | 30.5 % | sf_cold_high 1.62 V |
+| alpha_p | 45.3 % of the window | fs_hot_high 1.98 V |
+| psrr_p, psrr_n | 46.8 % | fs_cold_high 1.98 V |
+| damp_p, damp_n | 86.8 % | fs_hot_low 1.62 V |
+
+Over all 60 trials, alpha_p's sigma follows 0.0538 / A^0.47 with A the N mirror's gate area a
+device in um2 (build/size/proposal.md), close to the square-root law; with the other sizes free it
+reaches the window's sigma of 0.0083 at 53 um2, where no trial keeps its bandwidth.
+
+## alpha's window under mismatch (design review DR16)
+
+We checked design review DR16's estimate with one sweep: the committed design with both z-path
+mirrors' gate area scaled at the same W/L (fingers and length each times the square root of the
+scale), every row at every point and alpha over the study's 16 samples
+(`python -m tubas.study sweep`, at commit b45c38a, 4 minutes on 8 cores). Schematic values, before
+the guard bands:
+
+| scale | N mirror W L (um2) | P mirror W L (um2) | alpha_p spread | alpha_n spread | least bw_p, bw_n (MHz) | greatest idd (uA) | greatest damp |
+|---|---|---|---|---|---|---|---|
+| 1 | 10 | 10 | 0.925 to 1.098 | 0.901 to 1.088 | 417, 291 | 340 | 0.022 |
+| 2 | 22 | 22 | 0.949 to 1.064 | 0.931 to 1.057 | 259, 94 | 340 | 0.032 |
+| 4 | 40 | 40 | 0.961 to 1.047 | 0.946 to 1.041 | 139, 64 | 341 | 0.074 |
+| 8 | 82 | 82 | 0.973 to 1.031 | 0.961 to 1.026 | 71, 38 | 341 | 0.085 |
+| 21 | 202 | 202 | 0.981 to 1.019 | 0.970 to 1.013 | 36, 19 | 341 | 0.049 |
+
+- The window is reached at about 20 times the gate area, as DR16 estimated: the spread narrows
+  as one over the square root of the area, so the mirrors dominate alpha's mismatch.
+- The bandwidth falls about as fast as the area grows, because the mirrors' gates load the
+  feedback nodes dn and dp, whose pole sets bw. DR16 expected bw_n near 63 MHz at that area after
+  extraction; the sweep gives 19 MHz on the schematic, about 9 MHz after the guard band. Holding
+  223 MHz on the schematic at 20 times the area would need about 12 times the transconductance in
+  the feedback devices, far past the 400 uA supply row.
+- With the current topology the window and the bandwidth row exclude each other. The study
+  (next section) keeps every binding row and so cannot narrow the spread much; alpha_p_mc and
+  alpha_n_mc stay missed stretch rows. This sweep and the study are the first recorded attempt
+  of the three that a row must have before it can stand as out of reach.
+
+A finding on the way. The kit's FET models take their mismatch from sqrt(l w mult), and the
+subcircuit's mult is not ngspice's m, so a schematic device of m fingers drew the mismatch of one
+finger. The template now passes mult = m. The extracted netlist has one device a finger and was
+never affected. Before the change the 16 samples read alpha_p 0.851 to 1.202 for the committed
+design (trial 1 of a first study run at commit 2c5c325); after it 0.925 to 1.098, against 0.895 to
+1.102 in signoff's 40 extracted samples (`signoff run` at commit 691ca6a).
+
+## Samplers
+
+BENCHMARK
