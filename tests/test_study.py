@@ -338,3 +338,8 @@ def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
             assert area(new) / area(old) == pytest.approx(scale, rel=0.05), (dev, scale)
             assert (new["w"] * new["m"] / new["l"]) / (old["w"] * old["m"] / old["l"]) == \
                 pytest.approx(1.0, rel=0.1)
+
+
+def test_the_summed_violation_counts_only_misses():
+    trial = _done(0, 10, [0.5, -0.2, 0.25])
+    assert study.summed_violation(trial) == pytest.approx(0.75)

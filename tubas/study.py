@@ -634,32 +634,51 @@ def first_feasible_runs(trials: list) -> int | None:
     return None
 
 
+def summed_violation(trial) -> float:
+    return sum(max(c, 0.0) for c in trial.constraints.values())
+
+
 def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: dict,
               base: dict, out: Path, log=print) -> str:
-    """TPE against random sampling from the same start, the same trial count and seeds."""
+    """TPE against random sampling from the same start, the same trial count and seeds.
+
+    The samplers alternate seed by seed, and the table is written after each study, so that a
+    run cut short still compares like with like. A study found in the storage is filled up to
+    the trial count; a trial left running by a stopped run is marked failed first."""
+    import optuna
     lines = ["| sampler | seed | ngspice runs to the first design that meets every row | "
-             "best objective | feasible trials |", "|---|---|---|---|---|"]
-    firsts: dict[str, list[int | None]] = {}
-    for kind in ("tpe", "random"):
-        for seed in seeds:
-            study, *_ = run_study(storage, f"benchmark-{kind}-seed{seed}", kind, seed, trials,
+             "best objective | least summed violation | feasible trials |",
+             "|---|---|---|---|---|---|"]
+    firsts: dict[str, list[int | None]] = {"tpe": [], "random": []}
+    text = ""
+    for seed in seeds:
+        for kind in ("tpe", "random"):
+            name = f"benchmark-{kind}-seed{seed}"
+            study = open_study(storage, name, kind, seed)
+            for t in study.get_trials(deepcopy=False,
+                                      states=(optuna.trial.TrialState.RUNNING,)):
+                study.tell(t.number, state=optuna.trial.TrialState.FAIL)
+            complete = [t for t in study.get_trials(deepcopy=False) if t.value is not None]
+            study, *_ = run_study(storage, name, kind, seed, max(trials - len(complete), 0),
                                   workers, [start], base, out, log=log)
-            done = study.get_trials(deepcopy=False)
+            done = [t for t in study.get_trials(deepcopy=False) if t.value is not None]
             ok = [t for t in done if feasible(t)]
             first = first_feasible_runs(done)
-            firsts.setdefault(kind, []).append(first)
+            firsts[kind].append(first)
             best = f"{min(t.value for t in ok):.3f}" if ok else "none feasible"
+            least = min(summed_violation(t) for t in done)
             lines.append(f"| {kind} | {seed} | {first if first is not None else 'none'} | {best} | "
-                         f"{len(ok)} of {len(done)} |")
-    found = {k: [v for v in vs if v is not None] for k, vs in firsts.items()}
-    if found["tpe"] and found["random"]:
-        ratio = statistics.fmean(found["tpe"]) / statistics.fmean(found["random"])
-        lines += ["", f"Mean runs to the first feasible design, TPE over random: {ratio:.2f} "
-                      f"({len(found['tpe'])} and {len(found['random'])} of {len(seeds)} seeds "
-                      "found one)."]
-    else:
-        lines += ["", "No ratio: a sampler found no feasible design within the trials at any seed."]
-    return "\n".join(lines) + "\n"
+                         f"{least:.3f} | {len(ok)} of {len(done)} |")
+            found = {k: [v for v in vs if v is not None] for k, vs in firsts.items()}
+            if found["tpe"] and found["random"]:
+                ratio = statistics.fmean(found["tpe"]) / statistics.fmean(found["random"])
+                tail = (f"Mean runs to the first feasible design, TPE over random: {ratio:.2f} "
+                        f"({len(found['tpe'])} and {len(found['random'])} studies found one).")
+            else:
+                tail = "No ratio: a sampler found no feasible design within the trials so far."
+            text = "\n".join(lines + ["", tail]) + "\n"
+            (out / "benchmark.md").write_text(text)
+    return text
 
 
 # ---- MIRROR AREA SWEEP -------------------------------------------------------------------------

@@ -39,6 +39,7 @@ Other targets:
   the design;
 - `make size`, the gm/ID start (build/size/start.toml) and the Optuna study from it, which writes
   build/size/proposal.toml and its table of every row at every point, proposal.md (docs/sizing.md);
+  60 trials took 45 minutes on 8 cores (`make size SIZE_TRIALS=60` at commit b45c38a);
 - `make adopt`, the proposal as design/dccii.toml with lef/dccii.lef rebuilt, committed together;
 - `make size-benchmark`, TPE against random sampling from the same start (docs/sizing.md);
 - `make schematic-rows`, every binding row on the schematic at the 30 corner points, held to its

@@ -128,4 +128,28 @@ design (trial 1 of a first study run at commit 2c5c325); after it 0.925 to 1.098
 
 ## Samplers
 
-BENCHMARK
+`python -m tubas.study benchmark --trials 16 --seeds 1 2 3 --workers 6` (the recipe of `make
+size-benchmark` at 16 trials, on 6 cores, at commit 9f0931b) ran TPE and Optuna's random sampler
+from the gm/ID start alone, 16 trials a study, 3,616 ngspice runs each. It took 80 minutes in two
+runs: the first was stopped in the study tpe seed 3 after 13 trials, and the second marked the
+trial it left running as failed and filled that study up to 16 trials, so that study's last
+three trials come from a sampler started afresh on the same history.
+
+| sampler | seed | ngspice runs to the first design that meets every row | best objective | least summed violation | feasible trials |
+|---|---|---|---|---|---|
+| tpe | 1 | none | none feasible | 59.181 | 0 of 16 |
+| random | 1 | none | none feasible | 70.660 | 0 of 16 |
+| tpe | 2 | none | none feasible | 62.788 | 0 of 16 |
+| random | 2 | none | none feasible | 62.788 | 0 of 16 |
+| tpe | 3 | none | none feasible | 45.422 | 0 of 16 |
+| random | 3 | none | none feasible | 45.422 | 0 of 16 |
+
+- No sampler found a design that meets every row within 16 trials, so the ratio of runs to the
+  first feasible design is not defined, and there is no best objective to compare.
+- TPE draws its start-up trials with the random sampler of the same seed, so at each seed the
+  two studies share trials 0 to 9 (the start and 9 random draws) and differ in the last 6. The
+  least summed violation differs only where one of those beats the shared ones, at seed 1 (59.2
+  for TPE against 70.7).
+- The main study needed the committed design enqueued to hold a feasible trial at all. A benchmark
+  that can tell the samplers apart needs more trials than TPE's start-up, about 50 a study, which
+  is 5 hours of this machine for the six studies. That run is not made yet.
