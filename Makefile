@@ -34,7 +34,7 @@ screen: netlist
 	$(PY) -m tubas.screen build/netlist/dccii.spice build/screen
 	cp build/screen/screen.md docs/screen.md
 
-# The same screen on the extracted netlist, about 9 minutes on 6 cores. Magic names the lead
+# The same screen on the extracted netlist. Magic names the lead
 # resistors res_high_po_0p35, the kit's fixed-width wrapper that the corner header leaves out, so
 # they are written back as the res_high_po at w = 0.35 um that the wrapper instantiates.
 screen-extracted: layout

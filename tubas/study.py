@@ -371,6 +371,7 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
         netlist = folder / "dccii.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(render_cell("dccii", design))
+        runs = 0
         try:
             values, samples, runs = evaluate(netlist, rows, points, folder, workers)
             cons = constraints(rows, points, values, guard, required)
@@ -382,7 +383,7 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
             seen = [c for t in trial.study.get_trials(deepcopy=False)
                     for c in t.constraints.values()]
             cons = [failed_violation(seen)] * len(keys)
-            score, runs = FAILED_OBJECTIVE, getattr(e, "runs", 0)
+            score, runs = FAILED_OBJECTIVE, getattr(e, "runs", runs)
             trial.set_user_attr("failed", str(e))
         for (row, where), value in zip(keys, cons):
             trial.set_constraint(f"{row} at {where}", value)

@@ -51,7 +51,8 @@ Other targets:
 
 The study keeps its trials in an SQLite file, build/size/study.db, unless `--storage` names any
 SQLAlchemy URL. Several machines can work on one study through a PostgreSQL database that all of
-them reach (the driver, psycopg2, is installed by hand; the project does not need it otherwise):
+them reach. The driver, psycopg2, is not among the project's packages; install it on each machine
+that works this way:
 
     # on each machine, from a clone at the same commit, after `make gmid` and
     # `.venv/bin/python -m tubas.size --start`
