@@ -23,8 +23,9 @@ On a fresh machine, from the repository's root (each creates the Python environm
     make test     # builds, runs check-model, check-loop, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
 `make` and `make test` build only from the committed sizes in design/dccii.toml; the sizing study
-writes there only through `make adopt`. `make test` took 24 minutes on 2 cores
-(`taskset -c 0,1 bash .ci/run` on a fresh clone at commit a192578) and about 7 minutes on 8.
+writes there only through `make adopt`. `bash .ci/run` on a fresh clone took 47 minutes on 2 cores
+(`taskset -c 0,1` at commit 9f0931b, with the sampler benchmark on the other six cores) and 20
+minutes on 8 (commit 10f75e5).
 
 Other targets:
 
