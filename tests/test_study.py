@@ -343,3 +343,12 @@ def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
 def test_the_summed_violation_counts_only_misses():
     trial = _done(0, 10, [0.5, -0.2, 0.25])
     assert study.summed_violation(trial) == pytest.approx(0.75)
+
+
+def test_a_row_without_at_holds_at_each_corner_own_supply(tmp_path):
+    path = config(tmp_path, OWN_ROW)
+    rows = {r.name: r for r in study.read_rows(path)}
+    points = study.read_points(path, list(rows.values()))
+    assert [p.label for p in study.row_points(rows["damp"], points)] == \
+        ["tt vdd=1.8", "ss_cold vdd=1.62"]
+    assert "tt vdd=1.8" not in [p.label for p in study.row_points(rows["gain"], points)]

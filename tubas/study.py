@@ -17,6 +17,7 @@ from pathlib import Path
 from tubas.header import CORNERS, Corner
 from tubas.netlist import load_design, render_cell
 from tubas.ngspice import CONFIG, ROOT, bench_body, parse_figures, run_ngspice, write_deck
+from tubas.rowtable import binding_rows
 
 DESIGN = ROOT / "design" / "dccii.toml"
 OUT = ROOT / "build" / "size"
@@ -55,24 +56,21 @@ class Row:
 class Point:
     corner: Corner
     vdd: float
+    own_vdd: float | None = None  # the corner's own supply, for a row without `at`
 
     @property
     def label(self) -> str:
         return f"{self.corner.name} vdd={self.vdd:g}"
 
 
-def _load(config: Path) -> dict:
+def _corners(config: Path) -> list[dict]:
+    """The [[corner]] tables of a configuration and its include, the include's first."""
     if not config.is_file():
         raise FileNotFoundError(f"configuration {config} not found")
     with config.open("rb") as f:
         data = tomllib.load(f)  # TOMLDecodeError on a garbled file
     include = data.get("include")
-    parts = [_load(config.parent.parent / include)] if include else []
-    merged: dict = {"spec": [], "corner": []}
-    for part in parts + [data]:
-        merged["spec"] += part.get("spec", [])
-        merged["corner"] += part.get("corner", [])
-    return merged
+    return (_corners(config.parent.parent / include) if include else []) + data.get("corner", [])
 
 
 def _number(spec: dict, key: str) -> float | None:
@@ -85,11 +83,11 @@ def _number(spec: dict, key: str) -> float | None:
 
 
 def read_rows(config: Path = CONFIG) -> list[Row]:
-    """The binding rows of a configuration and its include; stretch and sample rows stay out."""
+    """The binding rows of a configuration and its include, checked for a figure and a limit."""
+    if not config.is_file():
+        raise FileNotFoundError(f"configuration {config} not found")
     rows = []
-    for spec in _load(config)["spec"]:
-        if spec.get("stretch") or "samples" in spec:
-            continue
+    for spec in binding_rows(config).values():
         name, figure = spec.get("name"), spec.get("figure", "")
         if not name or figure.count(".") != 1:
             raise ValueError(f"row {name!r}: figure {figure!r} is not BENCH.NAME")
@@ -110,18 +108,21 @@ def read_points(config: Path = CONFIG, rows: list[Row] | None = None) -> list[Po
     """Every corner of the configuration at each supply that some row names."""
     rows = read_rows(config) if rows is None else rows
     points: list[Point] = []
-    for c in _load(config)["corner"]:
+    for c in _corners(config):
         corner = Corner(c["name"], c["process"], float(c["temp"]), c.get("res", "nom"),
                         c.get("cap", "nom"))
-        vdds = sorted({v for r in rows for v in (r.vdds or (float(c["vdd"]),))})
-        points += [Point(corner, v) for v in vdds]
+        own = float(c["vdd"])
+        vdds = sorted({v for r in rows for v in (r.vdds or (own,))})
+        points += [Point(corner, v, own) for v in vdds]
     if not points:
         raise ValueError("the configuration names no corner")
     return points
 
 
 def row_points(row: Row, points: list[Point]) -> list[Point]:
-    return [p for p in points if row.vdds is None or p.vdd in row.vdds]
+    if row.vdds is None:
+        return [p for p in points if p.own_vdd is None or p.vdd == p.own_vdd]
+    return [p for p in points if p.vdd in row.vdds]
 
 
 # ---- CONSTRAINTS -------------------------------------------------------------------------------
