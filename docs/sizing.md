@@ -88,7 +88,8 @@ trial 1 the committed hand-sized design; trials 2 to 11 are TPE's random start-u
 | damp_p, damp_n | 86.8 % | fs_hot_low 1.62 V |
 
 Over all 60 trials, alpha_p's sigma follows 0.0538 / A^0.47 with A the N mirror's gate area a
-device in um2 (build/size/proposal.md), close to the square-root law; with the other sizes free it
+device in um2 (build/size/proposal.md, written by `python -m tubas.study propose` on the
+study of `make size`), close to the square-root law; with the other sizes free it
 reaches the window's sigma of 0.0083 at 53 um2, where no trial keeps its bandwidth.
 
 ## alpha's window under mismatch (design review DR16)
@@ -129,11 +130,12 @@ design (trial 1 of a first study run at commit 2c5c325); after it 0.925 to 1.098
 ## Samplers
 
 `python -m tubas.study benchmark --trials 16 --seeds 1 2 3 --workers 6` (the recipe of `make
-size-benchmark` at 16 trials, on 6 cores, at commit 9f0931b) ran TPE and Optuna's random sampler
-from the gm/ID start alone, 16 trials a study, 3,616 ngspice runs each. It took 80 minutes in two
-runs: the first was stopped in the study tpe seed 3 after 13 trials, and the second marked the
-trial it left running as failed and filled that study up to 16 trials, so that study's last
-three trials come from a sampler started afresh on the same history.
+size-benchmark` at 16 trials, on 6 cores) ran TPE and Optuna's random sampler from the gm/ID start
+alone, 16 trials a study, 3,616 ngspice runs each. It took 80 minutes in two runs. The first, with
+the code of commit b45c38a, ran the TPE studies first and was stopped in tpe seed 3 after 14
+trials. The second, with the code of commit 9c866e9, marked the trial left running as failed,
+filled that study up to 16 trials and ran the random studies, so tpe seed 3's last two trials
+come from a sampler started afresh on the same history.
 
 | sampler | seed | ngspice runs to the first design that meets every row | best objective | least summed violation | feasible trials |
 |---|---|---|---|---|---|
