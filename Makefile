@@ -66,7 +66,7 @@ schematic-rows: netlist
 	$(PY) -m tubas.rowcheck $(CONFIG) \
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
 
-test: check-model check-loop schematic-rows pytest signoff
+test: check-model check-loop check-rings schematic-rows pytest signoff
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
@@ -86,7 +86,7 @@ rows: netlist layout
 # `make gmid`: gm/ID tables of the four 1.8 V flavours at tt, ss -40 C and ff 125 C (build/gmid);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points.
-.PHONY: gmid check-model check-loop size adopt size-benchmark
+.PHONY: gmid check-model check-loop check-rings size adopt size-benchmark
 
 build/gmid/.done: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
 	$(PY) -m tubas.gmid
@@ -101,6 +101,10 @@ check-model: netlist build/gmid/.done
 # corner of the sign-off configuration (the second method behind damp_p and damp_n).
 check-loop: netlist
 	$(PY) -m tubas.loop build/netlist/dccii.spice
+
+# `make check-rings`: the own ring and deep n-well check on the drawn conveyor (rules/check_rings.py)
+check-rings: layout
+	$(or $(PYTHON_EXE),python3) rules/check_rings.py build/gds/dccii.gds dccii
 
 # `make size`: the gm/ID start, then the Optuna study from it (tubas/study.py), which writes its
 # proposal and the table of every row at every point under build/size/; `make adopt` writes the

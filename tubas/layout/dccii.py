@@ -5,35 +5,48 @@
 writes the GDS and, from the same drawn cell, its LEF abstract (tubas.layout.lef); with no LEF
 path the LEF goes to the lef folder beside the GDS's folder, so that every build that remakes
 the GDS (the faults' builds too) remakes the LEF with it.
-Sizes and connections come from the netlist, never from this file. The style is the simple
-one of a first layout: transistors in rows by well, each terminal taken by a vertical met2
+Sizes and connections come from the netlist, never from this file; which pairs are matched
+comes from MATCHED below. Transistors sit in rows by well, each terminal taken by a vertical met2
 stub to a horizontal met3 track of its net that runs over its own row, and a vertical met2
-trunk per net at the left edge joining that net's tracks in several rows (ports are labelled on
-their trunks). Rows from the top: P devices in n-wells tied to their body (vdd first), then the
-deep n-well tub whose isolated p-well and n-well ring are both tied to the tub's body net, then
-N devices in the substrate tapped to the ground net, and last the poly resistors over the
-substrate, in a row of their own. Every transistor row has its tap strip along its top, so that
-no diffusion is further from a tap than its own width (LU.2, LU.3); a resistor row has no
-diffusion and no tap.
+trunk per net at the left edge joins that net's tracks in several rows (ports are labelled on
+their trunks). Rows from the top: P devices in n-wells tied to their body (vdd first), then one
+deep n-well tub for each NMOS body net, y first, each inside its p+ guard ring, and last the
+poly resistors over the substrate, in a row of their own. Every transistor row has its tap
+strip along its top, so that no diffusion is further from a tap than its own width (LU.2, LU.3);
+a resistor row has no diffusion and no tap. The x ports are drawn wide (X_NETS).
 """
 from __future__ import annotations
 
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import gdstk
 
-from tubas.layout.primitives import (BAR, STUB_END, STUB_PITCH, STUB_W, TAP_GAP, TAP_H,
-                                     RES_SIDE, TRACK_PITCH, Canvas, Fet, Mos, PolyResistor,
-                                     Resistor, Tub, deep_nwell_tub, grow, mos, mos_size, nwell,
-                                     res_high_po, res_size, stub, tap_strip, track, via2)
+from tubas.layout.primitives import (BAR, DNW_TO_EDGE, GUARD, STUB_END, STUB_PITCH, STUB_W,
+                                     TAP_GAP, TAP_H, RES_SIDE, TRACK_END, TRACK_PITCH, TRACK_W,
+                                     Box, Canvas, Fet, Mos, PolyResistor, Resistor, Tub,
+                                     deep_nwell_tub, grow, mos, mos_size, nwell, res_high_po,
+                                     res_size, stub, tap_strip, track, via2, via_array)
 from tubas.layout.lef import write_lef
 from tubas.layout.rules import nm
 
 GROUND = "vss"            # the one net that taps the substrate
+SUPPLY = "vdd"            # the n-well ring of a tub whose p-well is at GROUND
 FEEDBACK_WIRE = ("M12", "g")  # the xn follower's feedback wire: net dn to the gate of M12
+
+# Matched pairs in common centroid, each with a dummy at both ends of its run: the z-port mirrors
+# with their cascodes, and the x-port followers of both kinds.
+MATCHED = [("M19", "M20"), ("M32", "M33"), ("M12", "M24"), ("M31", "M26"),
+           ("M21", "M18"), ("M28", "M27"), ("M2", "M14"), ("M4", "M15")]
+
+# X-port nets: tracks X_TRACKS pitches wide, a stub every X_STUB_PITCH along each of their
+# terminals' bars, and a met2 trunk under a met4 strap X_TRUNK_W wide.
+X_NETS = ("xp", "xn")
+X_TRACKS = 3
+X_STUB_PITCH = 1_000
+X_TRUNK_W = 1_600
 
 ROW_MAX = 36_000          # nm; rows about as wide as the widest single transistor
 SLOT_GAP = 500            # between transistor slots: lvtn.2 and nsd.2 between their markers
@@ -44,7 +57,7 @@ SAME_WELL_GAP = 600       # between rows of one well: poly.5 and met1.2 from gat
 NW_MARGIN = 200           # n-well beyond a row's implants: difftap.8 and difftap.10 with room
 TUB_MARGIN = 300          # tub hole beyond the rows inside it: difftap.9 and difftap.11
 TRUNK_X0 = 300
-TRUNK_RING_ROOM = 2_500   # last trunk to the rows: clears the tub ring that sticks out left
+TRUNK_RING_ROOM = 3_600   # last trunk to the rows: clears the tub's rings that stick out left
 
 
 def read_netlist(path: Path) -> tuple[str, list[str], list[Fet], list[Resistor]]:
@@ -76,9 +89,10 @@ def read_netlist(path: Path) -> tuple[str, list[str], list[Fet], list[Resistor]]
 
 @dataclass
 class Row:
-    """One row of transistors in one well: kind "nw" (P in an n-well), "tub" (N in the deep
-    n-well tub's p-well) or "sub" (N in the substrate); net is the body net that taps it. A row
-    of kind "res" holds poly resistors over the substrate instead."""
+    """One row of transistors in one well: kind "nw" (P in an n-well) or "tub" (N in a deep
+    n-well tub's p-well); net is the body net that taps it. A row of kind "res" holds poly
+    resistors over the substrate instead. Its transistors are the drawn slots: whole devices,
+    units of a matched device (named M19.1, M19.2) and dummies."""
     kind: str
     net: str
     fets: list[Fet]
@@ -94,10 +108,23 @@ class Row:
 
 
 def well_of(f: Fet) -> tuple[str, str]:
-    """Where a transistor sits, from its body terminal."""
-    if f.polarity == "p":
-        return "nw", f.b
-    return ("sub", f.b) if f.b == GROUND else ("tub", f.b)
+    """Where a transistor sits, from its body terminal: every NMOS is in a tub."""
+    return ("nw" if f.polarity == "p" else "tub"), f.b
+
+
+def ring_net(body: str) -> str:
+    """The net of a tub's n-well ring: the tub's own body net, or the supply for a tub at ground.
+    The y tub's ring sits at y, so that no junction of it joins y to vdd while the supply is down."""
+    return SUPPLY if body == GROUND else body
+
+
+def device(name: str) -> str:
+    """The netlist device a drawn slot belongs to."""
+    return name.split(".")[0]
+
+
+def is_dummy(f: Fet) -> bool:
+    return f.name.startswith("dummy.")
 
 
 def split(items: list, widths: list[int], n: int) -> list[list]:
@@ -114,22 +141,71 @@ def split(items: list, widths: list[int], n: int) -> list[list]:
     return runs
 
 
+def slots_width(fets: list[Fet]) -> int:
+    return sum(mos_size(f)[0] + SLOT_GAP for f in fets)
+
+
+def common_centroid(a: Fet, b: Fet, dummies: list[int]) -> list[list[Fet]]:
+    """The rows of one matched pair: ABBA of half-size units where the run fits in a row, else
+    AB over BA in two rows; AB where each has one finger. A dummy of one finger closes each
+    run at both ends; every slot has the same orientation."""
+    if (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b):
+        raise ValueError(f"{a.name} and {b.name} are matched but differ in model, size or body")
+    def unit(f: Fet, k: int, m: int) -> Fet:
+        return replace(f, name=f"{f.name}.{k}", m=m)
+    if a.m == 1:
+        runs = [[unit(a, 1, 1), unit(b, 1, 1)]]
+    elif a.m % 2:
+        raise ValueError(f"{a.name}: an odd finger count {a.m} > 1 has no common centroid here")
+    else:
+        h = a.m // 2
+        a1, a2, b1, b2 = unit(a, 1, h), unit(a, 2, h), unit(b, 1, h), unit(b, 2, h)
+        runs = [[a1, b1, b2, a2]]
+        if slots_width(runs[0]) > ROW_MAX:
+            runs = [[a1, b1], [b2, a2]]
+    rows = []
+    for run in runs:
+        ends = []
+        for _ in range(2):
+            dummies.append(len(dummies) + 1)
+            ends.append(replace(a, name=f"dummy.{dummies[-1]}", d=a.b, g=a.b, s=a.b, m=1))
+        rows.append([ends[0], *run, ends[1]])
+    return rows
+
+
 def split_rows(fets: list[Fet], resistors: list[Resistor]) -> list[Row]:
-    """Group by well (n-wells with vdd first, then tubs, then the substrate) and cut each group
-    into rows of about equal width, keeping the netlist's order; the resistors come last."""
-    groups: dict[tuple[str, str], list[Fet]] = {}
+    """Group by well (n-wells with vdd first, then the tubs with y first) and cut each group into
+    rows of about equal width, keeping the netlist's order. A matched pair is one block that is
+    never cut; a pair that takes two rows has them to itself. The resistors come last."""
+    by_name = {f.name: f for f in fets}
+    present = [pair for pair in MATCHED if pair[0] in by_name or pair[1] in by_name]
+    if half := [pair for pair in present if pair[0] not in by_name or pair[1] not in by_name]:
+        raise ValueError(f"the netlist holds only one device of the matched pairs {half}")
+    pair_of = {name: pair for pair in present for name in pair}
+    groups: dict[tuple[str, str], list[list[list[Fet]]]] = {}
+    dummies: list[int] = []
+    placed: set[str] = set()
     for f in fets:
-        groups.setdefault(well_of(f), []).append(f)
-    order = {"nw": 0, "tub": 1, "sub": 2}
-    tubs = [k for k in groups if k[0] == "tub"]
-    if len(tubs) > 1:
-        raise ValueError(f"one deep n-well tub is drawn; the netlist asks for {len(tubs)}")
+        if f.name in placed:
+            continue
+        if f.name in pair_of:
+            a, b = (by_name[n] for n in pair_of[f.name])
+            block = common_centroid(a, b, dummies)
+            placed |= {a.name, b.name}
+        else:
+            block = [[f]]
+            placed.add(f.name)
+        groups.setdefault(well_of(f), []).append(block)
+    order = {"nw": 0, "tub": 1}
     rows: list[Row] = []
-    for kind, net in sorted(groups, key=lambda k: (order[k[0]], k[1] != "vdd", k[1])):
-        group = groups[(kind, net)]
-        widths = [mos_size(f)[0] + SLOT_GAP for f in group]
-        n = 1 if kind == "tub" else math.ceil(sum(widths) / ROW_MAX)
-        rows += [Row(kind, net, run) for run in split(group, widths, n)]
+    for kind, net in sorted(groups, key=lambda k: (order[k[0]], k[1] != SUPPLY, k[1] == GROUND, k[1])):
+        blocks = groups[(kind, net)]
+        rows += [Row(kind, net, r) for blk in blocks if len(blk) > 1 for r in blk]
+        single = [blk[0] for blk in blocks if len(blk) == 1]
+        widths = [slots_width(run) for run in single]
+        if single:
+            n = math.ceil(sum(widths) / ROW_MAX)
+            rows += [Row(kind, net, [f for run in part for f in run]) for part in split(single, widths, n)]
     if wells := [r.name for r in resistors if r.b != GROUND]:
         raise ValueError(f"resistors are drawn over the substrate only; {wells} sit in a well")
     if resistors:
@@ -139,8 +215,12 @@ def split_rows(fets: list[Fet], resistors: list[Resistor]) -> list[Row]:
     return rows
 
 
+def same_well(upper: Row, lower: Row) -> bool:
+    return upper.kind != "res" and (upper.kind, upper.net) == (lower.kind, lower.net)
+
+
 def row_gap(upper: Row, lower: Row) -> int:
-    """FEOL-to-FEOL distance between consecutive rows (a tub row's extent is its ring)."""
+    """FEOL-to-FEOL distance between consecutive rows (a tub's extent is its p+ ring)."""
     if lower.kind == "res":
         # the rpm keeps rpm.7 from the poly above and rpm.6 from its nsdm, the body poly.9 from
         # its poly and diff, and the whole resistor keeps out of an n-well above
@@ -150,14 +230,14 @@ def row_gap(upper: Row, lower: Row) -> int:
         if upper.kind == "nw":
             clear += NW_MARGIN
         return max(SAME_WELL_GAP, clear)
-    if (upper.kind, upper.net) == (lower.kind, lower.net):
+    if same_well(upper, lower):
         return SAME_WELL_GAP
     if upper.kind == "nw" and lower.kind == "nw":
         return nm("nwell.2a") + 2 * NW_MARGIN
+    if upper.kind == "tub" and lower.kind == "tub":
+        return nm("dnwell.3") - 2 * DNW_TO_EDGE
     if "tub" in (upper.kind, lower.kind) and "nw" in (upper.kind, lower.kind):
-        return nm("nwell.7") + NW_MARGIN - nm("nwell.5a")
-    if "nw" in (upper.kind, lower.kind):
-        return max(SAME_WELL_GAP, nm("difftap.9") + NW_MARGIN)
+        return nm("nwell.7") + NW_MARGIN - DNW_TO_EDGE
     return SAME_WELL_GAP
 
 
@@ -178,38 +258,70 @@ class Plan:
     tubs: list[Tub] = field(default_factory=list)
 
 
-def row_nets(row: Row) -> list[str]:
-    """The nets a row's stubs reach, in order of first use."""
+def row_nets(row: Row, first_in_tub: bool = False) -> list[str]:
+    """The nets a row's stubs reach, in order of first use; the first row of a tub also takes
+    its two rings' nets."""
     if row.kind == "res":   # no tap: the substrate under the resistors is their body
         nets = [n for r in row.resistors for n in (r.r0, r.r1)]
     else:
         nets = [row.net]
+        if first_in_tub:
+            nets += [ring_net(row.net), GROUND]
         for f in row.fets:
             nets += [f.d, f.s, f.g]
     return list(dict.fromkeys(nets))
 
 
+def pitches(net: str) -> int:
+    return X_TRACKS if net in X_NETS else 1
+
+
+def track_width(net: str) -> int:
+    return TRACK_W if net not in X_NETS else X_TRACKS * TRACK_PITCH - (TRACK_PITCH - TRACK_W)
+
+
+def trunk_width(net: str) -> int:
+    return X_TRUNK_W if net in X_NETS else STUB_W
+
+
+def x_stubs(m: Mos, t: str) -> list[int]:
+    """Where the extra stubs of an x-port terminal land along its bar: every X_STUB_PITCH,
+    clear of the device's own three stubs."""
+    xc = m.landing["s"][0]
+    xs = range(m.x0 + STUB_PITCH // 2, m.x0 + m.width - STUB_PITCH // 2 + 1, X_STUB_PITCH)
+    return [x for x in xs if abs(x - xc) > 2 * STUB_PITCH]
+
+
 def draw(cv: Canvas, ports: list[str], fets: list[Fet], resistors: list[Resistor]) -> Plan:
-    """Place and draw every row and well; return where each terminal's stub lands."""
+    """Place and draw every row, well and tub; return where each terminal's stub lands."""
     rows = split_rows(fets, resistors)
+    firsts = [r for r, row in enumerate(rows)
+              if row.kind == "tub" and not (r and same_well(rows[r - 1], row))]
     seen: dict[str, int] = {}
-    for row in rows:
-        for net in row_nets(row):
+    for r, row in enumerate(rows):
+        for net in row_nets(row, r in firsts):
             seen[net] = seen.get(net, 0) + 1
     trunk_nets = list(dict.fromkeys([*ports, *(n for n, k in seen.items() if k > 1)]))
-    trunks = {net: TRUNK_X0 + i * STUB_PITCH for i, net in enumerate(trunk_nets)}
-    x0 = TRUNK_X0 + (len(trunk_nets) - 1) * STUB_PITCH + TRUNK_RING_ROOM
+    trunks: dict[str, int] = {}
+    x = TRUNK_X0
+    for i, net in enumerate(trunk_nets):
+        if i:
+            prev = trunk_width(trunk_nets[i - 1])
+            x += max(STUB_PITCH, (prev + trunk_width(net)) // 2 + nm("met4.2") + 100)
+        trunks[net] = x
+    x0 = x + trunk_width(trunk_nets[-1]) // 2 + TRUNK_RING_ROOM
 
     stubs: dict[tuple[str, str], Stub] = {}
     tracks: dict[tuple[int, str], int] = {}
     tubs: list[Tub] = []
     above = TAP_GAP + TAP_H + nm("psd.5a")       # diffusion top to the tap strip's implant top
-    ring = TUB_MARGIN + nm("nwell.6") + nm("nwell.5a")
+    band = TUB_MARGIN + nm("nwell.6") + nm("nwell.5a") + GUARD   # tub extent to its hole's rows
     floor = 0           # the lowest extent or track drawn so far
     prev: Row | None = None
+    tub_rows: list[int] = []
     for r, row in enumerate(rows):
-        nets = row_nets(row)
-        need = len(nets) * TRACK_PITCH
+        nets = row_nets(row, r in firsts)
+        need = sum(pitches(n) for n in nets) * TRACK_PITCH
         top = floor if prev is None else floor - row_gap(prev, row)   # this row's extent top
         row.x0, x = x0, x0 + ROW_LEFT
         if row.kind == "res":
@@ -226,33 +338,46 @@ def draw(cv: Canvas, ports: list[str], fets: list[Fet], resistors: list[Resistor
             row.bottom = min(b.bottom for b in row.bodies)
         else:
             depth = max(mos_size(f)[2] for f in row.fets)
-            row.ytop = top - above - (ring if row.kind == "tub" else 0)
+            row.ytop = top - above - (band if r in firsts else 0)
             row.top, row.bottom = row.ytop + above, row.ytop - depth
             for f in row.fets:
                 m = mos(cv, f, x, row.ytop)
                 row.mos.append(m)
+                if len({f.d, f.s} & set(X_NETS)) > 1 or f.d == f.s in X_NETS:
+                    raise ValueError(f"{f.name}: both its drain and source are x-port nets")
                 for t in "dsg":
-                    stubs[(f.name, t)] = Stub(getattr(f, t), *m.landing[t], r)
+                    net = getattr(f, t)
+                    stubs[(f.name, t)] = Stub(net, *m.landing[t], r)
+                    if net in X_NETS and t != "g":
+                        for k, sx in enumerate(x_stubs(m, t)):
+                            stubs[(f.name, f"{t}.{k + 1}")] = Stub(net, sx, m.landing[t][1], r)
                 x += m.width + SLOT_GAP
             row.x1 = x - SLOT_GAP + ROW_RIGHT
             bar = tap_strip(cv, row.x0, row.x1, row.ytop + TAP_GAP, "n" if row.kind == "nw" else "p")
             stubs[("tap", str(r))] = Stub(row.net, row.x0 + ROW_LEFT // 2 - 50, bar[1] + BAR // 2, r)
 
+        row.region = (min(row.bottom, row.top - need), row.top)
+        y = row.region[1]
+        for net in nets:
+            h = pitches(net) * TRACK_PITCH
+            tracks[(r, net)] = y - h // 2
+            y -= h
+        floor = row.region[0]
         if row.kind == "tub":
-            # tracks run over the tub's p-well, which grows down if they need more room
-            hole = grow((row.x0, row.bottom, row.x1, row.top), TUB_MARGIN)
-            hole = (hole[0], min(hole[1], hole[3] - need), hole[2], hole[3])
-            tub = deep_nwell_tub(cv, hole)
-            tubs.append(tub)
-            row.region = (hole[1], hole[3])
-            row.bottom = tub.outer[1]
-        else:
-            row.region = (min(row.bottom, row.top - need), row.top)
-        for k, net in enumerate(nets):
-            tracks[(r, net)] = row.region[1] - TRACK_PITCH // 2 - k * TRACK_PITCH
-        if row.kind == "tub":   # the ring takes a via1 on its left side, at its net's track
-            stubs[("ring", str(r))] = Stub(row.net, tubs[-1].ring_x, tracks[(r, row.net)], r)
-        floor = min(row.bottom, row.region[0])
+            tub_rows.append(r)
+            last = r + 1 == len(rows) or not same_well(row, rows[r + 1])
+            if last:
+                # one tub round the run of rows of this body net, their tracks inside its hole
+                inside = [rows[k] for k in tub_rows]
+                hole = grow((x0, floor, max(w.x1 for w in inside), inside[0].top), TUB_MARGIN)
+                tub = deep_nwell_tub(cv, hole)
+                tubs.append(tub)
+                first = tub_rows[0]
+                stubs[("ring", str(first))] = Stub(ring_net(row.net), tub.ring_x,
+                                                   tracks[(first, ring_net(row.net))], first)
+                stubs[("guard", str(first))] = Stub(GROUND, tub.guard_x, tracks[(first, GROUND)], first)
+                floor = tub.outer[1]
+                tub_rows = []
         prev = row
 
     # n-wells: one per run of consecutive rows with the same body net
@@ -273,24 +398,48 @@ def draw_stub(cv: Canvas, plan: Plan, key: tuple[str, str]) -> None:
     stub(cv, s.x, s.y, plan.tracks[(s.row, s.net)])
 
 
-def route(cv: Canvas, plan: Plan, ports: list[str], skip: tuple[str, str]) -> None:
-    """Every stub but `skip`, every track, every trunk, and the port labels."""
+def feedback_keys(plan: Plan) -> list[tuple[str, str]]:
+    """The gate stubs of every drawn unit of the feedback device."""
+    name, t = FEEDBACK_WIRE
+    return [k for k in plan.stubs if device(k[0]) == name and k[1] == t]
+
+
+def crossing(cv: Canvas, x: int, y: int, net: str) -> None:
+    """A trunk meets one of its tracks: via2 there, and for an x net arrays of via2 and via3
+    over the whole crossing, into the met4 strap."""
+    if net not in X_NETS:
+        via2(cv, x, y)
+        return
+    half_x, half_y = X_TRUNK_W // 2, track_width(net) // 2
+    box = (x - half_x, y - half_y, x + half_x, y + half_y)
+    via_array(cv, "via2", grow(box, -max(nm("via2.5"), nm("met3.5"))))
+    via_array(cv, "via3", grow(box, -max(nm("via3.5"), nm("met4.3"))))
+
+
+def route(cv: Canvas, plan: Plan, ports: list[str], skip: list[tuple[str, str]]) -> None:
+    """Every stub but those in `skip`, every track, every trunk, and the port labels."""
     for key in plan.stubs:
-        if key != skip:
+        if key not in skip:
             draw_stub(cv, plan, key)
     for (r, net), y in plan.tracks.items():
         xs = [s.x for s in plan.stubs.values() if s.row == r and s.net == net]
         if net in plan.trunks:
-            xs.append(plan.trunks[net])
-            via2(cv, plan.trunks[net], y)
-        track(cv, y, min(xs), max(xs))
+            t = plan.trunks[net]
+            xs += [t, t - trunk_width(net) // 2 + TRACK_END, t + trunk_width(net) // 2 - TRACK_END]
+            crossing(cv, t, y, net)
+        track(cv, y, min(xs), max(xs), track_width(net))
     for net, x in plan.trunks.items():
         ys = [y for (r, n), y in plan.tracks.items() if n == net]
-        top = max(ys) + 400
-        h = STUB_W // 2
-        cv.rect("met2", (x - h, min(ys) - STUB_END, x + h, top + STUB_END))
+        top = max(ys) + 400 + track_width(net) // 2
+        h = trunk_width(net) // 2
+        end = max(STUB_END, track_width(net) // 2)
+        cv.rect("met2", (x - h, min(ys) - end, x + h, top + STUB_END))
+        metal = "met2"
+        if net in X_NETS:
+            metal = "met4"
+            cv.rect("met4", (x - h, min(ys) - end, x + h, top + STUB_END))
         if net in ports:
-            cv.pin("met2", (x - h, top - STUB_END, x + h, top + STUB_END), net)
+            cv.pin(metal, (x - h, top - STUB_END, x + h, top + STUB_END), net)
 
 
 def build(netlist: Path, out: Path, lef: Path | None = None) -> gdstk.Library:
@@ -300,8 +449,9 @@ def build(netlist: Path, out: Path, lef: Path | None = None) -> gdstk.Library:
     cell = lib.new_cell(name)
     cv = Canvas(cell)
     plan = draw(cv, ports, fets, resistors)
-    route(cv, plan, ports, skip=FEEDBACK_WIRE)
-    draw_stub(cv, plan, FEEDBACK_WIRE)  # the xn follower's feedback wire: dn to M12's gate
+    route(cv, plan, ports, skip=feedback_keys(plan))
+    for key in feedback_keys(plan):   # the xn follower's feedback wire: dn to M12's gate
+        draw_stub(cv, plan, key)
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
     if lef is not None:

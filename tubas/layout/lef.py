@@ -4,7 +4,7 @@ just drawn, so that the abstract cannot drift from the layout.
     MACRO, CLASS BLOCK, FOREIGN, ORIGIN and SIZE from the cell's bounding box;
     one PIN per port, in the netlist's order, with DIRECTION INOUT, USE POWER for vdd, GROUND
       for vss and SIGNAL else, and as PORT the pin shapes that carry the port's label;
-    OBS over all other metal of each routing layer the cell draws on (li1 to met3).
+    OBS over all other metal of each routing layer the cell draws on (li1 to met4).
 
 Shapes keep the layout's own coordinates and ORIGIN is minus the bounding box's lower left
 corner, as Magic writes it: a tool that places the macro at a point puts that corner there.
@@ -20,7 +20,7 @@ import gdstk
 from tubas.layout.rules import LABEL_DATATYPE, LAYER, PIN_DATATYPE
 
 # LEF routing layers of sky130, bottom up; the GDS layer names of tubas.layout.rules are theirs.
-METALS = ("li1", "met1", "met2", "met3")
+METALS = ("li1", "met1", "met2", "met3", "met4")
 USE = {"vdd": "POWER", "vss": "GROUND"}
 
 Rect = tuple[int, int, int, int]  # x0, y0, x1, y1 in nm

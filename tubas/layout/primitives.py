@@ -1,5 +1,5 @@
 """Drawn sky130 primitives in gdstk: a multi-finger MOS, a p+ poly resistor, tap strips, wells,
-vias and a deep n-well tub. Everything is computed in integer nanometres on the 5 nm grid; every
+vias and a deep n-well tub inside its p+ guard ring. Everything is computed in integer nanometres on the 5 nm grid; every
 rule value comes from tubas.layout.rules by its rule id.
 
 A MOS is drawn with vertical gate fingers over one diffusion shared between fingers; its
@@ -7,7 +7,7 @@ source/drain columns alternate s, d, s, d ... from the left. Its three terminals
 bars that span the device's whole slot, so that a met2 stub can land anywhere along them:
   - drain: a met1 bus above the diffusion, fed by a met1 strip on each drain column;
   - source: an li1 bus under the diffusion, fed by the li1 of each source column, with a met1
-    bus on top of it;
+    bus on top of it, and a met1 strip down each source column to that bus;
   - gate: a poly bar under the source bus that joins every finger, contacted through npc to a
     li1 bar and a met1 bar.
 A poly resistor is drawn horizontally, r0 at the left head and r1 at the right one; each head
@@ -122,10 +122,18 @@ def stub(cv: Canvas, x: int, y_from: int, y_to: int) -> None:
     via2(cv, x, y_to)
 
 
-def track(cv: Canvas, y: int, x_lo: int, x_hi: int) -> None:
+def track(cv: Canvas, y: int, x_lo: int, x_hi: int, width: int = TRACK_W) -> None:
     """A horizontal met3 track through the via2s at x_lo and x_hi; long enough for met3.6."""
     x_hi = max(x_hi, x_lo + 700)
-    cv.rect("met3", (x_lo - TRACK_END, y - TRACK_W // 2, x_hi + TRACK_END, y + TRACK_W // 2))
+    cv.rect("met3", (x_lo - TRACK_END, y - width // 2, x_hi + TRACK_END, y + width // 2))
+
+
+def via_array(cv: Canvas, cut: str, b: Box) -> None:
+    """As many cuts of via2 or via3 as fit in the box b, which already holds their enclosures."""
+    size, space = {"via2": (nm("via2.1a"), nm("via2.2")), "via3": (nm("via3.1"), nm("via3.2"))}[cut]
+    for x in cuts(b[0], b[2], size, space):
+        for y in cuts(b[1], b[3], size, space):
+            cv.rect(cut, (x, y, x + size, y + size))
 
 
 @dataclass
@@ -213,9 +221,13 @@ def mos(cv: Canvas, f: Fet, x0: int, ytop: int) -> Mos:
         cx = dx + i * (SD + l) + (SD - nm("licon.1")) // 2
         for y in licon_ys:
             cv.rect("licon1", (cx, y, cx + nm("licon.1"), y + nm("licon.1")))
-        if i % 2 == 0:   # source: li1 down to the source bus
+        if i % 2 == 0:   # source: li1 and met1 down to the source bus
             s_cols.append(cx)
             cv.rect("li1", (cx, s_bus_y[0], cx + nm("li.1"), li_hi))
+            for y in mcon_ys:
+                cv.rect("mcon", (cx, y, cx + nm("ct.1"), y + nm("ct.1")))
+            m1_hi = mcon_ys[-1] + nm("ct.1") + nm("met1.5")
+            cv.rect("met1", (cx - nm("met1.4"), s_bus_y[0], cx + nm("ct.1") + nm("met1.4"), m1_hi))
         else:            # drain: li1 in the column, met1 up to the drain bus
             cv.rect("li1", (cx, li_lo, cx + nm("li.1"), li_hi))
             for y in mcon_ys:
@@ -280,45 +292,60 @@ def nwell(cv: Canvas, b: Box) -> None:
 
 
 # Deep n-well tub: the n-well ring straddles the deep n-well's edge (nwell.5a outside,
-# nwell.6 inside); an n+ tap ring runs along the middle of the n-well ring.
+# nwell.6 inside); an n+ tap ring runs along the middle of the n-well ring. Outside it a p+ tap
+# ring, the guard ring against the substrate, keeps RING_GAP from the n-well.
 TUB_BAND = nm("nwell.5a") + nm("nwell.6")
 TUB_TAP_IN = (TUB_BAND - TAP_H) // 2          # hole edge to the tap ring's inner edge
 TUB_CENTRE = TUB_TAP_IN + TAP_H // 2          # hole edge to the ring's centre line
 assert TUB_TAP_IN >= nm("difftap.10")
+RING_GAP = 300            # n-well to the p+ ring's tap: difftap.11 with room for the psdm
+GUARD = RING_GAP + TAP_H + nm("psd.5a")       # n-well's outer edge to the p+ ring's outer edge
+DNW_TO_EDGE = nm("nwell.5a") + GUARD          # deep n-well's edge to the tub's outer edge
 
 
 @dataclass
 class Tub:
-    outer: Box          # the n-well ring's outer edge
+    outer: Box          # the p+ ring's outer edge (its psdm): the tub's whole extent
+    well: Box           # the n-well ring's outer edge
     hole: Box           # the isolated p-well: the n-well ring's inner edge
-    ring_x: int         # centre line of the ring's left side, where its met1 may take a via
-    ring_y: tuple[int, int]  # the y span of that side's met1
+    ring_x: int         # centre line of the n-well ring's left side, where its met1 takes a via
+    guard_x: int        # centre line of the p+ ring's left side
 
 
-def deep_nwell_tub(cv: Canvas, hole: Box) -> Tub:
-    """A deep n-well under `hole` and its n-well ring, n+ tapped all round, li1 and met1 on top."""
-    dnw = grow(hole, nm("nwell.6"))
-    assert dnw[2] - dnw[0] >= nm("dnwell.2") and dnw[3] - dnw[1] >= nm("dnwell.2")
-    cv.rect("dnwell", dnw)
-    outer = grow(dnw, nm("nwell.5a"))
-    cv.ring("nwell", outer, hole)
-    t_in, t_out = grow(hole, TUB_TAP_IN), grow(hole, TUB_TAP_IN + TAP_H)
-    cv.ring("tap", t_out, t_in)
-    cv.ring("nsdm", grow(t_out, nm("nsd.5a")), grow(t_in, -nm("nsd.5a")))
-    m_in, m_out = grow(hole, TUB_CENTRE - BAR // 2), grow(hole, TUB_CENTRE + BAR // 2)
+def contact_ring(cv: Canvas, inner: Box, kind: str) -> Box:
+    """A closed tap ring whose inner edge is `inner`: n+ ("n") or p+ ("p") tap, its implant,
+    licons all round, li1 and met1. Returns the ring's centre line."""
+    outer = grow(inner, TAP_H)
+    cv.ring("tap", outer, inner)
+    implant = "nsdm" if kind == "n" else "psdm"
+    cv.ring(implant, grow(outer, nm("nsd.5a")), grow(inner, -nm("nsd.5a")))
+    m_in, m_out = grow(inner, (TAP_H - BAR) // 2), grow(inner, (TAP_H + BAR) // 2)
     cv.ring("li1", m_out, m_in)
     cv.ring("met1", m_out, m_in)
-    c = grow(hole, TUB_CENTRE)          # centre line of the ring
+    c = grow(inner, TAP_H // 2)
     keep = TAP_H                        # keep contacts out of the corners (li.5, licon.7)
     sides = [(c[0] + keep, c[2] - keep, True, c[1]), (c[0] + keep, c[2] - keep, True, c[3]),
              (c[1] + keep, c[3] - keep, False, c[0]), (c[1] + keep, c[3] - keep, False, c[2])]
     for lo, hi, horizontal, at in sides:
         for cut, size, space in (("licon1", nm("licon.1"), nm("licon.2")),
                                  ("mcon", nm("ct.1"), nm("ct.2"))):
-            for p in cuts(lo, hi, size, space):
-                x, y = (p, at - size // 2) if horizontal else (at - size // 2, p)
+            for q in cuts(lo, hi, size, space):
+                x, y = (q, at - size // 2) if horizontal else (at - size // 2, q)
                 cv.rect(cut, (x, y, x + size, y + size))
-    return Tub(outer, hole, c[0], (m_out[1], m_out[3]))
+    return c
+
+
+def deep_nwell_tub(cv: Canvas, hole: Box) -> Tub:
+    """A deep n-well under `hole`, its n-well ring n+ tapped all round, and the p+ guard ring
+    outside it."""
+    dnw = grow(hole, nm("nwell.6"))
+    assert dnw[2] - dnw[0] >= nm("dnwell.2") and dnw[3] - dnw[1] >= nm("dnwell.2")
+    cv.rect("dnwell", dnw)
+    well = grow(dnw, nm("nwell.5a"))
+    cv.ring("nwell", well, hole)
+    ring = contact_ring(cv, grow(hole, TUB_TAP_IN), "n")
+    guard = contact_ring(cv, grow(well, RING_GAP), "p")
+    return Tub(grow(well, GUARD), well, hole, ring[0], guard[0])
 
 
 # P+ poly resistor (res_high_po, xhrpoly in Magic). The polyres marker spans the body from slot

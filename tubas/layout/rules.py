@@ -31,6 +31,8 @@ LAYER: dict[str, tuple[int, int]] = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
@@ -40,6 +42,7 @@ GRID = 0.005  # x.1b: every vertex on the 5 nm manufacturing grid
 RULE: dict[str, float] = {
     # diffusion and tap
     "difftap.2": 0.42,    # min transistor width (nfet_01v8_lvt has no model below it)
+    "difftap.1": 0.15,    # diff/tap width
     "difftap.3": 0.27,    # diff/tap spacing
     "difftap.8": 0.18,    # nwell enclosure of p+ diff
     "difftap.9": 0.34,    # n+ diff spacing to nwell
@@ -130,6 +133,14 @@ RULE: dict[str, float] = {
     "met3.4": 0.065,      # met3 enclosure of via2
     "met3.5": 0.085,      # met3 enclosure of via2 on two opposite sides
     "met3.6": 0.24,       # met3 area
+    # via3 and metal 4
+    "via3.1": 0.20,       # via3 size
+    "via3.2": 0.20,       # via3 spacing
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "via3.5": 0.09,       # met3 enclosure of via3 on two adjacent sides
+    "met4.1": 0.30,       # met4 width
+    "met4.2": 0.30,       # met4 spacing
+    "met4.3": 0.065,      # met4 enclosure of via3
     # latch-up
     "LU.2": 15.0,         # n diff to the nearest p tap
     "LU.3": 15.0,         # p diff to the nearest n tap

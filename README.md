@@ -20,7 +20,7 @@ corners that docs/screen.md names).
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # builds the committed hand-sized conveyor (netlist, layout) and signs it off
-    make test     # builds, runs check-model, check-loop, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
+    make test     # builds, runs check-model, check-loop, check-rings, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
 `make` and `make test` build only from the committed sizes in design/dccii.toml; the sizing study
 writes there only through `make adopt`. `bash .ci/run` on a fresh clone took 47 minutes on 2 cores
@@ -33,6 +33,8 @@ Other targets:
 - `make topology`, the topology study of docs/design.md;
 - `make gmid`, gm/ID tables from the tool's own ngspice sweeps, about 20 s on 4 cores;
 - `make check-model`, equation-level Rx, Ry, Rz against ngspice (docs/equations.md);
+- `make check-rings`, the own ring and deep n-well check on the drawn conveyor (rules/check_rings.py,
+  run by $PYTHON_EXE or python3, which must have the klayout module);
 - `make check-loop`, the phase margin of each x port's loop at every corner of the sign-off
   configuration, held to 48 deg;
 - `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the

@@ -192,12 +192,15 @@ Rx moves only from 52 to 65 ohm.
 
 ## 5. Tubs (design review DR13)
 
-| tub | devices | tied to |
-|---|---|---|
-| one deep n-well tub, isolated p-well | M1, the loop's N diode (source at y) | p-well to y; the deep n-well's n-well ring also to y |
-| one n-well | the y-referred PMOS: M3, M4, M15 | y |
-| n-well(s) | every other PMOS | vdd |
-| p-substrate | every other NMOS, M2 and M14 among them | vss (the one ground that taps the substrate) |
+Every NMOS sits in a deep n-well tub, and each tub sits inside its own p+ guard ring tied to vss,
+which rings it against the digital substrate. There are two tubs, two n-wells and two guard rings.
+
+| well | devices | p-well or n-well tied to | n-well ring tied to |
+|---|---|---|---|
+| deep n-well tub 1, isolated p-well | M1, the loop's N diode (source at y) | y | y |
+| deep n-well tub 2, isolated p-well | every other NMOS, M2 and M14 among them, with their dummies | vss | vdd |
+| n-well | the y-referred PMOS: M3, M4, M15, with the M4/M15 dummies | y | |
+| n-well | every other PMOS | vdd | |
 
 The deep n-well's ring is tied to y, not to vdd: the p-well and the deep n-well then sit at the same
 potential, so no junction of the tub is forward-biased when y is driven before the supply comes up,
@@ -205,9 +208,10 @@ and the p-well / deep n-well / substrate PNP has its emitter and base shorted. T
 M14 in the y tub too (their sources sit at the x ports); but their drains are at vdd, and an n+ drain
 at vdd in a p-well at y is a diode from y into the supply while the supply is down: with it the
 rampup bench measured 2.2 mA into y at tt and 9.2 mA at ss -40 C at the start of the ramp
-(`signoff sim signoff/dccii.toml rampup --schematic`, before the change). M2 and M14 now sit in the
-substrate; their threshold rises with Vsb = 0.9 V, which only makes the class-AB partner quieter at
-rest. The own row iy_ramp now reads 1.1 to 23 uA after extraction (docs/rows.md).
+(`signoff sim signoff/dccii.toml rampup --schematic`, before the change). M2 and M14 therefore sit in
+tub 2 with the other NMOS at vss; their threshold rises with Vsb = 0.9 V, which only makes the
+class-AB partner quieter at rest. Tub 2's n-well ring is at vdd, so its p-well and its deep n-well
+are reverse-biased; nothing in tub 2 connects to y. The own row iy_ramp now reads 1.1 to 23 uA after extraction (docs/rows.md).
 
 ## 6. Derived targets (design review DR12)
 
@@ -322,18 +326,47 @@ diode added) limits the current into y while the supply ramps with y held at 0.9
 
 ## 9. Layout
 
-tubas/layout/ draws the conveyor from the rendered netlist (`make layout`): rows of devices by well
-(vdd n-wells, the y n-well with M3, M4, M15, the deep n-well tub of M1 with its ring tied to y, the
-substrate rows), a row of its own for the lead resistors R38 and R39 at the far end from the tub, met2
-stubs, one met3 track per net and met2 trunks. Each res_high_po is a 0.35 um poly strip with 2.16 um
-contacted heads under rpm, psdm and npc, and a polyres marker over the 2 um body, so that Magic
-extracts it with its drawn length. Magic names it sky130_fd_pr__res_high_po_0p35, the kit's fixed-width
-wrapper of the same res_high_po model at w = 0.35 um (4.943 kohm for both at 4 um, tt, in one ngspice
-run), and netgen matches the two names. `signoff run`: DRC clean in the kit's KLayout deck and Magic's
-full rules, LVS matched (35 devices, 7 ports), 58.35 um x 136.47 um = 7,963 um2. The same generator
-writes the LEF (lef/dccii.lef, committed, held to the built one by signoff's rebuilt check; signoff's
-lef check passes: 7 pins, all metal under a PIN or OBS), and symbols/dccii.sym is the xschem symbol
-in the port order. Common centroid, dummies and the guard rings are the next layout step.
+tubas/layout/ draws the conveyor from the rendered netlist (`make layout`). The floorplan from the
+top is the vdd n-well rows, the y n-well rows (the M4/M15 quad, then M3), tub 1 (M1), tub 2 (the
+other NMOS in four rows), and a row of its own for the lead resistors R38 and R39. Each row has its
+tap strip; each tub has its n-well ring with an n+ tap ring, then its p+ guard ring, both contacted
+all round. Terminals reach met3 tracks through met2 stubs, and met2 trunks at the left join the
+tracks of a net.
+
+Matched pairs are in common centroid, each run closed by a one-finger dummy at both ends, all
+fingers in one orientation. A dummy has every terminal on its body net, so LVS drops it.
+
+| pair | units | pattern |
+|---|---|---|
+| M19/M20, M32/M33, M12/M24, M31/M26 (tub 2) | two of 2 fingers each | ABBA |
+| M21/M18, M28/M27 (vdd n-well) | two of 2 fingers each | ABBA |
+| M4/M15 (y n-well) | two of 16 fingers each | AB over BA in two rows |
+| M2/M14 (tub 2) | one finger each | AB, all that the count allows |
+
+Each mirror's ABBA run sits in the same row as its cascode's, or in the row next to it. M2 and M14
+each have one 5 um finger, and splitting it would change their model bin, so their centroids are one
+slot (2.0 um) apart.
+
+The x ports are drawn for low resistance. Each source column carries a met1 strip over its li1 down
+to the source bar. The xp and xn tracks are three pitches wide, and their terminals take a stub
+every 1 um along their bars. Each x trunk is a 1.6 um met2 line under a 1.6 um met4 strap, with
+via2 and via3 arrays at every track, and the x pins are on met4.
+
+Each res_high_po is a 0.35 um poly strip with 2.16 um contacted heads under rpm, psdm and npc, and
+a polyres marker over the 2 um body, so that Magic extracts it with its drawn length. Magic names it
+sky130_fd_pr__res_high_po_0p35, the kit's fixed-width wrapper of the same res_high_po model at
+w = 0.35 um (4.943 kohm for both at 4 um, tt, in one ngspice run), and netgen matches the two names.
+
+`signoff run --only drc,lvs,pex,lef` on this layout finds it DRC clean in the kit's KLayout deck and
+Magic's full rules and LVS matched, at 69.76 um x 153.64 um = 10,718 um2. The same generator writes
+the LEF (lef/dccii.lef, committed, held to the built one by signoff's rebuilt check), and
+symbols/dccii.sym is the xschem symbol in the port order.
+
+`make check-rings` (rules/check_rings.py, KLayout Python) proves that every NMOS gate lies in a
+deep n-well inside its tub's n-well ring and a p+ guard ring, that each ring is one closed piece,
+and that every point of each ring's tap lies within its stated reach of a contact. It fails the
+faults ring_gap (a gap of one minimum tap width cut in the p+ ring of tub 1) and dnw_removed
+(tub 1 drawn without its deep n-well). The check numbers the tubs in its own order, bottom up.
 
 ## 10. Crossings (design review DR18)
 

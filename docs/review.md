@@ -19,7 +19,7 @@ or run that covers it now, or the later step that will.
 | DR10 | the study's cost | one ngspice process and one thread a run, the corner points of a trial in parallel, on the continuous-model header (test test_header_deck.py against signoff's deck); test test_study.py::test_the_study_figure_against_signoff_sim (itransfer at tt against `signoff sim`, to 5e-5); the time of `make size` in the README and docs/sizing.md | covered |
 | DR11 | "meets every binding row before extraction" went stale | `make schematic-rows` in `make test`: `signoff sim ... --schematic --samples 0` for each conveyor bench, every binding row at the 30 corner points held to its limit by tubas/rowcheck.py; tests test_rowcheck.py | covered |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
-| DR13 | body-tied tubs conflict with common centroid | tub plan in docs/design.md section 5; the layout draws one deep n-well tub (M1, ring tied to y) and one y n-well (M3, M4, M15); LVS in `signoff run` | tub drawn; common centroid, guard rings and the ring check are a later step |
+| DR13 | body-tied tubs conflict with common centroid | two tubs, tied as in docs/design.md section 5 (tub 1: M1, p-well and ring at y; tub 2: every other NMOS, p-well at vss, ring at vdd), each in a p+ guard ring; common centroid with dummies in section 9; `make check-rings` and its faults ring_gap and dnw_removed; tests/test_layout.py (every NMOS in a tub of its body net, shared centroids); LVS, DRC and every row in `signoff run`; the rampup bench's iy_ramp row for no junction from y to vdd | met with wire capacitance; wire resistance is open (own:parasitics_rc) |
 | DR14 | the damping row as first written could pass the ringing loop | own binding rows damp_p, damp_n (benches/xstep.sp: second extreme over the first about the settled value, within 40 ns, 0 with no second extreme) at every corner after extraction in `signoff run`; test test_benches.py::test_xstep_damping_of_an_ideal_tank (ideal tank at zeta 0.3, 0.44, 0.48, 1.5 against exp(-pi zeta / sqrt(1 - zeta^2)), both ports swapped); [[fault]] xp_compensation_removed (M39 and R39 left out) fails damp_p at all 30 points after extraction, 0.53 to 1.00 (`signoff run` in `bash .ci/run` at commit 691ca6a); second method `make check-loop` (tubas/loop.py, phase margin with the loop broken at the follower drain, held to 48 deg, in `make test`), test test_loop.py (ideal two-pole loop against the hand calculation, least margin in both orders, a loop whose gain never reaches 1 fails) | covered |
 | DR15 | capacitance alone cannot damp the x-port loop within the bandwidth row | docs/design.md section 8: the two-pole relation, and the lead resistors R38, R39 that multiply the damping term by 1 + gm12 R38 at no current; `make screen` and `python -m tubas.loop NETLIST --crossings` on trial netlists (table in section 8) | fixed by a lead zero instead of follower current; idd unchanged |
 | DR16 | a maximin objective spends idd and bandwidth on an unreachable mismatch window | tubas/study.py: every binding row at every point a constraint, idd held at 380 uA, extraction guard bands in design/dccii.toml; the one objective is alpha's spread; the sweep of docs/sizing.md checks the estimate; tests test_study.py (limits, required margin, guard bands) | covered; the window is out of reach with this topology (docs/sizing.md), first attempt recorded |
