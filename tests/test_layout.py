@@ -83,13 +83,15 @@ def test_matched_pairs_share_their_centroid_between_dummies(plan):
                 assert set(names[first:last + 1]) == {a, b}
 
 
-def test_unequal_pair_is_refused(tmp_path: Path):
+def test_unequal_pair_is_drawn_unmatched(tmp_path: Path, capsys):
     netlist = tmp_path / "pair.spice"
     netlist.write_text(".subckt t a b c\n"
                        "XM19 a b c c sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=4\n"
                        "XM20 c b c c sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=2\n.ends\n")
-    with pytest.raises(ValueError, match="M19 and M20 are matched but differ"):
-        dccii.build(netlist, tmp_path / "pair.gds")
+    _, ports, fets, resistors = dccii.read_netlist(netlist)
+    plan = dccii.draw(dccii.Canvas(gdstk.Cell("scratch")), ports, fets, resistors)
+    assert [m.fet.name for row in plan.rows for m in row.mos] == ["M19", "M20"]
+    assert "M19 and M20 differ" in capsys.readouterr().err
 
 
 def test_every_nmos_sits_in_a_tub_of_its_body_net(plan):

@@ -149,8 +149,6 @@ def common_centroid(a: Fet, b: Fet, dummies: list[int]) -> list[list[Fet]]:
     """The rows of one matched pair: ABBA of half-size units where the run fits in a row, else
     AB over BA in two rows; AB where each has one finger. A dummy of one finger closes each
     run at both ends; every slot has the same orientation."""
-    if (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b):
-        raise ValueError(f"{a.name} and {b.name} are matched but differ in model, size or body")
     def unit(f: Fet, k: int, m: int) -> Fet:
         return replace(f, name=f"{f.name}.{k}", m=m)
     if a.m == 1:
@@ -188,8 +186,14 @@ def split_rows(fets: list[Fet], resistors: list[Resistor]) -> list[Row]:
     for f in fets:
         if f.name in placed:
             continue
+        a, b = (by_name[n] for n in pair_of.get(f.name, (f.name, f.name)))
+        if f.name in pair_of and (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b):
+            # Draw what the netlist asks for: an unequal pair is a design fault for the rows to
+            # catch, so it is laid out unmatched rather than refused.
+            print(f"warning: {a.name} and {b.name} differ in model, size or body; "
+                  "drawn without common centroid", file=sys.stderr)
+            pair_of.pop(a.name), pair_of.pop(b.name)
         if f.name in pair_of:
-            a, b = (by_name[n] for n in pair_of[f.name])
             block = common_centroid(a, b, dummies)
             placed |= {a.name, b.name}
         else:
