@@ -347,10 +347,29 @@ Each mirror's ABBA run sits in the same row as its cascode's, or in the row next
 each have one 5 um finger, and splitting it would change their model bin, so their centroids are one
 slot (2.0 um) apart.
 
+Common centroid leaves signoff's mismatch figure where it was: alpha_p_mc reads 0.900 to 1.102 and
+alpha_n_mc 0.887 to 1.107 (mean -/+ 3 sigma at tt over 40 samples, `signoff run` on the layout of
+commit 9617d58), against 0.895 to 1.102 and 0.874 to 1.096 before (commit 691ca6a). The kit's
+mismatch model draws each device on its own with no gradient across the die, and a device split
+into units keeps its gate area, so the placement guards against gradients that this model does not
+hold. The spread stays a stretch row out of reach of this topology (docs/sizing.md).
+
 The x ports are drawn for low resistance. Each source column carries a met1 strip over its li1 down
 to the source bar. The xp and xn tracks are three pitches wide, and their terminals take a stub
 every 1 um along their bars. Each x trunk is a 1.6 um met2 line under a 1.6 um met4 strap, with
 via2 and via3 arrays at every track, and the x pins are on met4.
+
+With wire resistance the x ports read rxp 36.4 to 69.3 ohm and rxn 31.8 to 64.0 ohm over the 30
+corner points, worst at ss -40 C 1.62 V (`signoff sim signoff/dccii.toml xport` with
+`parasitics = "rc"` in a clone of commit 9617d58). The review run on the earlier layout, with one
+narrow met2 trunk per port, read rxp 63.4 to 76.1 ohm and rxn 73.0 to 85.5 ohm over the nine points,
+with alpha_n down to 0.973. On the resistive netlist of this layout `signoff sim signoff/dccii.toml
+itransfer --samples 0` in the same clone reads alpha_p 0.9975 to 0.9982, alpha_n 0.9856 to 1.0052,
+bw_p 153.0 to 284.3 MHz and bw_n 142.4 to 289.1 MHz over the 30 points.
+Two things in that run are not understood yet. The resistive netlist reads a few ohm lower than the
+capacitance-only one at the same point (rxp 71.6 ohm at ss -40 C 1.62 V in `signoff run`), and it
+holds 17,132 resistors against the 7,058 of the review run, since every stub and source strip adds
+its own fragments. CI keeps capacitance-only extraction (signoff/pending, own:parasitics_rc).
 
 Each res_high_po is a 0.35 um poly strip with 2.16 um contacted heads under rpm, psdm and npc, and
 a polyres marker over the 2 um body, so that Magic extracts it with its drawn length. Magic names it
