@@ -136,10 +136,7 @@ def test_lvt_pfet_under_its_minimum_length_is_refused(tmp_path: Path):
         dccii.build(netlist, tmp_path / "short.gds")
 
 
-def test_feedback_wire_joins_dn_to_the_gate_of_m12(built):
-    netlist, _ = built
-    _, ports, fets, resistors = dccii.read_netlist(netlist)
-    plan = dccii.draw(dccii.Canvas(gdstk.Cell("scratch")), ports, fets, resistors)
+def test_feedback_wire_joins_dn_to_the_gate_of_m12(plan):
     keys = dccii.feedback_keys(plan)
     assert dccii.FEEDBACK_WIRE == ("M12", "g") and sorted(keys) == [("M12.1", "g"), ("M12.2", "g")]
     for key in keys:

@@ -17,8 +17,10 @@ a resistor row has no diffusion and no tap. The x ports are drawn wide (X_NETS).
 """
 from __future__ import annotations
 
+import itertools
 import math
 import sys
+from collections.abc import Iterator
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -26,7 +28,7 @@ import gdstk
 
 from tubas.layout.primitives import (BAR, DNW_TO_EDGE, GUARD, STUB_END, STUB_PITCH, STUB_W,
                                      TAP_GAP, TAP_H, RES_SIDE, TRACK_END, TRACK_PITCH, TRACK_W,
-                                     Box, Canvas, Fet, Mos, PolyResistor, Resistor, Tub,
+                                     Canvas, Fet, Mos, PolyResistor, Resistor, Tub,
                                      deep_nwell_tub, grow, mos, mos_size, nwell, res_high_po,
                                      res_size, stub, tap_strip, track, via2, via_array)
 from tubas.layout.lef import write_lef
@@ -145,7 +147,7 @@ def slots_width(fets: list[Fet]) -> int:
     return sum(mos_size(f)[0] + SLOT_GAP for f in fets)
 
 
-def common_centroid(a: Fet, b: Fet, dummies: list[int]) -> list[list[Fet]]:
+def common_centroid(a: Fet, b: Fet, dummies: Iterator[int]) -> list[list[Fet]]:
     """The rows of one matched pair: ABBA of half-size units where the run fits in a row, else
     AB over BA in two rows; AB where each has one finger. A dummy of one finger closes each
     run at both ends; every slot has the same orientation."""
@@ -163,11 +165,9 @@ def common_centroid(a: Fet, b: Fet, dummies: list[int]) -> list[list[Fet]]:
             runs = [[a1, b1], [b2, a2]]
     rows = []
     for run in runs:
-        ends = []
-        for _ in range(2):
-            dummies.append(len(dummies) + 1)
-            ends.append(replace(a, name=f"dummy.{dummies[-1]}", d=a.b, g=a.b, s=a.b, m=1))
-        rows.append([ends[0], *run, ends[1]])
+        left, right = (replace(a, name=f"dummy.{next(dummies)}", d=a.b, g=a.b, s=a.b, m=1)
+                       for _ in range(2))
+        rows.append([left, *run, right])
     return rows
 
 
@@ -179,21 +179,24 @@ def split_rows(fets: list[Fet], resistors: list[Resistor]) -> list[Row]:
     present = [pair for pair in MATCHED if pair[0] in by_name or pair[1] in by_name]
     if half := [pair for pair in present if pair[0] not in by_name or pair[1] not in by_name]:
         raise ValueError(f"the netlist holds only one device of the matched pairs {half}")
-    pair_of = {name: pair for pair in present for name in pair}
-    groups: dict[tuple[str, str], list[list[list[Fet]]]] = {}
-    dummies: list[int] = []
-    placed: set[str] = set()
-    for f in fets:
-        if f.name in placed:
-            continue
-        a, b = (by_name[n] for n in pair_of.get(f.name, (f.name, f.name)))
-        if f.name in pair_of and (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b):
+    pair_of: dict[str, tuple[Fet, Fet]] = {}
+    for names in present:
+        a, b = (by_name[n] for n in names)
+        if (a.model, a.w, a.l, a.m, a.b) != (b.model, b.w, b.l, b.m, b.b):
             # Draw what the netlist asks for: an unequal pair is a design fault for the rows to
             # catch, so it is laid out unmatched rather than refused.
             print(f"warning: {a.name} and {b.name} differ in model, size or body; "
                   "drawn without common centroid", file=sys.stderr)
-            pair_of.pop(a.name), pair_of.pop(b.name)
+            continue
+        pair_of[a.name] = pair_of[b.name] = (a, b)
+    groups: dict[tuple[str, str], list[list[list[Fet]]]] = {}
+    dummies = itertools.count(1)
+    placed: set[str] = set()
+    for f in fets:
+        if f.name in placed:
+            continue
         if f.name in pair_of:
+            a, b = pair_of[f.name]
             block = common_centroid(a, b, dummies)
             placed |= {a.name, b.name}
         else:
@@ -288,7 +291,7 @@ def trunk_width(net: str) -> int:
     return X_TRUNK_W if net in X_NETS else STUB_W
 
 
-def x_stubs(m: Mos, t: str) -> list[int]:
+def x_stubs(m: Mos) -> list[int]:
     """Where the extra stubs of an x-port terminal land along its bar: every X_STUB_PITCH,
     clear of the device's own three stubs."""
     xc = m.landing["s"][0]
@@ -347,13 +350,13 @@ def draw(cv: Canvas, ports: list[str], fets: list[Fet], resistors: list[Resistor
             for f in row.fets:
                 m = mos(cv, f, x, row.ytop)
                 row.mos.append(m)
-                if len({f.d, f.s} & set(X_NETS)) > 1 or f.d == f.s in X_NETS:
+                if f.d in X_NETS and f.s in X_NETS:
                     raise ValueError(f"{f.name}: both its drain and source are x-port nets")
                 for t in "dsg":
                     net = getattr(f, t)
                     stubs[(f.name, t)] = Stub(net, *m.landing[t], r)
                     if net in X_NETS and t != "g":
-                        for k, sx in enumerate(x_stubs(m, t)):
+                        for k, sx in enumerate(x_stubs(m)):
                             stubs[(f.name, f"{t}.{k + 1}")] = Stub(net, sx, m.landing[t][1], r)
                 x += m.width + SLOT_GAP
             row.x1 = x - SLOT_GAP + ROW_RIGHT
