@@ -257,7 +257,14 @@ x port carrying the rated 0.2 pF of user wiring. The first sizing of E (long, wi
 about 1.9 pF of gate at each x node) oscillated at every corner, 302 and 284 mV peak-to-peak
 (tests/cases/dccii_unstable.spice, test_benches.py::test_xstep_reports_an_oscillating_port); short,
 small followers and a plain 0.2 pF gate capacitor on dn and dp stopped the oscillation (own rows
-ring_p, ring_n: peak-to-peak of Vx 120 to 200 ns after the step, at most 1 mV).
+ring_p, ring_n: peak-to-peak of Vx 60 to 100 ns after the step, at most 1 mV).
+
+The bench steps xp at 10 ns and xn at 110 ns and runs 210 ns at a largest step of 0.1 ns. Each
+port's settled value comes from an operating point with the steps' currents applied, since Vx is
+still a few uV off 100 ns after its step. Against the earlier deck (steps 200 ns apart, 0.02 ns,
+ring window 120 to 200 ns), damp_p moved by -0.09 to +0.57 % and damp_n rose by 0.09 to 1.64 % over
+the 30 schematic points (`signoff sim signoff/dccii.toml xstep --schematic`, both decks on the
+design of 12fe810). One schematic run went from about 11 s to 2.5 s.
 
 Damping (design review DR14). A loop that settles can still ring hard. The own rows damp_p and damp_n
 take the second extreme of Vx over the first, both about the settled value, within 40 ns of the
