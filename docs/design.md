@@ -211,7 +211,9 @@ rampup bench measured 2.2 mA into y at tt and 9.2 mA at ss -40 C at the start of
 (`signoff sim signoff/dccii.toml rampup --schematic`, before the change). M2 and M14 therefore sit in
 tub 2 with the other NMOS at vss; their threshold rises with Vsb = 0.9 V, which only makes the
 class-AB partner quieter at rest. Tub 2's n-well ring is at vdd, so its p-well and its deep n-well
-are reverse-biased; nothing in tub 2 connects to y. The own row iy_ramp now reads 1.1 to 23 uA after extraction (docs/rows.md).
+are reverse-biased; nothing in tub 2 connects to y. The own row iy_ramp read 1.1 to 23 uA after
+extraction with M2 and M14 in the substrate (docs/rows.md), and 0.34 to 29.1 uA with the two tubs
+(`signoff run` on the layout of commit 9617d58); why it rose is not found yet.
 
 ## 6. Derived targets (design review DR12)
 
@@ -383,7 +385,7 @@ a polyres marker over the 2 um body, so that Magic extracts it with its drawn le
 sky130_fd_pr__res_high_po_0p35, the kit's fixed-width wrapper of the same res_high_po model at
 w = 0.35 um (4.943 kohm for both at 4 um, tt, in one ngspice run), and netgen matches the two names.
 
-`signoff run --only drc,lvs,pex,lef` on this layout finds it DRC clean in the kit's KLayout deck and
+`signoff run --only drc,lvs,pex,lef` on the layout of commit 0389c87 finds it DRC clean in the kit's KLayout deck and
 Magic's full rules and LVS matched, at 69.76 um x 153.64 um = 10,718 um2. The same generator writes
 the LEF (lef/dccii.lef, committed, held to the built one by signoff's rebuilt check), and
 symbols/dccii.sym is the xschem symbol in the port order.
