@@ -23,9 +23,10 @@ On a fresh machine, from the repository's root (each creates the Python environm
     make test     # builds, runs check-model, check-loop, check-rings, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
 `make` and `make test` build only from the committed sizes in design/dccii.toml; the sizing study
-writes there only through `make adopt`. `bash .ci/run` on a fresh clone took 47 minutes on 2 cores
-(`taskset -c 0,1` at commit 9f0931b, with the sampler benchmark on the other six cores) and 20
-minutes on 8 (commit 10f75e5).
+writes there only through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone took 15
+minutes with the other six cores idle (commit 31e1772, with the shortened xstep bench). The same
+command at commit f1e69d6, with the earlier xstep bench and the other cores loaded by other runs,
+took 68 minutes.
 
 Other targets:
 

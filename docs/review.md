@@ -28,5 +28,5 @@ or run that covers it now, or the later step that will.
 | R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.81 to 2.2 Mohm after extraction at the 30 corner points (stretch row rz, `make rows` at commit 9907af6), so Rz/(Rz + 40 kohm) is at least 0.953 | conveyor side fixed; the filter's own gain check is written into the unbuilt:cell:apf row |
 | R2-2 | no check drives a signal current: class AB untested | benches/classab.sp, stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run` | still open: pulling 40 uA, Iz clips at M12's quiescent current (32 % error at ss -40 C); printed as missed stretch rows in every run |
 | R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 1.1 to 23 uA after extraction now |
-| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at every corner after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 1.5 uV at most at the 30 corner points after extraction (`make rows`) |
+| R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at every corner after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 3.1 uV at most at the 30 corner points after extraction, over 60 to 100 ns after each step (CI run of commit 31e1772) |
 | R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (188 to 2853 ohm at the 30 corner points, `make rows` at commit 9907af6) | fixed |
