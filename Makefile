@@ -6,7 +6,9 @@ CONFIG  := signoff/dccii.toml
 
 .PHONY: all venv netlist layout topology rows schematic-rows screen screen-extracted test pytest signoff release clean
 
-all: signoff
+# `make`: the sizing study from the gm/ID start (the main job); `make signoff` signs off the
+# committed design
+all: size
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_SYS) -m venv $(VENV)
@@ -129,19 +131,21 @@ check-bias: netlist
 check-rings: layout
 	$(or $(PYTHON_EXE),python3) rules/check_rings.py build/gds/dccii.gds dccii
 
-# `make size`: the gm/ID start, then the Optuna study from it (tubas/study.py), which writes its
-# proposal and the table of every row at every point under build/size/; `make adopt` writes the
-# proposal as design/dccii.toml and rebuilds lef/dccii.lef, to be committed together.
-SIZE_TRIALS ?= 40
+# `make size`: the gm/ID start, then the Optuna study from it alone (tubas/study.py), screened at
+# the points of [study] screen, which writes its proposal and the table of every row at every point
+# beside the committed design's under build/size/; `make adopt` writes the proposal as
+# design/dccii.toml and rebuilds lef/dccii.lef, to be committed together. SIZE_TRIALS empty takes
+# the study's default count.
+SIZE_TRIALS ?=
 SIZE_SEED   ?= 7
 size: build/gmid/.done netlist
 	$(PY) -m tubas.size --start
-	$(PY) -m tubas.study run --trials $(SIZE_TRIALS) --seed $(SIZE_SEED)
+	$(PY) -m tubas.study run $(if $(SIZE_TRIALS),--trials $(SIZE_TRIALS)) --seed $(SIZE_SEED)
 
 adopt: $(VENV)/.done
 	$(PY) -m tubas.study adopt build/size/proposal.toml
 
-# TPE against random sampling from the gm/ID start (docs/sizing.md); not part of CI.
+# TPE, random sampling and CMA-ES from the gm/ID start on one score (docs/sizing.md); not part of CI.
 size-benchmark: build/gmid/.done netlist
 	$(PY) -m tubas.size --start
-	$(PY) -m tubas.study benchmark --trials $(SIZE_TRIALS) --seeds 1 2 3
+	$(PY) -m tubas.study benchmark $(if $(SIZE_TRIALS),--trials $(SIZE_TRIALS)) --seeds 1 2 3

@@ -103,11 +103,21 @@ def test_the_project_configuration_gives_thirty_points():
     assert len(points) == 30 and {"damp_p", "rxn", "iy_ramp"} <= {r.name for r in rows}
 
 
-def test_a_garbled_or_missing_configuration_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        study.read_rows(tmp_path / "signoff" / "none.toml")
-    with pytest.raises(tomllib.TOMLDecodeError):
-        study.read_rows(config(tmp_path, "[[spec]\nname = 1"))
+def test_a_garbled_or_missing_configuration_fails_with_its_path(tmp_path):
+    missing = tmp_path / "signoff" / "none.toml"
+    with pytest.raises(FileNotFoundError, match=str(missing)):
+        study.read_rows(missing)
+    with pytest.raises(FileNotFoundError, match="none.toml"):
+        study.main(["run", "--config", str(missing), "--trials", "1"])
+    garbled = config(tmp_path, "[[spec]\nname = 1")
+    with pytest.raises(ValueError, match=str(garbled)):
+        study.read_rows(garbled)
+    with pytest.raises(ValueError, match=str(garbled)):
+        study.read_points(garbled, [GAIN])
+    path = config(tmp_path)
+    (tmp_path / "signoff" / "x.limits.toml").write_text("[[corner]\n")
+    with pytest.raises(ValueError, match="x.limits.toml"):
+        study.read_rows(path)
     with pytest.raises(ValueError):
         study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "nodot"\nmax = 1\n'))
     with pytest.raises(ValueError):
@@ -202,7 +212,7 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
     points = [Point(CORNERS["tt"], 1.8)]
     calls = iter([{("gain", "tt vdd=1.8"): 20.0, ("idd", "tt vdd=1.8"): 900.0}, None])
 
-    def fake_evaluate(netlist, rows, points, folder, workers):
+    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
         values = next(calls)
         if values is None:
             raise study.TrialFailed("ngspice reported errors", 17)
@@ -218,6 +228,160 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
     assert set(done.constraints) == {"gain at tt vdd=1.8", "idd at tt vdd=1.8"}
     assert failed.value > done.value and failed.user_attrs["runs"] == 17
     assert study.best_trial(s.trials).number == done.number
+
+
+# ---- SCREENING ----
+
+TWO_POINTS = [Point(CORNERS["tt"], 1.62), Point(CORNERS["ss_cold"], 1.62)]
+
+
+def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score: str = "spread"):
+    """Runs one trial per entry of trials, each a map of point label to gain; ss_cold screens."""
+    calls = []
+    draws = iter(trials)
+    current = {}
+
+    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+        labels = [p.label for p in points]
+        if labels == ["ss_cold vdd=1.62"]:
+            current.clear()
+            current.update(next(draws))
+        calls.append(labels)
+        values = {}
+        for p in points:
+            values[("gain", p.label)] = current[p.label]
+            values[("idd", p.label)] = current.get("idd", 300.0)
+        return values, ({f: [1.0, 0.99, 1.01] for f in study.ALPHA_FIGURES} if samples else {}), \
+            len(points)
+
+    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    s = optuna.create_study(sampler=study.sampler_of("random", 1))
+    objective = study.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1,
+                                     screen=[TWO_POINTS[1]], score=score)
+    s.optimize(objective, n_trials=len(trials))
+    return s.trials, calls
+
+
+def test_a_trial_that_misses_at_a_screening_point_is_not_run_further(tmp_path, monkeypatch):
+    # trial 0 misses gain at the screening point by 0.025; trial 1 runs whole, missing by 0.5
+    trials, calls = _screened_study(tmp_path, monkeypatch, [
+        {"ss_cold vdd=1.62": 39.0, "tt vdd=1.62": 50.0},
+        {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 20.0}])
+    assert calls == [["ss_cold vdd=1.62"], ["ss_cold vdd=1.62"], ["tt vdd=1.62"]]
+    screened, whole = trials
+    assert screened.user_attrs["screened"] and not whole.user_attrs["screened"]
+    assert (screened.user_attrs["runs"], whole.user_attrs["runs"]) == (1, 2)
+    assert study.summed_violation(whole) == pytest.approx(0.5)
+    assert study.summed_violation(screened) > study.summed_violation(whole)
+    assert study.best_trial(trials).number == whole.number
+    assert study.best_trial(list(reversed(trials))).number == whole.number
+    assert "screened out, 1 ngspice runs" in study.trial_note(screened)
+
+
+def test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order(tmp_path, monkeypatch):
+    for misses in ((20.0, 30.0), (30.0, 20.0)):
+        trials, _ = _screened_study(tmp_path, monkeypatch, [
+            {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": misses[0]},
+            {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": misses[1]}])
+        assert not any(t.user_attrs["screened"] for t in trials)
+        better = min(trials, key=lambda t: study.summed_violation(t))
+        assert better.user_attrs["values"]["gain|tt vdd=1.62"] == 30.0
+        assert study.best_trial(trials).number == better.number
+
+
+def test_no_whole_trial_can_sum_past_a_screened_one():
+    keys = [("r", str(i)) for i in range(510)]
+    whole = [study.VIOLATION_CAP] * len(keys)  # the worst a whole trial can be
+    screened = study.screened_constraints(keys, {k: 1e-6 for k in keys[:49]})
+    assert study.summed_miss(screened) > study.summed_miss(whole)
+    failed = [study.failed_violation(screened)] * len(keys)
+    assert study.summed_miss(failed) > study.summed_miss(screened)
+
+
+def test_a_violation_is_capped_at_a_hundred_times_the_limit():
+    assert study.violation(IDD, 400.0 * 500, {}, {}) == study.VIOLATION_CAP
+    assert study.violation(IDD, 400.0 * 50, {}, {}) == pytest.approx(49.0)
+
+
+def test_the_screen_points_are_points_of_the_configuration():
+    rows = study.read_rows(CONFIG)
+    points = study.read_points(CONFIG, rows)
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    screen = study.screen_points(base, points)
+    assert 3 <= len(screen) < len(points) / 2
+    assert {"sf_cold_high vdd=1.62", "fs_hot_low vdd=1.98"} <= {p.label for p in screen}
+    base["study"]["screen"] = ["nokit vdd=1.8"]
+    with pytest.raises(ValueError, match="nokit"):
+        study.screen_points(base, points)
+    del base["study"]["screen"]
+    with pytest.raises(ValueError):
+        study.screen_points(base, points)
+
+
+# ---- CONFIGURATION ----
+
+def test_a_configuration_that_tightens_idd_changes_its_constraint():
+    tight = ROOT / "tests" / "cases" / "signoff" / "tight_idd.toml"
+    rows = {r.name: r for r in study.read_rows(tight)}
+    project = {r.name: r for r in study.read_rows(CONFIG)}
+    assert (rows["idd"].max, project["idd"].max) == (300.0, 400.0)
+    assert study.violation(rows["idd"], 320.0, {}, {}) > 0 >= \
+        study.violation(project["idd"], 320.0, {}, {})
+    labels = [p.label for p in study.read_points(tight, list(rows.values()))]
+    assert labels == ["tt vdd=1.62", "tt vdd=1.8", "tt vdd=1.98"]
+
+
+# ---- BENCHMARK SCORE ----
+
+def test_a_trial_that_misses_ranks_behind_every_feasible_one():
+    assert study.benchmark_score([0.001, -0.5], 100.0, 400.0) > \
+        study.benchmark_score([-0.1, -0.5], 399.0, 400.0)
+    assert study.benchmark_score([-0.1, 0.0], 399.0, 400.0) == pytest.approx(399.0 / 400.0)
+    assert study.benchmark_score([0.25, 0.5], 100.0, 400.0) == pytest.approx(1000.75)
+
+
+def test_two_feasible_trials_rank_by_supply_current_in_either_order():
+    low, high = (study.benchmark_score([-0.2], i, 400.0) for i in (300.0, 350.0))
+    assert low < high
+    high, low = (study.benchmark_score([-0.2], i, 400.0) for i in (350.0, 300.0))
+    assert low < high
+
+
+def test_the_benchmark_score_of_a_screened_trial_is_behind_every_whole_one(tmp_path,
+                                                                             monkeypatch):
+    trials, _ = _screened_study(tmp_path, monkeypatch, [
+        {"ss_cold vdd=1.62": 39.9, "tt vdd=1.62": 50.0},
+        {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 0.001},
+        {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 45.0, "idd": 320.0}], score="benchmark")
+    screened, missed, ok = trials
+    assert not screened.constraints and screened.user_attrs["violations"]
+    assert ok.value == pytest.approx(320.0 / 400.0) and study.feasible(ok)
+    assert ok.value < missed.value < screened.value
+    assert study.first_feasible_runs(trials) == 1 + 2 + 2
+
+
+# ---- FINGER GRID ----
+
+def test_every_draw_of_a_matched_group_can_be_laid_out():
+    s = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=3))
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    for _ in range(200):
+        trial = s.ask()
+        design = study.apply(base, study.suggest(trial))
+        s.tell(trial, 0.0)
+        for dev in ("M19", "M20", "M12", "M24", "M21", "M18", "M31", "M32", "M33", "M26",
+                    "M28", "M27", "M4", "M15"):
+            m = design["dev"][dev]["m"]
+            assert m == 1 or m % 2 == 0, (dev, m)
+    drawn = {t.params["n_cascode_m"] for t in s.trials}
+    assert drawn == set(range(len(study.CASCODE_GRID)))
+
+
+def test_a_grid_parameter_reads_back_the_nearest_grid_value_in_either_direction():
+    p = next(q for q in study.PARAMS if q.name == "n_cascode_m")
+    assert [p.value(p.raw(m)) for m in (1, 2, 3, 4, 5, 7, 8, 12)] == [1, 2, 2, 4, 4, 6, 8, 8]
+    assert p.value(p.raw(3)) == 2  # a tie takes the lesser
 
 
 # ---- MISMATCH SPREAD ----

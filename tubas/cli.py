@@ -3,16 +3,20 @@ from __future__ import annotations
 
 import sys
 
+STEPS = {"gmid": "tubas.gmid", "check-model": "tubas.check_model", "size": "tubas.study"}
+
 
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    steps = {"gmid": "tubas.gmid", "check-model": "tubas.check_model", "start": "tubas.size",
-             "size": "tubas.study"}
-    if not args or args[0] not in steps:
-        print(f"usage: tubas {{{','.join(steps)}}} [options]", file=sys.stderr)
+    if not args or args[0] not in STEPS:
+        print(f"usage: tubas {{{','.join(STEPS)}}} [options]; tubas size --start | run | "
+              f"benchmark | propose | adopt", file=sys.stderr)
         return 2
-    module = __import__(steps[args[0]], fromlist=["main"])
-    return module.main(args[1:])
+    module = STEPS[args[0]]
+    # `tubas size --start` is the gm/ID start; every other `tubas size` command is the study's
+    if args[0] == "size" and "--start" in args[1:2]:
+        module = "tubas.size"
+    return __import__(module, fromlist=["main"]).main(args[1:])
 
 
 if __name__ == "__main__":

@@ -31,6 +31,9 @@ ALPHA_FIGURES = ("alpha_p", "alpha_n")
 # A trial that fails to run scores at least this, and ten times the worst violation seen.
 FAILED_VIOLATION = 1e3
 FAILED_OBJECTIVE = 1e3
+# Cap each violation at a hundred times its limit, so that a whole trial's summed violation has a
+# bound that a screened-out trial can be scored past (design review DR20).
+VIOLATION_CAP = 100.0
 
 
 # ---- ROWS AND POINTS ---------------------------------------------------------------------------
@@ -63,12 +66,19 @@ class Point:
         return f"{self.corner.name} vdd={self.vdd:g}"
 
 
-def _corners(config: Path) -> list[dict]:
-    """The [[corner]] tables of a configuration and its include, the include's first."""
+def _load(config: Path) -> dict:
     if not config.is_file():
         raise FileNotFoundError(f"configuration {config} not found")
-    with config.open("rb") as f:
-        data = tomllib.load(f)  # TOMLDecodeError on a garbled file
+    try:
+        with config.open("rb") as f:
+            return tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise ValueError(f"configuration {config} is garbled: {e}") from e
+
+
+def _corners(config: Path) -> list[dict]:
+    """The [[corner]] tables of a configuration and its include, the include's first."""
+    data = _load(config)
     include = data.get("include")
     return (_corners(config.parent.parent / include) if include else []) + data.get("corner", [])
 
@@ -84,8 +94,9 @@ def _number(spec: dict, key: str) -> float | None:
 
 def read_rows(config: Path = CONFIG) -> list[Row]:
     """The binding rows of a configuration and its include, checked for a figure and a limit."""
-    if not config.is_file():
-        raise FileNotFoundError(f"configuration {config} not found")
+    data = _load(config)
+    if data.get("include"):
+        _load(config.parent.parent / data["include"])
     rows = []
     for spec in binding_rows(config).values():
         name, figure = spec.get("name"), spec.get("figure", "")
@@ -158,7 +169,7 @@ def violation(row: Row, value: float, guard: dict, required: dict) -> float:
     if row.max is not None:
         limit = min(row.max, need.get("max", row.max))
         misses.append((high_side - limit) / row.scale)
-    return max(misses)
+    return min(max(misses), VIOLATION_CAP)
 
 
 def constraint_keys(rows: list[Row], points: list[Point]) -> list[tuple[str, str]]:
@@ -244,19 +255,35 @@ class Param:
     low: float
     high: float
     step: float
+    grid: tuple[int, ...] | None = None  # the values allowed, where no single step gives them
+
+    def value(self, raw: float) -> float:
+        """The device value of what the sampler drew: a grid parameter draws an index."""
+        return self.grid[int(raw)] if self.grid else raw
+
+    def raw(self, value: float) -> float:
+        """What the sampler holds for a device value, put on the grid or step and clipped."""
+        if self.grid:
+            return min(range(len(self.grid)), key=lambda i: (abs(self.grid[i] - value), i))
+        value = self.low + round((value - self.low) / self.step) * self.step
+        value = min(max(value, self.low), self.high)
+        return int(value) if self.field == "m" else round(value, 4)
 
 
 # Matched devices share one parameter. The bounds hold the gm/ID start (build/size/start.toml) and
 # the committed design; branch currents move through the finger counts of sources and sinks.
+# The layout generator draws a matched pair in common centroid from one finger or an even count
+# (design review DR25), so the four matched groups' counts are drawn on that grid only.
+CASCODE_GRID = (1, 2, 4, 6, 8)
 PARAMS = (
     Param("n_mirror_w", ("M19", "M20", "M12", "M24"), "w", 2.0, 8.0, 0.5),
     Param("n_mirror_l", ("M19", "M20", "M12", "M24"), "l", 0.5, 10.0, 0.25),
-    Param("n_mirror_m", ("M19", "M20", "M12", "M24"), "m", 2, 24, 1),
+    Param("n_mirror_m", ("M19", "M20", "M12", "M24"), "m", 2, 24, 2),
     Param("p_mirror_w", ("M21", "M18"), "w", 2.0, 8.0, 0.5),
     Param("p_mirror_l", ("M21", "M18"), "l", 0.5, 8.0, 0.25),
-    Param("p_mirror_m", ("M21", "M18"), "m", 2, 32, 1),
-    Param("n_cascode_m", ("M31", "M32", "M33", "M26"), "m", 1, 8, 1),
-    Param("p_cascode_m", ("M28", "M27"), "m", 1, 8, 1),
+    Param("p_mirror_m", ("M21", "M18"), "m", 2, 32, 2),
+    Param("n_cascode_m", ("M31", "M32", "M33", "M26"), "m", 1, 8, 1, CASCODE_GRID),
+    Param("p_cascode_m", ("M28", "M27"), "m", 1, 8, 1, CASCODE_GRID),
     Param("follower_m", ("M4", "M15"), "m", 16, 48, 2),
     Param("source_m", ("M10", "M13"), "m", 10, 28, 1),
     Param("sink_m", ("M7", "M16"), "m", 2, 6, 1),
@@ -266,9 +293,12 @@ PARAMS = (
 
 
 def suggest(trial, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
+    """One draw of every parameter, as the sampler holds it (an index for a grid parameter)."""
     out = {}
     for p in params:
-        if p.field == "m":
+        if p.grid:
+            out[p.name] = trial.suggest_int(p.name, 0, len(p.grid) - 1)
+        elif p.field == "m":
             out[p.name] = trial.suggest_int(p.name, int(p.low), int(p.high), step=int(p.step))
         else:
             out[p.name] = trial.suggest_float(p.name, p.low, p.high, step=p.step)
@@ -276,23 +306,22 @@ def suggest(trial, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
 
 
 def params_of(design: dict, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
-    """A design's parameter values, each taken from its first device, put on the grid and clipped."""
-    out = {}
-    for p in params:
-        value = design["dev"][p.devices[0]][p.field]
-        value = p.low + round((value - p.low) / p.step) * p.step
-        value = min(max(value, p.low), p.high)
-        out[p.name] = int(value) if p.field == "m" else round(value, 4)
-    return out
+    """A design's parameters as the sampler holds them, each from its first device."""
+    return {p.name: p.raw(design["dev"][p.devices[0]][p.field]) for p in params}
 
 
-def apply(base: dict, values: dict[str, float], params: tuple[Param, ...] = PARAMS) -> dict:
-    """A copy of the design with every parameter's devices set to its value."""
+def device_values(raw: dict[str, float], params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
+    """The sampler's values turned into device values."""
+    return {p.name: p.value(raw[p.name]) for p in params}
+
+
+def apply(base: dict, raw: dict[str, float], params: tuple[Param, ...] = PARAMS) -> dict:
+    """A copy of the design with every parameter's devices set to the sampler's value."""
     design = {k: v for k, v in base.items() if k != "dev"}
     design["dev"] = {n: dict(d) for n, d in base["dev"].items()}
     for p in params:
         for dev in p.devices:
-            design["dev"][dev][p.field] = values[p.name]
+            design["dev"][dev][p.field] = p.value(raw[p.name])
     return design
 
 
@@ -311,9 +340,11 @@ def _job(netlist: Path, folder: Path, bench: str, names: list[str], corner: Corn
     return parse_figures(run_ngspice(deck), names)
 
 
-def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path,
-             workers: int) -> tuple[dict[tuple[str, str], float], dict[str, list[float]], int]:
-    """Every row at every point and alpha over the study's mismatch samples at tt 1.8 V.
+def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path, workers: int,
+             samples: bool = True
+             ) -> tuple[dict[tuple[str, str], float], dict[str, list[float]], int]:
+    """Every row at the given points and, with samples, alpha over the study's mismatch samples
+    at tt 1.8 V.
 
     Every run goes ahead even when one fails; then the trial fails as a whole."""
     jobs = []
@@ -327,7 +358,7 @@ def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path,
         for bench, names in benches.items():
             jobs.append((("point", p.label), bench, names, p.corner, p.vdd, None,
                          folder / f"{p.corner.name}_{p.vdd:g}" / bench))
-    for seed in SEEDS:
+    for seed in SEEDS if samples else ():
         jobs.append((("sample", seed), "itransfer", list(ALPHA_FIGURES), CORNERS["tt"], 1.8, seed,
                      folder / f"sample_{seed}"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -342,20 +373,68 @@ def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path,
         raise TrialFailed(f"{len(errors)} of {len(jobs)} runs failed; first: {errors[0]}",
                           len(jobs))
     values: dict[tuple[str, str], float] = {}
-    samples: dict[str, list[float]] = {f: [] for f in ALPHA_FIGURES}
+    spread_samples: dict[str, list[float]] = {f: [] for f in ALPHA_FIGURES} if samples else {}
     for job, figs in results:
         (kind, where), bench = job[0], job[1]
         if kind == "sample":
             for f in ALPHA_FIGURES:
-                samples[f].append(figs[f])
+                spread_samples[f].append(figs[f])
             continue
         for r in rows:
             if r.bench == bench and r.figure in figs:
                 values[(r.name, where)] = figs[r.figure]
-    return values, samples, len(jobs)
+    return values, spread_samples, len(jobs)
+
+
+# ---- SCREENING ---------------------------------------------------------------------------------
+
+def screen_points(design: dict, points: list[Point]) -> list[Point]:
+    """The points where rows were worst, as [study] screen of the design file names them."""
+    labels = design.get("study", {}).get("screen")
+    if not isinstance(labels, list) or not labels:
+        raise ValueError("the design file names no [study] screen points")
+    by_label = {p.label: p for p in points}
+    unknown = [label for label in labels if label not in by_label]
+    if unknown:
+        raise ValueError(f"screen point {unknown[0]!r} is not a point of the configuration")
+    return [by_label[label] for label in labels]
+
+
+def unrun_violation(keys: int, run: int) -> float:
+    """What each constraint that a screened-out trial never ran scores. Together they reach
+    twice the greatest summed violation a whole trial can have (every constraint at the cap), so
+    a screened-out trial ranks behind every trial that ran whole."""
+    return 2.0 * VIOLATION_CAP * keys / max(keys - run, 1)
+
+
+def screened_constraints(keys: list[tuple[str, str]],
+                         measured: dict[tuple[str, str], float]) -> list[float]:
+    """A screened-out trial's violations: as measured where it ran, past every whole trial else."""
+    unrun = unrun_violation(len(keys), len(measured))
+    return [measured.get(k, unrun) for k in keys]
+
+
+# ---- SCORES ------------------------------------------------------------------------------------
+
+# The benchmark's one score for every sampler (design review DR27)
+MISS_SCORE = 1000.0
+
+
+def summed_miss(cons: list[float]) -> float:
+    return sum(max(c, 0.0) for c in cons)
+
+
+def benchmark_score(cons: list[float], supply: float, supply_limit: float) -> float:
+    """1000 plus the summed normalised miss for a trial that misses a row, else the greatest
+    supply current as a share of its 400 uA limit."""
+    miss = summed_miss(cons)
+    return MISS_SCORE + miss if miss > 0 else supply / supply_limit
 
 
 # ---- STUDY -------------------------------------------------------------------------------------
+
+STUDY_TRIALS = 40  # `make`: about half an hour on 8 cores (docs/sizing.md)
+
 
 def design_settings(design: dict) -> tuple[dict, dict]:
     """The extraction guard bands and required margins that the design file carries."""
@@ -363,84 +442,155 @@ def design_settings(design: dict) -> tuple[dict, dict]:
     return study.get("guard", {}), study.get("required", {})
 
 
+def violations_of(trial) -> list[float]:
+    """A trial's violations: its constraints, or for a benchmark trial the user attribute that
+    holds them (the benchmark gives no sampler constraints)."""
+    if trial.constraints:
+        return list(trial.constraints.values())
+    return list(trial.user_attrs.get("violations", []))
+
+
 def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, workers: int,
-                   keep_runs: bool = False):
+                   keep_runs: bool = False, screen: list[Point] | None = None,
+                   score: str = "spread"):
+    """The trial function. score "spread" returns alpha's spread and sets every violation as an
+    Optuna constraint; score "benchmark" returns benchmark_score and sets none."""
     guard, required = design_settings(base)
     keys = constraint_keys(rows, points)
+    screen = [p for p in (screen or []) if p in points]
+    rest = [p for p in points if p not in screen]
+    supply_row = next((r for r in rows if r.name == "idd"), None)
+    if score == "benchmark" and (supply_row is None or supply_row.max is None):
+        raise ValueError("the benchmark score needs the idd row with its max")
 
     def objective(trial) -> float:
-        values_of = suggest(trial)
-        design = apply(base, values_of)
+        design = apply(base, suggest(trial))
         folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
         netlist = folder / "dccii.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(render_cell("dccii", design))
-        runs = 0
+        runs, screened, value = 0, False, FAILED_OBJECTIVE
+        measured: dict[tuple[str, str], float] = {}
         try:
-            values, samples, runs = evaluate(netlist, rows, points, folder, workers)
-            cons = constraints(rows, points, values, guard, required)
-            spreads = {f: spread(s) for f, s in samples.items()}
-            score = max(spread_miss(*spreads[f]) for f in ALPHA_FIGURES)
+            values: dict[tuple[str, str], float] = {}
+            if screen and rest:
+                first, _, n = evaluate(netlist, rows, screen, folder, workers, samples=False)
+                runs += n
+                values.update(first)
+                measured = dict(zip(constraint_keys(rows, screen),
+                                    constraints(rows, screen, first, guard, required)))
+                screened = max(measured.values()) > 0
+            if screened:
+                cons = screened_constraints(keys, measured)
+            else:
+                more, samples, n = evaluate(netlist, rows, rest, folder, workers,
+                                            samples=score == "spread")
+                runs += n
+                values.update(more)
+                cons = constraints(rows, points, values, guard, required)
+                if samples:
+                    spreads = {f: spread(s) for f, s in samples.items()}
+                    value = max(spread_miss(*spreads[f]) for f in ALPHA_FIGURES)
+                    trial.set_user_attr("spread", spreads)
             trial.set_user_attr("values", {f"{n}|{w}": v for (n, w), v in values.items()})
-            trial.set_user_attr("spread", spreads)
         except (TrialFailed, KeyError, ValueError) as e:
-            seen = [c for t in trial.study.get_trials(deepcopy=False)
-                    for c in t.constraints.values()]
+            seen = [c for t in trial.study.get_trials(deepcopy=False) for c in violations_of(t)]
             cons = [failed_violation(seen)] * len(keys)
-            score, runs = FAILED_OBJECTIVE, getattr(e, "runs", runs)
+            runs += getattr(e, "runs", 0)
+            screened = False
             trial.set_user_attr("failed", str(e))
-        for (row, where), value in zip(keys, cons):
-            trial.set_constraint(f"{row} at {where}", value)
+        if score == "benchmark":
+            trial.set_user_attr("violations", cons)
+            supply = max((v for (n, _), v in values.items() if n == "idd"), default=math.inf) \
+                if "failed" not in trial.user_attrs else math.inf
+            value = benchmark_score(cons, supply, supply_row.max)
+        else:
+            for (row, where), v in zip(keys, cons):
+                trial.set_constraint(f"{row} at {where}", v)
         trial.set_user_attr("runs", runs)
-        row, where, worst = binding(keys, cons)
+        trial.set_user_attr("screened", screened)
+        # a screened-out trial is bound where it missed, not at a point it never ran
+        row, where, worst = binding(list(measured), list(measured.values())) if screened \
+            else binding(keys, cons)
         trial.set_user_attr("binding", f"{row} at {where}")
         if not keep_runs and "failed" not in trial.user_attrs:
             shutil.rmtree(folder, ignore_errors=True)
-        return score
+        return value
 
     return objective
 
 
 def feasible(trial) -> bool:
-    return bool(trial.constraints) and max(trial.constraints.values()) <= 0.0
+    cons = violations_of(trial)
+    return bool(cons) and max(cons) <= 0.0
+
+
+def summed_violation(trial) -> float:
+    return summed_miss(violations_of(trial))
 
 
 def best_trial(trials: list):
-    """The feasible trial with the least objective, else the least summed violation."""
-    done = [t for t in trials if t.value is not None and t.constraints]
+    """The feasible trial with the least objective, else the least summed violation (a trial
+    screened out sums past every whole one, and a failed one past both)."""
+    done = [t for t in trials if t.value is not None and violations_of(t)]
     if not done:
         return None
     ok = [t for t in done if feasible(t)]
     if ok:
         return min(ok, key=lambda t: (t.value, t.number))
-    return min(done, key=lambda t: (sum(max(c, 0.0) for c in t.constraints.values()), t.number))
+    return min(done, key=lambda t: (summed_violation(t), t.number))
+
+
+def trial_note(trial) -> str:
+    if "failed" in trial.user_attrs:
+        how = "failed"
+    elif trial.user_attrs.get("screened"):
+        how = "screened out"
+    else:
+        how = "ran whole"
+    return f"{how}, {trial.user_attrs.get('runs', 0)} ngspice runs"
 
 
 def progress(study, trial) -> str:
-    trials = [t for t in study.get_trials(deepcopy=False) if t.constraints]
+    trials = [t for t in study.get_trials(deepcopy=False) if violations_of(t)]
     best = best_trial(trials)
     n_ok = sum(feasible(t) for t in trials)
-    margin = -max(best.constraints.values())
-    return (f"trial {trial.number}: objective {trial.value:.3f}; feasible {n_ok} of {len(trials)}; "
-            f"best trial {best.number}: objective {best.value:.3f}, margin {100 * margin:+.1f} % "
-            f"({best.user_attrs['binding']})")
+    margin = -max(violations_of(best))
+    if trial.user_attrs.get("screened") or "failed" in trial.user_attrs:
+        how = f"worst {trial.user_attrs.get('binding')}"
+    else:
+        how = f"objective {trial.value:.3f}, binding {trial.user_attrs.get('binding')}"
+    return (f"trial {trial.number}: {trial_note(trial)}, {how}; feasible {n_ok} of "
+            f"{len(trials)}; best trial {best.number}: objective {best.value:.3f}, margin "
+            f"{100 * margin:+.1f} %")
 
 
-def sampler_of(kind: str, seed: int):
+SAMPLERS = ("tpe", "random", "cmaes")
+
+
+def sampler_of(kind: str, seed: int, start: dict | None = None):
     import optuna
     if kind == "tpe":
         # the sampler reads each trial's constraints as set_constraint left them
         return optuna.samplers.TPESampler(seed=seed)
     if kind == "random":
         return optuna.samplers.RandomSampler(seed=seed)
+    if kind == "cmaes":
+        # Centre the search on the start through x0, which Optuna marks deprecated since 4.9
+        # but still honours in 5.x; no other argument sets the mean.
+        import warnings
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", FutureWarning)
+            return optuna.samplers.CmaEsSampler(x0=params_of(start) if start else None,
+                                                seed=seed, warn_independent_sampling=False)
     raise ValueError(f"unknown sampler {kind}")
 
 
-def open_study(storage: str, name: str, sampler: str, seed: int):
+def open_study(storage: str, name: str, sampler: str, seed: int, start: dict | None = None):
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     return optuna.create_study(study_name=name, storage=storage, direction="minimize",
-                               sampler=sampler_of(sampler, seed), load_if_exists=True)
+                               sampler=sampler_of(sampler, seed, start), load_if_exists=True)
 
 
 def enqueue_starts(study, starts: list[dict]) -> None:
@@ -453,6 +603,8 @@ def enqueue_starts(study, starts: list[dict]) -> None:
 
 def start_design(path: Path, base: dict) -> dict:
     """The gm/ID start's sizes over the committed design (the start leaves some devices out)."""
+    if not path.is_file():
+        raise FileNotFoundError(f"start {path} not found: run `tubas size --start` first")
     with path.open("rb") as f:
         start = tomllib.load(f)
     merged = {k: v for k, v in base.items() if k != "dev"}
@@ -463,12 +615,14 @@ def start_design(path: Path, base: dict) -> dict:
 
 
 def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, workers: int,
-              starts: list[dict], base: dict, out: Path, log=print):
-    rows = read_rows(CONFIG)
-    points = read_points(CONFIG, rows)
-    study = open_study(storage, name, sampler, seed)
+              starts: list[dict], base: dict, out: Path, log=print, config: Path = CONFIG,
+              score: str = "spread", screening: bool = True):
+    rows = read_rows(config)
+    points = read_points(config, rows)
+    screen = screen_points(base, points) if screening else []
+    study = open_study(storage, name, sampler, seed, starts[0] if starts else None)
     enqueue_starts(study, starts)
-    objective = make_objective(base, rows, points, out, workers)
+    objective = make_objective(base, rows, points, out, workers, screen=screen, score=score)
     study.optimize(objective, n_trials=trials, n_jobs=1,
                    callbacks=[lambda s, t: log(progress(s, t), flush=True)])
     return study, rows, points
@@ -478,8 +632,8 @@ def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, wor
 
 # Comments that design_text writes above each table of [study]
 STUDY_NOTES = {
-    "study": ["Margins that the sizing study requires of the schematic at every corner point, and",
-              "the run that gave the guard bands."],
+    "study": ["Margins that the sizing study requires of the schematic at every corner point, the run",
+              "that gave the guard bands, and the points where each trial runs first (design review DR20)."],
     "required": ["idd keeps 5 % for the real bias cell against the bench model."],
     "guard": ["Extracted over schematic value, least and greatest over the corner points; the",
               "damping rows take the greatest difference (`python -m tubas.study guards`)."],
@@ -540,7 +694,7 @@ def gate_area(values: dict[str, float], prefix: str) -> float:
 def tradeoff_table(trials: list, count: int = 8) -> str:
     """The complete trials with the least objective: mirror area against spread, bandwidth,
     supply current and damping (schematic values, the greatest or least over the points)."""
-    done = [t for t in trials if t.value is not None and "values" in t.user_attrs]
+    done = [t for t in trials if t.value is not None and "spread" in t.user_attrs]
     done.sort(key=lambda t: (not feasible(t), t.value, t.number))
     lines = ["| trial | meets every row | N mirror W L (um2) | P mirror W L (um2) | alpha_p spread | "
              "alpha_n spread | least bw_p, bw_n (MHz) | greatest idd (uA) | greatest damp |",
@@ -583,36 +737,98 @@ def xp_area_law(trials: list) -> tuple[float, float, int]:
     return k, b, len(done)
 
 
+def least_margins(trial, rows: list[Row], points: list[Point]) -> dict[str, str]:
+    """Each row's least margin over its points, as a share of the limit, with its point; a point
+    that a screened-out trial never ran reads 'not run'."""
+    out = {}
+    values = trial.user_attrs.get("values", {})
+    for r in rows:
+        run = [(trial.constraints[f"{r.name} at {p.label}"], p.label) for p in row_points(r, points)
+               if f"{r.name}|{p.label}" in values]
+        if not run:
+            out[r.name] = "not run"
+            continue
+        worst = max(run)
+        out[r.name] = f"{-100 * worst[0]:.1f} % at {worst[1]}"
+    return out
+
+
+def comparison_table(proposed, committed, rows: list[Row], points: list[Point]) -> str:
+    """Least margin of every row for the proposal beside the committed design."""
+    mine, theirs = least_margins(proposed, rows, points), least_margins(committed, rows, points)
+    lines = [f"| row | trial {proposed.number} of the study | committed design |", "|---|---|---|"]
+    lines += [f"| {r.name} | {mine[r.name]} | {theirs[r.name]} |" for r in rows]
+    return "\n".join(lines) + "\n"
+
+
 def write_proposal(study, base: dict, rows: list[Row], points: list[Point], storage: str,
-                   seed: int, out: Path) -> Path:
-    trial = best_trial(study.get_trials(deepcopy=False))
-    if trial is None or not feasible(trial):
-        raise ValueError("no trial meets every binding row with its margins; nothing to propose")
-    design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
-    spreads = trial.user_attrs["spread"]
+                   seed: int, out: Path, committed=None) -> Path | None:
+    """proposal.toml and proposal.md from the best trial. With no feasible trial, proposal.md
+    shows the trial of least summed violation, no proposal.toml is written, and None returns."""
     trials = study.get_trials(deepcopy=False)
-    shown = storage.replace(f"sqlite:///{ROOT}/", "sqlite:///")
-    provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number} of {len(trials)}, "
-                  f"storage {shown}; trials that meet every row: {sum(feasible(t) for t in trials)}",
-                  f"alpha spread over the study's {len(SEEDS)} samples at tt: "
-                  + ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items())]
+    trial = best_trial(trials)
+    if trial is None:
+        raise ValueError(f"study {study.study_name} holds no complete trial")
+    ok = feasible(trial)
     path = out / "proposal.toml"
-    path.write_text(design_text(design, provenance))
-    md = ["# Sizing proposal", "",
-          f"Written by tubas/study.py (`make size`) from trial {trial.number} of study "
-          f"{study.study_name}; do not edit.", "",
+    path.unlink(missing_ok=True)
+    spreads = trial.user_attrs.get("spread", {})
+    spread_text = ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items())
+    if ok:
+        design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
+        shown = storage.replace(f"sqlite:///{ROOT}/", "sqlite:///")
+        provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number} of "
+                      f"{len(trials)}, storage {shown}; trials that meet every row: "
+                      f"{sum(feasible(t) for t in trials)}",
+                      f"alpha spread over the study's {len(SEEDS)} samples at tt: {spread_text}"]
+        path.write_text(design_text(design, provenance))
+        head = f"Written by tubas/study.py (`make`) from trial {trial.number} of study " \
+               f"{study.study_name}; do not edit."
+    else:
+        head = (f"Written by tubas/study.py (`make`) from study {study.study_name}; do not edit. "
+                f"No trial of {len(trials)} meets every binding row with its margins, so there is "
+                f"no proposal; the table is trial {trial.number}, the one of least summed "
+                f"violation ({trial_note(trial)}).")
+    md = ["# Sizing proposal", "", head, "",
           "Schematic values on the study's continuous-model header. Margin is after the extraction "
           "guard bands and required margins of design/dccii.toml, as a share of the limit.", "",
-          proposal_table(trial, rows, points), "",
-          "alpha over the study's mismatch samples at tt 1.8 V (mean -/+ 3 sigma): "
-          + ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items()) + ".", "",
-          "## Trade-off of the best trials", "", tradeoff_table(study.get_trials(deepcopy=False))]
-    k, b, n = xp_area_law(study.get_trials(deepcopy=False))
-    md += ["", f"alpha_p's sigma against the gate area A of each N mirror device over {n} complete "
-               f"trials: {k:.3g} / A^{b:.2f} (A in um2); the window asks for sigma 0.0083 or less "
-               f"at a centred mean, which this law reaches at A = {(k / 0.0083) ** (1 / b):.0f} um2."]
+          proposal_table(trial, rows, points)]
+    if spreads:
+        md += ["", f"alpha over the study's mismatch samples at tt 1.8 V (mean -/+ 3 sigma): "
+                   f"{spread_text}."]
+    if committed is not None:
+        md += ["", "## Beside the committed design", "",
+               f"Least margin of each row over the points; the committed design is trial "
+               f"{committed.number} of study {committed.user_attrs.get('study', 'dccii-committed')}"
+               f", run whole.", "", comparison_table(trial, committed, rows, points)]
+    md += ["", "## Trade-off of the best trials", "", tradeoff_table(trials)]
+    try:
+        k, b, n = xp_area_law(trials)
+        md += ["", f"alpha_p's sigma against the gate area A of each N mirror device over {n} "
+                   f"complete trials: {k:.3g} / A^{b:.2f} (A in um2); the window asks for sigma "
+                   f"0.0083 or less at a centred mean, which this law reaches at "
+                   f"A = {(k / 0.0083) ** (1 / b):.0f} um2."]
+    except ValueError as e:
+        md += ["", f"No area law for alpha_p's sigma: {e}."]
     (out / "proposal.md").write_text("\n".join(md) + "\n")
-    return path
+    return path if ok else None
+
+
+def committed_trial(storage: str, base: dict, workers: int, out: Path, config: Path = CONFIG,
+                    log=print):
+    """The committed design run whole once in its own study of the storage, for comparison."""
+    name = "dccii-committed"
+    wanted = params_of(base)
+    found = open_study(storage, name, "random", 0)
+    same = lambda: [t for t in found.get_trials(deepcopy=False)  # noqa: E731
+                    if t.value is not None and t.params == wanted]
+    if not same():
+        found.enqueue_trial(wanted)
+        found, *_ = run_study(storage, name, "random", 0, 1, workers, [], base, out, log=log,
+                              config=config, screening=False)
+    if not same():
+        raise ValueError("the committed design's run did not complete")
+    return same()[-1]
 
 
 def adopt(proposal: Path, design_path: Path = DESIGN) -> None:
@@ -639,49 +855,61 @@ def first_feasible_runs(trials: list) -> int | None:
     return None
 
 
-def summed_violation(trial) -> float:
-    return sum(max(c, 0.0) for c in trial.constraints.values())
+BENCHMARK_TRIALS = 45  # the start and four CMA-ES generations of 11 over the 13 parameters
+
+
+def benchmark_row(kind: str, seed: int, trials: list) -> tuple[str, int | None]:
+    """One study's line of the benchmark table, and its runs to the first feasible design."""
+    done = [t for t in trials if t.value is not None]
+    if not done:
+        raise ValueError(f"benchmark study {kind} seed {seed} holds no complete trial")
+    ok = [t for t in done if feasible(t)]
+    first = first_feasible_runs(done)
+    whole = [t for t in done if not t.user_attrs.get("screened") and "failed" not in t.user_attrs]
+    best = min(done, key=lambda t: (t.value, t.number))
+    first_trial = next((t.number for t in sorted(done, key=lambda t: t.number) if feasible(t)),
+                       None)
+    line = (f"| {kind} | {seed} | {len(done)} | {len(whole)} | "
+            f"{sum(t.user_attrs.get('runs', 0) for t in done)} | "
+            f"{'none' if first is None else f'{first} (trial {first_trial})'} | {len(ok)} | "
+            f"{best.value:.4g} (trial {best.number}) |")
+    return line, first
 
 
 def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: dict,
-              base: dict, out: Path, log=print) -> str:
-    """TPE against random sampling from the same start, the same trial count and seeds.
+              base: dict, out: Path, log=print, config: Path = CONFIG,
+              samplers: tuple[str, ...] = SAMPLERS) -> str:
+    """TPE, random sampling and CMA-ES from the same start on one score, the same trial count
+    and seeds, with screening; the committed design is never enqueued.
 
     The samplers alternate seed by seed, and the table is written after each study, so that a
     run cut short still compares like with like. A study found in the storage is filled up to
     the trial count; a trial left running by a stopped run is marked failed first."""
     import optuna
-    lines = ["| sampler | seed | ngspice runs to the first design that meets every row | "
-             "best objective | least summed violation | feasible trials |",
-             "|---|---|---|---|---|---|"]
-    firsts: dict[str, list[int | None]] = {"tpe": [], "random": []}
+    lines = ["| sampler | seed | trials | ran whole | ngspice runs | ngspice runs to the first "
+             "design that meets every row | feasible trials | best score |",
+             "|---|---|---|---|---|---|---|---|"]
+    firsts: dict[str, list[int | None]] = {k: [] for k in samplers}
     text = ""
     for seed in seeds:
-        for kind in ("tpe", "random"):
+        for kind in samplers:
             name = f"benchmark-{kind}-seed{seed}"
-            study = open_study(storage, name, kind, seed)
+            study = open_study(storage, name, kind, seed, start)
             for t in study.get_trials(deepcopy=False,
                                       states=(optuna.trial.TrialState.RUNNING,)):
                 study.tell(t.number, state=optuna.trial.TrialState.FAIL)
             complete = [t for t in study.get_trials(deepcopy=False) if t.value is not None]
             study, *_ = run_study(storage, name, kind, seed, max(trials - len(complete), 0),
-                                  workers, [start], base, out, log=log)
-            done = [t for t in study.get_trials(deepcopy=False) if t.value is not None]
-            ok = [t for t in done if feasible(t)]
-            first = first_feasible_runs(done)
+                                  workers, [start], base, out, log=log, config=config,
+                                  score="benchmark")
+            line, first = benchmark_row(kind, seed, study.get_trials(deepcopy=False))
+            lines.append(line)
             firsts[kind].append(first)
-            best = f"{min(t.value for t in ok):.3f}" if ok else "none feasible"
-            least = min(summed_violation(t) for t in done)
-            lines.append(f"| {kind} | {seed} | {first if first is not None else 'none'} | {best} | "
-                         f"{least:.3f} | {len(ok)} of {len(done)} |")
             found = {k: [v for v in vs if v is not None] for k, vs in firsts.items()}
-            if found["tpe"] and found["random"]:
-                ratio = statistics.fmean(found["tpe"]) / statistics.fmean(found["random"])
-                tail = (f"Mean runs to the first feasible design, TPE over random: {ratio:.2f} "
-                        f"({len(found['tpe'])} and {len(found['random'])} studies found one).")
-            else:
-                tail = "No ratio: a sampler found no feasible design within the trials so far."
-            text = "\n".join(lines + ["", tail]) + "\n"
+            tail = [f"- {k}: {len(v)} of {len(firsts[k])} studies found a design that meets every "
+                    f"row" + (f", after {statistics.fmean(v):.0f} ngspice runs on average"
+                              if v else "") for k, v in found.items()]
+            text = "\n".join(lines + [""] + tail) + "\n"
             (out / "benchmark.md").write_text(text)
     return text
 
@@ -694,7 +922,7 @@ def scaled_mirrors(base: dict, scale: float) -> dict:
     values = params_of(base)
     root = math.sqrt(scale)
     for group in ("n_mirror", "p_mirror"):
-        values[f"{group}_m"] = round(values[f"{group}_m"] * root)
+        values[f"{group}_m"] = max(2, 2 * round(values[f"{group}_m"] * root / 2))
         values[f"{group}_l"] = round(values[f"{group}_l"] * root * 4) / 4
     return apply(base, values)
 
@@ -704,7 +932,7 @@ def sweep(storage: str, scales: list[float], workers: int, base: dict, out: Path
     """Every row and alpha's spread at each mirror scale: design review DR16's estimate."""
     designs = [scaled_mirrors(base, k) for k in scales]
     study, *_ = run_study(storage, "dccii-mirror-sweep", "random", 0, len(designs), workers,
-                          designs, base, out, log=log)
+                          designs, base, out, log=log, screening=False)
     trials = sorted(study.get_trials(deepcopy=False), key=lambda t: t.number)
     head = tradeoff_table(trials, count=len(trials)).splitlines()
     ordered = [head[0], head[1]]
@@ -715,89 +943,124 @@ def sweep(storage: str, scales: list[float], workers: int, base: dict, out: Path
 
 # ---- COMMAND -----------------------------------------------------------------------------------
 
+def confirm_start(start: dict, rows: list[Row], points: list[Point], screen: list[Point],
+                  out: Path, workers: int, log=print) -> bool:
+    """One ngspice pass of the start at the screening points before it is enqueued (design
+    review DR26): each row's worst value there and its violation. True when every row holds."""
+    folder = out / "confirm"
+    netlist = folder / "dccii.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(render_cell("dccii", start))
+    guard, required = design_settings(start)
+    values, _, runs = evaluate(netlist, rows, screen, folder, workers, samples=False)
+    cons = dict(zip(constraint_keys(rows, screen),
+                    constraints(rows, screen, values, guard, required)))
+    log(f"start at its {len(screen)} screening points ({runs} ngspice runs):")
+    for r in rows:
+        here = [(cons[(r.name, p.label)], p.label) for p in row_points(r, screen)]
+        if not here:
+            continue
+        worst, where = max(here)
+        log(f"  {r.name:<8} {values[(r.name, where)]:>10.4g} at {where:<22} "
+            f"{'meets' if worst <= 0 else 'misses'}, violation {worst:+.3f}")
+    ok = max(cons.values()) <= 0
+    log("start: every row holds at the screening points" if ok else
+        "start: misses at its screening points; the study starts from it all the same")
+    shutil.rmtree(folder, ignore_errors=True)
+    return ok
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="tubas.study")
+    ap = argparse.ArgumentParser(prog="tubas size")
     sub = ap.add_subparsers(dest="command", required=True)
-    run = sub.add_parser("run", help="run trials and write the proposal")
-    run.add_argument("--trials", type=int, default=40)
+
+    def common(p, storage: bool = True):
+        p.add_argument("--config", type=Path, default=CONFIG,
+                       help="sign-off configuration whose rows and corners the study takes")
+        p.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+        if storage:
+            p.add_argument("--storage", default=None, help="an SQLAlchemy URL; default SQLite in "
+                                                           "build/size")
+
+    run = sub.add_parser("run", help="run trials from the start and write the proposal")
+    run.add_argument("--trials", type=int, default=STUDY_TRIALS)
     run.add_argument("--seed", type=int, default=7)
-    run.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
-    run.add_argument("--storage", default=None, help="an SQLAlchemy URL; default SQLite in build/size")
+    run.add_argument("--sampler", choices=SAMPLERS, default="tpe")
     run.add_argument("--name", default=None, help="the study's name in its storage")
-    run.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     run.add_argument("--start", type=Path, default=OUT / "start.toml")
-    bm = sub.add_parser("benchmark", help="TPE against random sampling from the gm/ID start")
-    bm.add_argument("--trials", type=int, default=10)
+    run.add_argument("--with-committed", action="store_true",
+                     help="enqueue the committed design as the second trial")
+    common(run)
+    bm = sub.add_parser("benchmark", help="TPE, random sampling and CMA-ES from the start")
+    bm.add_argument("--trials", type=int, default=BENCHMARK_TRIALS)
     bm.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
-    bm.add_argument("--storage", default=None)
-    bm.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    bm.add_argument("--samplers", nargs="+", choices=SAMPLERS, default=list(SAMPLERS))
     bm.add_argument("--start", type=Path, default=OUT / "start.toml")
+    common(bm)
     sw = sub.add_parser("sweep", help="both z-path mirrors' gate area scaled at the same W/L")
     sw.add_argument("--scales", type=float, nargs="+", default=[1, 2, 4, 8, 21])
-    sw.add_argument("--storage", default=None)
-    sw.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    common(sw)
     gd = sub.add_parser("guards", help="extraction guard bands from signoff's values.csv files")
     gd.add_argument("extracted", type=Path, help="values.csv of a whole signoff run")
     gd.add_argument("schematic", type=Path, nargs="+", help="values.csv of signoff sim --schematic")
+    gd.add_argument("--config", type=Path, default=CONFIG)
     pr = sub.add_parser("propose", help="write the proposal again from a study's storage")
     pr.add_argument("--seed", type=int, default=7)
-    pr.add_argument("--storage", default=None)
     pr.add_argument("--name", default=None)
+    common(pr)
     ad = sub.add_parser("adopt", help="write the proposal as design/dccii.toml and rebuild the LEF")
     ad.add_argument("proposal", type=Path, nargs="?", default=OUT / "proposal.toml")
     a = ap.parse_args(argv)
     if a.command == "guards":
         from tubas.rowtable import read_values
-        rows = read_rows(CONFIG)
-        labels = [p.label for p in read_points(CONFIG, rows)]
+        rows = read_rows(a.config)
+        labels = [p.label for p in read_points(a.config, rows)]
         bands = guard_bands(read_values(a.schematic, "schematic"),
                             read_values([a.extracted], "layout"), labels)
         print("[study.guard]")
         for name, entry in bands.items():
             print(f"{name} = {{" + ", ".join(f"{k} = {v:g}" for k, v in entry.items()) + "}")
         return 0
-    if a.command == "benchmark":
-        OUT.mkdir(parents=True, exist_ok=True)
-        base = load_design(DESIGN)
-        t0 = time.time()
-        text = benchmark(a.storage or f"sqlite:///{OUT / 'benchmark.db'}", a.trials, a.seeds,
-                         a.workers, start_design(a.start, base), base, OUT)
-        (OUT / "benchmark.md").write_text(text)
-        print(text + f"\n{a.trials} trials a study in {time.time() - t0:.0f} s")
-        return 0
-    if a.command == "sweep":
-        OUT.mkdir(parents=True, exist_ok=True)
-        text = sweep(a.storage or f"sqlite:///{OUT / 'sweep.db'}", a.scales, a.workers,
-                     load_design(DESIGN), OUT)
-        (OUT / "sweep.md").write_text(text)
-        print(text)
-        return 0
-    if a.command == "propose":
-        import optuna
-        storage = a.storage or f"sqlite:///{OUT / 'study.db'}"
-        found = optuna.load_study(study_name=a.name or f"dccii-tpe-seed{a.seed}", storage=storage)
-        rows = read_rows(CONFIG)
-        path = write_proposal(found, load_design(DESIGN), rows, read_points(CONFIG, rows), storage,
-                              a.seed, OUT)
-        print(f"wrote {path} and {OUT / 'proposal.md'}")
-        return 0
     if a.command == "adopt":
         adopt(a.proposal)
         print(f"adopted {a.proposal} as {DESIGN.relative_to(ROOT)}; lef/dccii.lef rebuilt")
         return 0
     OUT.mkdir(parents=True, exist_ok=True)
-    storage = a.storage or f"sqlite:///{OUT / 'study.db'}"
-    name = a.name or f"dccii-{a.sampler}-seed{a.seed}"
     base = load_design(DESIGN)
-    starts = [start_design(a.start, base), base]
+    rows = read_rows(a.config)
+    points = read_points(a.config, rows)
     t0 = time.time()
+    if a.command == "benchmark":
+        text = benchmark(a.storage or f"sqlite:///{OUT / 'benchmark.db'}", a.trials, a.seeds,
+                         a.workers, start_design(a.start, base), base, OUT, config=a.config,
+                         samplers=tuple(a.samplers))
+        print(text + f"\n{a.trials} trials a study in {time.time() - t0:.0f} s")
+        return 0
+    if a.command == "sweep":
+        text = sweep(a.storage or f"sqlite:///{OUT / 'sweep.db'}", a.scales, a.workers, base, OUT)
+        (OUT / "sweep.md").write_text(text)
+        print(text)
+        return 0
+    storage = a.storage or f"sqlite:///{OUT / 'study.db'}"
+    if a.command == "propose":
+        import optuna
+        found = optuna.load_study(study_name=a.name or f"dccii-tpe-seed{a.seed}", storage=storage)
+        path = write_proposal(found, base, rows, points, storage, a.seed, OUT)
+        print(f"wrote {path or 'no proposal'} and {OUT / 'proposal.md'}")
+        return 0 if path else 1
+    name = a.name or f"dccii-{a.sampler}-seed{a.seed}"
+    start = start_design(a.start, base)
+    confirm_start(start, rows, points, screen_points(base, points), OUT, a.workers)
+    starts = [start, base] if a.with_committed else [start]
     study, rows, points = run_study(storage, name, a.sampler, a.seed, a.trials, a.workers, starts,
-                                    base, OUT)
+                                    base, OUT, config=a.config)
     print(f"{a.trials} trials in {time.time() - t0:.0f} s")
-    try:
-        path = write_proposal(study, base, rows, points, storage, a.seed, OUT)
-    except ValueError as e:
-        print(f"size: {e}", file=sys.stderr)
+    committed = committed_trial(storage, base, a.workers, OUT, a.config)
+    path = write_proposal(study, base, rows, points, storage, a.seed, OUT, committed)
+    print((OUT / "proposal.md").read_text())
+    if path is None:
+        print("size: no trial meets every binding row with its margins; nothing to propose",
+              file=sys.stderr)
         return 1
     print(f"wrote {path} and {OUT / 'proposal.md'}")
     return 0

@@ -1,0 +1,1 @@
+include = "signoff/tight_idd.limits.toml"
