@@ -1,5 +1,6 @@
 import csv
 import math
+import shutil
 import statistics
 import subprocess
 import sys
@@ -454,11 +455,22 @@ def test_the_study_figure_against_signoff_sim(tmp_path):
     netlist = ROOT / "build" / "netlist" / "dccii.spice"
     ours = study._job(netlist, tmp_path / "run", "itransfer", ["alpha_p", "alpha_n", "bw_n"],
                       CORNERS["tt"], 1.8)
-    subprocess.run(["signoff", "sim", "signoff/dccii.toml", "itransfer", "--schematic", "--corner",
-                    "tt"], cwd=ROOT, check=True, capture_output=True)
-    with (ROOT / "build/signoff/dccii.sim.itransfer/spec/values.csv").open() as f:
-        theirs = {r["row"]: float(r["value"]) for r in csv.DictReader(f)
-                  if r["where"] == "tt vdd=1.8" and r["netlist"] == "schematic"}
+    # signoff sim writes into the folder that make schematic-rows and make rows read, so keep the
+    # 30-point run that may be there and put it back afterwards
+    folder = ROOT / "build" / "signoff" / "dccii.sim.itransfer"
+    kept = tmp_path / "kept"
+    if folder.is_dir():
+        shutil.copytree(folder, kept)
+    try:
+        subprocess.run(["signoff", "sim", "signoff/dccii.toml", "itransfer", "--schematic",
+                        "--corner", "tt"], cwd=ROOT, check=True, capture_output=True)
+        with (folder / "spec" / "values.csv").open() as f:
+            theirs = {r["row"]: float(r["value"]) for r in csv.DictReader(f)
+                      if r["where"] == "tt vdd=1.8" and r["netlist"] == "schematic"}
+    finally:
+        if kept.is_dir():
+            shutil.rmtree(folder, ignore_errors=True)
+            shutil.copytree(kept, folder)
     for name in ("alpha_p", "alpha_n", "bw_n"):
         assert ours[name] == pytest.approx(theirs[name], rel=5e-5), name
 
