@@ -26,11 +26,16 @@ corners that docs/screen.md names).
 
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
-    make          # builds the committed hand-sized conveyor (netlist, layout) and signs it off
+    make          # sizes the conveyor: the gm/ID start, then the Optuna study from it alone, and the proposal's rows beside the committed design's
     make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
-`make` and `make test` build only from the committed sizes in design/dccii.toml; the sizing study
-writes there only through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
+`make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite), and
+proposal.md, which gives every binding row at every point of the best trial and each row's least
+margin beside the committed design's; proposal.toml is written only when some trial meets every
+row. docs/sizing.md gives its run time. `make signoff` builds the committed hand-sized conveyor
+(netlist, layout) and signs it off, as `make` did before the study had its own start. `make test`
+builds only from the committed sizes in design/dccii.toml; the sizing study writes there only
+through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
 other six cores idle, took 53 minutes and ended SIGNOFF PASS: 4 minutes before `signoff run`,
 then spec 2,178 s and faults 812 s, with the conveyor and the filter extracted with wire
 resistance and the bias cell with capacitance. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
@@ -55,11 +60,13 @@ Other targets:
 - `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the
   schematic and on the extracted netlist (docs/screen.md), run outside CI after a change that moves
   the design;
-- `make size`, the gm/ID start (build/size/start.toml) and the Optuna study from it, which writes
-  build/size/proposal.toml and its table of every row at every point, proposal.md (docs/sizing.md);
-  60 trials took 45 minutes on 8 cores (`make size SIZE_TRIALS=60` at commit b45c38a);
+- `make size`, the same as `make`; `SIZE_TRIALS=N` sets the trial count. `.venv/bin/python -m
+  tubas.study run --config signoff/NAME.toml` (also `tubas size run`) takes its rows and corners
+  from another configuration; `--with-committed` enqueues the committed design as the second
+  trial (docs/sizing.md);
 - `make adopt`, the proposal as design/dccii.toml with lef/dccii.lef rebuilt, committed together;
-- `make size-benchmark`, TPE against random sampling from the same start (docs/sizing.md);
+- `make size-benchmark`, TPE, Optuna's random sampler and CMA-ES from the same start on one score,
+  45 trials a study at seeds 1, 2 and 3 (docs/sizing.md);
 - `make schematic-rows`, every binding row on the schematic at the 30 corner points, held to its
   limit (`signoff sim --schematic` of each bench);
 - `make rows`, docs/rows.md;
@@ -87,7 +94,7 @@ and storage go into the design file's comments on adoption.
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
   list.
 - ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy, optuna, jinja2, spicelib, gdstk and pytest (installed into .venv
+- Python 3.11 with numpy, scipy, optuna, cmaes, jinja2, spicelib, gdstk and pytest (installed into .venv
   by `make venv` from pyproject.toml).
 
 ## Layout of the repository

@@ -9,20 +9,27 @@ and rebuilds the LEF in the same commit (design review DR9).
 ## The study
 
 Each trial renders the conveyor from a parameter set and runs every bench that a binding row
-needs at each of the 30 corner points of the sign-off configuration (the nine of the specification
-and the crossing corners), one ngspice process and one thread a run, in its own folder, on the
-continuous-model header of tubas/header.py. The benches are the decks in benches/ that signoff
-runs, so a figure means the same in both places.
+needs at the corner points of the sign-off configuration (the nine of the specification and the
+crossing corners, 30 points for signoff/dccii.toml), one ngspice process and one thread a run, in
+its own folder, on the continuous-model header of tubas/header.py. The benches are the decks in
+benches/ that signoff runs, so a figure means the same in both places. `--config
+signoff/NAME.toml` on `tubas size run` (or `python -m tubas.study run`) takes the rows and
+corners of another configuration and its include; a missing or garbled file stops the study with
+its path.
 
 Matched devices share a parameter. Branch currents move through the finger counts of the P sources
-and N sinks that fix the feedback devices' quiescent current.
+and N sinks that fix the feedback devices' quiescent current. The layout generator draws a matched
+pair in common centroid from one finger or an even count (design review DR25), so the four matched
+groups are drawn on that grid: the mirrors' counts in steps of 2, the cascodes' from the list
+1, 2, 4, 6, 8 (Optuna holds an index into the list). Every draw can be laid out
+(tests/test_study.py draws 200).
 
 | parameter | devices | field | bounds | step |
 |---|---|---|---|---|
-| n_mirror_w, _l, _m | M19, M20, M12, M24 | w, l, m | 2 to 8 um, 0.5 to 10 um, 2 to 24 | 0.5, 0.25, 1 |
-| p_mirror_w, _l, _m | M21, M18 | w, l, m | 2 to 8 um, 0.5 to 8 um, 2 to 32 | 0.5, 0.25, 1 |
-| n_cascode_m | M31, M32, M33, M26 | m | 1 to 8 | 1 |
-| p_cascode_m | M28, M27 | m | 1 to 8 | 1 |
+| n_mirror_w, _l, _m | M19, M20, M12, M24 | w, l, m | 2 to 8 um, 0.5 to 10 um, 2 to 24 | 0.5, 0.25, 2 |
+| p_mirror_w, _l, _m | M21, M18 | w, l, m | 2 to 8 um, 0.5 to 8 um, 2 to 32 | 0.5, 0.25, 2 |
+| n_cascode_m | M31, M32, M33, M26 | m | 1, 2, 4, 6, 8 | |
+| p_cascode_m | M28, M27 | m | 1, 2, 4, 6, 8 | |
 | follower_m | M4, M15 | m | 16 to 48 | 2 |
 | source_m | M10, M13 | m | 10 to 28 | 1 |
 | sink_m | M7, M16 | m | 2 to 6 | 1 |
@@ -30,25 +37,51 @@ and N sinks that fix the feedback devices' quiescent current.
 | lead_l | R38, R39 | l | 1 to 4 um | 0.25 |
 
 The bounds hold both the gm/ID start and the committed hand-sized design; the translinear loop,
-the class-AB partners and the bias devices stay as committed. The gm/ID start is trial 0 and the
-committed design trial 1.
+the class-AB partners and the bias devices stay as committed. The gm/ID start is trial 0; the
+committed design is enqueued as trial 1 only with `--with-committed`, and never in a benchmark.
 
 Constraints (design review DR16, DR17):
 
-- Every binding row of signoff/dccii.toml and its include, the project's own rows (damp, ring,
-  iy_ramp) among them, at every point: 17 rows, 510 constraints. A row added to the configuration
-  is priced by the next study.
+- Every binding row of the configuration and its include, the project's own rows (damp, ring,
+  iy_ramp) among them, at every point: 17 rows, 510 constraints for signoff/dccii.toml. A row
+  added to the configuration is priced by the next study.
 - Each constraint is the row's miss as a share of its limit, or of its window for a two-sided
-  row; 0 or less is met. Optuna's TPE sampler ranks infeasible trials by the sum of these.
+  row; 0 or less is met. A miss is capped at 100 times the limit, which bounds the summed
+  violation of a trial that ran whole (at most 51,000 here). Optuna's TPE sampler ranks infeasible
+  trials by the sum of these.
 - idd must stay at 380 uA or less, for the real bias cell may draw 5 % more than the bench model.
 - The schematic value is moved by the extraction guard band before it is compared. The bands are
   the least and greatest ratio of extracted to schematic value over the 30 points (the damping
   rows, whose values sit near zero, take the greatest difference). They live in design/dccii.toml
-  under [study.guard] with the run that gave them (`python -m tubas.study guards`). Extraction
-  halves the bandwidth (bw_n ratio 0.45 to 0.56), so the schematic must show 223 MHz or more.
-- Every run of a trial goes ahead. A trial in which any run fails, or any figure is missing or
-  unparsed, scores ten times the worst violation seen so far (at least 1000) on every constraint,
-  so it never looks nearly feasible.
+  under [study.guard] with the run that gave them (`python -m tubas.study guards`). A band only
+  tightens (design review DR24). Extraction halves the bandwidth (bw_n ratio 0.41 to 0.49 with
+  wire resistance), so the schematic must show 243 MHz or more.
+- A trial in which any run fails, or any figure is missing or unparsed, scores ten times the worst
+  violation seen so far (at least 1000) on every constraint, so it never looks nearly feasible.
+
+Feasibility first (design review DR20). Each trial runs first at the seven points of [study]
+screen in design/dccii.toml, where the rows were worst (the schematic rows after the guard bands
+at commit 47640d6 and the start's rxn miss in the 60-trial study at commit b45c38a):
+
+| point | rows worst there |
+|---|---|
+| ss_cold vdd=1.62 | rxp, rxn, bw_p, ring_p |
+| sf_cold_high vdd=1.62 | bw_n, alpha_n, startup, ring_n |
+| sf_cold_low vdd=1.62 | beta_p, beta_n |
+| fs_cold_high vdd=1.62 | psrr_p, psrr_n (at 1.98 V within 0.1 dB), the start's rxn |
+| fs_hot_low vdd=1.62 | damp_p, damp_n, iy_ramp |
+| fs_hot_low vdd=1.98 | idd |
+| fs_hot_high vdd=1.98 | alpha_p (high side) |
+
+That is 49 ngspice runs. Only a trial that meets every constraint there runs the other 23 points
+(161 runs) and the 16 mismatch samples. A trial screened out is infeasible for certain; each
+constraint it never ran (391 of the 510) scores 2 x 100 x 510 / 391, about 261, so that together they pass twice the bound of
+a whole trial and the screened trial ranks behind every trial that ran whole, by its screening
+miss among its kind, and ahead of a failed trial. The progress line of each trial says whether it
+ran whole, was screened out or failed, how many ngspice runs it took and where it was worst.
+
+Before the start is enqueued, `tubas size run` runs it once at the screening points and prints
+each row's worst value there (design review DR26).
 
 The one objective is alpha's spread: mean -/+ 3 sigma of alpha_p and alpha_n over 16 mismatch
 samples at tt 1.8 V, with the study's own seeds 1001 to 1016 (signoff's samples use seeds 1 to 40
@@ -57,8 +90,11 @@ and stay a check). The objective is how far the worse of the two spreads reaches
 
 Trials run in order with a fixed seed, so a seed on one machine gives the same study. The storage
 is an SQLite file, build/size/study.db; the README says how several machines share one study.
+After the trials, the committed design runs whole once in the study dccii-committed of the same
+storage (kept there while its sizes stand), and build/size/proposal.md gives the best trial's rows
+at every point and each row's least margin beside the committed design's.
 
-## Result of `make size`
+## The 60-trial study at commit b45c38a
 
 `make size SIZE_TRIALS=60` (seed 7, at commit b45c38a) ran 60 trials in 2706 s on 8 cores, 45 s
 a trial: 226 ngspice runs each (7 benches at 30 points and 16 samples). Trial 0 is the gm/ID start,
