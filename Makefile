@@ -95,18 +95,24 @@ rows: netlist layout
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
 
 # ---- sizing steps (tubas/gmid.py, tubas/check_model.py, tubas/size.py) ------------------------
-# `make gmid`: gm/ID tables of the four 1.8 V flavours at tt, ss -40 C and ff 125 C (build/gmid);
+# `make gmid`: gm/ID tables of the four 1.8 V flavours at every process and temperature of the
+# sign-off configuration (build/gmid); check-model, which runs in CI, needs only the three locked
+# corners' tables (build/gmid/.locked);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points.
 .PHONY: gmid check-model check-loop check-rings check-apf check-bias size adopt size-benchmark
 
-build/gmid/.done: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
-	$(PY) -m tubas.gmid
+build/gmid/.locked: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
+	$(PY) -m tubas.gmid --corner tt --corner ss_cold --corner ff_hot
+	touch $@
+
+build/gmid/.done: build/gmid/.locked $(CONFIG) signoff/dccii.limits.toml
+	$(PY) -m tubas.gmid --crossings
 	touch $@
 
 gmid: build/gmid/.done
 
-check-model: netlist build/gmid/.done
+check-model: netlist build/gmid/.locked
 	$(PY) -m tubas.check_model
 
 # `make check-loop`: phase margin of each x port's loop broken at the follower drain, at every

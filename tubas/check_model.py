@@ -1,8 +1,9 @@
-"""`make check-model`: the equation-level Rx, Ry and Rz against ngspice's AC figures.
+"""`make check-model`: the equation-level Rx, Ry, Rz and current bandwidth against ngspice's figures.
 
 At tt 27 C 1.8 V and at the two extreme corner points (ss -40 C 1.62 V, ff 125 C 1.98 V), the
-xport, yport and zport benches run on the schematic netlist under the corner header, each in its
-own folder; one `op` run gives the devices' operating point. The equations of tubas.model are
+xport, yport, zport and itransfer benches run on the schematic netlist under the corner header,
+each in its own folder; one `op` run gives the devices' operating point, and one run of a lone lead
+resistor its value at the corner. The equations of tubas.model are
 evaluated (a) from the gm/ID tables at that operating point and (b) from ngspice's own
 small-signal parameters. Each pair is printed with its error; the check exits non-zero when an
 error passes the limit or when any run fails, prints garbage or does not print its figure.
@@ -18,13 +19,14 @@ from pathlib import Path
 from typing import Callable
 
 from tubas.header import CORNERS, KIT, kit_root
-from tubas.model import from_ngspice, from_tables, port_model, read_netlist, read_op, op_body
+from tubas.model import (from_ngspice, from_tables, op_body, port_model, read_leads, read_netlist,
+                         read_op, with_resistance)
 from tubas.ngspice import ROOT, bench_body, parse_figures, run_ngspice, write_deck
 
 LIMIT = 0.35
 POINTS = (("tt", 1.8), ("ss_cold", 1.62), ("ff_hot", 1.98))
-BENCHES = {"xport": ["rxp", "rxn"], "yport": ["ry"], "zport": ["rz"]}
-UNITS = {"rxp": "ohm", "rxn": "ohm", "ry": "kohm", "rz": "kohm"}
+BENCHES = {"xport": ["rxp", "rxn"], "yport": ["ry"], "zport": ["rz"], "itransfer": ["bw_p", "bw_n"]}
+UNITS = {"rxp": "ohm", "rxn": "ohm", "ry": "kohm", "rz": "kohm", "bw_p": "MHz", "bw_n": "MHz"}
 OUT = ROOT / "build" / "check_model"
 
 Runner = Callable[[Path], str]
@@ -73,8 +75,9 @@ def run_point(cell: Path, corner: str, vdd: float, out: Path, kit: str = KIT,
     raw.unlink(missing_ok=True)
     runner(deck)
     op = read_op(raw, fets)
-    models = {"tables": port_model(from_tables(fets, op, corner)).figures(),
-              "ngspice op": port_model(from_ngspice(fets, op)).figures()}
+    leads = with_resistance(read_leads(cell), CORNERS[corner], vdd, folder, kit, runner)
+    models = {"tables": port_model(from_tables(fets, op, corner), leads=leads).figures(),
+              "ngspice op": port_model(from_ngspice(fets, op), leads=leads).figures()}
     return [Pair(point, name, source, fig[name], sim[name])
             for name in sim for source, fig in models.items()]
 

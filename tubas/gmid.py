@@ -1,7 +1,9 @@
 """gm/ID tables of the four 1.8 V FET flavours from TUBAS's own ngspice DC sweeps (`tubas gmid`).
 
-One ngspice process per flavour and corner, each in its own run folder under build/gmid/runs, at
-most four at once. Each deck holds one device per length and source-bulk voltage, all on the same
+One ngspice process per flavour and table corner, each in its own run folder under build/gmid/runs,
+at most four at once. A FET table depends on the process and the temperature alone, so corners of
+the sign-off configuration that differ only in their passives share one table: tt, ss_cold, ff_hot
+(the locked corners) and sf_cold, fs_cold, tt_cold, fs_hot, sf_hot (the crossings). Each deck holds one device per length and source-bulk voltage, all on the same
 gate and drain sources, and sweeps Vgs in 10 mV steps at each Vds; ngspice writes one raw file per
 Vds, read back through spicelib's RawRead. Per-width quantities go to
 build/gmid/CORNER/DEVICE.npz as float32 arrays over (L, Vds, Vsb, Vgs). P devices are stored with
@@ -20,8 +22,8 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-from tubas.header import CORNERS, KIT, kit_root
-from tubas.ngspice import ROOT, run_ngspice, write_deck
+from tubas.header import CORNERS, KIT, Corner, config_corners, kit_root
+from tubas.ngspice import CONFIG, ROOT, run_ngspice, write_deck
 
 OUT = ROOT / "build" / "gmid"
 W_UM = 5.0  # one finger's width in the sweeps: the design's fingers are 4 to 10 um wide
@@ -32,7 +34,9 @@ VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.2, 1.5, 1.8)
 VSB = (0.0, 0.9)
 L_ALL = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
 MAX_JOBS = 4
+# The three corners of the locked specification: check-model needs these alone.
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
+TEMP_NAMES = {-40.0: "cold", 125.0: "hot"}
 
 # The kit's minimum length of each flavour (pfet_01v8_lvt is characterised from 0.35 um).
 L_MIN = {"nfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8": 0.15, "pfet_01v8_lvt": 0.35}
@@ -40,11 +44,18 @@ FLAVOURS = tuple(L_MIN)
 
 # Operating-point quantities of BSIM4 saved per device. The overlap capacitances (cgso, cgdo,
 # cgbo) are not in ngspice's cgg, cgd and cdd, so they are saved too and added below.
-OP_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cdd", "cgso", "cgdo",
-             "cgbo", "capbd")
+OP_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgd", "cgs", "cdg", "cdd", "cds",
+             "csg", "csd", "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+# The intrinsic charge matrix, dQ/dV of gate, drain and source (signed, as BSIM4 gives it): a
+# saturated device's drain charge follows its gate (cdg) while its gate barely sees the drain.
+CHARGE = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
+EXTRINSIC = ("cgso", "cgdo", "cgbo", "capbd", "capbs")
 # What a table holds per (L, Vds, Vsb, Vgs): per um of width for currents, conductances and
 # capacitances; volts for vth and vdsat.
-TABLE_KEYS = ("idw", "gmw", "gdsw", "gmbw", "cggw", "cgdw", "cddw", "vth", "vdsat")
+# cgsw is the gate-source part alone: away from strong inversion the gate couples to the bulk as
+# much as to the source, so cgg - cgd is no stand-in for it. csbw is the source junction.
+TABLE_KEYS = ("idw", "gmw", "gdsw", "gmbw", "cggw", "cgdw", "cgsw", "cddw", "csbw", "vth", "vdsat",
+              *(f"q_{k}" for k in CHARGE + EXTRINSIC))
 
 
 @dataclass(frozen=True)
@@ -60,6 +71,28 @@ class Grid:
 
 FULL = Grid()
 NVGS = int(round(VGS_MAX / VGS_STEP)) + 1
+
+
+def table_key(corner: Corner) -> str:
+    """The table a corner reads: its process, with cold or hot away from 27 C (tt 27 C is tt)."""
+    if corner.temp == 27.0:
+        return corner.process
+    if corner.temp not in TEMP_NAMES:
+        raise ValueError(f"corner {corner.name}: no table temperature name for {corner.temp:g} C")
+    return f"{corner.process}_{TEMP_NAMES[corner.temp]}"
+
+
+def table_corners(config: Path = CONFIG) -> dict[str, Corner]:
+    """One sweep corner per process and temperature that the configuration names, in its order.
+
+    The sweep's corner keeps nominal passives, which no FET table sees."""
+    out: dict[str, Corner] = {}
+    for c in config_corners(config):
+        key = table_key(c)
+        out.setdefault(key, Corner(key, c.process, c.temp))
+    if not out:
+        raise ValueError(f"{config}: no corner")
+    return out
 
 
 def is_p(flavour: str) -> bool:
@@ -123,6 +156,10 @@ def read_sweeps(folder: Path, flavour: str, grid: Grid = FULL) -> dict[str, np.n
                 out["gmbw"][s] = t["gmbs"] / W_UM
                 out["cggw"][s] = (t["cgg"] + t["cgso"] + t["cgdo"] + t["cgbo"]) / W_UM
                 out["cgdw"][s] = (-t["cgd"] + t["cgdo"]) / W_UM
+                out["cgsw"][s] = (-t["cgs"] + t["cgso"]) / W_UM
+                out["csbw"][s] = t["capbs"] / W_UM
+                for p in CHARGE + EXTRINSIC:
+                    out[f"q_{p}"][s] = t[p] / W_UM
                 out["cddw"][s] = (t["cdd"] + t["cgdo"] + t["capbd"]) / W_UM
                 out["vth"][s] = np.abs(t["vth"])
                 out["vdsat"][s] = np.abs(t["vdsat"])
@@ -131,12 +168,13 @@ def read_sweeps(folder: Path, flavour: str, grid: Grid = FULL) -> dict[str, np.n
 
 def run_sweep(corner: str, flavour: str, out: Path = OUT, kit: str = KIT,
               grid: Grid = FULL) -> Path:
-    """One flavour at one corner: run its deck in its own folder and write the table."""
+    """One flavour at one table corner: run its deck in its own folder and write the table."""
+    where = CORNERS[corner] if corner in CORNERS else table_corners()[corner]
     folder = out / "runs" / f"{corner}_{flavour}"
     for old in folder.glob("dc*.raw"):
         old.unlink()
     # the sweep's supply value does not enter the deck; the header's vdd is the nominal 1.8 V
-    deck = write_deck(folder, f"gmid sweep of {flavour} at {corner}", CORNERS[corner], 1.8,
+    deck = write_deck(folder, f"gmid sweep of {flavour} at {corner}", where, 1.8,
                       sweep_body(flavour, grid), kit=kit, options="")
     run_ngspice(deck)
     arrays = read_sweeps(folder, flavour, grid)
@@ -145,7 +183,7 @@ def run_sweep(corner: str, flavour: str, out: Path = OUT, kit: str = KIT,
     np.savez(table, l=np.array(grid.lengths(flavour), dtype=np.float32),
              vds=np.array(grid.vds, dtype=np.float32), vsb=np.array(grid.vsb, dtype=np.float32),
              vgs=np.arange(NVGS, dtype=np.float32) * VGS_STEP,
-             temp=np.float32(CORNERS[corner].temp), w=np.float32(W_UM),
+             temp=np.float32(where.temp), w=np.float32(W_UM),
              **{k: v.astype(np.float32) for k, v in arrays.items()})
     return table
 
@@ -249,17 +287,22 @@ def load_table(corner: str, flavour: str, out: Path = OUT) -> Table:
 
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="tubas gmid", description=__doc__.split("\n")[0])
-    p.add_argument("--corner", action="append", choices=CORNER_NAMES,
-                   help="one corner (repeatable); all three by default")
+    p.add_argument("--corner", action="append", choices=tuple(table_corners()),
+                   help="one table corner (repeatable); every one of the configuration by default")
     p.add_argument("--device", action="append", choices=FLAVOURS,
                    help="one flavour (repeatable); all four by default")
+    p.add_argument("--crossings", action="store_true",
+                   help="only the table corners past the three locked ones")
     p.add_argument("--out", type=Path, default=OUT)
     p.add_argument("--kit", default=KIT)
     p.add_argument("--jobs", type=int, default=MAX_JOBS)
     a = p.parse_args(argv)
     t0 = time.monotonic()
     try:
-        paths = build_tables(tuple(a.corner or CORNER_NAMES), tuple(a.device or FLAVOURS),
+        corners = tuple(a.corner or table_corners())
+        if a.crossings:
+            corners = tuple(c for c in corners if c not in CORNER_NAMES)
+        paths = build_tables(corners, tuple(a.device or FLAVOURS),
                              a.out, a.kit, a.jobs)
     except (RuntimeError, FileNotFoundError, KeyError, ValueError) as e:
         print(f"gmid: FAILED: {e}", file=sys.stderr)

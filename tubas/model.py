@@ -19,12 +19,12 @@ from spicelib import RawRead
 
 from tubas.gmid import Table, load_table
 from tubas.header import CORNERS, KIT
-from tubas.ngspice import ROOT, bench_body, run_ngspice, write_deck
+from tubas.ngspice import ROOT, bench_body, parse_figures, run_ngspice, write_deck
 
 F_REF = 1e6  # the benches' reference frequency, 1 MHz
 SUPPLIES_AC = {"vdd", "vss", "0"}  # nodes at AC ground in every bench
-OP_PARAMS = ("id", "gm", "gds", "gmbs", "vds", "vbs", "vgs", "cgg", "cgd", "cdd", "cgso", "cgdo",
-             "cgbo", "capbd")
+OP_PARAMS = ("id", "gm", "gds", "gmbs", "vds", "vbs", "vgs", "cgg", "cgd", "cgs", "cdg", "cdd",
+             "cds", "csg", "csd", "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
 # Device roles of each SSF x port (docs/design.md section 3): the class-AB partner, the SSF's
 # follower, the sink that fixes its current, the local feedback device, its cascode, the P source
@@ -63,6 +63,11 @@ class Fet:
     cgg: float = 0.0  # whole gate capacitance, overlaps included
     cgd: float = 0.0  # gate-drain capacitance, overlap included
     cdd: float = 0.0  # drain capacitance: intrinsic, gate overlap and drain junction
+    cgs: float = 0.0  # gate-source capacitance, overlap included
+    csb: float = 0.0  # source junction
+    # dQ/dV over (d, g, s, b), intrinsic charges with overlaps and junctions: the bandwidth's
+    # network takes this where it is given
+    qmat: tuple[tuple[float, ...], ...] | None = None
 
     @property
     def width(self) -> float:
@@ -93,11 +98,19 @@ def fold_gate_resistors(fets: dict[str, Fet], resistors: list[tuple[str, str, st
     return out
 
 
-def read_netlist(path: Path, cell: str = "dccii") -> dict[str, Fet]:
-    """The FETs of one rendered subcircuit, with gate resistors folded; any other line is an error."""
-    fets: dict[str, Fet] = {}
-    resistors: list[tuple[str, str, str]] = []
-    inside = False
+@dataclass(frozen=True)
+class Lead:
+    """A lead network at a follower drain: a gate resistor and the gate capacitors behind it."""
+    resistor: str
+    far: str  # the node between the resistor and the gates
+    w: float  # um
+    l: float  # um
+    caps: tuple[str, ...]
+    ohm: float = 0.0  # at the corner point, from ngspice (lead_resistance)
+
+
+def _subckt_lines(path: Path, cell: str) -> list[str]:
+    lines, inside = [], False
     for line in path.read_text().splitlines():
         low = line.strip().lower()
         if low.startswith(".subckt") and low.split()[1] == cell:
@@ -107,11 +120,46 @@ def read_netlist(path: Path, cell: str = "dccii") -> dict[str, Fet]:
             continue
         if low.startswith(".ends"):
             break
-        r = RES_LINE.match(line.strip())
+        lines.append(line.strip())
+    return lines
+
+
+def read_leads(path: Path, cell: str = "dccii") -> dict[str, Lead]:
+    """The lead network at each node where a gate resistor starts, keyed by that node."""
+    fets = read_netlist(path, cell, fold=False)
+    out: dict[str, Lead] = {}
+    for line in _subckt_lines(path, cell):
+        r = RES_LINE.match(line)
+        if not r:
+            continue
+        name, a, b = r.group(1).upper(), r.group(2).lower(), r.group(3).lower()
+        far = b if not any(b in (t.d, t.s) for t in fets.values()) else a
+        near = a if far == b else b
+        w, l = (float(v) for v in re.search(r"w=(\S+)\s+l=(\S+)", line).groups())
+        caps = tuple(n for n, t in fets.items() if t.g == far)
+        if not caps:
+            raise ValueError(f"resistor {name} feeds no gate")
+        out[near] = Lead(name, far, w, l, caps)
+    return out
+
+
+def read_netlist(path: Path, cell: str = "dccii", fold: bool = True) -> dict[str, Fet]:
+    """The FETs of one rendered subcircuit, with gate resistors folded; any other line is an error."""
+    if fold is False:
+        return _read_netlist(path, cell)[0]
+    fets, resistors = _read_netlist(path, cell)
+    return fold_gate_resistors(fets, resistors)
+
+
+def _read_netlist(path: Path, cell: str) -> tuple[dict[str, Fet], list[tuple[str, str, str]]]:
+    fets: dict[str, Fet] = {}
+    resistors: list[tuple[str, str, str]] = []
+    for line in _subckt_lines(path, cell):
+        r = RES_LINE.match(line)
         if r:
             resistors.append((r.group(1).upper(), r.group(2).lower(), r.group(3).lower()))
             continue
-        m = FET_LINE.match(line.strip())
+        m = FET_LINE.match(line)
         if not m:
             raise ValueError(f"{path}: line not understood: {line}")
         name, d, g, s, b, flav, w, l, mult = m.groups()
@@ -119,7 +167,7 @@ def read_netlist(path: Path, cell: str = "dccii") -> dict[str, Fet]:
                                  float(w), float(l), int(mult))
     if not fets:
         raise ValueError(f"{path}: no subcircuit {cell}")
-    return fold_gate_resistors(fets, resistors)
+    return fets, resistors
 
 
 # ---- the equations (docs/equations.md) -----------------------------------------------------------
@@ -178,6 +226,43 @@ def rz_out(g_z: float, c_z: float, f: float = F_REF) -> complex:
     return 1 / (g_z + 2j * math.pi * f * c_z)
 
 
+def drain_pole(partner: Fet, follower: Fet, sink: Fet, feedback: Fet, cascode: Fet, source: Fet,
+               cd: float, g_extra: float = 0.0) -> float:
+    """The pole (Hz) that the capacitance cd at the follower drain makes in Iz/Ix.
+
+    Iz/Ix = gm_copy g4 / (G (gds4 + gds7 + s Cd) + g4 (k gm12 - gds4)), G = g0 + g4, g0 the
+    conductances at x outside the follower (docs/equations.md), so the pole lies at
+    (G (gds4 + gds7) + g4 (k gm12 - gds4)) / (2 pi G Cd), near gm12 / (2 pi Cd)."""
+    g4 = follower.gm + body(follower) + follower.gds
+    g31 = cascode.gm + cascode.gmb + cascode.gds
+    k = g31 / (g31 + feedback.gds)
+    g0 = (partner.gm + body(partner) + partner.gds + source.gds + g_extra
+          + cascode_conductance(feedback.gds, cascode.gm, cascode.gmb, cascode.gds))
+    big = g0 + g4
+    return ((big * (follower.gds + sink.gds) + g4 * (k * feedback.gm - follower.gds))
+            / (2 * math.pi * big * cd))
+
+
+def bandwidth(transfer, f_ref: float = F_REF, f_max: float = 20e9, per_decade: int = 40) -> float:
+    """The first fall of |transfer| 3 dB below its value at f_ref, as the itransfer bench measures
+    it (its grid, then bisection within the step); none up to f_max raises."""
+    ref = abs(transfer(f_ref))
+    if not ref > 0:
+        raise ValueError("no transfer at the reference frequency")
+    target = ref / math.sqrt(2)
+    steps = int(round(per_decade * math.log10(f_max / f_ref)))
+    lo = f_ref
+    for i in range(1, steps + 1):
+        hi = f_ref * 10 ** (i / per_decade)
+        if abs(transfer(hi)) < target:
+            for _ in range(40):
+                mid = math.sqrt(lo * hi)
+                lo, hi = (mid, hi) if abs(transfer(mid)) >= target else (lo, mid)
+            return math.sqrt(lo * hi)
+        lo = hi
+    raise ValueError(f"|Iz/Ix| does not fall 3 dB below its 1 MHz value up to {f_max:g} Hz")
+
+
 def body(t: Fet) -> float:
     """gmb where the bulk is not tied to the source, else nothing."""
     return t.gmb if t.b != t.s else 0.0
@@ -218,6 +303,93 @@ def output_conductance(fets: dict[str, Fet], node: str, skip: set[str] = frozens
     return g
 
 
+# ---- the whole conveyor's small-signal network (current bandwidth) -------------------------------
+# Every device as gm, gmb and gds from drain to source with its charge matrix (BSIM4's intrinsic
+# transcapacitances, overlaps, junctions). Take the matrix whole: a saturated follower's drain
+# charge follows its gate (cdg), and the gate nodes b and vcn move at a few hundred MHz, so two-
+# terminal capacitors put bw at 0.4 of ngspice's. Without a matrix (hand cases) a device is cgd
+# from gate to drain, cgs to source, the rest of cgg to bulk, cdd - cgd from drain to bulk and csb.
+# A gate capacitor (drain, source and bulk on one node) is cgg alone; the lead resistors sit
+# between their nodes. The bench's conditions: y, vdd and vss at AC ground, each x port loaded by
+# 10 kohm and z by 1 kohm, a unit current into the driven x port.
+AC_GROUND = {"vdd", "vss", "0", "y"}
+R_X_LOAD = 10e3  # the benches' loads to vcm: x ports, z
+R_Z_LOAD = 1e3
+
+
+def network(fets: dict[str, Fet], leads: dict[str, Lead]):
+    """The nodes and the stamps of the network, to be solved at any frequency by transfer()."""
+    gate_of = {n: ld.far for ld in leads.values() for n in ld.caps}
+    nodes: list[str] = []
+
+    def idx(n: str) -> int | None:
+        if n in AC_GROUND:
+            return None
+        if n not in nodes:
+            nodes.append(n)
+        return nodes.index(n)
+
+    g_stamps: list[tuple[int | None, int | None, int | None, int | None, float]] = []
+    c_stamps: list[tuple[int | None, int | None, float]] = []
+    q_stamps: list[tuple[int | None, int | None, float]] = []
+    for t in fets.values():
+        d, gt, src, b = idx(t.d), idx(gate_of.get(t.name, t.g)), idx(t.s), idx(t.b)
+        if t.d == t.s:  # gate capacitor
+            c_stamps.append((gt, d, t.cgg))
+            continue
+        # current from d to s: gm (vg - vs) + gmb (vb - vs) + gds (vd - vs)
+        g_stamps += [(d, src, gt, src, t.gm), (d, src, b, src, t.gmb), (d, src, d, src, t.gds)]
+        if t.qmat is not None:
+            terms = (d, gt, src, b)
+            for i, row in enumerate(t.qmat):
+                for j, c in enumerate(row):
+                    q_stamps.append((terms[i], terms[j], c))
+            continue
+        c_stamps += [(gt, d, t.cgd), (gt, src, t.cgs), (gt, b, max(t.cgg - t.cgd - t.cgs, 0.0)),
+                     (d, b, max(t.cdd - t.cgd, 0.0)), (src, b, t.csb)]
+    for near, ld in leads.items():
+        if not ld.ohm > 0:
+            raise ValueError(f"lead {ld.resistor}: no resistance")
+        a, b = idx(near), idx(ld.far)
+        g_stamps.append((a, b, a, b, 1 / ld.ohm))
+    for port in ("xp", "xn"):
+        g_stamps.append((idx(port), None, idx(port), None, 1 / R_X_LOAD))
+    g_stamps.append((idx("z"), None, idx("z"), None, 1 / R_Z_LOAD))
+    n = len(nodes)
+    g_mat = np.zeros((n, n))
+    c_mat = np.zeros((n, n))
+    for out_p, out_m, in_p, in_m, g in g_stamps:
+        for row, sr in ((out_p, 1), (out_m, -1)):
+            if row is None:
+                continue
+            for col, sc in ((in_p, 1), (in_m, -1)):
+                if col is not None:
+                    g_mat[row, col] += sr * sc * g
+    for a, b, c in c_stamps:
+        for row, sr in ((a, 1), (b, -1)):
+            if row is None:
+                continue
+            for col, sc in ((a, 1), (b, -1)):
+                if col is not None:
+                    c_mat[row, col] += sr * sc * c
+    for row, col, c in q_stamps:
+        if row is not None and col is not None:
+            c_mat[row, col] += c
+    return nodes, g_mat, c_mat
+
+
+def transfer(net, port: str, f: float) -> complex:
+    """Iz/Ix of the network with a unit current into x, both currents into the terminals; for
+    xn the bench's sign (-Iz/Ixn)."""
+    nodes, g_mat, c_mat = net
+    rhs = np.zeros(len(nodes), dtype=complex)
+    rhs[nodes.index(port)] = 1.0
+    v = np.linalg.solve(g_mat + 2j * math.pi * f * c_mat, rhs)
+    ix = 1.0 - v[nodes.index(port)] / R_X_LOAD  # the load lies outside the terminal
+    iz = -v[nodes.index("z")] / R_Z_LOAD
+    return complex(iz / ix if port == "xp" else -iz / ix)
+
+
 @dataclass
 class PortModel:
     rxp: complex
@@ -226,16 +398,33 @@ class PortModel:
     rz: complex
     alpha_p: complex
     alpha_n: complex
+    bw_p: float | None = None  # Hz, with the lead networks given
+    bw_n: float | None = None
 
     def figures(self) -> dict[str, float]:
-        """The bench rows' figures: rxp, rxn in ohm; ry, rz in kohm; alpha as |Iz/Ix|."""
-        return {"rxp": abs(self.rxp), "rxn": abs(self.rxn), "ry": abs(self.ry) / 1e3,
-                "rz": abs(self.rz) / 1e3, "alpha_p": abs(self.alpha_p),
-                "alpha_n": abs(self.alpha_n)}
+        """The bench rows' figures: rxp, rxn in ohm; ry, rz in kohm; alpha as |Iz/Ix|; bw in MHz."""
+        out = {"rxp": abs(self.rxp), "rxn": abs(self.rxn), "ry": abs(self.ry) / 1e3,
+               "rz": abs(self.rz) / 1e3, "alpha_p": abs(self.alpha_p),
+               "alpha_n": abs(self.alpha_n)}
+        if self.bw_p is not None and self.bw_n is not None:
+            out |= {"bw_p": self.bw_p / 1e6, "bw_n": self.bw_n / 1e6}
+        return out
 
 
-def port_model(fets: dict[str, Fet], f: float = F_REF) -> PortModel:
-    """Rx of both ports, Ry, Rz and alpha from the devices' small-signal parameters."""
+def port_bandwidths(fets: dict[str, Fet], leads: dict[str, Lead]) -> dict[str, float]:
+    """bw of each port's |Iz/Ix| (Hz); each follower drain must have its lead network."""
+    for port, r in PORTS.items():
+        lead = leads.get(r["node"])
+        if lead is None or not lead.ohm > 0:
+            raise ValueError(f"{port}: no lead resistance at {r['node']}")
+    net = network(fets, leads)
+    return {port: bandwidth(lambda f, p=port: transfer(net, p, f)) for port in PORTS}
+
+
+def port_model(fets: dict[str, Fet], f: float = F_REF,
+               leads: dict[str, Lead] | None = None) -> PortModel:
+    """Rx of both ports, Ry, Rz and alpha from the devices' small-signal parameters; with the
+    lead networks, the current bandwidth of each port too."""
     rx: dict[str, complex] = {}
     alpha: dict[str, complex] = {}
     for port, r in PORTS.items():
@@ -262,7 +451,8 @@ def port_model(fets: dict[str, Fet], f: float = F_REF) -> PortModel:
     ry = ry_loop(fets[LOOP["a"][0]], ys["a"], fets[LOOP["b"][0]], ys["b"],
                  2j * math.pi * f * max(c_y, 0.0))
     rz = rz_out(output_conductance(fets, "z"), node_capacitance(fets, "z"), f)
-    return PortModel(rx["xp"], rx["xn"], ry, rz, alpha["xp"], alpha["xn"])
+    bw = port_bandwidths(fets, leads) if leads is not None else {"xp": None, "xn": None}
+    return PortModel(rx["xp"], rx["xn"], ry, rz, alpha["xp"], alpha["xn"], bw["xp"], bw["xn"])
 
 
 # ---- sources of the small-signal parameters ------------------------------------------------------
@@ -304,6 +494,28 @@ def read_op(raw_path: Path, fets: dict[str, Fet]) -> dict[str, dict[str, float]]
     return out
 
 
+def lead_body(lead: Lead) -> str:
+    """A lone copy of a lead resistor with 1 uA through it: its resistance at the corner."""
+    return ("Ilead 0 r dc 1u\n"
+            f"XR r 0 0 sky130_fd_pr__res_high_po w={lead.w:g} l={lead.l:g} m=1\n"
+            ".control\nset num_threads=1\nop\nlet rlead = v(r)/1e-6\nprint rlead\n.endc\n.end\n")
+
+
+def with_resistance(leads: dict[str, Lead], corner, vdd: float, folder: Path, kit: str = KIT,
+                    runner=run_ngspice) -> dict[str, Lead]:
+    """Each lead network with its resistor's value at the corner (one ngspice run a geometry)."""
+    ohm: dict[tuple[float, float], float] = {}
+    for lead in leads.values():
+        key = (lead.w, lead.l)
+        if key not in ohm:
+            deck = write_deck(folder / f"lead_{lead.w:g}_{lead.l:g}", f"lead resistor at {corner.name}",
+                              corner, vdd, lead_body(lead), kit=kit)
+            ohm[key] = parse_figures(runner(deck), ["rlead"])["rlead"]
+            if not ohm[key] > 0:
+                raise ValueError(f"lead resistor {lead.resistor}: {ohm[key]} ohm")
+    return {n: replace(ld, ohm=ohm[(ld.w, ld.l)]) for n, ld in leads.items()}
+
+
 def run_op(cell: Path, corner: str, vdd: float, folder: Path, kit: str = KIT
            ) -> tuple[dict[str, Fet], dict[str, dict[str, float]]]:
     """ngspice's operating point of the netlist at one corner point."""
@@ -316,6 +528,28 @@ def run_op(cell: Path, corner: str, vdd: float, folder: Path, kit: str = KIT
     return fets, read_op(raw, fets)
 
 
+def charge_matrix(q: dict[str, float], area: float = 1.0, width: float = 1.0
+                  ) -> tuple[tuple[float, ...], ...]:
+    """dQ/dV over (d, g, s, b) from BSIM4's signed intrinsic capacitances (times area) with the
+    overlaps and junctions (times width); each row and column sums to zero."""
+    g, d, s_ = (q["cgg"], q["cgd"], q["cgs"]), (q["cdg"], q["cdd"], q["cds"]), (q["csg"], q["csd"], q["css"])
+    m = np.zeros((4, 4))  # order d, g, s, b
+    cols = (1, 0, 2)  # g, d, s columns of BSIM's rows
+    for row, vals in ((1, g), (0, d), (2, s_)):
+        for col, v in zip(cols, vals):
+            m[row, col] = v * area
+        m[row, 3] = -sum(m[row, :3])
+    m[3, :] = -m[:3, :].sum(axis=0)
+    for a, b, c in ((1, 2, q["cgso"]), (1, 0, q["cgdo"]), (1, 3, q["cgbo"]), (0, 3, q["capbd"]),
+                    (2, 3, q["capbs"])):
+        c *= width
+        m[a, a] += c
+        m[b, b] += c
+        m[a, b] -= c
+        m[b, a] -= c
+    return tuple(tuple(float(x) for x in r) for r in m)
+
+
 def from_ngspice(fets: dict[str, Fet], op: dict[str, dict[str, float]]) -> dict[str, Fet]:
     """(b): every device with ngspice's own small-signal parameters."""
     out = {}
@@ -325,7 +559,8 @@ def from_ngspice(fets: dict[str, Fet], op: dict[str, dict[str, float]]) -> dict[
                             vds=abs(v["vds"]), vsb=-v["vbs"],
                             vgs=abs(v["vgs"]),
                             cgg=v["cgg"] + v["cgso"] + v["cgdo"] + v["cgbo"],
-                            cgd=-v["cgd"] + v["cgdo"], cdd=v["cdd"] + v["cgdo"] + v["capbd"])
+                            cgd=-v["cgd"] + v["cgdo"], cdd=v["cdd"] + v["cgdo"] + v["capbd"],
+                            cgs=-v["cgs"] + v["cgso"], csb=v["capbs"], qmat=charge_matrix(v))
     return out
 
 
@@ -363,5 +598,8 @@ def from_tables(fets: dict[str, Fet], op: dict[str, dict[str, float]], corner: s
                             gds=q["gdsw"] * width / stretch, gmb=q["gmbw"] * width,
                             vds=abs(v["vds"]), vsb=vsb, vgs=q["vgs"],
                             cgg=q["cggw"] * width * stretch ** 2,
-                            cgd=q["cgdw"] * width * stretch, cdd=q["cddw"] * width * stretch)
+                            cgd=q["cgdw"] * width * stretch, cdd=q["cddw"] * width * stretch,
+                            cgs=q["cgsw"] * width * stretch ** 2, csb=q["csbw"] * width * stretch,
+                            qmat=charge_matrix({k[2:]: v for k, v in q.items() if k.startswith("q_")},
+                                               width * stretch ** 2, width * stretch))
     return out
