@@ -1,41 +1,45 @@
-"""`tubas size --start`: starting sizes of the conveyor from the gm/ID tables.
+"""`tubas size --start`: starting sizes of the conveyor, chosen for the binding rows.
 
-Each device role gets one gm/ID and one L: gm/ID is the lowest on the role's list whose Vdsat at
-ss -40 C leaves 50 mV of margin under the role's headroom at 1.62 V, and the choice is then checked
-for gm, gm/gds and fT at ff 125 C. The z-path mirrors (M19/M20, M12/M24, M21/M18) take the L whose
-W·L holds their share of alpha's mismatch (design review DR6): sigma(dI/I) = gm/ID · sqrt(2) ·
-A_vt / sqrt(W L), with A_vt the kit's sw_mm_vth0 of the flavour (models_global.spice). W follows
-from ID/W at that gm/ID and L; the finger width of design/dccii.toml is kept and m rounds up.
-The branch currents are the committed design's multiples of the bias current. The result goes to
-build/size/start.toml with the equation-level Rx at ss -40 C 1.62 V, ff 125 C 1.62 V and ff 125 C
-1.98 V; design/dccii.toml is only read.
+The z-path mirrors and the cascodes take a gm/ID and an L from the gm/ID tables; each candidate is
+judged by the equation model (tubas.model) at every point of the sign-off configuration against
+the rows it covers (rxp, rxn, bw_p, bw_n, alpha_p, alpha_n, idd), with the study's guard bands and
+required margins, and the first candidate that meets them all is the start. The bias current and
+the lead resistor's value at each point come from ngspice: the bench model (benches/bias_model.sp)
+feeding an N diode of M5's size, under that corner's header. The result goes to
+build/size/start.toml; design/dccii.toml is only read.
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from tubas.gmid import Table, load_table
-from tubas.model import PORTS, Fet, from_tables, node_capacitance, read_netlist, rx_ssf
-from tubas.netlist import load_design, render_cell
-from tubas.ngspice import ROOT
+import numpy as np
 
-# Bench bias current at each corner (docs/design.md section 4, the bias model's output).
-IBIAS = {"tt": 4.72e-6, "ss_cold": 3.19e-6, "ff_hot": 7.41e-6}
+from tubas.gmid import Table, load_table, table_key
+from tubas.model import (F_REF, Fet, Lead, from_tables, network, port_bandwidths, port_model,
+                         read_leads, read_netlist, transfer)
+from tubas.netlist import load_design, render_cell
+from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
+from tubas.study import PARAMS, Point, Row, design_settings, read_points, read_rows, row_points, violation
+
 VCM = 0.9
-RX_POINTS = (("ss_cold", 1.62), ("ff_hot", 1.62), ("ff_hot", 1.98))
-# The kit's Vth matching constants, V·um (sw_mm_vth0_* in continuous/models_global.spice).
-A_VT = {"nfet_01v8": 3.356e-3, "nfet_01v8_lvt": 5.456e-3, "pfet_01v8": 5.856e-3,
-        "pfet_01v8_lvt": 10.89e-3}
-# alpha's window is 0.97 to 1.02 around a mean near 0.99: 3 sigma within 2 %. xp has one mirror
-# on its path (M19/M20), xn two (M12/M24, M21/M18), so each of xn's gets 1/sqrt(2) of the share.
-SIGMA_PATH = 0.02 / 3 * 0.9  # 10 % left for the other devices' mismatch
-L_STEPS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0)
-FT_MIN = 4e9  # signal-path devices: ten times the 400 MHz bandwidth of the x ports
-GM_GDS_MIN = 10.0
+JOBS = 4  # ngspice runs at once
+# The rows the model covers and how it names them
+MODELLED = ("rxp", "rxn", "alpha_p", "alpha_n", "bw_p", "bw_n", "idd")
+# Matched groups (the study's parameters) and the layout generator's grid of their finger counts
+N_MIRROR = ("M19", "M20", "M12", "M24")
+P_MIRROR = ("M21", "M18")
+N_CASCODE = ("M31", "M32", "M33", "M26")
+P_CASCODE = ("M28", "M27")
+SOURCES = ("M10", "M13")
+CASCODE_COUNTS = (1, 2, 4, 6, 8)
+HEADROOM_MARGIN = 0.05  # V under the role's headroom at ss -40 C 1.62 V
 
 
 @dataclass(frozen=True)
@@ -43,214 +47,400 @@ class Role:
     name: str
     devices: tuple[str, ...]
     gm_ids: tuple[float, ...]  # candidates, lowest first
-    l: float | None  # fixed L, or None: from the mismatch bound
+    ls: tuple[float, ...]  # candidates, shortest first
     headroom: float  # |Vds| the role has at ss -40 C 1.62 V (from the op of check-model)
-    sigma: float | None = None  # mirror: the pair's sigma(dI/I) target
-    signal: bool = False  # in the x-to-z signal path: fT is checked
+    counts: tuple[int, ...]  # finger counts on the layout generator's grid, inside the study's bounds
+
+
+def even_counts(param: str) -> tuple[int, ...]:
+    p = next(q for q in PARAMS if q.name == param)
+    return tuple(m for m in range(int(p.low), int(p.high) + 1) if m == 1 or m % 2 == 0)
+
+
+def grid_counts(param: str, counts: tuple[int, ...]) -> tuple[int, ...]:
+    p = next(q for q in PARAMS if q.name == param)
+    return tuple(m for m in counts if p.low <= m <= p.high)
 
 
 ROLES = (
-    Role("N bias sinks", ("M5", "M25", "M6", "M7", "M16", "M37"), (10, 12, 14, 16, 18, 20), 2.0,
-         0.17),
-    Role("P bias sources", ("M8", "M9", "M10", "M13", "M35"), (10, 12, 14, 16, 18, 20), 2.0, 0.19),
-    Role("xp feedback and its z copy", ("M19", "M20"), (12, 14, 16, 18, 20, 22, 24), None, 0.2,
-         sigma=SIGMA_PATH, signal=True),
-    Role("xn feedback and its copy", ("M12", "M24"), (12, 14, 16, 18, 20, 22, 24), None, 0.2,
-         sigma=SIGMA_PATH / math.sqrt(2), signal=True),
-    Role("P mirror of the xn path", ("M21", "M18"), (8, 10, 12, 14, 16, 18, 20), None, 0.21,
-         sigma=SIGMA_PATH / math.sqrt(2), signal=True),
-    Role("N cascodes", ("M31", "M32", "M33", "M26"), (14, 16, 18), 0.5, 0.45, signal=True),
-    Role("P cascodes", ("M28", "M27"), (12, 14, 16), 0.5, 0.45, signal=True),
+    Role("N mirror (feedback devices and their z copies)", N_MIRROR, (12, 14, 16, 18, 20),
+         (0.5, 0.75, 1.0), 0.2, even_counts("n_mirror_m")),
+    Role("P mirror of the xn path", P_MIRROR, (10, 12, 14, 16), (0.5, 0.75, 1.0), 0.21,
+         even_counts("p_mirror_m")),
+    Role("N cascodes", N_CASCODE, (14,), (0.5,), 0.45, grid_counts("n_cascode_m", CASCODE_COUNTS)),
+    Role("P cascodes", P_CASCODE, (12,), (0.5,), 0.45, grid_counts("p_cascode_m", CASCODE_COUNTS)),
 )
-# Kept as designed: the translinear loop and the followers (their ratios set Vx = Vy and M2's
-# near-cut-off current, docs/design.md section 3), the cascode-gate diodes, the gate capacitors.
-KEEP = ("M1", "M2", "M14", "M3", "M4", "M15", "M34", "M36", "M38", "M39")
+# Feedback current: the P sources' finger count, the committed one first, on the study's grid
+SOURCE_STEPS = (0, 2, 4, 6)
 
+
+# ---- BIAS AND LEAD RESISTOR FROM NGSPICE -------------------------------------------------------
+
+@dataclass(frozen=True)
+class Passives:
+    ibias: float  # A, the bench model's output into M5
+    i_model: float  # A, all that the bench model draws from vdd
+    r_lead: float  # ohm
+
+
+def bias_body(m5: Fet, lead: Lead) -> str:
+    """The bench model into an N diode of M5's size, and a lone lead resistor with 1 uA in it."""
+    return (f".include {ROOT / 'benches' / 'bias_model.sp'}\n"
+            "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
+            "Xbias ibias vdd vss bias_model\nVsense ibias nd 0\n"
+            f"XM5 nd nd vss vss sky130_fd_pr__{m5.flavour} w={m5.w:g} l={m5.l:g} m={m5.m} "
+            f"mult={m5.m}\n"
+            "Ilead 0 r dc 1u\n"
+            f"XR r 0 vss sky130_fd_pr__res_high_po w={lead.w:g} l={lead.l:g} m=1\n"
+            ".control\nset num_threads=1\nop\n"
+            "let ibias_ua = i(vsense)*1e6\nlet imodel_ua = -i(vdd)*1e6\nlet rlead = v(r)/1e-6\n"
+            "print ibias_ua imodel_ua rlead\n.endc\n.end\n")
+
+
+def read_passives(log: str) -> Passives:
+    """The bias run's three figures; a missing, garbled or non-positive one raises."""
+    f = parse_figures(log, ["ibias_ua", "imodel_ua", "rlead"])
+    for name, v in f.items():
+        if not v > 0:
+            raise ValueError(f"bias run: {name} = {v:g}")
+    return Passives(f["ibias_ua"] * 1e-6, f["imodel_ua"] * 1e-6, f["rlead"])
+
+
+def run_passives(points: list[Point], m5: Fet, lead: Lead, out: Path,
+                 runner=run_ngspice) -> dict[str, Passives]:
+    """The bias run at each point, one folder a point, at most JOBS at once."""
+    def one(p: Point) -> Passives:
+        deck = write_deck(out / f"{p.corner.name}_{p.vdd:g}", f"start bias at {p.label}", p.corner,
+                          p.vdd, bias_body(m5, lead))
+        return read_passives(runner(deck))
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return dict(zip((p.label for p in points), pool.map(one, points)))
+
+
+# ---- OPERATING POINT FROM THE TABLES -----------------------------------------------------------
 
 def ratio(a: Fet, b: Fet) -> float:
     """Current ratio of two devices on one gate line and one source: (W m / L) over (W m / L)."""
     return (a.w * a.m / a.l) / (b.w * b.m / b.l)
 
 
-def branch_currents(fets: dict[str, Fet], ib: float) -> dict[str, float]:
-    """Each device's current as the committed design's multiple of ibias (mirror ratios)."""
-    f = fets
+class Lookup:
+    """Table lookups of one corner with the tables' long-channel stand-in (tubas.model)."""
+
+    def __init__(self, tabs: dict[str, Table]):
+        self.tabs = tabs
+
+    def _stand_in(self, t: Fet) -> tuple[Table, float, float]:
+        tab = self.tabs[t.flavour]
+        l_max = float(tab.l[-1])
+        stretch = max(t.l / l_max, 1.0)
+        return tab, stretch, min(t.l, l_max)
+
+    @staticmethod
+    def _clip(tab: Table, vds: float, vsb: float) -> tuple[float, float]:
+        return (min(max(vds, float(tab.vds[0])), float(tab.vds[-1])),
+                min(max(vsb, float(tab.vsb[0])), float(tab.vsb[-1])))
+
+    def vgs(self, t: Fet, i: float, vds: float, vsb: float = 0.0) -> float:
+        tab, stretch, l = self._stand_in(t)
+        vds, vsb = self._clip(tab, vds, vsb)
+        return tab.at_density(i / (t.width / stretch), l, vds, vsb)["vgs"]
+
+    def current(self, t: Fet, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        tab, stretch, l = self._stand_in(t)
+        vds, vsb = self._clip(tab, vds, vsb)
+        # log-linear between the 10 mV steps, as at_density reads Vgs back; linear would add up
+        # to 3 % in moderate inversion at -40 C
+        idw = tab.curves(l, vds, vsb)["idw"]
+        return float(np.exp(np.interp(vgs, tab.vgs, np.log(np.maximum(idw, 1e-30))))) * t.width / stretch
+
+
+def branch_currents(f: dict[str, Fet], ib: float, look: Lookup, vdd: float) -> dict[str, float]:
+    """Each device's current from ibias through the design's mirrors, each copy read from the
+    tables at its reference's Vgs and its own Vds (the copies' channel-length modulation is some
+    9 % of idd at 125 C); M2 and M14 from M1's Vgs with the body at vss, near cut-off."""
+    def diode(t: Fet, i: float) -> float:
+        return look.vgs(t, i, look.vgs(t, i, 0.5))
+
+    def mirrored(copy: str, ref: str, i_ref: float, vds_copy: float) -> float:
+        # the W m / L ratio, times the reference's own current change from its Vds to the
+        # copy's: the tables' Vth of a stand-in longer than 2 um cancels
+        t = f[ref]
+        vgs = diode(t, i_ref)
+        return i_ref * ratio(f[copy], t) * look.current(t, vgs, vds_copy) / look.current(t, vgs, vgs)
+
     i = {"M5": ib}
-    for n in ("M25", "M6", "M7", "M16", "M37"):
-        i[n] = ib * ratio(f[n], f["M5"])
+    i["M25"] = mirrored("M25", "M5", ib, vdd - 0.75)  # pb: a Vsg below vdd
     i["M8"] = i["M25"]
-    for n in ("M9", "M10", "M13", "M35"):
-        i[n] = i["M8"] * ratio(f[n], f["M8"])
-    i["M34"] = i["M35"]
+    i["M37"] = mirrored("M37", "M5", ib, vdd - 0.95)
     i["M36"] = i["M37"]
+    i["M35"] = mirrored("M35", "M8", i["M8"], vdd - 0.8)
+    i["M34"] = i["M35"]
+    i["M9"] = mirrored("M9", "M8", i["M8"], vdd - VCM - 0.53)
     i["M1"] = i["M3"] = i["M9"]
+    i["M6"] = mirrored("M6", "M5", ib, VCM - 0.65)
+    i["M10"] = mirrored("M10", "M8", i["M8"], vdd - VCM)
+    i["M13"] = mirrored("M13", "M8", i["M8"], vdd - VCM)
+    i["M7"] = mirrored("M7", "M5", ib, 0.6)  # dn: a Vgs of M12 above vss
+    i["M16"] = mirrored("M16", "M5", ib, 0.6)
     i["M4"], i["M15"] = i["M7"], i["M16"]
-    i["M2"] = i["M1"] * ratio(f["M2"], f["M1"])  # same Vgs as M1; the body term is left out
-    i["M14"] = i["M1"] * ratio(f["M14"], f["M1"])
+    vgs1 = diode(f["M1"], i["M1"])
+    i["M2"] = look.current(f["M2"], vgs1, vdd - VCM, VCM)
+    i["M14"] = look.current(f["M14"], vgs1, vdd - VCM, VCM)
     i["M12"] = i["M10"] + i["M2"] - i["M7"]  # KCL at xn (docs/design.md section 3)
     i["M19"] = i["M13"] + i["M14"] - i["M16"]
-    for n, ref in (("M31", "M12"), ("M24", "M12"), ("M26", "M12"), ("M21", "M12"),
-                   ("M28", "M12"), ("M18", "M12"), ("M27", "M12"), ("M32", "M19"),
+    if i["M12"] <= 0 or i["M19"] <= 0:
+        raise ValueError("the P sources carry less than the sinks: no feedback current")
+    for n, ref in (("M31", "M12"), ("M24", "M12"), ("M26", "M12"), ("M32", "M19"),
                    ("M20", "M19"), ("M33", "M19")):
         i[n] = i[ref]
+    i["M21"] = i["M28"] = i["M24"]
+    i["M18"] = i["M27"] = i["M21"] * ratio(f["M18"], f["M21"])
     i["M38"] = i["M39"] = 0.0
     return i
 
 
-def mirror_area(role: Role, flavour: str, gm_id: float) -> float:
-    """W·L (um^2) of each device of a pair so that sigma(dI/I) meets the role's target."""
-    return 2 * (gm_id * A_VT[flavour] / role.sigma) ** 2
+def supply_current(f: dict[str, Fet], cur: dict[str, float]) -> float:
+    """The conveyor's static current from vdd: P devices with the source there, N with the drain."""
+    return sum(cur[n] for n, t in f.items() if t.d != t.s and "vdd" in (t.s, t.d))
 
 
-def density(tab: Table, gm_id: float, l: float, vds: float) -> dict[str, float]:
-    """Table point at gm/ID; a length past the tables is the 2 um device of the same W/L."""
-    l_max = float(tab.l[-1])
-    q = dict(tab.at_gmid(gm_id, min(l, l_max), min(max(vds, float(tab.vds[0])), 1.8)))
-    if l > l_max:
-        q["idw"] *= l_max / l
-        q["gdsw"] *= l_max / l
-        q["gm_gds"] = q["gmw"] * l_max / l / q["gdsw"]
-        q["ft"] *= (l_max / l) ** 2
-    return q
-
-
-def at_current(tab: Table, idw: float, l: float, vds: float) -> dict[str, float]:
-    """Table point at a current density (A/um), with the same long-channel scaling as density()."""
-    l_max = float(tab.l[-1])
-    stretch = max(l / l_max, 1.0)
-    q = dict(tab.at_density(idw * stretch, min(l, l_max), min(max(vds, float(tab.vds[0])), 1.8)))
-    q["gdsw"] /= stretch
-    q["gm_gds"] = q["gmw"] / q["gdsw"]
-    q["ft"] /= stretch ** 2
-    return q
-
-
-def choose(role: Role, fets: dict[str, Fet], cur: dict[str, float], cur_ff: dict[str, float],
-           tabs: dict) -> tuple[dict, list[str]]:
-    """gm/ID, L and new sizes of a role's devices; the notes of its checks."""
-    flavour = fets[role.devices[0]].flavour
-    ss, ff = tabs[("ss_cold", flavour)], tabs[("ff_hot", flavour)]
-    notes: list[str] = []
-    # the lowest gm/ID that fits the headroom needs the least mismatch area, and so puts the least
-    # gate capacitance on the SSF's node d; a mirror then takes the shortest L that holds it
-    ls = [role.l] if role.l else ([fets[role.devices[0]].l] if role.sigma is None else L_STEPS)
-    for gm_id in role.gm_ids:
-        for l in ls:
-            try:
-                q = density(ss, gm_id, l, role.headroom)
-            except ValueError:
-                continue
-            if q["vdsat"] + 0.05 > role.headroom:
-                continue
-            if role.sigma is not None:
-                w_ref = cur[role.devices[0]] / q["idw"]
-                if w_ref * l < mirror_area(role, flavour, gm_id):
-                    continue
-            sizes = {}
-            for n in role.devices:
-                t = fets[n]
-                l_n = l if role.l or role.sigma is not None else t.l
-                qn = q if l_n == l else density(ss, gm_id, l_n, role.headroom)
-                w_total = cur[n] / qn["idw"]
-                sizes[n] = (t.w, l_n, max(1, math.ceil(w_total / t.w - 1e-6)))
-            ref = role.devices[0]
-            w_ref = sizes[ref][0] * sizes[ref][2]
-            f = at_current(ff, cur_ff[ref] / w_ref, sizes[ref][1], role.headroom)
-            notes.append(f"{role.name}: gm/ID {gm_id} at L {l:g} um, Vdsat {1e3 * q['vdsat']:.0f} mV "
-                         f"at ss -40 C (headroom {1e3 * role.headroom:.0f} mV); at ff 125 C "
-                         f"gm/gds {f['gm_gds']:.0f}, fT {f['ft'] / 1e9:.1f} GHz")
-            if f["gm_gds"] < GM_GDS_MIN:
-                notes.append(f"  check: gm/gds {f['gm_gds']:.1f} below {GM_GDS_MIN:g} at ff 125 C")
-            if role.signal and f["ft"] < FT_MIN:
-                notes.append(f"  check: fT {f['ft'] / 1e9:.2f} GHz below {FT_MIN / 1e9:g} GHz at ff 125 C")
-            if role.sigma is not None:
-                notes.append(f"  mismatch: W·L {sizes[role.devices[0]][0] * sizes[role.devices[0]][2] * l:.0f}"
-                             f" um^2 a device, at least {mirror_area(role, flavour, gm_id):.0f} for "
-                             f"sigma(dI/I) {100 * role.sigma:.2f} %")
-            return sizes, notes
-    raise ValueError(f"{role.name}: no gm/ID of {role.gm_ids} meets the headroom and the area")
-
-
-def estimate_rx(fets: dict[str, Fet], corner: str, vdd: float, tabs: dict,
-                port: str = "xn") -> float:
-    """Equation-level |Rx| of one port from the tables, with a hand estimate of its DC point."""
-    cur = branch_currents(fets, IBIAS[corner])
-    r = PORTS[port]
-    tab = lambda n: tabs[(corner, fets[n].flavour)]  # noqa: E731
-
-    def vgs(n: str, vds: float, vsb: float) -> float:
-        t = fets[n]
-        stretch = max(t.l / float(tab(n).l[-1]), 1.0)
-        return tab(n).at_density(cur[n] / (t.width / stretch), min(t.l, float(tab(n).l[-1])),
-                                 vds, vsb)["vgs"]
-
-    vcn = vgs("M34", 0.3, 0.0)
-    vcn = vgs("M34", vcn, 0.0)
-    fb, cas = r["feedback"], r["cascode"]
-    cn = 0.2
-    for _ in range(4):  # cn = vcn - Vgs31(Vsb = cn); d = Vgs12(Vds = cn)
-        cn = max(0.05, vcn - vgs(cas, VCM - cn, cn))
-    d = vgs(fb, cn, 0.0)
+def estimate_op(f: dict[str, Fet], cur: dict[str, float], look: Lookup, vdd: float
+                ) -> dict[str, dict[str, float]]:
+    """Each device's ID, |Vds|, Vbs and |Vgs| from node voltages that the tables' Vgs give
+    (y, x and z at vcm, the loop's own bias lines from their diodes); a hand estimate of the DC
+    point, fixed-point iterated where a Vsb enters."""
+    v = {"vdd": vdd, "vss": 0.0, "y": VCM, "xp": VCM, "xn": VCM, "z": VCM}
+    v["ibias"] = look.vgs(f["M5"], cur["M5"], 0.5)
+    v["ibias"] = look.vgs(f["M5"], cur["M5"], v["ibias"])
+    sg8 = look.vgs(f["M8"], cur["M8"], 0.6)
+    v["pb"] = vdd - look.vgs(f["M8"], cur["M8"], sg8)
+    v["vcn"] = look.vgs(f["M34"], cur["M34"], 0.5)
+    v["vcn"] = look.vgs(f["M34"], cur["M34"], v["vcn"])
+    sg36 = look.vgs(f["M36"], cur["M36"], 0.5)
+    v["vcp"] = vdd - look.vgs(f["M36"], cur["M36"], sg36)
+    v["a"] = VCM + look.vgs(f["M1"], cur["M1"], look.vgs(f["M1"], cur["M1"], 0.5))
+    v["b"] = VCM - look.vgs(f["M3"], cur["M3"], look.vgs(f["M3"], cur["M3"], 0.5))
+    for port, fb, cas, node, mid in (("xn", "M12", "M31", "dn", "cn"), ("xp", "M19", "M32", "dp", "cp")):
+        c = 0.2
+        for _ in range(4):
+            c = max(0.05, v["vcn"] - look.vgs(f[cas], cur[cas], VCM - c, c))
+        v[mid] = c
+        v[node] = look.vgs(f[fb], cur[fb], c)
+    v["cm"] = v["cz"] = v["cn"]
+    p1 = vdd - 0.25
+    for _ in range(4):
+        p1 = min(vdd - 0.05, v["vcp"] + look.vgs(f["M28"], cur["M28"], 0.3, vdd - p1))
+    v["p1"] = v["p2"] = p1
+    v["m"] = vdd - look.vgs(f["M21"], cur["M21"], vdd - p1)
+    v["dnc"], v["dpc"] = v["dn"], v["dp"]
     op = {}
-    for n, vds, vsb in ((r["partner"], vdd - VCM, VCM if fets[r["partner"]].b == "vss" else 0.0),
-                        (r["follower"], VCM - d, 0.0), (r["sink"], d, 0.0), (fb, cn, 0.0),
-                        (cas, VCM - cn, cn), (r["source"], vdd - VCM, 0.0)):
-        op[n] = {"id": cur[n], "vds": vds, "vbs": -vsb, "vgs": 0.0}
-    node = r["node"]
-    caps = {n: t for n, t in fets.items() if (t.g == node or t.d == node) and n not in op}
-    for n, t in caps.items():
+    for n, t in f.items():
         if t.d == t.s:  # gate capacitor to vdd
-            op[n] = {"id": 0.0, "vds": 0.0, "vbs": 0.0, "vgs": vdd - d}
-        else:  # a copy of the feedback device
-            op[n] = {"id": cur[n], "vds": cn, "vbs": 0.0, "vgs": d}
-    sub = from_tables({n: fets[n] for n in op}, op, corner,
-                      {fl: tabs[(corner, fl)] for fl in {fets[n].flavour for n in op}})
-    cd = node_capacitance(sub, node)
-    return abs(rx_ssf(sub[r["partner"]], sub[r["follower"]], sub[r["sink"]], sub[fb], sub[cas],
-                      sub[r["source"]], cd))
+            op[n] = {"id": 0.0, "vds": 0.0, "vbs": 0.0, "vgs": abs(v[t.d] - v[t.g])}
+            continue
+        op[n] = {"id": cur[n], "vds": abs(v[t.d] - v[t.s]), "vbs": -abs(v[t.s] - v[t.b]),
+                 "vgs": abs(v[t.g] - v[t.s])}
+    return op
 
 
-def start_sizes(design: Path = ROOT / "design" / "dccii.toml") -> tuple[dict, list[str], dict]:
-    """New sizes of every device, the notes of each role's choice, and Rx at the three points."""
-    netlist = ROOT / "build" / "size" / "design.spice"
+# ---- THE MODEL AT ONE POINT --------------------------------------------------------------------
+
+def model_point(f: dict[str, Fet], leads: dict[str, Lead], look: Lookup, key: str, vdd: float,
+                bias: Passives) -> dict[str, float]:
+    """The modelled rows' figures at one point, in the rows' units."""
+    cur = branch_currents(f, bias.ibias, look, vdd)
+    op = estimate_op(f, cur, look, vdd)
+    sub = from_tables(f, op, key, dict(look.tabs))
+    leads = {n: replace(ld, ohm=bias.r_lead) for n, ld in leads.items()}
+    pm = port_model(sub)
+    net = network(sub, leads)
+    bw = port_bandwidths(sub, leads)
+    return {"rxp": abs(pm.rxp), "rxn": abs(pm.rxn),
+            "alpha_p": transfer(net, "xp", F_REF).real, "alpha_n": transfer(net, "xn", F_REF).real,
+            "bw_p": bw["xp"] / 1e6, "bw_n": bw["xn"] / 1e6,
+            "idd": (supply_current(f, cur) + bias.i_model) * 1e6}
+
+
+# ---- JUDGEMENT ---------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Worst:
+    row: str
+    point: str
+    value: float
+    violation: float  # after the guard band and the required margin; 0 or less is met
+
+
+def worst_point(row: Row, values: dict[str, float], guard: dict, required: dict) -> Worst:
+    """The point of a row's greatest violation; ties keep the first point given."""
+    if not values:
+        raise ValueError(f"row {row.name}: no values")
+    best = None
+    for label, value in values.items():
+        v = violation(row, value, guard, required)
+        if best is None or v > best.violation:
+            best = Worst(row.name, label, value, v)
+    return best
+
+
+def judge(rows: list[Row], values: dict[tuple[str, str], float], guard: dict,
+          required: dict) -> list[Worst]:
+    """Each modelled row's worst point over the values given (row, point label) -> value."""
+    out = []
+    for r in rows:
+        mine = {p: v for (n, p), v in values.items() if n == r.name}
+        out.append(worst_point(r, mine, guard, required))
+    return out
+
+
+def meets(worst: list[Worst]) -> bool:
+    return all(w.violation <= 0 for w in worst)
+
+
+# ---- THE SEARCH --------------------------------------------------------------------------------
+
+def role_sizes(role: Role, f: dict[str, Fet], cur: dict[str, float], ss: Lookup, gm_id: float,
+               l: float) -> tuple[float, int, float] | None:
+    """(finger width, finger count, Vdsat) of a role at a gm/ID and L, or None where the headroom
+    at ss -40 C 1.62 V does not hold it. The finger width of the design is kept; the count rounds
+    up onto the role's grid."""
+    ref = f[role.devices[0]]
+    tab = ss.tabs[ref.flavour]
+    try:
+        q = tab.at_gmid(gm_id, l, role.headroom)
+    except ValueError:
+        return None
+    if q["vdsat"] + HEADROOM_MARGIN > role.headroom:
+        return None
+    fingers = max(cur[n] for n in role.devices) / q["idw"] / ref.w
+    m = next((c for c in role.counts if c >= fingers - 1e-6), None)
+    if m is None:
+        return None
+    return ref.w, m, q["vdsat"]
+
+
+def candidates(f: dict[str, Fet], cur_ss: dict[str, float], ss: Lookup):
+    """Every choice of the four roles, lowest gm/ID and shortest L first."""
+    per_role = []
+    for role in ROLES:
+        opts = []
+        for l, gm_id in itertools.product(role.ls, role.gm_ids):
+            s = role_sizes(role, f, cur_ss, ss, gm_id, l)
+            if s is not None:
+                opts.append((role, gm_id, l) + s)
+        if not opts:
+            raise ValueError(f"{role.name}: no gm/ID of {role.gm_ids} fits the headroom")
+        per_role.append(opts)
+    return itertools.product(*per_role)
+
+
+def apply_choice(f: dict[str, Fet], choice) -> dict[str, Fet]:
+    out = dict(f)
+    for role, _gm_id, l, w, m, _vdsat in choice:
+        for n in role.devices:
+            out[n] = replace(out[n], w=w, l=l, m=m)
+    return out
+
+
+@dataclass
+class Start:
+    fets: dict[str, Fet]
+    notes: list[str]
+    worst: list[Worst]
+    tried: int
+
+
+def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], rows: list[Row],
+           passives: dict[str, Passives], tables: dict[str, dict[str, Table]], guard: dict,
+           required: dict, limit: int = 400) -> Start:
+    """The first choice (source count, then the roles' gm/ID and L) that meets every modelled
+    row at every point; the least-missing one when none does."""
+    looks = {k: Lookup(t) for k, t in tables.items()}
+    ss_point = next(p for p in points if p.corner.name == "ss_cold" and p.vdd == 1.62)
+    src = next(q for q in PARAMS if q.name == "source_m")
+    best: Start | None = None
+    tried = 0
+    for step in SOURCE_STEPS:
+        m_src = fets["M10"].m + step
+        if m_src > src.high:
+            break
+        base = {n: replace(t, m=m_src) if n in SOURCES else t for n, t in fets.items()}
+        ss = looks["ss_cold"]
+        cur_ss = branch_currents(base, passives[ss_point.label].ibias, ss, ss_point.vdd)
+        for choice in candidates(base, cur_ss, ss):
+            tried += 1
+            sized = apply_choice(base, choice)
+            values = {}
+            try:
+                for p in points:
+                    fig = model_point(sized, leads, looks[table_key(p.corner)], table_key(p.corner),
+                                      p.vdd, passives[p.label])
+                    for r in rows:
+                        if p in row_points(r, points):
+                            values[(r.name, p.label)] = fig[r.name]
+            except ValueError:
+                continue  # a DC estimate off the tables: not a start
+            worst = judge(rows, values, guard, required)
+            notes = [f"{role.name}: gm/ID {gm_id:g} at L {l:g} um, {m} fingers of {w:g} um, "
+                     f"Vdsat {1e3 * vdsat:.0f} mV at ss -40 C (headroom {1e3 * role.headroom:.0f} mV)"
+                     for role, gm_id, l, w, m, vdsat in choice]
+            notes.append(f"P sources M10, M13: {m_src} fingers (committed {fets['M10'].m})")
+            found = Start(sized, notes, worst, tried)
+            if meets(worst):
+                return found
+            if best is None or max(w.violation for w in worst) < max(w.violation for w in best.worst):
+                best = found
+            if tried >= limit:
+                break
+        if tried >= limit:
+            break
+    if best is None:
+        raise ValueError("no candidate could be judged at every point")
+    best.tried = tried
+    return best
+
+
+# ---- THE START ---------------------------------------------------------------------------------
+
+def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CONFIG,
+                out: Path = ROOT / "build" / "size") -> Start:
+    netlist = out / "design.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(render_cell("dccii", load_design(design)))
     fets = read_netlist(netlist)
-    tabs = {(c, f): load_table(c, f) for c in ("ss_cold", "ff_hot")
-            for f in {t.flavour for t in fets.values()}}
-    cur = branch_currents(fets, IBIAS["ss_cold"])
-    cur_ff = branch_currents(fets, IBIAS["ff_hot"])
-    sizes = {n: (t.w, t.l, t.m) for n, t in fets.items()}
-    notes: list[str] = []
-    for role in ROLES:
-        new, n = choose(role, fets, cur, cur_ff, tabs)
-        sizes.update(new)
-        notes += n
-    sized = {n: replace(t, w=sizes[n][0], l=sizes[n][1], m=sizes[n][2]) for n, t in fets.items()}
-    rx = {}
-    for corner, vdd in RX_POINTS:
-        for port in ("xp", "xn"):
-            rx[(corner, vdd, port)] = estimate_rx(sized, corner, vdd, tabs, port)
-    return sizes, notes, rx
+    leads = read_leads(netlist)
+    with design.open("rb") as fh:
+        guard, required = design_settings(tomllib.load(fh))
+    rows = [r for r in read_rows(config) if r.name in MODELLED]
+    if {r.name for r in rows} != set(MODELLED):
+        raise ValueError(f"{config}: modelled rows missing: {set(MODELLED) - {r.name for r in rows}}")
+    points = read_points(config)
+    keys = sorted({table_key(p.corner) for p in points})
+    flavours = {t.flavour for t in fets.values()}
+    tables = {k: {fl: load_table(k, fl) for fl in flavours} for k in keys}
+    passives = run_passives(points, fets["M5"], next(iter(leads.values())), out / "bias")
+    start = search(fets, leads, points, rows, passives, tables, guard, required)
+    start.notes.insert(0, f"bias from the bench model: {min(b.ibias for b in passives.values()) * 1e6:.2f}"
+                          f" to {max(b.ibias for b in passives.values()) * 1e6:.2f} uA over the "
+                          f"{len(points)} points")
+    return start
 
 
-def write_start(path: Path, sizes: dict, notes: list[str], rx: dict) -> None:
+def write_start(path: Path, fets: dict[str, Fet], notes: list[str], worst: list[Worst]) -> None:
     if path.resolve() == (ROOT / "design" / "dccii.toml").resolve():
         raise ValueError("tubas size never writes design/dccii.toml")
-    lines = ["# Starting sizes from `tubas size --start` (tubas/size.py): gm/ID per role from the",
-             "# gm/ID tables (make gmid). Not the committed design: design/dccii.toml changes only",
-             "# through `make adopt`.", "#"]
+    lines = ["# Starting sizes from `tubas size --start` (tubas/size.py), chosen for the binding rows",
+             "# that the equation model covers. Not the committed design: design/dccii.toml changes",
+             "# only through `make adopt`.", "#"]
     lines += [f"# {n}" for n in notes]
-    lines += ["#", "# Equation-level Rx (tubas.model, tables at a hand estimate of the DC point):"]
-    for (corner, vdd, port), value in rx.items():
-        lines.append(f"#   {port} at {corner} {vdd:g} V: {value:.1f} ohm")
+    lines += ["#", "# Model's worst value of each row over the points, and its violation after the",
+              "# guard band and required margin (0 or less is met):"]
+    lines += [f"#   {w.row} {w.value:.4g} at {w.point}: {w.violation:+.3f}" for w in worst]
     lines.append("[dev]")
-    for n, (w, l, m) in sizes.items():
-        lines.append(f"{n:<3} = {{w = {w:g}, l = {l:g}, m = {m}}}")
-    lines.append("")
-    lines.append("[rx_ohm]")
-    for (corner, vdd, port), value in rx.items():
-        lines.append(f'"{port} {corner} {vdd:g}" = {value:.2f}')
+    for n, t in fets.items():
+        lines.append(f"{n:<3} = {{w = {t.w:g}, l = {t.l:g}, m = {t.m}}}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -264,16 +454,18 @@ def main(argv: list[str] | None = None) -> int:
     if not a.start:
         ap.error("only --start is built so far (the Optuna refinement is a later step)")
     try:
-        sizes, notes, rx = start_sizes(a.design)
-        write_start(a.out, sizes, notes, rx)
-    except (ValueError, FileNotFoundError, KeyError) as e:
+        start = start_sizes(a.design)
+        write_start(a.out, start.fets, start.notes, start.worst)
+    except (ValueError, FileNotFoundError, KeyError, RuntimeError) as e:
         print(f"size: FAILED: {e}", file=sys.stderr)
         return 1
-    print("\n".join(notes))
-    for (corner, vdd, port), value in rx.items():
-        print(f"Rx {port} at {corner} {vdd:g} V: {value:.1f} ohm")
+    print("\n".join(start.notes))
+    for w in start.worst:
+        print(f"{w.row:<8} worst {w.value:.4g} at {w.point}: violation {w.violation:+.3f}")
+    ok = meets(start.worst)
+    print(f"{start.tried} candidates judged; {'every modelled row met' if ok else 'MISS: no candidate meets every modelled row'}")
     print(f"wrote {a.out}")
-    return 0
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":
