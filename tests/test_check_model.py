@@ -43,13 +43,16 @@ def fake_runner(bench_logs: dict[str, str]):
 
 
 GOOD = {"xport": "rxp = 5.0e+01\nrxn = 5.1e+01\n", "yport": "ry = 4.0e+02\n",
-        "zport": "rz = 2.5e+03\n"}
+        "zport": "rz = 2.5e+03\n", "itransfer": "bw_p = 5.4e+02\nbw_n = 5.1e+02\n",
+        "lead_0.35_2": "rlead = 2.95e+03\n"}
 
 
 @pytest.mark.parametrize("logs", [
     {**GOOD, "yport": "Doing analysis\n"},           # ry never printed
     {**GOOD, "xport": "rxp = 5.0e+01\nrxn = 5O.0\n"},  # garbled figure
     {**GOOD, "zport": ""},                           # nothing at all
+    {**GOOD, "itransfer": "bw_p = 5.4e+02\n"},      # bw_n never printed
+    {**GOOD, "lead_0.35_2": "rlead = nan\n"},       # no lead resistance
     GOOD,                                            # benches fine, but no operating point written
 ])
 def test_missing_or_garbled_output_fails(tmp_path, logs):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from tubas.gmid import Grid, load_table, run_sweep
+from tubas.gmid import CORNER_NAMES, Grid, load_table, run_sweep, table_corners, table_key
 from tubas.header import CORNERS
 from tubas.ngspice import parse_figures, run_ngspice, write_deck
 
@@ -65,3 +65,16 @@ def test_lookup_outside_the_table_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         load_table("tt", "nfet_01v8", out=tmp_path)
+
+
+def test_a_table_for_every_process_and_temperature_of_the_configuration():
+    """Corners that differ only in their passives share a table; the locked three keep their keys."""
+    from tubas.header import config_corners
+    from tubas.ngspice import CONFIG
+    keys = table_corners()
+    assert set(CORNER_NAMES) <= set(keys)
+    assert set(keys) == {"tt", "ss_cold", "ff_hot", "sf_cold", "fs_cold", "tt_cold", "fs_hot", "sf_hot"}
+    for c in config_corners(CONFIG):
+        assert (keys[table_key(c)].process, keys[table_key(c)].temp) == (c.process, c.temp)
+    with pytest.raises(ValueError):
+        table_key(CORNERS["tt"].__class__("warm", "tt", 60.0))

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from tubas.model import (Fet, cascode_conductance, copy_gain, feedback_share, port_model, read_netlist,
-                         ry_loop, rx_ssf, rz_out)
+from tubas.model import (Fet, bandwidth, cascode_conductance, copy_gain, drain_pole, feedback_share,
+                         port_model, read_leads, read_netlist, ry_loop, rx_ssf, rz_out)
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_point.toml"
 
@@ -56,6 +56,25 @@ def test_alpha_share_and_copy_gain(case):
     copy = fet("M24", "cm", "dn", "vss", "vss", gm=case["rx"]["copy_gm"])
     alpha = abs(share) * copy_gain([(d["feedback"], copy)])
     assert alpha == pytest.approx(case["rx"]["alpha_dc"], rel=1e-5)
+
+
+def test_drain_pole_by_hand(case):
+    """The pole that Cd makes, against the hand figure: 1 % catches a factor of 2 or a lost term."""
+    d = x_devices(case)
+    assert drain_pole(cd=case["pole"]["cd"], **d) == pytest.approx(case["pole"]["f_pole"], rel=0.01)
+    assert drain_pole(cd=2 * case["pole"]["cd"], **d) == pytest.approx(case["pole"]["f_pole"] / 2,
+                                                                        rel=0.01)
+
+
+def test_bandwidth_of_one_pole():
+    """A single pole at 300 MHz falls 3 dB at 300 MHz; its 1 MHz reference moves that by 6 ppm."""
+    fp = 300e6
+    assert bandwidth(lambda f: 1 / (1 + 1j * f / fp)) == pytest.approx(fp, rel=1e-4)
+
+
+def test_no_fall_within_the_sweep_fails():
+    with pytest.raises(ValueError):
+        bandwidth(lambda f: 1.0)
 
 
 def test_ry(case):
@@ -128,3 +147,14 @@ def test_a_resistor_between_drains_is_refused(tmp_path: Path):
                     ".ends dccii\n")
     with pytest.raises(ValueError):
         read_netlist(cell)
+
+
+def test_the_lead_network_is_read_with_its_gates(tmp_path: Path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt dccii y xp xn z ibias vdd vss\n"
+                    "XM4 dn b xn y sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 m=32\n"
+                    "XM38 vdd dnc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=5.0 m=3\n"
+                    "XR38 dn dnc vss sky130_fd_pr__res_high_po w=0.35 l=2 m=1\n"
+                    ".ends dccii\n")
+    lead = read_leads(cell)["dn"]
+    assert (lead.resistor, lead.far, lead.w, lead.l, lead.caps) == ("R38", "dnc", 0.35, 2.0, ("M38",))

@@ -1,4 +1,4 @@
-"""`tubas size --start` writes build/size/start.toml in the design file's format, never the design."""
+"""`tubas size --start`: its file, its finger counts, its bias run and its judgement of the rows."""
 from __future__ import annotations
 
 import tomllib
@@ -6,30 +6,155 @@ from pathlib import Path
 
 import pytest
 
+from tubas.model import Fet
 from tubas.netlist import load_design
-from tubas.size import A_VT, ROLES, mirror_area, write_start
+from tubas.size import (CASCODE_COUNTS, MODELLED, ROLES, Worst, judge, meets, read_passives,
+                        role_sizes, worst_point, write_start)
+from tubas.study import PARAMS, design_settings, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
+PARAM = {p.name: p for p in PARAMS}
+# the study's parameter of each matched group
+GROUPS = {"M19": "n_mirror_m", "M21": "p_mirror_m", "M31": "n_cascode_m", "M28": "p_cascode_m"}
+
+
+def fet(name: str, m: int = 4) -> Fet:
+    return Fet(name, "d", "g", "vss", "vss", "nfet_01v8_lvt", 5.0, 0.5, m)
 
 
 def test_never_writes_the_design():
     with pytest.raises(ValueError):
-        write_start(ROOT / "design" / "dccii.toml", {"M1": (5.0, 0.5, 8)}, [], {})
+        write_start(ROOT / "design" / "dccii.toml", {"M1": fet("M1")}, [], [])
 
 
 def test_start_file_reads_as_a_design(tmp_path):
     out = tmp_path / "start.toml"
-    write_start(out, {"M1": (5.0, 0.5, 8), "M12": (5.0, 10.0, 10)}, ["a note"],
-                {("ss_cold", 1.62, "xn"): 70.0})
-    assert load_design(out)["dev"]["M12"] == {"w": 5.0, "l": 10.0, "m": 10}
-    with out.open("rb") as f:
-        assert tomllib.load(f)["rx_ohm"]["xn ss_cold 1.62"] == 70.0
+    write_start(out, {"M1": fet("M1", 8), "M12": fet("M12", 10)}, ["a note"],
+                [Worst("bw_n", "sf_cold_high vdd=1.62", 300.0, -0.1)])
+    assert load_design(out)["dev"]["M12"] == {"w": 5.0, "l": 0.5, "m": 10}
+    assert "#   bw_n 300 at sf_cold_high vdd=1.62: -0.100" in out.read_text()
 
 
-def test_mirror_area_from_the_kits_matching_constant():
-    """sigma(dI/I) = gm/ID sqrt(2) A / sqrt(WL): gm/ID 12, A 5.456 mV um, sigma 0.6 % -> 238 um^2."""
-    role = next(r for r in ROLES if r.devices == ("M19", "M20"))
-    assert A_VT["nfet_01v8_lvt"] == 5.456e-3
-    assert mirror_area(role, "nfet_01v8_lvt", 12) == pytest.approx(
-        2 * (12 * 5.456e-3 / role.sigma) ** 2)
-    assert mirror_area(role, "nfet_01v8_lvt", 12) == pytest.approx(238.2, rel=1e-3)
+# ---- FINGER COUNTS ON THE GRID ------------------------------------------------------------------
+
+@pytest.mark.parametrize("role", ROLES, ids=lambda r: r.devices[0])
+def test_each_roles_counts_lie_on_the_grid_and_inside_the_study(role):
+    p = PARAM[GROUPS[role.devices[0]]]
+    assert set(p.devices) == set(role.devices)
+    assert role.counts and all(p.low <= m <= p.high for m in role.counts)
+    if "mirror" in p.name:
+        assert all(m == 1 or m % 2 == 0 for m in role.counts)
+    else:
+        assert set(role.counts) <= set(CASCODE_COUNTS)
+    lengths = PARAM.get(p.name[:-1] + "l")
+    if lengths is not None:
+        assert all(lengths.low <= x <= lengths.high for x in role.ls)
+
+
+def test_followers_stay_even_and_sources_inside_the_study():
+    """The start leaves M4 and M15 as designed (even); the P sources move by even steps."""
+    from tubas.size import SOURCE_STEPS
+    assert not {"M4", "M15"} & {n for r in ROLES for n in r.devices}
+    dev = load_design(ROOT / "design" / "dccii.toml")["dev"]
+    assert dev["M4"]["m"] % 2 == 0 and dev["M4"]["m"] == dev["M15"]["m"]
+    src = PARAM["source_m"]
+    assert all(src.low <= dev["M10"]["m"] + s <= src.high for s in SOURCE_STEPS)
+
+
+class Stub:
+    """A table that answers every gm/ID with one density and Vdsat."""
+    def __init__(self, idw: float, vdsat: float = 0.1):
+        self.q = {"idw": idw, "vdsat": vdsat}
+
+    def at_gmid(self, gm_id, l, vds, vsb=0.0):
+        return self.q
+
+
+class Look:
+    def __init__(self, tab):
+        self.tabs = {"nfet_01v8_lvt": tab}
+
+
+@pytest.mark.parametrize("fingers, expected", [(2.9, 4), (3.0, 4), (4.01, 6), (0.4, 2)])
+def test_mirror_count_rounds_up_to_even(fingers, expected):
+    role = ROLES[0]
+    f = {n: fet(n) for n in role.devices}
+    cur = {n: fingers * 5.0 * 1e-6 for n in role.devices}  # 1 uA/um: this many 5 um fingers
+    assert role_sizes(role, f, cur, Look(Stub(1e-6)), 12, 0.5)[1] == expected
+
+
+def test_cascode_count_rounds_up_onto_its_list():
+    role = next(r for r in ROLES if r.devices[0] == "M31")
+    f = {n: fet(n) for n in role.devices}
+    cur = {n: 2.5 * 5e-6 for n in role.devices}
+    assert role_sizes(role, f, cur, Look(Stub(1e-6)), 14, 0.5)[1] == 4
+
+
+def test_a_count_past_the_study_or_a_lost_headroom_is_no_choice():
+    role = ROLES[0]
+    f = {n: fet(n) for n in role.devices}
+    cur = {n: 30 * 5e-6 for n in role.devices}
+    assert role_sizes(role, f, cur, Look(Stub(1e-6)), 12, 0.5) is None
+    cur = {n: 5e-6 for n in role.devices}
+    assert role_sizes(role, f, cur, Look(Stub(1e-6, vdsat=0.16)), 12, 0.5) is None
+
+
+# ---- BIAS RUN -----------------------------------------------------------------------------------
+
+GOOD = "ibias_ua = 4.767e+00\nimodel_ua = 1.428e+01\nrlead = 2.953e+03\n"
+
+
+def test_bias_run_is_read():
+    p = read_passives(GOOD)
+    assert (p.ibias, p.i_model, p.r_lead) == pytest.approx((4.767e-6, 14.28e-6, 2953.0))
+
+
+@pytest.mark.parametrize("log", [
+    "",                                               # nothing printed
+    GOOD.replace("rlead = 2.953e+03\n", ""),          # a figure missing
+    GOOD.replace("4.767e+00", "4.7b7"),               # garbled
+    GOOD.replace("4.767e+00", "-4.767e+00"),          # the loop went the wrong way
+    GOOD + "ibias_ua = 4.8\n",                        # printed twice
+])
+def test_a_missing_or_garbled_bias_run_fails(log):
+    with pytest.raises(ValueError):
+        read_passives(log)
+
+
+# ---- JUDGEMENT ----------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def settings():
+    with (ROOT / "design" / "dccii.toml").open("rb") as f:
+        guard, required = design_settings(tomllib.load(f))
+    rows = {r.name: r for r in read_rows() if r.name in MODELLED}
+    return rows, guard, required
+
+
+def test_the_model_covers_every_row_it_names(settings):
+    assert set(settings[0]) == set(MODELLED)
+
+
+@pytest.mark.parametrize("row, at_edge", [("bw_n", 100 / 0.4111), ("idd", 380.0), ("rxp", 100 / 1.0432)])
+def test_just_past_a_rows_limit_with_its_margin_misses(settings, row, at_edge):
+    rows, guard, required = settings
+    r = rows[row]
+    past = at_edge * (0.999 if r.min is not None else 1.001)
+    inside = at_edge * (1.001 if r.min is not None else 0.999)
+    assert not meets(judge([r], {(row, "tt vdd=1.8"): past, (row, "ff_hot vdd=1.98"): inside},
+                           guard, required))
+    assert meets(judge([r], {(row, "tt vdd=1.8"): inside}, guard, required))
+
+
+def test_worst_point_in_either_order(settings):
+    rows, guard, required = settings
+    low, high = {"a vdd=1.62": 250.0}, {"b vdd=1.8": 400.0}
+    for values in ({**low, **high}, {**high, **low}):
+        w = worst_point(rows["bw_n"], values, guard, required)
+        assert (w.point, w.value) == ("a vdd=1.62", 250.0)
+    # a max row: the greater value is the worse
+    for values in ({"a": 300.0, "b": 350.0}, {"b": 350.0, "a": 300.0}):
+        assert worst_point(rows["idd"], values, guard, required).point == "b"
+    # a window: the value nearer an edge is the worse
+    for values in ({"a": 0.975, "b": 1.0}, {"b": 1.0, "a": 0.975}):
+        assert worst_point(rows["alpha_n"], values, guard, required).point == "a"

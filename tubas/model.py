@@ -106,7 +106,7 @@ class Lead:
     w: float  # um
     l: float  # um
     caps: tuple[str, ...]
-    ohm: float = 0.0  # at the corner point, from ngspice (lead_resistance)
+    ohm: float = 0.0  # at the corner point, from ngspice (with_resistance)
 
 
 def _subckt_lines(path: Path, cell: str) -> list[str]:

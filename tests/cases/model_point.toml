@@ -43,3 +43,11 @@ p_lower_gds = 9.4e-6
 rz_dc = 2032694.4      # ohm
 cz = 20e-15
 rz_1meg = 1969458.5    # ohm, |1 / (0.491958 u + j 2 pi 1 MHz 20 fF)|
+
+[pole]
+# The [rx] devices with Cd = 1 pF at the follower drain.
+# g0 = 12.1 u + 4 u + 0.16393 u = 16.26393 uS; G = g0 + g4 = 261.26393 uS
+# numerator = G (gds4 + gds7) + g4 (k gm12 - gds4) = 261.264 u * 6 u + 245 u * 486.803 u = 120.8344 n
+# f = 120.8344 n / (2 pi * 261.264 u * 1 pF) = 73.609 MHz (gm12 / (2 pi Cd) alone is 79.6 MHz)
+cd = 1e-12
+f_pole = 73.60905e6    # Hz
