@@ -67,11 +67,19 @@ ROLES = (
          (0.5, 0.75, 1.0), 0.2, even_counts("n_mirror_m")),
     Role("P mirror of the xn path", P_MIRROR, (10, 12, 14, 16), (0.5, 0.75, 1.0), 0.21,
          even_counts("p_mirror_m")),
-    Role("N cascodes", N_CASCODE, (14,), (0.5,), 0.45, grid_counts("n_cascode_m", CASCODE_COUNTS)),
-    Role("P cascodes", P_CASCODE, (12,), (0.5,), 0.45, grid_counts("p_cascode_m", CASCODE_COUNTS)),
+    # a cascode of one finger puts a pole at its source under bw_n's need (220 MHz at sf -40 C
+    # with the committed mirrors), so the higher gm/ID of more fingers are candidates too
+    Role("N cascodes", N_CASCODE, (14, 18, 22), (0.5,), 0.45,
+         grid_counts("n_cascode_m", CASCODE_COUNTS)),
+    Role("P cascodes", P_CASCODE, (12, 16, 20), (0.5,), 0.45,
+         grid_counts("p_cascode_m", CASCODE_COUNTS)),
 )
 # Feedback current: the P sources' finger count, the committed one first, on the study's grid
 SOURCE_STEPS = (0, 2, 4, 6)
+# Points where the rows were worst on ngspice (docs/rows.md, design review DR26): a candidate is
+# judged there first and at the rest only if it holds
+SCREEN = ("sf_cold_high vdd=1.62", "ss_cold vdd=1.62", "fs_cold_high vdd=1.62",
+          "fs_hot_low vdd=1.98", "sf_cold_low vdd=1.62")
 
 
 # ---- BIAS AND LEAD RESISTOR FROM NGSPICE -------------------------------------------------------
@@ -228,12 +236,38 @@ def estimate_op(f: dict[str, Fet], cur: dict[str, float], look: Lookup, vdd: flo
             c = max(0.05, v["vcn"] - look.vgs(f[cas], cur[cas], VCM - c, c))
         v[mid] = c
         v[node] = look.vgs(f[fb], cur[fb], c)
-    v["cm"] = v["cz"] = v["cn"]
+    v["cz"] = v["cp"]
     p1 = vdd - 0.25
     for _ in range(4):
         p1 = min(vdd - 0.05, v["vcp"] + look.vgs(f["M28"], cur["M28"], 0.3, vdd - p1))
-    v["p1"] = v["p2"] = p1
+    v["p1"] = p1
     v["m"] = vdd - look.vgs(f["M21"], cur["M21"], vdd - p1)
+    # The xn copy's cascode M26 has its drain at m, a Vsg below vdd, and at 1.62 V it leaves M24
+    # less Vds than M12 has: solve the branch for cm and its current, then the P output side.
+    for _ in range(2):
+        def excess(cm: float) -> float:
+            return (look.current(f["M24"], v["dn"], cm)
+                    - look.current(f["M26"], v["vcn"] - cm, v["m"] - cm, cm))
+        lo, hi = 0.0, min(v["vcn"], v["m"])
+        for _ in range(16):  # 10 uV
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if excess(mid) < 0 else (lo, mid)
+        v["cm"] = 0.5 * (lo + hi)
+        i_copy = look.current(f["M24"], v["dn"], v["cm"])
+        for n in ("M24", "M26", "M21", "M28"):
+            cur[n] = i_copy
+        v["m"] = vdd - look.vgs(f["M21"], i_copy, vdd - v["p1"])
+    sg = vdd - v["m"]
+
+    def excess_p(p2: float) -> float:
+        return (look.current(f["M18"], sg, vdd - p2)
+                - look.current(f["M27"], p2 - v["vcp"], p2 - VCM, vdd - p2))
+    lo, hi = max(v["vcp"], VCM), vdd
+    for _ in range(16):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if excess_p(mid) > 0 else (lo, mid)
+    v["p2"] = 0.5 * (lo + hi)
+    cur["M18"] = cur["M27"] = look.current(f["M18"], sg, vdd - v["p2"])
     v["dnc"], v["dpc"] = v["dn"], v["dp"]
     op = {}
     for n, t in f.items():
@@ -372,17 +406,22 @@ def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], ro
         for choice in candidates(base, cur_ss, ss):
             tried += 1
             sized = apply_choice(base, choice)
+            ordered = sorted(points, key=lambda p: p.label not in SCREEN)
+            screen = [p for p in ordered if p.label in SCREEN]
             values = {}
             try:
-                for p in points:
-                    fig = model_point(sized, leads, looks[table_key(p.corner)], table_key(p.corner),
-                                      p.vdd, passives[p.label])
-                    for r in rows:
-                        if p in row_points(r, points):
-                            values[(r.name, p.label)] = fig[r.name]
+                for stage in (screen, ordered[len(screen):]):
+                    for p in stage:
+                        fig = model_point(sized, leads, looks[table_key(p.corner)],
+                                          table_key(p.corner), p.vdd, passives[p.label])
+                        for r in rows:
+                            if p in row_points(r, points):
+                                values[(r.name, p.label)] = fig[r.name]
+                    worst = judge(rows, values, guard, required)
+                    if not meets(worst):
+                        break
             except ValueError:
                 continue  # a DC estimate off the tables: not a start
-            worst = judge(rows, values, guard, required)
             notes = [f"{role.name}: gm/ID {gm_id:g} at L {l:g} um, {m} fingers of {w:g} um, "
                      f"Vdsat {1e3 * vdsat:.0f} mV at ss -40 C (headroom {1e3 * role.headroom:.0f} mV)"
                      for role, gm_id, l, w, m, vdsat in choice]

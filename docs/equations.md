@@ -56,45 +56,105 @@ gcas = gds_up gds_lo / (gm_up + gmb_up + gds_up + gds_lo): M33 over M20 (N copy)
 
     Rz = 1 / (gcas(M33, M20) + gcas(M27, M18) + s Cz)
 
+## Current bandwidth bw_p, bw_n (the itransfer bench)
+
+The itransfer bench drives one x port with a unit current, loads each x port by 10 kohm and z by
+1 kohm, and reads the -3 dB frequency of |Iz/Ix| against its 1 MHz value, both currents taken at
+the terminals. Since Ix is the terminal's own current, the 10 kohm load does not enter the ratio.
+
+The dominant pole sits at the follower drain d. With Zd = 1 / (gds4 + gds7 + s Cd) and the Rx
+expression above, the copy's current is gm_copy vd = gm_copy g4 Zd Rx Ix, so
+
+    Iz/Ix = gm_copy g4 / (G (gds4 + gds7 + s Cd) + g4 (k gm12 - gds4))
+
+with G = g0 + g4 and g0 = gm2 + gmb2 + gds2 + gds10 + gcas, the conductances at x outside the
+follower. The pole lies at
+
+    f_d = (G (gds4 + gds7) + g4 (k gm12 - gds4)) / (2 pi G Cd)
+
+which for g4 >> g0 and k = 1 is gm12 / (2 pi Cd): the feedback device's transconductance over the
+capacitance at d. Cd holds the gates of the feedback device and its z copy (M12 and M24, or M19
+and M20), the drains of the follower and its sink, and the lead network, M38 (M39) behind R38
+(R39). `tubas.model.drain_pole` gives f_d; tests/test_model.py checks it against a hand figure.
+
+This one pole does not give bw to within the check's limit, for three reasons:
+
+- The lead network is C_lead behind R_lead, an admittance s C_lead / (1 + s R_lead C_lead). Its
+  corner, near 90 MHz at R38 = 2.95 kohm (tt) and 0.57 pF, lies below the bandwidth, so above it
+  the lead acts as a resistor on d and not as a capacitor.
+- Rx rises with frequency as the loop gain falls (an inductive input), and the capacitance at x
+  resonates with it: at tt 1.8 V ngspice reads |Vx/Ix| of 2.5 kohm at 300 MHz against 47 ohm at
+  1 MHz, and |Iz/Ix| peaks above 1 before it falls.
+- The gate lines b (the followers' gates) and vcn (the N cascodes' gates, from the narrow diode
+  M34) are not AC ground at a few hundred MHz: at 300 MHz b moves by a fifth and vcn by half of
+  the x voltage. A saturated follower's drain charge follows its gate (BSIM4's cdg), so b moving
+  puts current into d.
+
+The xn path adds the P mirror: the copy M24's current through its cascode M26 enters the gate
+node m of M21 and M18, loaded by M21's gm through M28 and by the two gates, a pole near
+gm21 / (2 pi Cm).
+
+So tubas.model evaluates bw from the small-signal network of the whole conveyor: every device
+as gm, gmb and gds from drain to source with its full charge matrix (BSIM4's intrinsic
+transcapacitances cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css, with the overlaps and the drain
+and source junctions), the lead resistors between their nodes, y, vdd and vss at AC ground and
+the bench's loads. The nodal equations are solved at each frequency of the bench's grid (40 a
+decade from 1 MHz) and the first fall 3 dB below the 1 MHz value is found by bisection within the
+step, as the bench's `meas` finds it. With two-terminal capacitors in place of the charge matrix
+(cgg - cgd from gate to source) the same network gave 0.38 to 0.51 of ngspice's bw; with cgs and
+cgb split but no transcapacitances, 0.36 to 0.52. The lead resistor's value at the corner comes
+from one ngspice run of a lone copy with 1 uA through it (its head and body resistances and
+temperature coefficients are the kit's).
+
+Nomenclature in the tables: the gm/ID tables hold the charge matrix per um as q_cgg and so on,
+besides cggw, cgdw, cgsw, cddw and csbw.
+
 ## The two sources of the small-signal parameters
 
 - (a) tables: the gm/ID tables of `make gmid` (tubas/gmid.py: per um of a 5 um finger, L from 0.15
   um (pfet_01v8_lvt 0.35 um) to 2 um, 14 Vds steps, Vsb 0 and 0.9 V, linear between grid points)
   at each device's ID/W, Vds and Vsb. A device longer than 2 um is read as the 2 um device of the
   same W/L: gds times 2 um / L, gate capacitance times (L / 2 um)^2, drain capacitance times L / 2 um.
-- (b) ngspice: @m[gm], [gds], [gmbs] and the capacitances of each device (cgg, cgd, cdd, plus the
-  overlaps cgso, cgdo, cgbo and the junction capbd, which ngspice's cgg and cdd leave out).
+- (b) ngspice: @m[gm], [gds], [gmbs] and the capacitances of each device (cgg, cgd, cdd and the
+  charge matrix, plus the overlaps cgso, cgdo, cgbo and the junctions capbd, capbs, which
+  ngspice's intrinsic capacitances leave out).
 
 Both take the DC solution of the netlist in the benches' conditions (y at vcm, x by 10 kohm and z
 by 1 kohm to vcm) from one ngspice `op` run.
 
 ## Agreement with ngspice
 
-Run: `make check-model` (tubas/check_model.py) on build/netlist/dccii.spice rendered from
-design/dccii.toml at commit be33f9a; the xport, yport and zport benches under the corner header,
-each in its own folder, against the equations; limit 35 %. rxp and rxn agree to 0.01 ohm.
+Run: `make check-model` (tubas/check_model.py) at commit 9e94a9b on build/netlist/dccii.spice
+rendered from design/dccii.toml (unchanged since commit be33f9a); the xport, yport, zport and
+itransfer benches under the corner header, each in its own folder, against the equations; limit
+35 %. rxp and rxn agree to 0.01 ohm. The whole check took 5.2 s with cores 2 to 7 free.
 
-| point | figure | ngspice AC | eq. (a) tables | error | eq. (b) ngspice op | error |
+| point | figure | ngspice | eq. (a) tables | error | eq. (b) ngspice op | error |
 |---|---|---|---|---|---|---|
 | tt 27 C 1.8 V | rxp, rxn (ohm) | 47.46 | 47.34 | -0.2 % | 46.96 | -1.0 % |
 | tt 27 C 1.8 V | ry (kohm) | 540.5 | 557.1 | +3.1 % | 567.9 | +5.1 % |
 | tt 27 C 1.8 V | rz (kohm) | 2458 | 2456 | -0.1 % | 2548 | +3.7 % |
+| tt 27 C 1.8 V | bw_p (MHz) | 542.3 | 519.6 | -4.2 % | 543 | +0.1 % |
+| tt 27 C 1.8 V | bw_n (MHz) | 510 | 490.9 | -3.8 % | 511.1 | +0.2 % |
 | ss -40 C 1.62 V | rxp, rxn (ohm) | 66.88 | 65.27 | -2.4 % | 66.18 | -1.1 % |
 | ss -40 C 1.62 V | ry (kohm) | 245.8 | 204 | -17.0 % | 248.1 | +0.9 % |
 | ss -40 C 1.62 V | rz (kohm) | 2604 | 2575 | -1.1 % | 2704 | +3.8 % |
+| ss -40 C 1.62 V | bw_p (MHz) | 417.4 | 394.7 | -5.4 % | 418.3 | +0.2 % |
+| ss -40 C 1.62 V | bw_n (MHz) | 306.4 | 294.5 | -3.9 % | 308.6 | +0.7 % |
 | ff 125 C 1.98 V | rxp, rxn (ohm) | 37.04 | 37.43 | +1.1 % | 36.7 | -0.9 % |
 | ff 125 C 1.98 V | ry (kohm) | 571.4 | 632.2 | +10.6 % | 606.9 | +6.2 % |
-| ff 125 C 1.98 V | rz (kohm) | 1907 | 1832 | -3.9 % | 1959 | +2.8 % |
+| ff 125 C 1.98 V | rz (kohm) | 1907 | 1832 | -3.9 % | 1959 | +2.7 % |
+| ff 125 C 1.98 V | bw_p (MHz) | 612.5 | 604.9 | -1.2 % | 613.1 | +0.1 % |
+| ff 125 C 1.98 V | bw_n (MHz) | 618.4 | 614.9 | -0.6 % | 619.5 | +0.2 % |
 
 The largest error is Ry from the tables at ss -40 C (-17.0 %): M9 and M6 sit near the edge of
 saturation there, where gds changes fastest between the tables' Vds steps; the four times wider
-loop diode M3 (docs/design.md, section 10) moved that error from -10.7 % at commit 927acb4.
+loop diode M3 (docs/design.md, section 10) moved that error from -10.7 % at commit 927acb4. The
+largest bw error, -5.4 % (bw_p from the tables at ss -40 C), is within the tables' linear steps.
 
 ## Starting sizes
 
-`tubas size --start` (tubas/size.py) uses the same Rx equation from the tables, with a hand
-estimate of the x port's DC point (branch currents as the design's multiples of ibias, node
-voltages from the tables' Vgs). On the sizes of commit 927acb4 that estimate gave 64.3 ohm at ss -40 C
-1.62 V, 60.2 ohm at ff 125 C 1.62 V and 60.2 ohm at ff 125 C 1.98 V, against 65.06, 57.39 and
-56.38 ohm from the xport bench (`signoff sim ... xport --schematic` at those points); it has not
-been run again on the present sizes.
+`tubas size --start` (tubas/size.py) evaluates the same equations from the tables with a hand
+estimate of the DC point in place of ngspice's: branch currents from ibias through the design's
+mirrors (each copy read at its reference's Vgs and its own Vds), node voltages from the tables'
+Vgs. docs/sizing.md, section "The start", gives its judgement and how it compares with ngspice.
