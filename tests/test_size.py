@@ -146,6 +146,12 @@ def test_just_past_a_rows_limit_with_its_margin_misses(settings, row, at_edge):
     assert meets(judge([r], {(row, "tt vdd=1.8"): inside}, guard, required))
 
 
+def test_alpha_is_carried_but_not_judged(settings):
+    rows, guard, required = settings
+    assert not meets(judge([rows["bw_n"]], {("bw_n", "a"): 200.0}, guard, required))
+    assert meets(judge([rows["alpha_n"]], {("alpha_n", "a"): 0.9}, guard, required))
+
+
 def test_worst_point_in_either_order(settings):
     rows, guard, required = settings
     low, high = {"a vdd=1.62": 250.0}, {"b vdd=1.8": 400.0}

@@ -2,7 +2,7 @@
 
 The z-path mirrors and the cascodes take a gm/ID and an L from the gm/ID tables; each candidate is
 judged by the equation model (tubas.model) at every point of the sign-off configuration against
-the rows it covers (rxp, rxn, bw_p, bw_n, alpha_p, alpha_n, idd), with the study's guard bands and
+the rows it judges (rxp, rxn, bw_p, bw_n, idd; alpha is printed), with the study's guard bands and
 required margins, and the first candidate that meets them all is the start. The bias current and
 the lead resistor's value at each point come from ngspice: the bench model (benches/bias_model.sp)
 feeding an N diode of M5's size, under that corner's header. The result goes to
@@ -32,6 +32,11 @@ VCM = 0.9
 JOBS = 4  # ngspice runs at once
 # The rows the model covers and how it names them
 MODELLED = ("rxp", "rxn", "alpha_p", "alpha_n", "bw_p", "bw_n", "idd")
+# Rows the start is chosen by. alpha is printed but not judged: from the tables and the hand DC
+# estimate the model reads alpha_n 1.5 to 2 % above ngspice at -40 C (0.9835 on ngspice against
+# 1.0 for the start of commit 053ee5d), a third of the window, and a start chosen by it took a
+# larger P mirror that halved bw_n (docs/sizing.md, "The start").
+JUDGED = ("rxp", "rxn", "bw_p", "bw_n", "idd")
 # Matched groups (the study's parameters) and the layout generator's grid of their finger counts
 N_MIRROR = ("M19", "M20", "M12", "M24")
 P_MIRROR = ("M21", "M18")
@@ -330,7 +335,8 @@ def judge(rows: list[Row], values: dict[tuple[str, str], float], guard: dict,
 
 
 def meets(worst: list[Worst]) -> bool:
-    return all(w.violation <= 0 for w in worst)
+    """Every judged row met (alpha's figures are carried along unjudged)."""
+    return all(w.violation <= 0 for w in worst if w.row in JUDGED)
 
 
 # ---- THE SEARCH --------------------------------------------------------------------------------
@@ -476,7 +482,8 @@ def write_start(path: Path, fets: dict[str, Fet], notes: list[str], worst: list[
     lines += [f"# {n}" for n in notes]
     lines += ["#", "# Model's worst value of each row over the points, and its violation after the",
               "# guard band and required margin (0 or less is met):"]
-    lines += [f"#   {w.row} {w.value:.4g} at {w.point}: {w.violation:+.3f}" for w in worst]
+    lines += [f"#   {w.row} {w.value:.4g} at {w.point}: {w.violation:+.3f}"
+              + ("" if w.row in JUDGED else " (not judged)") for w in worst]
     lines.append("[dev]")
     for n, t in fets.items():
         lines.append(f"{n:<3} = {{w = {t.w:g}, l = {t.l:g}, m = {t.m}}}")
@@ -500,9 +507,10 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     print("\n".join(start.notes))
     for w in start.worst:
-        print(f"{w.row:<8} worst {w.value:.4g} at {w.point}: violation {w.violation:+.3f}")
+        print(f"{w.row:<8} worst {w.value:.4g} at {w.point}: violation {w.violation:+.3f}"
+              + ("" if w.row in JUDGED else " (not judged)"))
     ok = meets(start.worst)
-    print(f"{start.tried} candidates judged; {'every modelled row met' if ok else 'MISS: no candidate meets every modelled row'}")
+    print(f"{start.tried} candidates judged; {'every judged row met' if ok else 'MISS: no candidate meets every judged row'}")
     print(f"wrote {a.out}")
     return 0 if ok else 1
 
