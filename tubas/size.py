@@ -201,8 +201,13 @@ def branch_currents(f: dict[str, Fet], ib: float, look: Lookup, vdd: float) -> d
     vgs1 = diode(f["M1"], i["M1"])
     i["M2"] = look.current(f["M2"], vgs1, vdd - VCM, VCM)
     i["M14"] = look.current(f["M14"], vgs1, vdd - VCM, VCM)
-    i["M12"] = i["M10"] + i["M2"] - i["M7"]  # KCL at xn (docs/design.md section 3)
-    i["M19"] = i["M13"] + i["M14"] - i["M16"]
+    # x sits a few mV off y where Vsg4 (Vsd near 0.3 V) differs from Vsg3 (a diode); the 10 kohm
+    # load then takes up to 1 uA that the feedback device does not carry
+    b = VCM - diode(f["M3"], i["M3"])
+    i["vx"] = b + look.vgs(f["M4"], i["M4"], 0.3)  # a voltage, carried along for estimate_op
+    load = (i["vx"] - VCM) / 10e3
+    i["M12"] = i["M10"] + i["M2"] - i["M7"] - load  # KCL at xn (docs/design.md section 3)
+    i["M19"] = i["M13"] + i["M14"] - i["M16"] - load
     if i["M12"] <= 0 or i["M19"] <= 0:
         raise ValueError("the P sources carry less than the sinks: no feedback current")
     for n, ref in (("M31", "M12"), ("M24", "M12"), ("M26", "M12"), ("M32", "M19"),
@@ -224,7 +229,7 @@ def estimate_op(f: dict[str, Fet], cur: dict[str, float], look: Lookup, vdd: flo
     """Each device's ID, |Vds|, Vbs and |Vgs| from node voltages that the tables' Vgs give
     (y, x and z at vcm, the loop's own bias lines from their diodes); a hand estimate of the DC
     point, fixed-point iterated where a Vsb enters."""
-    v = {"vdd": vdd, "vss": 0.0, "y": VCM, "xp": VCM, "xn": VCM, "z": VCM}
+    v = {"vdd": vdd, "vss": 0.0, "y": VCM, "xp": cur["vx"], "xn": cur["vx"], "z": VCM}
     v["ibias"] = look.vgs(f["M5"], cur["M5"], 0.5)
     v["ibias"] = look.vgs(f["M5"], cur["M5"], v["ibias"])
     sg8 = look.vgs(f["M8"], cur["M8"], 0.6)
@@ -238,7 +243,7 @@ def estimate_op(f: dict[str, Fet], cur: dict[str, float], look: Lookup, vdd: flo
     for port, fb, cas, node, mid in (("xn", "M12", "M31", "dn", "cn"), ("xp", "M19", "M32", "dp", "cp")):
         c = 0.2
         for _ in range(4):
-            c = max(0.05, v["vcn"] - look.vgs(f[cas], cur[cas], VCM - c, c))
+            c = max(0.05, v["vcn"] - look.vgs(f[cas], cur[cas], v[port] - c, c))
         v[mid] = c
         v[node] = look.vgs(f[fb], cur[fb], c)
     v["cz"] = v["cp"]
