@@ -39,8 +39,11 @@ Other targets:
 
 - `make netlist`, `make layout`, `make signoff`;
 - `make topology`, the topology study of docs/design.md;
-- `make gmid`, gm/ID tables from the tool's own ngspice sweeps, about 20 s on 4 cores;
-- `make check-model`, equation-level Rx, Ry, Rz against ngspice (docs/equations.md);
+- `make gmid`, gm/ID tables from the tool's own ngspice sweeps at every process and temperature of
+  the sign-off configuration, 32 tables (134 MB) in 122 s on 4 cores (`make gmid` in a clone at
+  commit cf894c1); check-model builds only the three locked corners' 12, 49 s of that;
+- `make check-model`, equation-level Rx, Ry, Rz and the current bandwidth against ngspice
+  (docs/equations.md);
 - `make check-rings`, the own ring and deep n-well check on the drawn conveyor (rules/check_rings.py,
   run by $PYTHON_EXE or python3, which must have the klayout module);
 - `make check-loop`, the phase margin of each x port's loop at every corner of the sign-off

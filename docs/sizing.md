@@ -1,10 +1,174 @@
 # Sizing
 
-TUBAS sizes the conveyor in two steps. `tubas size --start` picks a gm/ID and a length for each
-device role from the gm/ID tables (docs/equations.md). The study (tubas/study.py, `make size`)
+TUBAS sizes the conveyor in two steps. `tubas size --start` picks a gm/ID and a length for the
+z-path mirrors and the cascodes from the gm/ID tables and judges each choice with the equation
+model (docs/equations.md) at every corner point (section "The start" below). The study (tubas/study.py, `make size`)
 then refines the sizes with Optuna over ngspice. The study never writes design/dccii.toml; it
 writes a proposal under build/size/, and `make adopt` turns the proposal into the committed design
 and rebuilds the LEF in the same commit (design review DR9).
+
+## The start
+
+`tubas size --start` (tubas/size.py) writes build/size/start.toml, which the study enqueues as
+trial 0 merged over the committed design. Following design review DR19 and DR26 and architecture,
+section 4, the start is chosen for the binding rows alone, at every point of the sign-off
+configuration.
+
+### How it chooses
+
+- Roles: the N mirror (M19, M20, M12, M24), the P mirror of the xn path (M21, M18), the N
+  cascodes (M31, M32, M33, M26) and the P cascodes (M28, M27). Each role takes a gm/ID and an L
+  from its list (L 0.5, 0.75 and 1 um for the mirrors, 0.5 um for the cascodes), with Vdsat 50 mV
+  under the role's headroom at ss -40 C 1.62 V. W keeps the design's 5 um finger; the finger count
+  rounds up onto the layout generator's grid inside the study's bounds: 2 to 24 even for the N
+  mirror, 2 to 32 even for the P mirror, 1, 2, 4, 6 or 8 for the cascodes.
+- No mismatch-area bound: alpha's spread under mismatch is the study's to price (design review
+  DR19).
+- Kept as designed: the bias devices, whose ratios set every branch current, the translinear
+  loop, the followers M4 and M15 (32 fingers), the sinks M7 and M16, the lead networks. The P
+  sources M10 and M13 may grow by 2, 4 or 6 fingers when no choice meets the rows; the start
+  below needed none.
+- Bias: one ngspice `op` a point of the bench model (benches/bias_model.sp) feeding an N diode
+  of M5's size, under that corner's header with its passive side; the same run measures a lone
+  lead resistor, and the bench model's own supply current counts in idd. ibias reads 3.21 to
+  7.50 uA over the 30 points.
+- Model: the tables of the point's process and temperature, a hand estimate of the DC point
+  (currents from ibias through the mirrors, each copy at its reference's Vgs and its own Vds; the
+  xn copy branch and the P output side solved for their node voltages), then the equations for
+  Rx and the network for bw (docs/equations.md). idd is the static current of the branches from
+  vdd plus the bench model's.
+- Judgement: rxp, rxn, bw_p, bw_n and idd at every point where the row applies, with the guard
+  bands and required margins of design/dccii.toml [study] applied as the study applies them
+  (tubas.study.violation). bw_n must show 243 MHz on the schematic (guard 0.4111), bw_p 277 MHz
+  (0.361), rxp 95.9 ohm (1.0432), idd 380 uA. alpha_p and alpha_n are printed and not judged
+  (below). A candidate is judged first at the five points where the rows were worst on ngspice
+  (sf_cold_high, ss_cold, fs_cold_high and sf_cold_low at 1.62 V, fs_hot_low at 1.98 V) and at
+  the other 25 only if it holds there. The candidates run lowest gm/ID and shortest L first, the
+  cascodes varying fastest, and the first that meets every judged row is the start.
+
+### The start and its model figures
+
+`.venv/bin/python -m tubas.size --start` at commit ba8eb7e judged 219 candidates and wrote:
+
+| group | committed | start |
+|---|---|---|
+| N mirror M19, M20, M12, M24 | 4 x 5 um, L 0.5 um | 4 x 5 um, L 0.5 um (gm/ID 20) |
+| P mirror M21, M18 | 4 x 5 um, L 0.5 um | 4 x 5 um, L 0.5 um (gm/ID 12) |
+| N cascodes M31, M32, M33, M26 | 4 x 5 um | 2 x 5 um (gm/ID 18) |
+| P cascodes M28, M27 | 4 x 5 um | 4 x 5 um (gm/ID 12) |
+| P sources M10, M13 | 20 | 20 |
+
+The first choices that meet every judged row lie next to the hand-sized design: a smaller gm/ID
+for the N mirror means fewer fingers and less gm12, and Rx or bw fails in the model.
+
+The model's worst point of each row (violation after the guard band and margin, 0 or less met):
+
+| row | model's worst | at | violation |
+|---|---|---|---|
+| rxp | 65.62 ohm | fs_cold_high 1.62 V | -0.315 |
+| rxn | 65.63 ohm | fs_cold_high 1.62 V | -0.344 |
+| bw_p | 394.5 MHz | ss_cold 1.62 V | -0.424 |
+| bw_n | 245.2 MHz | sf_cold_high 1.62 V | -0.008 |
+| idd | 344.7 uA | fs_hot_low 1.98 V | -0.088 |
+| alpha_p (not judged) | 0.9977 | fs_hot_high 1.98 V | -0.425 |
+| alpha_n (not judged) | 1.012 | sf_cold_low 1.98 V | -0.006 |
+
+### The start on ngspice
+
+Method: a scratch clone under /tmp at the named commit (`git clone /work/start /tmp/startrows_X`,
+`make venv`, `make gmid`, `make netlist`, `.venv/bin/python -m tubas.size --start`); the start
+merged over the committed design (tubas.study.start_design) written as the clone's
+design/dccii.toml, never committed; then `make netlist` and the loop of `make schematic-rows`,
+`signoff sim signoff/dccii.toml BENCH --schematic --samples 0 -j 4` for each of its seven benches
+(run under `taskset -c 2-7`, four ngspice runs at once) and tubas.rowcheck. The miss is the
+schematic value's distance past its limit as a share of the limit (of the window for alpha and
+beta), negative inside; the guarded figure is tubas.study.violation with the guard bands and
+required margins of the committed design/dccii.toml. Values are in the rows' units (ohm, MHz,
+uA, dB, mV, uA as in docs/rows.md). After: the start of commit ba8eb7e, each row's worst point
+over the 30 points (clone /tmp/startrows_after4, 4 min 42 s from `make venv` to tubas.rowcheck):
+
+| row | worst on the schematic | at | miss | guarded violation | at |
+|---|---|---|---|---|---|
+| rxp | 67.75 | ss_cold 1.62 V | -0.322 | -0.293 | ss_cold 1.62 V |
+| rxn | 67.76 | ss_cold 1.62 V | -0.322 | -0.322 | ss_cold 1.62 V |
+| alpha_p | 0.9973 | fs_hot_high 1.98 V | -0.454 | -0.432 | fs_hot_high 1.98 V |
+| alpha_n | 0.978 | sf_cold_high 1.62 V | -0.159 | -0.159 | sf_cold_high 1.62 V |
+| beta_p | 0.9644 | sf_cold_low 1.62 V | -0.205 | -0.201 | sf_cold_low 1.62 V |
+| beta_n | 0.9644 | sf_cold_low 1.62 V | -0.205 | -0.205 | sf_cold_low 1.62 V |
+| bw_p | 412.8 | ss_cold 1.62 V | -3.128 | -0.490 | ss_cold 1.62 V |
+| bw_n | 157.4 | sf_cold_high 1.62 V | -0.574 | +0.353 | sf_cold_high 1.62 V |
+| idd | 340.2 | fs_hot_low 1.98 V | -0.149 | -0.099 | fs_hot_low 1.98 V |
+| psrr_p | 58.74 | fs_cold_high 1.98 V | -0.468 | -0.468 | fs_cold_high 1.98 V |
+| psrr_n | 58.74 | fs_cold_high 1.98 V | -0.468 | -0.468 | fs_cold_high 1.98 V |
+| startup | 1 | tt 1.98 V | -0.053 | -0.053 | tt 1.98 V |
+| damp_p | 0.02036 | fs_hot_low 1.62 V | -0.898 | -0.852 | fs_hot_low 1.62 V |
+| damp_n | 0.0211 | fs_hot_low 1.62 V | -0.895 | -0.858 | fs_hot_low 1.62 V |
+| ring_p | 0.0015 | sf_cold_high 1.62 V | -0.998 | -0.998 | sf_cold_high 1.62 V |
+| ring_n | 0.0017 | sf_cold_high 1.62 V | -0.998 | -0.998 | sf_cold_high 1.62 V |
+| iy_ramp | 9.717 | fs_hot_low 1.62 V | -0.903 | -0.903 | fs_hot_low 1.62 V |
+
+Before: the start of commit e459562, bound by mismatch area (N mirror L 8 and 10 um, P mirror L
+6 um), at the same 30 points by the same method:
+
+| row | worst on the schematic | at | miss | guarded violation | at |
+|---|---|---|---|---|---|
+| rxp | 1678 | sf_cold_high 1.62 V | +15.781 | +16.506 | sf_cold_high 1.62 V |
+| rxn | 2427 | sf_cold_high 1.62 V | +23.272 | +23.272 | sf_cold_high 1.62 V |
+| alpha_p | 0.9237 | sf_cold_high 1.62 V | +0.925 | +0.925 | sf_cold_high 1.62 V |
+| alpha_n | 0.5491 | sf_cold_high 1.62 V | +8.419 | +8.419 | sf_cold_high 1.62 V |
+| beta_p | 0.8911 | sf_cold_high 1.62 V | +0.841 | +0.845 | sf_cold_high 1.62 V |
+| beta_n | 0.8425 | sf_cold_high 1.62 V | +1.536 | +1.536 | sf_cold_high 1.62 V |
+| bw_p | 4.836 | sf_cold_high 1.62 V | +0.952 | +0.983 | sf_cold_high 1.62 V |
+| bw_n | 2.159 | sf_cold_high 1.62 V | +0.978 | +0.991 | sf_cold_high 1.62 V |
+| idd | 153.8 | fs_hot_low 1.98 V | -0.615 | -0.565 | fs_hot_low 1.98 V |
+| psrr_p | 54.92 | fs_cold_high 1.98 V | -0.373 | -0.373 | fs_cold_high 1.98 V |
+| psrr_n | 55.73 | fs_cold_high 1.98 V | -0.393 | -0.393 | fs_cold_high 1.98 V |
+| startup | 1 | fs_hot_low 1.62 V | -0.053 | -0.053 | fs_hot_low 1.62 V |
+| damp_p | 0 | tt 1.62 V | -1.000 | -0.954 | tt 1.62 V |
+| damp_n | 0 | tt 1.62 V | -1.000 | -0.964 | tt 1.62 V |
+| ring_p | 5.647 | sf_cold_high 1.62 V | +4.647 | +4.647 | sf_cold_high 1.62 V |
+| ring_n | 6.351 | sf_cold_high 1.62 V | +5.351 | +5.351 | sf_cold_high 1.62 V |
+| iy_ramp | 5.872 | fs_cold_high 1.62 V | -0.941 | -0.941 | fs_cold_high 1.62 V |
+
+- Before, 10 rows miss on ngspice, worst rxn at 2,427 ohm (past its limit by 23.3 times the limit) at
+  sf_cold_high 1.62 V; bw_n reads 2.2 MHz there.
+- After, every row holds its limit on the schematic, the least margin startup's 5.3 % (at tt
+  1.98 V; the row reads 1 at every point). After the guard bands and margins one row misses:
+  bw_n at sf_cold_high 1.62 V, 157.4 MHz on the schematic against the 243 MHz it needs (guarded
+  violation +0.353). The model put bw_n at 245.2 MHz there, 56 % high; the start is not yet fit
+  to enqueue.
+- The miss comes from the N cascodes: the start halves them to 2 fingers (gm/ID 18), and the
+  committed design, which differs only there, reads 290.9 MHz at the same point (docs/rows.md).
+
+### Where the model misses, and what is left
+
+- bw: the network from ngspice's own operating point is within 2.1 % of the bench at the three
+  points of check-model, also on the sizes of the start of commit 053ee5d (below); from the
+  tables the error grows where a P mirror sits at the edge of saturation at 1.62 V and -40 C
+  (Vsd 0.19 to 0.21 V): +18.9 % on bw_n at ss_cold for that start, and the hand DC estimate
+  adds more. The tables step Vds by 50 mV there and hold Vsb at 0 and 0.9 V only, which the
+  cascodes' and the P mirror's body bias (0.2 V) sit between.
+- alpha: with the tables and the hand DC estimate the model reads alpha_n 1.5 to 2 % above
+  ngspice at -40 C; from ngspice's operating point the same network gives 0.98213 against the
+  bench's 0.98213 at ss_cold. The error is the DC estimate of the xn path's copies near the
+  triode edge (M24, M18), so alpha is not judged yet.
+- The committed sizes, judged by the same code (tables and hand DC estimate), read bw_n 302.9 MHz
+  at sf_cold_high 1.62 V against ngspice's 290.9 (+4 %), rxn 64.1 against 66.89 ohm at ss_cold
+  1.62 V, idd 344.7 against 340.2 uA at fs_hot_low 1.98 V (`/tmp` script on the committed
+  netlist at commit ba8eb7e, not kept). The error that lets the start through is therefore the
+  change of the N cascodes, which the model does not follow at sf -40 C: with 2 fingers the
+  cascode of the xn copy (M26) sits near the triode edge there.
+- Three earlier starts show what the judgement needs. Commit 079929d (cascodes of one gm/ID only)
+  found no choice at 20 source fingers, took 22, and missed alpha_n on ngspice (0.9612 at
+  sf_cold_high 1.62 V, miss 0.175 of the window) with idd at 373 uA. Commit 053ee5d judged alpha
+  and took a P mirror of 6 fingers at gm/ID 16 to bring the model's alpha_n under its limit; on
+  ngspice its bw_n fell to 150.4 MHz at sf_cold_high 1.62 V (guarded violation +0.382), which the
+  model had put at 286.9 MHz. Commit cf894c1 chose the sizes of the start above with a model that
+  read the feedback current 7 % high at -40 C (it left out the current that the x loads take
+  at the x ports' few mV of offset); commit ba8eb7e corrects that and chooses the same sizes.
+- Not built: the one ngspice pass at each row's worst point before the start is enqueued
+  (design review DR26, architecture section 4); beta, psrr, startup and the damping rows are not
+  modelled.
 
 ## The study
 
