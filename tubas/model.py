@@ -1,4 +1,4 @@
-"""Equation-level port model of the conveyor: Rx (each SSF port), alpha, Ry and Rz.
+"""Equation-level port model of the conveyor: Rx, alpha, Ry, Rz and the current bandwidth bw.
 
 The expressions are those of docs/equations.md, written as functions of small-signal parameters.
 They are evaluated from two sources of those parameters at one corner point:

@@ -41,7 +41,9 @@ Other targets:
 - `make topology`, the topology study of docs/design.md;
 - `make gmid`, gm/ID tables from the tool's own ngspice sweeps at every process and temperature of
   the sign-off configuration, 32 tables (134 MB) in 122 s on 4 cores (`make gmid` in a clone at
-  commit cf894c1); check-model builds only the three locked corners' 12, 49 s of that;
+  commit cf894c1); check-model builds only the three locked corners' 12, 35 s on two cores
+  (`tubas.gmid --corner tt --corner ss_cold --corner ff_hot --jobs 2` under `taskset -c 4,5` at
+  commit f98e03a; 17 s for the tables of commit e459562, which held no charge matrix);
 - `make check-model`, equation-level Rx, Ry, Rz and the current bandwidth against ngspice
   (docs/equations.md);
 - `make check-rings`, the own ring and deep n-well check on the drawn conveyor (rules/check_rings.py,

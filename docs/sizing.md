@@ -48,7 +48,8 @@ configuration.
 
 ### The start and its model figures
 
-`.venv/bin/python -m tubas.size --start` at commit ba8eb7e judged 219 candidates and wrote:
+`.venv/bin/python -m tubas.size --start` at commit ba8eb7e judged 219 candidates in 152 s (one
+core, cores 2 to 7 free) and wrote:
 
 | group | committed | start |
 |---|---|---|
