@@ -157,8 +157,16 @@ Before: the start of commit e459562, bound by mismatch area (N mirror L 8 and 10
   at sf_cold_high 1.62 V against ngspice's 290.9 (+4 %), rxn 64.1 against 66.89 ohm at ss_cold
   1.62 V, idd 344.7 against 340.2 uA at fs_hot_low 1.98 V (`/tmp` script on the committed
   netlist at commit ba8eb7e, not kept). The error that lets the start through is therefore the
-  change of the N cascodes, which the model does not follow at sf -40 C: with 2 fingers the
-  cascode of the xn copy (M26) sits near the triode edge there.
+  change of the N cascodes, which the model does not follow at sf -40 C.
+- At sf_cold_high 1.62 V on the start's netlist (one itransfer run and one `op` under that
+  corner's header, a script under /tmp at commit 28689e1, not kept): ngspice's bench reads bw_n
+  157.4 MHz, the network from ngspice's own operating point 160.7 MHz (+2.1 %), the network from
+  the tables at ngspice's operating point 206.1 MHz (+31 %), the start's judgement 245.2 MHz. On
+  the committed netlist the same three read 290.9, 294.0 and 282.5 MHz. So the tables carry most
+  of the error: with 2 fingers the cascodes' sources sit 0.15 V above their bulk and the xn copy
+  M24 at Vds 0.15 V, between the tables' Vsb points (0 and 0.9 V, linear between them) and at
+  their finest Vds step. More Vsb points in the tables are the next step; they add to the 35 s
+  that check-model's tables take on two cores.
 - Three earlier starts show what the judgement needs. Commit 079929d (cascodes of one gm/ID only)
   found no choice at 20 source fingers, took 22, and missed alpha_n on ngspice (0.9612 at
   sf_cold_high 1.62 V, miss 0.175 of the window) with idd at 373 uA. Commit 053ee5d judged alpha
