@@ -78,3 +78,20 @@ def test_a_table_for_every_process_and_temperature_of_the_configuration():
         assert (keys[table_key(c)].process, keys[table_key(c)].temp) == (c.process, c.temp)
     with pytest.raises(ValueError):
         table_key(CORNERS["tt"].__class__("warm", "tt", 60.0))
+
+
+def test_a_point_between_two_vsb_steps_is_read_at_its_current_density(tmp_path):
+    # a cascode source 0.3 V over its bulk, between the grid's 0 and 0.9 V
+    flavour, vgs, vds, vsb = "nfet_01v8_lvt", 0.6, 0.6, 0.3
+    run_sweep("tt", flavour, out=tmp_path / "tables", grid=GRID)
+    table = load_table("tt", flavour, out=tmp_path / "tables")
+    ref = direct_point(tmp_path / "direct", flavour, vgs, vds, vsb)
+    d = table.at_density(ref["id"] / W, L, vds, vsb)
+    assert d["gmw"] * W == pytest.approx(ref["gm"], rel=0.01)
+    assert d["gdsw"] * W == pytest.approx(ref["gds"], rel=0.01)
+    assert d["vgs"] == pytest.approx(vgs, abs=0.01)
+    q = table.at_gmid(ref["gm"] / ref["id"], L, vds, vsb)
+    assert q["idw"] * W == pytest.approx(ref["id"], rel=0.03)
+    # the curves blended at one Vgs, the reading before, sit 7 % low in gm here
+    blended = table._at_density(ref["id"] / W, L, vds, vsb)
+    assert blended["gmw"] * W / ref["gm"] < 0.95

@@ -238,8 +238,32 @@ class Table:
         return {k: sum(wt * arr[idx].astype(float) for idx, wt in idx_w)
                 for k, arr in self.data.items()}
 
+    def _across_vsb(self, lookup, vsb: float) -> dict[str, float]:
+        """A lookup between two Vsb points of the grid, made at each and interpolated linearly.
+
+        Read the neighbours at the same current density or gm/ID and blend what they give: the
+        curves blended at one Vgs, as curves() does, mix devices whose Vth differs by the body
+        effect, and read gm and gds 3 to 9 % low and Vgs 10 to 40 mV low between Vsb 0.15 and
+        0.45 V (tests/test_gmid.py)."""
+        grid = self.vsb
+        if len(grid) == 1 or any(abs(vsb - g) < 1e-9 for g in grid):
+            return lookup(vsb)
+        i = int(np.clip(np.searchsorted(grid, vsb) - 1, 0, len(grid) - 2))
+        t = float((vsb - grid[i]) / (grid[i + 1] - grid[i]))
+        lo, hi = lookup(float(grid[i])), lookup(float(grid[i + 1]))
+        q = {k: (1 - t) * lo[k] + t * hi[k] for k in lo}
+        q["gm_id"] = q["gmw"] / q["idw"]
+        q["gm_gds"] = q["gmw"] / q["gdsw"]
+        q["ft"] = q["gmw"] / (2 * np.pi * q["cggw"])
+        return q
+
     def at_gmid(self, gm_id: float, l: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
         """ID/W, gm/gds, fT, Vgs and Vdsat where gm/ID equals gm_id (on the branch above its peak)."""
+        if not self.vsb[0] - 1e-6 <= vsb <= self.vsb[-1] + 1e-6:
+            self.curves(l, vds, vsb)  # raises with the axis named
+        return self._across_vsb(lambda v: self._at_gmid(gm_id, l, vds, v), vsb)
+
+    def _at_gmid(self, gm_id: float, l: float, vds: float, vsb: float) -> dict[str, float]:
         c = self.curves(l, vds, vsb)
         with np.errstate(divide="ignore", invalid="ignore"):
             gmid = c["gmw"] / c["idw"]
@@ -254,6 +278,11 @@ class Table:
 
     def at_density(self, idw: float, l: float, vds: float, vsb: float = 0.0) -> dict[str, float]:
         """Every quantity at the Vgs where ID/W equals idw (A/um)."""
+        if not self.vsb[0] - 1e-6 <= vsb <= self.vsb[-1] + 1e-6:
+            self.curves(l, vds, vsb)  # raises with the axis named
+        return self._across_vsb(lambda v: self._at_density(idw, l, vds, v), vsb)
+
+    def _at_density(self, idw: float, l: float, vds: float, vsb: float) -> dict[str, float]:
         c = self.curves(l, vds, vsb)
         log_i = np.log(np.maximum(c["idw"], 1e-30))
         # keep the part of the curve where the current rises with Vgs

@@ -26,7 +26,8 @@ from tubas.model import (F_REF, Fet, Lead, from_tables, network, port_bandwidths
                          read_leads, read_netlist, transfer)
 from tubas.netlist import load_design, render_cell
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
-from tubas.study import PARAMS, Point, Row, design_settings, read_points, read_rows, row_points, violation
+from tubas.study import (PARAMS, Point, Row, constraint_keys, constraints, design_settings, evaluate,
+                         read_points, read_rows, row_points, screen_points, violation)
 
 VCM = 0.9
 JOBS = 4  # ngspice runs at once
@@ -395,6 +396,7 @@ class Start:
     notes: list[str]
     worst: list[Worst]
     tried: int
+    confirmed: bool | None = None  # the ngspice pass at the screening points; None: not run
 
 
 def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], rows: list[Row],
@@ -452,10 +454,38 @@ def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], ro
     return best
 
 
+def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
+                 workers: int = JOBS) -> tuple[bool, list[str]]:
+    """The start on ngspice once, at the study's screening points ([study] screen of the design
+    file), before it is enqueued (design review DR26): each binding row's worst value there,
+    judged with its guard band and margin. (every row met, a line a row)"""
+    rows = read_rows(config)
+    points = read_points(config, rows)
+    screen = screen_points(base, points)
+    guard, required = design_settings(base)
+    design = {k: v for k, v in base.items() if k != "dev"}
+    design["dev"] = {n: dict(d) for n, d in base["dev"].items()}
+    for n, t in sized.items():
+        design["dev"][n].update(w=t.w, l=t.l, m=t.m)
+    folder = out / "confirm"
+    netlist = folder / "dccii.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(render_cell("dccii", design))
+    values, _, runs = evaluate(netlist, rows, screen, folder, workers, samples=False)
+    cons = dict(zip(constraint_keys(rows, screen),
+                    constraints(rows, screen, values, guard, required)))
+    lines = [f"ngspice at the {len(screen)} screening points ({runs} runs):"]
+    for r in rows:
+        worst, where = max((cons[(r.name, p.label)], p.label) for p in row_points(r, screen))
+        lines.append(f"  {r.name:<8} {values[(r.name, where)]:>10.4g} at {where:<22} "
+                     f"{'meets' if worst <= 0 else 'MISSES'}, violation {worst:+.3f}")
+    return max(cons.values()) <= 0, lines
+
+
 # ---- THE START ---------------------------------------------------------------------------------
 
 def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CONFIG,
-                out: Path = ROOT / "build" / "size") -> Start:
+                out: Path = ROOT / "build" / "size", confirmed: bool = True) -> Start:
     netlist = out / "design.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(render_cell("dccii", load_design(design)))
@@ -472,6 +502,9 @@ def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CO
     tables = {k: {fl: load_table(k, fl) for fl in flavours} for k in keys}
     passives = run_passives(points, fets["M5"], next(iter(leads.values())), out / "bias")
     start = search(fets, leads, points, rows, passives, tables, guard, required)
+    if confirmed:
+        start.confirmed, lines = ngspice_pass(load_design(design), start.fets, config, out)
+        start.notes += lines
     start.notes.insert(0, f"bias from the bench model: {min(b.ibias for b in passives.values()) * 1e6:.2f}"
                           f" to {max(b.ibias for b in passives.values()) * 1e6:.2f} uA over the "
                           f"{len(points)} points")
@@ -501,11 +534,14 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--start", action="store_true", help="starting sizes from the gm/ID tables")
     ap.add_argument("--design", type=Path, default=ROOT / "design" / "dccii.toml")
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "size" / "start.toml")
+    ap.add_argument("--config", type=Path, default=CONFIG)
+    ap.add_argument("--model-only", action="store_true",
+                    help="leave out the ngspice pass at the screening points")
     a = ap.parse_args(argv)
     if not a.start:
-        ap.error("only --start is built so far (the Optuna refinement is a later step)")
+        ap.error("`tubas size --start` is the start; the study is `tubas size run`")
     try:
-        start = start_sizes(a.design)
+        start = start_sizes(a.design, a.config, confirmed=not a.model_only)
         write_start(a.out, start.fets, start.notes, start.worst)
     except (ValueError, FileNotFoundError, KeyError, RuntimeError) as e:
         print(f"size: FAILED: {e}", file=sys.stderr)
@@ -515,7 +551,13 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{w.row:<8} worst {w.value:.4g} at {w.point}: violation {w.violation:+.3f}"
               + ("" if w.row in JUDGED else " (not judged)"))
     ok = meets(start.worst)
-    print(f"{start.tried} candidates judged; {'every judged row met' if ok else 'MISS: no candidate meets every judged row'}")
+    verdict = "every judged row met in the model" if ok else \
+        "MISS: no candidate meets every judged row in the model"
+    if start.confirmed is not None:
+        # the study starts from it all the same: a start is a point to search from
+        verdict += ("; every row met on ngspice at the screening points" if start.confirmed else
+                    "; on ngspice some row misses at the screening points")
+    print(f"{start.tried} candidates judged; {verdict}")
     print(f"wrote {a.out}")
     return 0 if ok else 1
 

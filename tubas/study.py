@@ -943,33 +943,6 @@ def sweep(storage: str, scales: list[float], workers: int, base: dict, out: Path
 
 # ---- COMMAND -----------------------------------------------------------------------------------
 
-def confirm_start(start: dict, rows: list[Row], points: list[Point], screen: list[Point],
-                  out: Path, workers: int, log=print) -> bool:
-    """One ngspice pass of the start at the screening points before it is enqueued (design
-    review DR26): each row's worst value there and its violation. True when every row holds."""
-    folder = out / "confirm"
-    netlist = folder / "dccii.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(render_cell("dccii", start))
-    guard, required = design_settings(start)
-    values, _, runs = evaluate(netlist, rows, screen, folder, workers, samples=False)
-    cons = dict(zip(constraint_keys(rows, screen),
-                    constraints(rows, screen, values, guard, required)))
-    log(f"start at its {len(screen)} screening points ({runs} ngspice runs):")
-    for r in rows:
-        here = [(cons[(r.name, p.label)], p.label) for p in row_points(r, screen)]
-        if not here:
-            continue
-        worst, where = max(here)
-        log(f"  {r.name:<8} {values[(r.name, where)]:>10.4g} at {where:<22} "
-            f"{'meets' if worst <= 0 else 'misses'}, violation {worst:+.3f}")
-    ok = max(cons.values()) <= 0
-    log("start: every row holds at the screening points" if ok else
-        "start: misses at its screening points; the study starts from it all the same")
-    shutil.rmtree(folder, ignore_errors=True)
-    return ok
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="tubas size")
     sub = ap.add_subparsers(dest="command", required=True)
@@ -1050,7 +1023,6 @@ def main(argv: list[str] | None = None) -> int:
         return 0 if path else 1
     name = a.name or f"dccii-{a.sampler}-seed{a.seed}"
     start = start_design(a.start, base)
-    confirm_start(start, rows, points, screen_points(base, points), OUT, a.workers)
     starts = [start, base] if a.with_committed else [start]
     study, rows, points = run_study(storage, name, a.sampler, a.seed, a.trials, a.workers, starts,
                                     base, OUT, config=a.config)
