@@ -568,3 +568,31 @@ def test_a_row_without_at_holds_at_each_corner_own_supply(tmp_path):
     assert [p.label for p in study.row_points(rows["damp"], points)] == \
         ["tt vdd=1.8", "ss_cold vdd=1.62"]
     assert "tt vdd=1.8" not in [p.label for p in study.row_points(rows["gain"], points)]
+
+
+def test_a_screened_trial_shows_only_the_violations_it_ran(tmp_path, monkeypatch):
+    trials, _ = _screened_study(tmp_path, monkeypatch, [
+        {"ss_cold vdd=1.62": 36.0, "tt vdd=1.62": 50.0}])
+    assert study.measured_violations(trials[0]) == [pytest.approx(0.1), pytest.approx((300 - 380) / 400)]
+
+
+def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    start = study.apply(base, {**study.params_of(base), "n_cascode_m": 1, "p_cascode_m": 4})
+    near = {p.name: p for p in study.around(start)}
+    whole = {p.name: p for p in study.PARAMS}
+    assert (near["n_mirror_l"].low, near["n_mirror_l"].high) == (0.5, 1.0)  # 0.5 um, clipped
+    assert (near["n_mirror_m"].low, near["n_mirror_m"].high) == (2, 8)
+    assert (near["source_m"].low, near["source_m"].high) == (10, 28)  # 20, within the whole
+    assert (near["n_mirror_w"].low, near["n_mirror_w"].high) == (2.5, 8.0)
+    assert (near["n_cascode_m"].low, near["n_cascode_m"].high) == (1, 6)  # two places about 2
+    assert (near["p_cascode_m"].low, near["p_cascode_m"].high) == (4, 8)  # about 8
+    s = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=5))
+    for _ in range(100):
+        trial = s.ask()
+        raw = study.suggest(trial, tuple(near.values()))
+        s.tell(trial, 0.0)
+        for name, value in study.device_values(raw).items():
+            p, g = near[name], whole[name]
+            assert g.low <= p.low <= value <= p.high <= g.high, (name, value)
+    assert study.params_of(start, tuple(near.values())) == study.params_of(start)

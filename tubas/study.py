@@ -11,7 +11,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from tubas.header import CORNERS, Corner
@@ -264,7 +264,9 @@ class Param:
     def raw(self, value: float) -> float:
         """What the sampler holds for a device value, put on the grid or step and clipped."""
         if self.grid:
-            return min(range(len(self.grid)), key=lambda i: (abs(self.grid[i] - value), i))
+            near = lambda v: min(range(len(self.grid)),  # noqa: E731
+                                 key=lambda i: (abs(self.grid[i] - v), i))
+            return min(max(near(value), near(self.low)), near(self.high))
         value = self.low + round((value - self.low) / self.step) * self.step
         value = min(max(value, self.low), self.high)
         return int(value) if self.field == "m" else round(value, 4)
@@ -292,12 +294,37 @@ PARAMS = (
 )
 
 
+# The study searches around its start (architecture, section 4): each parameter from half to
+# twice the start's value, a grid parameter two places either side, inside the bounds above.
+# Over the whole bounds no trial of 90 from the start met the screening rows (docs/sizing.md).
+AROUND = 2.0
+
+
+def around(start: dict, params: tuple[Param, ...] = PARAMS, factor: float = AROUND
+           ) -> tuple[Param, ...]:
+    """The parameters with their bounds narrowed about the start's values, on the same grid."""
+    out = []
+    for p in params:
+        v = start["dev"][p.devices[0]][p.field]
+        if p.grid:
+            i = p.raw(v)
+            out.append(replace(p, low=p.grid[max(i - 2, 0)], high=p.grid[min(i + 2, len(p.grid) - 1)]))
+            continue
+        low = p.low + math.ceil((v / factor - p.low) / p.step - 1e-9) * p.step
+        high = p.low + math.floor((v * factor - p.low) / p.step + 1e-9) * p.step
+        low, high = max(p.low, min(low, p.high)), min(p.high, max(high, p.low))
+        if p.field == "m":
+            low, high = int(round(low)), int(round(high))
+        out.append(replace(p, low=low, high=high))
+    return tuple(out)
+
+
 def suggest(trial, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
     """One draw of every parameter, as the sampler holds it (an index for a grid parameter)."""
     out = {}
     for p in params:
         if p.grid:
-            out[p.name] = trial.suggest_int(p.name, 0, len(p.grid) - 1)
+            out[p.name] = trial.suggest_int(p.name, p.raw(p.low), p.raw(p.high))
         elif p.field == "m":
             out[p.name] = trial.suggest_int(p.name, int(p.low), int(p.high), step=int(p.step))
         else:
@@ -452,7 +479,7 @@ def violations_of(trial) -> list[float]:
 
 def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, workers: int,
                    keep_runs: bool = False, screen: list[Point] | None = None,
-                   score: str = "spread"):
+                   score: str = "spread", params: tuple[Param, ...] = PARAMS):
     """The trial function. score "spread" returns alpha's spread and sets every violation as an
     Optuna constraint; score "benchmark" returns benchmark_score and sets none."""
     guard, required = design_settings(base)
@@ -464,7 +491,7 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
         raise ValueError("the benchmark score needs the idd row with its max")
 
     def objective(trial) -> float:
-        design = apply(base, suggest(trial))
+        design = apply(base, suggest(trial, params), params)
         folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
         netlist = folder / "dccii.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -520,6 +547,15 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
     return objective
 
 
+def measured_violations(trial) -> list[float]:
+    """The violations a trial ran. A screened-out trial's unrun constraints sit above the cap,
+    which no measured one passes, so they are left out."""
+    cons = violations_of(trial)
+    if not trial.user_attrs.get("screened"):
+        return cons
+    return [c for c in cons if c <= VIOLATION_CAP]
+
+
 def feasible(trial) -> bool:
     cons = violations_of(trial)
     return bool(cons) and max(cons) <= 0.0
@@ -555,7 +591,7 @@ def progress(study, trial) -> str:
     trials = [t for t in study.get_trials(deepcopy=False) if violations_of(t)]
     best = best_trial(trials)
     n_ok = sum(feasible(t) for t in trials)
-    margin = -max(violations_of(best))
+    margin = -max(measured_violations(best))
     if trial.user_attrs.get("screened") or "failed" in trial.user_attrs:
         how = f"worst {trial.user_attrs.get('binding')}"
     else:
@@ -568,7 +604,8 @@ def progress(study, trial) -> str:
 SAMPLERS = ("tpe", "random", "cmaes")
 
 
-def sampler_of(kind: str, seed: int, start: dict | None = None):
+def sampler_of(kind: str, seed: int, start: dict | None = None,
+               params: tuple[Param, ...] = PARAMS):
     import optuna
     if kind == "tpe":
         # the sampler reads each trial's constraints as set_constraint left them
@@ -581,24 +618,26 @@ def sampler_of(kind: str, seed: int, start: dict | None = None):
         import warnings
         with warnings.catch_warnings():
             warnings.simplefilter("ignore", FutureWarning)
-            return optuna.samplers.CmaEsSampler(x0=params_of(start) if start else None,
+            return optuna.samplers.CmaEsSampler(x0=params_of(start, params) if start else None,
                                                 seed=seed, warn_independent_sampling=False)
     raise ValueError(f"unknown sampler {kind}")
 
 
-def open_study(storage: str, name: str, sampler: str, seed: int, start: dict | None = None):
+def open_study(storage: str, name: str, sampler: str, seed: int, start: dict | None = None,
+               params: tuple[Param, ...] = PARAMS):
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     return optuna.create_study(study_name=name, storage=storage, direction="minimize",
-                               sampler=sampler_of(sampler, seed, start), load_if_exists=True)
+                               sampler=sampler_of(sampler, seed, start, params),
+                               load_if_exists=True)
 
 
-def enqueue_starts(study, starts: list[dict]) -> None:
+def enqueue_starts(study, starts: list[dict], params: tuple[Param, ...] = PARAMS) -> None:
     """The start designs as the first trials, once: a second worker finds them there."""
     if study.get_trials(deepcopy=False):
         return
     for design in starts:
-        study.enqueue_trial(params_of(design))
+        study.enqueue_trial(params_of(design, params))
 
 
 def start_design(path: Path, base: dict) -> dict:
@@ -616,13 +655,17 @@ def start_design(path: Path, base: dict) -> dict:
 
 def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, workers: int,
               starts: list[dict], base: dict, out: Path, log=print, config: Path = CONFIG,
-              score: str = "spread", screening: bool = True):
+              score: str = "spread", screening: bool = True, near_start: bool = True):
+    """Trials of one study. near_start searches around the first start (around()); otherwise, or
+    with no start, over the whole bounds of PARAMS."""
     rows = read_rows(config)
     points = read_points(config, rows)
     screen = screen_points(base, points) if screening else []
-    study = open_study(storage, name, sampler, seed, starts[0] if starts else None)
-    enqueue_starts(study, starts)
-    objective = make_objective(base, rows, points, out, workers, screen=screen, score=score)
+    params = around(starts[0]) if near_start and starts else PARAMS
+    study = open_study(storage, name, sampler, seed, starts[0] if starts else None, params)
+    enqueue_starts(study, starts, params)
+    objective = make_objective(base, rows, points, out, workers, screen=screen, score=score,
+                               params=params)
     study.optimize(objective, n_trials=trials, n_jobs=1,
                    callbacks=[lambda s, t: log(progress(s, t), flush=True)])
     return study, rows, points
@@ -878,7 +921,7 @@ def benchmark_row(kind: str, seed: int, trials: list) -> tuple[str, int | None]:
 
 def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: dict,
               base: dict, out: Path, log=print, config: Path = CONFIG,
-              samplers: tuple[str, ...] = SAMPLERS) -> str:
+              samplers: tuple[str, ...] = SAMPLERS, near_start: bool = True) -> str:
     """TPE, random sampling and CMA-ES from the same start on one score, the same trial count
     and seeds, with screening; the committed design is never enqueued.
 
@@ -901,7 +944,7 @@ def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: 
             complete = [t for t in study.get_trials(deepcopy=False) if t.value is not None]
             study, *_ = run_study(storage, name, kind, seed, max(trials - len(complete), 0),
                                   workers, [start], base, out, log=log, config=config,
-                                  score="benchmark")
+                                  score="benchmark", near_start=near_start)
             line, first = benchmark_row(kind, seed, study.get_trials(deepcopy=False))
             lines.append(line)
             firsts[kind].append(first)
@@ -932,7 +975,7 @@ def sweep(storage: str, scales: list[float], workers: int, base: dict, out: Path
     """Every row and alpha's spread at each mirror scale: design review DR16's estimate."""
     designs = [scaled_mirrors(base, k) for k in scales]
     study, *_ = run_study(storage, "dccii-mirror-sweep", "random", 0, len(designs), workers,
-                          designs, base, out, log=log, screening=False)
+                          designs, base, out, log=log, screening=False, near_start=False)
     trials = sorted(study.get_trials(deepcopy=False), key=lambda t: t.number)
     head = tradeoff_table(trials, count=len(trials)).splitlines()
     ordered = [head[0], head[1]]
@@ -963,12 +1006,16 @@ def main(argv: list[str] | None = None) -> int:
     run.add_argument("--start", type=Path, default=OUT / "start.toml")
     run.add_argument("--with-committed", action="store_true",
                      help="enqueue the committed design as the second trial")
+    run.add_argument("--whole-bounds", action="store_true",
+                     help="search the whole bounds of the parameters, not around the start")
     common(run)
     bm = sub.add_parser("benchmark", help="TPE, random sampling and CMA-ES from the start")
     bm.add_argument("--trials", type=int, default=BENCHMARK_TRIALS)
     bm.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
     bm.add_argument("--samplers", nargs="+", choices=SAMPLERS, default=list(SAMPLERS))
     bm.add_argument("--start", type=Path, default=OUT / "start.toml")
+    bm.add_argument("--whole-bounds", action="store_true",
+                    help="search the whole bounds of the parameters, not around the start")
     common(bm)
     sw = sub.add_parser("sweep", help="both z-path mirrors' gate area scaled at the same W/L")
     sw.add_argument("--scales", type=float, nargs="+", default=[1, 2, 4, 8, 21])
@@ -1006,7 +1053,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.command == "benchmark":
         text = benchmark(a.storage or f"sqlite:///{OUT / 'benchmark.db'}", a.trials, a.seeds,
                          a.workers, start_design(a.start, base), base, OUT, config=a.config,
-                         samplers=tuple(a.samplers))
+                         samplers=tuple(a.samplers), near_start=not a.whole_bounds)
         print(text + f"\n{a.trials} trials a study in {time.time() - t0:.0f} s")
         return 0
     if a.command == "sweep":
@@ -1025,7 +1072,7 @@ def main(argv: list[str] | None = None) -> int:
     start = start_design(a.start, base)
     starts = [start, base] if a.with_committed else [start]
     study, rows, points = run_study(storage, name, a.sampler, a.seed, a.trials, a.workers, starts,
-                                    base, OUT, config=a.config)
+                                    base, OUT, config=a.config, near_start=not a.whole_bounds)
     print(f"{a.trials} trials in {time.time() - t0:.0f} s")
     committed = committed_trial(storage, base, a.workers, OUT, a.config)
     path = write_proposal(study, base, rows, points, storage, a.seed, OUT, committed)
