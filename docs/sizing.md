@@ -2,10 +2,10 @@
 
 TUBAS sizes the conveyor in two steps. `tubas size --start` picks a gm/ID and a length for the
 z-path mirrors and the cascodes from the gm/ID tables and judges each choice with the equation
-model (docs/equations.md) at every corner point (section "The start" below). The study (tubas/study.py, `make size`)
-then refines the sizes with Optuna over ngspice. The study never writes design/dccii.toml; it
-writes a proposal under build/size/, and `make adopt` turns the proposal into the committed design
-and rebuilds the LEF in the same commit (design review DR9).
+model (docs/equations.md) at every corner point. The study (tubas/study.py, `make`, the same as
+`make size`) then refines the sizes with Optuna over ngspice, around the start. The study never
+writes design/dccii.toml; it writes a proposal under build/size/, and `make adopt` turns the
+proposal into the committed design and rebuilds the LEF in the same commit (design review DR9).
 
 ## The start
 
@@ -48,68 +48,71 @@ configuration.
 
 ### The start and its model figures
 
-`.venv/bin/python -m tubas.size --start` at commit ba8eb7e judged 219 candidates in 152 s (one
-core, cores 2 to 7 free) and wrote:
+`.venv/bin/python -m tubas.size --start` at commit 04b7cff (8 cores free, 3 min 3 s) judged 220
+candidates and wrote:
 
 | group | committed | start |
 |---|---|---|
 | N mirror M19, M20, M12, M24 | 4 x 5 um, L 0.5 um | 4 x 5 um, L 0.5 um (gm/ID 20) |
 | P mirror M21, M18 | 4 x 5 um, L 0.5 um | 4 x 5 um, L 0.5 um (gm/ID 12) |
 | N cascodes M31, M32, M33, M26 | 4 x 5 um | 2 x 5 um (gm/ID 18) |
-| P cascodes M28, M27 | 4 x 5 um | 4 x 5 um (gm/ID 12) |
+| P cascodes M28, M27 | 4 x 5 um | 8 x 5 um (gm/ID 16) |
 | P sources M10, M13 | 20 | 20 |
 
 The first choices that meet every judged row lie next to the hand-sized design: a smaller gm/ID
-for the N mirror means fewer fingers and less gm12, and Rx or bw fails in the model.
+for the N mirror means fewer fingers and less gm12, and Rx or bw fails in the model. The devices
+outside the four groups are the committed design's, so the start is not a design of the sizer's
+own from nothing; it is the committed topology's bias plan with the z path chosen by the model.
 
 The model's worst point of each row (violation after the guard band and margin, 0 or less met):
 
 | row | model's worst | at | violation |
 |---|---|---|---|
-| rxp | 65.62 ohm | fs_cold_high 1.62 V | -0.315 |
-| rxn | 65.63 ohm | fs_cold_high 1.62 V | -0.344 |
-| bw_p | 394.5 MHz | ss_cold 1.62 V | -0.424 |
-| bw_n | 245.2 MHz | sf_cold_high 1.62 V | -0.008 |
-| idd | 344.7 uA | fs_hot_low 1.98 V | -0.088 |
-| alpha_p (not judged) | 0.9977 | fs_hot_high 1.98 V | -0.425 |
-| alpha_n (not judged) | 1.012 | sf_cold_low 1.98 V | -0.006 |
+| rxp | 66.38 ohm | fs_cold_high 1.62 V | -0.308 |
+| rxn | 66.37 ohm | fs_cold_high 1.62 V | -0.336 |
+| bw_p | 386.7 MHz | ss_cold 1.62 V | -0.396 |
+| bw_n | 249.2 MHz | sf_cold_high 1.62 V | -0.024 |
+| idd | 344.9 uA | fs_hot_low 1.98 V | -0.088 |
+| alpha_p (not judged) | 0.9977 | fs_hot_high 1.98 V | -0.424 |
+| alpha_n (not judged) | 1.027 | ss_cold 1.98 V | +0.294 |
 
-### The start on ngspice
+Before the start is enqueued, the same command runs it once on ngspice at the study's seven
+screening points (49 runs, design review DR26) and writes each row's worst value there into
+start.toml. Every row holds there but bw_n: 164.9 MHz at sf_cold_high 1.62 V against the 243 MHz
+it needs after its guard band (violation +0.322). The start is enqueued all the same; it is a
+point to search from.
 
-Method: a scratch clone under /tmp at the named commit (`git clone /work/start /tmp/startrows_X`,
-`make venv`, `make gmid`, `make netlist`, `.venv/bin/python -m tubas.size --start`); the start
-merged over the committed design (tubas.study.start_design) written as the clone's
-design/dccii.toml, never committed; then `make netlist` and the loop of `make schematic-rows`,
-`signoff sim signoff/dccii.toml BENCH --schematic --samples 0 -j 4` for each of its seven benches
-(run under `taskset -c 2-7`, four ngspice runs at once) and tubas.rowcheck. The miss is the
-schematic value's distance past its limit as a share of the limit (of the window for alpha and
-beta), negative inside; the guarded figure is tubas.study.violation with the guard bands and
-required margins of the committed design/dccii.toml. Values are in the rows' units (ohm, MHz,
-uA, dB, mV, uA as in docs/rows.md). After: the start of commit ba8eb7e, each row's worst point
-over the 30 points (clone /tmp/startrows_after4, 4 min 42 s from `make venv` to tubas.rowcheck):
+### The start on ngspice at the 30 points
 
-| row | worst on the schematic | at | miss | guarded violation | at |
-|---|---|---|---|---|---|
-| rxp | 67.75 | ss_cold 1.62 V | -0.322 | -0.293 | ss_cold 1.62 V |
-| rxn | 67.76 | ss_cold 1.62 V | -0.322 | -0.322 | ss_cold 1.62 V |
-| alpha_p | 0.9973 | fs_hot_high 1.98 V | -0.454 | -0.432 | fs_hot_high 1.98 V |
-| alpha_n | 0.978 | sf_cold_high 1.62 V | -0.159 | -0.159 | sf_cold_high 1.62 V |
-| beta_p | 0.9644 | sf_cold_low 1.62 V | -0.205 | -0.201 | sf_cold_low 1.62 V |
-| beta_n | 0.9644 | sf_cold_low 1.62 V | -0.205 | -0.205 | sf_cold_low 1.62 V |
-| bw_p | 412.8 | ss_cold 1.62 V | -3.128 | -0.490 | ss_cold 1.62 V |
-| bw_n | 157.4 | sf_cold_high 1.62 V | -0.574 | +0.353 | sf_cold_high 1.62 V |
-| idd | 340.2 | fs_hot_low 1.98 V | -0.149 | -0.099 | fs_hot_low 1.98 V |
-| psrr_p | 58.74 | fs_cold_high 1.98 V | -0.468 | -0.468 | fs_cold_high 1.98 V |
-| psrr_n | 58.74 | fs_cold_high 1.98 V | -0.468 | -0.468 | fs_cold_high 1.98 V |
-| startup | 1 | tt 1.98 V | -0.053 | -0.053 | tt 1.98 V |
-| damp_p | 0.02036 | fs_hot_low 1.62 V | -0.898 | -0.852 | fs_hot_low 1.62 V |
-| damp_n | 0.0211 | fs_hot_low 1.62 V | -0.895 | -0.858 | fs_hot_low 1.62 V |
-| ring_p | 0.0015 | sf_cold_high 1.62 V | -0.998 | -0.998 | sf_cold_high 1.62 V |
-| ring_n | 0.0017 | sf_cold_high 1.62 V | -0.998 | -0.998 | sf_cold_high 1.62 V |
-| iy_ramp | 9.717 | fs_hot_low 1.62 V | -0.903 | -0.903 | fs_hot_low 1.62 V |
+Method: a scratch clone of commit 04b7cff with the start merged over the committed design
+(tubas.study.start_design) written as its design/dccii.toml, never committed; then the loop of
+`make schematic-rows`, `signoff sim signoff/dccii.toml BENCH --schematic --samples 0` for each of
+its seven benches, and tubas.rowcheck. The miss is the schematic value's distance past its limit
+as a share of the limit (of the window for alpha and beta), negative inside; the guarded figure
+is tubas.study.violation with the guard bands and required margins of design/dccii.toml.
+
+| row | worst on the schematic | at | miss | guarded violation |
+|---|---|---|---|---|
+| rxp | 67.75 ohm | ss_cold 1.62 V | -0.322 | -0.293 |
+| rxn | 67.76 ohm | ss_cold 1.62 V | -0.322 | -0.322 |
+| alpha_p | 0.9974 | fs_hot_high 1.98 V | -0.452 | -0.431 |
+| alpha_n | 0.9833 | sf_cold_high 1.62 V | -0.267 | -0.267 |
+| beta_p, beta_n | 0.9644 | sf_cold_low 1.62 V | -0.205 | -0.201 |
+| bw_p | 413.4 MHz | ss_cold 1.62 V | -3.134 | -0.492 |
+| bw_n | 164.9 MHz | sf_cold_high 1.62 V | -0.649 | +0.322 |
+| idd | 340.2 uA | fs_hot_low 1.98 V | -0.149 | -0.099 |
+| psrr_p, psrr_n | 58.74 dB | fs_cold_high 1.98 V | -0.468 | -0.468 |
+| startup | 1 | tt_cold_high 1.62 V | -0.053 | -0.053 |
+| damp_p | 0.02035 | fs_hot_low 1.62 V | -0.898 | -0.852 |
+| damp_n | 0.02099 | fs_hot_low 1.62 V | -0.895 | -0.859 |
+| ring_p, ring_n | 0.0017 mV | sf_cold_high 1.62 V | -0.998 | -0.998 |
+| iy_ramp | 9.717 uA | fs_hot_low 1.62 V | -0.903 | -0.903 |
+
+The study's own evaluation of the same netlist at the 30 points gives the same figures to the
+printed digits (tubas.study.evaluate, the benches rendered on the study's header).
 
 Before: the start of commit e459562, bound by mismatch area (N mirror L 8 and 10 um, P mirror L
-6 um), at the same 30 points by the same method:
+6 um), at the same 30 points by the same method (a scratch clone at e459562):
 
 | row | worst on the schematic | at | miss | guarded violation | at |
 |---|---|---|---|---|---|
@@ -131,53 +134,34 @@ Before: the start of commit e459562, bound by mismatch area (N mirror L 8 and 10
 | ring_n | 6.351 | sf_cold_high 1.62 V | +5.351 | +5.351 | sf_cold_high 1.62 V |
 | iy_ramp | 5.872 | fs_cold_high 1.62 V | -0.941 | -0.941 | fs_cold_high 1.62 V |
 
-- Before, 10 rows miss on ngspice, worst rxn at 2,427 ohm (past its limit by 23.3 times the limit) at
-  sf_cold_high 1.62 V; bw_n reads 2.2 MHz there.
-- After, every row holds its limit on the schematic, the least margin startup's 5.3 % (at tt
-  1.98 V; the row reads 1 at every point). After the guard bands and margins one row misses:
-  bw_n at sf_cold_high 1.62 V, 157.4 MHz on the schematic against the 243 MHz it needs (guarded
-  violation +0.353). The model put bw_n at 245.2 MHz there, 56 % high; the start is not yet fit
-  to enqueue.
-- The miss comes from the N cascodes: the start halves them to 2 fingers (gm/ID 18), and the
-  committed design, which differs only there, reads 290.9 MHz at the same point (docs/rows.md).
 
-### Where the model misses, and what is left
+- Before, 10 rows miss on ngspice, worst rxn at 2,427 ohm (past its limit by 23.3 times the limit)
+  at sf_cold_high 1.62 V; bw_n reads 2.2 MHz there.
+- Now every row holds its limit on the schematic; after the guard bands one row misses, bw_n at
+  sf_cold_high 1.62 V (guarded violation +0.322, the greatest normalised miss).
+- The miss comes from the N cascodes: the start halves them to 2 fingers, and the committed
+  design, which has 4, reads 290.9 MHz at the same point (docs/rows.md).
 
-- bw: the network from ngspice's own operating point is within 2.1 % of the bench at the three
-  points of check-model, also on the sizes of the start of commit 053ee5d (below); from the
-  tables the error grows where a P mirror sits at the edge of saturation at 1.62 V and -40 C
-  (Vsd 0.19 to 0.21 V): +18.9 % on bw_n at ss_cold for that start, and the hand DC estimate
-  adds more. The tables step Vds by 50 mV there and hold Vsb at 0 and 0.9 V only, which the
-  cascodes' and the P mirror's body bias (0.2 V) sit between.
-- alpha: with the tables and the hand DC estimate the model reads alpha_n 1.5 to 2 % above
-  ngspice at -40 C; from ngspice's operating point the same network gives 0.98213 against the
-  bench's 0.98213 at ss_cold. The error is the DC estimate of the xn path's copies near the
-  triode edge (M24, M18), so alpha is not judged yet.
-- The committed sizes, judged by the same code (tables and hand DC estimate), read bw_n 302.9 MHz
-  at sf_cold_high 1.62 V against ngspice's 290.9 (+4 %), rxn 64.1 against 66.89 ohm at ss_cold
-  1.62 V, idd 344.7 against 340.2 uA at fs_hot_low 1.98 V (`/tmp` script on the committed
-  netlist at commit ba8eb7e, not kept). The error that lets the start through is therefore the
-  change of the N cascodes, which the model does not follow at sf -40 C.
-- At sf_cold_high 1.62 V on the start's netlist (one itransfer run and one `op` under that
-  corner's header, a script under /tmp at commit 28689e1, not kept): ngspice's bench reads bw_n
-  157.4 MHz, the network from ngspice's own operating point 160.7 MHz (+2.1 %), the network from
-  the tables at ngspice's operating point 206.1 MHz (+31 %), the start's judgement 245.2 MHz. On
-  the committed netlist the same three read 290.9, 294.0 and 282.5 MHz. So the tables carry most
-  of the error: with 2 fingers the cascodes' sources sit 0.15 V above their bulk and the xn copy
-  M24 at Vds 0.15 V, between the tables' Vsb points (0 and 0.9 V, linear between them) and at
-  their finest Vds step. More Vsb points in the tables are the next step; they add to the 35 s
-  that check-model's tables take on two cores.
-- Three earlier starts show what the judgement needs. Commit 079929d (cascodes of one gm/ID only)
-  found no choice at 20 source fingers, took 22, and missed alpha_n on ngspice (0.9612 at
-  sf_cold_high 1.62 V, miss 0.175 of the window) with idd at 373 uA. Commit 053ee5d judged alpha
-  and took a P mirror of 6 fingers at gm/ID 16 to bring the model's alpha_n under its limit; on
-  ngspice its bw_n fell to 150.4 MHz at sf_cold_high 1.62 V (guarded violation +0.382), which the
-  model had put at 286.9 MHz. Commit cf894c1 chose the sizes of the start above with a model that
-  read the feedback current 7 % high at -40 C (it left out the current that the x loads take
-  at the x ports' few mV of offset); commit ba8eb7e corrects that and chooses the same sizes.
-- Not built: the one ngspice pass at each row's worst point before the start is enqueued
-  (design review DR26, architecture section 4); beta, psrr, startup and the damping rows are not
-  modelled.
+### Where the model misses
+
+- bw from ngspice's own operating point is within 2.7 % of the bench, at the three points of
+  check-model and at sf_cold_high 1.62 V on the start (169.4 against 164.9 MHz). From the
+  tables at ngspice's operating point it reads 220.1 MHz there (+33 %), while each device's gm,
+  gmb and charge matrix from the tables lie within 4 % of ngspice's and gds within 6 %, the
+  bias devices aside (M5, M7, M16 13 % low, M6, M9 and M34 22 to 39 % off). On the committed
+  netlist the same reading is 278.2 against 290.9 MHz (-4 %). These figures came from
+  tubas.check_model.run_point and tubas.model.from_tables at that corner, called from a shell
+  at commit 04b7cff; the calls are not kept as a command. So with 2-finger cascodes bw_n at that corner is sensitive to
+  small parameter errors; we have not traced which. The hand DC estimate then adds the rest, to
+  249.2 MHz.
+- The tables step Vsb at 0 and 0.9 V only. A lookup between them now reads each neighbour at the
+  same current density (or gm/ID) and blends the results; blending the curves at one Vgs had read
+  a cascode source 0.3 V over its bulk 7 % low in gm and gds (tests/test_gmid.py). More Vsb
+  points were tried and dropped: five steps made the locked tables 308 s on four cores.
+- alpha: with the tables and the hand DC estimate the model reads alpha_n up to 4 % above
+  ngspice at -40 C (1.027 against 0.9833); the error is the DC estimate of the xn path's copies
+  near the triode edge (M24, M18), so alpha is not judged.
+- beta, psrr, startup and the damping rows are not modelled.
 
 ## The study
 
@@ -210,7 +194,13 @@ groups are drawn on that grid: the mirrors' counts in steps of 2, the cascodes' 
 | lead_l | R38, R39 | l | 1 to 4 um | 0.25 |
 
 The bounds hold both the gm/ID start and the committed hand-sized design; the translinear loop,
-the class-AB partners and the bias devices stay as committed. The gm/ID start is trial 0; the
+the class-AB partners and the bias devices stay as committed. A study searches around its start
+(architecture, section 4): each parameter from half to twice the start's value on the same step,
+a cascode count two places either side in its list, inside the bounds above. For the start of
+today that is N mirror W 2.5 to 8 um, L 0.5 to 1 um, 2 to 8 fingers; P mirror the same; N
+cascodes 1 to 6, P cascodes 4 to 8; followers 16 to 48; sources 10 to 28; sinks 2 to 6; lead
+capacitors 2 to 6 fingers and resistors 1 to 4 um. `--whole-bounds` searches the whole table, as
+the benchmark's first run did (section Samplers). The gm/ID start is trial 0; the
 committed design is enqueued as trial 1 only with `--with-committed`, and never in a benchmark.
 
 Constraints (design review DR16, DR17):
@@ -269,7 +259,8 @@ at every point and each row's least margin beside the committed design's.
 
 ## The 60-trial study at commit b45c38a
 
-`make size SIZE_TRIALS=60` (seed 7, at commit b45c38a) ran 60 trials in 2706 s on 8 cores, 45 s
+This study came before the start of today, the screening and the search around the start; it is
+kept as the record of the first attempt. `make size SIZE_TRIALS=60` (seed 7, at commit b45c38a) ran 60 trials in 2706 s on 8 cores, 45 s
 a trial: 226 ngspice runs each (7 benches at 30 points and 16 samples). Trial 0 is the gm/ID start,
 trial 1 the committed hand-sized design; trials 2 to 11 are TPE's random start-up.
 
