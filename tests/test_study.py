@@ -596,3 +596,16 @@ def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
             p, g = near[name], whole[name]
             assert g.low <= p.low <= value <= p.high <= g.high, (name, value)
     assert study.params_of(start, tuple(near.values())) == study.params_of(start)
+
+
+def test_a_benchmark_trial_maps_its_violations_as_a_constrained_one_does(tmp_path, monkeypatch):
+    draws = [{"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 36.0}]
+    one, _ = _screened_study(tmp_path, monkeypatch, draws, score="benchmark")
+    other, _ = _screened_study(tmp_path, monkeypatch, draws)
+    rows = [GAIN, IDD]
+    assert study.violation_map(one[0], rows, TWO_POINTS) == \
+        pytest.approx(study.violation_map(other[0], rows, TWO_POINTS))
+    assert study.violation_map(one[0], rows, TWO_POINTS)[("gain", "tt vdd=1.62")] == \
+        pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        study.violation_map(one[0], rows, TWO_POINTS[:1])

@@ -547,6 +547,18 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
     return objective
 
 
+def violation_map(trial, rows: list[Row], points: list[Point]) -> dict[tuple[str, str], float]:
+    """(row, point label) -> violation, from the named constraints or, for a benchmark trial,
+    from the list kept in constraint_keys order."""
+    keys = constraint_keys(rows, points)
+    if trial.constraints:
+        return {(r, w): trial.constraints[f"{r} at {w}"] for r, w in keys}
+    kept = trial.user_attrs.get("violations", [])
+    if len(kept) != len(keys):
+        raise ValueError(f"trial {trial.number} holds {len(kept)} violations for {len(keys)} keys")
+    return dict(zip(keys, kept))
+
+
 def measured_violations(trial) -> list[float]:
     """The violations a trial ran. A screened-out trial's unrun constraints sit above the cap,
     which no measured one passes, so they are left out."""
@@ -711,8 +723,7 @@ def design_text(design: dict, provenance: list[str]) -> str:
 
 def proposal_table(trial, rows: list[Row], points: list[Point]) -> str:
     values = {tuple(k.split("|")): v for k, v in trial.user_attrs["values"].items()}
-    cons = {(r.name, p.label): trial.constraints[f"{r.name} at {p.label}"]
-            for r in rows for p in row_points(r, points)}
+    cons = violation_map(trial, rows, points)
     names = [r.name for r in rows]
     lines = ["| point | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 1)]
     for p in points:
@@ -785,8 +796,9 @@ def least_margins(trial, rows: list[Row], points: list[Point]) -> dict[str, str]
     that a screened-out trial never ran reads 'not run'."""
     out = {}
     values = trial.user_attrs.get("values", {})
+    cons = violation_map(trial, rows, points)
     for r in rows:
-        run = [(trial.constraints[f"{r.name} at {p.label}"], p.label) for p in row_points(r, points)
+        run = [(cons[(r.name, p.label)], p.label) for p in row_points(r, points)
                if f"{r.name}|{p.label}" in values]
         if not run:
             out[r.name] = "not run"
