@@ -460,7 +460,7 @@ def benchmark_score(cons: list[float], supply: float, supply_limit: float) -> fl
 
 # ---- STUDY -------------------------------------------------------------------------------------
 
-STUDY_TRIALS = 40  # `make`: about half an hour on 8 cores (docs/sizing.md)
+STUDY_TRIALS = 150  # `make`: within half an hour on 8 cores (docs/sizing.md)
 
 
 def design_settings(design: dict) -> tuple[dict, dict]:
