@@ -71,7 +71,8 @@ Other targets:
   trial (docs/sizing.md);
 - `make adopt`, the proposal as design/dccii.toml with lef/dccii.lef rebuilt, committed together;
 - `make size-benchmark`, TPE, Optuna's random sampler and CMA-ES from the same start on one score,
-  45 trials a study at seeds 1, 2 and 3 (docs/sizing.md);
+  45 trials a study at seeds 1, 2 and 3; the nine studies took 1,635 s on 7 cores
+  (docs/sizing.md, Samplers);
 - `make schematic-rows`, every binding row on the schematic at the 30 corner points, held to its
   limit (`signoff sim --schematic` of each bench);
 - `make rows`, docs/rows.md;

@@ -329,29 +329,65 @@ design (trial 1 of a first study run at commit 2c5c325); after it 0.925 to 1.098
 
 ## Samplers
 
-`python -m tubas.study benchmark --trials 16 --seeds 1 2 3 --workers 6` (the recipe of `make
-size-benchmark` at 16 trials, on 6 cores) ran TPE and Optuna's random sampler from the gm/ID start
-alone, 16 trials a study, 3,616 ngspice runs each. It took 80 minutes in two runs. The first, with
-the code of commit b45c38a, ran the TPE studies first and was stopped in tpe seed 3 after 14
-trials. The second, with the code of commit 9c866e9, marked the trial left running as failed,
-filled that study up to 16 trials and ran the random studies, so tpe seed 3's last two trials
-come from a sampler started afresh on the same history.
+`python -m tubas.study benchmark --seeds 1 2 3 --workers 7` (the recipe of `make
+size-benchmark`, under `taskset -c 1-7` in a clone of commit 04b7cff, 1,635 s) ran TPE, Optuna's
+random sampler and CMA-ES from the start of section "The start" alone, 45 trials a study, with
+screening and around the start. The committed design is never enqueued. All three samplers work
+on one score (design review DR27): 1000 plus the summed normalised miss for a trial that misses a
+row, else the greatest supply current over 400 uA; a screened-out trial scores past every whole
+one. CMA-ES is centred on the start (x0) with Optuna's default step, a sixth of each range; at 13
+parameters it draws generations of 11, so the 44 trials after the start are four generations.
 
-| sampler | seed | ngspice runs to the first design that meets every row | best objective | least summed violation | feasible trials |
-|---|---|---|---|---|---|
-| tpe | 1 | none | none feasible | 59.181 | 0 of 16 |
-| random | 1 | none | none feasible | 70.660 | 0 of 16 |
-| tpe | 2 | none | none feasible | 62.788 | 0 of 16 |
-| random | 2 | none | none feasible | 62.788 | 0 of 16 |
-| tpe | 3 | none | none feasible | 45.422 | 0 of 16 |
-| random | 3 | none | none feasible | 45.422 | 0 of 16 |
+| sampler | seed | trials | ran whole | ngspice runs | ngspice runs to the first design that meets every row | feasible trials | best score |
+|---|---|---|---|---|---|---|---|
+| tpe | 1 | 45 | 4 | 2849 | 1533 (trial 27) | 4 | 0.7995 (trial 37) |
+| random | 1 | 45 | 0 | 2205 | none | 0 | 1.03e+05 (trial 0) |
+| cmaes | 1 | 45 | 5 | 3010 | 357 (trial 3) | 5 | 0.8525 (trial 3) |
+| tpe | 2 | 45 | 4 | 2849 | 1288 (trial 22) | 4 | 0.8146 (trial 43) |
+| random | 2 | 45 | 1 | 2366 | 1239 (trial 21) | 1 | 0.9174 (trial 21) |
+| cmaes | 2 | 45 | 8 | 3493 | 357 (trial 3) | 8 | 0.771 (trial 3) |
+| tpe | 3 | 45 | 10 | 3815 | 847 (trial 13) | 10 | 0.7745 (trial 33) |
+| random | 3 | 45 | 1 | 2366 | 1141 (trial 19) | 1 | 0.803 (trial 19) |
+| cmaes | 3 | 45 | 13 | 4298 | 259 (trial 1) | 13 | 0.8155 (trial 32) |
 
-- No sampler found a design that meets every row within 16 trials, so the ratio of runs to the
-  first feasible design is not defined, and there is no best objective to compare.
-- TPE draws its start-up trials with the random sampler of the same seed, so at each seed the
-  two studies share trials 0 to 9 (the start and 9 random draws) and differ in the last 6. The
-  least summed violation differs only where one of those beats the shared ones, at seed 1 (59.2
-  for TPE against 70.7).
-- The main study needed the committed design enqueued to hold a feasible trial at all. A benchmark
-  that can tell the samplers apart needs more trials than TPE's start-up, about 50 a study, which
-  is 5 hours of this machine for the six studies. That run is not made yet.
+- From the start alone, every TPE and CMA-ES study and two of three random ones reached designs
+  that meet every binding row at every point with the guard bands and margins. Mean ngspice runs
+  to the first: CMA-ES 324, TPE 1,223, random 1,190 (two studies).
+- CMA-ES finds one in its first generation: the start misses only bw_n, and a step of a sixth of
+  the range about it lands on designs with more N mirror or cascode fingers. TPE needs its ten
+  random start-up trials and some more; random sampling over the same bounds passes the screen
+  in one trial of 45 or none.
+- The least supply current among the feasible trials is 308.4 uA (CMA-ES seed 2, trial 3), where
+  the committed design draws 340.2 uA (docs/rows.md, schematic, fs_hot_low 1.98 V).
+- Screening keeps the cost down: a screened-out trial takes 49 runs, a whole one 210, so the 405
+  trials took 27,251 runs instead of 85,050.
+
+The first design from the start alone that meets every row is trial 1 of CMA-ES at seed 3, after
+259 ngspice runs (the start's 49 and its own 210): N mirror 6 x 5 um at L 0.5 um, P mirror
+6 x 6 um at L 0.5 um, N cascodes 2, P cascodes 8, followers 40, sources 21, sinks 3, lead
+capacitors 3 fingers and resistors 2 um. Its rows on the schematic, worst point each
+(benchmark study benchmark-cmaes-seed3 in build/size/benchmark.db of that run):
+
+| row | worst | at | guarded violation |
+|---|---|---|---|
+| rxp, rxn | 57.56 ohm | ss_cold 1.62 V | -0.400, -0.424 |
+| alpha_p | 0.9983 | fs_cold_high 1.98 V | -0.412 |
+| alpha_n | 0.9994 | fs_hot_high 1.98 V | -0.253 |
+| beta_p, beta_n | 0.9634 | sf_cold_low 1.98 V | -0.187, -0.191 |
+| bw_p | 370.3 MHz | sf_cold_high 1.62 V | -0.337 |
+| bw_n | 302.8 MHz | sf_cold_high 1.62 V | -0.245 |
+| idd | 379.5 uA | fs_hot_low 1.98 V | -0.001 |
+| psrr_p, psrr_n | 56.94 dB | fs_cold_high 1.98 V | -0.423 |
+| startup | 1 | sf_cold_high 1.62 V | -0.053 |
+| damp_p, damp_n | 0.0951, 0.0926 | fs_hot_low 1.98 V | -0.478, -0.501 |
+| ring_p, ring_n | 0.0018 mV | | -0.998 |
+| iy_ramp | 9.718 uA | fs_hot_low 1.62 V | -0.903 |
+
+It holds idd only just inside the study's 380 uA; the designs of least current above trade the
+followers' and sources' fingers for it.
+
+Over the whole bounds of the parameter table instead (`--whole-bounds`, the first run of the
+benchmark, in a clone of commit e913850, seed 1 only, stopped in seed 2): no trial of 135 passed
+the screen, 6,615 ngspice runs in all. That run is why the study searches around its start. The
+benchmark before screening (16 trials at seeds 1 to 3, commits b45c38a and 9c866e9) had found no
+feasible trial either.
