@@ -609,3 +609,10 @@ def test_a_benchmark_trial_maps_its_violations_as_a_constrained_one_does(tmp_pat
         pytest.approx(0.1)
     with pytest.raises(ValueError):
         study.violation_map(one[0], rows, TWO_POINTS[:1])
+
+
+def test_the_table_of_a_screened_trial_leaves_its_unrun_points_out(tmp_path, monkeypatch):
+    trials, _ = _screened_study(tmp_path, monkeypatch, [
+        {"ss_cold vdd=1.62": 36.0, "tt vdd=1.62": 50.0}])
+    table = study.proposal_table(trials[0], [GAIN, IDD], TWO_POINTS)
+    assert "-10.0 % at ss_cold vdd=1.62" in table and "| tt vdd=1.62 |  |  |" in table

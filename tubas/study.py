@@ -723,7 +723,6 @@ def design_text(design: dict, provenance: list[str]) -> str:
 
 def proposal_table(trial, rows: list[Row], points: list[Point]) -> str:
     values = {tuple(k.split("|")): v for k, v in trial.user_attrs["values"].items()}
-    cons = violation_map(trial, rows, points)
     names = [r.name for r in rows]
     lines = ["| point | " + " | ".join(names) + " |", "|" + "---|" * (len(names) + 1)]
     for p in points:
@@ -732,11 +731,8 @@ def proposal_table(trial, rows: list[Row], points: list[Point]) -> str:
             v = values.get((r.name, p.label))
             cells.append("" if v is None else f"{v:.4g}")
         lines.append(f"| {p.label} | " + " | ".join(cells) + " |")
-    least = []
-    for r in rows:
-        worst = max((cons[(r.name, p.label)], p.label) for p in row_points(r, points))
-        least.append(f"{-100 * worst[0]:.1f} % at {worst[1]}")
-    lines.append("| least margin | " + " | ".join(least) + " |")
+    least = least_margins(trial, rows, points)
+    lines.append("| least margin | " + " | ".join(least[r.name] for r in rows) + " |")
     return "\n".join(lines) + "\n"
 
 
