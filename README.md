@@ -32,7 +32,8 @@ On a fresh machine, from the repository's root (each creates the Python environm
 `make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite), and
 proposal.md, which gives every binding row at every point of the best trial and each row's least
 margin beside the committed design's; proposal.toml is written only when some trial meets every
-row. docs/sizing.md gives its run time. `make signoff` builds the committed hand-sized conveyor
+row. On a fresh clone of commit 1778ddc, `make` took 24.6 minutes on 8 cores, 150 trials of
+them 1,162 s (docs/sizing.md). `make signoff` builds the committed hand-sized conveyor
 (netlist, layout) and signs it off, as `make` did before the study had its own start. `make test`
 builds only from the committed sizes in design/dccii.toml; the sizing study writes there only
 through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the

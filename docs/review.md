@@ -15,7 +15,7 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | DR6 | alpha never run under mismatch | stretch rows alpha_p_mc, alpha_n_mc in `signoff run` (40 fixed-seed samples); the study's objective, alpha over 16 samples of its own seeds (tubas/study.py); the mirror-area sweep `python -m tubas.study sweep` (docs/sizing.md); test test_study.py::test_the_spread_against_a_plain_computation | measured and missed: the window needs about 20 times the mirrors' gate area, which takes the bandwidth under its row (docs/sizing.md); first of three attempts recorded |
 | DR7 | fp prediction with nominal values and no answer for a missing crossing | benches/apf.sp runs one R1 unit and C1 on their own and a second conveyor for Rxp and Rxn at every point; tubas/apf.py predicts fp with R1 + Rxp and 2 R1 + Rxn; R2 and R3 are two R1 units; `make check-apf` in `make test`; stretch rows apf_fp_error, apf_phase_error in `signoff run`; [[fault]] apf_r2_equals_r1; tests test_apf.py (hand calculation, ideal-conveyor second simulation, no crossing, just past 5 % and 5 deg, worst in both orders, missing and garbled sweep) | covered (docs/apf.md) |
 | DR8 | the sign of Iz was not fixed | benches take currents into the terminals; test test_benches.py::test_swapped_z_sign_leaves_the_alpha_window (ideal conveyor with the z sign swapped fails alpha) | covered for the conveyor and the filter (test_apf.py::test_a_filter_of_the_wrong_sign_misses_by_half_a_turn: the phase comparison reads absolute phase); the Verilog-A model comes later |
-| DR9 | `make` reran the study and rewrote the committed sizes | `make` and `make test` build only from design/dccii.toml; `make size` writes build/size/proposal.toml, `make adopt` writes design/dccii.toml and rebuilds lef/dccii.lef (tubas/study.py adopt); trials run in order with a fixed seed; fault patches edit the template's device lines | covered |
+| DR9 | `make` reran the study and rewrote the committed sizes | `make test` and `make signoff` build only from design/dccii.toml; `make` (the study, also `make size`) writes only under build/size/, proposal.toml among them, `make adopt` writes design/dccii.toml and rebuilds lef/dccii.lef (tubas/study.py adopt); trials run in order with a fixed seed; fault patches edit the template's device lines | covered |
 | DR10 | the study's cost | one ngspice process and one thread a run, the corner points of a trial in parallel, on the continuous-model header (test test_header_deck.py against signoff's deck); test test_study.py::test_the_study_figure_against_signoff_sim (itransfer at tt against `signoff sim`, to 5e-5); the time of `make size` in the README and docs/sizing.md | covered |
 | DR11 | "meets every binding row before extraction" went stale | `make schematic-rows` in `make test`: `signoff sim ... --schematic --samples 0` for each conveyor bench, every binding row at the 30 corner points held to its limit by tubas/rowcheck.py; tests test_rowcheck.py | covered |
 | DR12 | alpha's window hides Rz and copy-gain targets | `make topology` columns Rz, copy_p, copy_n at the nine points; docs/design.md section 6 | covered |
@@ -31,7 +31,7 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at every corner after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 3.1 uV at most at the 30 corner points after extraction, over 60 to 100 ns after each step (CI run of commit 31e1772) |
 | R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (188 to 2853 ohm at the 30 corner points, `make rows` at commit 9907af6) | fixed |
 | DR19 | the start was bound by a stretch row and missed the binding ones | `tubas size --start` (tubas/size.py): no mismatch-area bound; each candidate judged by the equation model for rxp, rxn, bw_p, bw_n and idd at the 30 points with the study's guard bands and margins; the model's bandwidth from the conveyor's network with each device's charge matrix and the lead networks at dn and dp, in `make check-model` at three points (docs/equations.md); tests test_size.py, test_model.py (the drain pole against a hand figure), test_check_model.py | fixed for Rx: the start's rxn is 67.8 ohm on ngspice, against 2,427 ohm for the start bound by mismatch (docs/sizing.md); the start still misses bw_n after its guard band (own:sizer:start) |
-| DR20 | no study reached the table from its own start | tubas/study.py: each trial runs first at the seven points of [study] screen and runs the rest only if every constraint holds there; a screened-out trial's unrun constraints sum past every whole trial; tests test_study.py::test_a_trial_that_misses_at_a_screening_point_is_not_run_further, test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order, test_no_whole_trial_can_sum_past_a_screened_one; `make size-benchmark` (docs/sizing.md) | screening built; see docs/sizing.md for what the studies from the start reached (own:sizer:start) |
+| DR20 | no study reached the table from its own start | tubas/study.py: each trial runs first at the seven points of [study] screen and runs the rest only if every constraint holds there; a screened-out trial's unrun constraints sum past every whole trial; tests test_study.py::test_a_trial_that_misses_at_a_screening_point_is_not_run_further, test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order, test_no_whole_trial_can_sum_past_a_screened_one; `make size-benchmark` (docs/sizing.md) | covered: from the start alone, 25 of the 150 trials of `make` and every TPE and CMA-ES study of the benchmark met every row (docs/sizing.md); the start itself misses bw_n (own:sizer:start) |
 | DR21 | the one objective could not move | — | open: two objectives and the Pareto front are the sizer step |
 | DR22 | the bias model's ideal amplifier hides the loop's headroom | the bias cell's N-input amplifier (docs/design.md section 12); `python -m tubas.bias headroom`: every node against its window at ss -40 C 1.62 V, least margin 0.259 V, tail at 0.30 V; the amplifier's branches counted in the cell | met on the schematic; the conveyor's idd with the cell inside it comes with the move (unbuilt:cell:bias) |
 | DR23 | the wire-resistance 'tool:' row was not true | signoff/dccii.toml: parasitics = "rc" on dccii and `klu` in the spice options, so `signoff run` in `bash .ci/run` extracts and simulates the conveyor with wire resistance; the 'tool:' row own:parasitics_rc is gone; test test_loop.py::test_margins_of_an_ideal_loop_match_the_hand_calculation runs under KLU (check-loop forms the loop gain without dividing by a node that KLU solves to exactly 0); KLU against the default solver on one resistive xport deck, 0.0009 % apart, and the least margin of every binding row with and without wire resistance, docs/design.md section 9.1; the fall of Rx explained net by net, section 9.2 | covered |

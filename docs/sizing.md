@@ -257,6 +257,24 @@ After the trials, the committed design runs whole once in the study dccii-commit
 storage (kept there while its sizes stand), and build/size/proposal.md gives the best trial's rows
 at every point and each row's least margin beside the committed design's.
 
+## `make`: the study from the start
+
+`make` on a fresh clone of commit 1778ddc (HOME empty, `taskset -c 0-7`) took 24 min 34 s: the
+environment, the 32 gm/ID tables, the netlists, the start (3 min) and 150 TPE trials at seed 7 in
+1,162 s, then the committed design once. The committed design was not among the trials.
+
+- 125 trials were screened out and 25 ran whole; each of the 25 met every binding row at every point with
+  the guard bands and margins; the first at trial 40.
+- The proposal is trial 49, the feasible trial of narrowest alpha spread over the study's 16
+  samples: alpha_p 0.9580 to 1.0527 and alpha_n 0.9280 to 1.0555, against 0.9250 to 1.0981 and
+  0.9014 to 1.0885 for the committed design. It pays with supply current (377 uA at fs_hot_low
+  1.98 V, 0.7 % inside the study's 380 uA) and margin: bw_n 1.9 % after its guard band, beta
+  3.4 %, alpha_n 7.0 %, against 19.6 %, 20.2 % and 19.5 % for the committed design
+  (build/size/proposal.md of that run, its table beside the committed design).
+- The spread is still far from the window 0.97 to 1.02; choosing between spread and supply
+  current, and adopting a design of the sizer's own, is the proposal step (own:sizer:proposal).
+  The proposal was not adopted.
+
 ## The 60-trial study at commit b45c38a
 
 This study came before the start of today, the screening and the search around the start; it is
