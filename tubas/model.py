@@ -358,20 +358,16 @@ def network(fets: dict[str, Fet], leads: dict[str, Lead]):
     n = len(nodes)
     g_mat = np.zeros((n, n))
     c_mat = np.zeros((n, n))
-    for out_p, out_m, in_p, in_m, g in g_stamps:
+    def stamp(mat, out_p, out_m, in_p, in_m, value):
         for row, sr in ((out_p, 1), (out_m, -1)):
-            if row is None:
-                continue
             for col, sc in ((in_p, 1), (in_m, -1)):
-                if col is not None:
-                    g_mat[row, col] += sr * sc * g
-    for a, b, c in c_stamps:
-        for row, sr in ((a, 1), (b, -1)):
-            if row is None:
-                continue
-            for col, sc in ((a, 1), (b, -1)):
-                if col is not None:
-                    c_mat[row, col] += sr * sc * c
+                if row is not None and col is not None:
+                    mat[row, col] += sr * sc * value
+
+    for out_p, out_m, in_p, in_m, g in g_stamps:
+        stamp(g_mat, out_p, out_m, in_p, in_m, g)
+    for a, b, c in c_stamps:  # a two-terminal capacitor drives and senses the same pair
+        stamp(c_mat, a, b, a, b, c)
     for row, col, c in q_stamps:
         if row is not None and col is not None:
             c_mat[row, col] += c
