@@ -137,16 +137,18 @@ check-bias: netlist
 check-rings: layout
 	$(or $(PYTHON_EXE),python3) rules/check_rings.py build/gds/dccii.gds dccii
 
-# `make size`: the gm/ID start, then the Optuna study from it alone (tubas/study.py), screened at
-# the points of [study] screen, which writes its proposal and the table of every row at every point
-# beside the committed design's under build/size/; `make adopt` writes the proposal as
-# design/dccii.toml and rebuilds lef/dccii.lef, to be committed together. SIZE_TRIALS empty takes
-# the study's default count.
+# `make size`: the gm/ID start, then the Optuna study from it with the committed design enqueued
+# once for comparison (tubas/study.py), screened at the points of [study] screen. It keeps the
+# Pareto front of alpha's spread against supply current and writes the front's design of narrowest
+# spread with its table of every row at every point under build/size/ (proposal.md, front.png).
+# `make adopt` signs that proposal off whole in a scratch clone of HEAD and only then writes
+# design/dccii.toml, lef/dccii.lef and docs/rows.md, to be committed together. SIZE_TRIALS empty
+# takes the study's default count.
 SIZE_TRIALS ?=
 SIZE_SEED   ?= 7
 size: build/gmid/.done netlist
 	$(PY) -m tubas.size --start
-	$(PY) -m tubas.study run $(if $(SIZE_TRIALS),--trials $(SIZE_TRIALS)) --seed $(SIZE_SEED)
+	$(PY) -m tubas.study run $(if $(SIZE_TRIALS),--trials $(SIZE_TRIALS)) --seed $(SIZE_SEED) --with-committed
 
 adopt: $(VENV)/.done
 	$(PY) -m tubas.study adopt build/size/proposal.toml

@@ -1,4 +1,5 @@
 import csv
+import json
 import math
 import shutil
 import statistics
@@ -221,13 +222,16 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
 
     monkeypatch.setattr(study, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    s = optuna.create_study(sampler=study.sampler_of("tpe", 1))
+    s = optuna.create_study(directions=["minimize"] * 2, sampler=study.sampler_of("tpe", 1))
     s.optimize(study.make_objective(base, rows, points, tmp_path, 1), n_trials=2)
     done, failed = s.trials
     assert "failed" not in done.user_attrs and "ngspice" in failed.user_attrs["failed"]
     assert min(failed.constraints.values()) > 10 * max(done.constraints.values()) - 1e-9
     assert set(done.constraints) == {"gain at tt vdd=1.8", "idd at tt vdd=1.8"}
-    assert failed.value > done.value and failed.user_attrs["runs"] == 17
+    assert all(f > d for f, d in zip(failed.values, done.values))
+    assert failed.user_attrs["runs"] == 17
+    assert done.values == [pytest.approx(study.spread_miss(*study.spread([1.0, 0.99, 1.01]))),
+                           900.0]
     assert study.best_trial(s.trials).number == done.number
 
 
@@ -236,7 +240,7 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
 TWO_POINTS = [Point(CORNERS["tt"], 1.62), Point(CORNERS["ss_cold"], 1.62)]
 
 
-def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score: str = "spread"):
+def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score: str = "front"):
     """Runs one trial per entry of trials, each a map of point label to gain; ss_cold screens."""
     calls = []
     draws = iter(trials)
@@ -257,7 +261,8 @@ def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score
 
     monkeypatch.setattr(study, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    s = optuna.create_study(sampler=study.sampler_of("random", 1))
+    s = optuna.create_study(directions=["minimize"] * (2 if score == "front" else 1),
+                            sampler=study.sampler_of("random", 1))
     objective = study.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1,
                                      screen=[TWO_POINTS[1]], score=score)
     s.optimize(objective, n_trials=len(trials))
@@ -489,7 +494,7 @@ def objective(trial):
     x = trial.suggest_float("x", 0.0, 1.0)
     trial.set_user_attr("worker", worker)
     trial.set_constraint("x", x - 0.5)
-    return (x - 0.3) ** 2
+    return [(x - 0.3) ** 2, x]
 
 s.optimize(objective, n_trials=6)
 """
@@ -616,3 +621,128 @@ def test_the_table_of_a_screened_trial_leaves_its_unrun_points_out(tmp_path, mon
         {"ss_cold vdd=1.62": 36.0, "tt vdd=1.62": 50.0}])
     table = study.proposal_table(trials[0], [GAIN, IDD], TWO_POINTS)
     assert "-10.0 % at ss_cold vdd=1.62" in table and "| tt vdd=1.62 |  |  |" in table
+
+
+# ---- FRONT AND PROPOSAL ----
+
+def _scored(number: int, miss: float, idd: float, cons: list[float], spread: bool = True):
+    trial = optuna.trial.create_trial(
+        values=[miss, idd], params={}, distributions={},
+        user_attrs={"spread": {"alpha_p": [0.9, 1.1], "alpha_n": [0.9, 1.1]}} if spread else {},
+        system_attrs={f"constraints:c{i}": c for i, c in enumerate(cons)})
+    trial.number = number
+    return trial
+
+
+def test_of_two_front_designs_the_narrower_spread_is_proposed_in_either_order():
+    narrow, cheap = _scored(0, 0.9, 378.0, [-0.1]), _scored(1, 1.2, 341.0, [-0.1])
+    for trials in ([narrow, cheap], [cheap, narrow]):
+        assert [t.number for t in study.pareto_front(trials)] == [0, 1]
+        assert study.proposal_of(trials).number == 0
+        assert study.best_trial(trials).number == 0
+
+
+def test_an_infeasible_trial_is_never_on_the_front():
+    ok, missed = _scored(0, 1.2, 341.0, [-0.1, -0.2]), _scored(1, 0.5, 300.0, [-0.1, 0.001])
+    for trials in ([ok, missed], [missed, ok]):
+        assert [t.number for t in study.pareto_front(trials)] == [0]
+        assert study.proposal_of(trials).number == 0
+    assert study.proposal_of([missed]) is None
+
+
+def test_a_dominated_trial_is_never_proposed():
+    # the same spread at more current, then a wider spread at more current
+    best, worse, wider = (_scored(0, 0.9, 350.0, [-0.1]), _scored(1, 0.9, 351.0, [-0.1]),
+                          _scored(2, 1.0, 360.0, [-0.1]))
+    for trials in ([best, worse, wider], [wider, worse, best]):
+        assert [t.number for t in study.pareto_front(trials)] == [0]
+        assert study.proposal_of(trials).number == 0
+    assert study.dominates((0.9, 350.0), (0.9, 351.0))
+    assert not study.dominates((0.9, 350.0), (0.9, 350.0))
+    assert not study.dominates((0.9, 352.0), (1.0, 351.0))
+    assert not study.dominates((1.0, 351.0), (0.9, 352.0))
+
+
+def test_a_trial_missing_a_figure_fails():
+    ok, bare = _scored(0, 0.9, 350.0, [-0.1]), _scored(1, 0.8, 360.0, [-0.1], spread=False)
+    with pytest.raises(ValueError, match="trial 1"):
+        study.pareto_front([ok, bare])
+    single = optuna.trial.create_trial(value=0.85, params={}, distributions={},
+                                       system_attrs={"constraints:c0": -0.1})
+    with pytest.raises(ValueError, match="objectives"):
+        study.pareto_front([ok, single])
+    with pytest.raises(ValueError):
+        study.dominates((0.9,), (0.9, 350.0))
+
+
+CASE = ROOT / "tests" / "cases" / "front" / "study.jsonl"
+
+
+def test_the_plot_and_the_front_come_from_the_study_records(tmp_path):
+    s = study.load_study(str(CASE), "front-case")
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    committed = study.find_committed(s.trials, base)
+    assert committed.number == 0
+    plot = tmp_path / "front.png"
+    path = study.write_proposal(s, base, [GAIN, IDD], TWO_POINTS, str(CASE), 7, tmp_path,
+                                committed, plot=plot, command="python -m tubas.study propose")
+    assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and plot.stat().st_size > 10_000
+    proposal = tomllib.loads(path.read_text())
+    assert proposal["dev"]["M12"]["l"] == 3.0  # trial 1's N mirror length
+    figures = study.check_dominance(tmp_path / "proposal.json")
+    assert figures["trial"] == 1 and figures["committed"]["trial"] == 0
+    md = (tmp_path / "proposal.md").read_text()
+    front = md.split("## The front")[1].split("##")[0]
+    assert [line.split("|")[1].strip() for line in front.splitlines()
+            if line.startswith("| ") and not line.startswith("| trial")] == \
+        ["1", "2", "0", "committed (trial 0)"]
+    assert "does not dominate the proposal" in md
+
+
+def test_a_missing_study_fails_with_its_path(tmp_path):
+    for storage in (str(tmp_path / "none.jsonl"), f"sqlite:///{tmp_path / 'none.db'}"):
+        with pytest.raises(FileNotFoundError, match="none"):
+            study.load_study(storage, "front-case")
+    assert not (tmp_path / "none.db").exists()
+    with pytest.raises(KeyError, match="nokit"):
+        study.load_study(str(CASE), "nokit")
+    with pytest.raises(FileNotFoundError, match="none.jsonl"):
+        study.main(["propose", "--storage", str(tmp_path / "none.jsonl"), "--out",
+                    str(tmp_path), "--plot", str(tmp_path / "front.png")])
+
+
+# ---- ADOPTION ----
+
+def _figures(tmp_path: Path, mine: list[float], theirs: list[float] | None) -> Path:
+    path = tmp_path / "proposal.json"
+    path.write_text(json.dumps({"trial": 5, "objectives": mine, "committed": None if theirs is None
+                                else {"trial": 1, "feasible": True, "objectives": theirs}}))
+    return path
+
+
+def test_adoption_refuses_a_proposal_that_the_committed_design_dominates(tmp_path):
+    with pytest.raises(study.AdoptionRefused, match="dominates"):
+        study.check_dominance(_figures(tmp_path, [1.0, 360.0], [1.0, 340.0]))
+    with pytest.raises(study.AdoptionRefused, match="no committed"):
+        study.check_dominance(_figures(tmp_path, [1.0, 360.0], None))
+    assert study.check_dominance(_figures(tmp_path, [0.9, 360.0], [1.0, 340.0]))["trial"] == 5
+    with pytest.raises(FileNotFoundError, match="nothing.json"):
+        study.check_dominance(tmp_path / "nothing.json")
+
+
+def test_adoption_refuses_a_proposal_the_layout_generator_refuses(tmp_path):
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    odd = study.apply(base, {**study.params_of(base), "n_mirror_m": 5})
+    proposal = tmp_path / "proposal.toml"
+    proposal.write_text(study.design_text(odd, ["deliberately odd N mirror finger count"]))
+    _figures(tmp_path, [0.9, 360.0], [1.0, 340.0])
+    root = tmp_path / "project"
+    for sub in ("design", "lef", "docs"):
+        (root / sub).mkdir(parents=True)
+    kept = (ROOT / "design" / "dccii.toml").read_bytes()
+    (root / "design" / "dccii.toml").write_bytes(kept)
+    with pytest.raises(study.AdoptionRefused, match="netlist and layout"):
+        study.adopt(proposal, root=root, scratch=tmp_path / "scratch", log=lambda *a, **k: None)
+    assert (root / "design" / "dccii.toml").read_bytes() == kept
+    assert not (root / "lef" / "dccii.lef").exists()
+    assert "common centroid" in (tmp_path / "scratch-logs" / "netlist-and-layout.txt").read_text()

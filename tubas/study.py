@@ -462,6 +462,13 @@ def benchmark_score(cons: list[float], supply: float, supply_limit: float) -> fl
 
 STUDY_TRIALS = 150  # `make`: within half an hour on 8 cores (docs/sizing.md)
 
+# The study's two objectives (design review DR21), both minimised: the worse of alpha_p's and
+# alpha_n's mean -/+ 3 sigma past the window over SEEDS, as a share of the window, and the greatest
+# supply current over the points in uA. A trial that did not run whole scores FAILED_OBJECTIVE on
+# both; it is infeasible all the same.
+OBJECTIVES = ("alpha spread past the window", "greatest idd (uA)")
+SCORES = ("front", "benchmark")
+
 
 def design_settings(design: dict) -> tuple[dict, dict]:
     """The extraction guard bands and required margins that the design file carries."""
@@ -479,9 +486,11 @@ def violations_of(trial) -> list[float]:
 
 def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, workers: int,
                    keep_runs: bool = False, screen: list[Point] | None = None,
-                   score: str = "spread", params: tuple[Param, ...] = PARAMS):
-    """The trial function. score "spread" returns alpha's spread and sets every violation as an
-    Optuna constraint; score "benchmark" returns benchmark_score and sets none."""
+                   score: str = "front", params: tuple[Param, ...] = PARAMS):
+    """The trial function. score "front" returns the two objectives of OBJECTIVES and sets every
+    violation as an Optuna constraint; score "benchmark" returns benchmark_score and sets none."""
+    if score not in SCORES:
+        raise ValueError(f"unknown score {score}")
     guard, required = design_settings(base)
     keys = constraint_keys(rows, points)
     screen = [p for p in (screen or []) if p in points]
@@ -490,16 +499,17 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
     if score == "benchmark" and (supply_row is None or supply_row.max is None):
         raise ValueError("the benchmark score needs the idd row with its max")
 
-    def objective(trial) -> float:
+    def objective(trial) -> float | list[float]:
         design = apply(base, suggest(trial, params), params)
         folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
         netlist = folder / "dccii.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
         netlist.write_text(render_cell("dccii", design))
-        runs, screened, value = 0, False, FAILED_OBJECTIVE
+        runs, screened = 0, False
+        value: float | list[float] = [FAILED_OBJECTIVE] * len(OBJECTIVES)
         measured: dict[tuple[str, str], float] = {}
+        values: dict[tuple[str, str], float] = {}
         try:
-            values: dict[tuple[str, str], float] = {}
             if screen and rest:
                 first, _, n = evaluate(netlist, rows, screen, folder, workers, samples=False)
                 runs += n
@@ -511,14 +521,15 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
                 cons = screened_constraints(keys, measured)
             else:
                 more, samples, n = evaluate(netlist, rows, rest, folder, workers,
-                                            samples=score == "spread")
+                                            samples=score == "front")
                 runs += n
                 values.update(more)
                 cons = constraints(rows, points, values, guard, required)
                 if samples:
                     spreads = {f: spread(s) for f, s in samples.items()}
-                    value = max(spread_miss(*spreads[f]) for f in ALPHA_FIGURES)
                     trial.set_user_attr("spread", spreads)
+                    value = [max(spread_miss(*spreads[f]) for f in ALPHA_FIGURES),
+                             max(v for (n, _), v in values.items() if n == "idd")]
             trial.set_user_attr("values", {f"{n}|{w}": v for (n, w), v in values.items()})
         except (TrialFailed, KeyError, ValueError) as e:
             seen = [c for t in trial.study.get_trials(deepcopy=False) for c in violations_of(t)]
@@ -577,16 +588,62 @@ def summed_violation(trial) -> float:
     return summed_miss(violations_of(trial))
 
 
+# ---- PARETO FRONT ------------------------------------------------------------------------------
+
+def objectives(trial) -> tuple[float, ...]:
+    """A complete trial's objective values; a trial without them, or a whole trial of the two
+    objectives without its spread, is refused."""
+    values = trial.values
+    if not values or any(v is None or math.isnan(v) for v in values):
+        raise ValueError(f"trial {trial.number} holds no objective values")
+    if len(values) == len(OBJECTIVES) and feasible(trial) and "spread" not in trial.user_attrs:
+        raise ValueError(f"trial {trial.number} holds no alpha spread")
+    return tuple(values)
+
+
+def dominates(a: tuple[float, ...], b: tuple[float, ...]) -> bool:
+    """a is no worse than b in every objective and better in one (all minimised)."""
+    if len(a) != len(b):
+        raise ValueError(f"{len(a)} objectives against {len(b)}")
+    return all(x <= y for x, y in zip(a, b)) and any(x < y for x, y in zip(a, b))
+
+
+def pareto_front(trials: list) -> list:
+    """The feasible trials that no other feasible trial dominates, narrowest spread first."""
+    ok = [t for t in trials if t.values is not None and feasible(t)]
+    figures = {t.number: objectives(t) for t in ok}
+    front = [t for t in ok if not any(dominates(figures[o.number], figures[t.number])
+                                      for o in ok)]
+    return sorted(front, key=lambda t: (figures[t.number], t.number))
+
+
+def proposal_of(trials: list):
+    """The front's design of narrowest alpha spread, the lesser supply current on a tie (DR28);
+    None without a feasible trial."""
+    front = pareto_front(trials)
+    return front[0] if front else None
+
+
 def best_trial(trials: list):
-    """The feasible trial with the least objective, else the least summed violation (a trial
-    screened out sums past every whole one, and a failed one past both)."""
-    done = [t for t in trials if t.value is not None and violations_of(t)]
+    """The proposal of the front, or for one objective the feasible trial with the least value;
+    with no feasible trial, the trial of least summed violation (a trial screened out sums past
+    every whole one, and a failed one past both)."""
+    done = [t for t in trials if t.values is not None and violations_of(t)]
     if not done:
         return None
     ok = [t for t in done if feasible(t)]
+    if ok and len(ok[0].values) > 1:
+        return proposal_of(done)
     if ok:
         return min(ok, key=lambda t: (t.value, t.number))
     return min(done, key=lambda t: (summed_violation(t), t.number))
+
+
+def objective_text(trial) -> str:
+    values = trial.values
+    if len(values) == len(OBJECTIVES):
+        return f"spread {values[0]:+.3f}, idd {values[1]:.1f} uA"
+    return f"objective {values[0]:.3f}"
 
 
 def trial_note(trial) -> str:
@@ -607,9 +664,10 @@ def progress(study, trial) -> str:
     if trial.user_attrs.get("screened") or "failed" in trial.user_attrs:
         how = f"worst {trial.user_attrs.get('binding')}"
     else:
-        how = f"objective {trial.value:.3f}, binding {trial.user_attrs.get('binding')}"
+        how = f"{objective_text(trial)}, binding {trial.user_attrs.get('binding')}"
+    front = f"front {len(pareto_front(trials))}; " if len(best.values) > 1 else ""
     return (f"trial {trial.number}: {trial_note(trial)}, {how}; feasible {n_ok} of "
-            f"{len(trials)}; best trial {best.number}: objective {best.value:.3f}, margin "
+            f"{len(trials)}; {front}best trial {best.number}: {objective_text(best)}, margin "
             f"{100 * margin:+.1f} %")
 
 
@@ -636,10 +694,14 @@ def sampler_of(kind: str, seed: int, start: dict | None = None,
 
 
 def open_study(storage: str, name: str, sampler: str, seed: int, start: dict | None = None,
-               params: tuple[Param, ...] = PARAMS):
+               params: tuple[Param, ...] = PARAMS, score: str = "front"):
+    """A study of the storage, created on first use; the front takes two objectives, the
+    benchmark one."""
     import optuna
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    return optuna.create_study(study_name=name, storage=storage, direction="minimize",
+    count = len(OBJECTIVES) if score == "front" else 1
+    return optuna.create_study(study_name=name, storage=storage,
+                               directions=["minimize"] * count,
                                sampler=sampler_of(sampler, seed, start, params),
                                load_if_exists=True)
 
@@ -667,14 +729,15 @@ def start_design(path: Path, base: dict) -> dict:
 
 def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, workers: int,
               starts: list[dict], base: dict, out: Path, log=print, config: Path = CONFIG,
-              score: str = "spread", screening: bool = True, near_start: bool = True):
+              score: str = "front", screening: bool = True, near_start: bool = True):
     """Trials of one study. near_start searches around the first start (around()); otherwise, or
     with no start, over the whole bounds of PARAMS."""
     rows = read_rows(config)
     points = read_points(config, rows)
     screen = screen_points(base, points) if screening else []
     params = around(starts[0]) if near_start and starts else PARAMS
-    study = open_study(storage, name, sampler, seed, starts[0] if starts else None, params)
+    study = open_study(storage, name, sampler, seed, starts[0] if starts else None, params,
+                       score)
     enqueue_starts(study, starts, params)
     objective = make_objective(base, rows, points, out, workers, screen=screen, score=score,
                                params=params)
@@ -744,8 +807,8 @@ def gate_area(values: dict[str, float], prefix: str) -> float:
 def tradeoff_table(trials: list, count: int = 8) -> str:
     """The complete trials with the least objective: mirror area against spread, bandwidth,
     supply current and damping (schematic values, the greatest or least over the points)."""
-    done = [t for t in trials if t.value is not None and "spread" in t.user_attrs]
-    done.sort(key=lambda t: (not feasible(t), t.value, t.number))
+    done = [t for t in trials if t.values is not None and "spread" in t.user_attrs]
+    done.sort(key=lambda t: (not feasible(t), t.values, t.number))
     lines = ["| trial | meets every row | N mirror W L (um2) | P mirror W L (um2) | alpha_p spread | "
              "alpha_n spread | least bw_p, bw_n (MHz) | greatest idd (uA) | greatest damp |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -779,7 +842,7 @@ def area_law(areas: list[float], sigmas: list[float]) -> tuple[float, float]:
 
 def xp_area_law(trials: list) -> tuple[float, float, int]:
     """alpha_p's sigma against the N mirror's gate area over the complete trials."""
-    done = [t for t in trials if t.value is not None and "spread" in t.user_attrs]
+    done = [t for t in trials if t.values is not None and "spread" in t.user_attrs]
     areas = [gate_area(t.params, "n_mirror") for t in done]
     sigmas = [(t.user_attrs["spread"]["alpha_p"][1] - t.user_attrs["spread"]["alpha_p"][0]) / 6
               for t in done]
@@ -812,33 +875,103 @@ def comparison_table(proposed, committed, rows: list[Row], points: list[Point]) 
     return "\n".join(lines) + "\n"
 
 
+def front_table(front: list, committed=None) -> str:
+    """The front's designs, narrowest spread first, with the committed design's row below."""
+    lines = ["| trial | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | spread past the window "
+             "| greatest idd (uA) | N mirror W L (um2) | P mirror W L (um2) | follower fingers |",
+             "|---|---|---|---|---|---|---|---|"]
+
+    def line(t, name: str) -> str:
+        sp, (miss, idd) = t.user_attrs["spread"], objectives(t)
+        v = device_values(t.params)
+        return (f"| {name} | {sp['alpha_p'][0]:.3f} to {sp['alpha_p'][1]:.3f} | "
+                f"{sp['alpha_n'][0]:.3f} to {sp['alpha_n'][1]:.3f} | {miss:.3f} | {idd:.1f} | "
+                f"{gate_area(v, 'n_mirror'):.0f} | {gate_area(v, 'p_mirror'):.0f} | "
+                f"{v['follower_m']:.0f} |")
+
+    lines += [line(t, str(t.number)) for t in front]
+    if committed is not None:
+        lines.append(line(committed, f"committed (trial {committed.number})"))
+    return "\n".join(lines) + "\n"
+
+
+def plot_front(trials: list, path: Path, caption: str, committed=None) -> Path:
+    """alpha's spread against supply current: every feasible trial, the front, the proposal and
+    the committed design, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    front = pareto_front(trials)
+    if not front:
+        raise ValueError("no feasible trial, so no front to plot")
+    ok = [t for t in trials if t.values is not None and feasible(t)]
+    fig, ax = plt.subplots(figsize=(7.0, 4.8), dpi=100)
+    ax.scatter([objectives(t)[1] for t in ok], [objectives(t)[0] for t in ok], s=14,
+               color="0.65", label=f"feasible trials ({len(ok)})")
+    ax.plot([objectives(t)[1] for t in front], [objectives(t)[0] for t in front], "o-",
+            color="tab:blue", label=f"front ({len(front)})")
+    ax.scatter([objectives(front[0])[1]], [objectives(front[0])[0]], s=120, facecolors="none",
+               edgecolors="tab:green", linewidths=2, label=f"proposal (trial {front[0].number})")
+    if committed is not None:
+        ax.scatter([objectives(committed)[1]], [objectives(committed)[0]], marker="*", s=160,
+                   color="tab:red", label=f"committed design (trial {committed.number})")
+    ax.set_xlabel("greatest supply current over the points (uA)")
+    ax.set_ylabel("alpha's mean -/+ 3 sigma past its window\n(share of the window, worse of p and n)")
+    ax.grid(True, color="0.9")
+    ax.legend(fontsize=8)
+    fig.text(0.01, 0.01, caption, fontsize=7, wrap=True)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def find_committed(trials: list, base: dict):
+    """The committed design's complete trial among trials, the last one run, else None."""
+    wanted = params_of(base)
+    same = [t for t in trials if t.values is not None and t.params == wanted]
+    return max(same, key=lambda t: t.number) if same else None
+
+
 def write_proposal(study, base: dict, rows: list[Row], points: list[Point], storage: str,
-                   seed: int, out: Path, committed=None) -> Path | None:
-    """proposal.toml and proposal.md from the best trial. With no feasible trial, proposal.md
-    shows the trial of least summed violation, no proposal.toml is written, and None returns."""
+                   seed: int, out: Path, committed=None, plot: Path | None = None,
+                   command: str = "make") -> Path | None:
+    """proposal.toml, proposal.md and proposal.json from the front's design of narrowest spread,
+    and the plot of the front. With no feasible trial, proposal.md shows the trial of least
+    summed violation, no proposal.toml is written, and None returns."""
     trials = study.get_trials(deepcopy=False)
     trial = best_trial(trials)
     if trial is None:
         raise ValueError(f"study {study.study_name} holds no complete trial")
     ok = feasible(trial)
     path = out / "proposal.toml"
-    path.unlink(missing_ok=True)
+    summary = out / "proposal.json"
+    for old in (path, summary):
+        old.unlink(missing_ok=True)
     spreads = trial.user_attrs.get("spread", {})
     spread_text = ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items())
+    shown = storage.replace(f"sqlite:///{ROOT}/", "sqlite:///")
+    front = pareto_front(trials)
     if ok:
         design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
-        shown = storage.replace(f"sqlite:///{ROOT}/", "sqlite:///")
         provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number} of "
                       f"{len(trials)}, storage {shown}; trials that meet every row: "
-                      f"{sum(feasible(t) for t in trials)}",
+                      f"{sum(feasible(t) for t in trials)}, on the front: {len(front)}",
                       f"alpha spread over the study's {len(SEEDS)} samples at tt: {spread_text}"]
         path.write_text(design_text(design, provenance))
-        head = f"Written by tubas/study.py (`make`) from trial {trial.number} of study " \
-               f"{study.study_name}; do not edit."
+        figures = {"study": study.study_name, "storage": shown, "trial": trial.number,
+                   "objectives": list(objectives(trial)),
+                   "committed": None if committed is None else
+                   {"trial": committed.number, "feasible": feasible(committed),
+                    "objectives": list(objectives(committed))}}
+        summary.write_text(json.dumps(figures, indent=1) + "\n")
+        head = f"Written by tubas/study.py (`{command}`) from trial {trial.number} of study " \
+               f"{study.study_name}, the front's design of narrowest alpha spread; do not edit."
     else:
-        head = (f"Written by tubas/study.py (`make`) from study {study.study_name}; do not edit. "
-                f"No trial of {len(trials)} meets every binding row with its margins, so there is "
-                f"no proposal; the table is trial {trial.number}, the one of least summed "
+        head = (f"Written by tubas/study.py (`{command}`) from study {study.study_name}; do not "
+                f"edit. No trial of {len(trials)} meets every binding row with its margins, so "
+                f"there is no proposal; the table is trial {trial.number}, the one of least summed "
                 f"violation ({trial_note(trial)}).")
     md = ["# Sizing proposal", "", head, "",
           "Schematic values on the study's continuous-model header. Margin is after the extraction "
@@ -848,10 +981,25 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
         md += ["", f"alpha over the study's mismatch samples at tt 1.8 V (mean -/+ 3 sigma): "
                    f"{spread_text}."]
     if committed is not None:
+        verdict = ""
+        if ok and committed.number != trial.number:
+            verdict = (" The committed design dominates the proposal, so it stays."
+                       if dominates(objectives(committed), objectives(trial)) else
+                       " The committed design does not dominate the proposal.")
         md += ["", "## Beside the committed design", "",
                f"Least margin of each row over the points; the committed design is trial "
                f"{committed.number} of study {committed.user_attrs.get('study', 'dccii-committed')}"
-               f", run whole.", "", comparison_table(trial, committed, rows, points)]
+               f", run whole.{verdict}", "", comparison_table(trial, committed, rows, points)]
+    if front:
+        md += ["", "## The front", "",
+               f"The feasible trials that no other feasible trial dominates in alpha's spread and "
+               f"supply current, {len(front)} of {sum(feasible(t) for t in trials)} feasible and "
+               f"{len(trials)} trials.", "", front_table(front, committed)]
+        if plot is not None:
+            caption = (f"Generated by `{command}` (tubas/study.py) from study {study.study_name} "
+                       f"in {shown}, {len(trials)} trials; do not edit.")
+            plot_front(trials, plot, caption, committed)
+            md += ["", f"Plot: {plot}."]
     md += ["", "## Trade-off of the best trials", "", tradeoff_table(trials)]
     try:
         k, b, n = xp_area_law(trials)
@@ -869,29 +1017,118 @@ def committed_trial(storage: str, base: dict, workers: int, out: Path, config: P
                     log=print):
     """The committed design run whole once in its own study of the storage, for comparison."""
     name = "dccii-committed"
-    wanted = params_of(base)
     found = open_study(storage, name, "random", 0)
-    same = lambda: [t for t in found.get_trials(deepcopy=False)  # noqa: E731
-                    if t.value is not None and t.params == wanted]
-    if not same():
-        found.enqueue_trial(wanted)
+    if find_committed(found.get_trials(deepcopy=False), base) is None:
+        found.enqueue_trial(params_of(base))
         found, *_ = run_study(storage, name, "random", 0, 1, workers, [], base, out, log=log,
                               config=config, screening=False)
-    if not same():
+    trial = find_committed(found.get_trials(deepcopy=False), base)
+    if trial is None:
         raise ValueError("the committed design's run did not complete")
-    return same()[-1]
+    return trial
 
 
-def adopt(proposal: Path, design_path: Path = DESIGN) -> None:
-    """Write the proposal as the committed design and rebuild the LEF from it (DR9)."""
+def open_storage(storage: str):
+    """An existing study storage to read: an SQLite URL or an Optuna journal file (.jsonl); a
+    missing file fails with its path, where Optuna would create an empty one."""
+    import optuna
+    if storage.startswith("sqlite:///"):
+        path = Path(storage[len("sqlite:///"):])
+        if not path.is_file():
+            raise FileNotFoundError(f"study storage {path} not found")
+        return storage
+    if storage.endswith(".jsonl"):
+        path = Path(storage)
+        if not path.is_file():
+            raise FileNotFoundError(f"study storage {path} not found")
+        from optuna.storages.journal import JournalFileBackend
+        return optuna.storages.JournalStorage(JournalFileBackend(str(path)))
+    return storage
+
+
+def load_study(storage: str, name: str):
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    try:
+        return optuna.load_study(study_name=name, storage=open_storage(storage))
+    except KeyError:
+        raise KeyError(f"no study {name} in {storage}") from None
+
+
+# ---- ADOPTION ----------------------------------------------------------------------------------
+
+class AdoptionRefused(RuntimeError):
+    pass
+
+
+def _step(cmd: list[str], cwd: Path, what: str, logs: Path, log=print) -> str:
+    """One command of the adoption; its output goes to logs/WHAT.txt, and a failure refuses."""
+    log(f"adopt: {what}: {' '.join(cmd)}", flush=True)
+    done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    logs.mkdir(parents=True, exist_ok=True)
+    (logs / (what.replace(" ", "-") + ".txt")).write_text(text)
+    if done.returncode != 0:
+        tail = "\n".join(text.strip().splitlines()[-5:])
+        raise AdoptionRefused(f"{what} failed in the scratch clone {cwd}:\n{tail}")
+    return text
+
+
+def check_dominance(summary: Path) -> dict:
+    """The proposal's and the committed design's objectives from proposal.json; refused when the
+    committed design is missing, is the proposal, or dominates it."""
+    if not summary.is_file():
+        raise FileNotFoundError(f"proposal figures {summary} not found: run the study or propose")
+    figures = json.loads(summary.read_text())
+    mine, theirs = figures.get("objectives"), (figures.get("committed") or {}).get("objectives")
+    if not mine or not theirs:
+        raise AdoptionRefused(f"{summary} holds no committed design's figures to compare")
+    if figures["committed"]["trial"] == figures["trial"]:
+        raise AdoptionRefused("the proposal is the committed design")
+    if figures["committed"].get("feasible") and dominates(tuple(theirs), tuple(mine)):
+        raise AdoptionRefused(f"the committed design (spread {theirs[0]:.3f}, idd {theirs[1]:.1f} "
+                              f"uA) dominates the proposal (spread {mine[0]:.3f}, idd "
+                              f"{mine[1]:.1f} uA)")
+    return figures
+
+
+ROWS_BENCHES = ("xport", "itransfer", "vtransfer", "supply", "psrr", "rampup", "xstep")
+
+
+def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
+          venv: Path = ROOT / ".venv", log=print, rows: bool = True) -> None:
+    """Sign the proposal off in a scratch clone of the repository's HEAD and only then write it
+    into root as design/dccii.toml, with its LEF and docs/rows.md (design review DR25)."""
+    check_dominance(proposal.with_suffix(".json"))
     load_design(proposal)  # a proposal without w, l, m on some device is refused
-    shutil.copyfile(proposal, design_path)
-    py = sys.executable
-    for cmd in ([py, "-m", "tubas.netlist", "dccii", str(design_path), "build/netlist/dccii.spice"],
-                [py, "-m", "tubas.layout.dccii", "build/netlist/dccii.spice",
-                 "build/gds/dccii.gds", "build/lef/dccii.lef"]):
-        subprocess.run(cmd, cwd=ROOT, check=True)
-    shutil.copyfile(ROOT / "build" / "lef" / "dccii.lef", ROOT / "lef" / "dccii.lef")
+    logs = scratch.parent / f"{scratch.name}-logs"
+    for old in (scratch, logs):
+        shutil.rmtree(old, ignore_errors=True)
+    scratch.parent.mkdir(parents=True, exist_ok=True)
+    _step(["git", "clone", "--quiet", str(ROOT), str(scratch)], scratch.parent, "clone", logs, log)
+    # Share the project's environment. make -o keeps make from rebuilding the venv, which
+    # through the link would reinstall the project's own environment from the clone.
+    (scratch / ".venv").symlink_to(venv.resolve())
+    shutil.copyfile(proposal, scratch / "design" / "dccii.toml")
+    make = ["make", "-o", ".venv/.done"]
+    _step(make + ["netlist", "layout"], scratch, "netlist and layout", logs, log)
+    shutil.copyfile(scratch / "build" / "lef" / "dccii.lef", scratch / "lef" / "dccii.lef")
+    text = _step(["signoff", "run", "signoff/dccii.toml"], scratch, "signoff run", logs, log)
+    last = text.strip().splitlines()[-1] if text.strip() else ""
+    if last != "SIGNOFF PASS":
+        raise AdoptionRefused(f"signoff run in the scratch clone {scratch} ended {last!r}")
+    if rows:
+        for bench in ROWS_BENCHES:
+            _step(["signoff", "sim", "signoff/dccii.toml", bench, "--schematic", "--samples", "0"],
+                  scratch, f"schematic {bench}", logs, log)
+        values = [f"build/signoff/dccii.sim.{b}/spec/values.csv" for b in ROWS_BENCHES]
+        _step([str(scratch / ".venv" / "bin" / "python"), "-m", "tubas.rowtable",
+               "signoff/dccii.toml", "docs/rows.md", "build/signoff/dccii/spec/values.csv",
+               *values], scratch, "rows table", logs, log)
+    shutil.copyfile(proposal, root / "design" / "dccii.toml")
+    shutil.copyfile(scratch / "lef" / "dccii.lef", root / "lef" / "dccii.lef")
+    if rows:
+        shutil.copyfile(scratch / "docs" / "rows.md", root / "docs" / "rows.md")
 
 
 # ---- BENCHMARK ---------------------------------------------------------------------------------
@@ -945,7 +1182,7 @@ def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: 
     for seed in seeds:
         for kind in samplers:
             name = f"benchmark-{kind}-seed{seed}"
-            study = open_study(storage, name, kind, seed, start)
+            study = open_study(storage, name, kind, seed, start, score="benchmark")
             for t in study.get_trials(deepcopy=False,
                                       states=(optuna.trial.TrialState.RUNNING,)):
                 study.tell(t.number, state=optuna.trial.TrialState.FAIL)
@@ -1032,11 +1269,15 @@ def main(argv: list[str] | None = None) -> int:
     gd.add_argument("extracted", type=Path, help="values.csv of a whole signoff run")
     gd.add_argument("schematic", type=Path, nargs="+", help="values.csv of signoff sim --schematic")
     gd.add_argument("--config", type=Path, default=CONFIG)
-    pr = sub.add_parser("propose", help="write the proposal again from a study's storage")
+    pr = sub.add_parser("propose", help="write the proposal and the plot of the front again from "
+                                        "a study's storage")
     pr.add_argument("--seed", type=int, default=7)
     pr.add_argument("--name", default=None)
+    pr.add_argument("--plot", type=Path, default=ROOT / "docs" / "front.png")
+    pr.add_argument("--out", type=Path, default=OUT, help="folder of proposal.md and .toml")
     common(pr)
-    ad = sub.add_parser("adopt", help="write the proposal as design/dccii.toml and rebuild the LEF")
+    ad = sub.add_parser("adopt", help="sign the proposal off in a scratch clone, then write it as "
+                                      "design/dccii.toml with lef/dccii.lef and docs/rows.md")
     ad.add_argument("proposal", type=Path, nargs="?", default=OUT / "proposal.toml")
     a = ap.parse_args(argv)
     if a.command == "guards":
@@ -1050,8 +1291,13 @@ def main(argv: list[str] | None = None) -> int:
             print(f"{name} = {{" + ", ".join(f"{k} = {v:g}" for k, v in entry.items()) + "}")
         return 0
     if a.command == "adopt":
-        adopt(a.proposal)
-        print(f"adopted {a.proposal} as {DESIGN.relative_to(ROOT)}; lef/dccii.lef rebuilt")
+        try:
+            adopt(a.proposal)
+        except AdoptionRefused as e:
+            print(f"adopt: refused, design/dccii.toml left as it was: {e}", file=sys.stderr)
+            return 1
+        print(f"adopted {a.proposal} as design/dccii.toml after SIGNOFF PASS in the scratch clone; "
+              f"lef/dccii.lef and docs/rows.md written")
         return 0
     OUT.mkdir(parents=True, exist_ok=True)
     base = load_design(DESIGN)
@@ -1071,10 +1317,18 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     storage = a.storage or f"sqlite:///{OUT / 'study.db'}"
     if a.command == "propose":
-        import optuna
-        found = optuna.load_study(study_name=a.name or f"dccii-tpe-seed{a.seed}", storage=storage)
-        path = write_proposal(found, base, rows, points, storage, a.seed, OUT)
-        print(f"wrote {path or 'no proposal'} and {OUT / 'proposal.md'}")
+        found = load_study(storage, a.name or f"dccii-tpe-seed{a.seed}")
+        committed = find_committed(found.get_trials(deepcopy=False), base)
+        if committed is None and storage.startswith("sqlite:///"):
+            try:
+                committed = find_committed(
+                    load_study(storage, "dccii-committed").get_trials(deepcopy=False), base)
+            except KeyError:
+                committed = None
+        a.out.mkdir(parents=True, exist_ok=True)
+        path = write_proposal(found, base, rows, points, storage, a.seed, a.out, committed,
+                              plot=a.plot, command="python -m tubas.study propose")
+        print(f"wrote {path or 'no proposal'}, {a.out / 'proposal.md'} and {a.plot}")
         return 0 if path else 1
     name = a.name or f"dccii-{a.sampler}-seed{a.seed}"
     start = start_design(a.start, base)
@@ -1082,8 +1336,10 @@ def main(argv: list[str] | None = None) -> int:
     study, rows, points = run_study(storage, name, a.sampler, a.seed, a.trials, a.workers, starts,
                                     base, OUT, config=a.config, near_start=not a.whole_bounds)
     print(f"{a.trials} trials in {time.time() - t0:.0f} s")
-    committed = committed_trial(storage, base, a.workers, OUT, a.config)
-    path = write_proposal(study, base, rows, points, storage, a.seed, OUT, committed)
+    committed = find_committed(study.get_trials(deepcopy=False), base) \
+        or committed_trial(storage, base, a.workers, OUT, a.config)
+    path = write_proposal(study, base, rows, points, storage, a.seed, OUT, committed,
+                          plot=OUT / "front.png")
     print((OUT / "proposal.md").read_text())
     if path is None:
         print("size: no trial meets every binding row with its margins; nothing to propose",

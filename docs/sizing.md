@@ -246,16 +246,49 @@ ran whole, was screened out or failed, how many ngspice runs it took and where i
 Before the start is enqueued, `tubas size run` runs it once at the screening points and prints
 each row's worst value there (design review DR26).
 
-The one objective is alpha's spread: mean -/+ 3 sigma of alpha_p and alpha_n over 16 mismatch
-samples at tt 1.8 V, with the study's own seeds 1001 to 1016 (signoff's samples use seeds 1 to 40
-and stay a check). The objective is how far the worse of the two spreads reaches past the window
-0.97 to 1.02, as a share of the window; below 0 the spread lies inside.
+Two objectives once the table is met (design review DR21), both minimised:
+
+- alpha's spread: mean -/+ 3 sigma of alpha_p and alpha_n over 16 mismatch samples at tt 1.8 V,
+  with the study's own seeds 1001 to 1016 (signoff's samples use seeds 1 to 40 and stay a check).
+  The figure is how far the worse of the two spreads reaches past the window 0.97 to 1.02, as a
+  share of the window; below 0 the spread lies inside.
+- the greatest supply current over the points, in uA.
+
+A trial that was screened out or failed scores 1000 on both and is infeasible all the same, so
+the sampler never learns from its objectives. TPE takes both objectives with the constraints.
+
+The study keeps the Pareto front of the feasible trials: those that no other feasible trial
+beats in one objective while matching it in the other. Every design on the front meets idd within
+its 380 uA margin already, so the proposal is the front's design of narrowest spread, the lesser
+current on a tie (design review DR28). A design of wider spread and less current stays on the
+front and in the plot, but is never proposed over it.
 
 Trials run in order with a fixed seed, so a seed on one machine gives the same study. The storage
 is an SQLite file, build/size/study.db; the README says how several machines share one study.
-After the trials, the committed design runs whole once in the study dccii-committed of the same
-storage (kept there while its sizes stand), and build/size/proposal.md gives the best trial's rows
-at every point and each row's least margin beside the committed design's.
+`make` enqueues the committed design as trial 1 for comparison; without it in the study, the
+committed design runs whole once in the study dccii-committed of the same storage. The study then
+writes under build/size/:
+
+- proposal.toml, the proposal as a design file with the study's provenance in its comments;
+- proposal.md, the proposal's rows at every point, each row's least margin beside the committed
+  design's, the front as a table and the best trials' trade-off;
+- proposal.json, both designs' objectives, which adoption reads;
+- front.png, the plot of the front with the committed design marked.
+
+`python -m tubas.study propose` writes them again from the storage, and the plot to docs/front.png
+by default. A storage that is missing fails with its path, since Optuna would otherwise create an
+empty one.
+
+Adoption (design review DR25) is `make adopt`. It refuses first, without a run, when
+proposal.json holds no committed design or the committed design dominates the proposal. Then it
+clones HEAD into build/size/adopt, writes the proposal there as design/dccii.toml, builds the
+netlists, layouts and LEFs (`make netlist layout`, sharing the project's environment), copies the
+new LEF over lef/dccii.lef and runs `signoff run signoff/dccii.toml` whole. Only a last line of
+SIGNOFF PASS goes on: the seven benches run on the schematic, docs/rows.md is written from both,
+and design/dccii.toml, lef/dccii.lef and docs/rows.md are copied back into the project, to be
+committed together. Every command's output is kept in build/size/adopt-logs. A proposal that the
+layout generator refuses stops at the build and leaves design/dccii.toml as it was
+(tests/test_study.py). The clone holds HEAD, so the study's code must be committed before it.
 
 ## `make`: the study from the start
 
