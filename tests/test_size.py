@@ -8,9 +8,9 @@ import pytest
 
 from tubas.model import Fet
 from tubas.netlist import load_design
-from tubas.size import (CASCODE_COUNTS, MODELLED, ROLES, Worst, judge, meets, read_passives,
+from tubas.size import (MODELLED, ROLES, Worst, judge, meets, read_passives,
                         role_sizes, worst_point, write_start)
-from tubas.study import PARAMS, design_settings, read_rows
+from tubas.study import CASCODE_GRID, PARAMS, design_settings, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAM = {p.name: p for p in PARAMS}
@@ -45,7 +45,7 @@ def test_each_roles_counts_lie_on_the_grid_and_inside_the_study(role):
     if "mirror" in p.name:
         assert all(m == 1 or m % 2 == 0 for m in role.counts)
     else:
-        assert set(role.counts) <= set(CASCODE_COUNTS)
+        assert set(role.counts) <= set(CASCODE_GRID)
     lengths = PARAM.get(p.name[:-1] + "l")
     if lengths is not None:
         assert all(lengths.low <= x <= lengths.high for x in role.ls)

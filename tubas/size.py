@@ -26,8 +26,9 @@ from tubas.model import (F_REF, Fet, Lead, from_tables, network, port_bandwidths
                          read_leads, read_netlist, transfer)
 from tubas.netlist import load_design, render_cell
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
-from tubas.study import (PARAMS, Point, Row, constraint_keys, constraints, design_settings, evaluate,
-                         read_points, read_rows, row_points, screen_points, violation)
+from tubas.study import (CASCODE_GRID, PARAMS, Point, Row, constraint_keys, constraints,
+                         design_settings, evaluate, read_points, read_rows, row_points,
+                         screen_points, violation)
 
 VCM = 0.9
 JOBS = 4  # ngspice runs at once
@@ -44,7 +45,6 @@ P_MIRROR = ("M21", "M18")
 N_CASCODE = ("M31", "M32", "M33", "M26")
 P_CASCODE = ("M28", "M27")
 SOURCES = ("M10", "M13")
-CASCODE_COUNTS = (1, 2, 4, 6, 8)
 HEADROOM_MARGIN = 0.05  # V under the role's headroom at ss -40 C 1.62 V
 
 
@@ -76,16 +76,12 @@ ROLES = (
     # a cascode of one finger puts a pole at its source under bw_n's need (220 MHz at sf -40 C
     # with the committed mirrors), so the higher gm/ID of more fingers are candidates too
     Role("N cascodes", N_CASCODE, (14, 18, 22), (0.5,), 0.45,
-         grid_counts("n_cascode_m", CASCODE_COUNTS)),
+         grid_counts("n_cascode_m", CASCODE_GRID)),
     Role("P cascodes", P_CASCODE, (12, 16, 20), (0.5,), 0.45,
-         grid_counts("p_cascode_m", CASCODE_COUNTS)),
+         grid_counts("p_cascode_m", CASCODE_GRID)),
 )
 # Feedback current: the P sources' finger count, the committed one first, on the study's grid
 SOURCE_STEPS = (0, 2, 4, 6)
-# Points where the rows were worst on ngspice (docs/rows.md, design review DR26): a candidate is
-# judged there first and at the rest only if it holds
-SCREEN = ("sf_cold_high vdd=1.62", "ss_cold vdd=1.62", "fs_cold_high vdd=1.62",
-          "fs_hot_low vdd=1.98", "sf_cold_low vdd=1.62")
 
 
 # ---- BIAS AND LEAD RESISTOR FROM NGSPICE -------------------------------------------------------
@@ -401,9 +397,10 @@ class Start:
 
 def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], rows: list[Row],
            passives: dict[str, Passives], tables: dict[str, dict[str, Table]], guard: dict,
-           required: dict, limit: int = 400) -> Start:
+           required: dict, limit: int = 400, screen: tuple[str, ...] = ()) -> Start:
     """The first choice (source count, then the roles' gm/ID and L) that meets every modelled
-    row at every point; the least-missing one when none does."""
+    row at every point; the least-missing one when none does. A candidate is judged first at the
+    screen points ([study] screen of the design file) and at the rest only if it holds there."""
     looks = {k: Lookup(t) for k, t in tables.items()}
     ss_point = next(p for p in points if p.corner.name == "ss_cold" and p.vdd == 1.62)
     src = next(q for q in PARAMS if q.name == "source_m")
@@ -419,11 +416,11 @@ def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], ro
         for choice in candidates(base, cur_ss, ss):
             tried += 1
             sized = apply_choice(base, choice)
-            ordered = sorted(points, key=lambda p: p.label not in SCREEN)
-            screen = [p for p in ordered if p.label in SCREEN]
+            ordered = sorted(points, key=lambda p: p.label not in screen)
+            first = [p for p in ordered if p.label in screen]
             values = {}
             try:
-                for stage in (screen, ordered[len(screen):]):
+                for stage in (first, ordered[len(first):]):
                     for p in stage:
                         fig = model_point(sized, leads, looks[table_key(p.corner)],
                                           table_key(p.corner), p.vdd, passives[p.label])
@@ -492,7 +489,8 @@ def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CO
     fets = read_netlist(netlist)
     leads = read_leads(netlist)
     with design.open("rb") as fh:
-        guard, required = design_settings(tomllib.load(fh))
+        settings = tomllib.load(fh)
+    guard, required = design_settings(settings)
     rows = [r for r in read_rows(config) if r.name in MODELLED]
     if {r.name for r in rows} != set(MODELLED):
         raise ValueError(f"{config}: modelled rows missing: {set(MODELLED) - {r.name for r in rows}}")
@@ -501,7 +499,8 @@ def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CO
     flavours = {t.flavour for t in fets.values()}
     tables = {k: {fl: load_table(k, fl) for fl in flavours} for k in keys}
     passives = run_passives(points, fets["M5"], next(iter(leads.values())), out / "bias")
-    start = search(fets, leads, points, rows, passives, tables, guard, required)
+    screen = tuple(p.label for p in screen_points(settings, points))
+    start = search(fets, leads, points, rows, passives, tables, guard, required, screen=screen)
     if confirmed:
         start.confirmed, lines = ngspice_pass(load_design(design), start.fets, config, out)
         start.notes += lines
