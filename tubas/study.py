@@ -1011,10 +1011,15 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
     md += ["", "## Trade-off of the best trials", "", tradeoff_table(trials)]
     try:
         k, b, n = xp_area_law(trials)
-        md += ["", f"alpha_p's sigma against the gate area A of each N mirror device over {n} "
-                   f"complete trials: {k:.3g} / A^{b:.2f} (A in um2); the window asks for sigma "
-                   f"0.0083 or less at a centred mean, which this law reaches at "
-                   f"A = {(k / 0.0083) ** (1 / b):.0f} um2."]
+        law = f"alpha_p's sigma against the gate area A of each N mirror device over {n} " \
+              f"complete trials: {k:.3g} / A^{b:.2f} (A in um2)"
+        if b < 0.1:
+            # Over a narrow span of areas other parameters set the spread; no reach is drawn
+            md += ["", f"{law}; with an exponent under 0.1 the area does not set the spread "
+                       f"over these trials, so no area for the window is drawn from it."]
+        else:
+            md += ["", f"{law}; the window asks for sigma 0.0083 or less at a centred mean, "
+                       f"which this law reaches at A = {(k / 0.0083) ** (1 / b):.0f} um2."]
     except ValueError as e:
         md += ["", f"No area law for alpha_p's sigma: {e}."]
     (out / "proposal.md").write_text("\n".join(md) + "\n")
