@@ -746,3 +746,27 @@ def test_adoption_refuses_a_proposal_the_layout_generator_refuses(tmp_path):
     assert (root / "design" / "dccii.toml").read_bytes() == kept
     assert not (root / "lef" / "dccii.lef").exists()
     assert "common centroid" in (tmp_path / "scratch-logs" / "netlist-and-layout.txt").read_text()
+
+
+def test_a_repeated_draw_takes_the_earlier_figures_without_a_run(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+        runs.append([p.label for p in points])
+        values = {(r.name, p.label): (41.0 if r.name == "gain" else 300.0) + len(runs)
+                  for r in rows for p in points}
+        return values, {f: [1.0, 0.99, 1.01 + 0.01 * len(runs)] for f in study.ALPHA_FIGURES}, 1
+
+    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    s = optuna.create_study(directions=["minimize"] * 2, sampler=study.sampler_of("random", 1))
+    for design in (base, base, study.scaled_mirrors(base, 2)):
+        s.enqueue_trial(study.params_of(design))
+    s.optimize(study.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1), n_trials=3)
+    first, again, other = s.trials
+    assert len(runs) == 2
+    assert again.user_attrs["repeat_of"] == 0 and again.user_attrs["runs"] == 0
+    assert again.values == first.values and again.constraints == first.constraints
+    assert again.user_attrs["values"] == first.user_attrs["values"]
+    assert other.values != first.values and "repeat_of" not in other.user_attrs
+    assert "repeat of trial 0" in study.trial_note(again)

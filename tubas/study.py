@@ -501,6 +501,9 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
 
     def objective(trial) -> float | list[float]:
         design = apply(base, suggest(trial, params), params)
+        earlier = repeat_of(trial)
+        if earlier is not None:
+            return repeat(trial, earlier)
         folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
         netlist = folder / "dccii.spice"
         netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -556,6 +559,32 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
         return value
 
     return objective
+
+
+# TPE draws a parameter set again now and then (31 of 240 trials in the study of docs/sizing.md).
+# Every run is deterministic, so a repeated draw takes the earlier trial's figures and runs
+# nothing; a trial that failed to run is run again.
+REPEATED_ATTRS = ("values", "spread", "screened", "binding", "violations")
+
+
+def repeat_of(trial):
+    """The earliest complete trial of the study with the same parameters, not a failed one."""
+    import optuna
+    for t in trial.study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        if t.params == trial.params and "failed" not in t.user_attrs:
+            return t
+    return None
+
+
+def repeat(trial, earlier) -> float | list[float]:
+    for name, value in earlier.constraints.items():
+        trial.set_constraint(name, value)
+    for name in REPEATED_ATTRS:
+        if name in earlier.user_attrs:
+            trial.set_user_attr(name, earlier.user_attrs[name])
+    trial.set_user_attr("runs", 0)
+    trial.set_user_attr("repeat_of", earlier.number)
+    return list(earlier.values) if len(earlier.values) > 1 else earlier.value
 
 
 def violation_map(trial, rows: list[Row], points: list[Point]) -> dict[tuple[str, str], float]:
@@ -647,6 +676,8 @@ def objective_text(trial) -> str:
 
 
 def trial_note(trial) -> str:
+    if "repeat_of" in trial.user_attrs:
+        return f"repeat of trial {trial.user_attrs['repeat_of']}, 0 ngspice runs"
     if "failed" in trial.user_attrs:
         how = "failed"
     elif trial.user_attrs.get("screened"):
