@@ -770,3 +770,28 @@ def test_a_repeated_draw_takes_the_earlier_figures_without_a_run(tmp_path, monke
     assert again.user_attrs["values"] == first.user_attrs["values"]
     assert other.values != first.values and "repeat_of" not in other.user_attrs
     assert "repeat of trial 0" in study.trial_note(again)
+
+
+def _pearson(xs: list[float], ys: list[float]) -> float:
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    sxy = sum((x - mx) * (y - my) for x, y in zip(xs, ys))
+    return sxy / math.sqrt(sum((x - mx) ** 2 for x in xs) * sum((y - my) ** 2 for y in ys))
+
+
+def test_what_moves_the_spread_against_a_hand_correlation():
+    trials = study.load_study(str(CASE), "front-case").trials
+    ok = [t for t in trials if study.feasible(t)]
+    lengths = [t.params["n_mirror_l"] for t in ok]  # 0.5, 3, 2, 2.5 um
+    drivers = {d[0]: d for d in study.spread_drivers(trials)}
+    assert list(drivers) == ["n_mirror_l", "follower_m"]  # strongest first; the rest stay put
+    _, low, high, spread, supply = drivers["n_mirror_l"]
+    assert (low, high) == (0.5, 3.0)
+    assert spread == pytest.approx(_pearson(lengths, [t.values[0] for t in ok]))
+    assert supply == pytest.approx(_pearson(lengths, [t.values[1] for t in ok]))
+    assert spread < -0.9 and supply > 0.9
+    again = study.spread_drivers(list(reversed(trials)))
+    assert [d[0] for d in again] == list(drivers)
+    assert [d[3] for d in again] == pytest.approx([d[3] for d in drivers.values()])
+    assert abs(drivers["follower_m"][3]) < abs(spread)
+    with pytest.raises(ValueError, match="three"):
+        study.spread_drivers(ok[:2])

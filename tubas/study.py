@@ -926,6 +926,33 @@ def front_table(front: list, committed=None) -> str:
     return "\n".join(lines) + "\n"
 
 
+def spread_drivers(trials: list) -> list[tuple[str, float, float, float, float]]:
+    """Each parameter's range over the feasible trials and its correlation with the spread past
+    the window and with idd, strongest on the spread first; a parameter that stays put is left
+    out. A correlation over the trials, not a derivative."""
+    ok = [t for t in trials if t.values is not None and feasible(t)]
+    if len(ok) < 3:
+        raise ValueError(f"{len(ok)} feasible trials; a correlation needs three or more")
+    figures = [objectives(t) for t in ok]
+    out = []
+    for p in PARAMS:
+        xs = [p.value(t.params[p.name]) for t in ok]
+        if min(xs) == max(xs):
+            continue
+        out.append((p.name, min(xs), max(xs),
+                    statistics.correlation(xs, [f[0] for f in figures]),
+                    statistics.correlation(xs, [f[1] for f in figures])))
+    return sorted(out, key=lambda d: (-abs(d[3]), d[0]))
+
+
+def drivers_table(trials: list) -> str:
+    lines = ["| parameter | range over the feasible trials | with the spread | with idd |",
+             "|---|---|---|---|"]
+    lines += [f"| {n} | {lo:g} to {hi:g} | {c:+.2f} | {ci:+.2f} |"
+              for n, lo, hi, c, ci in spread_drivers(trials)]
+    return "\n".join(lines) + "\n"
+
+
 def plot_front(trials: list, path: Path, caption: str, committed=None,
                idd_margin: float | None = None) -> Path:
     """alpha's spread against supply current: every feasible trial, the front, the proposal and
@@ -1039,6 +1066,14 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
             margin = design_settings(base)[1].get("idd", {}).get("max")
             plot_front(trials, plot, caption, committed, margin)
             md += ["", f"Plot: {plot}."]
+        try:
+            drivers = drivers_table(trials)
+        except ValueError as e:
+            drivers = f"No correlation: {e}.\n"
+        md += ["", "## What moves the spread", "",
+               "Correlation of each parameter with the spread past the window and with the "
+               "greatest idd over the feasible trials, strongest first; a correlation, not a "
+               "derivative.", "", drivers]
     md += ["", "## Trade-off of the best trials", "", tradeoff_table(trials)]
     try:
         k, b, n = xp_area_law(trials)

@@ -23,14 +23,14 @@ ROWS = [Row("gain", "ac", "gain", 40.0, None, None), Row("idd", "supply", "idd",
 POINTS = [Point(CORNERS["tt"], 1.62), Point(CORNERS["ss_cold"], 1.62)]
 
 # TRIALS
-# number: spread past the window, greatest idd, least gain, n_mirror_l, state
+# spread past the window, greatest idd, least gain, n_mirror_l, follower_m, state
 TRIALS = [
-    (0.80, 340.2, 45.0, None, "whole"),   # the committed design
-    (0.55, 372.0, 43.0, 3.0, "whole"),    # front, narrowest spread
-    (0.62, 351.0, 44.0, 2.0, "whole"),    # front
-    (0.62, 365.0, 44.5, 2.5, "whole"),    # dominated by trial 2
-    (0.30, 330.0, 39.0, 4.0, "whole"),    # misses gain
-    (None, None, 30.0, 6.0, "screened"),  # screened out at ss_cold
+    (0.80, 340.2, 45.0, None, None, "whole"),  # the committed design
+    (0.55, 372.0, 43.0, 3.0, 30, "whole"),     # front, narrowest spread
+    (0.62, 351.0, 44.0, 2.0, 34, "whole"),     # front
+    (0.62, 365.0, 44.5, 2.5, 28, "whole"),     # dominated by trial 2
+    (0.30, 330.0, 39.0, 4.0, 40, "whole"),     # misses gain
+    (None, None, 30.0, 6.0, 40, "screened"),   # screened out at ss_cold
 ]
 
 
@@ -46,10 +46,11 @@ def distributions() -> dict:
     return out
 
 
-def record(base: dict, number: int, miss, idd, gain, mirror_l, state):
+def record(base: dict, number: int, miss, idd, gain, mirror_l, followers, state):
     params = study.params_of(base)
     if mirror_l is not None:
         params["n_mirror_l"] = mirror_l
+        params["follower_m"] = followers
     guard, required = study.design_settings(base)
     keys = study.constraint_keys(ROWS, POINTS)
     if state == "screened":
