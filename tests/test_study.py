@@ -795,3 +795,34 @@ def test_what_moves_the_spread_against_a_hand_correlation():
     assert abs(drivers["follower_m"][3]) < abs(spread)
     with pytest.raises(ValueError, match="three"):
         study.spread_drivers(ok[:2])
+
+
+# ---- GUARDS OF TWO LAYOUTS AND RESCORING ----
+
+def test_two_layouts_bands_merge_to_the_wider_in_either_order():
+    one = {"rxn": {"low": 0.8593, "high": 0.9615}, "damp_p": {"offset": 0.0093}}
+    two = {"rxn": {"low": 1.1729, "high": 1.1974}, "damp_p": {"offset": 0.0022}}
+    for bands in ((one, two), (two, one)):
+        merged = study.merge_guards(*bands)
+        assert merged == {"rxn": {"low": 0.8593, "high": 1.1974}, "damp_p": {"offset": 0.0093}}
+    assert one["rxn"] == {"low": 0.8593, "high": 0.9615}  # inputs untouched
+    with pytest.raises(ValueError, match="rxn"):
+        study.merge_guards(one, {"rxn": {"offset": 0.1}})
+
+
+def test_a_tighter_band_in_the_design_takes_a_stored_trial_off_the_front(tmp_path, monkeypatch):
+    # trial 0 reads idd 350 uA, trial 1 365 uA, both under the 380 uA margin as run
+    trials, _ = _screened_study(tmp_path, monkeypatch, [
+        {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 45.0, "idd": 350.0},
+        {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 45.0, "idd": 365.0}])
+    assert all(study.feasible(t) for t in trials)
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    base["study"]["guard"] = {"idd": {"low": 1.0, "high": 1.06}}  # 365 x 1.06 > 380
+    again = study.rescored(trials, base, [GAIN, IDD], TWO_POINTS)
+    assert [study.feasible(t) for t in again] == [True, False]
+    assert [study.feasible(t) for t in study.rescored(list(reversed(trials)), base, [GAIN, IDD],
+                                                     TWO_POINTS)] == [False, True]
+    assert all(study.feasible(t) for t in trials)  # the stored trials are not touched
+    del trials[0].user_attrs["values"]["idd|tt vdd=1.62"]
+    with pytest.raises(ValueError, match="idd at tt"):
+        study.rescored(trials, base, [GAIN, IDD], TWO_POINTS)

@@ -229,6 +229,20 @@ def guard_bands(schematic: dict[tuple[str, str], float], extracted: dict[tuple[s
     return out
 
 
+def merge_guards(*bands: dict[str, dict[str, float]]) -> dict[str, dict[str, float]]:
+    """Bands of several extractions as one: the least low, the greatest high and offset of each
+    row, so that the band covers every layout it came from."""
+    out: dict[str, dict[str, float]] = {}
+    for band in bands:
+        for name, entry in band.items():
+            kept = out.setdefault(name, dict(entry))
+            if set(kept) != set(entry):
+                raise ValueError(f"row {name} is a ratio in one band and an offset in another")
+            for key, value in entry.items():
+                kept[key] = min(kept[key], value) if key == "low" else max(kept[key], value)
+    return out
+
+
 # ---- MISMATCH SPREAD ---------------------------------------------------------------------------
 
 def spread(samples: list[float]) -> tuple[float, float]:
@@ -785,7 +799,10 @@ STUDY_NOTES = {
               "that gave the guard bands, and the points where each trial runs first (design review DR20)."],
     "required": ["idd keeps 5 % for the real bias cell against the bench model."],
     "guard": ["Extracted over schematic value, least and greatest over the corner points; the",
-              "damping rows take the greatest difference (`python -m tubas.study guards`)."],
+              "damping rows take the greatest difference (`python -m tubas.study guards --with",
+              "design/dccii.toml`, which keeps the wider band of two layouts). Wire resistance took rxn under",
+              "1 on the committed layout and to 1.17 to 1.20 on trial 199's; the study scales a limit only",
+              "toward tightening."],
 }
 
 
@@ -989,6 +1006,37 @@ def plot_front(trials: list, path: Path, caption: str, committed=None,
     return path
 
 
+def rescored(trials: list, base: dict, rows: list[Row], points: list[Point]) -> list:
+    """The trials with every whole trial's constraints worked out again from its schematic values
+    under the guard bands and margins the design file holds now; a screened-out or failed trial
+    is kept as it was (a tighter band keeps it infeasible). Copies; the storage is not touched."""
+    guard, required = design_settings(base)
+    keys = constraint_keys(rows, points)
+    out = []
+    for t in trials:
+        stored = t.user_attrs.get("values", {})
+        if t.values is None or t.user_attrs.get("screened") or "failed" in t.user_attrs \
+                or not t.constraints:
+            out.append(t)
+            continue
+        values = {tuple(k.split("|")): v for k, v in stored.items()}
+        missing = [k for k in keys if k not in values]
+        if missing:
+            raise ValueError(f"trial {t.number} holds no value of {missing[0][0]} at {missing[0][1]}")
+        cons = constraints(rows, points, values, guard, required)
+        copy = deepcopy_trial(t)
+        copy.system_attrs = {**{k: v for k, v in t.system_attrs.items()
+                                if not k.startswith("constraints:")},
+                             **{f"constraints:{r} at {w}": c for (r, w), c in zip(keys, cons)}}
+        out.append(copy)
+    return out
+
+
+def deepcopy_trial(trial):
+    import copy
+    return copy.deepcopy(trial)
+
+
 def find_committed(trials: list, base: dict):
     """The committed design's complete trial among trials, the last one run, else None."""
     wanted = params_of(base)
@@ -1002,7 +1050,9 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
     """proposal.toml, proposal.md and proposal.json from the front's design of narrowest spread,
     and the plot of the front. With no feasible trial, proposal.md shows the trial of least
     summed violation, no proposal.toml is written, and None returns."""
-    trials = study.get_trials(deepcopy=False)
+    trials = rescored(study.get_trials(deepcopy=False), base, rows, points)
+    if committed is not None:
+        committed = rescored([committed], base, rows, points)[0]
     trial = best_trial(trials)
     if trial is None:
         raise ValueError(f"study {study.study_name} holds no complete trial")
@@ -1202,7 +1252,10 @@ def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
     share_venv(venv, scratch / ".venv")
     shutil.copyfile(proposal, scratch / "design" / "dccii.toml")
     _step(["make", "netlist", "layout"], scratch, "netlist and layout", logs, log)
-    shutil.copyfile(scratch / "build" / "lef" / "dccii.lef", scratch / "lef" / "dccii.lef")
+    # the filter places the conveyor, so its abstract changes with it
+    lefs = sorted((scratch / "build" / "lef").glob("*.lef"))
+    for lef in lefs:
+        shutil.copyfile(lef, scratch / "lef" / lef.name)
     text = _step(["signoff", "run", "signoff/dccii.toml"], scratch, "signoff run", logs, log)
     last = text.strip().splitlines()[-1] if text.strip() else ""
     if last != "SIGNOFF PASS":
@@ -1216,7 +1269,8 @@ def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
                "signoff/dccii.toml", "docs/rows.md", "build/signoff/dccii/spec/values.csv",
                *values], scratch, "rows table", logs, log)
     shutil.copyfile(proposal, root / "design" / "dccii.toml")
-    shutil.copyfile(scratch / "lef" / "dccii.lef", root / "lef" / "dccii.lef")
+    for lef in lefs:
+        shutil.copyfile(scratch / "lef" / lef.name, root / "lef" / lef.name)
     if rows:
         shutil.copyfile(scratch / "docs" / "rows.md", root / "docs" / "rows.md")
 
@@ -1359,6 +1413,8 @@ def main(argv: list[str] | None = None) -> int:
     gd.add_argument("extracted", type=Path, help="values.csv of a whole signoff run")
     gd.add_argument("schematic", type=Path, nargs="+", help="values.csv of signoff sim --schematic")
     gd.add_argument("--config", type=Path, default=CONFIG)
+    gd.add_argument("--with", dest="merge", type=Path, default=None,
+                    help="a design file whose [study.guard] the new bands are merged with")
     pr = sub.add_parser("propose", help="write the proposal and the plot of the front again from "
                                         "a study's storage")
     pr.add_argument("--seed", type=int, default=7)
@@ -1376,6 +1432,8 @@ def main(argv: list[str] | None = None) -> int:
         labels = [p.label for p in read_points(a.config, rows)]
         bands = guard_bands(read_values(a.schematic, "schematic"),
                             read_values([a.extracted], "layout"), labels)
+        if a.merge is not None:
+            bands = merge_guards(design_settings(load_design(a.merge))[0], bands)
         print("[study.guard]")
         for name, entry in bands.items():
             print(f"{name} = {{" + ", ".join(f"{k} = {v:g}" for k, v in entry.items()) + "}")

@@ -26,14 +26,14 @@ corners that docs/screen.md names).
 
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
-    make          # sizes the conveyor: the gm/ID start, then the Optuna study from it alone, and the proposal's rows beside the committed design's
+    make          # sizes the conveyor: the gm/ID start, then the Optuna study from it with the committed design for comparison, the front of alpha's spread against supply current, and the proposal
     make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
-`make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite), and
-proposal.md, which gives every binding row at every point of the best trial and each row's least
-margin beside the committed design's; proposal.toml is written only when some trial meets every
-row. On a fresh clone of commit 1778ddc, `make` took 24.6 minutes on 8 cores, 150 trials of
-them 1,162 s (docs/sizing.md). `make signoff` builds the committed hand-sized conveyor
+`make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite),
+proposal.md with every binding row at every point of the proposal, each row's least margin beside
+the committed design's and the Pareto front of alpha's spread against supply current, the plot
+front.png, and proposal.toml with proposal.json when some trial meets every row. The 240-trial
+study of docs/sizing.md took 4,382 s on six cores (`make size SIZE_TRIALS=240`). `make signoff` builds the committed hand-sized conveyor
 (netlist, layout) and signs it off, as `make` did before the study had its own start. `make test`
 builds only from the committed sizes in design/dccii.toml; the sizing study writes there only
 through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
@@ -70,7 +70,11 @@ Other targets:
   tubas.study run --config signoff/NAME.toml` (also `tubas size run`) takes its rows and corners
   from another configuration; `--with-committed` enqueues the committed design as the second
   trial (docs/sizing.md);
-- `make adopt`, the proposal as design/dccii.toml with lef/dccii.lef rebuilt, committed together;
+- `make adopt`, which signs the proposal off whole in a scratch clone of HEAD (build/size/adopt) and
+  only after SIGNOFF PASS writes design/dccii.toml, lef/dccii.lef and docs/rows.md, to be committed
+  together; it refuses a proposal that the committed design dominates;
+- `.venv/bin/python -m tubas.study propose`, the proposal and the plot of the front again from the
+  study's storage, the plot to docs/front.png;
 - `make size-benchmark`, TPE, Optuna's random sampler and CMA-ES from the same start on one score,
   45 trials a study at seeds 1, 2 and 3; the nine studies took 1,635 s on 7 cores
   (docs/sizing.md, Samplers);
