@@ -123,12 +123,16 @@ def test_a_missing_or_garbled_bias_run_fails(log):
 
 # ---- JUDGEMENT ----------------------------------------------------------------------------------
 
+# Bands of the committed layout at commit afe1aca, held here so that a new design file does not
+# move the edges below
+GUARD = {"bw_n": {"low": 0.4111, "high": 0.4897}, "rxp": {"low": 0.9828, "high": 1.0432}}
+REQUIRED = {"idd": {"max": 380}}
+
+
 @pytest.fixture(scope="module")
 def settings():
-    with (ROOT / "design" / "dccii.toml").open("rb") as f:
-        guard, required = design_settings(tomllib.load(f))
     rows = {r.name: r for r in read_rows() if r.name in MODELLED}
-    return rows, guard, required
+    return rows, GUARD, REQUIRED
 
 
 def test_the_model_covers_every_row_it_names(settings):

@@ -583,7 +583,9 @@ def test_a_screened_trial_shows_only_the_violations_it_ran(tmp_path, monkeypatch
 
 def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    start = study.apply(base, {**study.params_of(base), "n_cascode_m": 1, "p_cascode_m": 4})
+    start = study.apply(base, {**study.params_of(base), "n_mirror_w": 5.0, "n_mirror_l": 0.5,
+                               "n_mirror_m": 4, "source_m": 20, "n_cascode_m": 1,
+                               "p_cascode_m": 4})
     near = {p.name: p for p in study.around(start)}
     whole = {p.name: p for p in study.PARAMS}
     assert (near["n_mirror_l"].low, near["n_mirror_l"].high) == (0.5, 1.0)  # 0.5 um, clipped
@@ -680,7 +682,7 @@ CASE = ROOT / "tests" / "cases" / "front" / "study.jsonl"
 
 def test_the_plot_and_the_front_come_from_the_study_records(tmp_path):
     s = study.load_study(str(CASE), "front-case")
-    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    base = tomllib.loads((CASE.parent / "design.toml").read_text())
     committed = study.find_committed(s.trials, base)
     assert committed.number == 0
     plot = tmp_path / "front.png"

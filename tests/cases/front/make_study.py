@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # Writes study.jsonl beside this file: a six-trial study of two objectives on the rows gain and idd
-# at two points, for the tests of the front, the proposal and the plot (tests/test_study.py).
-# Generated input; run again after a change to the study's records and commit both.
+# at two points, for the tests of the front, the proposal and the plot (tests/test_study.py), and
+# design.toml, the design its trial 0 stands for. Generated input; run again after a change to the
+# study's records and commit all three.
 import math
 import sys
 import tomllib
@@ -85,7 +86,10 @@ def record(base: dict, number: int, miss, idd, gain, mirror_l, followers, state)
 def main() -> None:
     path = HERE / "study.jsonl"
     path.unlink(missing_ok=True)
-    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    design = HERE / "design.toml"
+    if not design.is_file():
+        design.write_text((ROOT / "design" / "dccii.toml").read_text())
+    base = tomllib.loads(design.read_text())
     storage = optuna.storages.JournalStorage(JournalFileBackend(str(path)))
     s = optuna.create_study(study_name=NAME, storage=storage, directions=["minimize"] * 2)
     for n, entry in enumerate(TRIALS):
