@@ -828,3 +828,12 @@ def test_a_tighter_band_in_the_design_takes_a_stored_trial_off_the_front(tmp_pat
     del trials[0].user_attrs["values"]["idd|tt vdd=1.62"]
     with pytest.raises(ValueError, match="idd at tt"):
         study.rescored(trials, base, [GAIN, IDD], TWO_POINTS)
+
+
+def test_only_a_last_line_of_signoff_pass_signs_off():
+    assert study.signed_off("spec ...\nSIGNOFF PASS dccii: 7 passed; not applicable: lock, goals\n")
+    assert study.signed_off("SIGNOFF PASS")
+    assert not study.signed_off("SIGNOFF PASS dccii: 7 passed\nSIGNOFF FAIL dccii (not signed off)")
+    assert not study.signed_off("SIGNOFF OPEN dccii: all that failed is pending")
+    assert not study.signed_off("SIGNOFF PASSED")
+    assert not study.signed_off("")

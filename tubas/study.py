@@ -1238,6 +1238,12 @@ def share_venv(venv: Path, target: Path) -> None:
     (target / ".done").touch()
 
 
+def signed_off(text: str) -> bool:
+    """Only a last line that opens with SIGNOFF PASS is signed off ('SIGNOFF PASS dccii: ...')."""
+    lines = text.strip().splitlines()
+    return bool(lines) and lines[-1].split(":")[0].split()[:2] == ["SIGNOFF", "PASS"]
+
+
 def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
           venv: Path = ROOT / ".venv", log=print, rows: bool = True) -> None:
     """Sign the proposal off in a scratch clone of the repository's HEAD and only then write it
@@ -1257,8 +1263,8 @@ def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
     for lef in lefs:
         shutil.copyfile(lef, scratch / "lef" / lef.name)
     text = _step(["signoff", "run", "signoff/dccii.toml"], scratch, "signoff run", logs, log)
-    last = text.strip().splitlines()[-1] if text.strip() else ""
-    if last != "SIGNOFF PASS":
+    if not signed_off(text):
+        last = text.strip().splitlines()[-1] if text.strip() else "nothing"
         raise AdoptionRefused(f"signoff run in the scratch clone {scratch} ended {last!r}")
     if rows:
         for bench in ROWS_BENCHES:
