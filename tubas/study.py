@@ -92,13 +92,33 @@ def _number(spec: dict, key: str) -> float | None:
     return float(value)
 
 
-def read_rows(config: Path = CONFIG) -> list[Row]:
-    """The binding rows of a configuration and its include, checked for a figure and a limit."""
+def named_specs(config: Path, names: list[str], cell: str = "dccii") -> dict[str, dict]:
+    """Rows of the configuration and its include by name, stretch rows too; a name not found
+    raises."""
+    data = _load(config)
+    found: dict[str, dict] = {}
+    if data.get("include"):
+        found.update(named_specs(config.parent.parent / data["include"], [], cell))
+    for spec in data.get("spec", []):
+        if spec.get("cell", cell) == cell and "samples" not in spec:
+            found[spec.get("name")] = spec
+    if not names:
+        return found
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError(f"{config}: no row {missing[0]} to keep")
+    return {n: found[n] for n in names}
+
+
+def read_rows(config: Path = CONFIG, names: list[str] | None = None) -> list[Row]:
+    """The binding rows of a configuration and its include, or the rows named, each checked for
+    a figure and a limit."""
     data = _load(config)
     if data.get("include"):
         _load(config.parent.parent / data["include"])
     rows = []
-    for spec in binding_rows(config).values():
+    specs = binding_rows(config) if names is None else named_specs(config, names)
+    for spec in specs.values():
         name, figure = spec.get("name"), spec.get("figure", "")
         if not name or figure.count(".") != 1:
             raise ValueError(f"row {name!r}: figure {figure!r} is not BENCH.NAME")
@@ -791,12 +811,60 @@ def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, wor
     return study, rows, points
 
 
+# ---- KEPT ROWS ---------------------------------------------------------------------------------
+
+# Stretch rows that the committed design meets and that the study does not run, named in
+# [study] keep of the design file. A proposal must meet them too: they run on the schematic for
+# every feasible trial when the proposal is written, and a trial that misses one leaves the front.
+def kept_rows(base: dict, config: Path = CONFIG) -> list[Row]:
+    names = base.get("study", {}).get("keep", [])
+    return read_rows(config, names) if names else []
+
+
+def kept_misses(study, base: dict, rows: list[Row], points: list[Point], config: Path,
+                out: Path, workers: int) -> dict[int, str] | None:
+    """keep_misses over a study's trials rescored under the design file's bands; None when the
+    design file keeps no row."""
+    keep = kept_rows(base, config)
+    if not keep:
+        return None
+    trials = rescored(study.get_trials(deepcopy=False), base, rows, points)
+    return keep_misses(trials, base, keep, config, out, workers)
+
+
+def keep_misses(trials: list, base: dict, rows: list[Row], config: Path, out: Path,
+                workers: int) -> dict[int, str]:
+    """Each feasible trial's kept rows on the schematic: trial number -> the first row it misses
+    with its worst value, or '' where it keeps them all."""
+    points = read_points(config, rows)
+    out_map: dict[int, str] = {}
+    for t in trials:
+        if t.values is None or not feasible(t):
+            continue
+        folder = out / "keep" / f"{t.number:04d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        netlist = folder / "dccii.spice"
+        netlist.write_text(render_cell("dccii", apply(base, {p.name: t.params[p.name]
+                                                              for p in PARAMS})))
+        values, _, _ = evaluate(netlist, rows, points, folder, workers, samples=False)
+        note = ""
+        for r in rows:
+            worst, where = max((violation(r, values[(r.name, q.label)], {}, {}), q.label)
+                               for q in row_points(r, points))
+            if worst > 0 and not note:
+                note = f"{r.name} {values[(r.name, where)]:.4g} at {where}"
+        out_map[t.number] = note
+        shutil.rmtree(folder, ignore_errors=True)
+    return out_map
+
+
 # ---- PROPOSAL AND ADOPTION ---------------------------------------------------------------------
 
 # Comments that design_text writes above each table of [study]
 STUDY_NOTES = {
     "study": ["Margins that the sizing study requires of the schematic at every corner point, the run",
-              "that gave the guard bands, and the points where each trial runs first (design review DR20)."],
+              "that gave the guard bands, the points where each trial runs first (design review DR20), and",
+              "the stretch rows that the committed design meets and a proposal must keep."],
     "required": ["idd keeps 5 % for the real bias cell against the bench model."],
     "guard": ["Extracted over schematic value, least and greatest over the corner points; the",
               "damping rows take the greatest difference (`python -m tubas.study guards --with",
@@ -1046,13 +1114,16 @@ def find_committed(trials: list, base: dict):
 
 def write_proposal(study, base: dict, rows: list[Row], points: list[Point], storage: str,
                    seed: int, out: Path, committed=None, plot: Path | None = None,
-                   command: str = "make") -> Path | None:
+                   command: str = "make", misses: dict[int, str] | None = None) -> Path | None:
     """proposal.toml, proposal.md and proposal.json from the front's design of narrowest spread,
     and the plot of the front. With no feasible trial, proposal.md shows the trial of least
     summed violation, no proposal.toml is written, and None returns."""
-    trials = rescored(study.get_trials(deepcopy=False), base, rows, points)
+    every = rescored(study.get_trials(deepcopy=False), base, rows, points)
     if committed is not None:
         committed = rescored([committed], base, rows, points)[0]
+    # misses holds the kept rows' result of each feasible trial; one that misses leaves the front
+    dropped = {n: m for n, m in (misses or {}).items() if m}
+    trials = [t for t in every if t.number not in dropped]
     trial = best_trial(trials)
     if trial is None:
         raise ValueError(f"study {study.study_name} holds no complete trial")
@@ -1082,9 +1153,13 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
                f"{study.study_name}, the front's design of narrowest alpha spread; do not edit."
     else:
         head = (f"Written by tubas/study.py (`{command}`) from study {study.study_name}; do not "
-                f"edit. No trial of {len(trials)} meets every binding row with its margins, so "
+                f"edit. No trial of {len(every)} meets every binding row with its margins, so "
                 f"there is no proposal; the table is trial {trial.number}, the one of least summed "
                 f"violation ({trial_note(trial)}).")
+    if misses is not None:
+        kept = ", ".join(base.get("study", {}).get("keep", []))
+        head += (f" The kept rows ({kept}) ran on the schematic for {len(misses)} feasible trials; "
+                 f"{len(dropped)} missed one and left the front.")
     md = ["# Sizing proposal", "", head, "",
           "Schematic values on the study's continuous-model header. Margin is after the extraction "
           "guard bands and required margins of design/dccii.toml, as a share of the limit.", "",
@@ -1109,10 +1184,10 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
         md += ["", "## The front", "",
                f"The feasible trials that no other feasible trial dominates in alpha's spread and "
                f"supply current, {len(front)} of {sum(feasible(t) for t in trials)} feasible and "
-               f"{len(trials)} trials.", "", front_table(front, committed)]
+               f"{len(every)} trials.", "", front_table(front, committed)]
         if plot is not None:
             caption = (f"Generated by `{command}` (tubas/study.py) from study {study.study_name} "
-                       f"in {shown}, {len(trials)} trials; do not edit.")
+                       f"in {shown}, {len(every)} trials; do not edit.")
             margin = design_settings(base)[1].get("idd", {}).get("max")
             plot_front(trials, plot, caption, committed, margin)
             md += ["", f"Plot: {plot}."]
@@ -1481,7 +1556,9 @@ def main(argv: list[str] | None = None) -> int:
                 committed = None
         a.out.mkdir(parents=True, exist_ok=True)
         path = write_proposal(found, base, rows, points, storage, a.seed, a.out, committed,
-                              plot=a.plot, command="python -m tubas.study propose")
+                              plot=a.plot, command="python -m tubas.study propose",
+                              misses=kept_misses(found, base, rows, points, a.config, a.out,
+                                                 a.workers))
         print(f"wrote {path or 'no proposal'}, {a.out / 'proposal.md'} and {a.plot}")
         return 0 if path else 1
     name = a.name or f"dccii-{a.sampler}-seed{a.seed}"
@@ -1493,7 +1570,8 @@ def main(argv: list[str] | None = None) -> int:
     committed = find_committed(study.get_trials(deepcopy=False), base) \
         or committed_trial(storage, base, a.workers, OUT, a.config)
     path = write_proposal(study, base, rows, points, storage, a.seed, OUT, committed,
-                          plot=OUT / "front.png")
+                          plot=OUT / "front.png",
+                          misses=kept_misses(study, base, rows, points, a.config, OUT, a.workers))
     print((OUT / "proposal.md").read_text())
     if path is None:
         print("size: no trial meets every binding row with its margins; nothing to propose",

@@ -33,10 +33,9 @@ On a fresh machine, from the repository's root (each creates the Python environm
 proposal.md with every binding row at every point of the proposal, each row's least margin beside
 the committed design's and the Pareto front of alpha's spread against supply current, the plot
 front.png, and proposal.toml with proposal.json when some trial meets every row. The 240-trial
-study of docs/sizing.md took 4,382 s on six cores (`make size SIZE_TRIALS=240`). `make signoff` builds the committed hand-sized conveyor
-(netlist, layout) and signs it off, as `make` did before the study had its own start. `make test`
-builds only from the committed sizes in design/dccii.toml; the sizing study writes there only
-through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
+study of docs/sizing.md took 4,382 s on six cores. `make signoff` builds the committed conveyor
+(netlist, layout) and signs it off. `make test` builds only from the committed sizes in
+design/dccii.toml; the sizing study writes there only through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
 other six cores idle, took 53 minutes and ended SIGNOFF PASS: 4 minutes before `signoff run`,
 then spec 2,178 s and faults 812 s, with the conveyor and the filter extracted with wire
 resistance and the bias cell with capacitance. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
