@@ -837,3 +837,52 @@ def test_only_a_last_line_of_signoff_pass_signs_off():
     assert not study.signed_off("SIGNOFF OPEN dccii: all that failed is pending")
     assert not study.signed_off("SIGNOFF PASSED")
     assert not study.signed_off("")
+
+
+# ---- KEPT ROWS ----
+
+def test_a_trial_that_misses_a_kept_row_leaves_the_front_in_either_order(tmp_path):
+    s = study.load_study(str(CASE), "front-case")
+    base = tomllib.loads((CASE.parent / "design.toml").read_text())
+    committed = study.find_committed(s.trials, base)
+    for missed, proposed in ((1, 2), (2, 1)):
+        misses = {0: "", 1: "", 2: "", 3: ""}
+        misses[missed] = "classab_push_p 8.04 at fs_hot_high vdd=1.98"
+        path = study.write_proposal(s, base, [GAIN, IDD], TWO_POINTS, str(CASE), 7, tmp_path,
+                                    committed, misses=misses)
+        assert json.loads((tmp_path / "proposal.json").read_text())["trial"] == proposed
+        front = (tmp_path / "proposal.md").read_text().split("## The front")[1].split("##")[0]
+        assert f"| {missed} |" not in front and f"| {proposed} |" in front
+        assert "1 missed one and left the front" in (tmp_path / "proposal.md").read_text()
+        assert path is not None
+
+
+def test_kept_rows_are_read_by_name_and_a_missing_one_fails(tmp_path):
+    rows = study.read_rows(CONFIG, ["classab_push_p"])
+    assert [(r.name, r.bench, r.figure, r.max) for r in rows] == \
+        [("classab_push_p", "classab", "push_p", 5.0)]
+    assert rows[0].vdds is None  # at each corner's own supply
+    with pytest.raises(ValueError, match="nokit_row"):
+        study.read_rows(CONFIG, ["nokit_row"])
+    base = tomllib.loads((CASE.parent / "design.toml").read_text())
+    assert study.kept_rows(base) == []
+
+
+def test_a_kept_row_just_past_its_limit_is_a_miss(tmp_path, monkeypatch):
+    rows = study.read_rows(CONFIG, ["classab_push_p"])
+    figure = {0: 5.01, 1: 4.99}  # % at every point, the limit 5 %
+
+    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+        number = int(folder.name)
+        return {(r.name, p.label): figure[number] for r in rows for p in points}, {}, len(points)
+
+    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    trials = [_scored(0, 0.9, 350.0, [-0.1]), _scored(1, 1.0, 340.0, [-0.1]),
+              _scored(2, 0.5, 330.0, [0.2])]
+    for t in trials:
+        t.params = study.params_of(base)
+    for order in (trials, list(reversed(trials))):
+        misses = study.keep_misses(order, base, rows, CONFIG, tmp_path, 1)
+        assert set(misses) == {0, 1}  # the infeasible trial 2 is not run
+        assert misses[0].startswith("classab_push_p 5.01 at ") and misses[1] == ""

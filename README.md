@@ -71,7 +71,9 @@ Other targets:
   trial (docs/sizing.md);
 - `make adopt`, which signs the proposal off whole in a scratch clone of HEAD (build/size/adopt) and
   only after SIGNOFF PASS writes design/dccii.toml, lef/dccii.lef and docs/rows.md, to be committed
-  together; it refuses a proposal that the committed design dominates;
+  together; it refuses a proposal that the committed design dominates. The proposal keeps the
+  stretch rows named under [study] keep in design/dccii.toml, which each feasible trial runs on
+  the schematic when the proposal is written;
 - `.venv/bin/python -m tubas.study propose`, the proposal and the plot of the front again from the
   study's storage, the plot to docs/front.png;
 - `make size-benchmark`, TPE, Optuna's random sampler and CMA-ES from the same start on one score,

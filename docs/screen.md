@@ -5,28 +5,28 @@ Points: every process, -40 and 125 C, both passive sides, 1.62 and 1.98 V (40 po
 
 | row | unit | limit | side | worst value | at | met |
 |---|---|---|---|---|---|---|
-| rxp | ohm | <= 100 | max | 66.88 | ss_cold_high vdd=1.62 | yes |
-| rxn | ohm | <= 100 | max | 66.89 | ss_cold_high vdd=1.62 | yes |
-| alpha_p |  | >= 0.97 and <= 1.02 | min | 0.9965 | fs_hot_low vdd=1.62 | yes |
-| alpha_p |  | >= 0.97 and <= 1.02 | max | 0.9973 | fs_hot_high vdd=1.98 | yes |
-| alpha_n |  | >= 0.97 and <= 1.02 | min | 0.9797 | sf_cold_high vdd=1.62 | yes |
-| alpha_n |  | >= 0.97 and <= 1.02 | max | 0.9984 | fs_hot_high vdd=1.98 | yes |
-| beta_p |  | >= 0.95 and <= 1.02 | min | 0.9644 | sf_cold_low vdd=1.62 | yes |
-| beta_p |  | >= 0.95 and <= 1.02 | max | 0.975 | sf_hot_high vdd=1.98 | yes |
-| beta_n |  | >= 0.95 and <= 1.02 | min | 0.9644 | sf_cold_low vdd=1.62 | yes |
-| beta_n |  | >= 0.95 and <= 1.02 | max | 0.975 | sf_hot_high vdd=1.98 | yes |
-| bw_p | MHz | >= 100 | min | 417.4 | ss_cold_high vdd=1.62 | yes |
-| bw_n | MHz | >= 100 | min | 290.9 | sf_cold_high vdd=1.62 | yes |
-| idd | uA | <= 400 | max | 340.2 | fs_hot_low vdd=1.98 | yes |
-| psrr_p | dB | >= 40 | min | 58.73 | fs_cold_high vdd=1.98 | yes |
-| psrr_n | dB | >= 40 | min | 58.73 | fs_cold_high vdd=1.98 | yes |
-| startup |  | >= 0.95 | min | 1 | sf_cold_high vdd=1.62 | yes |
-| damp_p |  | <= 0.2 | max | 0.0215 | fs_hot_low vdd=1.62 | yes |
-| damp_n |  | <= 0.2 | max | 0.02243 | fs_hot_low vdd=1.62 | yes |
-| ring_p | mV | <= 1 | max | 0.0007 | tt_cold_high vdd=1.62 | yes |
-| ring_n | mV | <= 1 | max | 0.0007 | tt_cold_high vdd=1.62 | yes |
+| rxp | ohm | <= 100 | max | 72.66 | ss_cold_high vdd=1.62 | yes |
+| rxn | ohm | <= 100 | max | 72.68 | ss_cold_high vdd=1.62 | yes |
+| alpha_p |  | >= 0.97 and <= 1.02 | min | 0.9961 | fs_hot_low vdd=1.62 | yes |
+| alpha_p |  | >= 0.97 and <= 1.02 | max | 0.997 | fs_hot_high vdd=1.98 | yes |
+| alpha_n |  | >= 0.97 and <= 1.02 | min | 0.9796 | sf_cold_high vdd=1.62 | yes |
+| alpha_n |  | >= 0.97 and <= 1.02 | max | 0.9972 | fs_hot_high vdd=1.98 | yes |
+| beta_p |  | >= 0.95 and <= 1.02 | min | 0.9601 | fs_hot_low vdd=1.98 | yes |
+| beta_p |  | >= 0.95 and <= 1.02 | max | 0.974 | sf_hot_high vdd=1.62 | yes |
+| beta_n |  | >= 0.95 and <= 1.02 | min | 0.9601 | fs_hot_low vdd=1.98 | yes |
+| beta_n |  | >= 0.95 and <= 1.02 | max | 0.974 | sf_hot_high vdd=1.62 | yes |
+| bw_p | MHz | >= 100 | min | 405.7 | ss_cold_high vdd=1.62 | yes |
+| bw_n | MHz | >= 100 | min | 355.7 | sf_cold_high vdd=1.62 | yes |
+| idd | uA | <= 400 | max | 354.3 | fs_hot_low vdd=1.98 | yes |
+| psrr_p | dB | >= 40 | min | 58.48 | fs_cold_high vdd=1.98 | yes |
+| psrr_n | dB | >= 40 | min | 58.47 | fs_cold_high vdd=1.98 | yes |
+| startup |  | >= 0.95 | min | 1 | fs_cold_high vdd=1.98 | yes |
+| damp_p |  | <= 0.2 | max | 0.005546 | fs_hot_low vdd=1.62 | yes |
+| damp_n |  | <= 0.2 | max | 0.005962 | fs_hot_low vdd=1.62 | yes |
+| ring_p | mV | <= 1 | max | 0.0012 | sf_cold_high vdd=1.62 | yes |
+| ring_n | mV | <= 1 | max | 0.0014 | sf_cold_high vdd=1.62 | yes |
 | iy_ramp | uA | <= 100 | max | 9.717 | fs_hot_low vdd=1.62 | yes |
 
-Corners where some row is worst: fs_cold_high, fs_hot_high, fs_hot_low, sf_cold_high, sf_cold_low, sf_hot_high, ss_cold_high, tt_cold_high.
+Corners where some row is worst: fs_cold_high, fs_hot_high, fs_hot_low, sf_cold_high, sf_hot_high, ss_cold_high.
 
 No row misses its limit at any point.
