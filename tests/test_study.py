@@ -550,7 +550,8 @@ def test_the_area_law_fit_recovers_pelgrom():
 
 
 def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
-    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    # the hand-sized design, whose mirrors the sweep of docs/sizing.md scaled
+    base = tomllib.loads((CASE.parent / "design.toml").read_text())
     for scale in (4.0, 21.0):
         d = study.scaled_mirrors(base, scale)
         for dev in ("M19", "M20", "M12", "M24", "M21", "M18"):

@@ -30,13 +30,13 @@ the plan (R2-1 to R2-5), with the test or run that covers it now, or the later s
 | R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 1.1 to 23 uA after extraction now |
 | R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at every corner after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 3.1 uV at most at the 30 corner points after extraction, over 60 to 100 ns after each step (CI run of commit 31e1772) |
 | R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (188 to 2853 ohm at the 30 corner points, `make rows` at commit 9907af6) | fixed |
-| DR19 | the start was bound by a stretch row and missed the binding ones | `tubas size --start` (tubas/size.py): no mismatch-area bound; each candidate judged by the equation model for rxp, rxn, bw_p, bw_n and idd at the 30 points with the study's guard bands and margins; the model's bandwidth from the conveyor's network with each device's charge matrix and the lead networks at dn and dp, in `make check-model` at three points (docs/equations.md); tests test_size.py, test_model.py (the drain pole against a hand figure), test_check_model.py | fixed for Rx: the start's rxn is 67.8 ohm on ngspice, against 2,427 ohm for the start bound by mismatch (docs/sizing.md); the start still misses bw_n after its guard band (own:sizer:start) |
-| DR20 | no study reached the table from its own start | tubas/study.py: each trial runs first at the seven points of [study] screen and runs the rest only if every constraint holds there; a screened-out trial's unrun constraints sum past every whole trial; tests test_study.py::test_a_trial_that_misses_at_a_screening_point_is_not_run_further, test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order, test_no_whole_trial_can_sum_past_a_screened_one; `make size-benchmark` (docs/sizing.md) | covered: from the start alone, 25 of the 150 trials of `make` and every TPE and CMA-ES study of the benchmark met every row (docs/sizing.md); the start itself misses bw_n (own:sizer:start) |
+| DR19 | the start was bound by a stretch row and missed the binding ones | `tubas size --start` (tubas/size.py): no mismatch-area bound; each candidate judged by the equation model for rxp, rxn, bw_p, bw_n and idd at the 30 points with the study's guard bands and margins; the model's bandwidth from the conveyor's network with each device's charge matrix and the lead networks at dn and dp, in `make check-model` at three points (docs/equations.md); tests test_size.py, test_model.py (the drain pole against a hand figure), test_check_model.py | fixed for Rx: the start's rxn is 67.8 ohm on ngspice, against 2,427 ohm for the start bound by mismatch (docs/sizing.md); the start of the hand-sized design missed bw_n after its guard band; the start of the adopted design meets every judged row and misses alpha_n on ngspice, 0.9619 at sf_cold_high 1.62 V, which the start does not judge (own:sizer:start) |
+| DR20 | no study reached the table from its own start | tubas/study.py: each trial runs first at the seven points of [study] screen and runs the rest only if every constraint holds there; a screened-out trial's unrun constraints sum past every whole trial; tests test_study.py::test_a_trial_that_misses_at_a_screening_point_is_not_run_further, test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order, test_no_whole_trial_can_sum_past_a_screened_one; `make size-benchmark` (docs/sizing.md) | covered: from the start alone, 25 of the 150 trials of `make` and every TPE and CMA-ES study of the benchmark met every row (docs/sizing.md); the start of the adopted design misses alpha_n (own:sizer:start) |
 | DR21 | the one objective could not move | tubas/study.py: two objectives, alpha's spread past its window over the study's 16 samples and the greatest idd over the points, every binding row a constraint; the feasible trials' Pareto front (pareto_front); tests test_study.py::test_of_two_front_designs_the_narrower_spread_is_proposed_in_either_order, test_an_infeasible_trial_is_never_on_the_front, test_a_dominated_trial_is_never_proposed, test_a_trial_missing_a_figure_fails; the 240-trial study (docs/sizing.md, The front at 240 trials) | covered: under the first bands 28 of 116 feasible trials formed the front, from 291.5 to 378.3 uA, the spread from 1.589 to 0.839 past the window along it |
 | DR22 | the bias model's ideal amplifier hides the loop's headroom | the bias cell's N-input amplifier (docs/design.md section 12); `python -m tubas.bias headroom`: every node against its window at ss -40 C 1.62 V, least margin 0.259 V, tail at 0.30 V; the amplifier's branches counted in the cell | met on the schematic; the conveyor's idd with the cell inside it comes with the move (unbuilt:cell:bias) |
 | DR23 | the wire-resistance 'tool:' row was not true | signoff/dccii.toml: parasitics = "rc" on dccii and `klu` in the spice options, so `signoff run` in `bash .ci/run` extracts and simulates the conveyor with wire resistance; the 'tool:' row own:parasitics_rc is gone; test test_loop.py::test_margins_of_an_ideal_loop_match_the_hand_calculation runs under KLU (check-loop forms the loop gain without dividing by a node that KLU solves to exactly 0); KLU against the default solver on one resistive xport deck, 0.0009 % apart, and the least margin of every binding row with and without wire resistance, docs/design.md section 9.1; the fall of Rx explained net by net, section 9.2 | covered |
 | DR24 | guard bands under 1 would ease limits on the schematic | tubas/study.py guarded(): a max row takes the greater of 1 and its ratio, a min row the lesser, so the margins hold on the schematic value too; alpha_p and alpha_n guarded; the bands in design/dccii.toml come from the resistive run (docs/design.md section 9.1); tests test_study.py::test_a_guard_band_under_1_never_lets_a_schematic_miss_pass (rxn 101 ohm fails, 99 ohm passes, with the ratios 0.86 and 0.96 in both orders), test_a_guard_band_tightens_the_min_and_the_max_side_in_either_order, test_guard_bands_take_the_least_and_greatest_ratio_in_either_order, test_the_guard_reader_fails_on_a_missing_or_garbled_run ; bands of two layouts merged to the wider (`python -m tubas.study guards --with`), and the stored trials rescored under the design file's bands (rescored); tests test_study.py::test_two_layouts_bands_merge_to_the_wider_in_either_order, test_a_tighter_band_in_the_design_takes_a_stored_trial_off_the_front | covered |
 | DR25 | the study drew finger counts that the layout refuses, and adoption wrote first | the four matched groups' counts drawn even or from 1, 2, 4, 6, 8 (tubas/study.py PARAMS); the start's counts on the same grid; `make adopt` builds the proposal in a scratch clone of HEAD, copies every rebuilt LEF, runs `signoff run` there whole and writes design/dccii.toml, the LEFs and docs/rows.md only after SIGNOFF PASS; tests test_study.py::test_every_draw_of_a_matched_group_can_be_laid_out, test_adoption_refuses_a_proposal_the_layout_generator_refuses, test_only_a_last_line_of_signoff_pass_signs_off, test_size.py::test_each_roles_counts_lie_on_the_grid_and_inside_the_study | covered: the first proposal, trial 199, was refused after extraction (rxn 107.6 ohm); its layout's bands are merged into the design file (docs/sizing.md, Adoption) |
-| DR26 | the start was judged where few rows are worst | `make gmid` builds tables for every process and temperature of the configuration; the start takes its bias from the bench model at each of the 30 points with that corner's passives and is judged at all of them; one ngspice pass at the screening points before it is enqueued, written into build/size/start.toml; tests test_gmid.py::test_a_table_for_every_process_and_temperature_of_the_configuration, test_size.py | covered; the pass shows the start's bw_n miss at sf_cold_high 1.62 V |
+| DR26 | the start was judged where few rows are worst | `make gmid` builds tables for every process and temperature of the configuration; the start takes its bias from the bench model at each of the 30 points with that corner's passives and is judged at all of them; one ngspice pass at the screening points before it is enqueued, written into build/size/start.toml; tests test_gmid.py::test_a_table_for_every_process_and_temperature_of_the_configuration, test_size.py | covered; the pass showed the hand-sized design's start missing bw_n at sf_cold_high 1.62 V, and shows the adopted design's start missing alpha_n there |
 | DR27 | the CMA-ES arm could not run on the study | cmaes in pyproject.toml; `python -m tubas.study benchmark` runs TPE, random sampling and CMA-ES on one score (1000 plus the summed miss, else the greatest idd over 400 uA), 45 trials a study (four CMA-ES generations of 11 after the start); tests test_study.py::test_a_trial_that_misses_ranks_behind_every_feasible_one, test_two_feasible_trials_rank_by_supply_current_in_either_order, test_the_benchmark_score_of_a_screened_trial_is_behind_every_whole_one | covered (docs/sizing.md, Samplers) |
 | DR28 | the proposal rule gave alpha's spread no effect | the proposal is the front's design of narrowest spread, the lesser idd on a tie (proposal_of); adoption refuses a proposal the committed design dominates (check_dominance); a proposal keeps the stretch rows the committed design meets ([study] keep, keep_misses); tests test_study.py::test_a_dominated_trial_is_never_proposed, test_adoption_refuses_a_proposal_that_the_committed_design_dominates, test_the_plot_and_the_front_come_from_the_study_records, test_a_trial_that_misses_a_kept_row_leaves_the_front_in_either_order, test_a_kept_row_just_past_its_limit_is_a_miss | covered: trial 32 adopted after SIGNOFF PASS; alpha_p_mc 0.948 to 1.052 and alpha_n_mc 0.900 to 1.071 against 0.903 to 1.101 and 0.897 to 1.110 for the hand-sized design |

@@ -196,12 +196,16 @@ groups are drawn on that grid: the mirrors' counts in steps of 2, the cascodes' 
 The bounds hold the gm/ID start, the hand-sized design and the adopted one; the translinear loop,
 the class-AB partners and the bias devices stay as committed. A study searches around its start
 (architecture, section 4): each parameter from half to twice the start's value on the same step,
-a cascode count two places either side in its list, inside the bounds above. For the start of
-today that is N mirror W 2.5 to 8 um, L 0.5 to 1 um, 2 to 8 fingers; P mirror the same; N
-cascodes 1 to 6, P cascodes 4 to 8; followers 16 to 48; sources 10 to 28; sinks 2 to 6; lead
-capacitors 2 to 6 fingers and resistors 1 to 4 um. `--whole-bounds` searches the whole table, as
-the benchmark's first run did (section Samplers). The gm/ID start is trial 0; the
-committed design is enqueued as trial 1 only with `--with-committed`, and never in a benchmark.
+a cascode count two places either side in its list, inside the bounds above. The start depends
+on the committed design, whose other devices it keeps. For the start of the hand-sized design,
+from which the 240-trial study ran, that was N mirror W 2.5 to 8 um, L 0.5 to 1 um, 2 to 8
+fingers; P mirror the same; N cascodes 1 to 6, P cascodes 4 to 8; followers 16 to 48; sources
+10 to 28; sinks 2 to 6; lead capacitors 2 to 6 fingers and resistors 1 to 4 um. For the start of
+the adopted design (`tubas size --start` at commit 6eb27d4) the P mirror takes 4 to 8 um and 2 to
+4 fingers, the N cascodes 1 to 4, the P cascodes 1 to 8, the sources 11 to 28 and the lead
+resistors 2 to 4 um. `--whole-bounds` searches the whole table, as the benchmark's first run did
+(section Samplers). The gm/ID start is trial 0; the committed design is enqueued as trial 1 only
+with `--with-committed` (as `make` does), and never in a benchmark.
 
 Constraints (design review DR16, DR17):
 
@@ -487,8 +491,8 @@ environment, the 32 gm/ID tables, the netlists, the start (3 min) and 150 TPE tr
   3.4 %, alpha_n 7.0 %, against 19.6 %, 20.2 % and 19.5 % for the committed design
   (build/size/proposal.md of that run, its table beside the committed design).
 - The spread is still far from the window 0.97 to 1.02; choosing between spread and supply
-  current, and adopting a design of the sizer's own, is the proposal step (own:sizer:proposal).
-  The proposal was not adopted.
+  current, and adopting a design of the sizer's own, was the next step (section Adoption). This
+  proposal was not adopted.
 
 ## The 60-trial study at commit b45c38a
 
