@@ -1138,8 +1138,9 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
     front = pareto_front(trials)
     if ok:
         design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
+        kept = " and the kept rows" if misses is not None else ""
         provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number} of "
-                      f"{len(trials)}, storage {shown}; trials that meet every row: "
+                      f"{len(every)}, storage {shown}; trials that meet every row{kept}: "
                       f"{sum(feasible(t) for t in trials)}, on the front: {len(front)}",
                       f"alpha spread over the study's {len(SEEDS)} samples at tt: {spread_text}"]
         path.write_text(design_text(design, provenance))
