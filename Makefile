@@ -4,7 +4,7 @@ PY      := $(VENV)/bin/python
 CELLS   := dccii apf bias
 CONFIG  := signoff/dccii.toml
 
-.PHONY: all venv netlist layout topology rows schematic-rows screen screen-extracted test pytest signoff release clean
+.PHONY: all venv netlist layout topology rows rows-table schematic-rows screen screen-extracted test pytest signoff release clean
 
 # `make`: the sizing study from the gm/ID start (the main job); `make signoff` signs off the
 # committed design
@@ -89,9 +89,13 @@ clean:
 	rm -rf build
 
 # Tables of the binding rows at every corner point (docs/rows.md) from a whole sign-off run and
-# the schematic runs of each bench.
+# the schematic runs of each bench. rows-table takes the sign-off run already in build/signoff
+# (`make adopt` calls it in its scratch clone after the run there).
 rows: netlist layout
 	signoff run $(CONFIG)
+	$(MAKE) rows-table
+
+rows-table:
 	for b in $(ROW_BENCHES); do signoff sim $(CONFIG) $$b --schematic --samples 0 > /dev/null || exit 1; done
 	$(PY) -m tubas.rowtable $(CONFIG) docs/rows.md build/signoff/dccii/spec/values.csv \
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)

@@ -11,6 +11,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from copy import deepcopy
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -1092,17 +1093,12 @@ def rescored(trials: list, base: dict, rows: list[Row], points: list[Point]) -> 
         if missing:
             raise ValueError(f"trial {t.number} holds no value of {missing[0][0]} at {missing[0][1]}")
         cons = constraints(rows, points, values, guard, required)
-        copy = deepcopy_trial(t)
+        copy = deepcopy(t)
         copy.system_attrs = {**{k: v for k, v in t.system_attrs.items()
                                 if not k.startswith("constraints:")},
                              **{f"constraints:{r} at {w}": c for (r, w), c in zip(keys, cons)}}
         out.append(copy)
     return out
-
-
-def deepcopy_trial(trial):
-    import copy
-    return copy.deepcopy(trial)
 
 
 def find_committed(trials: list, base: dict):
@@ -1297,9 +1293,6 @@ def check_dominance(summary: Path) -> dict:
     return figures
 
 
-ROWS_BENCHES = ("xport", "itransfer", "vtransfer", "supply", "psrr", "rampup", "xstep")
-
-
 def share_venv(venv: Path, target: Path) -> None:
     """An environment for the scratch clone on the project's installed packages: its own
     pyvenv.cfg and a python link, the project's lib linked, and .done newer than the clone's
@@ -1343,13 +1336,7 @@ def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
         last = text.strip().splitlines()[-1] if text.strip() else "nothing"
         raise AdoptionRefused(f"signoff run in the scratch clone {scratch} ended {last!r}")
     if rows:
-        for bench in ROWS_BENCHES:
-            _step(["signoff", "sim", "signoff/dccii.toml", bench, "--schematic", "--samples", "0"],
-                  scratch, f"schematic {bench}", logs, log)
-        values = [f"build/signoff/dccii.sim.{b}/spec/values.csv" for b in ROWS_BENCHES]
-        _step([str(scratch / ".venv" / "bin" / "python"), "-m", "tubas.rowtable",
-               "signoff/dccii.toml", "docs/rows.md", "build/signoff/dccii/spec/values.csv",
-               *values], scratch, "rows table", logs, log)
+        _step(["make", "rows-table"], scratch, "rows table", logs, log)
     shutil.copyfile(proposal, root / "design" / "dccii.toml")
     for lef in lefs:
         shutil.copyfile(scratch / "lef" / lef.name, root / "lef" / lef.name)
