@@ -28,12 +28,13 @@ build/netlist/apf_lone.spice: templates/apf_lone.spice.j2 design/apf.toml tubas/
 netlist: $(foreach c,$(CELLS),build/netlist/$(c).spice) build/netlist/apf_lone.spice
 
 # One run draws the layout and writes its LEF abstract from the same cell (lef/ holds the
-# committed copy, which signoff's rebuilt check compares with this one).
-build/gds/dccii.gds build/lef/dccii.lef &: build/netlist/dccii.spice $(wildcard tubas/layout/*.py) $(VENV)/.done
+# committed copy, which signoff's rebuilt check compares with this one). The bias cell is drawn
+# again from its netlist and placed as a subcell.
+build/gds/dccii.gds build/lef/dccii.lef &: build/netlist/dccii.spice build/netlist/bias.spice $(wildcard tubas/layout/*.py) $(VENV)/.done
 	$(PY) -m tubas.layout.dccii build/netlist/dccii.spice build/gds/dccii.gds build/lef/dccii.lef
 
 # The filter's run draws the conveyor again from its netlist and places it as a subcell.
-build/gds/apf.gds build/lef/apf.lef &: build/netlist/apf.spice build/netlist/dccii.spice $(wildcard tubas/layout/*.py) $(VENV)/.done
+build/gds/apf.gds build/lef/apf.lef &: build/netlist/apf.spice build/netlist/dccii.spice build/netlist/bias.spice $(wildcard tubas/layout/*.py) $(VENV)/.done
 	$(PY) -m tubas.layout.apf build/netlist/apf.spice build/netlist/dccii.spice build/gds/apf.gds build/lef/apf.lef
 
 # The bias cell draws its transistors with the conveyor's row generator and its passives under them.
@@ -80,7 +81,7 @@ schematic-rows: netlist
 	$(PY) -m tubas.rowcheck $(CONFIG) \
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
 
-test: check-model check-loop check-rings check-apf check-bias schematic-rows pytest signoff
+test: check-model check-loop check-rings check-apf check-bias check-startup schematic-rows pytest signoff
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
@@ -106,7 +107,7 @@ rows-table:
 # corners' tables (build/gmid/.locked);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points.
-.PHONY: gmid check-model check-loop check-rings check-apf check-bias size adopt size-benchmark
+.PHONY: gmid check-model check-loop check-rings check-apf check-bias check-startup size adopt size-benchmark
 
 build/gmid/.locked: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
 	$(PY) -m tubas.gmid --corner tt --corner ss_cold --corner ff_hot
@@ -136,6 +137,12 @@ check-apf: netlist
 # configuration (tubas/bias.py, design record, section 12)
 check-bias: netlist
 	$(PY) -m tubas.bias check
+
+# `make check-startup`: the locked startup row (rampup) on the conveyor's schematic at the -40 C
+# corners of the sign-off configuration, where the reference without its start-up path stays off
+# (design review DR30)
+check-startup: netlist
+	$(PY) -m tubas.bias startup
 
 # `make check-rings`: the own ring and deep n-well check on the drawn conveyor (rules/check_rings.py)
 check-rings: layout

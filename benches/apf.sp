@@ -5,15 +5,13 @@ apf: all-pass filter phase over 10 Hz to 1 GHz, and the parts of its fp predicti
 * admittance), and one R1 unit and C1 on their own give R1 and C1, all at 1 MHz with their
 * terminals at {vcm}. The post script (python -m tubas.apf post) reads the sweep that wrdata
 * writes and the printed parts, and prints the figures.
-.include $ROOT/benches/bias_model.sp
 .include $ROOT/build/netlist/apf_lone.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
 * FILTER
 Vin in 0 dc {vcm} ac 1
-Xdut in out cm ibias vdd vss apf
-Xbias ibias vdd vss bias_model
+Xdut in out cm vdd vss apf
 * CONVEYOR PORTS: the xport and itransfer set-up, each port driven in turn at 1 MHz
 Vy y 0 dc {vcm} ac 0
 Rxp xp cm 10k
@@ -26,8 +24,7 @@ Iz 0 z dc 0 ac 0
 Vsxp xp pxp 0
 Vsxn xn pxn 0
 Vsz z pz 0
-Xport y pxp pxn pz ibiasport vdd vss dccii
-Xbiasport ibiasport vdd vss bias_model
+Xport y pxp pxn pz vdd vss dccii
 * LONE PARTS: 1 V ac across each, sensed by a 0 V source at {vcm}
 Vr r0 0 dc {vcm} ac 0
 Vsr r1 cm 0
@@ -37,14 +34,23 @@ Xlone r0 r1 c0 c1 vss apf_lone
 * Skip gmin stepping: under KLU it landed the filter on false operating points at 2 of the 40
 * crossing points, with node c at -2.4e9 V, where res_xhigh_po's voltage coefficient has turned
 * the body's resistance negative (past about 90 V across it). Plain Newton iterations and source
-* stepping find the true point there and leave every other point's figures unchanged.
+* stepping find the true point there and leave every other point's figures unchanged. Both
+* conveyors' references start from e1 and n2 near their operating point, as the bias cell's own
+* benches start it (docs/design.md, section 12.3).
 .option gminsteps=0
+.nodeset v(xdut.x1.xbias.e1)=0.6 v(xdut.x1.xbias.n2)=0.6 v(xport.xbias.e1)=0.6 v(xport.xbias.n2)=0.6
+.option keepopinfo
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * FILTER SWEEP
 ac dec 50 10 1g
+* REFERENCE: the lesser of the two conveyors' M5 gates at the sweep's operating point
+setplot op1
+let vbias = min(v(xdut.x1.ibias), v(xport.ibias))
+print vbias
+setplot ac1
 let hre = real(v(out))
 let him = imag(v(out))
 wrdata apf_sweep.txt hre him

@@ -2,7 +2,6 @@ itransfer: current transfer x to z at 1 MHz and its -3 dB frequency (rows alpha_
 * Currents into the terminals: Iz = alpha_p Ixp - alpha_n Ixn. Each x port is driven in turn by a
 * 1 A ac current source; z is loaded by 1 kohm and each x port by 10 kohm to {vcm}.
 * bw: first fall of |Iz/Ix| 3 dB below its 1 MHz value over 1 MHz to 20 GHz.
-.include $ROOT/benches/bias_model.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
@@ -16,11 +15,20 @@ Ixn 0 xn dc 0 ac 0
 Vsxp xp pxp 0
 Vsxn xn pxn 0
 Vsz z pz 0
-Xdut y pxp pxn pz ibias vdd vss dccii
-Xbias ibias vdd vss bias_model
+Xdut y pxp pxn pz vdd vss dccii
+* Start the reference as the bias cell's own benches do (docs/design.md, section 12.3): no gmin
+* stepping, and e1 and n2 near their operating point.
+.option gminsteps=0
+.nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
+.option keepopinfo
 .control
 set num_threads=1
 ac dec 40 1meg 20g
+* REFERENCE: M5's gate at the first ac analysis's operating point, which keepopinfo keeps
+setplot op1
+let vbias = v(xdut.ibias)
+print vbias
+setplot ac1
 let hp = i(vsz)/i(vsxp)
 let alpha_p = real(hp[0])
 let gp = db(hp) - db(hp[0])

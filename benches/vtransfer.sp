@@ -1,6 +1,5 @@
 vtransfer: voltage transfer y to x at 1 MHz, in-phase part of Vx/Vy (rows beta_p, beta_n)
 * y driven by an ideal source at {vcm} with ac 1; each x port loaded by 10 kohm, z by 1 kohm to {vcm}.
-.include $ROOT/benches/bias_model.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
@@ -8,11 +7,20 @@ Vy y 0 dc {vcm} ac 1
 Rxp xp cm 10k
 Rxn xn cm 10k
 Rz z cm 1k
-Xdut y xp xn z ibias vdd vss dccii
-Xbias ibias vdd vss bias_model
+Xdut y xp xn z vdd vss dccii
+* Start the reference as the bias cell's own benches do (docs/design.md, section 12.3): no gmin
+* stepping, and e1 and n2 near their operating point.
+.option gminsteps=0
+.nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
+.option keepopinfo
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
+* REFERENCE: M5's gate at the first ac analysis's operating point, which keepopinfo keeps
+setplot op1
+let vbias = v(xdut.ibias)
+print vbias
+setplot ac1
 let beta_p = real(v(xp)/v(y))
 let beta_n = real(v(xn)/v(y))
 print beta_p beta_n

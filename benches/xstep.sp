@@ -5,7 +5,6 @@ xstep: x-port loop damping and stability under the rated 0.2 pF load (own rows d
 * Rx), within 40 ns of the step; 0 where the response has no second extreme (design review DR14).
 * A ratio of 0.2 is a damping ratio of 0.46 in a second-order loop.
 * ring: the peak-to-peak of Vx over 60 ns to 100 ns after its step (a port that oscillates).
-.include $ROOT/benches/bias_model.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
@@ -17,8 +16,11 @@ Cxn xn cm 0.2p
 Rz z cm 1k
 Ixp 0 xp dc 0 pulse(0 10u 10n 0.1n 0.1n 1u 2u)
 Ixn 0 xn dc 0 pulse(0 10u 110n 0.1n 0.1n 1u 2u)
-Xdut y xp xn z ibias vdd vss dccii
-Xbias ibias vdd vss bias_model
+Xdut y xp xn z vdd vss dccii
+* Start the reference as the bias cell's own benches do (docs/design.md, section 12.3): no gmin
+* stepping, and e1 and n2 near their operating point.
+.option gminsteps=0
+.nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
 .control
 set num_threads=1
 * SETTLED VALUES
@@ -29,9 +31,11 @@ set num_threads=1
 alter @ixp[dc] = 10u
 op
 let xp_end = v(xp)
+let vbias_p = v(xdut.ibias)
 alter @ixn[dc] = 10u
 op
 let xn_end = v(xn)
+let vbias_n = v(xdut.ibias)
 alter @ixp[dc] = 0
 alter @ixn[dc] = 0
 * Keep the largest step at 0.2 ns or under: ngspice steps at that limit throughout, and at 0.5 ns
@@ -53,6 +57,9 @@ let e1_n = max(xn_first - op2.xn_end, 1e-6)
 let e2_n = max(op2.xn_end - xn_second, 0)
 let damp_n = e2_n/e1_n
 print damp_p damp_n
+* REFERENCE: the least of M5's gate at both operating points and over the transient
+let vbias = min(min(op1.vbias_p, op2.vbias_n), vecmin(v(xdut.ibias)))
+print vbias
 * RING
 meas tran xp_lo min v(xp) from=70n to=110n
 meas tran xp_hi max v(xp) from=70n to=110n

@@ -2,7 +2,6 @@ zport: z port resistance |Vz/Iz| at 1 MHz, x ports and y at signal ground (row r
 * A 1 A ac current source drives z beside its 1 kohm load; the 0 V sense source gives the terminal's
 * own current. Each x port keeps its 10 kohm DC load and is held at ac ground by 1 F to {vcm},
 * so its offset sets no DC current.
-.include $ROOT/benches/bias_model.sp
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
@@ -15,11 +14,20 @@ Rz z cm 1k
 Iz 0 z dc 0 ac 1
 * sense source: i(vsz) is the current into the z terminal
 Vsz z pz 0
-Xdut y xp xn pz ibias vdd vss dccii
-Xbias ibias vdd vss bias_model
+Xdut y xp xn pz vdd vss dccii
+* Start the reference as the bias cell's own benches do (docs/design.md, section 12.3): no gmin
+* stepping, and e1 and n2 near their operating point.
+.option gminsteps=0
+.nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
+.option keepopinfo
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
+* REFERENCE: M5's gate at the first ac analysis's operating point, which keepopinfo keeps
+setplot op1
+let vbias = v(xdut.ibias)
+print vbias
+setplot ac1
 let rz = abs(v(z)/i(vsz))/1e3
 print rz
 .endc

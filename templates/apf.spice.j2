@@ -5,9 +5,9 @@
 {%- macro unit(name, a, b) -%}
 X{{ name }} {{ a }} {{ b }} vss sky130_fd_pr__res_xhigh_po w={{ dev.R1.w }} l={{ dev.R1.l }} m={{ dev.R1.m }}
 {%- endmacro %}
-.subckt apf in out vcm ibias vdd vss
+.subckt apf in out vcm vdd vss
 * X1: the conveyor; the input drives y, so the filter's input is the y port's high impedance
-X1 in xp xn out ibias vdd vss dccii
+X1 in xp xn out vdd vss dccii
 * R1: from xp to the capacitor node c
 {{ unit("R1", "xp", "c") }}
 * C1: grounded MiM capacitor, top plate at c, met3 plate at signal ground

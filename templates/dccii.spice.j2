@@ -10,8 +10,11 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ flavour }} w={{ dev
 {%- macro res(name, a, b, body, kind) -%}
 X{{ name }} {{ a }} {{ b }} {{ body }} sky130_fd_pr__{{ kind }} w={{ dev[name].w }} l={{ dev[name].l }} m={{ dev[name].m }}
 {%- endmacro %}
-.subckt dccii y xp xn z ibias vdd vss
-* ---- bias: ibias enters an N diode; N sinks, P sources and the two cascode gates follow it
+.subckt dccii y xp xn z vdd vss
+* ---- bias: the reference's current enters an N diode at ibias; N sinks, P sources and the two
+* cascode gates follow it
+* Xbias: PTAT reference of pnp_05v5 and res_xhigh_po with its start-up (cell bias, design/bias.toml)
+Xbias ibias vdd vss bias
 * M5: N bias diode that receives ibias
 {{ fet("M5", "ibias", "ibias", "vss", "vss", "nfet_01v8_lvt") }}
 * M25: N copy of ibias that feeds the P bias diode M8

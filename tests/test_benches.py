@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from tubas.header import CORNERS, model_header, spiceinit
+from tubas.netlist import includes, load_design, write_cell
 from tubas.ngspice import bench_body, parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,17 +31,19 @@ FP_P, FP_N = 400e6, 250e6
 K_P, K_N = 1e-3, 2e-3
 RZ, RY = 100e3, 200e3
 IDD_CELL = 200e-6
+VBIAS = 0.55  # V, M5's gate (node ibias), which every bench prints as vbias
 TAU_LAG = 200e-6  # the supply current follows vdd through this lag
 RAMP, SETTLE = 1e-3, 100e-6
 
 
 
 def run_deck(body: str, cell: Path, folder: Path) -> str:
-    """Run header, cell and deck body in its own folder with ngspice; its log."""
+    """Run header, cell (with the cells it instantiates) and deck body in its own folder with
+    ngspice; its log."""
     (folder / ".spiceinit").write_text(spiceinit())
     deck = folder / "run.sp"
     deck.write_text(f"* {folder.name}\n{model_header(CORNERS['tt'], VDD, VCM)}"
-                    f".include {cell}\n{body}")
+                    f"{includes(cell)}{body}")
     proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                           text=True, timeout=120)
     log = proc.stdout + proc.stderr
@@ -93,23 +96,23 @@ def bias(tmp_path_factory) -> tuple[float, float]:
     return bias_supply_current(tmp_path_factory.mktemp("bias"))
 
 
-def expected(bench: str, bias_idd_ua: float) -> dict[str, float]:
-    """Each bench's figures on the ideal conveyor, in the rows' units."""
-    cell_ratio = lag_after_ramp()
-    return {
+def expected(bench: str) -> dict[str, float]:
+    """Each bench's figures on the ideal conveyor, in the rows' units; the ideal conveyor holds no
+    reference, so its supply current is its own."""
+    figures = {
         "xport": {"rxp": RXP, "rxn": RXN},
         "itransfer": {"alpha_p": alpha_seen(ALPHA_P, FP_P), "alpha_n": alpha_seen(ALPHA_N, FP_N),
                       "bw_p": f_3db(FP_P) / 1e6, "bw_n": f_3db(FP_N) / 1e6},
         "vtransfer": {"beta_p": BETA_P * load(RXP, RX_LOAD), "beta_n": BETA_N * load(RXN, RX_LOAD)},
-        "supply": {"idd": IDD_CELL * 1e6 + bias_idd_ua},
+        "supply": {"idd": IDD_CELL * 1e6},
         "psrr": {"psrr_p": -20 * math.log10(K_P * load(RXP, RX_LOAD)),
                  "psrr_n": -20 * math.log10(K_N * load(RXN, RX_LOAD))},
-        "rampup": {"idd_ratio": (IDD_CELL * 1e6 * cell_ratio + bias_idd_ua)
-                                / (IDD_CELL * 1e6 + bias_idd_ua)},
+        "rampup": {"idd_ratio": lag_after_ramp()},
         "zport": {"rz": RZ / 1e3},
         "yport": {"ry": RY / 1e3},
         "offset": {"vos_p": VOS_P * 1e3 * load(RXP, RX_LOAD), "vos_n": VOS_N * 1e3 * load(RXN, RX_LOAD)},
     }[bench]
+    return {**figures, "vbias": VBIAS}
 
 
 def test_bias_model_sources_its_current(bias):
@@ -121,16 +124,16 @@ def test_bias_model_sources_its_current(bias):
 
 @pytest.mark.parametrize("bench", ["xport", "itransfer", "vtransfer", "supply", "psrr", "rampup",
                                    "zport", "yport", "offset"])
-def test_bench_on_ideal_conveyor(bench, bias, tmp_path):
-    want = expected(bench, bias[0])
+def test_bench_on_ideal_conveyor(bench, tmp_path):
+    want = expected(bench)
     got = parse_figures(run_bench(bench, IDEAL, tmp_path), list(want))
     for name, value in want.items():
         assert got[name] == pytest.approx(value, rel=0.02), f"{bench}.{name}"
 
 
-def test_rampup_catches_a_slow_start(bias):
+def test_rampup_catches_a_slow_start():
     """The ideal conveyor's lagging supply current must read below the startup row's 0.95."""
-    assert expected("rampup", bias[0])["idd_ratio"] < 0.95
+    assert expected("rampup")["idd_ratio"] < 0.95
 
 
 def test_swapped_z_sign_leaves_the_alpha_window(tmp_path):
@@ -169,14 +172,13 @@ def test_parser_reads_meas_lines_without_their_place():
 def test_xstep_reports_an_oscillating_port(tmp_path):
     """The first sizing's x ports oscillate after a step (docs/design.md, section 8): the xstep
     bench must print a ring far above its 1 mV row, and the committed design's must stay under it."""
-    unstable = ROOT / "tests" / "cases" / "dccii_unstable.spice"
+    unstable = tmp_path / "dccii.spice"
+    unstable.write_text((ROOT / "tests" / "cases" / "dccii_unstable.spice").read_text())
+    write_cell(tmp_path, "bias", load_design(ROOT / "design" / "bias.toml"))
     bad = parse_figures(run_bench("xstep", unstable, tmp_path), ["ring_p", "ring_n"])
     assert bad["ring_p"] > 10 and bad["ring_n"] > 10
     good_dir = tmp_path / "good"
-    good_dir.mkdir()
-    cell = good_dir / "dccii.spice"
-    from tubas.netlist import load_design, render_cell
-    cell.write_text(render_cell("dccii", load_design(ROOT / "design" / "dccii.toml")))
+    cell = write_cell(good_dir, "dccii", load_design(ROOT / "design" / "dccii.toml"))
     good = parse_figures(run_bench("xstep", cell, good_dir), ["ring_p", "ring_n"])
     assert good["ring_p"] < 1 and good["ring_n"] < 1
 

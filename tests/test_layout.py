@@ -8,7 +8,7 @@ import pytest
 
 from tubas.layout import dccii, rules
 from tubas.layout.primitives import Mos
-from tubas.netlist import load_design, render_cell
+from tubas.netlist import load_design, write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 METALS = {rules.LAYER[m][0] for m in ("li1", "met1", "met2", "met3", "met4")}
@@ -17,15 +17,14 @@ METALS = {rules.LAYER[m][0] for m in ("li1", "met1", "met2", "met3", "met4")}
 @pytest.fixture(scope="module")
 def built(tmp_path_factory) -> tuple[Path, gdstk.Library]:
     folder = tmp_path_factory.mktemp("layout")
-    netlist = folder / "dccii.spice"
-    netlist.write_text(render_cell("dccii", load_design(ROOT / "design" / "dccii.toml")))
+    netlist = write_cell(folder, "dccii", load_design(ROOT / "design" / "dccii.toml"))
     return netlist, dccii.build(netlist, folder / "dccii.gds")
 
 
 def test_top_cell_labels_every_port_on_metal(built):
     netlist, lib = built
     _, ports, _, _ = dccii.read_netlist(netlist)
-    assert ports == ["y", "xp", "xn", "z", "ibias", "vdd", "vss"]
+    assert ports == ["y", "xp", "xn", "z", "vdd", "vss"]
     top = lib.top_level()
     assert [c.name for c in top] == ["dccii"]
     labels = {(lb.text, lb.layer, lb.texttype) for lb in top[0].labels}

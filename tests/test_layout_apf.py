@@ -8,7 +8,7 @@ import pytest
 
 from tubas.layout import apf, rules
 from tubas.layout.primitives import Canvas, cap_mim_m3_1, res_xhigh_po
-from tubas.netlist import load_design, render_cell
+from tubas.netlist import load_design, write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 METALS = {rules.LAYER[m][0] for m in ("li1", "met1", "met2", "met3", "met4")}
@@ -27,9 +27,7 @@ def shapes(cell: gdstk.Cell, layer: str) -> list[tuple[float, float]]:
 @pytest.fixture(scope="module")
 def built(tmp_path_factory) -> tuple[Path, gdstk.Library]:
     folder = tmp_path_factory.mktemp("apf")
-    for cell in ("apf", "dccii"):
-        design = load_design(ROOT / "design" / f"{cell}.toml")
-        (folder / f"{cell}.spice").write_text(render_cell(cell, design))
+    write_cell(folder, "apf", load_design(ROOT / "design" / "apf.toml"))
     lib = apf.build(folder / "apf.spice", folder / "dccii.spice", folder / "apf.gds",
                     folder / "apf.lef")
     return folder, lib
@@ -55,7 +53,7 @@ def test_conveyor_is_placed_as_a_cell_reference(built):
 def test_top_cell_labels_every_port_on_metal_with_a_pin(built):
     folder, lib = built
     ports = apf.read_netlist(folder / "apf.spice").ports
-    assert ports == ["in", "out", "vcm", "ibias", "vdd", "vss"]
+    assert ports == ["in", "out", "vcm", "vdd", "vss"]
     top = lib.top_level()[0]
     for port in ports:
         labels = [lb for lb in top.labels if lb.text == port]
@@ -70,7 +68,7 @@ def test_lef_names_the_filters_ports_only(built):
     folder, _ = built
     text = (folder / "apf.lef").read_text()
     pins = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
-    assert pins == ["in", "out", "vcm", "ibias", "vdd", "vss"]
+    assert pins == ["in", "out", "vcm", "vdd", "vss"]
 
 
 def test_resistors_are_drawn_at_the_netlists_w_and_l(built):

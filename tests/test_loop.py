@@ -6,6 +6,7 @@ import pytest
 
 from tubas.header import CORNERS
 from tubas.loop import LIMIT_DEG, Margin, broken_netlist, least, run_point
+from tubas.netlist import load_design, write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "ideal_dccii_loop.sp"
@@ -62,3 +63,14 @@ def test_a_loop_whose_gain_never_reaches_one_fails(tmp_path):
     weak = CASE.read_text().replace("Gfn xn y dn y 500u", "Gfn xn y dn y 1n")
     with pytest.raises(RuntimeError):
         run_point(weak, CORNERS["tt"], 1.8, tmp_path)
+
+
+def test_the_committed_conveyor_runs_with_its_bias_cell(tmp_path):
+    """The conveyor holds the bias cell; the loop's deck takes its netlist from beside the cell's."""
+    cell = write_cell(tmp_path / "cell", "dccii", load_design(ROOT / "design" / "dccii.toml"))
+    margins = run_point(cell.read_text(), CORNERS["tt"], 1.8, tmp_path / "run", cell.parent)
+    deck = (tmp_path / "run" / "run.sp").read_text()
+    assert f".include {(cell.parent / 'bias.spice').resolve()}" in deck
+    assert all(m.met for m in margins)
+    with pytest.raises(FileNotFoundError):
+        run_point(cell.read_text(), CORNERS["tt"], 1.8, tmp_path / "alone", tmp_path / "run")

@@ -125,7 +125,7 @@ def test_port_model_finds_the_roles_in_a_netlist(case):
 
 def test_a_gate_resistor_is_folded_into_its_driving_node(tmp_path: Path):
     cell = tmp_path / "cell.spice"
-    cell.write_text(".subckt dccii y xp xn z ibias vdd vss\n"
+    cell.write_text(".subckt dccii y xp xn z vdd vss\n"
                     "XM4 dn b xn y sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 m=32\n"
                     "XM38 vdd dnc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=5.0 m=3\n"
                     "XR38 dn dnc vss sky130_fd_pr__res_high_po w=0.35 l=4.0 m=1\n"
@@ -140,7 +140,7 @@ def test_a_gate_resistor_is_folded_into_its_driving_node(tmp_path: Path):
 
 def test_a_resistor_between_drains_is_refused(tmp_path: Path):
     cell = tmp_path / "cell.spice"
-    cell.write_text(".subckt dccii y xp xn z ibias vdd vss\n"
+    cell.write_text(".subckt dccii y xp xn z vdd vss\n"
                     "XM4 dn b xn y sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 m=32\n"
                     "XM7 dm ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=4.0 m=4\n"
                     "XR1 dn dm vss sky130_fd_pr__res_high_po w=0.35 l=4.0 m=1\n"
@@ -151,10 +151,23 @@ def test_a_resistor_between_drains_is_refused(tmp_path: Path):
 
 def test_the_lead_network_is_read_with_its_gates(tmp_path: Path):
     cell = tmp_path / "cell.spice"
-    cell.write_text(".subckt dccii y xp xn z ibias vdd vss\n"
+    cell.write_text(".subckt dccii y xp xn z vdd vss\n"
                     "XM4 dn b xn y sky130_fd_pr__pfet_01v8_lvt w=5.0 l=1.0 m=32\n"
                     "XM38 vdd dnc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.0 l=5.0 m=3\n"
                     "XR38 dn dnc vss sky130_fd_pr__res_high_po w=0.35 l=2 m=1\n"
                     ".ends dccii\n")
     lead = read_leads(cell)["dn"]
     assert (lead.resistor, lead.far, lead.w, lead.l, lead.caps) == ("R38", "dnc", 0.35, 2.0, ("M38",))
+
+
+def test_the_bias_cell_inside_is_passed_over_and_a_stranger_refused(tmp_path: Path):
+    cell = tmp_path / "cell.spice"
+    text = (".subckt dccii y xp xn z vdd vss\n"
+            "Xbias ibias vdd vss bias\n"
+            "XM5 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=1 mult=1\n"
+            ".ends dccii\n")
+    cell.write_text(text)
+    assert set(read_netlist(cell)) == {"M5"}
+    cell.write_text(text.replace("bias\nXM5", "bias_model\nXM5"))
+    with pytest.raises(ValueError):
+        read_netlist(cell)

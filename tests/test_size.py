@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from tubas.model import Fet
-from tubas.netlist import load_design
-from tubas.size import (MODELLED, ROLES, Worst, judge, meets, read_passives,
-                        role_sizes, worst_point, write_start)
-from tubas.study import CASCODE_GRID, PARAMS, design_settings, read_rows
+from tubas.model import Fet, read_leads, read_netlist
+from tubas.netlist import load_design, write_cell
+from tubas.size import (MODELLED, ROLES, Worst, judge, meets, read_passives, role_sizes,
+                        run_passives, worst_point, write_start)
+from tubas.study import CASCODE_GRID, PARAMS, design_settings, read_points, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAM = {p.name: p for p in PARAMS}
@@ -101,19 +101,32 @@ def test_a_count_past_the_study_or_a_lost_headroom_is_no_choice():
 
 # ---- BIAS RUN -----------------------------------------------------------------------------------
 
-GOOD = "ibias_ua = 4.767e+00\nimodel_ua = 1.428e+01\nrlead = 2.953e+03\n"
+# The bias cell at tt 1.8 V: its output into M5, and its five branches and start-up path from vdd
+GOOD = "ibias_ua = 4.757e+00\nimodel_ua = 2.348e+01\nrlead = 4.694e+03\n"
 
 
 def test_bias_run_is_read():
     p = read_passives(GOOD)
-    assert (p.ibias, p.i_model, p.r_lead) == pytest.approx((4.767e-6, 14.28e-6, 2953.0))
+    assert (p.ibias, p.i_model, p.r_lead) == pytest.approx((4.757e-6, 23.48e-6, 4694.0))
+
+
+def test_the_bias_run_is_the_bias_cells_own(tmp_path):
+    """At tt 1.8 V the start takes 4.76 uA into M5 (design record, section 12.3) and the bias
+    cell's five branches from vdd, where the bench model drew three."""
+    cell = write_cell(tmp_path, "dccii", load_design(ROOT / "design" / "dccii.toml"))
+    (tt,) = [p for p in read_points() if p.label == "tt vdd=1.8"]
+    fets = read_netlist(cell)
+    got = run_passives([tt], fets["M5"], next(iter(read_leads(cell).values())), tmp_path / "bias")
+    p = got[tt.label]
+    assert p.ibias == pytest.approx(4.76e-6, rel=0.02)
+    assert p.i_model == pytest.approx(5 * p.ibias, rel=0.03)
 
 
 @pytest.mark.parametrize("log", [
     "",                                               # nothing printed
-    GOOD.replace("rlead = 2.953e+03\n", ""),          # a figure missing
-    GOOD.replace("4.767e+00", "4.7b7"),               # garbled
-    GOOD.replace("4.767e+00", "-4.767e+00"),          # the loop went the wrong way
+    GOOD.replace("rlead = 4.694e+03\n", ""),          # a figure missing
+    GOOD.replace("4.757e+00", "4.7b7"),               # garbled
+    GOOD.replace("4.757e+00", "-4.757e+00"),          # the loop went the wrong way
     GOOD + "ibias_ua = 4.8\n",                        # printed twice
 ])
 def test_a_missing_or_garbled_bias_run_fails(log):

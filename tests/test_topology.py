@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from tests.test_benches import parse_figures, run_bench
-from tubas.netlist import load_design, render_cell
+from tubas.netlist import load_design, write_cell
 from tubas.topology import devices, run_point, tenth_of
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,10 +38,11 @@ def test_devices_lists_each_mos_with_its_pins():
 
 
 def test_study_rx_agrees_with_the_xport_bench(tmp_path: Path):
-    cell = tmp_path / "dccii.spice"
-    cell.write_text(render_cell("dccii", load_design(ROOT / "design" / "dccii.toml")))
+    cell = write_cell(tmp_path, "dccii", load_design(ROOT / "design" / "dccii.toml"))
     study = run_point("dccii", cell, "tt", 1.8)
     bench = parse_figures(run_bench("xport", cell, tmp_path), ["rxp", "rxn"])
-    # Same netlist and bias model, two decks: within 5 %, far tighter than a factor of 2.
+    # Same netlist and bias cell, two decks: within 5 %, far tighter than a factor of 2.
     assert study["rxn"] == pytest.approx(bench["rxn"], rel=0.05)
     assert study["rxp"] == pytest.approx(bench["rxp"], rel=0.05)
+    # M5's current is the bias cell's output, 4.76 uA at tt (design record, section 12.3)
+    assert study["ibias"] == pytest.approx(4.76, rel=0.02)

@@ -7,7 +7,7 @@ import gdstk
 import pytest
 
 from tubas.layout import apf, bias, dccii
-from tubas.netlist import load_design, render_cell
+from tubas.netlist import load_design, write_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("dccii", "apf", "bias")
@@ -18,9 +18,8 @@ def symbol(cell: str) -> Path:
 
 
 def rendered(cell: str, folder: Path) -> Path:
-    path = folder / f"{cell}.spice"
-    path.write_text(render_cell(cell, load_design(ROOT / "design" / f"{cell}.toml")))
-    return path
+    """The cell's netlist in folder, with the cells it instantiates beside it."""
+    return write_cell(folder, cell, load_design(ROOT / "design" / f"{cell}.toml"))
 
 
 def subckt_ports(netlist: Path, cell: str = "dccii") -> list[str]:

@@ -12,6 +12,7 @@ from pathlib import Path
 from typing import Callable
 
 from tubas.header import KIT, Corner, config_corners, kit_root
+from tubas.netlist import includes
 from tubas.ngspice import CONFIG, ROOT, bench_body, parse_figures, run_ngspice, write_deck
 
 FP_LIMIT = 5.0     # %, row apf_fp_error
@@ -290,7 +291,7 @@ def run_point(point: Point, netlists: list[Path], out: Path, kit: str = KIT,
     folder = out / f"{point.corner.name}_{point.vdd:g}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / SWEEP_FILE).unlink(missing_ok=True)
-    body = "".join(f".include {n}\n" for n in netlists) + bench_body("apf")
+    body = includes(*netlists) + bench_body("apf")
     deck = write_deck(folder, f"apf at {point.name}", point.corner, point.vdd, body, kit=kit)
     return judge_folder(folder, runner(deck))
 
@@ -320,7 +321,8 @@ def table(results: list[tuple[Point, Comparison]]) -> str:
 def check(argv: list[str], runner: Runner = run_ngspice) -> int:
     ap = argparse.ArgumentParser(prog="tubas.apf check")
     ap.add_argument("--netlist", type=Path, action="append",
-                    help="cell netlists to include (default: build/netlist/dccii.spice, apf.spice)")
+                    help="cell netlists to include, each with the cells it instantiates "
+                         "(default: build/netlist/dccii.spice, apf.spice)")
     ap.add_argument("--config", type=Path, default=CONFIG)
     ap.add_argument("--kit", default=KIT)
     ap.add_argument("--out", type=Path, default=OUT)

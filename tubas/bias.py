@@ -111,10 +111,11 @@ def judge(row: Row, point: Point, log: str) -> Result:
     return Result(row, point, value, shown=tuple(shown))
 
 
-def run_row(row: Row, point: Point, netlist: Path, out: Path, kit: str = KIT,
+def run_row(row: Row, point: Point, netlist: Path | list[Path], out: Path, kit: str = KIT,
             runner: Runner = run_ngspice) -> Result:
     folder = out / row.bench / f"{point.corner.name}_{point.vdd:g}"
-    body = f".include {netlist}\n" + bench_body(row.bench)
+    netlists = netlist if isinstance(netlist, list) else [netlist]
+    body = "".join(f".include {n}\n" for n in netlists) + bench_body(row.bench)
     try:
         deck = write_deck(folder, f"{row.bench} at {point.name}", point.corner, point.vdd, body,
                           kit=kit)
@@ -281,13 +282,66 @@ def check(argv: list[str], runner: Runner = run_ngspice) -> int:
     return 1 if missed else 0
 
 
+# ---- CHECK-STARTUP -------------------------------------------------------------------------------
+# The locked startup row on the conveyor's schematic at the -40 C corners: the conveyor's twin of
+# the fault startup_removed (design review DR30). The hot corners start without the path, and
+# the whole row at all 30 points one after another would take 20 to 25 minutes.
+CONVEYOR = ROOT / "build" / "netlist" / "dccii.spice"
+STARTUP = Row("startup", "rampup", "idd_ratio", 0.95, True, shows=("vbias",))
+COLD = -40.0
+
+
+def cold_points(points: list[Point]) -> list[Point]:
+    """The points at the cold end of the temperature range, in the configuration's order."""
+    cold = [p for p in points if p.corner.temp == COLD]
+    if not cold:
+        raise ValueError(f"the configuration has no corner at {COLD:g} C")
+    return cold
+
+
+def check_startup(argv: list[str], runner: Runner = run_ngspice) -> int:
+    ap = argparse.ArgumentParser(prog="tubas.bias startup")
+    ap.add_argument("--netlist", type=Path, default=CONVEYOR)
+    ap.add_argument("--bias-netlist", type=Path, default=NETLIST)
+    ap.add_argument("--config", type=Path, default=CONFIG)
+    ap.add_argument("--kit", default=KIT)
+    ap.add_argument("--out", type=Path, default=ROOT / "build" / "check_startup")
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        kit_root(a.kit)
+        for n in (a.netlist, a.bias_netlist):
+            if not n.is_file():
+                raise FileNotFoundError(f"{n} is missing: run `make netlist` first")
+        points = cold_points(corner_points(a.config))
+        netlists = [a.bias_netlist.resolve(), a.netlist.resolve()]
+        with ThreadPoolExecutor(max_workers=max(1, a.workers)) as pool:
+            futures = [pool.submit(run_row, STARTUP, p, netlists, a.out, a.kit, runner)
+                       for p in points]
+            results = [f.result() for f in futures]
+    except Exception as e:  # a check that cannot run fails, whatever stopped it
+        print(f"check-startup: FAILED, could not run: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    print(table(results))
+    missed = [r for r in results if r.missed]
+    for r in missed:
+        print(f"check-startup: miss: {r.words()}")
+    print(f"check-startup: worst {worst(results, STARTUP).words()}")
+    print(f"check-startup: {len(results)} runs, {len(missed)} missed, "
+          f"{time.monotonic() - t0:.1f} s: {'FAIL' if missed else 'PASS'}")
+    return 1 if missed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     if args[:1] == ["check"]:
         return check(args[1:])
     if args[:1] == ["headroom"]:
         return headroom(args[1:])
-    print("usage: python -m tubas.bias {check,headroom} [options]", file=sys.stderr)
+    if args[:1] == ["startup"]:
+        return check_startup(args[1:])
+    print("usage: python -m tubas.bias {check,headroom,startup} [options]", file=sys.stderr)
     return 2
 
 

@@ -21,6 +21,7 @@ from typing import Callable
 from tubas.header import CORNERS, KIT, kit_root
 from tubas.model import (from_ngspice, from_tables, op_body, port_model, read_leads, read_netlist,
                          read_op, with_resistance)
+from tubas.netlist import includes
 from tubas.ngspice import ROOT, bench_body, parse_figures, run_ngspice, write_deck
 
 LIMIT = 0.35
@@ -66,7 +67,7 @@ def run_point(cell: Path, corner: str, vdd: float, out: Path, kit: str = KIT,
     sim: dict[str, float] = {}
     for bench, names in BENCHES.items():
         deck = write_deck(folder / bench, f"{bench} at {point}", CORNERS[corner], vdd,
-                          f".include {cell}\n" + bench_body(bench), kit=kit)
+                          includes(cell) + bench_body(bench), kit=kit)
         sim.update(parse_figures(runner(deck), names))
     fets = read_netlist(cell)
     deck = write_deck(folder / "op", f"operating point at {point}", CORNERS[corner], vdd,

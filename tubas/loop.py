@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tubas.header import SUPPLIES, Corner, config_corners
+from tubas.netlist import includes
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
 from tubas.screen import crossing_points as screen_points
 
@@ -17,10 +18,9 @@ LIMIT_DEG = 48.0  # design review DR14: a damping ratio of about 0.46
 BREAKS = {"p": ("M15", "dp", "fp"), "n": ("M4", "dn", "fn")}
 OUT = ROOT / "build" / "loop"
 
-# BENCH: the xstep bench's loads, the rated 0.2 pF and 10 kohm on each x port
-BENCH = """.include {cell}
-.include {root}/benches/bias_model.sp
-Vdd vdd 0 {{vdd}}
+# BENCH: the xstep bench's loads, the rated 0.2 pF and 10 kohm on each x port. The reference
+# inside the conveyor starts as in the benches: no gmin stepping, e1 and n2 near 0.6 V.
+BENCH = """{includes}Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 Vcm cm 0 {{vcm}}
 Vy y 0 {{vcm}}
@@ -29,8 +29,9 @@ Rxn xn cm 10k
 Cxp xp cm 0.2p
 Cxn xn cm 0.2p
 Rz z cm 1k
-Xdut y xp xn z ibias vdd vss dccii
-Xbias ibias vdd vss bias_model
+Xdut y xp xn z vdd vss dccii
+.option gminsteps=0
+.nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
 .control
 set num_threads=1
 {ports}
@@ -104,12 +105,14 @@ class Margin:
         return self.t0 > 0 and self.pm >= LIMIT_DEG
 
 
-def run_point(cell_text: str, corner: Corner, vdd: float, folder: Path) -> list[Margin]:
-    """Both ports' margins at one corner point; a failed run or a missing figure raises."""
+def run_point(cell_text: str, corner: Corner, vdd: float, folder: Path,
+              beside: Path = ROOT / "build" / "netlist") -> list[Margin]:
+    """Both ports' margins at one corner point; a failed run or a missing figure raises. The
+    cells that the conveyor instantiates are taken from the folder beside."""
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "broken.spice"
     cell.write_text(broken_netlist(cell_text))
-    body = BENCH.format(cell=cell.resolve(), root=ROOT, ports=control(list(BREAKS)))
+    body = BENCH.format(includes=includes(cell, beside=beside), ports=control(list(BREAKS)))
     deck = write_deck(folder, f"loop {corner.name} {vdd:g}", corner, vdd, body)
     figs = parse_figures(run_ngspice(deck), [f"{k}_{p}" for p in BREAKS for k in ("t0", "pm", "fcm")])
     where = f"{corner.name} vdd={vdd:g}"
@@ -138,7 +141,8 @@ def main(argv: list[str]) -> int:
     else:
         points = [(c, v) for c in config_corners(CONFIG) for v in SUPPLIES]
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futures = [pool.submit(run_point, text, c, v, OUT / f"{c.name}_{v:g}") for c, v in points]
+        futures = [pool.submit(run_point, text, c, v, OUT / f"{c.name}_{v:g}", cell.parent)
+                   for c, v in points]
         margins = [m for f in futures for m in f.result()]
     lines = ["| corner point | port | loop gain at 1 kHz | crossover MHz | phase margin deg |",
              "|---|---|---|---|---|"]

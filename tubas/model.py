@@ -19,6 +19,7 @@ from spicelib import RawRead
 
 from tubas.gmid import Table, load_table
 from tubas.header import CORNERS, KIT
+from tubas.netlist import includes, instantiated
 from tubas.ngspice import ROOT, bench_body, parse_figures, run_ngspice, write_deck
 
 F_REF = 1e6  # the benches' reference frequency, 1 MHz
@@ -158,6 +159,8 @@ def _read_netlist(path: Path, cell: str) -> tuple[dict[str, Fet], list[tuple[str
         r = RES_LINE.match(line)
         if r:
             resistors.append((r.group(1).upper(), r.group(2).lower(), r.group(3).lower()))
+            continue
+        if instantiated(line):  # a project cell inside, such as the bias cell
             continue
         m = FET_LINE.match(line)
         if not m:
@@ -463,7 +466,7 @@ def op_body(fets: dict[str, Fet], cell: Path) -> str:
     """The benches' DC conditions (the xport deck up to its control block), then `op`."""
     text = bench_body("xport")
     dc = text.split(".control", 1)[0]
-    lines = [f".include {cell}", dc.rstrip(), ".control", "set num_threads=1"]
+    lines = [includes(cell).rstrip(), dc.rstrip(), ".control", "set num_threads=1"]
     for t in fets.values():
         lines.append("save " + " ".join(f"@{instance(t)}[{p}]" for p in OP_PARAMS))
     lines += ["op", "write op.raw", ".endc", ".end", ""]

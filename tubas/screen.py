@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tubas.header import Corner
+from tubas.netlist import includes
 from tubas.ngspice import CONFIG, bench_body, parse_figures, run_ngspice, write_deck
 from tubas.rowtable import binding_rows, limit_text
 
@@ -65,7 +66,7 @@ def run_point(point: Point, netlist: Path, need: dict[str, list[str]], runs: Pat
     for bench, names in need.items():
         folder = runs / f"{point.corner}_{point.vdd:g}" / bench
         deck = write_deck(folder, f"screen {bench} {point.label}", corner, point.vdd,
-                          f".include {netlist.resolve()}\n" + bench_body(bench))
+                          includes(netlist) + bench_body(bench))
         got = parse_figures(run_ngspice(deck), names)
         figures.update({f"{bench}.{k}": v for k, v in got.items()})
     return figures

@@ -4,7 +4,7 @@ The z-path mirrors and the cascodes take a gm/ID and an L from the gm/ID tables;
 judged by the equation model (tubas.model) at every point of the sign-off configuration against
 the rows it judges (rxp, rxn, bw_p, bw_n, idd; alpha is printed), with the study's guard bands and
 required margins, and the first candidate that meets them all is the start. The bias current and
-the lead resistor's value at each point come from ngspice: the bench model (benches/bias_model.sp)
+the lead resistor's value at each point come from ngspice: the bias cell (design/bias.toml)
 feeding an N diode of M5's size, under that corner's header. The result goes to
 build/size/start.toml; design/dccii.toml is only read.
 """
@@ -24,7 +24,7 @@ import numpy as np
 from tubas.gmid import Table, load_table, table_key
 from tubas.model import (F_REF, Fet, Lead, from_tables, network, port_bandwidths, port_model,
                          read_leads, read_netlist, transfer)
-from tubas.netlist import load_design, render_cell
+from tubas.netlist import load_design, render_cell, write_cell
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
 from tubas.study import (CASCODE_GRID, PARAMS, Point, Row, constraint_keys, constraints,
                          design_settings, evaluate, read_points, read_rows, row_points,
@@ -88,20 +88,22 @@ SOURCE_STEPS = (0, 2, 4, 6)
 
 @dataclass(frozen=True)
 class Passives:
-    ibias: float  # A, the bench model's output into M5
-    i_model: float  # A, all that the bench model draws from vdd
+    ibias: float  # A, the reference's output into M5
+    i_model: float  # A, all that the reference draws from vdd, its five branches and start-up
     r_lead: float  # ohm
 
 
-def bias_body(m5: Fet, lead: Lead) -> str:
-    """The bench model into an N diode of M5's size, and a lone lead resistor with 1 uA in it."""
-    return (f".include {ROOT / 'benches' / 'bias_model.sp'}\n"
+def bias_body(m5: Fet, lead: Lead, reference: Path) -> str:
+    """The bias cell into an N diode of M5's size, and a lone lead resistor with 1 uA in it."""
+    # Start the reference as the conveyor's benches do: no gmin stepping, e1 and n2 near 0.6 V.
+    return (f".include {reference.resolve()}\n"
             "Vdd vdd 0 {vdd}\nVss vss 0 0\n"
-            "Xbias ibias vdd vss bias_model\nVsense ibias nd 0\n"
+            "Xbias ibias vdd vss bias\nVsense ibias nd 0\n"
             f"XM5 nd nd vss vss sky130_fd_pr__{m5.flavour} w={m5.w:g} l={m5.l:g} m={m5.m} "
             f"mult={m5.m}\n"
             "Ilead 0 r dc 1u\n"
             f"XR r 0 vss sky130_fd_pr__res_high_po w={lead.w:g} l={lead.l:g} m=1\n"
+            ".option gminsteps=0\n.nodeset v(xbias.e1)=0.6 v(xbias.n2)=0.6\n"
             ".control\nset num_threads=1\nop\n"
             "let ibias_ua = i(vsense)*1e6\nlet imodel_ua = -i(vdd)*1e6\nlet rlead = v(r)/1e-6\n"
             "print ibias_ua imodel_ua rlead\n.endc\n.end\n")
@@ -118,10 +120,13 @@ def read_passives(log: str) -> Passives:
 
 def run_passives(points: list[Point], m5: Fet, lead: Lead, out: Path,
                  runner=run_ngspice) -> dict[str, Passives]:
-    """The bias run at each point, one folder a point, at most JOBS at once."""
+    """The bias run at each point, one folder a point, at most JOBS at once, on the bias cell
+    rendered into out from design/bias.toml."""
+    reference = write_cell(out, "bias", load_design(ROOT / "design" / "bias.toml"))
+
     def one(p: Point) -> Passives:
         deck = write_deck(out / f"{p.corner.name}_{p.vdd:g}", f"start bias at {p.label}", p.corner,
-                          p.vdd, bias_body(m5, lead))
+                          p.vdd, bias_body(m5, lead, reference))
         return read_passives(runner(deck))
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -465,9 +470,7 @@ def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
     for n, t in sized.items():
         design["dev"][n].update(w=t.w, l=t.l, m=t.m)
     folder = out / "confirm"
-    netlist = folder / "dccii.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(render_cell("dccii", design))
+    netlist = write_cell(folder, "dccii", design)
     values, _, runs = evaluate(netlist, rows, screen, folder, workers, samples=False)
     cons = dict(zip(constraint_keys(rows, screen),
                     constraints(rows, screen, values, guard, required)))
@@ -504,7 +507,7 @@ def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CO
     if confirmed:
         start.confirmed, lines = ngspice_pass(load_design(design), start.fets, config, out)
         start.notes += lines
-    start.notes.insert(0, f"bias from the bench model: {min(b.ibias for b in passives.values()) * 1e6:.2f}"
+    start.notes.insert(0, f"bias from the bias cell: {min(b.ibias for b in passives.values()) * 1e6:.2f}"
                           f" to {max(b.ibias for b in passives.values()) * 1e6:.2f} uA over the "
                           f"{len(points)} points")
     return start

@@ -16,7 +16,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from tubas.header import CORNERS, Corner
-from tubas.netlist import load_design, render_cell
+from tubas.netlist import includes, load_design, write_cell
 from tubas.ngspice import CONFIG, ROOT, bench_body, parse_figures, run_ngspice, write_deck
 from tubas.rowtable import binding_rows
 
@@ -398,7 +398,7 @@ class TrialFailed(RuntimeError):
 def _job(netlist: Path, folder: Path, bench: str, names: list[str], corner: Corner, vdd: float,
          seed: int | None = None) -> dict[str, float]:
     deck = write_deck(folder, f"study {bench} {corner.name} vdd={vdd:g}", corner, vdd,
-                      f".include {netlist.resolve()}\n" + bench_body(bench), seed=seed)
+                      includes(netlist) + bench_body(bench), seed=seed)
     return parse_figures(run_ngspice(deck), names)
 
 
@@ -540,9 +540,7 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
         if earlier is not None:
             return repeat(trial, earlier)
         folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
-        netlist = folder / "dccii.spice"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(render_cell("dccii", design))
+        netlist = write_cell(folder, "dccii", design)
         runs, screened = 0, False
         value: float | list[float] = [FAILED_OBJECTIVE] * len(OBJECTIVES)
         measured: dict[tuple[str, str], float] = {}
@@ -844,9 +842,8 @@ def keep_misses(trials: list, base: dict, rows: list[Row], config: Path, out: Pa
             continue
         folder = out / "keep" / f"{t.number:04d}"
         folder.mkdir(parents=True, exist_ok=True)
-        netlist = folder / "dccii.spice"
-        netlist.write_text(render_cell("dccii", apply(base, {p.name: t.params[p.name]
-                                                              for p in PARAMS})))
+        netlist = write_cell(folder, "dccii", apply(base, {p.name: t.params[p.name]
+                                                           for p in PARAMS}))
         values, _, _ = evaluate(netlist, rows, points, folder, workers, samples=False)
         note = ""
         for r in rows:
@@ -866,7 +863,8 @@ STUDY_NOTES = {
     "study": ["Margins that the sizing study requires of the schematic at every corner point, the run",
               "that gave the guard bands, the points where each trial runs first (design review DR20), and",
               "the stretch rows that the committed design meets and a proposal must keep."],
-    "required": ["idd keeps 5 % for the real bias cell against the bench model."],
+    "required": ["idd keeps 20 uA under its row, first held for the real bias cell against the bench",
+                 "model; the cell is inside the conveyor now and the margin stays."],
     "guard": ["Extracted over schematic value, least and greatest over the corner points; the",
               "damping rows take the greatest difference (`python -m tubas.study guards --with",
               "design/dccii.toml`, which keeps the wider band of two layouts). Wire resistance took rxn under",

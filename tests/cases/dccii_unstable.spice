@@ -1,12 +1,16 @@
 * Test case: the conveyor as first sized (design of commit dd7c41c, rendered from its template),
-* before the followers were made smaller and the feedback nodes compensated. Its x-port loops
-* oscillate once a step disturbs them; the xstep bench must report it.
+* before the followers were made smaller and the feedback nodes compensated, with the bias cell
+* inside as the conveyor holds it now. Its x-port loops oscillate once a step disturbs them; the
+* xstep bench must report it.
 * dccii: class-AB translinear-loop DCCII with super-source-follower x ports, 1.8 V port.
 * Rendered by tubas.netlist from design/dccii.toml; do not edit build/netlist/dccii.spice.
 * Ports in the symbol's order. Currents into the terminals: Vxp = Vxn = Vy, Iz = Ixp - Ixn.
 * Device names follow the DCCII paper's Fig. 2 (M1 to M24); M25 and up are what the 1.8 V port adds.
-.subckt dccii y xp xn z ibias vdd vss
-* ---- bias: ibias enters an N diode; N sinks, P sources and the two cascode gates follow it
+.subckt dccii y xp xn z vdd vss
+* ---- bias: the reference's current enters an N diode at ibias; N sinks, P sources and the two
+* cascode gates follow it
+* Xbias: PTAT reference of pnp_05v5 and res_xhigh_po with its start-up (cell bias, design/bias.toml)
+Xbias ibias vdd vss bias
 * M5: N bias diode that receives ibias
 XM5 ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=2.0 m=1
 * M25: N copy of ibias that feeds the P bias diode M8

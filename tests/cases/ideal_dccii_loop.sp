@@ -7,9 +7,7 @@
 * G1: current gm (v(s) - v(g)) from the source into the drain
 G1 s d s g {gm}
 .ends follower
-.subckt dccii y xp xn z ibias vdd vss
-* Vib: holds ibias at 0.6 V, a conveyor-like load for the bench's bias source
-Vib ibias vss 0.6
+.subckt dccii y xp xn z vdd vss
 * XM4, Rdn, Cdn, Gfn: the xn loop, gm4 200 uS, Rd 100 kohm, Cd 1 pF, gm12 500 uS
 XM4 dn y xn y follower gm=200u
 Rdn dn y 100k

@@ -6,11 +6,12 @@
 *   alpha: xp 0.99, xn 0.98          first-order pole: xp 400 MHz, xn 250 MHz
 *   supply gain into x: xp 1e-3, xn 2e-3 V/V                          Rz 100 kohm, Ry 200 kohm
 *   supply current: 200 uA at 1.8 V, in proportion to vdd seen through a 200 us lag
-.subckt dccii y xp xn z ibias vdd vss
+*   M5's gate (node ibias), which the benches print as vbias: 0.55 V
+.subckt dccii y xp xn z vdd vss
 * Ry: y port resistance to vss
 Ry y vss 200k
-* Vib: holds ibias at 0.6 V, a conveyor-like load for the bench's bias source
-Vib ibias vss 0.6
+* Vbias: M5's gate of the real conveyor at a running reference's voltage
+Vbias ibias vss 0.55
 * Elag, Rlag, Clag: vdd seen through a 200 us lag, buffered so that the lag draws nothing from vdd
 Elag lagi vss vdd vss 1
 Rlag lagi lag 200k

@@ -12,7 +12,7 @@ from tubas.layout.lef import write_lef
 from tubas.layout.primitives import (BAR, TAP_H, Box, Canvas, Capacitor, MimCap, PolyResistor,
                                      Resistor, cap_mim_m3_1, contact_ring, grow, mim_size,
                                      res_xhigh_po, union, via_array, xhigh_size)
-from tubas.layout.rules import LAYER, nm
+from tubas.layout.rules import LABEL_DATATYPE, LAYER, nm
 
 # The resistor row from the left, the conveyor beyond its right end. R2's units at the ends, R3's
 # inside them and R1 in the middle share one centroid, and a dummy closes each end.
@@ -108,13 +108,15 @@ def conveyor(netlist: Path) -> Core:
     metals = {LAYER[m][0]: m for m in SPACE}
     pins: dict[str, tuple[str, Box]] = {}
     for label in cell.labels:
+        if label.texttype != LABEL_DATATYPE:   # a net's name, no port
+            continue
         metal = metals[label.layer]
         under = [p for p in cell.polygons if p.layer == label.layer
                  and p.datatype != LAYER[metal][1] and p.contain(label.origin)]
         if not under:
             raise ValueError(f"the conveyor's label {label.text} has no pin shape")
         pins[label.text] = (metal, to_box(under[0]))
-    shapes = {m: [to_box(p) for p in cell.polygons if (p.layer, p.datatype) == LAYER[m]]
+    shapes = {m: [to_box(p) for p in cell.get_polygons() if (p.layer, p.datatype) == LAYER[m]]
               for m in SPACE}
     _, ports, _, _ = dccii.read_netlist(netlist)
     return Core(cell, ports, to_box(gdstk.rectangle(*cell.bounding_box())), pins, shapes)
@@ -371,7 +373,7 @@ def build(netlist: Path, conveyor_netlist: Path, out: Path,
     core = conveyor(conveyor_netlist)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(net.name)
-    lib.add(core.cell)
+    lib.add(core.cell, *core.cell.dependencies(True))
     cell.add(gdstk.Reference(core.cell))
     draw(Canvas(cell), net, core)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -20,6 +20,7 @@ from __future__ import annotations
 import itertools
 import math
 import sys
+import tempfile
 from collections.abc import Iterator
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -32,7 +33,7 @@ from tubas.layout.primitives import (BAR, DNW_TO_EDGE, GUARD, STUB_END, STUB_PIT
                                      deep_nwell_tub, grow, mos, mos_size, nwell, res_high_po,
                                      res_size, stub, tap_strip, track, via2, via_array)
 from tubas.layout.lef import write_lef
-from tubas.layout.rules import nm
+from tubas.layout.rules import LABEL_DATATYPE, LAYER, PIN_DATATYPE, nm
 
 GROUND = "vss"            # the one net that taps the substrate
 SUPPLY = "vdd"            # the n-well ring of a tub whose p-well is at GROUND
@@ -91,6 +92,8 @@ def read_netlist(path: Path) -> tuple[str, list[str], list[Fet], list[Resistor]]
             name, ports = words[1], words[2:]
         elif words[0][0] in "Xx":
             nodes, model, size = instance(words)
+            if is_subcell(words):
+                continue
             if not {"w", "l"} <= set(size):
                 raise ValueError(f"{path}: {words[0]} gives no w and l")
             if model.startswith("res_") and len(nodes) == 3:
@@ -102,6 +105,26 @@ def read_netlist(path: Path) -> tuple[str, list[str], list[Fet], list[Resistor]]
     if not name:
         raise ValueError(f"{path}: no .subckt line")
     return name, ports, fets, resistors
+
+
+def is_subcell(words: list[str]) -> bool:
+    """An X line of one of the project's own cells: no kit prefix and no size."""
+    nodes = [w for w in words[1:] if "=" not in w]
+    return "__" not in nodes[-1] and not any("=" in w for w in words[1:])
+
+
+@dataclass
+class Subcell:
+    """An instance of one of the project's cells: its nodes in the order of the cell's ports."""
+    name: str
+    nodes: list[str]
+    cell: str
+
+
+def subcells(path: Path) -> list[Subcell]:
+    """The instances of the project's own cells in a netlist."""
+    return [Subcell(words[0][1:], [w for w in words[1:-1]], words[-1])
+            for words in cards(path) if words[0][0] in "Xx" and is_subcell(words)]
 
 
 @dataclass
@@ -467,20 +490,158 @@ def route(cv: Canvas, plan: Plan, ports: list[str], skip: list[tuple[str, str]])
             cv.pin(metal, (x - h, top - STUB_END, x + h, top + STUB_END), net)
 
 
+# ---- SUBCELLS ------------------------------------------------------------------------------------
+# A subcell sits under the rows, left edges aligned. Each of its ports rises on met2 from its pin
+# to a met3 wire of its own in the gap above it, and the conveyor's trunk of the same net comes
+# down to the same wire.
+SUBCELL_TOP_GAP = 2_000   # the conveyor's extent to the first wire
+SUBCELL_GAP = 2_500       # the last wire to the subcell's extent; clears the rows' wells with room
+# Inner nets of a subcell that the benches name, with a text in this cell's top cell on the
+# subcell's own metal. Under a layout fault signoff names nets by the top cell's labels only, and
+# the benches' v(xdut.xbias.e1) reaches the net xbias_e1; so the text is the instance's name and
+# the net's, as signoff flattens a matched netlist's names.
+NAMED = {"bias": ("e1", "n2")}
+
+
+def overlaps(a: tuple[int, int, int, int], b: tuple[int, int, int, int]) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def subckt_ports(path: Path) -> list[str]:
+    """The ports of a netlist's subcircuit, in order."""
+    for words in cards(path):
+        if words[0].lower() == ".subckt":
+            return words[2:]
+    raise ValueError(f"{path}: no .subckt line")
+
+
+def subcell_layout(sub: Subcell, netlist: Path) -> gdstk.Cell:
+    """A subcell drawn by its own generator from its netlist beside this one."""
+    from tubas.layout import bias   # it draws its rows with this module
+    builders = {"bias": bias.build}
+    if sub.cell not in builders:
+        raise ValueError(f"{sub.name}: no layout generator draws the cell {sub.cell}")
+    source = netlist.parent / f"{sub.cell}.spice"
+    if not source.is_file():
+        raise FileNotFoundError(f"{source} is missing: the subcell {sub.name} is drawn from it")
+    with tempfile.TemporaryDirectory() as folder:
+        lib = builders[sub.cell](source, Path(folder) / f"{sub.cell}.gds")
+    return lib[sub.cell]
+
+
+def to_nm_box(p: gdstk.Polygon) -> tuple[int, int, int, int]:
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)
+
+
+def pin_boxes(cell: gdstk.Cell) -> dict[str, tuple[int, tuple[int, int, int, int]]]:
+    """Each port label of a cell: its layer and the pin shape under it."""
+    found = {}
+    for label in cell.labels:
+        if label.texttype != LABEL_DATATYPE:
+            continue
+        under = [p for p in cell.polygons if p.layer == label.layer
+                 and p.datatype == PIN_DATATYPE and p.contain(label.origin)]
+        if not under:
+            raise ValueError(f"{cell.name}: the label {label.text} has no pin shape")
+        found[label.text] = (label.layer, to_nm_box(under[0]))
+    return found
+
+
+def named_points(cell: gdstk.Cell) -> dict[str, tuple[int, int, int]]:
+    """Each net-name text of a cell (on a drawing type): its layer and point."""
+    return {label.text: (label.layer, round(label.origin[0] * 1000), round(label.origin[1] * 1000))
+            for label in cell.labels if label.texttype != LABEL_DATATYPE}
+
+
+def place_subcells(cv: Canvas, plan: Plan, netlist: Path) -> list[gdstk.Cell]:
+    """Place each subcell under the conveyor and wire its ports to the conveyor's trunks."""
+    placed = []
+    for sub in subcells(netlist):
+        child = subcell_layout(sub, netlist)
+        pins = pin_boxes(child)
+        ports = subckt_ports(netlist.parent / f"{sub.cell}.spice")
+        if sorted(pins) != sorted(ports) or len(ports) != len(sub.nodes):
+            raise ValueError(f"{sub.name}: the cell {sub.cell} has pins {sorted(pins)} for "
+                             f"ports {ports}, and the instance names {len(sub.nodes)} nodes")
+        (cx0, cy0), (cx1, cy1) = cv.cell.bounding_box()
+        (sx0, _), (_, sy1) = child.bounding_box()
+        wires = {net: round(cy0 * 1000) - SUBCELL_TOP_GAP - k * TRACK_PITCH
+                 for k, net in enumerate(sub.nodes)}
+        top = min(wires.values()) - SUBCELL_GAP
+        dx, dy = round((cx0 - sx0) * 1000), top - round(sy1 * 1000)
+        cv.cell.add(gdstk.Reference(child, (dx / 1000, dy / 1000)))
+        placed.append(child)
+        rises = []
+        for port, net in zip(ports, sub.nodes):
+            if net not in plan.trunks:
+                raise ValueError(f"{sub.name}: its net {net} has no trunk in the conveyor")
+            layer, b = pins[port]
+            if layer != LAYER["met2"][0]:
+                raise ValueError(f"{sub.name}: its pin {port} is not on met2")
+            px = (b[0] + b[2]) // 2 + dx
+            y = wires[net]
+            rise = (b[0] + dx, b[1] + dy, b[2] + dx, y + STUB_END)
+            cv.rect("met2", rise)
+            via2(cv, px, y)
+            tx = plan.trunks[net]
+            lowest = min(ty for (r, n), ty in plan.tracks.items() if n == net)
+            drop = (tx - STUB_W // 2, y - STUB_END, tx + STUB_W // 2, lowest)
+            cv.rect("met2", drop)
+            via2(cv, tx, y)
+            track(cv, y, min(px, tx), max(px, tx))
+            rises += [(net, rise), (net, drop)]
+        # the rises and the trunks' drops of different nets keep met2 spacing
+        for (a, p), (b_net, q) in itertools.combinations(rises, 2):
+            if a != b_net and overlaps(grow(p, nm("met2.2")), q):
+                raise ValueError(f"{sub.name}: the met2 of {a} comes too near that of {b_net}")
+        # texts on the nets that the benches name: the trunk's met2 for the subcell's port nets,
+        # a square of the subcell's own metal for its inner nets
+        for net in sub.nodes:
+            if net not in ("vdd", "vss"):
+                name_net(cv, "met2", plan.trunks[net], wires[net] + STUB_END + 200, net)
+        points = named_points(child)
+        for inner in NAMED.get(sub.cell, ()):
+            if inner not in points:
+                raise ValueError(f"{sub.cell} names no net {inner} in its layout")
+            layer, x, y = points[inner]
+            metal = next(m for m in ("met1", "met2", "met3", "met4") if LAYER[m][0] == layer)
+            half = TRACK_W // 2
+            cv.rect(metal, (x + dx - half, y + dy - half, x + dx + half, y + dy + half))
+            name_net(cv, metal, x + dx, y + dy, f"x{sub.name}_{inner}".lower())
+    return placed
+
+
+def name_net(cv: Canvas, metal: str, x: int, y: int, text: str) -> None:
+    """A text on the metal's drawing type, which Magic reads as the net's name: no port, so the
+    LEF and the port checks, which read the label type, do not see it."""
+    num, dt = LAYER[metal]
+    cv.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=num, texttype=dt))
+
+
 def build(netlist: Path, out: Path, lef: Path | None = None) -> gdstk.Library:
     """Draw the cell of `netlist` into the GDS `out`, and its LEF abstract into `lef` if given."""
     name, ports, fets, resistors = read_netlist(netlist)
+    inner = [n for sub in subcells(netlist) for n in sub.nodes if n not in ports]
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = lib.new_cell(name)
     cv = Canvas(cell)
-    plan = draw(cv, ports, fets, resistors)
+    # A subcell's nets take their trunks before the supplies', where ibias had its port's trunk.
+    supplies = [n for n in ports if n in (SUPPLY, GROUND)]
+    trunks = [n for n in ports if n not in supplies] + inner + supplies
+    plan = draw(cv, list(dict.fromkeys(trunks)), fets, resistors)
     route(cv, plan, ports, skip=feedback_keys(plan))
     for key in feedback_keys(plan):   # the xn follower's feedback wire: dn to M12's gate
         draw_stub(cv, plan, key)
+    for child in place_subcells(cv, plan, netlist):
+        lib.add(child, *child.dependencies(True))
     out.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(out)
     if lef is not None:
-        write_lef(cell, ports, lef, generator="tubas/layout/dccii.py")
+        # the abstract covers the subcells' metal too, but none of their labels
+        flat = gdstk.Cell(name)
+        flat.add(*cell.get_polygons(), *cell.labels)
+        write_lef(flat, ports, lef, generator="tubas/layout/dccii.py")
     return lib
 
 

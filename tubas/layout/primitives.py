@@ -44,9 +44,12 @@ def union(boxes: list[Box]) -> Box:
             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
-def cuts(lo: int, hi: int, size: int, space: int) -> list[int]:
-    """Lower edges of as many cuts of `size` as fit in [lo, hi] at `space` apart, centred."""
+def cuts(lo: int, hi: int, size: int, space: int, even: bool = False) -> list[int]:
+    """Lower edges of as many cuts of `size` as fit in [lo, hi] at `space` apart, centred; with
+    `even`, one fewer when the count is odd, so that none sits on the middle of the span."""
     n = max(1, (hi - lo - size) // (size + space) + 1)
+    if even and n % 2 and n > 1:
+        n -= 1
     used = n * size + (n - 1) * space
     start = lo + snap((hi - lo - used) / 2)
     return [start + k * (size + space) for k in range(n)]
@@ -321,9 +324,10 @@ class Tub:
     guard_x: int        # centre line of the p+ ring's left side
 
 
-def contact_ring(cv: Canvas, inner: Box, kind: str) -> Box:
+def contact_ring(cv: Canvas, inner: Box, kind: str, even: bool = False) -> Box:
     """A closed tap ring whose inner edge is `inner`: n+ ("n") or p+ ("p") tap, its implant,
-    licons all round, li1 and met1. Returns the ring's centre line."""
+    licons all round, li1 and met1. With `even`, each side's contacts leave the side's middle
+    free. Returns the ring's centre line."""
     outer = grow(inner, TAP_H)
     cv.ring("tap", outer, inner)
     implant = "nsdm" if kind == "n" else "psdm"
@@ -338,7 +342,7 @@ def contact_ring(cv: Canvas, inner: Box, kind: str) -> Box:
     for lo, hi, horizontal, at in sides:
         for cut, size, space in (("licon1", nm("licon.1"), nm("licon.2")),
                                  ("mcon", nm("ct.1"), nm("ct.2"))):
-            for q in cuts(lo, hi, size, space):
+            for q in cuts(lo, hi, size, space, even):
                 x, y = (q, at - size // 2) if horizontal else (at - size // 2, q)
                 cv.rect(cut, (x, y, x + size, y + size))
     return c
@@ -622,7 +626,12 @@ def pnp_05v5(cv: Canvas, p: Bipolar, x0: int, top: int) -> DrawnPnp:
     well = grow(base_in, TAP_H + nm("difftap.10"))
     nwell(cv, well)
     cv.rect("pnpid", well)
-    collector = contact_ring(cv, grow(well, COLLECTOR_GAP), "p")
+    # Leave the middle of each side of the collector ring without a contact. A licon on the
+    # unit's centre line lets Magic's extresist give one unit of an array a collector node apart
+    # from its neighbours', and merge the two in an order that changes from run to run; the
+    # merge can drop the name already written for that unit's collector, leaving it unconnected
+    # in the resistive netlist.
+    collector = contact_ring(cv, grow(well, COLLECTOR_GAP), "p", even=True)
     outer = grow(well, COLLECTOR_GAP + TAP_H + nm("psd.5a"))
     assert outer == (x0, top - size, x0 + size, top), (outer, x0, top, size)
     return DrawnPnp(p, outer, pad, base, collector)

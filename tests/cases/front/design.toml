@@ -47,7 +47,8 @@ guard_run = "signoff run at commit afe1aca, wire resistance, and make schematic-
 screen = ["ss_cold vdd=1.62", "sf_cold_high vdd=1.62", "sf_cold_low vdd=1.62", "fs_cold_high vdd=1.62", "fs_hot_low vdd=1.62", "fs_hot_low vdd=1.98", "fs_hot_high vdd=1.98"]
 screen_run = "worst points of the schematic rows after the guard bands in docs/rows.md (make test at commit 47640d6) and the start's rxn miss in the 60-trial study at commit b45c38a"
 
-# idd keeps 5 % for the real bias cell against the bench model.
+# idd keeps 20 uA under its row, first held for the real bias cell against the bench
+# model; the cell is inside the conveyor now and the margin stays.
 [study.required]
 idd = {max = 380}
 

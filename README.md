@@ -6,15 +6,15 @@ paper, moved to one 1.8 V supply with the signal ground at 0.9 V; with it come t
 first-order all-pass filter, a bias cell and hand-over views (symbol, LEF, Verilog-A model,
 datasheet). The next release sizes the FDCCII and its biquad.
 
-The conveyor (cell `dccii`, ports `y xp xn z ibias vdd vss`) takes its bias current into ibias
-(about 4.7 uA at 27 C from a PTAT reference), and each x port is rated for 0.2 pF of load. The
-all-pass filter (cell `apf`, ports `in out vcm ibias vdd vss`) wraps one conveyor with
-res_xhigh_po resistors R1 and R2 = R3 = 2 R1 and a grounded MiM capacitor, for fp near 1 MHz at
-tt; docs/apf.md gives its prediction and figures. Both are signed off on their extraction with
-wire resistance (docs/design.md, section 9.1). The bias cell (cell `bias`, ports `iout vdd vss`)
-is the PTAT reference of pnp_05v5 and res_xhigh_po with its own loop amplifier and start-up that
-is to replace the conveyor's bench-side model; it is drawn and signed off on its own, and
-`make check-bias` runs its rows on the schematic (docs/design.md, section 12). The
+The conveyor (cell `dccii`, ports `y xp xn z vdd vss`) carries its own bias: the bias cell
+(cell `bias`, ports `iout vdd vss`), the PTAT reference of pnp_05v5 and res_xhigh_po with its own
+loop amplifier and start-up, sits inside it as a subcell and gives about 4.8 uA at 27 C. Each x
+port is rated for 0.2 pF of load. The all-pass filter (cell `apf`, ports `in out vcm vdd vss`)
+wraps one conveyor with res_xhigh_po resistors R1 and R2 = R3 = 2 R1 and a grounded MiM
+capacitor, for fp near 1 MHz at tt; docs/apf.md gives its prediction and figures. Both are signed
+off on their extraction with wire resistance (docs/design.md, section 9.1). The bias cell is also
+signed off on its own, and `make check-bias` runs its rows on the schematic (docs/design.md,
+section 12). The
 specification is signoff/dccii.limits.toml (locked). What is not met or not built yet is listed
 in signoff/pending, one row each; CI prints it. docs/design.md is the design record (topology
 study at nine corner points, device map, tubs, derived targets, damping, crossings); docs/review.md
@@ -27,7 +27,7 @@ corners that docs/screen.md names).
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # sizes the conveyor: the gm/ID start, then the Optuna study from it with the committed design for comparison, the front of alpha's spread against supply current, and the proposal
-    make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
+    make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, check-startup, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
 
 `make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite),
 proposal.md with every binding row at every point of the proposal, each row's least margin beside
@@ -59,6 +59,9 @@ Other targets:
   change, its output current against the bench model and the start-up path's current after start,
   on the schematic at every corner of the sign-off configuration; `.venv/bin/python -m tubas.bias
   check --crossings` runs it at the 40 crossing points;
+- `make check-startup`, the locked startup row (rampup) on the conveyor's schematic at the five
+  -40 C corners of the sign-off configuration, which catches the conveyor whose reference has lost
+  its start-up path (docs/design.md, section 12.7);
 - `make check-apf`, the all-pass filter's fp and phase prediction and its gain against the apf
   bench on the schematic at every corner of the sign-off configuration, held to 5 %, 5 deg and
   1 dB; `.venv/bin/python -m tubas.apf check --crossings` runs it at the 40 crossing points;

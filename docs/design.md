@@ -666,10 +666,10 @@ of signoff/dccii.toml, judged at every corner point after extraction.
 
 The bias cell (cell `bias`, ports `iout vdd vss`) is the real reference behind the bench model of
 section 4. It keeps the model's core and law and replaces the ideal loop amplifier with
-transistors; it adds a start-up path and sources its output into the conveyor's ibias pin, as the
-model's MO does. It is signed off on its own first; moving it inside the conveyor is the next step.
-templates/bias.spice.j2, sized by design/bias.toml, is rendered by `make netlist`, and
-tubas/layout/bias.py draws it (`make layout`).
+transistors; it adds a start-up path and sources its output into the conveyor's M5, as the model's
+MO did. It is signed off on its own, and it sits inside the conveyor as the subcell Xbias
+(section 12.7). templates/bias.spice.j2, sized by design/bias.toml, is rendered by `make netlist`,
+and tubas/layout/bias.py draws it (`make layout`).
 
 ### 12.1 Circuit
 
@@ -853,5 +853,5 @@ KLayout (via3.1_b); the channel now sits 2.6 um above the passives.
 
 - The start-up path's current reads the devices by name, so it is judged on the schematic only.
 - The loop's stability has no row of its own; only the 1 us ramp and its settled ratio speak for it.
-- The cell draws five branch currents (MA, MB, MO, M6 and the pair's tail) where the model draws
-  three, which the conveyor's idd row will see once the cell moves inside it.
+- The cell draws five branch currents (MA, MB, MO, M6 and the pair's tail) where the model drew
+  three; the conveyor's idd row counts them now (section 12.7).

@@ -5,28 +5,39 @@ Points: every process, -40 and 125 C, both passive sides, 1.62 and 1.98 V (40 po
 
 | row | unit | limit | side | worst value | at | met |
 |---|---|---|---|---|---|---|
-| rxp | ohm | <= 100 | max | 72.66 | ss_cold_high vdd=1.62 | yes |
-| rxn | ohm | <= 100 | max | 72.68 | ss_cold_high vdd=1.62 | yes |
-| alpha_p |  | >= 0.97 and <= 1.02 | min | 0.9961 | fs_hot_low vdd=1.62 | yes |
+| rxp | ohm | <= 100 | max | 72.18 | fs_cold_high vdd=1.62 | yes |
+| rxn | ohm | <= 100 | max | 72.21 | fs_cold_high vdd=1.62 | yes |
+| alpha_p |  | >= 0.97 and <= 1.02 | min | 0.9962 | fs_hot_low vdd=1.62 | yes |
 | alpha_p |  | >= 0.97 and <= 1.02 | max | 0.997 | fs_hot_high vdd=1.98 | yes |
-| alpha_n |  | >= 0.97 and <= 1.02 | min | 0.9796 | sf_cold_high vdd=1.62 | yes |
+| alpha_n |  | >= 0.97 and <= 1.02 | min | 0.9797 | sf_cold_high vdd=1.62 | yes |
 | alpha_n |  | >= 0.97 and <= 1.02 | max | 0.9972 | fs_hot_high vdd=1.98 | yes |
-| beta_p |  | >= 0.95 and <= 1.02 | min | 0.9601 | fs_hot_low vdd=1.98 | yes |
+| beta_p |  | >= 0.95 and <= 1.02 | min | 0.9605 | fs_hot_low vdd=1.98 | yes |
 | beta_p |  | >= 0.95 and <= 1.02 | max | 0.974 | sf_hot_high vdd=1.62 | yes |
-| beta_n |  | >= 0.95 and <= 1.02 | min | 0.9601 | fs_hot_low vdd=1.98 | yes |
+| beta_n |  | >= 0.95 and <= 1.02 | min | 0.9605 | fs_hot_low vdd=1.98 | yes |
 | beta_n |  | >= 0.95 and <= 1.02 | max | 0.974 | sf_hot_high vdd=1.62 | yes |
-| bw_p | MHz | >= 100 | min | 405.7 | ss_cold_high vdd=1.62 | yes |
-| bw_n | MHz | >= 100 | min | 355.7 | sf_cold_high vdd=1.62 | yes |
-| idd | uA | <= 400 | max | 354.3 | fs_hot_low vdd=1.98 | yes |
-| psrr_p | dB | >= 40 | min | 58.48 | fs_cold_high vdd=1.98 | yes |
-| psrr_n | dB | >= 40 | min | 58.47 | fs_cold_high vdd=1.98 | yes |
-| startup |  | >= 0.95 | min | 1 | fs_cold_high vdd=1.98 | yes |
-| damp_p |  | <= 0.2 | max | 0.005546 | fs_hot_low vdd=1.62 | yes |
-| damp_n |  | <= 0.2 | max | 0.005962 | fs_hot_low vdd=1.62 | yes |
-| ring_p | mV | <= 1 | max | 0.0012 | sf_cold_high vdd=1.62 | yes |
-| ring_n | mV | <= 1 | max | 0.0014 | sf_cold_high vdd=1.62 | yes |
-| iy_ramp | uA | <= 100 | max | 9.717 | fs_hot_low vdd=1.62 | yes |
+| bw_p | MHz | >= 100 | min | 409.4 | ss_cold_high vdd=1.62 | yes |
+| bw_n | MHz | >= 100 | min | 360.5 | ss_cold_high vdd=1.62 | yes |
+| idd | uA | <= 400 | max | 364.7 | fs_hot_low vdd=1.98 | yes |
+| psrr_p | dB | >= 40 | min | 58.63 | fs_cold_high vdd=1.98 | yes |
+| psrr_n | dB | >= 40 | min | 58.63 | fs_cold_high vdd=1.98 | yes |
+| startup |  | >= 0.95 | min | 1 | tt_cold_low vdd=1.62 | yes |
+| ref_xport | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_itransfer | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_vtransfer | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_supply | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_psrr | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_rampup | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_zport | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_xstep | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_yport | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_offset | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| ref_classab | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
+| damp_p |  | <= 0.2 | max | 0.005602 | fs_hot_low vdd=1.62 | yes |
+| damp_n |  | <= 0.2 | max | 0.00601 | fs_hot_low vdd=1.62 | yes |
+| ring_p | mV | <= 1 | max | 0.0012 | ss_cold_high vdd=1.62 | yes |
+| ring_n | mV | <= 1 | max | 0.0014 | ss_cold_high vdd=1.62 | yes |
+| iy_ramp | uA | <= 100 | max | 14.92 | ff_hot_low vdd=1.98 | yes |
 
-Corners where some row is worst: fs_cold_high, fs_hot_high, fs_hot_low, sf_cold_high, sf_hot_high, ss_cold_high.
+Corners where some row is worst: ff_hot_low, fs_cold_high, fs_hot_high, fs_hot_low, sf_cold_high, sf_hot_high, ss_cold_high, tt_cold_low.
 
 No row misses its limit at any point.
