@@ -71,7 +71,7 @@ signoff: netlist layout
 	signoff run $(CONFIG)
 
 # Benches of the binding rows, run on the schematic by schematic-rows and rows
-ROW_BENCHES := xport itransfer vtransfer supply psrr rampup xstep
+ROW_BENCHES := xport itransfer vtransfer supply psrr rampup xstep zport yport offset classab
 
 # Every binding row on the schematic at each corner point, held to its limit (design review DR11).
 # Pass --samples 0: with the mismatch rows of itransfer in the run, signoff sim runs only at tt.

@@ -215,3 +215,36 @@ def test_empty_or_short_file_fails(config, tmp_path, capsys, text, message):
     code, out, err = run(capsys, config, paths)
     assert code == 1 and out == ""
     assert message in err
+
+
+# ROWS AT THE CORNER'S OWN SUPPLY
+
+ONE_SUPPLY = """
+[[spec]]
+name = "ref_yport"
+figure = "yport.vbias"
+min = 0.3
+unit = "V"
+"""
+
+
+def own_supply_files(folder: Path, value: float, corners=("tt", "ss_cold", "sf_cold_low")) -> list[Path]:
+    """bench_files with a row that has no `at`, judged at each corner alone."""
+    return bench_files(folder) + [write_values(folder / "c" / "values.csv",
+                                               {("ref_yport", c): value for c in corners})]
+
+
+@pytest.mark.parametrize(("value", "code"), [(0.2999, 1), (0.3, 0)])
+def test_a_row_without_supplies_is_judged_at_each_corner(config, tmp_path, capsys, value, code):
+    config.write_text(PROJECT + ONE_SUPPLY)
+    got, out, _ = run(capsys, config, own_supply_files(tmp_path, value))
+    assert got == code
+    assert out.splitlines()[-1] == f"schematic rows: {5 - code} of 5 met"
+    assert ("miss: ref_yport at tt: 0.2999 V against >= 0.3" in out) == (code == 1)
+
+
+def test_a_row_without_supplies_missing_a_corner_cannot_be_checked(config, tmp_path, capsys):
+    config.write_text(PROJECT + ONE_SUPPLY)
+    code, _, err = run(capsys, config, own_supply_files(tmp_path, 0.5, ("tt", "ss_cold")))
+    assert code == 1
+    assert "row ref_yport has no schematic value at 1 of 3 points, first at sf_cold_low" in err

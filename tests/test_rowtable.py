@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tubas.rowtable import POINTS, binding_rows, margin, read_values, table
+from tubas.rowtable import POINTS, binding_rows, groups, margin, read_values, row_points, table
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -43,3 +43,14 @@ def test_garbled_csv_fails(tmp_path: Path):
     bad.write_text("row,where,value,unit,netlist\nrxp,tt vdd=1.62,abc,ohm,layout\n")
     with pytest.raises(ValueError):
         read_values([bad], "layout")
+
+
+def test_each_row_is_judged_where_signoff_judges_it():
+    config = ROOT / "signoff" / "dccii.toml"
+    rows = binding_rows(config)
+    assert row_points(config, rows["rxp"])[:3] == ["tt vdd=1.62", "tt vdd=1.8", "tt vdd=1.98"]
+    assert len(row_points(config, rows["rxp"])) == 30
+    assert row_points(config, rows["ref_yport"])[:3] == ["tt", "ss_cold", "ff_hot"]
+    parts = groups(config, rows)
+    assert [len(points) for points, _ in parts] == [30, 10]
+    assert "ref_yport" in parts[1][1] and "rxp" in parts[0][1]

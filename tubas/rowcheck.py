@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tubas.rowtable import binding_rows, config_points, limit_text, margin, read_values
+from tubas.rowtable import binding_rows, limit_text, margin, read_values, row_points
 
 NETLIST = "schematic"
 COLUMNS = ("row", "where", "value", "netlist")
@@ -62,24 +62,26 @@ def schematic_values(paths: list[Path]) -> dict[tuple[str, str], float]:
 
 
 def check(rows: dict[str, dict], values: dict[tuple[str, str], float],
-          points: list[str]) -> list[Row]:
-    """Least margin and misses of each row over the points, in the order given."""
+          points: list[str] | dict[str, list[str]]) -> list[Row]:
+    """Least margin and misses of each row over the points, in the order given; `points` is one
+    list for every row or each row's own list."""
     if not rows:
         raise CannotCheck("the configuration has no binding rows")
-    if not points:
+    where = points if isinstance(points, dict) else {name: points for name in rows}
+    if not all(where.get(name) for name in rows):
         raise CannotCheck("the configuration has no corners")
     gaps = []
     for name in rows:
-        lacking = [p for p in points if (name, p) not in values]
+        lacking = [p for p in where[name] if (name, p) not in values]
         if lacking:
-            gaps.append(f"row {name} has no {NETLIST} value at {len(lacking)} of {len(points)} "
+            gaps.append(f"row {name} has no {NETLIST} value at {len(lacking)} of {len(where[name])} "
                         f"points, first at {lacking[0]}")
     if gaps:
         raise CannotCheck("\n".join(gaps))
     out = []
     for name, spec in rows.items():
         row = Row(spec)
-        for point in points:
+        for point in where[name]:
             v = values[(name, point)]
             try:
                 m = margin(spec, v)
@@ -121,7 +123,9 @@ def main(argv: list[str]) -> int:
     try:
         if not config.is_file():
             raise CannotCheck(f"{config} is missing")
-        rows = check(binding_rows(config), schematic_values(paths), config_points(config))
+        rows = binding_rows(config)
+        rows = check(rows, schematic_values(paths),
+                     {name: row_points(config, spec) for name, spec in rows.items()})
     except Exception as e:  # an unreadable configuration is no pass either
         if isinstance(e, CannotCheck):
             reasons = str(e).splitlines()

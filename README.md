@@ -61,7 +61,7 @@ Other targets:
   check --crossings` runs it at the 40 crossing points;
 - `make check-startup`, the locked startup row (rampup) on the conveyor's schematic at the five
   -40 C corners of the sign-off configuration, which catches the conveyor whose reference has lost
-  its start-up path (docs/design.md, section 12.7);
+  its start-up path (docs/design.md, section 12.6);
 - `make check-apf`, the all-pass filter's fp and phase prediction and its gain against the apf
   bench on the schematic at every corner of the sign-off configuration, held to 5 %, 5 deg and
   1 dB; `.venv/bin/python -m tubas.apf check --crossings` runs it at the 40 crossing points;

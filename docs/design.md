@@ -668,7 +668,7 @@ The bias cell (cell `bias`, ports `iout vdd vss`) is the real reference behind t
 section 4. It keeps the model's core and law and replaces the ideal loop amplifier with
 transistors; it adds a start-up path and sources its output into the conveyor's M5, as the model's
 MO did. It is signed off on its own, and it sits inside the conveyor as the subcell Xbias
-(section 12.7). templates/bias.spice.j2, sized by design/bias.toml, is rendered by `make netlist`,
+(section 12.6). templates/bias.spice.j2, sized by design/bias.toml, is rendered by `make netlist`,
 and tubas/layout/bias.py draws it (`make layout`).
 
 ### 12.1 Circuit
@@ -849,9 +849,75 @@ DRC, LVS with sizes, extraction, LEF and the rebuilt LEF; the cell is 60.8 um x 
 The first layout had two via3 cuts abutting at the foot of e1's riser, one via3 of 0.4 um for
 KLayout (via3.1_b); the channel now sits 2.6 um above the passives.
 
-### 12.6 Open
+### 12.6 Inside the conveyor (design review DR29 and DR30)
+
+**Schematic.** dccii instantiates the cell as `Xbias ibias vdd vss bias`, whose output feeds M5's
+diode at ibias; the conveyor's ports are `y xp xn z vdd vss` and the filter's `in out vcm vdd vss`.
+build/netlist/dccii.spice holds no copy of the bias subcircuit: signoff takes it from its cell
+list, and the project's own tools include build/netlist/bias.spice from beside the conveyor's
+netlist (tubas/netlist.py, includes). The sizing study renders both into each trial's folder, so
+every trial carries the real reference and its five branches in idd, and the start takes each
+corner's bias current from the cell's own run.
+
+**Layout.** tubas/layout/dccii.py draws the bias cell again from its netlist and places it under the
+conveyor's rows, left edges aligned. Each of its three ports rises on met2 from its pin to a met3
+wire of its own in a 2 um gap and meets the conveyor's trunk of the same net there; ibias keeps
+the trunk position that it had as a port, so the conveyor's own drawing is unchanged. The cell is
+69.88 um x 259.76 um, 18,151 um2, inside the area row's 20,000 um2; the filter grows to
+105.22 um x 260.19 um. The top cell carries three texts on the nets that the benches name: ibias
+on its trunk, and xbias_e1 and xbias_n2 on squares of met3 over the bias cell's channel tracks.
+signoff names a matched netlist's inner nets as the schematic's, flattened (xbias/e1 becomes
+xbias_e1), and under a layout fault it knows only the top cell's labels; with these texts the
+benches' `v(xdut.xbias.e1)` reaches the same net in both cases. On a copy with the fault
+feedback_wire_open, `signoff sim signoff/dccii.toml xport --corner ss_cold --at vdd=1.62` printed
+no "Nodeset on non-existent node" warning and rxn 74,147 ohm; with the texts named e1 and n2 both
+nodesets were dropped.
+
+**Benches.** Every conveyor bench and the filter's start the reference as the cell's own benches
+do, with gmin stepping off and e1 and n2 set near 0.6 V, and print vbias, M5's gate, at their
+operating points (the ac benches keep the operating point of their first analysis with
+`keepopinfo`). The own binding rows ref_xport to ref_apf hold it to at least 0.3 V: it reads
+«VBIAS» running, and near 0 V in the zero state. Two benches changed on the way:
+
+- rampup holds its step to 1 us. At 2 us, on the schematic at ss -40 C 1.8 V, R1's top node n2
+  jumped to -224.7 V while the supply passed 1.30 V, a false state of res_xhigh_po's voltage
+  coefficient that then drew 9.17 mA (idd_ratio 61.2). At 1 us and 0.5 us the same point starts
+  cleanly, and so does the cell's own startup bench, whose 10 uV voltage tolerance the locked row
+  does not take.
+- yport drives y from Vy directly. Behind a 0 V sense source the extracted conveyor's operating
+  point failed source stepping at 3 of the 10 corners in the first whole spec run, and at
+  tt_cold_high the transient fallback left the reference at 0.089 V with ry 310 kohm: ref_yport
+  failed there, which is what DR29 asked of it. A third nodeset, on M5's gate, mended that point
+  but made source stepping fail at ff_hot and fs_hot_high, where the fallback ran for 16 minutes;
+  without the sense source every corner converges by source stepping.
+
+**Resistance extraction of the pnp array.** With the cell inside the conveyor, Magic's resistance
+extraction left the collector of one pnp unit, always the bottom-middle one, on a node that no
+resistor reaches, in 8 of 48 runs of signoff's own script on the same layout; the netlist then no
+longer matched ("pnp_05v5_w3p40l3p40: 3 in the layout, 2 in the schematic") and every conveyor row
+went unmeasured. Magic 8.3.629 gives each unit's collector two nodes (the substrate found at the
+top side of the device, and the other three sides), reduces the substrate network unevenly where a
+collector contact sits on a unit's centre line, and merges the nodes in an order that follows heap
+addresses; one order drops a name that the device line has already taken (resis/ResMerge.c,
+ResMergeNodes). A replay of the merges in all 9! orders lost the collector in 30.6 % of them, for
+the bias cell alone too, where the order had so far been a harmless one. The collector rings now
+leave the middle of each side without a licon (tubas/layout/primitives.py, pnp_05v5); no order
+then loses a name, and 48 of 48 runs were correct. The cure rests on how Magic slices the
+substrate, so a change of the array's geometry can bring the hazard back; a whole `signoff run`
+shows it as unmeasured conveyor rows.
+
+**Start-up twin (DR30).** `make check-startup` (tubas/bias.py) runs the locked startup row's bench,
+rampup, on the conveyor's schematic at the five -40 C corners of the configuration. It reads
+idd_ratio 1.000 at each; on a copy with the start-up path left out (the fault startup_removed_dccii,
+the bias cell's own patch) it reads 2.7e-6 to 2.0e-5 and fails all five, and the operating point
+before the ramp still shows the reference running (vbias 0.54 to 0.59 V), because the nodesets
+start it. The five runs take about a second.
+
+**Rows.** «ROWS»
+
+### 12.7 Open
 
 - The start-up path's current reads the devices by name, so it is judged on the schematic only.
 - The loop's stability has no row of its own; only the 1 us ramp and its settled ratio speak for it.
 - The cell draws five branch currents (MA, MB, MO, M6 and the pair's tail) where the model drew
-  three; the conveyor's idd row counts them now (section 12.7).
+  three; the conveyor's idd row counts them now (section 12.6).

@@ -8,7 +8,7 @@ R2-5), with the test or run that covers it now, or the later step that will.
 
 | id | finding, in short | covered by | state |
 |---|---|---|---|
-| DR1 | the bias law moves every branch current; sizing never saw it | benches/bias_model.sp (real pnp_05v5 and res_xhigh_po, ideal amplifier only) in `make topology` and in the bias cell's own bench bias_match; bias current at the nine points in docs/design.md section 4; test test_benches.py::test_bias_model_sources_its_current; since the bias cell moved inside the conveyor (section 12.7), every conveyor bench and the idd row of `signoff run` carry the real reference and its five branches | covered; the real bias cell (docs/design.md section 12) is within 1.0 % of the model at the nine points and 1.51 % at the 30 corner points, on the schematic (`make check-bias`) and after extraction (own stretch row bias_model_match in `signoff run`) |
+| DR1 | the bias law moves every branch current; sizing never saw it | benches/bias_model.sp (real pnp_05v5 and res_xhigh_po, ideal amplifier only) in `make topology` and in the bias cell's own bench bias_match; bias current at the nine points in docs/design.md section 4; test test_benches.py::test_bias_model_sources_its_current; since the bias cell moved inside the conveyor (section 12.6), every conveyor bench and the idd row of `signoff run` carry the real reference and its five branches | covered; the real bias cell (docs/design.md section 12) is within 1.0 % of the model at the nine points and 1.51 % at the 30 corner points, on the schematic (`make check-bias`) and after extraction (own stretch row bias_model_match in `signoff run`) |
 | DR2 | the study's model header was not signoff's | tubas/header.py builds each corner from the continuous parameter files (res and cap corner included); tests test_header.py, test_header_deck.py (against the deck of one `signoff sim` run kept in tests/fixtures/, and against the kit's own tt section at one operating point, to 0.1 %) | covered |
 | DR3 | the named xn feedback fault may not be catchable | `make topology` column "Rxn at M12 W/10" (606 to 1354 ohm at the nine points); [[fault]] xn_feedback_tenth in `signoff run` | covered; the gm/ID bound was not written (R2-5) |
 | DR4 | Rx and supply bind at ff 125 C too | `make topology` at the nine points: saturation margin of every device, Rx and idd at ff 125 C 1.98 V | covered |
@@ -41,7 +41,7 @@ R2-5), with the test or run that covers it now, or the later step that will.
 | DR26 | the start was judged where few rows are worst | `make gmid` builds tables for every process and temperature of the configuration; the start takes its bias from the bias cell's own run (the reference inside the conveyor) at each of the 30 points with that corner's passives and is judged at all of them; one ngspice pass at the screening points before it is enqueued, written into build/size/start.toml; tests test_gmid.py::test_a_table_for_every_process_and_temperature_of_the_configuration, test_size.py | covered; the pass showed the hand-sized design's start missing bw_n at sf_cold_high 1.62 V, and shows the adopted design's start missing alpha_n there |
 | DR27 | the CMA-ES arm could not run on the study | cmaes in pyproject.toml; `python -m tubas.study benchmark` runs TPE, random sampling and CMA-ES on one score (1000 plus the summed miss, else the greatest idd over 400 uA), 45 trials a study (four CMA-ES generations of 11 after the start); tests test_study.py::test_a_trial_that_misses_ranks_behind_every_feasible_one, test_two_feasible_trials_rank_by_supply_current_in_either_order, test_the_benchmark_score_of_a_screened_trial_is_behind_every_whole_one | covered (docs/sizing.md, Samplers) |
 | DR28 | the proposal rule gave alpha's spread no effect | the proposal is the front's design of narrowest spread, the lesser idd on a tie (proposal_of); adoption refuses a proposal the committed design dominates (check_dominance); a proposal keeps the stretch rows the committed design meets ([study] keep, keep_misses); tests test_study.py::test_a_dominated_trial_is_never_proposed, test_adoption_refuses_a_proposal_that_the_committed_design_dominates, test_the_plot_and_the_front_come_from_the_study_records, test_a_trial_that_misses_a_kept_row_leaves_the_front_in_either_order, test_a_kept_row_just_past_its_limit_is_a_miss | covered: trial 32 adopted after SIGNOFF PASS; alpha_p_mc 0.948 to 1.052 and alpha_n_mc 0.900 to 1.071 against 0.903 to 1.101 and 0.897 to 1.110 for the hand-sized design |
-| DR29 | a conveyor whose reference rests in its zero state passes rows, and the guard could not see it under a layout fault | every conveyor bench and the apf bench print vbias, M5's gate, at their operating points, held by the own binding rows ref_xport to ref_apf (at least 0.3 V) in `signoff run`; the benches start the reference with gmin stepping off and nodesets on xbias.e1 and xbias.n2; the layout carries texts ibias, xbias_e1 and xbias_n2 in dccii's top cell (tubas/layout/dccii.py, NAMED), so that under the fault feedback_wire_open_rx the nodesets reach the nets (`signoff sim signoff/dccii.toml xport` on a patched copy: no 'Nodeset on non-existent node' warning, rxn 74 kohm) | covered; the first whole spec run caught a real case, ref_yport at 0.089 V at tt_cold_high, where the yport bench's sense source had sent the operating point to ngspice's transient fallback (docs/design.md section 12.7) |
+| DR29 | a conveyor whose reference rests in its zero state passes rows, and the guard could not see it under a layout fault | every conveyor bench and the apf bench print vbias, M5's gate, at their operating points, held by the own binding rows ref_xport to ref_apf (at least 0.3 V) in `signoff run`; the benches start the reference with gmin stepping off and nodesets on xbias.e1 and xbias.n2; the layout carries texts ibias, xbias_e1 and xbias_n2 in dccii's top cell (tubas/layout/dccii.py, NAMED), so that under the fault feedback_wire_open_rx the nodesets reach the nets (`signoff sim signoff/dccii.toml xport` on a patched copy: no 'Nodeset on non-existent node' warning, rxn 74 kohm) | covered; the first whole spec run caught a real case, ref_yport at 0.089 V at tt_cold_high, where the yport bench's sense source had sent the operating point to ngspice's transient fallback (docs/design.md section 12.6) |
 | DR30 | the start-up fault's conveyor twin as a spec fault breaks the CI budget | `make check-startup` (tubas/bias.py, check_startup): the locked startup row (rampup) on the conveyor's schematic at the five -40 C corners, in `make test`; [[fault]] startup_removed_dccii runs it on a copy without the start-up path; tests test_startup.py (just past 0.95 at the first and the last corner, garbled and missing figures, a crashed run, a missing netlist, the cold corners in either order); rampup keeps the default voltage tolerance | covered: without the path idd_ratio reads 2.7e-6 to 2.0e-5 at the five corners, with it 1.000 |
 | DR31 | the study offers a sampler that cannot run it | none yet | open: the z path's step (order of work, step 10) |
 | DR32 | Rx has almost no margin under mismatch where it is worst | none yet; own stretch rows rxp_mc and rxn_mc are listed in signoff/pending | open: the z path's step (step 10) |
