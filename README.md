@@ -38,7 +38,9 @@ study of docs/sizing.md took 4,382 s on six cores. `make signoff` builds the com
 design/dccii.toml; the sizing study writes there only through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
 other six cores idle, took 53 minutes and ended SIGNOFF PASS: 4 minutes before `signoff run`,
 then spec 2,178 s and faults 812 s, with the conveyor and the filter extracted with wire
-resistance and the bias cell with capacitance. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
+resistance and the bias cell with capacitance. With the bias cell inside the conveyor, `bash
+.ci/run` on a clean clone of commit 25f8e57 with all eight cores took 15 minutes (spec 363 s,
+faults 394 s) and ended SIGNOFF PASS. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
 
 Other targets:
 
@@ -82,8 +84,8 @@ Other targets:
 - `make size-benchmark`, TPE, Optuna's random sampler and CMA-ES from the same start on one score,
   45 trials a study at seeds 1, 2 and 3; the nine studies took 1,635 s on 7 cores
   (docs/sizing.md, Samplers);
-- `make schematic-rows`, every binding row on the schematic at the 30 corner points, held to its
-  limit (`signoff sim --schematic` of each bench);
+- `make schematic-rows`, every binding row of the conveyor on the schematic at the corner points
+  where signoff judges it, held to its limit (`signoff sim --schematic` of each bench);
 - `make rows`, docs/rows.md;
 - `make release`, which refuses while signoff/pending holds a row.
 

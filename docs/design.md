@@ -877,7 +877,8 @@ nodesets were dropped.
 do, with gmin stepping off and e1 and n2 set near 0.6 V, and print vbias, M5's gate, at their
 operating points (the ac benches keep the operating point of their first analysis with
 `keepopinfo`). The own binding rows ref_xport to ref_apf hold it to at least 0.3 V: it reads
-«VBIAS» running, and near 0 V in the zero state. Two benches changed on the way:
+0.505 to 0.594 V running over the 30 corner points after extraction (the run below), and near
+0 V in the zero state. Two benches changed on the way:
 
 - rampup holds its step to 1 us. At 2 us, on the schematic at ss -40 C 1.8 V, R1's top node n2
   jumped to -224.7 V while the supply passed 1.30 V, a false state of res_xhigh_po's voltage
@@ -913,7 +914,34 @@ the bias cell's own patch) it reads 2.7e-6 to 2.0e-5 and fails all five, and the
 before the ramp still shows the reference running (vbias 0.54 to 0.59 V), because the nodesets
 start it. The five runs take about a second.
 
-**Rows.** «ROWS»
+**Rows.** `bash .ci/run` on a clean clone of commit 25f8e57 (8 cores) ended SIGNOFF PASS in 15
+minutes: every binding row at the 30 corner points after extraction with wire resistance, the
+nine faults caught, DRC and LVS clean on all three cells. The least margins after extraction
+against those of the adopted design with the bench model (docs/rows.md before and after; the
+rows that move by more than 0.3 of a point):
+
+| row | bench model | bias cell inside |
+|---|---|---|
+| rxn | 21.8 % at ss_cold 1.62 V | 22.0 % (78.03 ohm) at fs_cold_high 1.62 V |
+| bw_p | 71.8 % at ss_cold 1.62 V | 72.5 % at ss_cold 1.62 V |
+| bw_n | 65.0 % at ss_cold 1.62 V | 66.0 % (166.0 MHz) at ss_cold 1.62 V |
+| idd | 13.3 % at fs_hot_low 1.98 V | 11.2 % (355.3 uA) at fs_hot_low 1.98 V |
+| psrr_n | 46.1 % at fs_cold_high 1.98 V | 46.8 % at fs_cold_high 1.98 V |
+
+idd gains the cell's two extra branches, 364.7 uA on the schematic at fs_hot_low 1.98 V against
+the study's required 380 uA (`make schematic-rows` in the same run). The stretch rows move too:
+alpha_p_mc now reads 0.939 to 1.082 and alpha_n_mc 0.926 to 1.064 over signoff's 40 samples,
+where the bias cell's own devices draw mismatch as well and the seeds fall on other devices;
+classab_pull_p reads 32.3 %, classab_push_n 9.1 % and classab_pull_n 32.9 % at sf_cold_high, as
+before. The guard bands in design/dccii.toml are merged with this run's (`python -m tubas.study
+guards ... --with design/dccii.toml`): rxp's extracted value now reads 0.81 to 0.93 of its
+schematic value, which leaves its band where it was, and alpha_p's high side rises from 1.003 to
+1.006.
+
+Crossings. `make screen` on the schematic at the 40 crossing points finds no miss (docs/screen.md).
+Two new corners appear among the worst: ff_hot_low, which is the locked ff_hot, for iy_ramp, and
+tt_cold_low for startup, which reads 1.000 at every point, so the worst is a tie in the sixth
+digit; neither joins the configuration.
 
 ### 12.7 Open
 
@@ -921,3 +949,6 @@ start it. The five runs take about a second.
 - The loop's stability has no row of its own; only the 1 us ramp and its settled ratio speak for it.
 - The cell draws five branch currents (MA, MB, MO, M6 and the pair's tail) where the model drew
   three; the conveyor's idd row counts them now (section 12.6).
+- The pnp array's resistance extraction rests on where the collector rings' contacts sit
+  (section 12.6); a new array geometry wants its extraction run several times before it is
+  trusted.
