@@ -62,3 +62,21 @@ def test_a_bench_that_does_not_print_a_needed_figure_fails(tmp_path):
     assert got == pytest.approx({"xport.rxp": 50.0, "xport.rxn": 60.0}, rel=0.02)
     with pytest.raises(ValueError):
         run_point(point, cell, {"xport": ["rxp", "rx_missing"]}, tmp_path)
+
+
+# ---- INNER NETS OF A FLAT NETLIST ----------------------------------------------------------------
+
+def test_inner_nets_take_the_flat_names_of_an_extracted_netlist():
+    from tubas.screen import flat_names
+    body = ".nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6\nlet vbias = v(xdut.ibias)\n"
+    assert flat_names(body) == (".nodeset v(xdut.xbias_e1)=0.6 v(xdut.xbias_n2)=0.6\n"
+                                "let vbias = v(xdut.ibias)\n")
+
+
+def test_a_schematic_instantiates_the_bias_cell_and_an_extracted_netlist_does_not(tmp_path):
+    from tubas.screen import is_flat
+    schematic = tmp_path / "dccii.spice"
+    schematic.write_text(".subckt dccii y xp xn z vdd vss\nXbias ibias vdd vss bias\n.ends\n")
+    extracted = tmp_path / "flat.spice"
+    extracted.write_text(".subckt dccii y xp xn z vdd vss\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    assert not is_flat(schematic) and is_flat(extracted)
