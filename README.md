@@ -38,9 +38,10 @@ study of docs/sizing.md took 4,382 s on six cores. `make signoff` builds the com
 design/dccii.toml; the sizing study writes there only through `make adopt`. `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 47640d6, with the
 other six cores idle, took 53 minutes and ended SIGNOFF PASS: 4 minutes before `signoff run`,
 then spec 2,178 s and faults 812 s, with the conveyor and the filter extracted with wire
-resistance and the bias cell with capacitance. With the bias cell inside the conveyor, `bash
-.ci/run` on a clean clone of commit 25f8e57 with all eight cores took 15 minutes (spec 363 s,
-faults 394 s) and ended SIGNOFF PASS. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
+resistance and the bias cell with capacitance. With the bias cell inside the conveyor, `taskset -c
+0,1 bash .ci/run` on a clean clone of commit 179ad8b took 33 minutes and ended SIGNOFF PASS:
+spec 1,323 s and faults 432 s, every cell extracted as before; with all eight cores the run of
+commit 25f8e57 took 15 minutes. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
 
 Other targets:
 
