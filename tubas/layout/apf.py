@@ -11,7 +11,8 @@ from tubas.layout import dccii
 from tubas.layout.lef import write_lef
 from tubas.layout.primitives import (BAR, TAP_H, Box, Canvas, Capacitor, MimCap, PolyResistor,
                                      Resistor, cap_mim_m3_1, contact_ring, grow, mim_size,
-                                     res_xhigh_po, union, via_array, xhigh_size)
+                                     overlaps, res_xhigh_po, to_box, union, via_array,
+                                     xhigh_size)
 from tubas.layout.rules import LABEL_DATATYPE, LAYER, nm
 
 # The resistor row from the left, the conveyor beyond its right end. R2's units at the ends, R3's
@@ -95,11 +96,6 @@ class Core:
     shapes: dict[str, list[Box]]
 
 
-def to_box(p: gdstk.Polygon) -> Box:
-    (x0, y0), (x1, y1) = p.bounding_box()
-    return round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)
-
-
 def conveyor(netlist: Path) -> Core:
     """Build the conveyor with its own generator, and read its pins back from the drawn cell."""
     with tempfile.TemporaryDirectory() as folder:
@@ -120,10 +116,6 @@ def conveyor(netlist: Path) -> Core:
               for m in SPACE}
     _, ports, _, _ = dccii.read_netlist(netlist)
     return Core(cell, ports, to_box(gdstk.rectangle(*cell.bounding_box())), pins, shapes)
-
-
-def overlaps(a: Box, b: Box) -> bool:
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 def check_clear(core: Core, metal: str, b: Box, own: list[Box]) -> None:

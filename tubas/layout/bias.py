@@ -10,8 +10,8 @@ from tubas.layout import dccii
 from tubas.layout.lef import write_lef
 from tubas.layout.primitives import (BAR, STUB_END, STUB_W, TAP_H, TRACK_PITCH, TRACK_W, Bipolar,
                                      Box, Canvas, Capacitor, DrawnPnp, Fet, Resistor,
-                                     cap_mim_m3_1, grow, pnp_05v5, pnp_size, res_xhigh_po, track,
-                                     via2, via_array)
+                                     cap_mim_m3_1, grow, name_net, pnp_05v5, pnp_size, res_xhigh_po,
+                                     track, via2, via_array)
 from tubas.layout.rules import LAYER, nm
 
 STRAP = 800               # met2 emitter strap along a row, and met3 column strap
@@ -111,13 +111,6 @@ TAB = 1_400               # met3 tab beside the MiM's plate for its via3, and it
 PAD = 600                 # landing pads of a via stack
 # Inner nets named in the layout, so that the benches' .nodeset finds them after extraction
 NAMED = ("e1", "n2")
-
-
-def name_net(cv: Canvas, metal: str, x: int, y: int, text: str) -> None:
-    """A text on the metal's drawing type, which Magic reads as the net's name: no port, so the
-    LEF and the port checks, which read the label type, do not see it."""
-    num, dt = LAYER[metal]
-    cv.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=num, texttype=dt))
 
 
 def read_netlist(path: Path) -> tuple[str, list[str], list[Fet], list[Resistor], list[Capacitor],

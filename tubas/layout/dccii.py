@@ -30,8 +30,9 @@ import gdstk
 from tubas.layout.primitives import (BAR, DNW_TO_EDGE, GUARD, STUB_END, STUB_PITCH, STUB_W,
                                      TAP_GAP, TAP_H, RES_SIDE, TRACK_END, TRACK_PITCH, TRACK_W,
                                      Canvas, Fet, Mos, PolyResistor, Resistor, Tub,
-                                     deep_nwell_tub, grow, mos, mos_size, nwell, res_high_po,
-                                     res_size, stub, tap_strip, track, via2, via_array)
+                                     deep_nwell_tub, grow, mos, mos_size, name_net, nwell,
+                                     overlaps, res_high_po, res_size, stub, tap_strip, to_box,
+                                     track, via2, via_array)
 from tubas.layout.lef import write_lef
 from tubas.layout.rules import LABEL_DATATYPE, LAYER, PIN_DATATYPE, nm
 
@@ -123,7 +124,7 @@ class Subcell:
 
 def subcells(path: Path) -> list[Subcell]:
     """The instances of the project's own cells in a netlist."""
-    return [Subcell(words[0][1:], [w for w in words[1:-1]], words[-1])
+    return [Subcell(words[0][1:], words[1:-1], words[-1])
             for words in cards(path) if words[0][0] in "Xx" and is_subcell(words)]
 
 
@@ -503,10 +504,6 @@ SUBCELL_GAP = 2_500       # the last wire to the subcell's extent; clears the ro
 NAMED = {"bias": ("e1", "n2")}
 
 
-def overlaps(a: tuple[int, int, int, int], b: tuple[int, int, int, int]) -> bool:
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
-
-
 def subckt_ports(path: Path) -> list[str]:
     """The ports of a netlist's subcircuit, in order."""
     for words in cards(path):
@@ -529,11 +526,6 @@ def subcell_layout(sub: Subcell, netlist: Path) -> gdstk.Cell:
     return lib[sub.cell]
 
 
-def to_nm_box(p: gdstk.Polygon) -> tuple[int, int, int, int]:
-    (x0, y0), (x1, y1) = p.bounding_box()
-    return round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)
-
-
 def pin_boxes(cell: gdstk.Cell) -> dict[str, tuple[int, tuple[int, int, int, int]]]:
     """Each port label of a cell: its layer and the pin shape under it."""
     found = {}
@@ -544,7 +536,7 @@ def pin_boxes(cell: gdstk.Cell) -> dict[str, tuple[int, tuple[int, int, int, int
                  and p.datatype == PIN_DATATYPE and p.contain(label.origin)]
         if not under:
             raise ValueError(f"{cell.name}: the label {label.text} has no pin shape")
-        found[label.text] = (label.layer, to_nm_box(under[0]))
+        found[label.text] = (label.layer, to_box(under[0]))
     return found
 
 
@@ -564,7 +556,7 @@ def place_subcells(cv: Canvas, plan: Plan, netlist: Path) -> list[gdstk.Cell]:
         if sorted(pins) != sorted(ports) or len(ports) != len(sub.nodes):
             raise ValueError(f"{sub.name}: the cell {sub.cell} has pins {sorted(pins)} for "
                              f"ports {ports}, and the instance names {len(sub.nodes)} nodes")
-        (cx0, cy0), (cx1, cy1) = cv.cell.bounding_box()
+        (cx0, cy0), _ = cv.cell.bounding_box()
         (sx0, _), (_, sy1) = child.bounding_box()
         wires = {net: round(cy0 * 1000) - SUBCELL_TOP_GAP - k * TRACK_PITCH
                  for k, net in enumerate(sub.nodes)}
@@ -610,13 +602,6 @@ def place_subcells(cv: Canvas, plan: Plan, netlist: Path) -> list[gdstk.Cell]:
             cv.rect(metal, (x + dx - half, y + dy - half, x + dx + half, y + dy + half))
             name_net(cv, metal, x + dx, y + dy, f"x{sub.name}_{inner}".lower())
     return placed
-
-
-def name_net(cv: Canvas, metal: str, x: int, y: int, text: str) -> None:
-    """A text on the metal's drawing type, which Magic reads as the net's name: no port, so the
-    LEF and the port checks, which read the label type, do not see it."""
-    num, dt = LAYER[metal]
-    cv.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=num, texttype=dt))
 
 
 def build(netlist: Path, out: Path, lef: Path | None = None) -> gdstk.Library:

@@ -110,6 +110,23 @@ class Canvas:
                                   layer=num, texttype=LABEL_DATATYPE))
 
 
+def name_net(cv: Canvas, metal: str, x: int, y: int, text: str) -> None:
+    """A text on the metal's drawing type, which Magic reads as the net's name: no port, so the
+    LEF and the port checks, which read the label type, do not see it."""
+    num, dt = LAYER[metal]
+    cv.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=num, texttype=dt))
+
+
+def to_box(p: gdstk.Polygon) -> Box:
+    """A polygon's bounding box in nm."""
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)
+
+
+def overlaps(a: Box, b: Box) -> bool:
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
 def via1(cv: Canvas, x: int, y: int) -> None:
     h = nm("via.1a") // 2
     cv.rect("via", (x - h, y - h, x + h, y + h))
