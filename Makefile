@@ -4,7 +4,7 @@ PY      := $(VENV)/bin/python
 CELLS   := dccii apf bias
 CONFIG  := signoff/dccii.toml
 
-.PHONY: all venv netlist layout topology rows rows-table schematic-rows screen screen-extracted test pytest signoff release clean
+.PHONY: all venv netlist layout views topology rows rows-table schematic-rows screen screen-extracted test pytest signoff release clean
 
 # `make`: the sizing study from the gm/ID start (the main job); `make signoff` signs off the
 # committed design
@@ -42,6 +42,30 @@ build/gds/bias.gds build/lef/bias.lef &: build/netlist/bias.spice $(wildcard tub
 	$(PY) -m tubas.layout.bias build/netlist/bias.spice build/gds/bias.gds build/lef/bias.lef
 
 layout: build/gds/dccii.gds build/lef/dccii.lef build/gds/apf.gds build/lef/apf.lef build/gds/bias.gds build/lef/bias.lef
+
+# ---- hand-over views (architecture, section 3.4) --------------------------------------------------
+# The symbols are committed under symbols/ and the LEFs come with the layout; the Verilog-A model
+# is compiled here, and ngspice loads it with pre_osdi.
+build/va/dccii.osdi: va/dccii.va
+	@command -v openvaf >/dev/null || { echo "openvaf is not installed: the Verilog-A model cannot be compiled"; exit 1; }
+	mkdir -p build/va
+	openvaf va/dccii.va -o $@
+
+views: layout build/va/dccii.osdi
+
+# `make check-va`: the model against the transistors in the all-pass filter at every corner of
+# the sign-off configuration, and its port figures against va/dccii.lib at tt (docs/va.md)
+check-va: netlist build/va/dccii.osdi
+	$(PY) -m tubas.va check
+
+# `make va-table` writes va/dccii.lib from the whole sign-off run in build/signoff/dccii;
+# `make check-va-table`, after `signoff run` in make test, holds the committed table to that run
+# and to the design files as committed (design review DR35).
+va-table: $(VENV)/.done
+	$(PY) -m tubas.va table
+
+check-va-table: $(VENV)/.done
+	$(PY) -m tubas.va compare
 
 # Screening run at the crossings (docs/design.md, section 10), outside CI after a change that moves
 # the design; its report is committed as docs/screen.md.
@@ -83,7 +107,7 @@ schematic-rows: netlist
 	$(PY) -m tubas.rowcheck $(CONFIG) \
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
 
-test: check-model check-loop check-rings check-apf check-bias check-startup schematic-rows pytest signoff
+test: check-model check-loop check-rings check-apf check-bias check-startup check-va schematic-rows pytest signoff check-va-table
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
@@ -109,7 +133,7 @@ rows-table:
 # corners' tables (build/gmid/.locked);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points.
-.PHONY: gmid check-model check-loop check-rings check-apf check-bias check-startup size adopt size-benchmark
+.PHONY: gmid check-model check-loop check-rings check-apf check-bias check-startup check-va va-table check-va-table size adopt size-benchmark
 
 build/gmid/.locked: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
 	$(PY) -m tubas.gmid --corner tt --corner ss_cold --corner ff_hot

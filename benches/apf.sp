@@ -50,6 +50,12 @@ ac dec 50 10 1g
 setplot op1
 let vbias = min(v(xdut.x1.ibias), v(xport.ibias))
 print vbias
+* DC PORTS: each x port's offset from y on its 10 kohm, and the current into z on its 1 kohm
+let vos_p_mv = (v(xp) - v(y))*1e3
+let vos_n_mv = (v(xn) - v(y))*1e3
+let vz_mv = (v(z) - v(cm))*1e3
+let iz_dc_na = i(vsz)*1e9
+print vos_p_mv vos_n_mv vz_mv iz_dc_na
 setplot ac1
 let hre = real(v(out))
 let him = imag(v(out))
@@ -91,6 +97,11 @@ let beta_n = v(xn)/v(y)
 let beta_n_re = real(beta_n)
 let beta_n_im = imag(beta_n)
 print beta_p_re beta_p_im beta_n_re beta_n_im
+* y's admittance in the same run: the current into y is the one out of Vy's positive end
+let yy = -i(vy)/v(y)
+let gy_us = real(yy)*1e6
+let cy_ff = imag(yy)/(2*pi*1e6)*1e15
+print gy_us cy_ff
 * z drive: the terminal's admittance as conductance and capacitance
 alter vy acmag=0
 alter iz acmag=1
