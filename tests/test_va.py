@@ -400,3 +400,16 @@ def test_model_in_an_ideal_filter_matches_the_hand_calculation(tmp_path, osdi):
     assert abs(h[0]) == pytest.approx(0.949413, rel=1e-5)
     assert apf.simulated_fp(f, h) == pytest.approx(993477.0, rel=2e-4)
     assert parse_figures(log, ["idd_ua"])["idd_ua"] == pytest.approx(200.0)
+
+
+# ---- PORTS IN THE SYMBOL'S ORDER ----------------------------------------------------------------
+
+def test_model_and_table_ports_are_the_conveyors_in_order(tmp_path):
+    import re
+    from tubas.netlist import load_design, write_cell
+    netlist = write_cell(tmp_path, "dccii", load_design(ROOT / "design" / "dccii.toml")).read_text()
+    ports = re.search(r"^\.subckt dccii (.*)$", netlist, re.M).group(1).split()
+    module = re.search(r"module dccii_va\(([^)]*)\)", (ROOT / "va" / "dccii.va").read_text())
+    assert [p.strip() for p in module.group(1).split(",")] == ports
+    lib = (ROOT / "va" / "dccii.lib").read_text()
+    assert set(re.findall(r"^\.subckt dccii (.*)$", lib, re.M)) == {" ".join(ports)}

@@ -27,7 +27,7 @@ corners that docs/screen.md names).
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # sizes the conveyor: the gm/ID start, then the Optuna study from it with the committed design for comparison, the front of alpha's spread against supply current, and the proposal
-    make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, check-startup, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole
+    make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, check-startup, check-va, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole and check-va-table
 
 `make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite),
 proposal.md with every binding row at every point of the proposal, each row's least margin beside
@@ -68,6 +68,15 @@ Other targets:
 - `make check-apf`, the all-pass filter's fp and phase prediction and its gain against the apf
   bench on the schematic at every corner of the sign-off configuration, held to 5 %, 5 deg and
   1 dB; `.venv/bin/python -m tubas.apf check --crossings` runs it at the 40 crossing points;
+- `make views`, the layout's LEFs and the Verilog-A model compiled by OpenVAF into
+  build/va/dccii.osdi; the xschem symbols are committed under symbols/;
+- `make check-va`, the Verilog-A model against the transistors in the all-pass filter at every
+  corner of the sign-off configuration (fp within 1 %, the phase at fp within 1 deg, |H| within
+  0.2 dB from fp/100 to 10 fp) and its port figures at tt against va/dccii.lib (docs/va.md);
+- `make va-table`, va/dccii.lib again from the whole sign-off run in build/signoff/dccii, to be
+  committed with any change to a design file; `make check-va-table`, which `make test` runs after
+  `signoff run`, fails where the committed table differs from that run or from the design files as
+  committed;
 - `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the
   schematic and on the extracted netlist (docs/screen.md), run outside CI after a change that moves
   the design;
@@ -89,6 +98,21 @@ Other targets:
   where signoff judges it, held to its limit (`signoff sim --schematic` of each bench);
 - `make rows`, docs/rows.md;
 - `make release`, which refuses while signoff/pending holds a row.
+
+## The Verilog-A model
+
+va/dccii.va is the conveyor's hybrid matrix for system simulation, linear about the operating
+point, with its parameters at each corner of the sign-off configuration in va/dccii.lib, written
+from a whole sign-off run (docs/va.md). After `make views`:
+
+    .control
+    pre_osdi /path/to/build/va/dccii.osdi
+    .endc
+    .lib /path/to/va/dccii.lib tt
+    X1 y xp xn z vdd vss dccii
+
+The model carries no supply dependence, swing limit, noise or mismatch; the transistor netlist
+stays the reference for those.
 
 ## A second sizing worker on another machine
 
@@ -112,6 +136,8 @@ and storage go into the design file's comments on adoption.
   **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
   list.
 - ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`.
+- OpenVAF, which compiles the Verilog-A model for ngspice's OSDI interface; .ci/run stops with
+  `missing tool: openvaf` where it is not installed.
 - Python 3.11 with numpy, scipy, optuna, cmaes, jinja2, spicelib, gdstk and pytest (installed into .venv
   by `make venv` from pyproject.toml).
 
@@ -122,6 +148,7 @@ and storage go into the design file's comments on adoption.
     tubas/       netlist, header, topology study, layout generators, release
     studies/     candidate netlists of the topology study
     signoff/     dccii.toml, the locked limits, pending
-    docs/        design.md, apf.md, review.md
+    va/          the Verilog-A model and its parameter table (dccii.va, dccii.lib)
+    docs/        design.md, apf.md, va.md, review.md
     tests/       pytest; cases (own inputs), fixtures (taken from elsewhere), faults (patches)
     build/       everything generated; never committed

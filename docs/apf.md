@@ -12,7 +12,6 @@ the circuit again from the conveyor's port relations and states the limit of its
 | in | the input, at y (high impedance) |
 | out | the output, at z, loaded inside by R3 only |
 | vcm | signal ground: R2, R3 and the MiM's met3 plate return here |
-| ibias | the conveyor's bias input, while the bias cell is outside it |
 | vdd, vss | supply |
 
 | device | what | size (design/apf.toml) |
@@ -37,7 +36,8 @@ At each point the apf bench (benches/apf.sp) runs, in one deck:
   each at 1 MHz with its terminals at vcm, which give R1 and C1 at that corner;
 - a second conveyor in the xport and itransfer set-up, which gives its port figures at 1 MHz as
   complex numbers: Zxp and Zxn, alpha_p and alpha_n into 1 kohm, beta_p and beta_n with each x
-  port on 10 kohm, and the z port's admittance Yz.
+  port on 10 kohm, and the z port's admittance Yz; for the Verilog-A model (docs/va.md) it also
+  prints y's admittance, each x port's offset from y and the DC current into z.
 
 tubas/apf.py puts these into the derivation above. Each x port is a source beta Vin behind Zx, so
 Ixp = -beta_p Vin / (R1 + Zxp + 1/(s C1)) and Ixn = -beta_n Vin / (2 R1 + Zxn), and
@@ -225,7 +225,6 @@ own pins. From the cell's left edge:
 | in | 35.45 to 35.75 |
 | out | 40.15 to 40.45 |
 | vcm | 33.315 to 33.915 |
-| ibias | 40.85 to 41.15 |
 | vdd | 41.55 to 41.85 |
 | vss | 42.25 to 42.55 |
 
