@@ -67,6 +67,16 @@ va-table: $(VENV)/.done
 check-va-table: $(VENV)/.done
 	$(PY) -m tubas.va compare
 
+# `make datasheet` writes docs/datasheet.md and its plots (docs/datasheet/) from the whole
+# sign-off run in build/signoff/dccii, its extracted netlists and va/dccii.lib; `make
+# check-datasheet`, after `signoff run` in make test, holds the datasheet's tables to that run,
+# its open items to signoff/pending and its plots to the design files as committed (DR35).
+datasheet: $(VENV)/.done
+	$(PY) -m tubas.datasheet write
+
+check-datasheet: $(VENV)/.done
+	$(PY) -m tubas.datasheet compare
+
 # Screening run at the crossings (docs/design.md, section 10), outside CI after a change that moves
 # the design; its report is committed as docs/screen.md.
 screen: netlist
@@ -107,7 +117,7 @@ schematic-rows: netlist
 	$(PY) -m tubas.rowcheck $(CONFIG) \
 	  $(foreach b,$(ROW_BENCHES),build/signoff/dccii.sim.$(b)/spec/values.csv)
 
-test: check-model check-loop check-rings check-apf check-bias check-startup check-va schematic-rows pytest signoff check-va-table
+test: check-model check-loop check-rings check-apf check-bias check-startup check-va schematic-rows pytest signoff check-va-table check-datasheet
 
 release: $(VENV)/.done
 	$(PY) -m tubas.release signoff/pending
@@ -133,7 +143,7 @@ rows-table:
 # corners' tables (build/gmid/.locked);
 # `make check-model`: equation-level Rx, Ry, Rz against the benches' AC figures at three corner
 # points.
-.PHONY: gmid check-model check-loop check-rings check-apf check-bias check-startup check-va va-table check-va-table size adopt size-benchmark
+.PHONY: gmid check-model check-loop check-rings check-apf check-bias check-startup check-va va-table check-va-table datasheet check-datasheet size adopt size-benchmark
 
 build/gmid/.locked: tubas/gmid.py tubas/header.py tubas/ngspice.py $(VENV)/.done
 	$(PY) -m tubas.gmid --corner tt --corner ss_cold --corner ff_hot

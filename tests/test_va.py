@@ -192,9 +192,15 @@ def test_one_count_of_the_last_digit(printed, unit):
     assert va.count(printed) == pytest.approx(unit)
 
 
-@pytest.mark.parametrize("value, differs", [(47.57, False), (47.55, False), (47.5701, True),
-                                            (47.5499, True), (47.56 * 2, True)])
-def test_a_figure_within_one_count_agrees_and_past_it_differs(value, differs):
+@pytest.mark.parametrize("printed, allowed", [("47.56", 0.04756), ("0.9", 0.1), ("1.002", 0.001002)])
+def test_the_tolerance_is_the_greater_of_a_count_and_the_scatter(printed, allowed):
+    assert va.tolerance(printed) == pytest.approx(allowed)
+
+
+@pytest.mark.parametrize("value, differs", [(47.56 * 1.00099, False), (47.56 * 0.99901, False),
+                                            (47.56 * 1.00101, True), (47.56 * 0.99899, True),
+                                            (47.56 * 2, True)])
+def test_a_figure_within_the_scatter_agrees_and_past_it_differs(value, differs):
     committed = {"tt": {n: "1" for n in va.NAMES}}
     committed["tt"]["rx_p"] = "47.56"
     fresh = {"tt": {n: 1.0 for n in va.NAMES}}
@@ -256,10 +262,10 @@ def test_compare_fails_on_a_stale_figure(tmp_path, capsys):
                       "--root", str(root)])
     text = lib.read_text()
     assert "+ rx_p=47.56  $ ohm" in text
-    lib.write_text(text.replace("+ rx_p=47.56  $ ohm", "+ rx_p=47.58  $ ohm", 1))
+    lib.write_text(text.replace("+ rx_p=47.56  $ ohm", "+ rx_p=47.62  $ ohm", 1))
     assert va.compare_command([str(CASE), "--lib", str(lib), "--config", str(CONFIG), "--root",
                                str(root)]) == 1
-    assert "tt: rx_p 47.56 in the run, 47.58 in the table" in capsys.readouterr().out
+    assert "tt: rx_p 47.56 in the run, 47.62 in the table" in capsys.readouterr().out
 
 
 def test_compare_fails_without_a_table(tmp_path):

@@ -30,6 +30,10 @@ OUT = ROOT / "build" / "check_va"
 MODULE = "dccii_va"
 MODEL = "dccii_model"
 DIGITS = 4           # significant digits of the table
+# Magic's resistance extraction is not repeatable shape for shape: four sign-off runs of one
+# conveyor gave port figures up to 1.9e-4 apart (Cz at sf_cold_low, docs/va.md). Hold a figure
+# to five times that or one count of its last digit, whichever is greater.
+SCATTER = 1e-3
 REF_FLOOR = 0.3      # V, M5's gate; the rows ref_* hold the same floor
 
 # check-va limits (architecture, section 3.4)
@@ -239,13 +243,15 @@ def count(printed: str) -> float:
     return 10.0 ** (exponent - decimals)
 
 
+def tolerance(printed: str) -> float:
+    """How far a run's figure may lie from a printed one: one count of its last digit, or the
+    extraction's scatter allowance, whichever is greater."""
+    return max(count(printed), SCATTER * abs(float(printed)))
+
+
 def compare_tables(committed: dict[str, dict[str, str]],
                    fresh: dict[str, dict[str, float]]) -> list[str]:
-    """Where the fresh run's figures differ from the committed table at its printed digits.
-
-    A figure agrees within one count of its last printed digit: two runs of one design differ in
-    the seventh digit (extraction order), which can carry a rounding across a digit but no
-    further."""
+    """Where the fresh run's figures differ from the committed table (tolerance())."""
     out = []
     for corner in sorted(set(committed) | set(fresh)):
         if corner not in fresh:
@@ -256,7 +262,7 @@ def compare_tables(committed: dict[str, dict[str, str]],
             continue
         for name in NAMES:
             printed, value = committed[corner][name], fresh[corner][name]
-            if abs(value - float(printed)) > count(printed) * (1 + 1e-9):
+            if abs(value - float(printed)) > tolerance(printed) * (1 + 1e-9):
                 out.append(f"{corner}: {name} {number(value)} in the run, {printed} in the table")
     return out
 

@@ -18,7 +18,8 @@ section 12). The
 specification is signoff/dccii.limits.toml (locked). What is not met or not built yet is listed
 in signoff/pending, one row each; CI prints it. docs/design.md is the design record (topology
 study at nine corner points, device map, tubs, derived targets, damping, crossings); docs/review.md
-maps the design review's findings to tests and runs; docs/rows.md gives every binding row at the
+maps the design review's findings to tests and runs; docs/datasheet.md is the generated
+datasheet of the three cells; docs/rows.md gives every binding row at the
 30 corner points of the sign-off configuration (the nine of the specification and the crossing
 corners that docs/screen.md names).
 
@@ -27,7 +28,7 @@ corners that docs/screen.md names).
 On a fresh machine, from the repository's root (each creates the Python environment .venv first):
 
     make          # sizes the conveyor: the gm/ID start, then the Optuna study from it with the committed design for comparison, the front of alpha's spread against supply current, and the proposal
-    make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, check-startup, check-va, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole and check-va-table
+    make test     # builds, runs check-model, check-loop, check-rings, check-apf, check-bias, check-startup, check-va, schematic-rows and the tests, then `signoff run signoff/dccii.toml` whole, check-va-table and check-datasheet
 
 `make` writes only under build/size/: the start (start.toml), the study (study.db, SQLite),
 proposal.md with every binding row at every point of the proposal, each row's least margin beside
@@ -77,6 +78,10 @@ Other targets:
   committed with any change to a design file; `make check-va-table`, which `make test` runs after
   `signoff run`, fails where the committed table differs from that run or from the design files as
   committed;
+- `make datasheet`, docs/datasheet.md and its plots (docs/datasheet/) from the whole sign-off run
+  in build/signoff/dccii, to be committed with va/dccii.lib; `make check-datasheet`, which `make
+  test` runs after `signoff run`, fails where the committed datasheet differs from that run, from
+  signoff/pending or from the design files as committed;
 - `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the
   schematic and on the extracted netlist (docs/screen.md), run outside CI after a change that moves
   the design;
@@ -149,6 +154,6 @@ and storage go into the design file's comments on adoption.
     studies/     candidate netlists of the topology study
     signoff/     dccii.toml, the locked limits, pending
     va/          the Verilog-A model and its parameter table (dccii.va, dccii.lib)
-    docs/        design.md, apf.md, va.md, review.md
+    docs/        design.md, apf.md, va.md, review.md, datasheet.md (generated, plots in datasheet/)
     tests/       pytest; cases (own inputs), fixtures (taken from elsewhere), faults (patches)
     build/       everything generated; never committed

@@ -47,4 +47,4 @@ R2-5), with the test or run that covers it now, or the later step that will.
 | DR32 | Rx has almost no margin under mismatch where it is worst | none yet; own stretch rows rxp_mc and rxn_mc are listed in signoff/pending | open: the z path's step (step 10) |
 | DR33 | the PostgreSQL test could not start its server | none yet | open: the z path's step (step 10) |
 | DR34 | check-va could pass a wrong model and fail a right one | `make check-va` in `make test` (tubas/va.py): one filter deck run at every corner on the schematic with the transistors and with the model characterised from the same schematic, fp within 1 %, phase at fp within 1 deg, |H| within 0.2 dB from fp/100 to 10 fp; the x sources work about the characterised operating point (vcm + vos + beta (Vy - vcm)); the model's operating point and port set-ups at tt held to the committed card within 1 % and 1 deg (Vx - Vy, Zx, alpha, beta, Yy, Yz, idd); [[fault]] va_alpha_n_reversed; tests test_va.py (each limit just inside and just past, the worst point in both orders, a port figure of the wrong sense, the model in the ideal filter against the hand calculation, a missing osdi, the kit nokit, a crashed run) | covered: worst fp 0.349 % and phase 0.202 deg at sf_cold_high 1.62 V, |H| 0.142 dB at sf_cold_low 1.62 V (`make check-va` at commit 293f3f5, docs/va.md) |
-| DR35 | the model's parameters and the datasheet's plots would go stale | the model's part: va/dccii.lib written from a whole run's report.json, values.csv and apf logs (`make va-table`), with its run and the sha256 of the design files; `make check-va-table` after `signoff run` in `make test` fails where a figure differs by more than one count of its last digit or the sha256 differs; tests test_va.py (a stale figure, a changed design file, a missing or garbled report, a missing section, a missing corner); the datasheet's part: none yet, unbuilt:view:datasheet stands in signoff/pending | covered for the model; open for the datasheet (step 9) |
+| DR35 | the model's parameters and the datasheet's plots would go stale | va/dccii.lib written from a whole run's report.json, values.csv and apf logs (`make va-table`), with its run and the sha256 of the design files; docs/datasheet.md and its plots written by `make datasheet` from the same run, its extracted netlists and own sweeps, each plot stamped with the design files' sha256; after `signoff run` in `make test`, `make check-va-table` and `make check-datasheet` fail where a figure lies further than 0.1 % or one count of its last digit from the run's, where the datasheet's open items differ from signoff/pending, or where a sha256 differs from the files as committed; tests test_va.py and test_datasheet.py (a stale figure, a changed design file, a plot of another design, a row missing, a missing or garbled report, a missing section, least and greatest in both orders) | covered (docs/va.md; docs/datasheet.md, Held to the run) |

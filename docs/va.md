@@ -69,12 +69,14 @@ templates, the netlist writer, the layout generators of the conveyor and the bia
 three benches the figures come from).
 
 In `make test`, after `signoff run`, `make check-va-table` computes the table again from CI's run
-and fails where a figure differs from the committed one by more than one count of its last printed
-digit, or where the design files' sha256 differs from the header's. One count and not strict
-equality: two CI runs of the same conveyor (clean clones of commits dc3091a and 1f5a405, whose
-drawn shapes are the same) differ in the seventh digit (alpha_n 0.98054944781 against
-0.98054942078 at sf_cold_high 1.62 V), which can carry a rounding over the fourth digit but not
-one count further.
+and fails where the design files' sha256 differs from the header's, or where a figure lies further
+from the committed one than 0.1 % of it or one count of its last printed digit, whichever is
+greater. Not strict equality, because Magic's resistance extraction is not repeatable shape for
+shape: the extracted conveyors of four sign-off runs of one design (clean clones of commits
+179ad8b, dc3091a and 1f5a405, and the working tree of 293f3f5) hold 21,502 to 21,507 lines, and
+their apf benches' port figures lie up to 1.9e-4 apart (Cz 52.826 against 52.816 fF at
+sf_cold_low), enough to carry a rounding of the fourth digit. 0.1 % is five times that. A change
+of any design file fails on the sha256 whatever it moves.
 
 The committed table comes from `make signoff` on the tree of commit 293f3f5, SIGNOFF PASS.
 After any change to a design file, run `make signoff` and `make va-table`, and commit the table
