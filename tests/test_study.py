@@ -887,3 +887,21 @@ def test_a_kept_row_just_past_its_limit_is_a_miss(tmp_path, monkeypatch):
         misses = study.keep_misses(order, base, rows, CONFIG, tmp_path, 1)
         assert set(misses) == {0, 1}  # the infeasible trial 2 is not run
         assert misses[0].startswith("classab_push_p 5.01 at ") and misses[1] == ""
+
+
+# ---- REFUSALS (design review DR31) ----------------------------------------------------------------
+
+def test_run_refuses_cmaes_before_it_runs_anything(tmp_path, monkeypatch, capsys):
+    from tubas import study as module
+    monkeypatch.setattr(module, "OUT", tmp_path / "size")
+    monkeypatch.setattr(module, "run_study", lambda *a, **k: pytest.fail("a trial ran"))
+    assert module.main(["run", "--sampler", "cmaes", "--storage", f"sqlite:///{tmp_path}/s.db"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "CMA-ES cannot sample a two-objective study" in err[0]
+    assert not (tmp_path / "size").exists() and not (tmp_path / "s.db").exists()
+
+
+def test_benchmark_keeps_cmaes_among_its_samplers():
+    from tubas import study as module
+    assert "cmaes" in module.SAMPLERS
+    assert module.sampler_of("cmaes", 1).__class__.__name__ == "CmaEsSampler"

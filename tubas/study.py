@@ -5,6 +5,7 @@ import json
 import math
 import os
 import shutil
+import socket
 import statistics
 import subprocess
 import sys
@@ -791,21 +792,46 @@ def start_design(path: Path, base: dict) -> dict:
     return merged
 
 
+def fail_stopped(study, worker: str) -> list[int]:
+    """Mark failed the trials that this worker left running when it was stopped: a worker runs
+    one trial at a time, so any trial still running under its name is one it can no longer end.
+    The numbers of the trials so marked."""
+    import optuna
+    storage = study._storage  # Optuna gives a trial's state change only through its storage
+    stopped = []
+    for t in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        if t.user_attrs.get("worker") == worker:
+            storage.set_trial_state_values(t._trial_id, optuna.trial.TrialState.FAIL)
+            stopped.append(t.number)
+    return stopped
+
+
 def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, workers: int,
               starts: list[dict], base: dict, out: Path, log=print, config: Path = CONFIG,
-              score: str = "front", screening: bool = True, near_start: bool = True):
+              score: str = "front", screening: bool = True, near_start: bool = True,
+              worker: str | None = None):
     """Trials of one study. near_start searches around the first start (around()); otherwise, or
-    with no start, over the whole bounds of PARAMS."""
+    with no start, over the whole bounds of PARAMS. A named worker marks each of its trials
+    with its name and, on starting, fails the trial it was running when it was last stopped."""
     rows = read_rows(config)
     points = read_points(config, rows)
     screen = screen_points(base, points) if screening else []
     params = around(starts[0]) if near_start and starts else PARAMS
     study = open_study(storage, name, sampler, seed, starts[0] if starts else None, params,
                        score)
+    if worker is not None:
+        for number in fail_stopped(study, worker):
+            log(f"trial {number}: left running when worker {worker} was stopped, marked failed",
+                flush=True)
     enqueue_starts(study, starts, params)
     objective = make_objective(base, rows, points, out, workers, screen=screen, score=score,
                                params=params)
-    study.optimize(objective, n_trials=trials, n_jobs=1,
+
+    def named(trial):
+        if worker is not None:
+            trial.set_user_attr("worker", worker)
+        return objective(trial)
+    study.optimize(named, n_trials=trials, n_jobs=1,
                    callbacks=[lambda s, t: log(progress(s, t), flush=True)])
     return study, rows, points
 
@@ -1464,6 +1490,10 @@ def main(argv: list[str] | None = None) -> int:
                      help="enqueue the committed design as the second trial")
     run.add_argument("--whole-bounds", action="store_true",
                      help="search the whole bounds of the parameters, not around the start")
+    run.add_argument("--worker", default=socket.gethostname(),
+                     help="this worker's name in a shared study (default: the host's name); "
+                          "started again under the same name, it fails the trial it was "
+                          "running when it was stopped")
     common(run)
     bm = sub.add_parser("benchmark", help="TPE, random sampling and CMA-ES from the start")
     bm.add_argument("--trials", type=int, default=BENCHMARK_TRIALS)
@@ -1493,6 +1523,12 @@ def main(argv: list[str] | None = None) -> int:
                                       "design/dccii.toml with lef/dccii.lef and docs/rows.md")
     ad.add_argument("proposal", type=Path, nargs="?", default=OUT / "proposal.toml")
     a = ap.parse_args(argv)
+    # Refuse before anything runs: Optuna's CMA-ES takes one objective, and `run` has two (design
+    # review DR31); `benchmark` scores each trial once and runs it.
+    if a.command == "run" and a.sampler == "cmaes":
+        print("size run: CMA-ES cannot sample a two-objective study; use --sampler tpe or random, "
+              "or CMA-ES under `benchmark`, which scores one objective", file=sys.stderr)
+        return 2
     if a.command == "guards":
         from tubas.rowtable import read_values
         rows = read_rows(a.config)
@@ -1551,7 +1587,8 @@ def main(argv: list[str] | None = None) -> int:
     start = start_design(a.start, base)
     starts = [start, base] if a.with_committed else [start]
     study, rows, points = run_study(storage, name, a.sampler, a.seed, a.trials, a.workers, starts,
-                                    base, OUT, config=a.config, near_start=not a.whole_bounds)
+                                    base, OUT, config=a.config, near_start=not a.whole_bounds,
+                                    worker=a.worker)
     print(f"{a.trials} trials in {time.time() - t0:.0f} s")
     committed = find_committed(study.get_trials(deepcopy=False), base) \
         or committed_trial(storage, base, a.workers, OUT, a.config)

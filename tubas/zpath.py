@@ -1,0 +1,112 @@
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from tubas.apf import Point, corner_points
+from tubas.header import KIT
+from tubas.netlist import includes
+from tubas.ngspice import ROOT, bench_body, parse_figures, run_ngspice, write_deck
+
+OUT = ROOT / "build" / "zpath"
+CLASSAB = ["push_p", "pull_p", "push_n", "pull_n", "vbias"]
+
+# The class-AB partners' copies (docs/design.md, section 13). M14 and M2 carry what an x port
+# sources beyond the feedback device's quiescent current; each gets a P diode in its drain. The
+# xp copy M41 sources into z, so that Iz follows Ixp when current is pulled out of xp; the xn copy
+# M43 turns at the N mirror M44, M45 and sinks from z.
+PARTNER_DEVICES = """\
+* M40, M41: P diode in M14's drain and its copy into z (xp pulled: Iz follows Ixp)
+XM40 q14 q14 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} m={mp} mult={mp}
+XM41 z q14 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} m={mp} mult={mp}
+* M42, M43: P diode in M2's drain and its copy into the N mirror M44, M45, which sinks from z
+XM42 q2 q2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} m={mp} mult={mp}
+XM43 r2 q2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} m={mp} mult={mp}
+XM44 r2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={ln} m={mn} mult={mn}
+XM45 z r2 vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={ln} m={mn} mult={mn}
+"""
+PARTNER_SIZES = {"wp": 5, "lp": 0.5, "mp": 4, "wn": 4.5, "ln": 0.75, "mn": 4}
+
+
+def partner(text: str, sizes: dict[str, float] = PARTNER_SIZES, own_body: bool = False) -> str:
+    """The conveyor's netlist with the class-AB partners' currents copied to z; with own_body,
+    M14 and M2 have their bodies at their sources, as M1's is at y."""
+    xp_body = "xp" if own_body else "vss"
+    xn_body = "xn" if own_body else "vss"
+    out, n = re.subn(r"^XM14\s+vdd\s+a\s+xp\s+vss\s", f"XM14 q14 a xp {xp_body} ", text,
+                     flags=re.M)
+    out, k = re.subn(r"^XM2\s+vdd\s+a\s+xn\s+vss\s", f"XM2 q2 a xn {xn_body} ", out, flags=re.M)
+    if n != 1 or k != 1:
+        raise ValueError("the netlist has no M14 and M2 with their drains at vdd")
+    if out.count(".ends dccii") != 1:
+        raise ValueError("the netlist has no single .ends dccii")
+    return out.replace(".ends dccii", PARTNER_DEVICES.format(**sizes) + ".ends dccii")
+
+
+def candidate(netlist: Path, folder: Path, own_body: bool = False) -> Path:
+    """A partner-copy candidate beside a copy of the bias cell's netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "dccii.spice"
+    out.write_text(partner(netlist.read_text(), own_body=own_body))
+    shutil.copy(netlist.parent / "bias.spice", folder / "bias.spice")
+    return out
+
+
+def classab_point(point: Point, netlist: Path, folder: Path, kit: str) -> dict[str, float]:
+    deck = write_deck(folder / f"{point.corner.name}_{point.vdd:g}", f"classab at {point.name}",
+                      point.corner, point.vdd, includes(netlist) + bench_body("classab"), kit=kit)
+    return parse_figures(run_ngspice(deck), CLASSAB)
+
+
+def classab(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="tubas.zpath classab")
+    ap.add_argument("--netlist", type=Path, default=ROOT / "build" / "netlist" / "dccii.spice")
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--kit", default=KIT)
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        designs = [("committed", a.netlist.resolve()),
+                   ("partner copy", candidate(a.netlist.resolve(), a.out / "partner")),
+                   ("partner copy, own body", candidate(a.netlist.resolve(), a.out / "body",
+                                                        own_body=True))]
+        points = corner_points()
+        jobs = [(label, net, p) for label, net in designs for p in points]
+        with ThreadPoolExecutor(max_workers=max(1, a.workers)) as pool:
+            futures = [pool.submit(classab_point, p, net,
+                                   a.out / "classab" / label.replace(",", "").replace(" ", "_"),
+                                   a.kit) for label, net, p in jobs]
+            results = [(label, p, f.result()) for (label, _, p), f in zip(jobs, futures)]
+    except Exception as e:
+        print(f"zpath: FAILED, could not run: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    print("| design | point | push_p % | pull_p % | push_n % | pull_n % | M5's gate V |")
+    print("|---|---|---|---|---|---|---|")
+    for label, p, f in results:
+        print(f"| {label} | {p.name} | {f['push_p']:.2f} | {f['pull_p']:.2f} | {f['push_n']:.2f} "
+              f"| {f['pull_n']:.2f} | {f['vbias']:.3f} |")
+    for label, _ in designs:
+        worst = {k: max(f[k] for lab, _, f in results if lab == label) for k in CLASSAB[:4]}
+        print(f"zpath: {label}: greatest error " + ", ".join(f"{k} {v:.2f} %"
+                                                             for k, v in worst.items()))
+    print(f"zpath: {len(results)} runs, {time.monotonic() - t0:.1f} s")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = sys.argv[1:] if argv is None else argv
+    if args[:1] == ["classab"]:
+        return classab(args[1:])
+    print("usage: python -m tubas.zpath classab [options]", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -85,7 +85,9 @@ Other targets:
 - `make screen` and `make screen-extracted`, the shortest benches at the 40 crossing points on the
   schematic and on the extracted netlist (docs/screen.md), run outside CI after a change that moves
   the design;
-- `make size`, the same as `make`; `SIZE_TRIALS=N` sets the trial count. `.venv/bin/python -m
+- `make size`, the same as `make`; `SIZE_TRIALS=N` sets the trial count; `--sampler` takes tpe
+  or random (CMA-ES cannot sample the study's two objectives and is refused; it runs under
+  `make size-benchmark`). `.venv/bin/python -m
   tubas.study run --config signoff/NAME.toml` (also `tubas size run`) takes its rows and corners
   from another configuration; `--with-committed` enqueues the committed design as the second
   trial (docs/sizing.md);
@@ -123,17 +125,27 @@ stays the reference for those.
 
 The study keeps its trials in an SQLite file, build/size/study.db, unless `--storage` names any
 SQLAlchemy URL. Several machines can work on one study through a PostgreSQL database that all of
-them reach. The driver, psycopg2, is not among the project's packages; install it on each machine
-that works this way:
+them reach; the driver, psycopg2 (psycopg2-binary), is among the test packages:
 
     # on each machine, from a clone at the same commit, after `make gmid` and
     # `.venv/bin/python -m tubas.size --start`
     .venv/bin/python -m tubas.study run --storage postgresql://USER@HOST/tubas --name dccii-shared \
-        --trials 20
+        --trials 20 --worker NAME
 
-Each worker adds its trials to the one study and samples from all trials so far. Such a study is
-a search, not a reproducible run; only the adopted design/dccii.toml is the record. The study name
-and storage go into the design file's comments on adoption.
+Each worker adds its trials to the one study and samples from all trials so far. `--worker`
+names it (default: the host's name); a worker that is stopped in the middle of a trial and started
+again under the same name marks that trial failed before it goes on. Such a study is a search, not
+a reproducible run; only the adopted design/dccii.toml is the record. The study name and storage
+go into the design file's comments on adoption.
+
+tests/test_postgres.py runs this route against a server of its own: initdb and pg_ctl from
+Debian's postgresql package under the package's account (both refuse root), the socket in the
+data folder and no network address. Two workers share a study of tests/cases/postgres (tt only,
+the xport and supply benches, random sampling, two trials each); the second is stopped in the
+middle of its first trial and started again. The study then holds five trials, four complete and
+the stopped one failed, and the four designs run again through SQLite give the same figures to
+four digits. The test took 24 s on four cores; the server is stopped and its folder removed,
+pass or fail.
 
 ## Tools the project needs
 
@@ -143,8 +155,9 @@ and storage go into the design file's comments on adoption.
 - ngspice, Magic, Netgen and KLayout, and the sky130A kit under `$PDK_ROOT`.
 - OpenVAF, which compiles the Verilog-A model for ngspice's OSDI interface; .ci/run stops with
   `missing tool: openvaf` where it is not installed.
-- Python 3.11 with numpy, scipy, optuna, cmaes, jinja2, spicelib, gdstk and pytest (installed into .venv
-  by `make venv` from pyproject.toml).
+- Python 3.11 with numpy, scipy, optuna, cmaes, jinja2, spicelib, gdstk, matplotlib, pytest and
+  psycopg2-binary (installed into .venv by `make venv` from pyproject.toml).
+- Debian's postgresql package for the shared-study test; .ci/run installs it.
 
 ## Layout of the repository
 

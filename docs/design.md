@@ -962,3 +962,61 @@ names, as signoff does for its own runs.
 - The pnp array's resistance extraction rests on where the collector rings' contacts sit
   (section 12.6); a new array geometry wants its extraction run several times before it is
   trusted.
+
+## 13. The z path, third attempt (design review DR32, open)
+
+Three limits of the drawn structure remain (docs/sizing.md): alpha's spread under mismatch, the
+pull side of each x port, which is class A, and Rx under mismatch at ss -40 C 1.62 V. This
+section records the third attempt as far as it has gone; nothing of it is drawn yet.
+
+### 13.1 Rx under mismatch
+
+The own stretch rows rxp_mc and rxn_mc hold mean + 3 sigma of Rx to 100 ohm over the xport
+bench's 40 fixed-seed samples at ss_cold 1.62 V (signoff/dccii.toml). On the extracted conveyor
+(`signoff sim signoff/dccii.toml xport --corner ss_cold --samples 40`, 85 s on four cores) rxp
+reads 48.0 to 82.6 ohm with sigma 8.5 ohm, mean + 3 sigma 93.2 ohm, and rxn 60.3 to 94.7 ohm with
+sigma 8.3 ohm, mean + 3 sigma 104.3 ohm, a miss. The nominal rxn there is 77.8 ohm, so the spread,
+not the mean, takes the row out: a sigma of 11 % of Rx.
+
+### 13.2 The class-AB partner's current copied to z
+
+The architecture's first candidate copies the current of the class-AB partner (M14 for xp, M2 for
+xn) to z beside the feedback device's, so that Iz follows an x port's current when it is pulled.
+`python -m tubas.zpath classab` builds the candidate from the committed netlist (P diodes M40,
+M42 in the partners' drains; M41 sources M14's copy into z; M43 turns M2's copy at the N mirror
+M44, M45, which sinks from z) and runs the classab bench at the ten corners of the configuration
+on the schematic. Greatest errors over the ten corners, in percent of 40 uA:
+
+| design | push_p | pull_p | push_n | pull_n |
+|---|---|---|---|---|
+| committed | 3.10 | 32.32 | 7.12 | 32.78 |
+| partner copied | 3.10 | 31.83 | 7.12 | 31.92 |
+| partner copied, M14 and M2 with bodies at their sources | 3.01 | 29.24 | 7.36 | 26.66 |
+
+The copy hardly helps, because the partner hardly conducts. At ss -40 C 1.62 V M14 rests at 6 nA
+against M19's 20.3 uA. With 40 uA pulled out of xp, M19 falls to nothing, M15 falls from 13.0 to
+2.0 uA as dp collapses to 8 mV and M16 leaves saturation, xp drops 83 mV and its 10 kohm load
+gives 7 uA; M14 carries 0.18 uA. Its threshold stands about Vsb = 0.9 V of body effect above M1's
+(section 5), and it is one eighth of M1's width, so the translinear loop M1, M14 gives it no
+quiescent current to speak of. With its body at xp it rests at 0.44 uA against M1's 6.0 uA, its
+share of M1's width less the port's offset; still far too little to carry the pulled current.
+Class AB both ways therefore needs a partner that carries a share of the port's quiescent current,
+which the translinear loop sets through M1 and M9, and a z copy that follows both; the supply
+current of that share is what the next step must price against the idd row.
+
+### 13.3 Copies less sensitive to threshold mismatch
+
+alpha's spread is the copies' threshold mismatch times their gm/Id: M19 and M20 run at gm/Id of
+about 20 at ss -40 C and 15 at tt (one operating point of the committed schematic). Two ways out,
+by hand:
+- Copies in strong inversion behind a gate driver. The mirror must stay a replica of the
+  feedback device, so the driver would carry both gates, and the area that brings alpha into its
+  window (about 20 times the present gate area, docs/sizing.md) hangs about 0.8 pF on the driver
+  (design review DR16: the follower drain from 0.3 to 1.1 pF). With its pole at three times the
+  100 MHz bandwidth row, the driver needs 2 pi x 300 MHz x 0.8 pF = 1.5 mS, about 100 uA at gm/Id
+  15, for each port: 555 uA against the 400 uA row with today's 355 uA.
+- Degenerated copies. The feedback device's gm sets Rx, so it cannot be degenerated, and a
+  degenerated copy of an undegenerated device is no mirror. A bypassed degeneration would need
+  its capacitor's impedance well under 1/gm19 at 1 MHz, hundreds of pF.
+
+Neither has been simulated yet; the sweep of attempt 1 judges each before anything is drawn.
