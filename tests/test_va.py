@@ -167,7 +167,7 @@ def test_a_row_missing_at_a_corner_fails(tmp_path):
 def test_a_garbled_values_file_fails(tmp_path):
     run = copy_case(tmp_path)
     (run / "spec" / "values.csv").write_text("bw_p;tt;502\n")
-    with pytest.raises(ValueError, match="no row, where and value columns"):
+    with pytest.raises(ValueError, match="no row, where, value and netlist columns"):
         va.read_run(run, CONFIG)
 
 

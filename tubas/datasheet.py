@@ -1,8 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import csv
-import json
 import math
 import os
 import re
@@ -17,7 +15,7 @@ from pathlib import Path
 from typing import Callable
 
 from tubas import apf, va
-from tubas.header import CORNERS, KIT, kit_root
+from tubas.header import KIT, kit_root
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
 from tubas.rowtable import limit_text, margin, row_points
 
@@ -147,37 +145,6 @@ def summarise_mismatch(name: str, spec: dict, records: list[tuple[str, float]]) 
 
 # ---- READING THE RUN ----------------------------------------------------------------------------
 
-def read_report(folder: Path) -> dict:
-    path = folder / "report.json"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: no signoff run")
-    report = json.loads(path.read_text())
-    for key in ("version", "verdict", "not_run", "checks", "figures"):
-        if key not in report:
-            raise ValueError(f"{path}: no '{key}'")
-    if report["not_run"]:
-        raise ValueError(f"not a whole run: {', '.join(report['not_run'])} not run")
-    if report["verdict"] not in ("PASS", "OPEN"):
-        raise ValueError(f"the run's verdict is {report['verdict']}")
-    return report
-
-
-def read_records(path: Path) -> list[tuple[str, str, float]]:
-    """(row, where, value) of values.csv for the extracted netlists, in file order."""
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing")
-    out = []
-    with path.open(newline="") as fh:
-        reader = csv.DictReader(fh)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(
-                reader.fieldnames):
-            raise ValueError(f"{path}: no row, where, value and netlist columns")
-        for rec in reader:
-            if rec["netlist"] == "layout":
-                out.append((rec["row"], rec["where"], float(rec["value"])))
-    return out
-
-
 @dataclass
 class Tables:
     rows: dict[str, list[Summary]]          # by cell
@@ -188,8 +155,8 @@ class Tables:
 
 
 def read_tables(folder: Path, config: Path = CONFIG) -> Tables:
-    report = read_report(folder)
-    records = read_records(folder / "spec" / "values.csv")
+    report = va.read_report(folder, ("version", "verdict", "not_run", "checks", "figures"))
+    records = va.read_records(folder / "spec" / "values.csv")
     values = {(r, w): v for r, w, v in records}
     rows: dict[str, list[Summary]] = {c: [] for c in CELLS}
     mismatch = []
@@ -546,7 +513,7 @@ def make_plots(folder: Path, kit: str, runner: Runner, workers: int) -> dict[str
         ref = {c: pool.submit(reference_sweep, c, bias, kit, runner) for c in LOCKED_CORNERS}
         conv = {c: f.result() for c, f in conv.items()}
         ref = {c: f.result() for c, f in ref.items()}
-    values = {(r, w): v for r, w, v in read_records(folder / "spec" / "values.csv")}
+    values = {(r, w): v for r, w, v in va.read_records(folder / "spec" / "values.csv")}
     apart = cross_check(conv, values)
     if apart:
         raise RuntimeError("the sweeps disagree with the run: " + "; ".join(apart))

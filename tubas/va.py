@@ -269,37 +269,46 @@ def compare_tables(committed: dict[str, dict[str, str]],
 
 # ---- A WHOLE SIGNOFF RUN ------------------------------------------------------------------------
 
-def read_values(path: Path) -> dict[tuple[str, str], float]:
-    """signoff's values.csv as {(row, where): value}."""
+def read_report(folder: Path, sections: tuple[str, ...] = ("version", "verdict", "not_run",
+                                                          "checks")) -> dict:
+    """report.json of a whole run whose verdict is PASS or OPEN; anything else raises."""
+    path = folder / "report.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: no signoff run")
+    report = json.loads(path.read_text())
+    for key in sections:
+        if key not in report:
+            raise ValueError(f"{path}: no '{key}'")
+    if report["not_run"]:
+        raise ValueError(f"not a whole run: {', '.join(report['not_run'])} not run")
+    if report["verdict"] not in ("PASS", "OPEN"):
+        raise ValueError(f"the run's verdict is {report['verdict']}")
+    if "spec" not in report["checks"]:
+        raise ValueError(f"{path}: no spec check")
+    return report
+
+
+def read_records(path: Path) -> list[tuple[str, str, float]]:
+    """(row, where, value) of signoff's values.csv for the extracted netlists, in file order."""
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing")
-    out = {}
+    out = []
     with path.open(newline="") as fh:
         reader = csv.DictReader(fh)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: no row, where and value columns")
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(
+                reader.fieldnames):
+            raise ValueError(f"{path}: no row, where, value and netlist columns")
         for rec in reader:
-            out[(rec["row"], rec["where"])] = float(rec["value"])
+            if rec["netlist"] == "layout":
+                out.append((rec["row"], rec["where"], float(rec["value"])))
     return out
 
 
 def read_run(folder: Path, config: Path = CONFIG) -> tuple[dict[str, dict[str, float]], dict[str, str]]:
     """The table from a whole signoff run's folder (report.json, spec/values.csv and the apf
     bench's log at each corner), and the run's version and verdict."""
-    report_path = folder / "report.json"
-    if not report_path.is_file():
-        raise FileNotFoundError(f"{report_path} is missing: no signoff run")
-    report = json.loads(report_path.read_text())
-    for key in ("version", "verdict", "not_run", "checks"):
-        if key not in report:
-            raise ValueError(f"{report_path}: no '{key}'")
-    if report["not_run"]:
-        raise ValueError(f"not a whole run: {', '.join(report['not_run'])} not run")
-    if report["verdict"] not in ("PASS", "OPEN"):
-        raise ValueError(f"the run's verdict is {report['verdict']}")
-    if "spec" not in report["checks"]:
-        raise ValueError(f"{report_path}: no spec check")
-    values = read_values(folder / "spec" / "values.csv")
+    report = read_report(folder)
+    values = {(r, w): v for r, w, v in read_records(folder / "spec" / "values.csv")}
     table = {}
     for point in corner_points(config):
         name, where = point.corner.name, f"{point.corner.name} vdd={point.vdd:g}"
