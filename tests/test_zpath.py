@@ -26,3 +26,30 @@ def test_own_bodies_sit_at_the_ports():
 def test_a_netlist_without_the_partners_fails(text):
     with pytest.raises(ValueError):
         zpath.partner(text)
+
+
+BIAS = """.subckt bias iout vdd vss
+XR1 n2 e2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.6 m=1
+XM3 a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2
+XM4 g a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2
+.ends bias
+"""
+
+
+def test_the_reference_variants_change_only_their_lines():
+    out = zpath.bias_variant(BIAS, r1=(1.41, 7.8), load=8)
+    assert "XR1 n2 e2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.8 m=1" in out
+    assert out.count("m=8 mult=8") == 2
+    assert zpath.bias_variant(BIAS) == BIAS
+
+
+@pytest.mark.parametrize("change", [{"r1": (1.41, 7.8)}, {"load": 8}])
+def test_a_reference_without_its_lines_fails(change):
+    with pytest.raises(ValueError):
+        zpath.bias_variant(".subckt bias iout vdd vss\n.ends bias\n", **change)
+
+
+def test_mean_and_sample_sigma_by_hand():
+    # 1, 2, 3, 4: mean 2.5, sample variance 5/3
+    m, s = zpath.mean_sigma([1.0, 2.0, 3.0, 4.0])
+    assert m == 2.5 and s == pytest.approx((5 / 3) ** 0.5)

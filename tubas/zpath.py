@@ -100,11 +100,121 @@ def classab(argv: list[str]) -> int:
     return 0
 
 
+# ---- RX UNDER MISMATCH (design review DR32) --------------------------------------------------------
+
+RX_FIGURES = ["rxn", "ib", "voff"]
+RX_BODY = """\
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm cm 0 {vcm}
+Vy y 0 {vcm}
+Rxp xp cm 10k
+Rxn xn cm 10k
+Rz z cm 1k
+Ixn 0 xn dc 0 ac 1
+Vsxn xn pxn 0
+Xdut y xp pxn z vdd vss dccii
+.option gminsteps=0
+.nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
+.option keepopinfo
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let rxn = abs(v(xn)/i(vsxn))
+print rxn
+setplot op1
+let ib = @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+let voff = (v(xdut.xbias.n2) - v(xdut.xbias.e1))*1e3
+print ib voff
+.endc
+.end
+"""
+SEEDS = range(1, 41)
+R1_LINE = re.compile(r"^(XR1 n2 e2 vss sky130_fd_pr__res_xhigh_po) w=\S+ l=\S+", re.M)
+LOAD_LINE = re.compile(r"^(XM[34] \S+ a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=\S+ l=\S+) m=\d+ mult=\d+",
+                       re.M)
+
+# The reference's variants: R1 of four times the width and length (and longer still, for the
+# same current), and the amplifier's P load of four times the fingers.
+VARIANTS = {
+    "committed": {},
+    "load x4": {"load": 8},
+    "R1 x16 area": {"r1": (1.41, 6.45)},
+    "R1 x16 area, same current": {"r1": (1.41, 7.8)},
+    "R1 x16 area, same current, load x4": {"r1": (1.41, 7.8), "load": 8},
+}
+
+
+def bias_variant(text: str, r1: tuple[float, float] | None = None, load: int | None = None) -> str:
+    out = text
+    if r1 is not None:
+        out, n = R1_LINE.subn(rf"\1 w={r1[0]:g} l={r1[1]:g}", out)
+        if n != 1:
+            raise ValueError("the bias netlist has no single R1 line")
+    if load is not None:
+        out, n = LOAD_LINE.subn(rf"\1 m={load} mult={load}", out)
+        if n != 2:
+            raise ValueError("the bias netlist has no M3 and M4 load lines")
+    return out
+
+
+def mean_sigma(values: list[float]) -> tuple[float, float]:
+    m = sum(values) / len(values)
+    return m, (sum((v - m) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+
+
+def rx_sample(netlist: Path, point: Point, seed: int, folder: Path, kit: str) -> dict[str, float]:
+    deck = write_deck(folder / f"{seed}", f"rxn sample {seed}", point.corner, point.vdd,
+                      includes(netlist) + RX_BODY, kit=kit, seed=seed)
+    return parse_figures(run_ngspice(deck), RX_FIGURES)
+
+
+def rx(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="tubas.zpath rx")
+    ap.add_argument("--netlist", type=Path, default=ROOT / "build" / "netlist" / "dccii.spice")
+    ap.add_argument("--corner", default="ss_cold")
+    ap.add_argument("--out", type=Path, default=OUT / "rx")
+    ap.add_argument("--kit", default=KIT)
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    t0 = time.monotonic()
+    try:
+        point = next(p for p in corner_points() if p.corner.name == a.corner)
+        bias = (a.netlist.parent / "bias.spice").read_text()
+        jobs = []
+        for label, change in VARIANTS.items():
+            folder = a.out / label.replace(",", "").replace(" ", "_")
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copy(a.netlist, folder / "dccii.spice")
+            (folder / "bias.spice").write_text(bias_variant(bias, **change))
+            jobs += [(label, folder, s) for s in SEEDS]
+        with ThreadPoolExecutor(max_workers=max(1, a.workers)) as pool:
+            futures = [pool.submit(rx_sample, f / "dccii.spice", point, s, f / "runs", a.kit)
+                       for _, f, s in jobs]
+            got = [(label, fut.result()) for (label, _, _), fut in zip(jobs, futures)]
+    except Exception as e:
+        print(f"zpath: FAILED, could not run: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    print(f"| reference at {point.name} | M5 current uA | its sigma % | amplifier offset sigma mV "
+          "| rxn mean ohm | rxn sigma ohm | rxn mean + 3 sigma ohm |")
+    print("|---|---|---|---|---|---|---|")
+    for label in VARIANTS:
+        rows = [f for lab, f in got if lab == label]
+        ib, sib = mean_sigma([f["ib"] for f in rows])
+        _, soff = mean_sigma([f["voff"] for f in rows])
+        r, sr = mean_sigma([f["rxn"] for f in rows])
+        print(f"| {label} | {ib:.3f} | {100 * sib / ib:.2f} | {soff:.2f} | {r:.1f} | {sr:.2f} | "
+              f"{r + 3 * sr:.1f} |")
+    print(f"zpath: {len(got)} runs of {len(SEEDS)} samples each, {time.monotonic() - t0:.1f} s")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    if args[:1] == ["classab"]:
-        return classab(args[1:])
-    print("usage: python -m tubas.zpath classab [options]", file=sys.stderr)
+    commands = {"classab": classab, "rx": rx}
+    if args[:1] and args[0] in commands:
+        return commands[args[0]](args[1:])
+    print("usage: python -m tubas.zpath {classab,rx} [options]", file=sys.stderr)
     return 2
 
 

@@ -978,6 +978,31 @@ reads 48.0 to 82.6 ohm with sigma 8.5 ohm, mean + 3 sigma 93.2 ohm, and rxn 60.3
 sigma 8.3 ohm, mean + 3 sigma 104.3 ohm, a miss. The nominal rxn there is 77.8 ohm, so the spread,
 not the mean, takes the row out: a sigma of 11 % of Rx.
 
+The spread is the reference's. Over 40 mismatch samples of the schematic at ss -40 C 1.62 V, M5's
+current (the reference's output) has a sigma of 8.35 %, and rxn follows it with a correlation of
+-0.93; every branch current of the conveyor moves with it, and the x-port devices' own mismatch
+adds little. `python -m tubas.zpath rx` runs the same 40 samples with the reference changed:
+
+| reference at ss_cold 1.62 V | M5 current uA | its sigma % | amplifier offset sigma mV | rxn mean ohm | rxn sigma ohm | rxn mean + 3 sigma ohm |
+|---|---|---|---|---|---|---|
+| committed | 3.241 | 8.35 | 1.95 | 72.4 | 7.01 | 93.4 |
+| load x4 | 3.152 | 7.72 | 1.44 | 74.4 | 6.74 | 94.6 |
+| R1 x16 area | 3.910 | 5.74 | 1.88 | 60.0 | 3.50 | 70.5 |
+| R1 x16 area, same current | 3.242 | 5.96 | 1.95 | 72.0 | 5.00 | 87.0 |
+| R1 x16 area, same current, load x4 | 3.153 | 5.14 | 1.44 | 74.0 | 4.63 | 87.9 |
+
+- R1, res_xhigh_po at w = 0.35 um and l = 1.6 um, is the largest term: four times its width and
+  length (w = 1.41 um, l = 7.8 um for the same current at ss -40 C) take the current's sigma from
+  8.35 to 5.96 %, so R1 alone gave about 5.9 %.
+- The amplifier's input offset, 1.95 mV against the 42 mV of Vt ln 8 at -40 C, is next, about
+  4.7 %; four times the P load's fingers bring it to 1.44 mV.
+- The same width at l = 6.45 um raises the current by a fifth, because a wider body carries less
+  of its resistance in the heads; the sizes must be set for the current, not for the squares.
+
+These are schematic figures, run outside CI (`python -m tubas.zpath rx` at commit 1271a98 with
+the rx command added, 24 s on four cores). The reference's change carries into the bench model,
+benches/bias_model.sp, whose R1 is the cell's (design review DR1).
+
 ### 13.2 The class-AB partner's current copied to z
 
 The architecture's first candidate copies the current of the class-AB partner (M14 for xp, M2 for
