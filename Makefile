@@ -83,15 +83,14 @@ screen: netlist
 	$(PY) -m tubas.screen build/netlist/dccii.spice build/screen
 	cp build/screen/screen.md docs/screen.md
 
-# The same screen on the extracted netlist. Magic names the lead
-# resistors res_high_po_0p35 and the bias cell's R1 res_xhigh_po_0p35, the kit's fixed-width
-# wrappers that the corner header leaves out, so they are written back as the res_high_po and
-# res_xhigh_po at w = 0.35 um that the wrappers instantiate.
+# The same screen on the extracted netlist. Magic names the lead resistors
+# res_high_po_0p35 and the bias cell's R1 res_xhigh_po_1p41, the kit's fixed-width wrappers that
+# the corner header leaves out, so they are written back as the res_high_po and res_xhigh_po at
+# the width the wrapper's name gives.
 screen-extracted: layout
 	signoff extract $(CONFIG) dccii
 	mkdir -p build/screen-extracted
-	sed -e 's/sky130_fd_pr__res_high_po_0p35 l=/sky130_fd_pr__res_high_po w=0.35 l=/' \
-	  -e 's/sky130_fd_pr__res_xhigh_po_0p35 l=/sky130_fd_pr__res_xhigh_po w=0.35 l=/' \
+	sed -E 's/sky130_fd_pr__res_(x?high)_po_([0-9]+)p([0-9]+) l=/sky130_fd_pr__res_\1_po w=\2.\3 l=/' \
 	  build/extracted/dccii.spice > build/screen-extracted/dccii.spice
 	$(PY) -m tubas.screen build/screen-extracted/dccii.spice build/screen-extracted
 

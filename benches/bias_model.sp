@@ -18,7 +18,7 @@ XQ25 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ26 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ27 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1: res_xhigh_po that carries Vbe1 - Vbe2 = Vt ln(8), so it sets the PTAT current
-XR1 n2 e2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.6
+XR1 n2 e2 vss sky130_fd_pr__res_xhigh_po w=1.41 l=7.8
 * MA: P source of the unit branch into Q1
 XMA e1 g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 * MB: P source of the 1:8 branch into R1 and Q2

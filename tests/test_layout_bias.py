@@ -78,9 +78,9 @@ def test_an_array_that_is_not_the_pair_is_refused(bad):
         common_centroid_pnps(Canvas(gdstk.Cell("scratch")), centre, ring, 0, 0)
 
 
-# ---- R1 AT THE KIT'S NARROWEST RES_XHIGH_PO -----------------------------------------------------
+# ---- R1 AT ONE OF THE KIT'S FIXED RES_XHIGH_PO WIDTHS ---------------------------------------------
 
-def test_r1_alone_is_clean_and_extracts_as_the_kits_narrow_width(tmp_path):
+def test_r1_alone_is_clean_and_extracts_as_the_kits_fixed_width(tmp_path):
     size = load_design(ROOT / "design" / "bias.toml")["dev"]["R1"]
     cv = Canvas(gdstk.Cell("r1"))
     unit = Resistor("R1", "n2", "e2", "vss", "res_xhigh_po", size["w"], size["l"], 1)
@@ -89,4 +89,5 @@ def test_r1_alone_is_clean_and_extracts_as_the_kits_narrow_width(tmp_path):
     cv.pin("met1", drawn.pads["r1"], "e2")
     devices, why = magic(tmp_path, cv.cell)
     assert not why
-    assert devices == [f"X0 n2 e2 VSUBS sky130_fd_pr__res_xhigh_po_0p35 l={size['l']:g}"]
+    width = f"{size['w']:.2f}".replace(".", "p")  # Magic names the wrapper by its width
+    assert devices == [f"X0 n2 e2 VSUBS sky130_fd_pr__res_xhigh_po_{width} l={size['l']:g}"]

@@ -70,10 +70,13 @@ def worker(storage: str, name: str, seed: int, trials: int, label: str, out: Pat
 
 
 def running_of(storage: str, name: str, label: str) -> list:
+    import sqlalchemy.exc
     try:
         found = optuna.load_study(study_name=name, storage=storage)
     except KeyError:  # the study is not created yet
         return []
+    except (sqlalchemy.exc.IntegrityError, sqlalchemy.exc.ProgrammingError):
+        return []  # this look raced the workers to create Optuna's tables; look again
     return [t for t in found.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,))
             if t.user_attrs.get("worker") == label]
 

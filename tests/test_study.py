@@ -905,3 +905,27 @@ def test_benchmark_keeps_cmaes_among_its_samplers():
     from tubas import study as module
     assert "cmaes" in module.SAMPLERS
     assert module.sampler_of("cmaes", 1).__class__.__name__ == "CmaEsSampler"
+
+
+def test_a_worker_that_loses_the_schema_race_tries_again(monkeypatch, tmp_path):
+    import sqlalchemy.exc
+    calls = []
+
+    def create(**kwargs):
+        calls.append(kwargs["study_name"])
+        if len(calls) == 1:
+            raise sqlalchemy.exc.IntegrityError("CREATE TYPE studydirection", {}, Exception("dup"))
+        return "study"
+    monkeypatch.setattr(optuna, "create_study", create)
+    assert study.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1) == "study"
+    assert calls == ["x", "x"]
+
+
+def test_a_schema_that_never_comes_fails(monkeypatch, tmp_path):
+    import sqlalchemy.exc
+
+    def create(**kwargs):
+        raise sqlalchemy.exc.ProgrammingError("CREATE TABLE studies", {}, Exception("dup"))
+    monkeypatch.setattr(optuna, "create_study", create)
+    with pytest.raises(sqlalchemy.exc.ProgrammingError):
+        study.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1)

@@ -373,16 +373,16 @@ print iout_ua
 TEMPERATURES = list(range(-40, 126, 15))
 
 
+FIXED_WIDTH = re.compile(r"sky130_fd_pr__res_(x?high)_po_(\d+)p(\d+) l=")
+
+
 def extracted(folder: Path, cell: str) -> Path:
     """The run's extracted netlist of a cell, with Magic's fixed-width resistor names written back
-    as the kit's resistors at w = 0.35 um, which the corner header loads."""
+    as the kit's resistors at the width each name gives, which the corner header loads."""
     src = folder / "netlists" / f"{cell}.spice"
     if not src.is_file():
         raise FileNotFoundError(f"{src} is missing: the run extracted no {cell}")
-    text = src.read_text()
-    text = text.replace("sky130_fd_pr__res_high_po_0p35 l=", "sky130_fd_pr__res_high_po w=0.35 l=")
-    text = text.replace("sky130_fd_pr__res_xhigh_po_0p35 l=",
-                        "sky130_fd_pr__res_xhigh_po w=0.35 l=")
+    text = FIXED_WIDTH.sub(r"sky130_fd_pr__res_\1_po w=\2.\3 l=", src.read_text())
     out = SWEEPS / f"{cell}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

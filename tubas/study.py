@@ -758,17 +758,29 @@ def sampler_of(kind: str, seed: int, start: dict | None = None,
     raise ValueError(f"unknown sampler {kind}")
 
 
+SCHEMA_TRIES = 3
+
+
 def open_study(storage: str, name: str, sampler: str, seed: int, start: dict | None = None,
                params: tuple[Param, ...] = PARAMS, score: str = "front"):
     """A study of the storage, created on first use; the front takes two objectives, the
     benchmark one."""
     import optuna
+    import sqlalchemy.exc
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     count = len(OBJECTIVES) if score == "front" else 1
-    return optuna.create_study(study_name=name, storage=storage,
-                               directions=["minimize"] * count,
-                               sampler=sampler_of(sampler, seed, start, params),
-                               load_if_exists=True)
+    # Workers that start together on an empty PostgreSQL database race to create Optuna's tables
+    # and types, and the loser's CREATE fails on a duplicate key. Try again: the tables are there
+    # the second time.
+    for attempt in range(SCHEMA_TRIES):
+        try:
+            return optuna.create_study(study_name=name, storage=storage,
+                                       directions=["minimize"] * count,
+                                       sampler=sampler_of(sampler, seed, start, params),
+                                       load_if_exists=True)
+        except (sqlalchemy.exc.IntegrityError, sqlalchemy.exc.ProgrammingError):
+            if attempt == SCHEMA_TRIES - 1:
+                raise
 
 
 def enqueue_starts(study, starts: list[dict], params: tuple[Param, ...] = PARAMS) -> None:

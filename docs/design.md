@@ -176,7 +176,8 @@ same run the opened feedback wire (faults feedback_wire_open_lvs and _rx) fails 
 
 benches/bias_model.sp is a PTAT reference built of the real pnp_05v5 (1:8, eight separate
 instances, since the kit's subcircuit does not scale its area with `mult`) and res_xhigh_po
-(w = 0.35 um, l = 1.6 um), with only its loop amplifier ideal (bounded to the rails, one dominant
+(w = 0.35 um, l = 1.6 um when the table below was run; w = 1.41 um, l = 7.8 um since section
+13.1, the same current within 0.2 %), with only its loop amplifier ideal (bounded to the rails, one dominant
 pole returned to vdd). Its output current into ibias (column "Ibias" of the table above):
 
 | corner | 1.62 V | 1.8 V | 1.98 V |
@@ -676,7 +677,7 @@ and tubas/layout/bias.py draws it (`make layout`).
 | devices | what they do | size |
 |---|---|---|
 | Q1; Q20 to Q27 | pnp_05v5 diodes, collector and base at vss; one unit and eight units of the kit's 3.4 um emitter | 1 : 8 |
-| R1 | res_xhigh_po from n2 to e2, carries Vbe1 - Vbe2 | w 0.35 um, l 1.6 um |
+| R1 | res_xhigh_po from n2 to e2, carries Vbe1 - Vbe2 | w 1.41 um, l 7.8 um (section 13.1) |
 | MA, MB, MO | pfet_01v8_lvt sources of the unit branch, the area branch and the output | w 4, l 2, 4 fingers each |
 | M1, M2 | nfet_01v8_lvt input pair, gates at n2 and e1 | w 4, l 2, 12 fingers each |
 | M3, M4 | pfet_01v8_lvt mirror load; M4 drives g, the gates of MA, MB, MO and M6 | w 4, l 2, 2 fingers each |
@@ -839,8 +840,8 @@ ring outside the well. Magic takes the device from the marked well and the emitt
 (a1 between 11.55 and 11.57 um2 for W3p40L3p40). The 1:8 pair is a 3 x 3 array with the unit of
 one in the middle; neighbours share the collector ring, which puts their wells 1.31 um apart
 (nwell.2a). Bases and collectors are tied at vss; the emitters run on met2 straps along each row
-and met3 columns. R1 is the filter's res_xhigh_po primitive at the kit's 0.35 um width, with one
-head slot. tests/test_layout_bias.py extracts the lone pnp at both emitters, the array and R1
+and met3 columns. R1 is the filter's res_xhigh_po primitive at the kit's 1.41 um width, the
+filter's own, with one head slot (0.35 um until section 13.1). tests/test_layout_bias.py extracts the lone pnp at both emitters, the array and R1
 through Magic: each is the kit's device, the array's middle unit alone is on e1, and Magic's full
 DRC finds nothing.
 
