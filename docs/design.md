@@ -1004,6 +1004,20 @@ These are schematic figures, run outside CI (`python -m tubas.zpath rx` at commi
 the rx command added, 24 s on four cores). The reference's change carries into the bench model,
 benches/bias_model.sp, whose R1 is the cell's (design review DR1).
 
+We took R1 at w = 1.41 um and l = 7.8 um, in the cell and in the bench model, and left the
+amplifier as it was: the larger load lowers the current by 3 % and gains little. The current
+stays within 0.2 % of the old one at all ten corners of the configuration (one operating point
+each on the schematic). The cell grows to 61.3 um x 97.7 um, 5,992 um2, and still fits under the
+conveyor, whose outline does not move. `make signoff` on the tree of commit fccffbf ends SIGNOFF
+PASS: rxn_mc reads 95.9 ohm and rxp_mc 84.5 ohm (mean + 3 sigma), both met; every binding row
+keeps its least margin within 0.3 points (idd 356.2 uA at fs_hot_low 1.98 V, rxn 77.8 ohm at
+fs_cold_high 1.62 V); `make check-bias` and `make screen` find no miss, and the screen's worst
+corners are those of the configuration. The alpha rows moved too, alpha_p_mc to 0.929 to 1.080
+and alpha_n_mc to 0.914 to 1.071. The same 40 seeds drew other mismatch once R1's size changed:
+alpha_p of each seed correlates only 0.55 between this run and the clean-clone run of commit
+eac9e2f (alpha_n 0.78), and with 40 samples a 3 sigma estimate moves by about a tenth from one
+draw to another.
+
 ### 13.2 The class-AB partner's current copied to z
 
 The architecture's first candidate copies the current of the class-AB partner (M14 for xp, M2 for

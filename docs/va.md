@@ -78,7 +78,7 @@ their apf benches' port figures lie up to 1.9e-4 apart (Cz 52.826 against 52.816
 sf_cold_low), enough to carry a rounding of the fourth digit. 0.1 % is five times that. A change
 of any design file fails on the sha256 whatever it moves.
 
-The committed table comes from `make signoff` on the tree of commit 293f3f5, SIGNOFF PASS.
+The committed table comes from `make signoff` on the tree of commit fccffbf, SIGNOFF PASS.
 After any change to a design file, run `make signoff` and `make va-table`, and commit the table
 with the change.
 
@@ -108,34 +108,35 @@ resistance negative, the same false point the apf bench met under gmin stepping 
 filter whose output or R2 middle sits more than 0.1 V from signal ground stops the check as a run
 that failed, so that such a point is never read as the model's miss.
 
-`make check-va` at commit 293f3f5, the table of that commit's run:
+`make check-va` at commit fccffbf with the table of that commit's run:
 
 | point | fp transistors MHz | fp model MHz | fp difference % | phase at fp deg | greatest |H| difference dB |
 |---|---|---|---|---|---|
-| tt 1.8 V | 0.9717 | 0.9723 | 0.060 | 0.035 | 0.0975 |
-| ss_cold 1.62 V | 0.7452 | 0.7474 | 0.285 | 0.165 | 0.0636 |
-| ff_hot 1.98 V | 1.2973 | 1.2973 | 0.002 | 0.001 | 0.1165 |
-| sf_cold_low 1.62 V | 1.2697 | 1.2729 | 0.251 | 0.147 | 0.1424 |
-| sf_cold_high 1.62 V | 0.7432 | 0.7458 | 0.349 | 0.202 | 0.0716 |
-| fs_cold_high 1.62 V | 0.7484 | 0.7499 | 0.199 | 0.115 | 0.0661 |
-| tt_cold_high 1.62 V | 0.7463 | 0.7483 | 0.261 | 0.151 | 0.0647 |
-| fs_hot_low 1.98 V | 1.2965 | 1.2964 | 0.008 | 0.005 | 0.1113 |
-| fs_hot_high 1.98 V | 0.7608 | 0.7608 | 0.004 | 0.002 | 0.0678 |
+| tt 1.8 V | 0.9718 | 0.9723 | 0.060 | 0.035 | 0.0974 |
+| ss_cold 1.62 V | 0.7453 | 0.7474 | 0.285 | 0.165 | 0.0635 |
+| ff_hot 1.98 V | 1.2973 | 1.2973 | 0.002 | 0.001 | 0.1167 |
+| sf_cold_low 1.62 V | 1.2697 | 1.2729 | 0.252 | 0.147 | 0.1423 |
+| sf_cold_high 1.62 V | 0.7432 | 0.7458 | 0.348 | 0.202 | 0.0715 |
+| fs_cold_high 1.62 V | 0.7484 | 0.7499 | 0.198 | 0.115 | 0.0661 |
+| tt_cold_high 1.62 V | 0.7464 | 0.7483 | 0.260 | 0.151 | 0.0645 |
+| fs_hot_low 1.98 V | 1.2965 | 1.2964 | 0.008 | 0.005 | 0.1114 |
+| fs_hot_high 1.98 V | 0.7608 | 0.7608 | 0.004 | 0.002 | 0.0679 |
 | sf_hot_high 1.98 V | 0.7600 | 0.7600 | 0.002 | 0.001 | 0.0784 |
 
-- The worst fp is 0.349 % and the worst phase 0.202 deg, both at sf_cold_high 1.62 V; the worst
+- The worst fp is 0.348 % and the worst phase 0.202 deg, both at sf_cold_high 1.62 V; the worst
   gain 0.142 dB at sf_cold_low 1.62 V, 71 % of its limit. The gain difference grows towards 10 fp
   (0.036 dB at 13 kHz, 0.007 dB at fp, 0.142 dB at 12.6 MHz there), where the current through C1
   dominates and the model's R + L form of Zx and its single pole on alpha drift from the
   transistors.
 - The cold corners read the model's fp 0.2 to 0.35 % high, the hot ones within 0.01 %.
-- All 11 port figures at tt read within 0.01 % of the card; the model's Zxp, 31.17 + 35.06j ohm,
-  is the extracted conveyor's in the sign-off run to the printed digits.
+- All 11 port figures at tt read within 0.01 % of the card; the model's Zxp, 31.10 + 34.88j ohm,
+  is the extracted conveyor's 31.10 + 34.89j ohm in the sign-off run within the card's four
+  digits.
 
 The named fault va_alpha_n_reversed (tests/faults) adds alpha_n's copy to z instead of taking it
 away. `make check-va` on a copy with the patch applied missed at all ten corners in fp, phase and
 gain (the phase at fp 63.8 to 64.3 deg off), and alpha_n at the ports half a turn off; `make
-signoff` on the tree of commit 293f3f5 reports the fault caught.
+signoff` on the trees of commits 293f3f5 and fccffbf reports the fault caught.
 
 ## Using the model
 
