@@ -298,7 +298,7 @@ def tables_text(t: Tables) -> list[str]:
            "stretch rows are measured and printed.", ""]
     for cell in CELLS:
         out += [f"### {cell}", ""] + rows_table(t.rows.get(cell, [])) + [""]
-    out += ["## Mismatch rows", "", "Fixed-seed mismatch samples at tt.", ""]
+    out += ["## Mismatch rows", "", "Fixed-seed mismatch samples at the corner each row names.", ""]
     out += mismatch_table(t.mismatch) + [""]
     out += ["## Areas", "", "Bounding box of each drawn cell.", ""] + areas_table(t.areas, t.area_rows) + [""]
     out += ["## Verilog-A model at the locked corners", "",

@@ -42,7 +42,9 @@ then spec 2,178 s and faults 812 s, with the conveyor and the filter extracted w
 resistance and the bias cell with capacitance. With the bias cell inside the conveyor, `taskset -c
 0,1 bash .ci/run` on a clean clone of commit 179ad8b took 33 minutes and ended SIGNOFF PASS:
 spec 1,323 s and faults 432 s, every cell extracted as before; with all eight cores the run of
-commit 25f8e57 took 15 minutes. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
+commit 25f8e57 took 15 minutes. With the Verilog-A check, the datasheet, the shared-study test
+and the larger R1, `taskset -c 4,5 bash .ci/run` on a clean clone of commit d792629 took 35
+minutes and ended SIGNOFF PASS, with check-va-table and check-datasheet passing. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
 
 Other targets:
 

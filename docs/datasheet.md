@@ -98,7 +98,7 @@ Each row over the points where signoff judges it, on the extracted netlists: lea
 
 ## Mismatch rows
 
-Fixed-seed mismatch samples at tt.
+Fixed-seed mismatch samples at the corner each row names.
 
 | row | unit | statistic | samples | at | low | high | limit | kind | margin |
 |---|---|---|---|---|---|---|---|---|---|

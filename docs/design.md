@@ -1012,7 +1012,10 @@ conveyor, whose outline does not move. `make signoff` on the tree of commit fccf
 PASS: rxn_mc reads 95.9 ohm and rxp_mc 84.5 ohm (mean + 3 sigma), both met; every binding row
 keeps its least margin within 0.3 points (idd 356.2 uA at fs_hot_low 1.98 V, rxn 77.8 ohm at
 fs_cold_high 1.62 V); `make check-bias` and `make screen` find no miss, and the screen's worst
-corners are those of the configuration. The alpha rows moved too, alpha_p_mc to 0.929 to 1.080
+corners are those of the configuration. `make screen-extracted` on the same tree (12 minutes on
+four cores) finds no miss either; its worst corners outside the configuration are ff_cold_low
+for alpha_p's upper side (1.003) and tt_hot_low for startup's tie at 1.000, as before the change,
+and neither joins the configuration. The alpha rows moved too, alpha_p_mc to 0.929 to 1.080
 and alpha_n_mc to 0.914 to 1.071. The same 40 seeds drew other mismatch once R1's size changed:
 alpha_p of each seed correlates only 0.55 between this run and the clean-clone run of commit
 eac9e2f (alpha_n 0.78), and with 40 samples a 3 sigma estimate moves by about a tenth from one
