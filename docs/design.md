@@ -947,8 +947,8 @@ finds no miss either: rxn 78.03 ohm at fs_cold_high 1.62 V, idd 355.3 uA at
 fs_hot_low 1.98 V, vbias at least 0.505 V; its new worst corners are ff_cold_low for alpha_p's
 upper side (1.003) and sf_hot_low for startup's tie, both far inside their limits. Its first pass
 needed two changes. Magic names the bias cell's R1 res_xhigh_po_0p35, the kit's fixed-width
-wrapper, which the Makefile now writes back as res_xhigh_po at w = 0.35 um, as it did the lead
-resistors. And the screen's decks named the reference's nets as the schematic does
+wrapper, which the Makefile now writes back as res_xhigh_po at the width the name gives (0.35 um
+then, 1.41 um since section 13.1), as it does for the lead resistors. And the screen's decks named the reference's nets as the schematic does
 (xdut.xbias.e1), which the flat netlist calls xdut.xbias_e1: ngspice dropped the nodesets with a
 warning, and at tt -40 C, both passive sides, the reference settled at 0.09 V, idd_ratio read
 -2.2 and every ref row failed there. tubas/screen.py now gives a flat netlist's decks the flat
