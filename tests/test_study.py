@@ -929,3 +929,27 @@ def test_a_schema_that_never_comes_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(optuna, "create_study", create)
     with pytest.raises(sqlalchemy.exc.ProgrammingError):
         study.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1)
+
+
+def test_a_worker_fails_only_its_own_running_trial(tmp_path):
+    shared = optuna.create_study(storage=f"sqlite:///{tmp_path}/s.db", study_name="s")
+    for name in ("a", "b"):
+        t = shared.ask()
+        t.set_user_attr("worker", name)
+    assert study.fail_stopped(shared, "a") == [0]
+    states = [t.state for t in shared.get_trials(deepcopy=False)]
+    assert states == [optuna.trial.TrialState.FAIL, optuna.trial.TrialState.RUNNING]
+
+
+def test_run_names_no_worker_unless_asked(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.setattr(study, "OUT", tmp_path / "size")
+
+    def stop(*args, **kwargs):
+        seen["worker"] = kwargs.get("worker")
+        raise SystemExit(0)
+    monkeypatch.setattr(study, "run_study", stop)
+    monkeypatch.setattr(study, "start_design", lambda path, base: base)
+    with pytest.raises(SystemExit):
+        study.main(["run", "--storage", f"sqlite:///{tmp_path}/s.db", "--trials", "1"])
+    assert seen["worker"] is None

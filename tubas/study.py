@@ -5,7 +5,6 @@ import json
 import math
 import os
 import shutil
-import socket
 import statistics
 import subprocess
 import sys
@@ -1502,10 +1501,11 @@ def main(argv: list[str] | None = None) -> int:
                      help="enqueue the committed design as the second trial")
     run.add_argument("--whole-bounds", action="store_true",
                      help="search the whole bounds of the parameters, not around the start")
-    run.add_argument("--worker", default=socket.gethostname(),
-                     help="this worker's name in a shared study (default: the host's name); "
-                          "started again under the same name, it fails the trial it was "
-                          "running when it was stopped")
+    # No default name: two workers of one host under the host's name would each fail the
+    # other's running trial when one of them starts.
+    run.add_argument("--worker", default=None,
+                     help="this worker's own name in a shared study; started again under the "
+                          "same name, it fails the trial it was running when it was stopped")
     common(run)
     bm = sub.add_parser("benchmark", help="TPE, random sampling and CMA-ES from the start")
     bm.add_argument("--trials", type=int, default=BENCHMARK_TRIALS)

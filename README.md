@@ -135,8 +135,9 @@ them reach; the driver, psycopg2 (psycopg2-binary), is among the test packages:
         --trials 20 --worker NAME
 
 Each worker adds its trials to the one study and samples from all trials so far. `--worker`
-names it (default: the host's name); a worker that is stopped in the middle of a trial and started
-again under the same name marks that trial failed before it goes on. Such a study is a search, not
+gives it a name of its own, one per running worker; a worker that is stopped in the middle of a
+trial and started again under the same name marks that trial failed before it goes on. Without a
+name, a stopped trial stays marked as running. Such a study is a search, not
 a reproducible run; only the adopted design/dccii.toml is the record. The study name and storage
 go into the design file's comments on adoption.
 
@@ -146,7 +147,7 @@ data folder and no network address. Two workers share a study of tests/cases/pos
 the xport and supply benches, random sampling, two trials each); the second is stopped in the
 middle of its first trial and started again. The study then holds five trials, four complete and
 the stopped one failed, and the four designs run again through SQLite give the same figures to
-four digits. The test took 24 s on four cores; the server is stopped and its folder removed,
+four digits. The test took 24 s on four cores at commit 1271a98 (`pytest tests/test_postgres.py`); the server is stopped and its folder removed,
 pass or fail.
 
 ## Tools the project needs

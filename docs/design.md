@@ -1028,7 +1028,8 @@ xn) to z beside the feedback device's, so that Iz follows an x port's current wh
 `python -m tubas.zpath classab` builds the candidate from the committed netlist (P diodes M40,
 M42 in the partners' drains; M41 sources M14's copy into z; M43 turns M2's copy at the N mirror
 M44, M45, which sinks from z) and runs the classab bench at the ten corners of the configuration
-on the schematic. Greatest errors over the ten corners, in percent of 40 uA:
+on the schematic. Greatest errors over the ten corners, in percent of 40 uA, at commit 1271a98
+(before R1 grew, section 13.1; 2.5 s on four cores):
 
 | design | push_p | pull_p | push_n | pull_n |
 |---|---|---|---|---|
@@ -1036,11 +1037,12 @@ on the schematic. Greatest errors over the ten corners, in percent of 40 uA:
 | partner copied | 3.10 | 31.83 | 7.12 | 31.92 |
 | partner copied, M14 and M2 with bodies at their sources | 3.01 | 29.24 | 7.36 | 26.66 |
 
-The copy hardly helps, because the partner hardly conducts. At ss -40 C 1.62 V M14 rests at 6 nA
+The copy hardly helps, because the partner hardly conducts. One operating point of the
+schematic at commit 1271a98 at each load shows it: at ss -40 C 1.62 V M14 rests at 6 nA
 against M19's 20.3 uA. With 40 uA pulled out of xp, M19 falls to nothing, M15 falls from 13.0 to
 2.0 uA as dp collapses to 8 mV and M16 leaves saturation, xp drops 83 mV and its 10 kohm load
-gives 7 uA; M14 carries 0.18 uA. Its threshold stands about Vsb = 0.9 V of body effect above M1's
-(section 5), and it is one eighth of M1's width, so the translinear loop M1, M14 gives it no
+gives 7 uA; M14 carries 0.18 uA. Its threshold carries the body effect of Vsb = 0.9 V, which
+M1's does not (section 5), and it is one eighth of M1's width, so the translinear loop M1, M14 gives it no
 quiescent current to speak of. With its body at xp it rests at 0.44 uA against M1's 6.0 uA, its
 share of M1's width less the port's offset; still far too little to carry the pulled current.
 Class AB both ways therefore needs a partner that carries a share of the port's quiescent current,
@@ -1050,7 +1052,8 @@ current of that share is what the next step must price against the idd row.
 ### 13.3 Copies less sensitive to threshold mismatch
 
 alpha's spread is the copies' threshold mismatch times their gm/Id: M19 and M20 run at gm/Id of
-about 20 at ss -40 C and 15 at tt (one operating point of the committed schematic). Two ways out,
+about 20 at ss -40 C and 15 at tt (one operating point of the schematic at commit 1271a98). Two
+ways out,
 by hand:
 - Copies in strong inversion behind a gate driver. The mirror must stay a replica of the
   feedback device, so the driver would carry both gates, and the area that brings alpha into its
