@@ -953,3 +953,26 @@ def test_run_names_no_worker_unless_asked(monkeypatch, tmp_path):
     with pytest.raises(SystemExit):
         study.main(["run", "--storage", f"sqlite:///{tmp_path}/s.db", "--trials", "1"])
     assert seen["worker"] is None
+
+
+# ---- BASELINE OF A SHORT STUDY ----
+
+BASELINE = ROOT / "tests" / "cases" / "study_baseline"
+
+
+def _baseline_script():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_baseline", BASELINE / "make_baseline.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_a_short_study_of_the_committed_design_gives_the_baseline_figures(tmp_path):
+    """The first trials of a fixed seed on real ngspice, equal to the printed digit to those
+    written by make_baseline.py on the code before the split (trials.json)."""
+    expected = json.loads((BASELINE / "trials.json").read_text())["trials"]
+    got = _baseline_script().run(tmp_path)
+    assert [t["number"] for t in got] == [t["number"] for t in expected]
+    for mine, theirs in zip(got, expected):
+        assert mine == theirs, f"trial {theirs['number']}"
