@@ -11,7 +11,7 @@ from pathlib import Path
 import optuna
 import pytest
 
-from tubas import study
+from tubas.sizer import block, search
 from tubas.netlist import load_design
 from tubas.ngspice import ROOT
 
@@ -115,8 +115,8 @@ def test_two_workers_share_one_study_and_a_stopped_trial_counts_once_as_failed(s
 
     # The same designs through SQLite give the same figures
     base = load_design(ROOT / "design" / "dccii.toml")
-    designs = [study.apply(base, dict(t.params)) for t in done]
-    twin, _, _ = study.run_study(f"sqlite:///{tmp_path / 'twin.db'}", "twin", "random", 0,
+    designs = [block.apply(base, dict(t.params)) for t in done]
+    twin, _, _ = search.run_study(f"sqlite:///{tmp_path / 'twin.db'}", "twin", "random", 0,
                                  len(designs), 2, designs, base, tmp_path / "twin", log=lambda *a, **k: None,
                                  config=CASE / "config.toml", screening=False, near_start=False)
     by_params = {tuple(sorted(t.params.items())): t for t in twin.get_trials(deepcopy=False)}

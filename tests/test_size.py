@@ -9,8 +9,9 @@ import pytest
 from tubas.model import Fet, read_leads, read_netlist
 from tubas.netlist import load_design, write_cell
 from tubas.size import (MODELLED, ROLES, Worst, judge, meets, read_passives, role_sizes,
-                        run_passives, worst_point, write_start)
-from tubas.study import CASCODE_GRID, PARAMS, design_settings, read_points, read_rows
+                        run_passives, write_start)
+from tubas.sizer.block import CASCODE_GRID, PARAMS
+from tubas.sizer.configuration import read_points, read_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAM = {p.name: p for p in PARAMS}
@@ -171,13 +172,24 @@ def test_alpha_is_carried_but_not_judged(settings):
 
 def test_worst_point_in_either_order(settings):
     rows, guard, required = settings
+
+    def worst(row: str, values: dict[str, float]) -> Worst:
+        (w,) = judge([rows[row]], {(row, p): v for p, v in values.items()}, guard, required)
+        return w
+
     low, high = {"a vdd=1.62": 250.0}, {"b vdd=1.8": 400.0}
     for values in ({**low, **high}, {**high, **low}):
-        w = worst_point(rows["bw_n"], values, guard, required)
+        w = worst("bw_n", values)
         assert (w.point, w.value) == ("a vdd=1.62", 250.0)
     # a max row: the greater value is the worse
     for values in ({"a": 300.0, "b": 350.0}, {"b": 350.0, "a": 300.0}):
-        assert worst_point(rows["idd"], values, guard, required).point == "b"
+        assert worst("idd", values).point == "b"
     # a window: the value nearer an edge is the worse
     for values in ({"a": 0.975, "b": 1.0}, {"b": 1.0, "a": 0.975}):
-        assert worst_point(rows["alpha_n"], values, guard, required).point == "a"
+        assert worst("alpha_n", values).point == "a"
+
+
+def test_a_row_without_values_is_not_judged_met(settings):
+    rows, guard, required = settings
+    with pytest.raises(ValueError, match="bw_n"):
+        judge([rows["bw_n"]], {("idd", "a"): 300.0}, guard, required)

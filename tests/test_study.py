@@ -14,7 +14,9 @@ import pytest
 from tubas import study
 from tubas.header import CORNERS
 from tubas.ngspice import CONFIG, ROOT
-from tubas.study import Point, Row
+from tubas.sizer import (adoption, benchmark, block, configuration, constraints, evaluation, front,
+                         proposal, search)
+from tubas.sizer.configuration import Point, Row
 
 LIMITS = """
 [[corner]]
@@ -84,7 +86,7 @@ max = 0.2
 # ---- ROWS AND POINTS ----
 
 def test_rows_from_the_configuration_and_its_include(tmp_path):
-    rows = {r.name: r for r in study.read_rows(config(tmp_path, OWN_ROW))}
+    rows = {r.name: r for r in configuration.read_rows(config(tmp_path, OWN_ROW))}
     assert set(rows) == {"gain", "idd", "beta", "damp"}  # stretch and sample rows stay out
     assert (rows["gain"].min, rows["gain"].max) == (40.0, None)
     assert (rows["idd"].min, rows["idd"].max) == (None, 400.0)
@@ -95,37 +97,37 @@ def test_rows_from_the_configuration_and_its_include(tmp_path):
 
 def test_points_cover_every_corner_at_each_named_supply(tmp_path):
     path = config(tmp_path)
-    labels = [p.label for p in study.read_points(path)]
+    labels = [p.label for p in configuration.read_points(path)]
     assert labels == ["tt vdd=1.62", "tt vdd=1.98", "ss_cold vdd=1.62", "ss_cold vdd=1.98"]
 
 
 def test_the_project_configuration_gives_thirty_points():
-    rows = study.read_rows(CONFIG)
-    points = study.read_points(CONFIG, rows)
+    rows = configuration.read_rows(CONFIG)
+    points = configuration.read_points(CONFIG, rows)
     assert len(points) == 30 and {"damp_p", "rxn", "iy_ramp"} <= {r.name for r in rows}
 
 
 def test_a_garbled_or_missing_configuration_fails_with_its_path(tmp_path):
     missing = tmp_path / "signoff" / "none.toml"
     with pytest.raises(FileNotFoundError, match=str(missing)):
-        study.read_rows(missing)
+        configuration.read_rows(missing)
     with pytest.raises(FileNotFoundError, match="none.toml"):
         study.main(["run", "--config", str(missing), "--trials", "1"])
     garbled = config(tmp_path, "[[spec]\nname = 1")
     with pytest.raises(ValueError, match=str(garbled)):
-        study.read_rows(garbled)
+        configuration.read_rows(garbled)
     with pytest.raises(ValueError, match=str(garbled)):
-        study.read_points(garbled, [GAIN])
+        configuration.read_points(garbled, [GAIN])
     path = config(tmp_path)
     (tmp_path / "signoff" / "x.limits.toml").write_text("[[corner]\n")
     with pytest.raises(ValueError, match="x.limits.toml"):
-        study.read_rows(path)
+        configuration.read_rows(path)
     with pytest.raises(ValueError):
-        study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "nodot"\nmax = 1\n'))
+        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "nodot"\nmax = 1\n'))
     with pytest.raises(ValueError):
-        study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\n'))
+        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\n'))
     with pytest.raises(ValueError):
-        study.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\nmax = "x"\n'))
+        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\nmax = "x"\n'))
 
 
 # ---- CONSTRAINTS ----
@@ -137,39 +139,39 @@ REQUIRED = {"idd": {"max": 380.0}}
 
 
 def test_a_figure_just_past_each_limit_misses():
-    assert study.violation(GAIN, 39.99, {}, {}) > 0 >= study.violation(GAIN, 40.01, {}, {})
-    assert study.violation(BETA, 0.9499, {}, {}) > 0 >= study.violation(BETA, 0.9501, {}, {})
-    assert study.violation(BETA, 1.0201, {}, {}) > 0 >= study.violation(BETA, 1.0199, {}, {})
+    assert constraints.violation(GAIN, 39.99, {}, {}) > 0 >= constraints.violation(GAIN, 40.01, {}, {})
+    assert constraints.violation(BETA, 0.9499, {}, {}) > 0 >= constraints.violation(BETA, 0.9501, {}, {})
+    assert constraints.violation(BETA, 1.0201, {}, {}) > 0 >= constraints.violation(BETA, 1.0199, {}, {})
 
 
 def test_the_required_margin_holds_idd_at_380():
-    assert study.violation(IDD, 380.5, {}, REQUIRED) > 0 >= study.violation(IDD, 379.5, {}, REQUIRED)
+    assert constraints.violation(IDD, 380.5, {}, REQUIRED) > 0 >= constraints.violation(IDD, 379.5, {}, REQUIRED)
     # the miss is a share of the locked limit, not of the required one
-    assert study.violation(IDD, 384.0, {}, REQUIRED) == pytest.approx(4 / 400)
+    assert constraints.violation(IDD, 384.0, {}, REQUIRED) == pytest.approx(4 / 400)
 
 
 def test_a_miss_is_a_share_of_the_limit_or_of_the_window():
-    assert study.violation(GAIN, 36.0, {}, {}) == pytest.approx(0.1)
-    assert study.violation(BETA, 0.945, {}, {}) == pytest.approx(0.005 / 0.07)
+    assert constraints.violation(GAIN, 36.0, {}, {}) == pytest.approx(0.1)
+    assert constraints.violation(BETA, 0.945, {}, {}) == pytest.approx(0.005 / 0.07)
 
 
 def test_guard_bands_move_the_schematic_value_toward_the_limit():
     rx = Row("rx", "xport", "rx", None, 100.0, None)
     guard = {"rx": {"low": 1.2, "high": 1.5}, "damp": {"offset": 0.03}}
-    assert study.violation(rx, 66.0, guard, {}) <= 0 < study.violation(rx, 67.0, guard, {})
+    assert constraints.violation(rx, 66.0, guard, {}) <= 0 < constraints.violation(rx, 67.0, guard, {})
     bw = Row("bw", "itransfer", "bw", 100.0, None, None)
     bw_guard = {"bw": {"low": 0.5, "high": 0.9}}
-    assert study.violation(bw, 201.0, bw_guard, {}) <= 0 < study.violation(bw, 199.0, bw_guard, {})
+    assert constraints.violation(bw, 201.0, bw_guard, {}) <= 0 < constraints.violation(bw, 199.0, bw_guard, {})
     damp = Row("damp", "xstep", "damp", None, 0.2, None)
-    assert study.violation(damp, 0.169, guard, {}) <= 0 < study.violation(damp, 0.171, guard, {})
+    assert constraints.violation(damp, 0.169, guard, {}) <= 0 < constraints.violation(damp, 0.171, guard, {})
 
 
 def test_a_guard_band_under_1_never_lets_a_schematic_miss_pass():
     rxn = Row("rxn", "xport", "rxn", None, 100.0, None)
     for band in ({"low": 0.86, "high": 0.96}, {"low": 0.96, "high": 0.86}):
         guard = {"rxn": band}
-        assert study.violation(rxn, 101.0, guard, {}) > 0
-        assert study.violation(rxn, 99.0, guard, {}) <= 0
+        assert constraints.violation(rxn, 101.0, guard, {}) > 0
+        assert constraints.violation(rxn, 99.0, guard, {}) <= 0
 
 
 def test_a_guard_band_tightens_the_min_and_the_max_side_in_either_order():
@@ -178,35 +180,35 @@ def test_a_guard_band_tightens_the_min_and_the_max_side_in_either_order():
     for low, high in ((0.9, 1.1), (1.1, 0.9)):
         guard = {"bw": {"low": low, "high": high}, "alpha": {"low": low, "high": high}}
         # min row: the lesser of 1 and the ratios
-        assert study.violation(bw, 112.0, guard, {}) <= 0 < study.violation(bw, 110.0, guard, {})
+        assert constraints.violation(bw, 112.0, guard, {}) <= 0 < constraints.violation(bw, 110.0, guard, {})
         # both sides of a window row
-        assert study.violation(alpha, 0.9273, guard, {}) > 0
-        assert study.violation(alpha, 1.0, guard, {}) > 0
+        assert constraints.violation(alpha, 0.9273, guard, {}) > 0
+        assert constraints.violation(alpha, 1.0, guard, {}) > 0
     wide = {"bw": {"low": 1.1, "high": 1.3}, "alpha": {"low": 0.99, "high": 1.01}}
     # a min row with every ratio over 1 is judged on its schematic value
-    assert study.violation(bw, 100.5, wide, {}) <= 0 < study.violation(bw, 99.5, wide, {})
-    assert study.violation(alpha, 1.0, wide, {}) <= 0 < study.violation(alpha, 1.011, wide, {})
+    assert constraints.violation(bw, 100.5, wide, {}) <= 0 < constraints.violation(bw, 99.5, wide, {})
+    assert constraints.violation(alpha, 1.0, wide, {}) <= 0 < constraints.violation(alpha, 1.011, wide, {})
 
 
 def test_the_binding_row_is_the_greatest_miss_in_either_order():
     keys = [("gain", "tt vdd=1.62"), ("idd", "ss_cold vdd=1.98")]
-    assert study.binding(keys, [0.3, 0.1])[:2] == ("gain", "tt vdd=1.62")
-    assert study.binding(keys, [0.1, 0.3])[:2] == ("idd", "ss_cold vdd=1.98")
-    assert study.binding(keys, [-0.2, -0.05])[:2] == ("idd", "ss_cold vdd=1.98")
+    assert constraints.binding(keys, [0.3, 0.1])[:2] == ("gain", "tt vdd=1.62")
+    assert constraints.binding(keys, [0.1, 0.3])[:2] == ("idd", "ss_cold vdd=1.98")
+    assert constraints.binding(keys, [-0.2, -0.05])[:2] == ("idd", "ss_cold vdd=1.98")
     with pytest.raises(ValueError):
-        study.binding(keys, [0.1])
+        constraints.binding(keys, [0.1])
 
 
 def test_a_missing_value_is_not_a_pass():
     points = [Point(CORNERS["tt"], 1.62)]
     with pytest.raises(KeyError):
-        study.constraints([GAIN, IDD], points, {("gain", "tt vdd=1.62"): 50.0}, {}, {})
+        constraints.constraints([GAIN, IDD], points, {("gain", "tt vdd=1.62"): 50.0}, {}, {})
 
 
 def test_a_failed_trial_scores_past_anything_seen():
-    assert study.failed_violation([]) >= study.FAILED_VIOLATION
-    assert study.failed_violation([0.2, 5e3, -1.0]) > 5e3
-    assert study.failed_violation([5e3, 0.2]) == study.failed_violation([0.2, 5e3])
+    assert constraints.failed_violation([]) >= constraints.FAILED_VIOLATION
+    assert constraints.failed_violation([0.2, 5e3, -1.0]) > 5e3
+    assert constraints.failed_violation([5e3, 0.2]) == constraints.failed_violation([0.2, 5e3])
 
 
 def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, monkeypatch):
@@ -217,22 +219,23 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
     def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
         values = next(calls)
         if values is None:
-            raise study.TrialFailed("ngspice reported errors", 17)
-        return values, {f: [1.0, 0.99, 1.01] for f in study.ALPHA_FIGURES}, 17
+            raise evaluation.TrialFailed("ngspice reported errors", 17)
+        return values, {f: [1.0, 0.99, 1.01] for f in block.ALPHA_FIGURES}, 17
 
-    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    s = optuna.create_study(directions=["minimize"] * 2, sampler=study.sampler_of("tpe", 1))
-    s.optimize(study.make_objective(base, rows, points, tmp_path, 1), n_trials=2)
+    s = optuna.create_study(directions=["minimize"] * 2, sampler=search.sampler_of("tpe", 1))
+    s.optimize(search.make_objective(base, rows, points, tmp_path, 1), n_trials=2)
     done, failed = s.trials
     assert "failed" not in done.user_attrs and "ngspice" in failed.user_attrs["failed"]
     assert min(failed.constraints.values()) > 10 * max(done.constraints.values()) - 1e-9
     assert set(done.constraints) == {"gain at tt vdd=1.8", "idd at tt vdd=1.8"}
     assert all(f > d for f, d in zip(failed.values, done.values))
     assert failed.user_attrs["runs"] == 17
-    assert done.values == [pytest.approx(study.spread_miss(*study.spread([1.0, 0.99, 1.01]))),
+    assert done.values == [pytest.approx(constraints.spread_miss(*constraints.spread([1.0, 0.99, 1.01]),
+                                                                 block.ALPHA_WINDOW)),
                            900.0]
-    assert study.best_trial(s.trials).number == done.number
+    assert front.best_trial(s.trials).number == done.number
 
 
 # ---- SCREENING ----
@@ -256,14 +259,14 @@ def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score
         for p in points:
             values[("gain", p.label)] = current[p.label]
             values[("idd", p.label)] = current.get("idd", 300.0)
-        return values, ({f: [1.0, 0.99, 1.01] for f in study.ALPHA_FIGURES} if samples else {}), \
+        return values, ({f: [1.0, 0.99, 1.01] for f in block.ALPHA_FIGURES} if samples else {}), \
             len(points)
 
-    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     s = optuna.create_study(directions=["minimize"] * (2 if score == "front" else 1),
-                            sampler=study.sampler_of("random", 1))
-    objective = study.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1,
+                            sampler=search.sampler_of("random", 1))
+    objective = search.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1,
                                      screen=[TWO_POINTS[1]], score=score)
     s.optimize(objective, n_trials=len(trials))
     return s.trials, calls
@@ -278,11 +281,11 @@ def test_a_trial_that_misses_at_a_screening_point_is_not_run_further(tmp_path, m
     screened, whole = trials
     assert screened.user_attrs["screened"] and not whole.user_attrs["screened"]
     assert (screened.user_attrs["runs"], whole.user_attrs["runs"]) == (1, 2)
-    assert study.summed_violation(whole) == pytest.approx(0.5)
-    assert study.summed_violation(screened) > study.summed_violation(whole)
-    assert study.best_trial(trials).number == whole.number
-    assert study.best_trial(list(reversed(trials))).number == whole.number
-    assert "screened out, 1 ngspice runs" in study.trial_note(screened)
+    assert front.summed_violation(whole) == pytest.approx(0.5)
+    assert front.summed_violation(screened) > front.summed_violation(whole)
+    assert front.best_trial(trials).number == whole.number
+    assert front.best_trial(list(reversed(trials))).number == whole.number
+    assert "screened out, 1 ngspice runs" in front.trial_note(screened)
 
 
 def test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order(tmp_path, monkeypatch):
@@ -291,66 +294,66 @@ def test_two_trials_that_ran_whole_rank_by_their_summed_miss_in_either_order(tmp
             {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": misses[0]},
             {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": misses[1]}])
         assert not any(t.user_attrs["screened"] for t in trials)
-        better = min(trials, key=lambda t: study.summed_violation(t))
+        better = min(trials, key=lambda t: front.summed_violation(t))
         assert better.user_attrs["values"]["gain|tt vdd=1.62"] == 30.0
-        assert study.best_trial(trials).number == better.number
+        assert front.best_trial(trials).number == better.number
 
 
 def test_no_whole_trial_can_sum_past_a_screened_one():
     keys = [("r", str(i)) for i in range(510)]
-    whole = [study.VIOLATION_CAP] * len(keys)  # the worst a whole trial can be
-    screened = study.screened_constraints(keys, {k: 1e-6 for k in keys[:49]})
-    assert study.summed_miss(screened) > study.summed_miss(whole)
-    failed = [study.failed_violation(screened)] * len(keys)
-    assert study.summed_miss(failed) > study.summed_miss(screened)
+    whole = [constraints.VIOLATION_CAP] * len(keys)  # the worst a whole trial can be
+    screened = constraints.screened_constraints(keys, {k: 1e-6 for k in keys[:49]})
+    assert constraints.summed_miss(screened) > constraints.summed_miss(whole)
+    failed = [constraints.failed_violation(screened)] * len(keys)
+    assert constraints.summed_miss(failed) > constraints.summed_miss(screened)
 
 
 def test_a_violation_is_capped_at_a_hundred_times_the_limit():
-    assert study.violation(IDD, 400.0 * 500, {}, {}) == study.VIOLATION_CAP
-    assert study.violation(IDD, 400.0 * 50, {}, {}) == pytest.approx(49.0)
+    assert constraints.violation(IDD, 400.0 * 500, {}, {}) == constraints.VIOLATION_CAP
+    assert constraints.violation(IDD, 400.0 * 50, {}, {}) == pytest.approx(49.0)
 
 
 def test_the_screen_points_are_points_of_the_configuration():
-    rows = study.read_rows(CONFIG)
-    points = study.read_points(CONFIG, rows)
+    rows = configuration.read_rows(CONFIG)
+    points = configuration.read_points(CONFIG, rows)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    screen = study.screen_points(base, points)
+    screen = block.screen_points(base, points)
     assert 3 <= len(screen) < len(points) / 2
     assert {"sf_cold_high vdd=1.62", "fs_hot_low vdd=1.98"} <= {p.label for p in screen}
     base["study"]["screen"] = ["nokit vdd=1.8"]
     with pytest.raises(ValueError, match="nokit"):
-        study.screen_points(base, points)
+        block.screen_points(base, points)
     del base["study"]["screen"]
     with pytest.raises(ValueError):
-        study.screen_points(base, points)
+        block.screen_points(base, points)
 
 
 # ---- CONFIGURATION ----
 
 def test_a_configuration_that_tightens_idd_changes_its_constraint():
     tight = ROOT / "tests" / "cases" / "signoff" / "tight_idd.toml"
-    rows = {r.name: r for r in study.read_rows(tight)}
-    project = {r.name: r for r in study.read_rows(CONFIG)}
+    rows = {r.name: r for r in configuration.read_rows(tight)}
+    project = {r.name: r for r in configuration.read_rows(CONFIG)}
     assert (rows["idd"].max, project["idd"].max) == (300.0, 400.0)
-    assert study.violation(rows["idd"], 320.0, {}, {}) > 0 >= \
-        study.violation(project["idd"], 320.0, {}, {})
-    labels = [p.label for p in study.read_points(tight, list(rows.values()))]
+    assert constraints.violation(rows["idd"], 320.0, {}, {}) > 0 >= \
+        constraints.violation(project["idd"], 320.0, {}, {})
+    labels = [p.label for p in configuration.read_points(tight, list(rows.values()))]
     assert labels == ["tt vdd=1.62", "tt vdd=1.8", "tt vdd=1.98"]
 
 
 # ---- BENCHMARK SCORE ----
 
 def test_a_trial_that_misses_ranks_behind_every_feasible_one():
-    assert study.benchmark_score([0.001, -0.5], 100.0, 400.0) > \
-        study.benchmark_score([-0.1, -0.5], 399.0, 400.0)
-    assert study.benchmark_score([-0.1, 0.0], 399.0, 400.0) == pytest.approx(399.0 / 400.0)
-    assert study.benchmark_score([0.25, 0.5], 100.0, 400.0) == pytest.approx(1000.75)
+    assert constraints.benchmark_score([0.001, -0.5], 100.0, 400.0) > \
+        constraints.benchmark_score([-0.1, -0.5], 399.0, 400.0)
+    assert constraints.benchmark_score([-0.1, 0.0], 399.0, 400.0) == pytest.approx(399.0 / 400.0)
+    assert constraints.benchmark_score([0.25, 0.5], 100.0, 400.0) == pytest.approx(1000.75)
 
 
 def test_two_feasible_trials_rank_by_supply_current_in_either_order():
-    low, high = (study.benchmark_score([-0.2], i, 400.0) for i in (300.0, 350.0))
+    low, high = (constraints.benchmark_score([-0.2], i, 400.0) for i in (300.0, 350.0))
     assert low < high
-    high, low = (study.benchmark_score([-0.2], i, 400.0) for i in (350.0, 300.0))
+    high, low = (constraints.benchmark_score([-0.2], i, 400.0) for i in (350.0, 300.0))
     assert low < high
 
 
@@ -362,9 +365,9 @@ def test_the_benchmark_score_of_a_screened_trial_is_behind_every_whole_one(tmp_p
         {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 45.0, "idd": 320.0}], score="benchmark")
     screened, missed, ok = trials
     assert not screened.constraints and screened.user_attrs["violations"]
-    assert ok.value == pytest.approx(320.0 / 400.0) and study.feasible(ok)
+    assert ok.value == pytest.approx(320.0 / 400.0) and front.feasible(ok)
     assert ok.value < missed.value < screened.value
-    assert study.first_feasible_runs(trials) == 1 + 2 + 2
+    assert benchmark.first_feasible_runs(trials) == 1 + 2 + 2
 
 
 # ---- FINGER GRID ----
@@ -374,18 +377,18 @@ def test_every_draw_of_a_matched_group_can_be_laid_out():
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     for _ in range(200):
         trial = s.ask()
-        design = study.apply(base, study.suggest(trial))
+        design = block.apply(base, block.suggest(trial))
         s.tell(trial, 0.0)
         for dev in ("M19", "M20", "M12", "M24", "M21", "M18", "M31", "M32", "M33", "M26",
                     "M28", "M27", "M4", "M15"):
             m = design["dev"][dev]["m"]
             assert m == 1 or m % 2 == 0, (dev, m)
     drawn = {t.params["n_cascode_m"] for t in s.trials}
-    assert drawn == set(range(len(study.CASCODE_GRID)))
+    assert drawn == set(range(len(block.CASCODE_GRID)))
 
 
 def test_a_grid_parameter_reads_back_the_nearest_grid_value_in_either_direction():
-    p = next(q for q in study.PARAMS if q.name == "n_cascode_m")
+    p = next(q for q in block.PARAMS if q.name == "n_cascode_m")
     assert [p.value(p.raw(m)) for m in (1, 2, 3, 4, 5, 7, 8, 12)] == [1, 2, 2, 4, 4, 6, 8, 8]
     assert p.value(p.raw(3)) == 2  # a tie takes the lesser
 
@@ -396,34 +399,35 @@ def test_the_spread_against_a_plain_computation():
     samples = [0.99, 1.01, 0.97, 1.03, 1.0]
     mean = sum(samples) / 5
     sigma = math.sqrt(sum((x - mean) ** 2 for x in samples) / 4)
-    low, high = study.spread(samples)
+    low, high = constraints.spread(samples)
     assert (low, high) == pytest.approx((mean - 3 * sigma, mean + 3 * sigma))
     assert sigma == pytest.approx(statistics.stdev(samples))
     with pytest.raises(ValueError):
-        study.spread([1.0])
+        constraints.spread([1.0])
 
 
 def test_the_spread_miss_takes_the_worse_side():
-    assert study.spread_miss(0.96, 1.01) == pytest.approx(0.01 / 0.05)
-    assert study.spread_miss(0.98, 1.04) == pytest.approx(0.02 / 0.05)
-    assert study.spread_miss(0.98, 1.01) < 0
+    window = (0.97, 1.02)
+    assert constraints.spread_miss(0.96, 1.01, window) == pytest.approx(0.01 / 0.05)
+    assert constraints.spread_miss(0.98, 1.04, window) == pytest.approx(0.02 / 0.05)
+    assert constraints.spread_miss(0.98, 1.01, window) < 0
 
 
 # ---- GUARD BANDS ----
 
 def test_guard_bands_take_the_least_and_greatest_ratio_in_either_order():
     labels = ["a", "b"]
-    sch = {(n, l): 1.0 for n in study.GUARD_RATIO + study.GUARD_OFFSET for l in labels}
+    sch = {(n, l): 1.0 for n in constraints.GUARD_RATIO + constraints.GUARD_OFFSET for l in labels}
     ext = dict(sch)
     ext[("rxp", "a")], ext[("rxp", "b")] = 1.5, 1.2
     ext[("damp_p", "a")], ext[("damp_p", "b")] = 1.01, 1.03
-    bands = study.guard_bands(sch, ext, labels)
+    bands = constraints.guard_bands(sch, ext, labels)
     assert bands["rxp"] == {"low": 1.2, "high": 1.5} and bands["damp_p"] == {"offset": 0.03}
     ext[("rxp", "a")], ext[("rxp", "b")] = 1.2, 1.5
-    assert study.guard_bands(sch, ext, labels)["rxp"] == {"low": 1.2, "high": 1.5}
+    assert constraints.guard_bands(sch, ext, labels)["rxp"] == {"low": 1.2, "high": 1.5}
     del ext[("bw_n", "b")]
     with pytest.raises(KeyError):
-        study.guard_bands(sch, ext, labels)
+        constraints.guard_bands(sch, ext, labels)
 
 
 def test_the_guard_reader_fails_on_a_missing_or_garbled_run(tmp_path):
@@ -446,9 +450,9 @@ def test_the_guard_reader_fails_on_a_missing_or_garbled_run(tmp_path):
 
 def test_the_committed_design_is_a_point_of_the_parameter_space():
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    values = study.params_of(base)
-    again = study.apply(base, values)
-    for p in study.PARAMS:
+    values = block.params_of(base)
+    again = block.apply(base, values)
+    for p in block.PARAMS:
         for dev in p.devices:
             assert again["dev"][dev][p.field] == base["dev"][dev][p.field], (p.name, dev)
 
@@ -458,7 +462,7 @@ def test_the_committed_design_is_a_point_of_the_parameter_space():
 def test_the_study_figure_against_signoff_sim(tmp_path):
     """itransfer at tt 1.8 V: the study's run of the netlist against `signoff sim --schematic`."""
     netlist = ROOT / "build" / "netlist" / "dccii.spice"
-    ours = study._job(netlist, tmp_path / "run", "itransfer", ["alpha_p", "alpha_n", "bw_n"],
+    ours = evaluation.job(netlist, tmp_path / "run", "itransfer", ["alpha_p", "alpha_n", "bw_n"],
                       CORNERS["tt"], 1.8)
     # signoff sim writes into the folder that make schematic-rows and make rows read, so keep the
     # 30-point run that may be there and put it back afterwards
@@ -485,10 +489,10 @@ def test_the_study_figure_against_signoff_sim(tmp_path):
 WORKER = """
 import sys
 import optuna
-from tubas import study
+from tubas.sizer import search
 
 storage, name, worker = sys.argv[1], sys.argv[2], sys.argv[3]
-s = study.open_study(storage, name, "tpe", int(worker))
+s = search.open_study(storage, name, "tpe", int(worker))
 
 def objective(trial):
     x = trial.suggest_float("x", 0.0, 1.0)
@@ -504,7 +508,7 @@ def test_two_workers_share_one_sqlite_study(tmp_path):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     script = tmp_path / "worker.py"
     script.write_text(WORKER)
-    study.open_study(storage, "shared", "tpe", 0)  # create it once, as `make size` does
+    search.open_study(storage, "shared", "tpe", 0)  # create it once, as `make size` does
     procs = [subprocess.Popen([sys.executable, str(script), storage, "shared", str(w)], cwd=ROOT)
              for w in (1, 2)]
     assert [p.wait(timeout=120) for p in procs] == [0, 0]
@@ -526,14 +530,14 @@ def test_runs_to_the_first_feasible_trial_count_in_trial_order():
     trials = [_done(0, 10, [0.5]), _done(1, 12, [0.1, -0.2]), _done(2, 14, [-0.1, -0.3])]
     for t, n in zip(trials, (0, 1, 2)):
         t.number = n
-    assert study.first_feasible_runs(trials) == 36
-    assert study.first_feasible_runs(list(reversed(trials))) == 36
-    assert study.first_feasible_runs(trials[:2]) is None
+    assert benchmark.first_feasible_runs(trials) == 36
+    assert benchmark.first_feasible_runs(list(reversed(trials))) == 36
+    assert benchmark.first_feasible_runs(trials[:2]) is None
 
 
 def test_a_proposal_reads_back_as_the_same_design(tmp_path):
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    text = study.design_text(base, ["study x, seed 7, trial 3, storage sqlite:///s.db"])
+    text = proposal.design_text(base, ["study x, seed 7, trial 3, storage sqlite:///s.db"])
     again = tomllib.loads(text)
     assert again["dev"] == base["dev"] and again["study"] == base["study"]
     assert "trial 3" in text.split("[dev]")[0]
@@ -541,19 +545,19 @@ def test_a_proposal_reads_back_as_the_same_design(tmp_path):
 
 def test_the_area_law_fit_recovers_pelgrom():
     areas = [10.0, 40.0, 160.0, 640.0]
-    k, b = study.area_law(areas, [0.06 / math.sqrt(a / 10) for a in areas])
+    k, b = proposal.area_law(areas, [0.06 / math.sqrt(a / 10) for a in areas])
     assert (k, b) == pytest.approx((0.06 * math.sqrt(10), 0.5))
     with pytest.raises(ValueError):
-        study.area_law([10.0, 10.0], [0.1, 0.2])
+        proposal.area_law([10.0, 10.0], [0.1, 0.2])
     with pytest.raises(ValueError):
-        study.area_law([10.0], [0.1])
+        proposal.area_law([10.0], [0.1])
 
 
 def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
     # the hand-sized design, whose mirrors the sweep of docs/sizing.md scaled
     base = tomllib.loads((CASE.parent / "design.toml").read_text())
     for scale in (4.0, 21.0):
-        d = study.scaled_mirrors(base, scale)
+        d = benchmark.scaled_mirrors(base, scale)
         for dev in ("M19", "M20", "M12", "M24", "M21", "M18"):
             old, new = base["dev"][dev], d["dev"][dev]
             area = lambda x: x["w"] * x["l"] * x["m"]  # noqa: E731
@@ -564,31 +568,31 @@ def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
 
 def test_the_summed_violation_counts_only_misses():
     trial = _done(0, 10, [0.5, -0.2, 0.25])
-    assert study.summed_violation(trial) == pytest.approx(0.75)
+    assert front.summed_violation(trial) == pytest.approx(0.75)
 
 
 def test_a_row_without_at_holds_at_each_corner_own_supply(tmp_path):
     path = config(tmp_path, OWN_ROW)
-    rows = {r.name: r for r in study.read_rows(path)}
-    points = study.read_points(path, list(rows.values()))
-    assert [p.label for p in study.row_points(rows["damp"], points)] == \
+    rows = {r.name: r for r in configuration.read_rows(path)}
+    points = configuration.read_points(path, list(rows.values()))
+    assert [p.label for p in configuration.row_points(rows["damp"], points)] == \
         ["tt vdd=1.8", "ss_cold vdd=1.62"]
-    assert "tt vdd=1.8" not in [p.label for p in study.row_points(rows["gain"], points)]
+    assert "tt vdd=1.8" not in [p.label for p in configuration.row_points(rows["gain"], points)]
 
 
 def test_a_screened_trial_shows_only_the_violations_it_ran(tmp_path, monkeypatch):
     trials, _ = _screened_study(tmp_path, monkeypatch, [
         {"ss_cold vdd=1.62": 36.0, "tt vdd=1.62": 50.0}])
-    assert study.measured_violations(trials[0]) == [pytest.approx(0.1), pytest.approx((300 - 380) / 400)]
+    assert front.measured_violations(trials[0]) == [pytest.approx(0.1), pytest.approx((300 - 380) / 400)]
 
 
 def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    start = study.apply(base, {**study.params_of(base), "n_mirror_w": 5.0, "n_mirror_l": 0.5,
+    start = block.apply(base, {**block.params_of(base), "n_mirror_w": 5.0, "n_mirror_l": 0.5,
                                "n_mirror_m": 4, "source_m": 20, "n_cascode_m": 1,
                                "p_cascode_m": 4})
-    near = {p.name: p for p in study.around(start)}
-    whole = {p.name: p for p in study.PARAMS}
+    near = {p.name: p for p in block.around(start)}
+    whole = {p.name: p for p in block.PARAMS}
     assert (near["n_mirror_l"].low, near["n_mirror_l"].high) == (0.5, 1.0)  # 0.5 um, clipped
     assert (near["n_mirror_m"].low, near["n_mirror_m"].high) == (2, 8)
     assert (near["source_m"].low, near["source_m"].high) == (10, 28)  # 20, within the whole
@@ -598,12 +602,12 @@ def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
     s = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=5))
     for _ in range(100):
         trial = s.ask()
-        raw = study.suggest(trial, tuple(near.values()))
+        raw = block.suggest(trial, tuple(near.values()))
         s.tell(trial, 0.0)
-        for name, value in study.device_values(raw).items():
+        for name, value in block.device_values(raw).items():
             p, g = near[name], whole[name]
             assert g.low <= p.low <= value <= p.high <= g.high, (name, value)
-    assert study.params_of(start, tuple(near.values())) == study.params_of(start)
+    assert block.params_of(start, tuple(near.values())) == block.params_of(start)
 
 
 def test_a_benchmark_trial_maps_its_violations_as_a_constrained_one_does(tmp_path, monkeypatch):
@@ -611,18 +615,18 @@ def test_a_benchmark_trial_maps_its_violations_as_a_constrained_one_does(tmp_pat
     one, _ = _screened_study(tmp_path, monkeypatch, draws, score="benchmark")
     other, _ = _screened_study(tmp_path, monkeypatch, draws)
     rows = [GAIN, IDD]
-    assert study.violation_map(one[0], rows, TWO_POINTS) == \
-        pytest.approx(study.violation_map(other[0], rows, TWO_POINTS))
-    assert study.violation_map(one[0], rows, TWO_POINTS)[("gain", "tt vdd=1.62")] == \
+    assert front.violation_map(one[0], rows, TWO_POINTS) == \
+        pytest.approx(front.violation_map(other[0], rows, TWO_POINTS))
+    assert front.violation_map(one[0], rows, TWO_POINTS)[("gain", "tt vdd=1.62")] == \
         pytest.approx(0.1)
     with pytest.raises(ValueError):
-        study.violation_map(one[0], rows, TWO_POINTS[:1])
+        front.violation_map(one[0], rows, TWO_POINTS[:1])
 
 
 def test_the_table_of_a_screened_trial_leaves_its_unrun_points_out(tmp_path, monkeypatch):
     trials, _ = _screened_study(tmp_path, monkeypatch, [
         {"ss_cold vdd=1.62": 36.0, "tt vdd=1.62": 50.0}])
-    table = study.proposal_table(trials[0], [GAIN, IDD], TWO_POINTS)
+    table = proposal.proposal_table(trials[0], [GAIN, IDD], TWO_POINTS)
     assert "-10.0 % at ss_cold vdd=1.62" in table and "| tt vdd=1.62 |  |  |" in table
 
 
@@ -640,17 +644,17 @@ def _scored(number: int, miss: float, idd: float, cons: list[float], spread: boo
 def test_of_two_front_designs_the_narrower_spread_is_proposed_in_either_order():
     narrow, cheap = _scored(0, 0.9, 378.0, [-0.1]), _scored(1, 1.2, 341.0, [-0.1])
     for trials in ([narrow, cheap], [cheap, narrow]):
-        assert [t.number for t in study.pareto_front(trials)] == [0, 1]
-        assert study.proposal_of(trials).number == 0
-        assert study.best_trial(trials).number == 0
+        assert [t.number for t in front.pareto_front(trials)] == [0, 1]
+        assert front.proposal_of(trials).number == 0
+        assert front.best_trial(trials).number == 0
 
 
 def test_an_infeasible_trial_is_never_on_the_front():
     ok, missed = _scored(0, 1.2, 341.0, [-0.1, -0.2]), _scored(1, 0.5, 300.0, [-0.1, 0.001])
     for trials in ([ok, missed], [missed, ok]):
-        assert [t.number for t in study.pareto_front(trials)] == [0]
-        assert study.proposal_of(trials).number == 0
-    assert study.proposal_of([missed]) is None
+        assert [t.number for t in front.pareto_front(trials)] == [0]
+        assert front.proposal_of(trials).number == 0
+    assert front.proposal_of([missed]) is None
 
 
 def test_a_dominated_trial_is_never_proposed():
@@ -658,45 +662,45 @@ def test_a_dominated_trial_is_never_proposed():
     best, worse, wider = (_scored(0, 0.9, 350.0, [-0.1]), _scored(1, 0.9, 351.0, [-0.1]),
                           _scored(2, 1.0, 360.0, [-0.1]))
     for trials in ([best, worse, wider], [wider, worse, best]):
-        assert [t.number for t in study.pareto_front(trials)] == [0]
-        assert study.proposal_of(trials).number == 0
-    assert study.dominates((0.9, 350.0), (0.9, 351.0))
-    assert not study.dominates((0.9, 350.0), (0.9, 350.0))
-    assert not study.dominates((0.9, 352.0), (1.0, 351.0))
-    assert not study.dominates((1.0, 351.0), (0.9, 352.0))
+        assert [t.number for t in front.pareto_front(trials)] == [0]
+        assert front.proposal_of(trials).number == 0
+    assert front.dominates((0.9, 350.0), (0.9, 351.0))
+    assert not front.dominates((0.9, 350.0), (0.9, 350.0))
+    assert not front.dominates((0.9, 352.0), (1.0, 351.0))
+    assert not front.dominates((1.0, 351.0), (0.9, 352.0))
 
 
 def test_a_trial_missing_a_figure_fails():
     ok, bare = _scored(0, 0.9, 350.0, [-0.1]), _scored(1, 0.8, 360.0, [-0.1], spread=False)
     with pytest.raises(ValueError, match="trial 1"):
-        study.pareto_front([ok, bare])
+        front.pareto_front([ok, bare])
     single = optuna.trial.create_trial(value=0.85, params={}, distributions={},
                                        system_attrs={"constraints:c0": -0.1})
     with pytest.raises(ValueError, match="objectives"):
-        study.pareto_front([ok, single])
+        front.pareto_front([ok, single])
     with pytest.raises(ValueError):
-        study.dominates((0.9,), (0.9, 350.0))
+        front.dominates((0.9,), (0.9, 350.0))
 
 
 CASE = ROOT / "tests" / "cases" / "front" / "study.jsonl"
 
 
 def test_the_plot_and_the_front_come_from_the_study_records(tmp_path):
-    s = study.load_study(str(CASE), "front-case")
+    s = search.load_study(str(CASE), "front-case")
     base = tomllib.loads((CASE.parent / "design.toml").read_text())
-    committed = study.find_committed(s.trials, base)
+    committed = front.find_committed(s.trials, base)
     assert committed.number == 0
     plot = tmp_path / "front.png"
-    path = study.write_proposal(s, base, [GAIN, IDD], TWO_POINTS, str(CASE), 7, tmp_path,
+    path = proposal.write_proposal(s, base, [GAIN, IDD], TWO_POINTS, str(CASE), 7, tmp_path,
                                 committed, plot=plot, command="python -m tubas.study propose")
     assert plot.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and plot.stat().st_size > 10_000
-    proposal = tomllib.loads(path.read_text())
-    assert proposal["dev"]["M12"]["l"] == 3.0  # trial 1's N mirror length
-    figures = study.check_dominance(tmp_path / "proposal.json")
+    written = tomllib.loads(path.read_text())
+    assert written["dev"]["M12"]["l"] == 3.0  # trial 1's N mirror length
+    figures = adoption.check_dominance(tmp_path / "proposal.json")
     assert figures["trial"] == 1 and figures["committed"]["trial"] == 0
     md = (tmp_path / "proposal.md").read_text()
-    front = md.split("## The front")[1].split("##")[0]
-    assert [line.split("|")[1].strip() for line in front.splitlines()
+    section = md.split("## The front")[1].split("##")[0]
+    assert [line.split("|")[1].strip() for line in section.splitlines()
             if line.startswith("| ") and not line.startswith("| trial")] == \
         ["1", "2", "0", "committed (trial 0)"]
     assert "does not dominate the proposal" in md
@@ -705,10 +709,10 @@ def test_the_plot_and_the_front_come_from_the_study_records(tmp_path):
 def test_a_missing_study_fails_with_its_path(tmp_path):
     for storage in (str(tmp_path / "none.jsonl"), f"sqlite:///{tmp_path / 'none.db'}"):
         with pytest.raises(FileNotFoundError, match="none"):
-            study.load_study(storage, "front-case")
+            search.load_study(storage, "front-case")
     assert not (tmp_path / "none.db").exists()
     with pytest.raises(KeyError, match="nokit"):
-        study.load_study(str(CASE), "nokit")
+        search.load_study(str(CASE), "nokit")
     with pytest.raises(FileNotFoundError, match="none.jsonl"):
         study.main(["propose", "--storage", str(tmp_path / "none.jsonl"), "--out",
                     str(tmp_path), "--plot", str(tmp_path / "front.png")])
@@ -724,28 +728,28 @@ def _figures(tmp_path: Path, mine: list[float], theirs: list[float] | None) -> P
 
 
 def test_adoption_refuses_a_proposal_that_the_committed_design_dominates(tmp_path):
-    with pytest.raises(study.AdoptionRefused, match="dominates"):
-        study.check_dominance(_figures(tmp_path, [1.0, 360.0], [1.0, 340.0]))
-    with pytest.raises(study.AdoptionRefused, match="no committed"):
-        study.check_dominance(_figures(tmp_path, [1.0, 360.0], None))
-    assert study.check_dominance(_figures(tmp_path, [0.9, 360.0], [1.0, 340.0]))["trial"] == 5
+    with pytest.raises(adoption.AdoptionRefused, match="dominates"):
+        adoption.check_dominance(_figures(tmp_path, [1.0, 360.0], [1.0, 340.0]))
+    with pytest.raises(adoption.AdoptionRefused, match="no committed"):
+        adoption.check_dominance(_figures(tmp_path, [1.0, 360.0], None))
+    assert adoption.check_dominance(_figures(tmp_path, [0.9, 360.0], [1.0, 340.0]))["trial"] == 5
     with pytest.raises(FileNotFoundError, match="nothing.json"):
-        study.check_dominance(tmp_path / "nothing.json")
+        adoption.check_dominance(tmp_path / "nothing.json")
 
 
 def test_adoption_refuses_a_proposal_the_layout_generator_refuses(tmp_path):
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    odd = study.apply(base, {**study.params_of(base), "n_mirror_m": 5})
-    proposal = tmp_path / "proposal.toml"
-    proposal.write_text(study.design_text(odd, ["deliberately odd N mirror finger count"]))
+    odd = block.apply(base, {**block.params_of(base), "n_mirror_m": 5})
+    path = tmp_path / "proposal.toml"
+    path.write_text(proposal.design_text(odd, ["deliberately odd N mirror finger count"]))
     _figures(tmp_path, [0.9, 360.0], [1.0, 340.0])
     root = tmp_path / "project"
     for sub in ("design", "lef", "docs"):
         (root / sub).mkdir(parents=True)
     kept = (ROOT / "design" / "dccii.toml").read_bytes()
     (root / "design" / "dccii.toml").write_bytes(kept)
-    with pytest.raises(study.AdoptionRefused, match="netlist and layout"):
-        study.adopt(proposal, root=root, scratch=tmp_path / "scratch", log=lambda *a, **k: None)
+    with pytest.raises(adoption.AdoptionRefused, match="netlist and layout"):
+        adoption.adopt(path, root=root, scratch=tmp_path / "scratch", log=lambda *a, **k: None)
     assert (root / "design" / "dccii.toml").read_bytes() == kept
     assert not (root / "lef" / "dccii.lef").exists()
     assert "common centroid" in (tmp_path / "scratch-logs" / "netlist-and-layout.txt").read_text()
@@ -758,21 +762,21 @@ def test_a_repeated_draw_takes_the_earlier_figures_without_a_run(tmp_path, monke
         runs.append([p.label for p in points])
         values = {(r.name, p.label): (41.0 if r.name == "gain" else 300.0) + len(runs)
                   for r in rows for p in points}
-        return values, {f: [1.0, 0.99, 1.01 + 0.01 * len(runs)] for f in study.ALPHA_FIGURES}, 1
+        return values, {f: [1.0, 0.99, 1.01 + 0.01 * len(runs)] for f in block.ALPHA_FIGURES}, 1
 
-    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
-    s = optuna.create_study(directions=["minimize"] * 2, sampler=study.sampler_of("random", 1))
-    for design in (base, base, study.scaled_mirrors(base, 2)):
-        s.enqueue_trial(study.params_of(design))
-    s.optimize(study.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1), n_trials=3)
+    s = optuna.create_study(directions=["minimize"] * 2, sampler=search.sampler_of("random", 1))
+    for design in (base, base, benchmark.scaled_mirrors(base, 2)):
+        s.enqueue_trial(block.params_of(design))
+    s.optimize(search.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1), n_trials=3)
     first, again, other = s.trials
     assert len(runs) == 2
     assert again.user_attrs["repeat_of"] == 0 and again.user_attrs["runs"] == 0
     assert again.values == first.values and again.constraints == first.constraints
     assert again.user_attrs["values"] == first.user_attrs["values"]
     assert other.values != first.values and "repeat_of" not in other.user_attrs
-    assert "repeat of trial 0" in study.trial_note(again)
+    assert "repeat of trial 0" in front.trial_note(again)
 
 
 def _pearson(xs: list[float], ys: list[float]) -> float:
@@ -782,22 +786,22 @@ def _pearson(xs: list[float], ys: list[float]) -> float:
 
 
 def test_what_moves_the_spread_against_a_hand_correlation():
-    trials = study.load_study(str(CASE), "front-case").trials
-    ok = [t for t in trials if study.feasible(t)]
+    trials = search.load_study(str(CASE), "front-case").trials
+    ok = [t for t in trials if front.feasible(t)]
     lengths = [t.params["n_mirror_l"] for t in ok]  # 0.5, 3, 2, 2.5 um
-    drivers = {d[0]: d for d in study.spread_drivers(trials)}
+    drivers = {d[0]: d for d in proposal.spread_drivers(trials)}
     assert list(drivers) == ["n_mirror_l", "follower_m"]  # strongest first; the rest stay put
     _, low, high, spread, supply = drivers["n_mirror_l"]
     assert (low, high) == (0.5, 3.0)
     assert spread == pytest.approx(_pearson(lengths, [t.values[0] for t in ok]))
     assert supply == pytest.approx(_pearson(lengths, [t.values[1] for t in ok]))
     assert spread < -0.9 and supply > 0.9
-    again = study.spread_drivers(list(reversed(trials)))
+    again = proposal.spread_drivers(list(reversed(trials)))
     assert [d[0] for d in again] == list(drivers)
     assert [d[3] for d in again] == pytest.approx([d[3] for d in drivers.values()])
     assert abs(drivers["follower_m"][3]) < abs(spread)
     with pytest.raises(ValueError, match="three"):
-        study.spread_drivers(ok[:2])
+        proposal.spread_drivers(ok[:2])
 
 
 # ---- GUARDS OF TWO LAYOUTS AND RESCORING ----
@@ -806,11 +810,11 @@ def test_two_layouts_bands_merge_to_the_wider_in_either_order():
     one = {"rxn": {"low": 0.8593, "high": 0.9615}, "damp_p": {"offset": 0.0093}}
     two = {"rxn": {"low": 1.1729, "high": 1.1974}, "damp_p": {"offset": 0.0022}}
     for bands in ((one, two), (two, one)):
-        merged = study.merge_guards(*bands)
+        merged = constraints.merge_guards(*bands)
         assert merged == {"rxn": {"low": 0.8593, "high": 1.1974}, "damp_p": {"offset": 0.0093}}
     assert one["rxn"] == {"low": 0.8593, "high": 0.9615}  # inputs untouched
     with pytest.raises(ValueError, match="rxn"):
-        study.merge_guards(one, {"rxn": {"offset": 0.1}})
+        constraints.merge_guards(one, {"rxn": {"offset": 0.1}})
 
 
 def test_a_tighter_band_in_the_design_takes_a_stored_trial_off_the_front(tmp_path, monkeypatch):
@@ -818,73 +822,73 @@ def test_a_tighter_band_in_the_design_takes_a_stored_trial_off_the_front(tmp_pat
     trials, _ = _screened_study(tmp_path, monkeypatch, [
         {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 45.0, "idd": 350.0},
         {"ss_cold vdd=1.62": 41.0, "tt vdd=1.62": 45.0, "idd": 365.0}])
-    assert all(study.feasible(t) for t in trials)
+    assert all(front.feasible(t) for t in trials)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     base["study"]["guard"] = {"idd": {"low": 1.0, "high": 1.06}}  # 365 x 1.06 > 380
-    again = study.rescored(trials, base, [GAIN, IDD], TWO_POINTS)
-    assert [study.feasible(t) for t in again] == [True, False]
-    assert [study.feasible(t) for t in study.rescored(list(reversed(trials)), base, [GAIN, IDD],
+    again = proposal.rescored(trials, base, [GAIN, IDD], TWO_POINTS)
+    assert [front.feasible(t) for t in again] == [True, False]
+    assert [front.feasible(t) for t in proposal.rescored(list(reversed(trials)), base, [GAIN, IDD],
                                                      TWO_POINTS)] == [False, True]
-    assert all(study.feasible(t) for t in trials)  # the stored trials are not touched
+    assert all(front.feasible(t) for t in trials)  # the stored trials are not touched
     del trials[0].user_attrs["values"]["idd|tt vdd=1.62"]
     with pytest.raises(ValueError, match="idd at tt"):
-        study.rescored(trials, base, [GAIN, IDD], TWO_POINTS)
+        proposal.rescored(trials, base, [GAIN, IDD], TWO_POINTS)
 
 
 def test_only_a_last_line_of_signoff_pass_signs_off():
-    assert study.signed_off("spec ...\nSIGNOFF PASS dccii: 7 passed; not applicable: lock, goals\n")
-    assert study.signed_off("SIGNOFF PASS")
-    assert not study.signed_off("SIGNOFF PASS dccii: 7 passed\nSIGNOFF FAIL dccii (not signed off)")
-    assert not study.signed_off("SIGNOFF OPEN dccii: all that failed is pending")
-    assert not study.signed_off("SIGNOFF PASSED")
-    assert not study.signed_off("")
+    assert adoption.signed_off("spec ...\nSIGNOFF PASS dccii: 7 passed; not applicable: lock, goals\n")
+    assert adoption.signed_off("SIGNOFF PASS")
+    assert not adoption.signed_off("SIGNOFF PASS dccii: 7 passed\nSIGNOFF FAIL dccii (not signed off)")
+    assert not adoption.signed_off("SIGNOFF OPEN dccii: all that failed is pending")
+    assert not adoption.signed_off("SIGNOFF PASSED")
+    assert not adoption.signed_off("")
 
 
 # ---- KEPT ROWS ----
 
 def test_a_trial_that_misses_a_kept_row_leaves_the_front_in_either_order(tmp_path):
-    s = study.load_study(str(CASE), "front-case")
+    s = search.load_study(str(CASE), "front-case")
     base = tomllib.loads((CASE.parent / "design.toml").read_text())
-    committed = study.find_committed(s.trials, base)
+    committed = front.find_committed(s.trials, base)
     for missed, proposed in ((1, 2), (2, 1)):
         misses = {0: "", 1: "", 2: "", 3: ""}
         misses[missed] = "classab_push_p 8.04 at fs_hot_high vdd=1.98"
-        path = study.write_proposal(s, base, [GAIN, IDD], TWO_POINTS, str(CASE), 7, tmp_path,
+        path = proposal.write_proposal(s, base, [GAIN, IDD], TWO_POINTS, str(CASE), 7, tmp_path,
                                     committed, misses=misses)
         assert json.loads((tmp_path / "proposal.json").read_text())["trial"] == proposed
-        front = (tmp_path / "proposal.md").read_text().split("## The front")[1].split("##")[0]
-        assert f"| {missed} |" not in front and f"| {proposed} |" in front
+        section = (tmp_path / "proposal.md").read_text().split("## The front")[1].split("##")[0]
+        assert f"| {missed} |" not in section and f"| {proposed} |" in section
         assert "1 missed one and left the front" in (tmp_path / "proposal.md").read_text()
         assert path is not None
 
 
 def test_kept_rows_are_read_by_name_and_a_missing_one_fails(tmp_path):
-    rows = study.read_rows(CONFIG, ["classab_push_p"])
+    rows = configuration.read_rows(CONFIG, ["classab_push_p"])
     assert [(r.name, r.bench, r.figure, r.max) for r in rows] == \
         [("classab_push_p", "classab", "push_p", 5.0)]
     assert rows[0].vdds is None  # at each corner's own supply
     with pytest.raises(ValueError, match="nokit_row"):
-        study.read_rows(CONFIG, ["nokit_row"])
+        configuration.read_rows(CONFIG, ["nokit_row"])
     base = tomllib.loads((CASE.parent / "design.toml").read_text())
-    assert study.kept_rows(base) == []
+    assert proposal.kept_rows(base) == []
 
 
 def test_a_kept_row_just_past_its_limit_is_a_miss(tmp_path, monkeypatch):
-    rows = study.read_rows(CONFIG, ["classab_push_p"])
+    rows = configuration.read_rows(CONFIG, ["classab_push_p"])
     figure = {0: 5.01, 1: 4.99}  # % at every point, the limit 5 %
 
     def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
         number = int(folder.name)
         return {(r.name, p.label): figure[number] for r in rows for p in points}, {}, len(points)
 
-    monkeypatch.setattr(study, "evaluate", fake_evaluate)
+    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     trials = [_scored(0, 0.9, 350.0, [-0.1]), _scored(1, 1.0, 340.0, [-0.1]),
               _scored(2, 0.5, 330.0, [0.2])]
     for t in trials:
-        t.params = study.params_of(base)
+        t.params = block.params_of(base)
     for order in (trials, list(reversed(trials))):
-        misses = study.keep_misses(order, base, rows, CONFIG, tmp_path, 1)
+        misses = proposal.keep_misses(order, base, rows, CONFIG, tmp_path, 1)
         assert set(misses) == {0, 1}  # the infeasible trial 2 is not run
         assert misses[0].startswith("classab_push_p 5.01 at ") and misses[1] == ""
 
@@ -903,8 +907,8 @@ def test_run_refuses_cmaes_before_it_runs_anything(tmp_path, monkeypatch, capsys
 
 def test_benchmark_keeps_cmaes_among_its_samplers():
     from tubas import study as module
-    assert "cmaes" in module.SAMPLERS
-    assert module.sampler_of("cmaes", 1).__class__.__name__ == "CmaEsSampler"
+    assert "cmaes" in search.SAMPLERS
+    assert search.sampler_of("cmaes", 1).__class__.__name__ == "CmaEsSampler"
 
 
 def test_a_worker_that_loses_the_schema_race_tries_again(monkeypatch, tmp_path):
@@ -917,7 +921,7 @@ def test_a_worker_that_loses_the_schema_race_tries_again(monkeypatch, tmp_path):
             raise sqlalchemy.exc.IntegrityError("CREATE TYPE studydirection", {}, Exception("dup"))
         return "study"
     monkeypatch.setattr(optuna, "create_study", create)
-    assert study.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1) == "study"
+    assert search.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1) == "study"
     assert calls == ["x", "x"]
 
 
@@ -928,7 +932,7 @@ def test_a_schema_that_never_comes_fails(monkeypatch, tmp_path):
         raise sqlalchemy.exc.ProgrammingError("CREATE TABLE studies", {}, Exception("dup"))
     monkeypatch.setattr(optuna, "create_study", create)
     with pytest.raises(sqlalchemy.exc.ProgrammingError):
-        study.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1)
+        search.open_study(f"sqlite:///{tmp_path}/s.db", "x", "random", 1)
 
 
 def test_a_worker_fails_only_its_own_running_trial(tmp_path):
@@ -936,7 +940,7 @@ def test_a_worker_fails_only_its_own_running_trial(tmp_path):
     for name in ("a", "b"):
         t = shared.ask()
         t.set_user_attr("worker", name)
-    assert study.fail_stopped(shared, "a") == [0]
+    assert search.fail_stopped(shared, "a") == [0]
     states = [t.state for t in shared.get_trials(deepcopy=False)]
     assert states == [optuna.trial.TrialState.FAIL, optuna.trial.TrialState.RUNNING]
 

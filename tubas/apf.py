@@ -11,9 +11,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from tubas.header import KIT, Corner, config_corners, kit_root
+from tubas.header import KIT, Corner, kit_root
 from tubas.netlist import includes
 from tubas.ngspice import CONFIG, ROOT, bench_body, parse_figures, run_ngspice, write_deck
+from tubas.sizer.configuration import corners
 
 FP_LIMIT = 5.0     # %, row apf_fp_error
 PHASE_LIMIT = 5.0  # deg, row apf_phase_error
@@ -267,17 +268,7 @@ class Point:
 
 def corner_points(config: Path = CONFIG) -> list[Point]:
     """Each corner of the sign-off configuration at its own supply (the apf rows have no `at`)."""
-    import tomllib
-
-    def vdds(path: Path) -> dict[str, float]:
-        with path.open("rb") as fh:
-            data = tomllib.load(fh)
-        out = vdds(path.parent.parent / data["include"]) if data.get("include") else {}
-        out.update({c["name"]: float(c["vdd"]) for c in data.get("corner", [])})
-        return out
-
-    supply = vdds(config)
-    return [Point(c, supply[c.name]) for c in config_corners(config)]
+    return [Point(corner, vdd) for corner, vdd in corners(config)]
 
 
 def crossing_points() -> list[Point]:

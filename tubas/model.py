@@ -563,6 +563,43 @@ def from_ngspice(fets: dict[str, Fet], op: dict[str, dict[str, float]]) -> dict[
     return out
 
 
+class Lookup:
+    """Table lookups of one corner. A device longer than the tables' longest L is read as the
+    device of that L and the same W/L (long-channel scaling, from_tables)."""
+
+    def __init__(self, tabs: dict[str, Table]):
+        self.tabs = tabs
+
+    @staticmethod
+    def stand_in(t: Fet, tab: Table) -> tuple[float, float, float]:
+        """(stretch, width, l) of a device's stand-in in a table: stretch is 1 within the
+        tables, the width is the stand-in's at min(L, longest L)."""
+        l_max = float(tab.l[-1])
+        stretch = max(t.l / l_max, 1.0)
+        return stretch, t.width / stretch, min(t.l, l_max)
+
+    @staticmethod
+    def clip(tab: Table, vds: float, vsb: float) -> tuple[float, float]:
+        """Vds and Vsb held within the table's grid."""
+        return (min(max(vds, float(tab.vds[0])), float(tab.vds[-1])),
+                min(max(vsb, float(tab.vsb[0])), float(tab.vsb[-1])))
+
+    def vgs(self, t: Fet, i: float, vds: float, vsb: float = 0.0) -> float:
+        tab = self.tabs[t.flavour]
+        _, width, l = self.stand_in(t, tab)
+        vds, vsb = self.clip(tab, vds, vsb)
+        return tab.at_density(i / width, l, vds, vsb)["vgs"]
+
+    def current(self, t: Fet, vgs: float, vds: float, vsb: float = 0.0) -> float:
+        tab = self.tabs[t.flavour]
+        stretch, _, l = self.stand_in(t, tab)
+        vds, vsb = self.clip(tab, vds, vsb)
+        # log-linear between the 10 mV steps, as at_density reads Vgs back; linear would add up
+        # to 3 % in moderate inversion at -40 C
+        idw = tab.curves(l, vds, vsb)["idw"]
+        return float(np.exp(np.interp(vgs, tab.vgs, np.log(np.maximum(idw, 1e-30))))) * t.width / stretch
+
+
 def from_tables(fets: dict[str, Fet], op: dict[str, dict[str, float]], corner: str,
                 tables: dict[str, Table] | None = None) -> dict[str, Fet]:
     """(a): every device with the gm/ID tables' parameters at its ID/W, Vds and Vsb.
@@ -581,12 +618,8 @@ def from_tables(fets: dict[str, Fet], op: dict[str, dict[str, float]], corner: s
             tables[t.flavour] = load_table(corner, t.flavour)
         tab = tables[t.flavour]
         v = op[name]
-        vds = float(np.clip(abs(v["vds"]), tab.vds[0], tab.vds[-1]))
-        vsb = float(np.clip(-v["vbs"], tab.vsb[0], tab.vsb[-1]))
-        l_max = float(tab.l[-1])
-        stretch = max(t.l / l_max, 1.0)  # 1 within the tables
-        width = t.width / stretch  # the stand-in's width at min(L, 2 um)
-        l = min(t.l, l_max)
+        vds, vsb = Lookup.clip(tab, abs(v["vds"]), -v["vbs"])
+        stretch, width, l = Lookup.stand_in(t, tab)
         if t.d == t.s:  # a gate capacitor: drain, source (and bulk) on one node
             q = tab.at_vgs(min(abs(v["vgs"]), float(tab.vgs[-1])), l, vds, vsb)
             out[name] = replace(t, id=abs(v["id"]), vgs=abs(v["vgs"]), vds=abs(v["vds"]),

@@ -12,23 +12,22 @@ from __future__ import annotations
 
 import argparse
 import itertools
-import math
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import numpy as np
-
 from tubas.gmid import Table, load_table, table_key
-from tubas.model import (F_REF, Fet, Lead, from_tables, network, port_bandwidths, port_model,
-                         read_leads, read_netlist, transfer)
+from tubas.model import (F_REF, Fet, Lead, Lookup, from_tables, network, port_bandwidths,
+                         port_model, read_leads, read_netlist, transfer)
 from tubas.netlist import load_design, render_cell, write_cell
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
-from tubas.study import (CASCODE_GRID, PARAMS, Point, Row, constraint_keys, constraints,
-                         design_settings, evaluate, read_points, read_rows, row_points,
-                         screen_points, violation)
+from tubas.sizer import evaluation
+from tubas.sizer.block import (CASCODE_GRID, PARAMS, design_settings, screen_points,
+                               screened_first)
+from tubas.sizer.configuration import Point, Row, read_points, read_rows, row_points
+from tubas.sizer.constraints import binding, constraint_keys, constraints, violation
 
 VCM = 0.9
 JOBS = 4  # ngspice runs at once
@@ -138,37 +137,6 @@ def run_passives(points: list[Point], m5: Fet, lead: Lead, out: Path,
 def ratio(a: Fet, b: Fet) -> float:
     """Current ratio of two devices on one gate line and one source: (W m / L) over (W m / L)."""
     return (a.w * a.m / a.l) / (b.w * b.m / b.l)
-
-
-class Lookup:
-    """Table lookups of one corner with the tables' long-channel stand-in (tubas.model)."""
-
-    def __init__(self, tabs: dict[str, Table]):
-        self.tabs = tabs
-
-    def _stand_in(self, t: Fet) -> tuple[Table, float, float]:
-        tab = self.tabs[t.flavour]
-        l_max = float(tab.l[-1])
-        stretch = max(t.l / l_max, 1.0)
-        return tab, stretch, min(t.l, l_max)
-
-    @staticmethod
-    def _clip(tab: Table, vds: float, vsb: float) -> tuple[float, float]:
-        return (min(max(vds, float(tab.vds[0])), float(tab.vds[-1])),
-                min(max(vsb, float(tab.vsb[0])), float(tab.vsb[-1])))
-
-    def vgs(self, t: Fet, i: float, vds: float, vsb: float = 0.0) -> float:
-        tab, stretch, l = self._stand_in(t)
-        vds, vsb = self._clip(tab, vds, vsb)
-        return tab.at_density(i / (t.width / stretch), l, vds, vsb)["vgs"]
-
-    def current(self, t: Fet, vgs: float, vds: float, vsb: float = 0.0) -> float:
-        tab, stretch, l = self._stand_in(t)
-        vds, vsb = self._clip(tab, vds, vsb)
-        # log-linear between the 10 mV steps, as at_density reads Vgs back; linear would add up
-        # to 3 % in moderate inversion at -40 C
-        idw = tab.curves(l, vds, vsb)["idw"]
-        return float(np.exp(np.interp(vgs, tab.vgs, np.log(np.maximum(idw, 1e-30))))) * t.width / stretch
 
 
 def branch_currents(f: dict[str, Fet], ib: float, look: Lookup, vdd: float) -> dict[str, float]:
@@ -319,25 +287,16 @@ class Worst:
     violation: float  # after the guard band and the required margin; 0 or less is met
 
 
-def worst_point(row: Row, values: dict[str, float], guard: dict, required: dict) -> Worst:
-    """The point of a row's greatest violation; ties keep the first point given."""
-    if not values:
-        raise ValueError(f"row {row.name}: no values")
-    best = None
-    for label, value in values.items():
-        v = violation(row, value, guard, required)
-        if best is None or v > best.violation:
-            best = Worst(row.name, label, value, v)
-    return best
-
-
 def judge(rows: list[Row], values: dict[tuple[str, str], float], guard: dict,
           required: dict) -> list[Worst]:
     """Each modelled row's worst point over the values given (row, point label) -> value."""
     out = []
     for r in rows:
-        mine = {p: v for (n, p), v in values.items() if n == r.name}
-        out.append(worst_point(r, mine, guard, required))
+        keys = [k for k in values if k[0] == r.name]
+        if not keys:
+            raise ValueError(f"row {r.name}: no values")
+        _, point, worst = binding(keys, [violation(r, values[k], guard, required) for k in keys])
+        out.append(Worst(r.name, point, values[(r.name, point)], worst))
     return out
 
 
@@ -402,13 +361,14 @@ class Start:
 
 def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], rows: list[Row],
            passives: dict[str, Passives], tables: dict[str, dict[str, Table]], guard: dict,
-           required: dict, limit: int = 400, screen: tuple[str, ...] = ()) -> Start:
+           required: dict, limit: int = 400, screen: list[Point] | None = None) -> Start:
     """The first choice (source count, then the roles' gm/ID and L) that meets every modelled
     row at every point; the least-missing one when none does. A candidate is judged first at the
     screen points ([study] screen of the design file) and at the rest only if it holds there."""
     looks = {k: Lookup(t) for k, t in tables.items()}
     ss_point = next(p for p in points if p.corner.name == "ss_cold" and p.vdd == 1.62)
     src = next(q for q in PARAMS if q.name == "source_m")
+    first, rest = screened_first(points, screen or [])
     best: Start | None = None
     tried = 0
     for step in SOURCE_STEPS:
@@ -421,11 +381,9 @@ def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], ro
         for choice in candidates(base, cur_ss, ss):
             tried += 1
             sized = apply_choice(base, choice)
-            ordered = sorted(points, key=lambda p: p.label not in screen)
-            first = [p for p in ordered if p.label in screen]
             values = {}
             try:
-                for stage in (first, ordered[len(first):]):
+                for stage in (first, rest) if first else (rest,):
                     for p in stage:
                         fig = model_point(sized, leads, looks[table_key(p.corner)],
                                           table_key(p.corner), p.vdd, passives[p.label])
@@ -471,7 +429,7 @@ def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
         design["dev"][n].update(w=t.w, l=t.l, m=t.m)
     folder = out / "confirm"
     netlist = write_cell(folder, "dccii", design)
-    values, _, runs = evaluate(netlist, rows, screen, folder, workers, samples=False)
+    values, _, runs = evaluation.evaluate(netlist, rows, screen, folder, workers, samples=False)
     cons = dict(zip(constraint_keys(rows, screen),
                     constraints(rows, screen, values, guard, required)))
     lines = [f"ngspice at the {len(screen)} screening points ({runs} runs):"]
@@ -502,7 +460,7 @@ def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CO
     flavours = {t.flavour for t in fets.values()}
     tables = {k: {fl: load_table(k, fl) for fl in flavours} for k in keys}
     passives = run_passives(points, fets["M5"], next(iter(leads.values())), out / "bias")
-    screen = tuple(p.label for p in screen_points(settings, points))
+    screen = screen_points(settings, points)
     start = search(fets, leads, points, rows, passives, tables, guard, required, screen=screen)
     if confirmed:
         start.confirmed, lines = ngspice_pass(load_design(design), start.fets, config, out)

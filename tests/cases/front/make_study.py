@@ -15,9 +15,9 @@ from optuna.storages.journal import JournalFileBackend
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
-from tubas import study  # noqa: E402
 from tubas.header import CORNERS  # noqa: E402
-from tubas.study import Point, Row  # noqa: E402
+from tubas.sizer import block, constraints, search  # noqa: E402
+from tubas.sizer.configuration import Point, Row  # noqa: E402
 
 NAME = "front-case"
 ROWS = [Row("gain", "ac", "gain", 40.0, None, None), Row("idd", "supply", "idd", None, 400.0, None)]
@@ -37,7 +37,7 @@ TRIALS = [
 
 def distributions() -> dict:
     out = {}
-    for p in study.PARAMS:
+    for p in block.PARAMS:
         if p.grid:
             out[p.name] = IntDistribution(0, len(p.grid) - 1)
         elif p.field == "m":
@@ -48,18 +48,18 @@ def distributions() -> dict:
 
 
 def record(base: dict, number: int, miss, idd, gain, mirror_l, followers, state):
-    params = study.params_of(base)
+    params = block.params_of(base)
     if mirror_l is not None:
         params["n_mirror_l"] = mirror_l
         params["follower_m"] = followers
-    guard, required = study.design_settings(base)
-    keys = study.constraint_keys(ROWS, POINTS)
+    guard, required = block.design_settings(base)
+    keys = constraints.constraint_keys(ROWS, POINTS)
     if state == "screened":
         values = {("gain", POINTS[1].label): gain, ("idd", POINTS[1].label): 300.0}
-        measured = dict(zip(study.constraint_keys(ROWS, POINTS[1:]),
-                            study.constraints(ROWS, POINTS[1:], values, guard, required)))
-        cons = study.screened_constraints(keys, measured)
-        objectives = [study.FAILED_OBJECTIVE] * 2
+        measured = dict(zip(constraints.constraint_keys(ROWS, POINTS[1:]),
+                            constraints.constraints(ROWS, POINTS[1:], values, guard, required)))
+        cons = constraints.screened_constraints(keys, measured)
+        objectives = [search.FAILED_OBJECTIVE] * 2
         attrs = {"screened": True, "runs": 2}
     else:
         values = {}
@@ -69,14 +69,14 @@ def record(base: dict, number: int, miss, idd, gain, mirror_l, followers, state)
             for other, figure in (("bw_p", 300.0), ("bw_n", 290.0), ("damp_p", 0.1),
                                   ("damp_n", 0.12)):
                 values[(other, p.label)] = figure
-        cons = study.constraints(ROWS, POINTS, values, guard, required)
+        cons = constraints.constraints(ROWS, POINTS, values, guard, required)
         # a symmetric spread about 0.995 that reaches miss shares of the window past it
         half = 0.025 + miss * 0.05
         spread = {"alpha_p": [0.995 - half, 0.995 + half],
                   "alpha_n": [0.995 - half + 0.002, 0.995 + half - 0.002]}
-        objectives = [study.spread_miss(*spread["alpha_p"]), idd]
+        objectives = [constraints.spread_miss(*spread["alpha_p"], block.ALPHA_WINDOW), idd]
         assert math.isclose(objectives[0], miss, abs_tol=1e-9)
-        attrs = {"screened": False, "runs": 4 + len(study.SEEDS), "spread": spread}
+        attrs = {"screened": False, "runs": 4 + len(block.SEEDS), "spread": spread}
     attrs["values"] = {f"{n}|{w}": v for (n, w), v in values.items()}
     return optuna.trial.create_trial(
         values=objectives, params=params, distributions=distributions(), user_attrs=attrs,

@@ -11,7 +11,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
-from tubas import study  # noqa: E402
+from tubas.sizer import search  # noqa: E402
 from tubas.netlist import load_design  # noqa: E402
 
 CONFIG = HERE / "config.toml"
@@ -47,7 +47,7 @@ def figures(trial) -> dict:
 def run(folder: Path) -> list[dict]:
     """The short study: the committed design as trial 0, then draws around it, every trial whole."""
     base = base_design()
-    found, _, _ = study.run_study(f"sqlite:///{folder / 'baseline.db'}", "baseline", SAMPLER, SEED,
+    found, _, _ = search.run_study(f"sqlite:///{folder / 'baseline.db'}", "baseline", SAMPLER, SEED,
                                   TRIALS, WORKERS, [base], base, folder, log=lambda *a, **k: None,
                                   config=CONFIG, screening=False, near_start=True)
     return [figures(t) for t in sorted(found.get_trials(deepcopy=False), key=lambda t: t.number)]

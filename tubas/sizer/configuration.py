@@ -1,0 +1,140 @@
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tubas.header import Corner
+from tubas.ngspice import CONFIG
+from tubas.rowtable import binding_rows
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    min: float | None
+    max: float | None
+    vdds: tuple[float, ...] | None  # None: the corner's own supply
+
+    @property
+    def scale(self) -> float:
+        """What a miss is divided by: the window of a two-sided row, else the limit itself."""
+        if self.min is not None and self.max is not None:
+            return self.max - self.min
+        return abs(self.min if self.min is not None else self.max)
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: Corner
+    vdd: float
+    own_vdd: float | None = None  # the corner's own supply, for a row without `at`
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner.name} vdd={self.vdd:g}"
+
+
+def load(config: Path) -> dict:
+    if not config.is_file():
+        raise FileNotFoundError(f"configuration {config} not found")
+    try:
+        with config.open("rb") as f:
+            return tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        raise ValueError(f"configuration {config} is garbled: {e}") from e
+
+
+def included(config: Path, data: dict) -> Path | None:
+    """The file a configuration includes, named from the project's root as signoff names it."""
+    return config.parent.parent / data["include"] if data.get("include") else None
+
+
+def corner_tables(config: Path) -> list[dict]:
+    """The [[corner]] tables of a configuration and its include, the include's first."""
+    data = load(config)
+    include = included(config, data)
+    return (corner_tables(include) if include else []) + data.get("corner", [])
+
+
+def number(spec: dict, key: str) -> float | None:
+    if key not in spec:
+        return None
+    value = spec[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"row {spec.get('name')}: {key} is not a number")
+    return float(value)
+
+
+def named_specs(config: Path, names: list[str], cell: str = "dccii") -> dict[str, dict]:
+    """Rows of the configuration and its include by name, stretch rows too; a name not found
+    raises."""
+    data = load(config)
+    found: dict[str, dict] = {}
+    include = included(config, data)
+    if include:
+        found.update(named_specs(include, [], cell))
+    for spec in data.get("spec", []):
+        if spec.get("cell", cell) == cell and "samples" not in spec:
+            found[spec.get("name")] = spec
+    if not names:
+        return found
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError(f"{config}: no row {missing[0]} to keep")
+    return {n: found[n] for n in names}
+
+
+def read_rows(config: Path = CONFIG, names: list[str] | None = None) -> list[Row]:
+    """The binding rows of a configuration and its include, or the rows named, each checked for
+    a figure and a limit."""
+    data = load(config)
+    include = included(config, data)
+    if include:
+        load(include)
+    rows = []
+    specs = binding_rows(config) if names is None else named_specs(config, names)
+    for spec in specs.values():
+        name, figure = spec.get("name"), spec.get("figure", "")
+        if not name or figure.count(".") != 1:
+            raise ValueError(f"row {name!r}: figure {figure!r} is not BENCH.NAME")
+        low, high = number(spec, "min"), number(spec, "max")
+        if low is None and high is None:
+            raise ValueError(f"row {name}: no min or max")
+        at = spec.get("at", {}).get("vdd")
+        if at is not None:
+            at = tuple(float(v) for v in (at if isinstance(at, list) else [at]))
+        bench, fig = figure.split(".")
+        rows.append(Row(name, bench, fig, low, high, at))
+    if not rows:
+        raise ValueError(f"{config}: no binding row")
+    return rows
+
+
+def corners(config: Path = CONFIG) -> list[tuple[Corner, float]]:
+    """Every corner of the configuration and its include with its own supply, in order."""
+    out = []
+    for c in corner_tables(config):
+        out.append((Corner(c["name"], c["process"], float(c["temp"]), c.get("res", "nom"),
+                           c.get("cap", "nom")), float(c["vdd"])))
+    return out
+
+
+def read_points(config: Path = CONFIG, rows: list[Row] | None = None) -> list[Point]:
+    """Every corner of the configuration at each supply that some row names."""
+    rows = read_rows(config) if rows is None else rows
+    points: list[Point] = []
+    for corner, own in corners(config):
+        vdds = sorted({v for r in rows for v in (r.vdds or (own,))})
+        points += [Point(corner, v, own) for v in vdds]
+    if not points:
+        raise ValueError("the configuration names no corner")
+    return points
+
+
+def row_points(row: Row, points: list[Point]) -> list[Point]:
+    if row.vdds is None:
+        return [p for p in points if p.own_vdd is None or p.vdd == p.own_vdd]
+    return [p for p in points if p.vdd in row.vdds]
