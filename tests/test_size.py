@@ -8,13 +8,16 @@ import pytest
 
 from tubas.model import Fet, read_leads, read_netlist
 from tubas.netlist import load_design, write_cell
-from tubas.size import (MODELLED, ROLES, Worst, judge, meets, read_passives, role_sizes,
-                        run_passives, write_start)
-from tubas.sizer.block import CASCODE_GRID, PARAMS
-from tubas.sizer.configuration import read_points, read_rows
+from tubas.size import (MODELLED, Worst, finger_counts, judge, meets, read_passives, role_sizes,
+                        roles, run_passives, write_start)
+from tubas.ngspice import CONFIG
+from tubas.sizer.block import Param, block_rows, parameters
+from tubas.sizer.configuration import read_points
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAM = {p.name: p for p in PARAMS}
+DESIGN = load_design(ROOT / "design" / "dccii.toml")
+PARAM = {p.name: p for p in parameters(DESIGN)}
+ROLES = roles(parameters(DESIGN))
 # the study's parameter of each matched group
 GROUPS = {"M19": "n_mirror_m", "M21": "p_mirror_m", "M31": "n_cascode_m", "M28": "p_cascode_m"}
 
@@ -46,10 +49,21 @@ def test_each_roles_counts_lie_on_the_grid_and_inside_the_study(role):
     if "mirror" in p.name:
         assert all(m == 1 or m % 2 == 0 for m in role.counts)
     else:
-        assert set(role.counts) <= set(CASCODE_GRID)
+        assert set(role.counts) <= set(p.grid)
     lengths = PARAM.get(p.name[:-1] + "l")
     if lengths is not None:
         assert all(lengths.low <= x <= lengths.high for x in role.ls)
+
+
+def test_a_roles_counts_follow_its_parameter_in_the_design_file():
+    """Mirror counts one or even inside the bounds, a grid parameter's own grid inside them."""
+    stepped = Param("g_m", ("MA",), "m", 1, 7, 1)
+    gridded = Param("c_m", ("MB",), "m", 2, 6, 1, (1, 2, 4, 6, 8))
+    assert finger_counts(stepped) == (1, 2, 4, 6)
+    assert finger_counts(gridded) == (2, 4, 6)
+    table = {k: v for k, v in DESIGN["study"]["params"].items() if k != "p_cascode_m"}
+    with pytest.raises(ValueError, match="p_cascode_m"):
+        roles(parameters({**DESIGN, "study": {**DESIGN["study"], "params": table}}))
 
 
 def test_followers_stay_even_and_sources_inside_the_study():
@@ -115,7 +129,7 @@ def test_the_bias_run_is_the_bias_cells_own(tmp_path):
     """At tt 1.8 V the start takes 4.76 uA into M5 (design record, section 12.3) and the bias
     cell's five branches from vdd, where the bench model drew three."""
     cell = write_cell(tmp_path, "dccii", load_design(ROOT / "design" / "dccii.toml"))
-    (tt,) = [p for p in read_points() if p.label == "tt vdd=1.8"]
+    (tt,) = [p for p in read_points(CONFIG, block_rows(DESIGN)) if p.label == "tt vdd=1.8"]
     fets = read_netlist(cell)
     got = run_passives([tt], fets["M5"], next(iter(read_leads(cell).values())), tmp_path / "bias")
     p = got[tt.label]
@@ -145,7 +159,7 @@ REQUIRED = {"idd": {"max": 380}}
 
 @pytest.fixture(scope="module")
 def settings():
-    rows = {r.name: r for r in read_rows() if r.name in MODELLED}
+    rows = {r.name: r for r in block_rows(DESIGN) if r.name in MODELLED}
     return rows, GUARD, REQUIRED
 
 

@@ -86,7 +86,7 @@ max = 0.2
 # ---- ROWS AND POINTS ----
 
 def test_rows_from_the_configuration_and_its_include(tmp_path):
-    rows = {r.name: r for r in configuration.read_rows(config(tmp_path, OWN_ROW))}
+    rows = {r.name: r for r in configuration.read_rows(config(tmp_path, OWN_ROW), cell="dccii")}
     assert set(rows) == {"gain", "idd", "beta", "damp"}  # stretch and sample rows stay out
     assert (rows["gain"].min, rows["gain"].max) == (40.0, None)
     assert (rows["idd"].min, rows["idd"].max) == (None, 400.0)
@@ -97,12 +97,13 @@ def test_rows_from_the_configuration_and_its_include(tmp_path):
 
 def test_points_cover_every_corner_at_each_named_supply(tmp_path):
     path = config(tmp_path)
-    labels = [p.label for p in configuration.read_points(path)]
+    rows = configuration.read_rows(path, cell="dccii")
+    labels = [p.label for p in configuration.read_points(path, rows)]
     assert labels == ["tt vdd=1.62", "tt vdd=1.98", "ss_cold vdd=1.62", "ss_cold vdd=1.98"]
 
 
 def test_the_project_configuration_gives_thirty_points():
-    rows = configuration.read_rows(CONFIG)
+    rows = configuration.read_rows(CONFIG, cell="dccii")
     points = configuration.read_points(CONFIG, rows)
     assert len(points) == 30 and {"damp_p", "rxn", "iy_ramp"} <= {r.name for r in rows}
 
@@ -110,24 +111,24 @@ def test_the_project_configuration_gives_thirty_points():
 def test_a_garbled_or_missing_configuration_fails_with_its_path(tmp_path):
     missing = tmp_path / "signoff" / "none.toml"
     with pytest.raises(FileNotFoundError, match=str(missing)):
-        configuration.read_rows(missing)
+        configuration.read_rows(missing, cell="dccii")
     with pytest.raises(FileNotFoundError, match="none.toml"):
         study.main(["run", "--config", str(missing), "--trials", "1"])
     garbled = config(tmp_path, "[[spec]\nname = 1")
     with pytest.raises(ValueError, match=str(garbled)):
-        configuration.read_rows(garbled)
+        configuration.read_rows(garbled, cell="dccii")
     with pytest.raises(ValueError, match=str(garbled)):
         configuration.read_points(garbled, [GAIN])
     path = config(tmp_path)
     (tmp_path / "signoff" / "x.limits.toml").write_text("[[corner]\n")
     with pytest.raises(ValueError, match="x.limits.toml"):
-        configuration.read_rows(path)
+        configuration.read_rows(path, cell="dccii")
     with pytest.raises(ValueError):
-        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "nodot"\nmax = 1\n'))
+        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "nodot"\nmax = 1\n'), cell="dccii")
     with pytest.raises(ValueError):
-        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\n'))
+        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\n'), cell="dccii")
     with pytest.raises(ValueError):
-        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\nmax = "x"\n'))
+        configuration.read_rows(config(tmp_path, '[[spec]]\nname = "bad"\nfigure = "a.b"\nmax = "x"\n'), cell="dccii")
 
 
 # ---- CONSTRAINTS ----
@@ -216,11 +217,11 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
     points = [Point(CORNERS["tt"], 1.8)]
     calls = iter([{("gain", "tt vdd=1.8"): 20.0, ("idd", "tt vdd=1.8"): 900.0}, None])
 
-    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
         values = next(calls)
         if values is None:
             raise evaluation.TrialFailed("ngspice reported errors", 17)
-        return values, {f: [1.0, 0.99, 1.01] for f in block.ALPHA_FIGURES}, 17
+        return evaluation.Figures(values, {f: [1.0, 0.99, 1.01] for f in spread.figures}, 17)
 
     monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
@@ -233,7 +234,7 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
     assert all(f > d for f, d in zip(failed.values, done.values))
     assert failed.user_attrs["runs"] == 17
     assert done.values == [pytest.approx(constraints.spread_miss(*constraints.spread([1.0, 0.99, 1.01]),
-                                                                 block.ALPHA_WINDOW)),
+                                                                 (0.97, 1.02))),
                            900.0]
     assert front.best_trial(s.trials).number == done.number
 
@@ -249,7 +250,7 @@ def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score
     draws = iter(trials)
     current = {}
 
-    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
         labels = [p.label for p in points]
         if labels == ["ss_cold vdd=1.62"]:
             current.clear()
@@ -259,8 +260,8 @@ def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score
         for p in points:
             values[("gain", p.label)] = current[p.label]
             values[("idd", p.label)] = current.get("idd", 300.0)
-        return values, ({f: [1.0, 0.99, 1.01] for f in block.ALPHA_FIGURES} if samples else {}), \
-            len(points)
+        samples = {f: [1.0, 0.99, 1.01] for f in spread.figures} if spread else {}
+        return evaluation.Figures(values, samples, len(points))
 
     monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
@@ -314,7 +315,7 @@ def test_a_violation_is_capped_at_a_hundred_times_the_limit():
 
 
 def test_the_screen_points_are_points_of_the_configuration():
-    rows = configuration.read_rows(CONFIG)
+    rows = configuration.read_rows(CONFIG, cell="dccii")
     points = configuration.read_points(CONFIG, rows)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     screen = block.screen_points(base, points)
@@ -332,8 +333,8 @@ def test_the_screen_points_are_points_of_the_configuration():
 
 def test_a_configuration_that_tightens_idd_changes_its_constraint():
     tight = ROOT / "tests" / "cases" / "signoff" / "tight_idd.toml"
-    rows = {r.name: r for r in configuration.read_rows(tight)}
-    project = {r.name: r for r in configuration.read_rows(CONFIG)}
+    rows = {r.name: r for r in configuration.read_rows(tight, cell="dccii")}
+    project = {r.name: r for r in configuration.read_rows(CONFIG, cell="dccii")}
     assert (rows["idd"].max, project["idd"].max) == (300.0, 400.0)
     assert constraints.violation(rows["idd"], 320.0, {}, {}) > 0 >= \
         constraints.violation(project["idd"], 320.0, {}, {})
@@ -377,18 +378,20 @@ def test_every_draw_of_a_matched_group_can_be_laid_out():
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     for _ in range(200):
         trial = s.ask()
-        design = block.apply(base, block.suggest(trial))
+        design = block.apply(base, block.suggest(trial, block.parameters(base)))
         s.tell(trial, 0.0)
         for dev in ("M19", "M20", "M12", "M24", "M21", "M18", "M31", "M32", "M33", "M26",
                     "M28", "M27", "M4", "M15"):
             m = design["dev"][dev]["m"]
             assert m == 1 or m % 2 == 0, (dev, m)
     drawn = {t.params["n_cascode_m"] for t in s.trials}
-    assert drawn == set(range(len(block.CASCODE_GRID)))
+    grid = next(p.grid for p in block.parameters(base) if p.name == "n_cascode_m")
+    assert grid == (1, 2, 4, 6, 8) and drawn == set(range(len(grid)))
 
 
 def test_a_grid_parameter_reads_back_the_nearest_grid_value_in_either_direction():
-    p = next(q for q in block.PARAMS if q.name == "n_cascode_m")
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    p = next(q for q in block.parameters(base) if q.name == "n_cascode_m")
     assert [p.value(p.raw(m)) for m in (1, 2, 3, 4, 5, 7, 8, 12)] == [1, 2, 2, 4, 4, 6, 8, 8]
     assert p.value(p.raw(3)) == 2  # a tie takes the lesser
 
@@ -413,21 +416,41 @@ def test_the_spread_miss_takes_the_worse_side():
     assert constraints.spread_miss(0.98, 1.01, window) < 0
 
 
+def test_a_spread_open_on_one_side_misses_only_past_its_limit():
+    assert constraints.spread_miss(-3.0, 5.01, (None, 5.0)) == pytest.approx(0.01 / 5.0)
+    assert constraints.spread_miss(-3.0, 4.99, (None, 5.0)) < 0
+    assert constraints.spread_miss(0.96, 9.0, (0.97, None)) == pytest.approx(0.01 / 0.97)
+    assert constraints.spread_miss(0.98, 9.0, (0.97, None)) < 0
+    with pytest.raises(ValueError):
+        constraints.spread_miss(0.9, 1.1, (None, None))
+
+
 # ---- GUARD BANDS ----
 
 def test_guard_bands_take_the_least_and_greatest_ratio_in_either_order():
     labels = ["a", "b"]
-    sch = {(n, l): 1.0 for n in constraints.GUARD_RATIO + constraints.GUARD_OFFSET for l in labels}
+    kinds = {"rxp": "ratio", "bw_n": "ratio", "damp_p": "offset"}
+    sch = {(n, l): 1.0 for n in kinds for l in labels}
     ext = dict(sch)
     ext[("rxp", "a")], ext[("rxp", "b")] = 1.5, 1.2
     ext[("damp_p", "a")], ext[("damp_p", "b")] = 1.01, 1.03
-    bands = constraints.guard_bands(sch, ext, labels)
+    bands = constraints.guard_bands(sch, ext, labels, kinds)
     assert bands["rxp"] == {"low": 1.2, "high": 1.5} and bands["damp_p"] == {"offset": 0.03}
     ext[("rxp", "a")], ext[("rxp", "b")] = 1.2, 1.5
-    assert constraints.guard_bands(sch, ext, labels)["rxp"] == {"low": 1.2, "high": 1.5}
+    assert constraints.guard_bands(sch, ext, labels, kinds)["rxp"] == {"low": 1.2, "high": 1.5}
     del ext[("bw_n", "b")]
     with pytest.raises(KeyError):
-        constraints.guard_bands(sch, ext, labels)
+        constraints.guard_bands(sch, ext, labels, kinds)
+
+
+def test_the_guard_rows_and_their_kind_come_from_the_design_file():
+    base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+    kinds = block.guard_kinds(block.design_settings(base)[0])
+    assert kinds["rxn"] == "ratio" and kinds["damp_p"] == "offset"
+    with pytest.raises(ValueError, match="rxn"):
+        block.guard_kinds({"rxn": {"low": 0.9}})
+    with pytest.raises(ValueError, match="no \\[study.guard\\]"):
+        block.guard_kinds({})
 
 
 def test_the_guard_reader_fails_on_a_missing_or_garbled_run(tmp_path):
@@ -452,7 +475,7 @@ def test_the_committed_design_is_a_point_of_the_parameter_space():
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     values = block.params_of(base)
     again = block.apply(base, values)
-    for p in block.PARAMS:
+    for p in block.parameters(base):
         for dev in p.devices:
             assert again["dev"][dev][p.field] == base["dev"][dev][p.field], (p.name, dev)
 
@@ -557,7 +580,7 @@ def test_a_mirror_scale_keeps_w_over_l_and_multiplies_the_area():
     # the hand-sized design, whose mirrors the sweep of docs/sizing.md scaled
     base = tomllib.loads((CASE.parent / "design.toml").read_text())
     for scale in (4.0, 21.0):
-        d = benchmark.scaled_mirrors(base, scale)
+        d = benchmark.scaled_groups(base, scale)
         for dev in ("M19", "M20", "M12", "M24", "M21", "M18"):
             old, new = base["dev"][dev], d["dev"][dev]
             area = lambda x: x["w"] * x["l"] * x["m"]  # noqa: E731
@@ -573,7 +596,7 @@ def test_the_summed_violation_counts_only_misses():
 
 def test_a_row_without_at_holds_at_each_corner_own_supply(tmp_path):
     path = config(tmp_path, OWN_ROW)
-    rows = {r.name: r for r in configuration.read_rows(path)}
+    rows = {r.name: r for r in configuration.read_rows(path, cell="dccii")}
     points = configuration.read_points(path, list(rows.values()))
     assert [p.label for p in configuration.row_points(rows["damp"], points)] == \
         ["tt vdd=1.8", "ss_cold vdd=1.62"]
@@ -592,7 +615,7 @@ def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
                                "n_mirror_m": 4, "source_m": 20, "n_cascode_m": 1,
                                "p_cascode_m": 4})
     near = {p.name: p for p in block.around(start)}
-    whole = {p.name: p for p in block.PARAMS}
+    whole = {p.name: p for p in block.parameters(base)}
     assert (near["n_mirror_l"].low, near["n_mirror_l"].high) == (0.5, 1.0)  # 0.5 um, clipped
     assert (near["n_mirror_m"].low, near["n_mirror_m"].high) == (2, 8)
     assert (near["source_m"].low, near["source_m"].high) == (10, 28)  # 20, within the whole
@@ -604,7 +627,7 @@ def test_the_search_around_the_start_keeps_its_grid_and_the_whole_bounds():
         trial = s.ask()
         raw = block.suggest(trial, tuple(near.values()))
         s.tell(trial, 0.0)
-        for name, value in block.device_values(raw).items():
+        for name, value in block.device_values(raw, tuple(near.values())).items():
             p, g = near[name], whole[name]
             assert g.low <= p.low <= value <= p.high <= g.high, (name, value)
     assert block.params_of(start, tuple(near.values())) == block.params_of(start)
@@ -758,16 +781,17 @@ def test_adoption_refuses_a_proposal_the_layout_generator_refuses(tmp_path):
 def test_a_repeated_draw_takes_the_earlier_figures_without_a_run(tmp_path, monkeypatch):
     runs = []
 
-    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
         runs.append([p.label for p in points])
         values = {(r.name, p.label): (41.0 if r.name == "gain" else 300.0) + len(runs)
                   for r in rows for p in points}
-        return values, {f: [1.0, 0.99, 1.01 + 0.01 * len(runs)] for f in block.ALPHA_FIGURES}, 1
+        return evaluation.Figures(values, {f: [1.0, 0.99, 1.01 + 0.01 * len(runs)]
+                                           for f in spread.figures}, 1)
 
     monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
     s = optuna.create_study(directions=["minimize"] * 2, sampler=search.sampler_of("random", 1))
-    for design in (base, base, benchmark.scaled_mirrors(base, 2)):
+    for design in (base, base, benchmark.scaled_groups(base, 2)):
         s.enqueue_trial(block.params_of(design))
     s.optimize(search.make_objective(base, [GAIN, IDD], TWO_POINTS, tmp_path, 1), n_trials=3)
     first, again, other = s.trials
@@ -789,19 +813,20 @@ def test_what_moves_the_spread_against_a_hand_correlation():
     trials = search.load_study(str(CASE), "front-case").trials
     ok = [t for t in trials if front.feasible(t)]
     lengths = [t.params["n_mirror_l"] for t in ok]  # 0.5, 3, 2, 2.5 um
-    drivers = {d[0]: d for d in proposal.spread_drivers(trials)}
+    params = block.parameters(tomllib.loads((CASE.parent / "design.toml").read_text()))
+    drivers = {d[0]: d for d in proposal.spread_drivers(trials, params)}
     assert list(drivers) == ["n_mirror_l", "follower_m"]  # strongest first; the rest stay put
     _, low, high, spread, supply = drivers["n_mirror_l"]
     assert (low, high) == (0.5, 3.0)
     assert spread == pytest.approx(_pearson(lengths, [t.values[0] for t in ok]))
     assert supply == pytest.approx(_pearson(lengths, [t.values[1] for t in ok]))
     assert spread < -0.9 and supply > 0.9
-    again = proposal.spread_drivers(list(reversed(trials)))
+    again = proposal.spread_drivers(list(reversed(trials)), params)
     assert [d[0] for d in again] == list(drivers)
     assert [d[3] for d in again] == pytest.approx([d[3] for d in drivers.values()])
     assert abs(drivers["follower_m"][3]) < abs(spread)
     with pytest.raises(ValueError, match="three"):
-        proposal.spread_drivers(ok[:2])
+        proposal.spread_drivers(ok[:2], params)
 
 
 # ---- GUARDS OF TWO LAYOUTS AND RESCORING ----
@@ -863,23 +888,24 @@ def test_a_trial_that_misses_a_kept_row_leaves_the_front_in_either_order(tmp_pat
 
 
 def test_kept_rows_are_read_by_name_and_a_missing_one_fails(tmp_path):
-    rows = configuration.read_rows(CONFIG, ["classab_push_p"])
+    rows = configuration.read_rows(CONFIG, ["classab_push_p"], cell="dccii")
     assert [(r.name, r.bench, r.figure, r.max) for r in rows] == \
         [("classab_push_p", "classab", "push_p", 5.0)]
     assert rows[0].vdds is None  # at each corner's own supply
     with pytest.raises(ValueError, match="nokit_row"):
-        configuration.read_rows(CONFIG, ["nokit_row"])
+        configuration.read_rows(CONFIG, ["nokit_row"], cell="dccii")
     base = tomllib.loads((CASE.parent / "design.toml").read_text())
     assert proposal.kept_rows(base) == []
 
 
 def test_a_kept_row_just_past_its_limit_is_a_miss(tmp_path, monkeypatch):
-    rows = configuration.read_rows(CONFIG, ["classab_push_p"])
+    rows = configuration.read_rows(CONFIG, ["classab_push_p"], cell="dccii")
     figure = {0: 5.01, 1: 4.99}  # % at every point, the limit 5 %
 
-    def fake_evaluate(netlist, rows, points, folder, workers, samples=True):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
         number = int(folder.name)
-        return {(r.name, p.label): figure[number] for r in rows for p in points}, {}, len(points)
+        return evaluation.Figures({(r.name, p.label): figure[number] for r in rows for p in points},
+                                  {}, len(points))
 
     monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
     base = tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
@@ -980,3 +1006,140 @@ def test_a_short_study_of_the_committed_design_gives_the_baseline_figures(tmp_pa
     assert [t["number"] for t in got] == [t["number"] for t in expected]
     for mine, theirs in zip(got, expected):
         assert mine == theirs, f"trial {theirs['number']}"
+
+
+# ---- THE BLOCK'S TABLE IN ITS DESIGN FILE ----
+
+# The parameter table as tubas/study.py held it in code before it moved to design/dccii.toml
+OLD_TABLE = [
+    ("n_mirror_w", ("M19", "M20", "M12", "M24"), "w", 2.0, 8.0, 0.5, None),
+    ("n_mirror_l", ("M19", "M20", "M12", "M24"), "l", 0.5, 10.0, 0.25, None),
+    ("n_mirror_m", ("M19", "M20", "M12", "M24"), "m", 2, 24, 2, None),
+    ("p_mirror_w", ("M21", "M18"), "w", 2.0, 8.0, 0.5, None),
+    ("p_mirror_l", ("M21", "M18"), "l", 0.5, 8.0, 0.25, None),
+    ("p_mirror_m", ("M21", "M18"), "m", 2, 32, 2, None),
+    ("n_cascode_m", ("M31", "M32", "M33", "M26"), "m", 1, 8, 1, (1, 2, 4, 6, 8)),
+    ("p_cascode_m", ("M28", "M27"), "m", 1, 8, 1, (1, 2, 4, 6, 8)),
+    ("follower_m", ("M4", "M15"), "m", 16, 48, 2, None),
+    ("source_m", ("M10", "M13"), "m", 10, 28, 1, None),
+    ("sink_m", ("M7", "M16"), "m", 2, 6, 1, None),
+    ("lead_m", ("M38", "M39"), "m", 1, 6, 1, None),
+    ("lead_l", ("R38", "R39"), "l", 1.0, 4.0, 0.25, None),
+]
+
+
+def _committed() -> dict:
+    return tomllib.loads((ROOT / "design" / "dccii.toml").read_text())
+
+
+def test_the_design_file_holds_the_parameter_table_that_was_in_code():
+    params = block.parameters(_committed())
+    assert [(p.name, p.devices, p.field, p.low, p.high, p.step, p.grid) for p in params] == OLD_TABLE
+    assert [type(p.low) for p in params] == [type(row[3]) for row in OLD_TABLE]
+    settings = block.block_of(_committed())
+    assert (settings.cell, settings.greatest) == ("dccii", "idd")
+    assert settings.spread.figures == ("alpha_p", "alpha_n")
+    assert settings.spread.window == (0.97, 1.02)
+    assert settings.spread.seeds == tuple(range(1001, 1017))
+    samples = block.spread_samples(settings, CONFIG)
+    assert (samples.bench, samples.point.label, samples.point.corner) == \
+        ("itransfer", "tt vdd=1.8", CORNERS["tt"])
+
+
+def _with(design: dict, table: str, name: str | None, entry) -> dict:
+    study = {k: dict(v) if isinstance(v, dict) else v for k, v in design["study"].items()}
+    if name is None:
+        study[table] = entry
+    elif entry is None:
+        study[table].pop(name)
+    else:
+        study[table][name] = entry
+    return {**design, "study": study}
+
+
+@pytest.mark.parametrize("name, entry, says", [
+    ("n_mirror_w", {"devices": ["M99"], "field": "w", "low": 2.0, "high": 8.0, "step": 0.5}, "M99"),
+    ("n_mirror_w", {"devices": ["M19"], "field": "x", "low": 2.0, "high": 8.0, "step": 0.5}, "field"),
+    ("n_mirror_w", {"devices": ["M19"], "field": "w", "low": 8.0, "high": 2.0, "step": 0.5}, "bounds"),
+    ("n_mirror_w", {"devices": ["M19"], "field": "w", "low": 2.0, "high": 8.0, "step": 0}, "bounds"),
+    ("n_mirror_w", {"devices": ["M19"], "field": "w", "low": 2.0, "high": 8.0}, "step"),
+    ("n_mirror_w", {"devices": ["M19"], "field": "w", "low": "2", "high": 8.0, "step": 0.5}, "low"),
+    ("n_mirror_w", {"devices": "M19", "field": "w", "low": 2.0, "high": 8.0, "step": 0.5}, "devices"),
+    ("n_cascode_m", {"devices": ["M31"], "field": "m", "low": 1, "high": 8, "step": 1,
+                     "grid": [1, 2, 4, 6, 10]}, "grid"),
+    ("n_cascode_m", {"devices": ["M31"], "field": "m", "low": 1, "high": 8, "step": 1,
+                     "grid": [2, 1]}, "grid"),
+    ("n_cascode_m", {"devices": ["M31"], "field": "m", "low": 1, "high": 8, "step": 1,
+                     "grid": [1.5, 2]}, "grid"),
+])
+def test_a_garbled_parameter_is_refused(name, entry, says):
+    with pytest.raises(ValueError, match=says):
+        block.parameters(_with(_committed(), "params", name, entry))
+
+
+def test_a_design_file_without_its_table_is_refused():
+    bare = _committed()
+    del bare["study"]["params"]
+    with pytest.raises(ValueError, match=r"\[study.params\]"):
+        block.parameters(bare)
+    with pytest.raises(ValueError, match=r"\[study\]"):
+        block.parameters({"dev": bare["dev"]})
+    with pytest.raises(ValueError, match=r"\[study.block\]"):
+        block.block_of(_with(_committed(), "block", None, {}))
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("window", [1.02, 0.97], "window"),
+    ("window", [0.97], "window"),
+    ("seeds", [1001], "seeds"),
+    ("seeds", [1001, 1001, 1002], "seeds"),
+    ("seeds", [1001, "1002"], "seeds"),
+    ("vdd", "1.8", "vdd"),
+    ("figures", "alpha_p", "figures"),
+    ("corner", None, "corner"),
+    ("window", None, "no window"),
+    ("max", 5.0, "a window and a min or max"),
+])
+def test_a_garbled_spread_is_refused(key, value, says):
+    design = _with(_committed(), "spread", key, value)
+    with pytest.raises(ValueError, match=says):
+        block.block_of(design)
+
+
+def test_the_spread_corner_must_be_a_corner_of_the_configuration():
+    design = _with(_committed(), "spread", "corner", "nokit")
+    with pytest.raises(ValueError, match="nokit"):
+        block.spread_samples(block.block_of(design), CONFIG)
+
+
+def test_the_rows_a_design_file_names_must_be_rows_of_its_cell():
+    design = _committed()
+    assert [r.name for r in block.block_rows(design)] == \
+        [r.name for r in configuration.read_rows(CONFIG, cell="dccii")]
+    design["study"]["rows"] = ["rxp", "nokit_row"]
+    with pytest.raises(ValueError, match="nokit_row"):
+        block.block_rows(design)
+    design["study"]["rows"] = ["bias_line"]  # a row of the bias cell
+    with pytest.raises(ValueError, match="bias_line"):
+        block.block_rows(design)
+
+
+def test_an_area_sweep_needs_a_stepped_group():
+    design = _with(_committed(), "block", "areas", ["n_cascode"])
+    with pytest.raises(ValueError, match="n_cascode"):
+        benchmark.scaled_groups(design, 2.0)
+
+
+def test_the_conveyors_rows_stay_importable_for_the_z_path():
+    rows = study.read_rows()
+    assert len(study.read_points(rows=rows)) == 30
+    assert [r.name for r in rows] == [r.name for r in block.block_rows(_committed())]
+
+
+def test_a_spread_takes_one_limit_or_a_window_and_not_both_limits_bare():
+    open_side = _with(_committed(), "spread", "window", None)
+    open_side["study"]["spread"]["max"] = 5
+    assert block.block_of(open_side).spread.window == (None, 5.0)
+    open_side["study"]["spread"]["min"] = 0
+    with pytest.raises(ValueError, match="make a window"):
+        block.block_of(open_side)

@@ -24,9 +24,9 @@ from tubas.model import (F_REF, Fet, Lead, Lookup, from_tables, network, port_ba
 from tubas.netlist import load_design, render_cell, write_cell
 from tubas.ngspice import CONFIG, ROOT, parse_figures, run_ngspice, write_deck
 from tubas.sizer import evaluation
-from tubas.sizer.block import (CASCODE_GRID, PARAMS, design_settings, screen_points,
-                               screened_first)
-from tubas.sizer.configuration import Point, Row, read_points, read_rows, row_points
+from tubas.sizer.block import (Param, block_of, block_rows, design_settings, parameters,
+                               screen_points, screened_first)
+from tubas.sizer.configuration import Point, Row, read_points, row_points
 from tubas.sizer.constraints import binding, constraint_keys, constraints, violation
 
 VCM = 0.9
@@ -38,47 +38,55 @@ MODELLED = ("rxp", "rxn", "alpha_p", "alpha_n", "bw_p", "bw_n", "idd")
 # 1.0 for the start of commit 053ee5d), a third of the window, and a start chosen by it took a
 # larger P mirror that halved bw_n (docs/sizing.md, "The start").
 JUDGED = ("rxp", "rxn", "bw_p", "bw_n", "idd")
-# Matched groups (the study's parameters) and the layout generator's grid of their finger counts
-N_MIRROR = ("M19", "M20", "M12", "M24")
-P_MIRROR = ("M21", "M18")
-N_CASCODE = ("M31", "M32", "M33", "M26")
-P_CASCODE = ("M28", "M27")
-SOURCES = ("M10", "M13")
 HEADROOM_MARGIN = 0.05  # V under the role's headroom at ss -40 C 1.62 V
 
 
 @dataclass(frozen=True)
 class Role:
     name: str
-    devices: tuple[str, ...]
+    param: str  # the study's finger count parameter of the role's matched group
     gm_ids: tuple[float, ...]  # candidates, lowest first
     ls: tuple[float, ...]  # candidates, shortest first
     headroom: float  # |Vds| the role has at ss -40 C 1.62 V (from the op of check-model)
-    counts: tuple[int, ...]  # finger counts on the layout generator's grid, inside the study's bounds
+    devices: tuple[str, ...] = ()  # the group, from the design file's parameter
+    # finger counts on the layout generator's grid, inside the study's bounds
+    counts: tuple[int, ...] = ()
 
 
-def even_counts(param: str) -> tuple[int, ...]:
-    p = next(q for q in PARAMS if q.name == param)
+# The model's choices of each role; roles() gives each its devices and counts from the design file
+CHOICES = (
+    Role("N mirror (feedback devices and their z copies)", "n_mirror_m", (12, 14, 16, 18, 20),
+         (0.5, 0.75, 1.0), 0.2),
+    Role("P mirror of the xn path", "p_mirror_m", (10, 12, 14, 16), (0.5, 0.75, 1.0), 0.21),
+    # a cascode of one finger puts a pole at its source under bw_n's need (220 MHz at sf -40 C
+    # with the committed mirrors), so the higher gm/ID of more fingers are candidates too
+    Role("N cascodes", "n_cascode_m", (14, 18, 22), (0.5,), 0.45),
+    Role("P cascodes", "p_cascode_m", (12, 16, 20), (0.5,), 0.45),
+)
+SOURCE_PARAM = "source_m"  # the P sources, whose fingers set the feedback current
+
+
+def finger_counts(p: Param) -> tuple[int, ...]:
+    """A count parameter's values on the layout generator's grid: its own grid, or one finger and
+    the even counts, inside its bounds."""
+    if p.grid:
+        return tuple(m for m in p.grid if p.low <= m <= p.high)
     return tuple(m for m in range(int(p.low), int(p.high) + 1) if m == 1 or m % 2 == 0)
 
 
-def grid_counts(param: str, counts: tuple[int, ...]) -> tuple[int, ...]:
-    p = next(q for q in PARAMS if q.name == param)
-    return tuple(m for m in counts if p.low <= m <= p.high)
+def param(params: tuple[Param, ...], name: str) -> Param:
+    found = next((p for p in params if p.name == name), None)
+    if found is None:
+        raise ValueError(f"the design file has no parameter {name}")
+    return found
 
 
-ROLES = (
-    Role("N mirror (feedback devices and their z copies)", N_MIRROR, (12, 14, 16, 18, 20),
-         (0.5, 0.75, 1.0), 0.2, even_counts("n_mirror_m")),
-    Role("P mirror of the xn path", P_MIRROR, (10, 12, 14, 16), (0.5, 0.75, 1.0), 0.21,
-         even_counts("p_mirror_m")),
-    # a cascode of one finger puts a pole at its source under bw_n's need (220 MHz at sf -40 C
-    # with the committed mirrors), so the higher gm/ID of more fingers are candidates too
-    Role("N cascodes", N_CASCODE, (14, 18, 22), (0.5,), 0.45,
-         grid_counts("n_cascode_m", CASCODE_GRID)),
-    Role("P cascodes", P_CASCODE, (12, 16, 20), (0.5,), 0.45,
-         grid_counts("p_cascode_m", CASCODE_GRID)),
-)
+def roles(params: tuple[Param, ...]) -> tuple[Role, ...]:
+    """The four roles with their devices and finger counts from the study's parameters."""
+    return tuple(replace(r, devices=param(params, r.param).devices,
+                         counts=finger_counts(param(params, r.param))) for r in CHOICES)
+
+
 # Feedback current: the P sources' finger count, the committed one first, on the study's grid
 SOURCE_STEPS = (0, 2, 4, 6)
 
@@ -327,10 +335,10 @@ def role_sizes(role: Role, f: dict[str, Fet], cur: dict[str, float], ss: Lookup,
     return ref.w, m, q["vdsat"]
 
 
-def candidates(f: dict[str, Fet], cur_ss: dict[str, float], ss: Lookup):
+def candidates(f: dict[str, Fet], cur_ss: dict[str, float], ss: Lookup, sized: tuple[Role, ...]):
     """Every choice of the four roles, lowest gm/ID and shortest L first."""
     per_role = []
-    for role in ROLES:
+    for role in sized:
         opts = []
         for l, gm_id in itertools.product(role.ls, role.gm_ids):
             s = role_sizes(role, f, cur_ss, ss, gm_id, l)
@@ -361,24 +369,26 @@ class Start:
 
 def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], rows: list[Row],
            passives: dict[str, Passives], tables: dict[str, dict[str, Table]], guard: dict,
-           required: dict, limit: int = 400, screen: list[Point] | None = None) -> Start:
+           required: dict, params: tuple[Param, ...], limit: int = 400,
+           screen: list[Point] | None = None) -> Start:
     """The first choice (source count, then the roles' gm/ID and L) that meets every modelled
     row at every point; the least-missing one when none does. A candidate is judged first at the
     screen points ([study] screen of the design file) and at the rest only if it holds there."""
     looks = {k: Lookup(t) for k, t in tables.items()}
     ss_point = next(p for p in points if p.corner.name == "ss_cold" and p.vdd == 1.62)
-    src = next(q for q in PARAMS if q.name == "source_m")
+    src = param(params, SOURCE_PARAM)
+    sized_roles = roles(params)
     first, rest = screened_first(points, screen or [])
     best: Start | None = None
     tried = 0
     for step in SOURCE_STEPS:
-        m_src = fets["M10"].m + step
+        m_src = fets[src.devices[0]].m + step
         if m_src > src.high:
             break
-        base = {n: replace(t, m=m_src) if n in SOURCES else t for n, t in fets.items()}
+        base = {n: replace(t, m=m_src) if n in src.devices else t for n, t in fets.items()}
         ss = looks["ss_cold"]
         cur_ss = branch_currents(base, passives[ss_point.label].ibias, ss, ss_point.vdd)
-        for choice in candidates(base, cur_ss, ss):
+        for choice in candidates(base, cur_ss, ss, sized_roles):
             tried += 1
             sized = apply_choice(base, choice)
             values = {}
@@ -398,7 +408,8 @@ def search(fets: dict[str, Fet], leads: dict[str, Lead], points: list[Point], ro
             notes = [f"{role.name}: gm/ID {gm_id:g} at L {l:g} um, {m} fingers of {w:g} um, "
                      f"Vdsat {1e3 * vdsat:.0f} mV at ss -40 C (headroom {1e3 * role.headroom:.0f} mV)"
                      for role, gm_id, l, w, m, vdsat in choice]
-            notes.append(f"P sources M10, M13: {m_src} fingers (committed {fets['M10'].m})")
+            notes.append(f"P sources {', '.join(src.devices)}: {m_src} fingers (committed "
+                         f"{fets[src.devices[0]].m})")
             found = Start(sized, notes, worst, tried)
             if meets(worst):
                 return found
@@ -419,7 +430,7 @@ def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
     """The start on ngspice once, at the study's screening points ([study] screen of the design
     file), before it is enqueued (design review DR26): each binding row's worst value there,
     judged with its guard band and margin. (every row met, a line a row)"""
-    rows = read_rows(config)
+    rows = block_rows(base, config)
     points = read_points(config, rows)
     screen = screen_points(base, points)
     guard, required = design_settings(base)
@@ -428,8 +439,8 @@ def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
     for n, t in sized.items():
         design["dev"][n].update(w=t.w, l=t.l, m=t.m)
     folder = out / "confirm"
-    netlist = write_cell(folder, "dccii", design)
-    values, _, runs = evaluation.evaluate(netlist, rows, screen, folder, workers, samples=False)
+    netlist = write_cell(folder, block_of(base).cell, design)
+    values, _, runs = evaluation.evaluate(netlist, rows, screen, folder, workers)
     cons = dict(zip(constraint_keys(rows, screen),
                     constraints(rows, screen, values, guard, required)))
     lines = [f"ngspice at the {len(screen)} screening points ({runs} runs):"]
@@ -444,24 +455,26 @@ def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
 
 def start_sizes(design: Path = ROOT / "design" / "dccii.toml", config: Path = CONFIG,
                 out: Path = ROOT / "build" / "size", confirmed: bool = True) -> Start:
-    netlist = out / "design.spice"
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    netlist.write_text(render_cell("dccii", load_design(design)))
-    fets = read_netlist(netlist)
-    leads = read_leads(netlist)
     with design.open("rb") as fh:
         settings = tomllib.load(fh)
+    netlist = out / "design.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(render_cell(block_of(settings).cell, load_design(design)))
+    fets = read_netlist(netlist)
+    leads = read_leads(netlist)
     guard, required = design_settings(settings)
-    rows = [r for r in read_rows(config) if r.name in MODELLED]
+    every = block_rows(settings, config)
+    rows = [r for r in every if r.name in MODELLED]
     if {r.name for r in rows} != set(MODELLED):
         raise ValueError(f"{config}: modelled rows missing: {set(MODELLED) - {r.name for r in rows}}")
-    points = read_points(config)
+    points = read_points(config, every)
     keys = sorted({table_key(p.corner) for p in points})
     flavours = {t.flavour for t in fets.values()}
     tables = {k: {fl: load_table(k, fl) for fl in flavours} for k in keys}
     passives = run_passives(points, fets["M5"], next(iter(leads.values())), out / "bias")
     screen = screen_points(settings, points)
-    start = search(fets, leads, points, rows, passives, tables, guard, required, screen=screen)
+    start = search(fets, leads, points, rows, passives, tables, guard, required,
+                   parameters(settings), screen=screen)
     if confirmed:
         start.confirmed, lines = ngspice_pass(load_design(design), start.fets, config, out)
         start.notes += lines

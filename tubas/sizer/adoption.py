@@ -6,7 +6,8 @@ import subprocess
 from pathlib import Path
 
 from tubas.netlist import load_design
-from tubas.ngspice import ROOT
+from tubas.ngspice import CONFIG, ROOT
+from tubas.sizer.block import block_of
 from tubas.sizer.front import dominates
 from tubas.sizer.search import OUT
 
@@ -67,31 +68,35 @@ def signed_off(text: str) -> bool:
 
 
 def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
-          venv: Path = ROOT / ".venv", log=print, rows: bool = True) -> None:
+          venv: Path = ROOT / ".venv", log=print, rows: bool = True) -> Path:
     """Sign the proposal off in a scratch clone of the repository's HEAD and only then write it
-    into root as design/dccii.toml, with its LEF and docs/rows.md (design review DR25)."""
+    into root as its block's design file, with the LEFs and docs/rows.md (design review DR25).
+    The design file written."""
     check_dominance(proposal.with_suffix(".json"))
-    load_design(proposal)  # a proposal without w, l, m on some device is refused
+    # a proposal without w, l, m on some device, or without its block's table, is refused
+    design = Path("design") / f"{block_of(load_design(proposal)).cell}.toml"
     logs = scratch.parent / f"{scratch.name}-logs"
     for old in (scratch, logs):
         shutil.rmtree(old, ignore_errors=True)
     scratch.parent.mkdir(parents=True, exist_ok=True)
     step(["git", "clone", "--quiet", str(ROOT), str(scratch)], scratch.parent, "clone", logs, log)
     share_venv(venv, scratch / ".venv")
-    shutil.copyfile(proposal, scratch / "design" / "dccii.toml")
+    shutil.copyfile(proposal, scratch / design)
     step(["make", "netlist", "layout"], scratch, "netlist and layout", logs, log)
     # the filter places the conveyor, so its abstract changes with it
     lefs = sorted((scratch / "build" / "lef").glob("*.lef"))
     for lef in lefs:
         shutil.copyfile(lef, scratch / "lef" / lef.name)
-    text = step(["signoff", "run", "signoff/dccii.toml"], scratch, "signoff run", logs, log)
+    text = step(["signoff", "run", str(CONFIG.relative_to(ROOT))], scratch, "signoff run", logs,
+                log)
     if not signed_off(text):
         last = text.strip().splitlines()[-1] if text.strip() else "nothing"
         raise AdoptionRefused(f"signoff run in the scratch clone {scratch} ended {last!r}")
     if rows:
         step(["make", "rows-table"], scratch, "rows table", logs, log)
-    shutil.copyfile(proposal, root / "design" / "dccii.toml")
+    shutil.copyfile(proposal, root / design)
     for lef in lefs:
         shutil.copyfile(scratch / "lef" / lef.name, root / "lef" / lef.name)
     if rows:
         shutil.copyfile(scratch / "docs" / "rows.md", root / "docs" / "rows.md")
+    return root / design

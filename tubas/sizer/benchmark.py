@@ -5,13 +5,10 @@ import statistics
 from pathlib import Path
 
 from tubas.ngspice import CONFIG
-from tubas.sizer.block import apply, params_of
+from tubas.sizer.block import apply, block_of, group, parameters, params_of
 from tubas.sizer.front import feasible
 from tubas.sizer.proposal import tradeoff_table
 from tubas.sizer.search import SAMPLERS, open_study, run_study
-
-BENCHMARK_TRIALS = 45  # the start and four CMA-ES generations of 11 over the 13 parameters
-
 
 # ---- BENCHMARK ---------------------------------------------------------------------------------
 
@@ -81,27 +78,36 @@ def benchmark(storage: str, trials: int, seeds: list[int], workers: int, start: 
     return text
 
 
-# ---- MIRROR AREA SWEEP -------------------------------------------------------------------------
+# ---- AREA SWEEP --------------------------------------------------------------------------------
 
-def scaled_mirrors(base: dict, scale: float) -> dict:
-    """The design with both z-path mirrors' gate area times scale at the same W/L: fingers and
-    length each times the square root, on the parameters' grid."""
-    values = params_of(base)
+def scaled_groups(base: dict, scale: float) -> dict:
+    """The design with the gate area of each matched group that [study.block] areas names times
+    scale at the same W/L: fingers and length each times the square root, on the parameters'
+    step."""
+    params = parameters(base)
+    values = params_of(base, params)
     root = math.sqrt(scale)
-    for group in ("n_mirror", "p_mirror"):
-        values[f"{group}_m"] = max(2, 2 * round(values[f"{group}_m"] * root / 2))
-        values[f"{group}_l"] = round(values[f"{group}_l"] * root * 4) / 4
-    return apply(base, values)
+    for name in block_of(base).areas:
+        found = group(params, name)
+        m, length = found.get("m"), found.get("l")
+        if m is None or length is None or m.grid or length.grid:
+            raise ValueError(f"matched group {name} has no stepped length and finger count")
+        values[m.name] = max(m.low, m.step * round(values[m.name] * root / m.step))
+        values[length.name] = round(values[length.name] * root / length.step) * length.step
+    return apply(base, values, params)
 
 
 def sweep(storage: str, scales: list[float], workers: int, base: dict, out: Path,
-          log=print) -> str:
-    """Every row and alpha's spread at each mirror scale: design review DR16's estimate."""
-    designs = [scaled_mirrors(base, k) for k in scales]
-    study, *_ = run_study(storage, "dccii-mirror-sweep", "random", 0, len(designs), workers,
-                          designs, base, out, log=log, screening=False, near_start=False)
+          log=print, config: Path = CONFIG) -> str:
+    """Every row and the spread at each scale of the matched groups' area (design review DR16's
+    estimate for the conveyor's mirrors)."""
+    block = block_of(base)
+    designs = [scaled_groups(base, k) for k in scales]
+    study, rows, _ = run_study(storage, f"{block.cell}-area-sweep", "random", 0, len(designs),
+                               workers, designs, base, out, log=log, config=config,
+                               screening=False, near_start=False)
     trials = sorted(study.get_trials(deepcopy=False), key=lambda t: t.number)
-    head = tradeoff_table(trials, count=len(trials)).splitlines()
+    head = tradeoff_table(trials, block, rows, count=len(trials)).splitlines()
     ordered = [head[0], head[1]]
     for t in trials:  # in scale order, not by objective
         ordered += [line for line in head[2:] if line.startswith(f"| {t.number} |")]

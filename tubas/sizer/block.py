@@ -5,14 +5,10 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from tubas.sizer.configuration import Point
+from tubas.ngspice import CONFIG, ROOT
+from tubas.sizer.configuration import Point, Row, corners, read_rows
 
-# ---- MISMATCH OBJECTIVE ------------------------------------------------------------------------
-
-# The study's own seeds; signoff's samples use seeds 1 to 40 and stay a check on the result.
-SEEDS = tuple(range(1001, 1017))
-ALPHA_WINDOW = (0.97, 1.02)
-ALPHA_FIGURES = ("alpha_p", "alpha_n")
+FIELDS = ("w", "l", "m")
 
 
 # ---- PARAMETERS --------------------------------------------------------------------------------
@@ -42,26 +38,72 @@ class Param:
         return int(value) if self.field == "m" else round(value, 4)
 
 
-# Matched devices share one parameter. The bounds hold the gm/ID start (build/size/start.toml) and
-# the committed design; branch currents move through the finger counts of sources and sinks.
-# The layout generator draws a matched pair in common centroid from one finger or an even count
-# (design review DR25), so the four matched groups' counts are drawn on that grid only.
-CASCODE_GRID = (1, 2, 4, 6, 8)
-PARAMS = (
-    Param("n_mirror_w", ("M19", "M20", "M12", "M24"), "w", 2.0, 8.0, 0.5),
-    Param("n_mirror_l", ("M19", "M20", "M12", "M24"), "l", 0.5, 10.0, 0.25),
-    Param("n_mirror_m", ("M19", "M20", "M12", "M24"), "m", 2, 24, 2),
-    Param("p_mirror_w", ("M21", "M18"), "w", 2.0, 8.0, 0.5),
-    Param("p_mirror_l", ("M21", "M18"), "l", 0.5, 8.0, 0.25),
-    Param("p_mirror_m", ("M21", "M18"), "m", 2, 32, 2),
-    Param("n_cascode_m", ("M31", "M32", "M33", "M26"), "m", 1, 8, 1, CASCODE_GRID),
-    Param("p_cascode_m", ("M28", "M27"), "m", 1, 8, 1, CASCODE_GRID),
-    Param("follower_m", ("M4", "M15"), "m", 16, 48, 2),
-    Param("source_m", ("M10", "M13"), "m", 10, 28, 1),
-    Param("sink_m", ("M7", "M16"), "m", 2, 6, 1),
-    Param("lead_m", ("M38", "M39"), "m", 1, 6, 1),
-    Param("lead_l", ("R38", "R39"), "l", 1.0, 4.0, 0.25),
-)
+
+def study_table(design: dict) -> dict:
+    study = design.get("study")
+    if not isinstance(study, dict):
+        raise ValueError("the design file holds no [study] table")
+    return study
+
+
+def table(design: dict, name: str) -> dict:
+    entry = study_table(design).get(name)
+    if not isinstance(entry, dict) or not entry:
+        raise ValueError(f"the design file holds no [study.{name}] table")
+    return entry
+
+
+def number(entry: dict, key: str, where: str) -> float:
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{where}: {key} is missing or not a number")
+    return value
+
+
+def names(entry: dict, key: str, where: str) -> tuple[str, ...]:
+    value = entry.get(key)
+    if not isinstance(value, list) or not all(isinstance(v, str) and v for v in value):
+        raise ValueError(f"{where}: {key} is not a list of names")
+    return tuple(value)
+
+
+def parameters(design: dict) -> tuple[Param, ...]:
+    """The block's parameters from [study.params] of its design file, each checked against its
+    devices: a device the design lacks, a field other than w, l or m, bounds out of order, a
+    step that is not positive or a grid outside the bounds is refused."""
+    out = []
+    for name, entry in table(design, "params").items():
+        where = f"parameter {name}"
+        if not isinstance(entry, dict):
+            raise ValueError(f"{where} is not a table")
+        devices = names(entry, "devices", where)
+        missing = [d for d in devices if d not in design.get("dev", {})]
+        if missing:
+            raise ValueError(f"{where}: no device {missing[0]} in the design")
+        field = entry.get("field")
+        if field not in FIELDS:
+            raise ValueError(f"{where}: field {field!r} is not one of {', '.join(FIELDS)}")
+        low, high, step = (number(entry, k, where) for k in ("low", "high", "step"))
+        if not low < high or not step > 0:
+            raise ValueError(f"{where}: bounds {low:g} to {high:g} with step {step:g}")
+        grid = entry.get("grid")
+        if grid is not None:
+            if not isinstance(grid, list) or not grid or any(
+                    isinstance(g, bool) or not isinstance(g, int) for g in grid):
+                raise ValueError(f"{where}: grid is not a list of whole numbers")
+            if grid != sorted(set(grid)) or grid[0] < low or grid[-1] > high:
+                raise ValueError(f"{where}: grid {grid} is not ascending inside its bounds")
+            grid = tuple(grid)
+        out.append(Param(name, devices, field, low, high, step, grid))
+    return tuple(out)
+
+
+def group(params: tuple[Param, ...], name: str) -> dict[str, Param]:
+    """A matched group's parameters by field, from the parameters named GROUP_w, _l and _m."""
+    found = {p.field: p for p in params if p.name in (f"{name}_{f}" for f in FIELDS)}
+    if not found:
+        raise ValueError(f"no parameter of the matched group {name}")
+    return found
 
 
 # The study searches around its start (architecture, section 4): each parameter from half to
@@ -70,15 +112,17 @@ PARAMS = (
 AROUND = 2.0
 
 
-def around(start: dict, params: tuple[Param, ...] = PARAMS, factor: float = AROUND
+def around(start: dict, params: tuple[Param, ...] | None = None, factor: float = AROUND
            ) -> tuple[Param, ...]:
-    """The parameters with their bounds narrowed about the start's values, on the same grid."""
+    """The parameters (the start's design file's, unless given) with their bounds narrowed about
+    the start's values, on the same grid."""
     out = []
-    for p in params:
+    for p in parameters(start) if params is None else params:
         v = start["dev"][p.devices[0]][p.field]
         if p.grid:
             i = p.raw(v)
-            out.append(replace(p, low=p.grid[max(i - 2, 0)], high=p.grid[min(i + 2, len(p.grid) - 1)]))
+            out.append(replace(p, low=p.grid[max(i - 2, 0)],
+                               high=p.grid[min(i + 2, len(p.grid) - 1)]))
             continue
         low = p.low + math.ceil((v / factor - p.low) / p.step - 1e-9) * p.step
         high = p.low + math.floor((v * factor - p.low) / p.step + 1e-9) * p.step
@@ -89,7 +133,7 @@ def around(start: dict, params: tuple[Param, ...] = PARAMS, factor: float = AROU
     return tuple(out)
 
 
-def suggest(trial, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
+def suggest(trial, params: tuple[Param, ...]) -> dict[str, float]:
     """One draw of every parameter, as the sampler holds it (an index for a grid parameter)."""
     out = {}
     for p in params:
@@ -102,27 +146,140 @@ def suggest(trial, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
     return out
 
 
-def params_of(design: dict, params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
-    """A design's parameters as the sampler holds them, each from its first device."""
-    return {p.name: p.raw(design["dev"][p.devices[0]][p.field]) for p in params}
+def params_of(design: dict, params: tuple[Param, ...] | None = None) -> dict[str, float]:
+    """A design's parameters (its own design file's, unless given) as the sampler holds them,
+    each from its first device."""
+    return {p.name: p.raw(design["dev"][p.devices[0]][p.field])
+            for p in (parameters(design) if params is None else params)}
 
 
-def device_values(raw: dict[str, float], params: tuple[Param, ...] = PARAMS) -> dict[str, float]:
+def device_values(raw: dict[str, float], params: tuple[Param, ...]) -> dict[str, float]:
     """The sampler's values turned into device values."""
     return {p.name: p.value(raw[p.name]) for p in params}
 
 
-def apply(base: dict, raw: dict[str, float], params: tuple[Param, ...] = PARAMS) -> dict:
-    """A copy of the design with every parameter's devices set to the sampler's value."""
+def apply(base: dict, raw: dict[str, float], params: tuple[Param, ...] | None = None) -> dict:
+    """A copy of the design with every parameter's devices (of the design file's parameters,
+    unless given) set to the sampler's value."""
     design = {k: v for k, v in base.items() if k != "dev"}
     design["dev"] = {n: dict(d) for n, d in base["dev"].items()}
-    for p in params:
+    for p in parameters(base) if params is None else params:
         for dev in p.devices:
             design["dev"][dev][p.field] = p.value(raw[p.name])
     return design
 
 
 # ---- SETTINGS OF THE DESIGN FILE ---------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Spread:
+    """The first objective: how far the worse of the figures' mean -/+ 3 sigma over the study's
+    own seeds, at one corner point, reaches past the window (a min or a max alone leaves the
+    other side open)."""
+    bench: str
+    figures: tuple[str, ...]
+    window: tuple[float | None, float | None]
+    corner: str
+    vdd: float
+    seeds: tuple[int, ...]
+
+
+@dataclass(frozen=True)
+class Block:
+    cell: str
+    name: str  # the block in words, for the first line of a design file
+    greatest: str  # the row whose greatest value over the points is the second objective
+    areas: tuple[str, ...]  # matched groups whose one device's gate area the tables show
+    shown: tuple[str, ...]  # parameters the front's table shows
+    worst: tuple[str, ...]  # rows whose worst value over the points the trade-off table shows
+    spread: Spread
+
+
+def block_of(design: dict) -> Block:
+    """The block's settings from [study.block] and [study.spread] of its design file; a missing
+    or garbled entry is refused."""
+    entry, where = table(design, "block"), "[study.block]"
+    cell, name, greatest = (entry.get(k) for k in ("cell", "name", "greatest"))
+    for key, value in (("cell", cell), ("name", name), ("greatest", greatest)):
+        if not isinstance(value, str) or not value:
+            raise ValueError(f"{where}: {key} is missing")
+    lists = {k: names(entry, k, where) if k in entry else () for k in ("areas", "shown", "worst")}
+    spread, where = table(design, "spread"), "[study.spread]"
+    bench, corner = spread.get("bench"), spread.get("corner")
+    if not isinstance(bench, str) or not bench or not isinstance(corner, str) or not corner:
+        raise ValueError(f"{where}: bench or corner is missing")
+    if "window" in spread and ("min" in spread or "max" in spread):
+        raise ValueError(f"{where}: a window and a min or max; name one of them")
+    if "window" in spread:
+        window = spread["window"]
+        if not isinstance(window, list) or len(window) != 2 or any(
+                isinstance(w, bool) or not isinstance(w, (int, float)) for w in window) \
+                or not window[0] < window[1]:
+            raise ValueError(f"{where}: window {window!r} is not a least and a greatest value")
+        window = (float(window[0]), float(window[1]))
+    elif "min" in spread or "max" in spread:
+        if "min" in spread and "max" in spread:
+            raise ValueError(f"{where}: a min and a max make a window; name it window")
+        side = "min" if "min" in spread else "max"
+        limit = float(number(spread, side, where))
+        window = (limit, None) if side == "min" else (None, limit)
+    else:
+        raise ValueError(f"{where}: no window, min or max")
+    seeds = spread.get("seeds")
+    if not isinstance(seeds, list) or len(set(seeds)) != len(seeds) or len(seeds) < 2 or any(
+            isinstance(x, bool) or not isinstance(x, int) for x in seeds):
+        raise ValueError(f"{where}: seeds {seeds!r} are not two or more distinct whole numbers")
+    return Block(cell, name, greatest, lists["areas"], lists["shown"], lists["worst"],
+                 Spread(bench, names(spread, "figures", where), window, corner,
+                        float(number(spread, "vdd", where)), tuple(seeds)))
+
+
+@dataclass(frozen=True)
+class Samples:
+    """Runs of one bench over fixed mismatch seeds at one point of the configuration."""
+    bench: str
+    figures: tuple[str, ...]
+    point: Point
+    seeds: tuple[int, ...]
+
+
+def spread_samples(block: Block, config: Path = CONFIG) -> Samples:
+    """The spread's runs, at its corner as the configuration states it and its own supply."""
+    found = {c.name: (c, own) for c, own in corners(config)}
+    if block.spread.corner not in found:
+        raise ValueError(f"{config}: no corner {block.spread.corner} for the spread's samples")
+    corner, own = found[block.spread.corner]
+    return Samples(block.spread.bench, block.spread.figures, Point(corner, block.spread.vdd, own),
+                   block.spread.seeds)
+
+
+def block_rows(design: dict, config: Path = CONFIG) -> list[Row]:
+    """The rows the block's study holds: those [study] rows names, else every binding row of the
+    block's cell in the configuration and its include."""
+    wanted = study_table(design).get("rows")
+    if wanted is not None and (not isinstance(wanted, list) or not wanted):
+        raise ValueError("[study] rows is not a list of row names")
+    return read_rows(config, wanted, cell=block_of(design).cell)
+
+
+def design_path(cell: str) -> Path:
+    return ROOT / "design" / f"{cell}.toml"
+
+
+def guard_kinds(guard: dict) -> dict[str, str]:
+    """Each banded row's kind, ratio or offset, as the design file's bands hold it."""
+    kinds = {}
+    for name, entry in guard.items():
+        if isinstance(entry, dict) and "offset" in entry:
+            kinds[name] = "offset"
+        elif isinstance(entry, dict) and {"low", "high"} <= set(entry):
+            kinds[name] = "ratio"
+        else:
+            raise ValueError(f"[study.guard] {name} is neither a ratio pair nor an offset")
+    if not kinds:
+        raise ValueError("the design file holds no [study.guard] bands")
+    return kinds
+
 
 def design_settings(design: dict) -> tuple[dict, dict]:
     """The extraction guard bands and required margins that the design file carries."""

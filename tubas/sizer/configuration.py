@@ -5,7 +5,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tubas.header import Corner
-from tubas.ngspice import CONFIG
 from tubas.rowtable import binding_rows
 
 
@@ -68,7 +67,7 @@ def number(spec: dict, key: str) -> float | None:
     return float(value)
 
 
-def named_specs(config: Path, names: list[str], cell: str = "dccii") -> dict[str, dict]:
+def named_specs(config: Path, names: list[str], cell: str) -> dict[str, dict]:
     """Rows of the configuration and its include by name, stretch rows too; a name not found
     raises."""
     data = load(config)
@@ -83,19 +82,19 @@ def named_specs(config: Path, names: list[str], cell: str = "dccii") -> dict[str
         return found
     missing = [n for n in names if n not in found]
     if missing:
-        raise ValueError(f"{config}: no row {missing[0]} to keep")
+        raise ValueError(f"{config}: no row {missing[0]} of cell {cell}")
     return {n: found[n] for n in names}
 
 
-def read_rows(config: Path = CONFIG, names: list[str] | None = None) -> list[Row]:
-    """The binding rows of a configuration and its include, or the rows named, each checked for
-    a figure and a limit."""
+def read_rows(config: Path, names: list[str] | None = None, *, cell: str) -> list[Row]:
+    """The binding rows of one cell in a configuration and its include, or the cell's rows named,
+    each checked for a figure and a limit."""
     data = load(config)
     include = included(config, data)
     if include:
         load(include)
     rows = []
-    specs = binding_rows(config) if names is None else named_specs(config, names)
+    specs = binding_rows(config, cell) if names is None else named_specs(config, names, cell)
     for spec in specs.values():
         name, figure = spec.get("name"), spec.get("figure", "")
         if not name or figure.count(".") != 1:
@@ -109,11 +108,11 @@ def read_rows(config: Path = CONFIG, names: list[str] | None = None) -> list[Row
         bench, fig = figure.split(".")
         rows.append(Row(name, bench, fig, low, high, at))
     if not rows:
-        raise ValueError(f"{config}: no binding row")
+        raise ValueError(f"{config}: no binding row of cell {cell}")
     return rows
 
 
-def corners(config: Path = CONFIG) -> list[tuple[Corner, float]]:
+def corners(config: Path) -> list[tuple[Corner, float]]:
     """Every corner of the configuration and its include with its own supply, in order."""
     out = []
     for c in corner_tables(config):
@@ -122,9 +121,8 @@ def corners(config: Path = CONFIG) -> list[tuple[Corner, float]]:
     return out
 
 
-def read_points(config: Path = CONFIG, rows: list[Row] | None = None) -> list[Point]:
+def read_points(config: Path, rows: list[Row]) -> list[Point]:
     """Every corner of the configuration at each supply that some row names."""
-    rows = read_rows(config) if rows is None else rows
     points: list[Point] = []
     for corner, own in corners(config):
         vdds = sorted({v for r in rows for v in (r.vdds or (own,))})

@@ -96,24 +96,19 @@ def screened_constraints(keys: list[tuple[str, str]],
 
 # ---- GUARD BANDS -------------------------------------------------------------------------------
 
-# Rows whose extracted figure the study foresees from the schematic one (design review DR16).
-GUARD_RATIO = ("rxp", "rxn", "alpha_p", "alpha_n", "beta_p", "beta_n", "bw_p", "bw_n", "idd")
-GUARD_OFFSET = ("damp_p", "damp_n")
-
-
 def guard_bands(schematic: dict[tuple[str, str], float], extracted: dict[tuple[str, str], float],
-                labels: list[str]) -> dict[str, dict[str, float]]:
-    """Extracted against schematic at every point: the least and greatest ratio, or the greatest
-    difference for the damping rows, whose values sit near zero. A point missing on either
-    side raises."""
+                labels: list[str], kinds: dict[str, str]) -> dict[str, dict[str, float]]:
+    """Extracted against schematic at every point, for each row of kinds (block.guard_kinds): the
+    least and greatest ratio, or for an offset row, whose values sit near zero, the greatest
+    difference. A point missing on either side raises."""
     out: dict[str, dict[str, float]] = {}
-    for name in GUARD_RATIO + GUARD_OFFSET:
+    for name, kind in kinds.items():
         pairs = []
         for label in labels:
             if (name, label) not in schematic or (name, label) not in extracted:
                 raise KeyError(f"row {name} has no schematic and extracted pair at {label}")
             pairs.append((schematic[(name, label)], extracted[(name, label)]))
-        if name in GUARD_OFFSET:
+        if kind == "offset":
             out[name] = {"offset": round(max(e - s for s, e in pairs), 4)}
         else:
             if any(s == 0 for s, _ in pairs):
@@ -147,10 +142,16 @@ def spread(samples: list[float]) -> tuple[float, float]:
     return mean - 3 * sigma, mean + 3 * sigma
 
 
-def spread_miss(low: float, high: float, window: tuple[float, float]) -> float:
-    """How far the spread reaches past the window, as a share of the window (negative inside)."""
-    width = window[1] - window[0]
-    return max(window[0] - low, high - window[1]) / width
+def spread_miss(low: float, high: float, window: tuple[float | None, float | None]) -> float:
+    """How far the spread reaches past the window, as a share of the window (negative inside); a
+    window open on one side takes the share of its one limit, as a row's miss does."""
+    lower, upper = window
+    if lower is None and upper is None:
+        raise ValueError("a spread's window needs a min or a max")
+    misses = ([] if lower is None else [lower - low]) + ([] if upper is None else [high - upper])
+    scale = upper - lower if lower is not None and upper is not None \
+        else abs(lower if lower is not None else upper)
+    return max(misses) / scale
 
 
 # ---- SCORES ------------------------------------------------------------------------------------

@@ -2,11 +2,12 @@ from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
-from tubas.header import CORNERS, Corner
+from tubas.header import Corner
 from tubas.netlist import includes
 from tubas.ngspice import bench_body, parse_figures, run_ngspice, write_deck
-from tubas.sizer.block import ALPHA_FIGURES, SEEDS
+from tubas.sizer.block import Samples
 from tubas.sizer.configuration import Point, Row, row_points
 
 
@@ -14,6 +15,12 @@ class TrialFailed(RuntimeError):
     def __init__(self, message: str, runs: int = 0):
         super().__init__(message)
         self.runs = runs
+
+
+class Figures(NamedTuple):
+    values: dict[tuple[str, str], float]  # (row, point label) -> value
+    spread: dict[str, list[float]]  # figure -> its value in each of the spread's samples
+    runs: int
 
 
 def job(netlist: Path, folder: Path, bench: str, names: list[str], corner: Corner, vdd: float,
@@ -24,10 +31,8 @@ def job(netlist: Path, folder: Path, bench: str, names: list[str], corner: Corne
 
 
 def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path, workers: int,
-             samples: bool = True
-             ) -> tuple[dict[tuple[str, str], float], dict[str, list[float]], int]:
-    """Every row at the given points and, with samples, alpha over the study's mismatch samples
-    at tt 1.8 V.
+             spread: Samples | None = None) -> Figures:
+    """Every row at the given points and, with spread, its figures over its mismatch samples.
 
     Every run goes ahead even when one fails; then the trial fails as a whole."""
     jobs = []
@@ -41,9 +46,9 @@ def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path, 
         for bench, names in benches.items():
             jobs.append((("point", p.label), bench, names, p.corner, p.vdd, None,
                          folder / f"{p.corner.name}_{p.vdd:g}" / bench))
-    for seed in SEEDS if samples else ():
-        jobs.append((("sample", seed), "itransfer", list(ALPHA_FIGURES), CORNERS["tt"], 1.8, seed,
-                     folder / f"sample_{seed}"))
+    for seed in spread.seeds if spread else ():
+        jobs.append((("sample", seed), spread.bench, list(spread.figures), spread.point.corner,
+                     spread.point.vdd, seed, folder / f"sample_{seed}"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(job, netlist, f, b, n, c, v, s) for _, b, n, c, v, s, f in jobs]
         results, errors = [], []
@@ -56,14 +61,14 @@ def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path, 
         raise TrialFailed(f"{len(errors)} of {len(jobs)} runs failed; first: {errors[0]}",
                           len(jobs))
     values: dict[tuple[str, str], float] = {}
-    spread_samples: dict[str, list[float]] = {f: [] for f in ALPHA_FIGURES} if samples else {}
+    samples: dict[str, list[float]] = {f: [] for f in spread.figures} if spread else {}
     for one, figs in results:
         (kind, where), bench = one[0], one[1]
         if kind == "sample":
-            for f in ALPHA_FIGURES:
-                spread_samples[f].append(figs[f])
+            for f in spread.figures:
+                samples[f].append(figs[f])
             continue
         for r in rows:
             if r.bench == bench and r.figure in figs:
                 values[(r.name, where)] = figs[r.figure]
-    return values, spread_samples, len(jobs)
+    return Figures(values, samples, len(jobs))

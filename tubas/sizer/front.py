@@ -6,10 +6,10 @@ from tubas.sizer.block import params_of
 from tubas.sizer.configuration import Point, Row
 from tubas.sizer.constraints import VIOLATION_CAP, constraint_keys, summed_miss
 
-# The study's two objectives (design review DR21), both minimised: the worse of alpha_p's and
-# alpha_n's mean -/+ 3 sigma past the window over the study's seeds, as a share of the window, and
-# the greatest supply current over the points in uA.
-OBJECTIVES = ("alpha spread past the window", "greatest idd (uA)")
+# The front's two objectives (design review DR21), both minimised: the worse spread of the
+# block's figures past their window as a share of it, and the greatest value of one row over the
+# points (block.Block).
+OBJECTIVE_COUNT = 2
 
 
 # ---- A TRIAL'S VIOLATIONS ----------------------------------------------------------------------
@@ -60,8 +60,8 @@ def objectives(trial) -> tuple[float, ...]:
     values = trial.values
     if not values or any(v is None or math.isnan(v) for v in values):
         raise ValueError(f"trial {trial.number} holds no objective values")
-    if len(values) == len(OBJECTIVES) and feasible(trial) and "spread" not in trial.user_attrs:
-        raise ValueError(f"trial {trial.number} holds no alpha spread")
+    if len(values) == OBJECTIVE_COUNT and feasible(trial) and "spread" not in trial.user_attrs:
+        raise ValueError(f"trial {trial.number} holds no spread")
     return tuple(values)
 
 
@@ -82,8 +82,8 @@ def pareto_front(trials: list) -> list:
 
 
 def proposal_of(trials: list):
-    """The front's design of narrowest alpha spread, the lesser supply current on a tie (DR28);
-    None without a feasible trial."""
+    """The front's design of narrowest spread, the lesser second objective on a tie (DR28); None
+    without a feasible trial."""
     front = pareto_front(trials)
     return front[0] if front else None
 
@@ -112,10 +112,11 @@ def find_committed(trials: list, base: dict):
 
 # ---- WORDS -------------------------------------------------------------------------------------
 
-def objective_text(trial) -> str:
+def objective_text(trial, greatest: str) -> str:
+    """A trial's objectives in words; greatest names the row of the second."""
     values = trial.values
-    if len(values) == len(OBJECTIVES):
-        return f"spread {values[0]:+.3f}, idd {values[1]:.1f} uA"
+    if len(values) == OBJECTIVE_COUNT:
+        return f"spread {values[0]:+.3f}, {greatest} {values[1]:.4g}"
     return f"objective {values[0]:.3f}"
 
 
@@ -131,7 +132,7 @@ def trial_note(trial) -> str:
     return f"{how}, {trial.user_attrs.get('runs', 0)} ngspice runs"
 
 
-def progress(study, trial) -> str:
+def progress(study, trial, greatest: str) -> str:
     trials = [t for t in study.get_trials(deepcopy=False) if violations_of(t)]
     best = best_trial(trials)
     n_ok = sum(feasible(t) for t in trials)
@@ -139,8 +140,8 @@ def progress(study, trial) -> str:
     if trial.user_attrs.get("screened") or "failed" in trial.user_attrs:
         how = f"worst {trial.user_attrs.get('binding')}"
     else:
-        how = f"{objective_text(trial)}, binding {trial.user_attrs.get('binding')}"
+        how = f"{objective_text(trial, greatest)}, binding {trial.user_attrs.get('binding')}"
     front = f"front {len(pareto_front(trials))}; " if len(best.values) > 1 else ""
     return (f"trial {trial.number}: {trial_note(trial)}, {how}; feasible {n_ok} of "
-            f"{len(trials)}; {front}best trial {best.number}: {objective_text(best)}, margin "
-            f"{100 * margin:+.1f} %")
+            f"{len(trials)}; {front}best trial {best.number}: {objective_text(best, greatest)}, "
+            f"margin {100 * margin:+.1f} %")

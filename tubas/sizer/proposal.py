@@ -10,7 +10,8 @@ from pathlib import Path
 from tubas.netlist import write_cell
 from tubas.ngspice import CONFIG, ROOT
 from tubas.sizer import evaluation
-from tubas.sizer.block import PARAMS, SEEDS, apply, design_settings, device_values
+from tubas.sizer.block import (Block, Param, apply, block_of, design_path, design_settings,
+                               device_values, group, parameters)
 from tubas.sizer.configuration import Point, Row, read_points, read_rows, row_points
 from tubas.sizer.constraints import constraint_keys, constraints, violation
 from tubas.sizer.front import (best_trial, dominates, feasible, objectives, pareto_front,
@@ -24,7 +25,7 @@ from tubas.sizer.front import (best_trial, dominates, feasible, objectives, pare
 # every feasible trial when the proposal is written, and a trial that misses one leaves the front.
 def kept_rows(base: dict, config: Path = CONFIG) -> list[Row]:
     names = base.get("study", {}).get("keep", [])
-    return read_rows(config, names) if names else []
+    return read_rows(config, names, cell=block_of(base).cell) if names else []
 
 
 def kept_misses(study, base: dict, rows: list[Row], points: list[Point], config: Path,
@@ -43,15 +44,16 @@ def keep_misses(trials: list, base: dict, rows: list[Row], config: Path, out: Pa
     """Each feasible trial's kept rows on the schematic: trial number -> the first row it misses
     with its worst value, or '' where it keeps them all."""
     points = read_points(config, rows)
+    cell, params = block_of(base).cell, parameters(base)
     out_map: dict[int, str] = {}
     for t in trials:
         if t.values is None or not feasible(t):
             continue
         folder = out / "keep" / f"{t.number:04d}"
         folder.mkdir(parents=True, exist_ok=True)
-        netlist = write_cell(folder, "dccii", apply(base, {p.name: t.params[p.name]
-                                                           for p in PARAMS}))
-        values, _, _ = evaluation.evaluate(netlist, rows, points, folder, workers, samples=False)
+        netlist = write_cell(folder, cell, apply(base, {p.name: t.params[p.name] for p in params},
+                                                 params))
+        values = evaluation.evaluate(netlist, rows, points, folder, workers).values
         note = ""
         for r in rows:
             worst, where = max((violation(r, values[(r.name, q.label)], {}, {}), q.label)
@@ -65,44 +67,60 @@ def keep_misses(trials: list, base: dict, rows: list[Row], config: Path, out: Pa
 
 # ---- THE DESIGN FILE ---------------------------------------------------------------------------
 
-# Comments that design_text writes above each table of [study]
-STUDY_NOTES = {
-    "study": ["Margins that the sizing study requires of the schematic at every corner point, the run",
-              "that gave the guard bands, the points where each trial runs first (design review DR20), and",
-              "the stretch rows that the committed design meets and a proposal must keep."],
-    "required": ["idd keeps 20 uA under its row, first held for the real bias cell against the bench",
-                 "model; the cell is inside the conveyor now and the margin stays."],
-    "guard": ["Extracted over schematic value, least and greatest over the corner points; the",
-              "damping rows take the greatest difference (`python -m tubas.study guards --with",
-              "design/dccii.toml`, which keeps the wider band of two layouts). Wire resistance took rxn under",
-              "1 on the committed layout and to 1.17 to 1.20 on trial 199's; the study scales a limit only",
-              "toward tightening."],
-}
+def table_notes(text: str) -> dict[str, list[str]]:
+    """The comment lines right above each table's header in a design file's text, by table."""
+    notes: dict[str, list[str]] = {}
+    above: list[str] = []
+    for line in text.splitlines():
+        bare = line.strip()
+        if bare.startswith("#"):
+            above.append(bare[1:].strip())
+        elif bare.startswith("[") and bare.endswith("]"):
+            notes[bare.strip("[]").strip()] = above
+            above = []
+        else:
+            above = []
+    return notes
 
 
-def design_text(design: dict, provenance: list[str]) -> str:
-    """A design file: the committed file's form, with the study's provenance in its comments."""
-    lines = ["# Sizes of the conveyor. w is one finger's width in um, l the length in um, m the number",
+def toml_value(value) -> str:
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{k} = {toml_value(v)}" for k, v in value.items()) + "}"
+    return json.dumps(value)
+
+
+def design_text(design: dict, provenance: list[str], notes: dict[str, list[str]] | None = None
+                ) -> str:
+    """A design file: the committed file's form, with the study's provenance in its comments and
+    notes (table_notes of the committed file) above each table but [dev]."""
+    notes = notes or {}
+
+    def header(name: str) -> list[str]:
+        return [f"# {c}" if c else "#" for c in notes.get(name, [])] + [f"[{name}]"]
+
+    lines = [f"# Sizes of the {block_of(design).name}. w is one finger's width in um, l the length "
+             f"in um, m the number",
              "# of fingers. Written by `make adopt` (tubas/study.py) from the sizing study's proposal:"]
     lines += [f"#   {p}" for p in provenance]
-    lines += ["# docs/design.md gives the reasons for the topology; docs/sizing.md for the sizes.", "[dev]"]
+    lines += ["# docs/design.md gives the reasons for the topology; docs/sizing.md for the sizes."]
+    for name, entry in design.items():
+        if name not in ("dev", "study") and isinstance(entry, dict):
+            lines += header(name) + [f"{k} = {toml_value(v)}" for k, v in entry.items()] + [""]
+    lines.append("[dev]")
     for n, d in design["dev"].items():
-        lines.append(f"{n:<3} = {{w = {d['w']:g}, l = {d['l']:g}, m = {int(d['m'])}}}")
+        extra = "".join(f", {k} = {toml_value(v)}" for k, v in d.items()
+                        if k not in ("w", "l", "m"))
+        lines.append(f"{n:<3} = {{w = {d['w']:g}, l = {d['l']:g}, m = {int(d['m'])}{extra}}}")
     study = design.get("study", {})
     if study:
-        lines += [""] + [f"# {c}" for c in STUDY_NOTES["study"]] + ["[study]"]
+        lines += [""] + header("study")
         for k, v in study.items():
             if not isinstance(v, dict):
                 lines.append(f"{k} = {json.dumps(v)}")
         for k, v in study.items():
             if isinstance(v, dict):
-                lines += [""] + [f"# {c}" for c in STUDY_NOTES.get(k, [])] + [f"[study.{k}]"]
-                for row, entry in v.items():
-                    if isinstance(entry, dict):
-                        inner = ", ".join(f"{a} = {json.dumps(b)}" for a, b in entry.items())
-                        lines.append(f"{row} = {{{inner}}}")
-                    else:
-                        lines.append(f"{row} = {json.dumps(entry)}")
+                lines += [""] + header(f"study.{k}")
+                lines += [f"{row} = {toml_value(entry)}" for row, entry in v.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -128,26 +146,42 @@ def gate_area(values: dict[str, float], prefix: str) -> float:
     return values[f"{prefix}_w"] * values[f"{prefix}_l"] * values[f"{prefix}_m"]
 
 
-def tradeoff_table(trials: list, count: int = 8) -> str:
-    """The complete trials with the least objective: mirror area against spread, bandwidth,
-    supply current and damping (schematic values, the greatest or least over the points)."""
+def worst_text(row: Row, found: list[float]) -> str:
+    """A row's worst value over the points: the least of a min row, the greatest of a max row,
+    both ends of a window."""
+    if row.min is not None and row.max is not None:
+        return f"{min(found):.4g} to {max(found):.4g}"
+    return f"{min(found) if row.min is not None else max(found):.4g}"
+
+
+def worst_head(row: Row) -> str:
+    if row.min is not None and row.max is not None:
+        return row.name
+    return f"{'least' if row.min is not None else 'greatest'} {row.name}"
+
+
+def tradeoff_table(trials: list, block: Block, rows: list[Row], count: int = 8) -> str:
+    """The complete trials with the least objective: the matched groups' area against the spread
+    and the worst values of the rows [study.block] worst names (schematic values over the
+    points). A study of another configuration may lack some of those rows; they are left out."""
+    by_name = {r.name: r for r in rows}
+    shown = [n for n in block.worst if n in by_name]
     done = [t for t in trials if t.values is not None and "spread" in t.user_attrs]
     done.sort(key=lambda t: (not feasible(t), t.values, t.number))
-    lines = ["| trial | meets every row | N mirror W L (um2) | P mirror W L (um2) | alpha_p spread | "
-             "alpha_n spread | least bw_p, bw_n (MHz) | greatest idd (uA) | greatest damp |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    head = (["trial", "meets every row"] + [f"{g} W L (um2)" for g in block.areas]
+            + [f"{f} spread" for f in block.spread.figures]
+            + [worst_head(by_name[n]) for n in shown])
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for t in done[:count]:
         v: dict[str, list[float]] = {}
         for key, value in t.user_attrs["values"].items():
             v.setdefault(key.split("|")[0], []).append(value)
         sp = t.user_attrs["spread"]
-        lines.append(
-            f"| {t.number} | {'yes' if feasible(t) else 'no'} | "
-            f"{gate_area(t.params, 'n_mirror'):.0f} | {gate_area(t.params, 'p_mirror'):.0f} | "
-            f"{sp['alpha_p'][0]:.3f} to {sp['alpha_p'][1]:.3f} | "
-            f"{sp['alpha_n'][0]:.3f} to {sp['alpha_n'][1]:.3f} | "
-            f"{min(v['bw_p']):.0f}, {min(v['bw_n']):.0f} | {max(v['idd']):.0f} | "
-            f"{max(v['damp_p'] + v['damp_n']):.3f} |")
+        cells = ([str(t.number), "yes" if feasible(t) else "no"]
+                 + [f"{gate_area(t.params, g):.0f}" for g in block.areas]
+                 + [f"{sp[f][0]:.3f} to {sp[f][1]:.3f}" for f in block.spread.figures]
+                 + [worst_text(by_name[n], v[n]) if n in v else "not run" for n in shown])
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -164,11 +198,15 @@ def area_law(areas: list[float], sigmas: list[float]) -> tuple[float, float]:
     return math.exp(my + b * mx), b
 
 
-def xp_area_law(trials: list) -> tuple[float, float, int]:
-    """alpha_p's sigma against the N mirror's gate area over the complete trials."""
+def spread_area_law(trials: list, block: Block) -> tuple[float, float, int]:
+    """The first spread figure's sigma against the first matched group's gate area over the
+    complete trials."""
+    if not block.areas:
+        raise ValueError("[study.block] names no matched group's area")
+    figure, area = block.spread.figures[0], block.areas[0]
     done = [t for t in trials if t.values is not None and "spread" in t.user_attrs]
-    areas = [gate_area(t.params, "n_mirror") for t in done]
-    sigmas = [(t.user_attrs["spread"]["alpha_p"][1] - t.user_attrs["spread"]["alpha_p"][0]) / 6
+    areas = [gate_area(t.params, area) for t in done]
+    sigmas = [(t.user_attrs["spread"][figure][1] - t.user_attrs["spread"][figure][0]) / 6
               for t in done]
     k, b = area_law(areas, sigmas)
     return k, b, len(done)
@@ -199,19 +237,21 @@ def comparison_table(proposed, committed, rows: list[Row], points: list[Point]) 
     return "\n".join(lines) + "\n"
 
 
-def front_table(front: list, committed=None) -> str:
+def front_table(front: list, block: Block, params: tuple[Param, ...], committed=None) -> str:
     """The front's designs, narrowest spread first, with the committed design's row below."""
-    lines = ["| trial | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | spread past the window "
-             "| greatest idd (uA) | N mirror W L (um2) | P mirror W L (um2) | follower fingers |",
-             "|---|---|---|---|---|---|---|---|"]
+    head = ([f"trial"] + [f"{f} mean -/+ 3 sigma" for f in block.spread.figures]
+            + ["spread past the window", f"greatest {block.greatest}"]
+            + [f"{g} W L (um2)" for g in block.areas] + list(block.shown))
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
 
     def line(t, name: str) -> str:
-        sp, (miss, idd) = t.user_attrs["spread"], objectives(t)
-        v = device_values(t.params)
-        return (f"| {name} | {sp['alpha_p'][0]:.3f} to {sp['alpha_p'][1]:.3f} | "
-                f"{sp['alpha_n'][0]:.3f} to {sp['alpha_n'][1]:.3f} | {miss:.3f} | {idd:.1f} | "
-                f"{gate_area(v, 'n_mirror'):.0f} | {gate_area(v, 'p_mirror'):.0f} | "
-                f"{v['follower_m']:.0f} |")
+        sp, (miss, greatest) = t.user_attrs["spread"], objectives(t)
+        v = device_values(t.params, params)
+        cells = ([name] + [f"{sp[f][0]:.3f} to {sp[f][1]:.3f}" for f in block.spread.figures]
+                 + [f"{miss:.3f}", f"{greatest:.1f}"]
+                 + [f"{gate_area(v, g):.0f}" for g in block.areas]
+                 + [f"{v[p]:g}" for p in block.shown])
+        return "| " + " | ".join(cells) + " |"
 
     lines += [line(t, str(t.number)) for t in front]
     if committed is not None:
@@ -219,16 +259,17 @@ def front_table(front: list, committed=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def spread_drivers(trials: list) -> list[tuple[str, float, float, float, float]]:
+def spread_drivers(trials: list, params: tuple[Param, ...]
+                   ) -> list[tuple[str, float, float, float, float]]:
     """Each parameter's range over the feasible trials and its correlation with the spread past
-    the window and with idd, strongest on the spread first; a parameter that stays put is left
-    out. A correlation over the trials, not a derivative."""
+    the window and with the second objective, strongest on the spread first; a parameter that
+    stays put is left out. A correlation over the trials, not a derivative."""
     ok = [t for t in trials if t.values is not None and feasible(t)]
     if len(ok) < 3:
         raise ValueError(f"{len(ok)} feasible trials; a correlation needs three or more")
     figures = [objectives(t) for t in ok]
     out = []
-    for p in PARAMS:
+    for p in params:
         xs = [p.value(t.params[p.name]) for t in ok]
         if min(xs) == max(xs):
             continue
@@ -238,20 +279,21 @@ def spread_drivers(trials: list) -> list[tuple[str, float, float, float, float]]
     return sorted(out, key=lambda d: (-abs(d[3]), d[0]))
 
 
-def drivers_table(trials: list) -> str:
-    lines = ["| parameter | range over the feasible trials | with the spread | with idd |",
+def drivers_table(trials: list, params: tuple[Param, ...], greatest: str) -> str:
+    lines = [f"| parameter | range over the feasible trials | with the spread | with {greatest} |",
              "|---|---|---|---|"]
     lines += [f"| {n} | {lo:g} to {hi:g} | {c:+.2f} | {ci:+.2f} |"
-              for n, lo, hi, c, ci in spread_drivers(trials)]
+              for n, lo, hi, c, ci in spread_drivers(trials, params)]
     return "\n".join(lines) + "\n"
 
 
 # ---- THE PLOT ----------------------------------------------------------------------------------
 
-def plot_front(trials: list, path: Path, caption: str, committed=None,
-               idd_margin: float | None = None) -> Path:
-    """alpha's spread against supply current: every feasible trial, the front, the proposal and
-    the committed design, as a PNG, with the study's idd margin as a line."""
+def plot_front(trials: list, path: Path, caption: str, block: Block, committed=None,
+               margin: float | None = None) -> Path:
+    """The spread against the second objective: every feasible trial, the front, the proposal
+    and the committed design, as a PNG, with the study's required margin of the second
+    objective's row as a line."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -269,11 +311,12 @@ def plot_front(trials: list, path: Path, caption: str, committed=None,
     if committed is not None:
         ax.scatter([objectives(committed)[1]], [objectives(committed)[0]], marker="*", s=160,
                    color="tab:red", label=f"committed design (trial {committed.number})")
-    if idd_margin is not None:
-        ax.axvline(idd_margin, color="0.4", linestyle="--", linewidth=1,
-                   label=f"idd margin of the study ({idd_margin:g} uA)")
-    ax.set_xlabel("greatest supply current over the points (uA)")
-    ax.set_ylabel("alpha's mean -/+ 3 sigma past its window\n(share of the window, worse of p and n)")
+    if margin is not None:
+        ax.axvline(margin, color="0.4", linestyle="--", linewidth=1,
+                   label=f"{block.greatest} margin of the study ({margin:g})")
+    ax.set_xlabel(f"greatest {block.greatest} over the points")
+    ax.set_ylabel(f"mean -/+ 3 sigma of {' and '.join(block.spread.figures)} past the window\n"
+                  f"(share of the window, the worse)")
     ax.grid(True, color="0.9")
     ax.legend(fontsize=8)
     fig.text(0.01, 0.01, caption, fontsize=7, wrap=True)
@@ -318,6 +361,7 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
     """proposal.toml, proposal.md and proposal.json from the front's design of narrowest spread,
     and the plot of the front. With no feasible trial, proposal.md shows the trial of least
     summed violation, no proposal.toml is written, and None returns."""
+    block, params = block_of(base), parameters(base)
     every = rescored(study.get_trials(deepcopy=False), base, rows, points)
     if committed is not None:
         committed = rescored([committed], base, rows, points)[0]
@@ -336,14 +380,18 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
     spread_text = ", ".join(f"{f} {lo:.4f} to {hi:.4f}" for f, (lo, hi) in spreads.items())
     shown = storage.replace(f"sqlite:///{ROOT}/", "sqlite:///")
     front = pareto_front(trials)
+    where = f"{block.spread.corner} {block.spread.vdd:g} V"
     if ok:
-        design = apply(base, {k: trial.params[k] for k in (p.name for p in PARAMS)})
+        design = apply(base, {p.name: trial.params[p.name] for p in params}, params)
         kept = " and the kept rows" if misses is not None else ""
         provenance = [f"study {study.study_name}, seed {seed}, trial {trial.number} of "
                       f"{len(every)}, storage {shown}; trials that meet every row{kept}: "
                       f"{sum(feasible(t) for t in trials)}, on the front: {len(front)}",
-                      f"alpha spread over the study's {len(SEEDS)} samples at tt: {spread_text}"]
-        path.write_text(design_text(design, provenance))
+                      f"spread over the study's {len(block.spread.seeds)} samples at "
+                      f"{block.spread.corner}: {spread_text}"]
+        committed_file = design_path(block.cell)
+        notes = table_notes(committed_file.read_text()) if committed_file.is_file() else {}
+        path.write_text(design_text(design, provenance, notes))
         figures = {"study": study.study_name, "storage": shown, "trial": trial.number,
                    "objectives": list(objectives(trial)),
                    "committed": None if committed is None else
@@ -351,7 +399,7 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
                     "objectives": list(objectives(committed))}}
         summary.write_text(json.dumps(figures, indent=1) + "\n")
         head = f"Written by tubas/study.py (`{command}`) from trial {trial.number} of study " \
-               f"{study.study_name}, the front's design of narrowest alpha spread; do not edit."
+               f"{study.study_name}, the front's design of narrowest spread; do not edit."
     else:
         head = (f"Written by tubas/study.py (`{command}`) from study {study.study_name}; do not "
                 f"edit. No trial of {len(every)} meets every binding row with its margins, so "
@@ -363,11 +411,12 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
                  f"{len(dropped)} missed one and left the front.")
     md = ["# Sizing proposal", "", head, "",
           "Schematic values on the study's continuous-model header. Margin is after the extraction "
-          "guard bands and required margins of design/dccii.toml, as a share of the limit.", "",
+          f"guard bands and required margins of design/{block.cell}.toml, as a share of the "
+          f"limit.", "",
           proposal_table(trial, rows, points)]
     if spreads:
-        md += ["", f"alpha over the study's mismatch samples at tt 1.8 V (mean -/+ 3 sigma): "
-                   f"{spread_text}."]
+        md += ["", f"The spread over the study's mismatch samples at {where} (mean -/+ 3 "
+                   f"sigma): {spread_text}."]
     if committed is not None:
         verdict = ""
         if ok and committed.number != trial.number:
@@ -376,43 +425,51 @@ def write_proposal(study, base: dict, rows: list[Row], points: list[Point], stor
                        " The committed design does not dominate the proposal.")
         inside = any(t.number == committed.number and t.params == committed.params
                      for t in trials)
-        where = "this study" if inside else "study dccii-committed"
+        owner = "this study" if inside else f"study {block.cell}-committed"
         md += ["", "## Beside the committed design", "",
                f"Least margin of each row over the points; the committed design is trial "
-               f"{committed.number} of {where}, run whole.{verdict}", "",
+               f"{committed.number} of {owner}, run whole.{verdict}", "",
                comparison_table(trial, committed, rows, points)]
     if front:
         md += ["", "## The front", "",
-               f"The feasible trials that no other feasible trial dominates in alpha's spread and "
-               f"supply current, {len(front)} of {sum(feasible(t) for t in trials)} feasible and "
-               f"{len(every)} trials.", "", front_table(front, committed)]
+               f"The feasible trials that no other feasible trial dominates in the spread and "
+               f"the greatest {block.greatest}, {len(front)} of {sum(feasible(t) for t in trials)} "
+               f"feasible and {len(every)} trials.", "",
+               front_table(front, block, params, committed)]
         if plot is not None:
             caption = (f"Generated by `{command}` (tubas/study.py) from study {study.study_name} "
                        f"in {shown}, {len(every)} trials; do not edit.")
-            margin = design_settings(base)[1].get("idd", {}).get("max")
-            plot_front(trials, plot, caption, committed, margin)
+            margin = design_settings(base)[1].get(block.greatest, {}).get("max")
+            plot_front(trials, plot, caption, block, committed, margin)
             md += ["", f"Plot: {plot}."]
         try:
-            drivers = drivers_table(trials)
+            drivers = drivers_table(trials, params, block.greatest)
         except ValueError as e:
             drivers = f"No correlation: {e}.\n"
         md += ["", "## What moves the spread", "",
-               "Correlation of each parameter with the spread past the window and with the "
-               "greatest idd over the feasible trials, strongest first; a correlation, not a "
-               "derivative.", "", drivers]
-    md += ["", "## Trade-off of the best trials", "", tradeoff_table(trials)]
+               f"Correlation of each parameter with the spread past the window and with the "
+               f"greatest {block.greatest} over the feasible trials, strongest first; a "
+               f"correlation, not a derivative.", "", drivers]
+    md += ["", "## Trade-off of the best trials", "", tradeoff_table(trials, block, rows)]
+    figure = block.spread.figures[0]
     try:
-        k, b, n = xp_area_law(trials)
-        law = f"alpha_p's sigma against the gate area A of each N mirror device over {n} " \
-              f"complete trials: {k:.3g} / A^{b:.2f} (A in um2)"
+        low, high = block.spread.window
+        if low is None or high is None:
+            raise ValueError("the spread's window is open on one side")
+        # the sigma that keeps mean -/+ 3 sigma inside the window at a centred mean
+        window_sigma = (high - low) / 6
+        k, b, n = spread_area_law(trials, block)
+        law = f"{figure}'s sigma against the gate area A of each {block.areas[0]} device over " \
+              f"{n} complete trials: {k:.3g} / A^{b:.2f} (A in um2)"
         if b < 0.1:
             # Over a narrow span of areas other parameters set the spread; no reach is drawn
             md += ["", f"{law}; with an exponent under 0.1 the area does not set the spread "
                        f"over these trials, so no area for the window is drawn from it."]
         else:
-            md += ["", f"{law}; the window asks for sigma 0.0083 or less at a centred mean, "
-                       f"which this law reaches at A = {(k / 0.0083) ** (1 / b):.0f} um2."]
+            md += ["", f"{law}; the window asks for sigma {window_sigma:.2g} or less at a "
+                       f"centred mean, which this law reaches at A = "
+                       f"{(k / window_sigma) ** (1 / b):.0f} um2."]
     except ValueError as e:
-        md += ["", f"No area law for alpha_p's sigma: {e}."]
+        md += ["", f"No area law for {figure}'s sigma: {e}."]
     (out / "proposal.md").write_text("\n".join(md) + "\n")
     return path if ok else None

@@ -7,15 +7,15 @@ from pathlib import Path
 from tubas.netlist import write_cell
 from tubas.ngspice import CONFIG, ROOT
 from tubas.sizer import evaluation
-from tubas.sizer.block import (ALPHA_FIGURES, ALPHA_WINDOW, PARAMS, Param, apply, around,
-                               design_settings, params_of, screen_points, screened_first, suggest)
-from tubas.sizer.configuration import Point, Row, read_points, read_rows
+from tubas.sizer.block import (Param, apply, around, block_of, block_rows, design_settings,
+                               parameters, params_of, screen_points, screened_first,
+                               spread_samples, suggest)
+from tubas.sizer.configuration import Point, Row, read_points
 from tubas.sizer.constraints import (benchmark_score, binding, constraint_keys, constraints,
                                      failed_violation, screened_constraints, spread, spread_miss)
-from tubas.sizer.front import OBJECTIVES, find_committed, progress, violations_of
+from tubas.sizer.front import OBJECTIVE_COUNT, find_committed, progress, violations_of
 
 OUT = ROOT / "build" / "size"
-STUDY_TRIALS = 150  # `make`: within half an hour on 8 cores (docs/sizing.md)
 # A trial that did not run whole scores this on both objectives; it is infeasible all the same.
 FAILED_OBJECTIVE = 1e3
 SCORES = ("front", "benchmark")
@@ -26,17 +26,24 @@ SAMPLERS = ("tpe", "random", "cmaes")
 
 def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, workers: int,
                    keep_runs: bool = False, screen: list[Point] | None = None,
-                   score: str = "front", params: tuple[Param, ...] = PARAMS):
-    """The trial function. score "front" returns the two objectives of OBJECTIVES and sets every
-    violation as an Optuna constraint; score "benchmark" returns benchmark_score and sets none."""
+                   score: str = "front", params: tuple[Param, ...] | None = None,
+                   config: Path = CONFIG):
+    """The trial function of the block that base's design file describes. score "front" returns
+    the two objectives (block.Block) and sets every violation as an Optuna constraint; score
+    "benchmark" returns benchmark_score and sets none."""
     if score not in SCORES:
         raise ValueError(f"unknown score {score}")
+    block = block_of(base)
+    params = parameters(base) if params is None else params
     guard, required = design_settings(base)
     keys = constraint_keys(rows, points)
     screen, rest = screened_first(points, screen or [])
-    supply_row = next((r for r in rows if r.name == "idd"), None)
-    if score == "benchmark" and (supply_row is None or supply_row.max is None):
-        raise ValueError("the benchmark score needs the idd row with its max")
+    samples_run = spread_samples(block, config) if score == "front" else None
+    greatest = next((r for r in rows if r.name == block.greatest), None)
+    if greatest is None:
+        raise ValueError(f"the second objective's row {block.greatest} is not a row of the study")
+    if score == "benchmark" and greatest.max is None:
+        raise ValueError(f"the benchmark score needs the row {greatest.name} with its max")
 
     def objective(trial) -> float | list[float]:
         design = apply(base, suggest(trial, params), params)
@@ -44,33 +51,32 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
         if earlier is not None:
             return repeat(trial, earlier)
         folder = out / "trials" / f"{trial.study.study_name}" / f"{trial.number:04d}"
-        netlist = write_cell(folder, "dccii", design)
+        netlist = write_cell(folder, block.cell, design)
         runs, screened = 0, False
-        value: float | list[float] = [FAILED_OBJECTIVE] * len(OBJECTIVES)
+        value: float | list[float] = [FAILED_OBJECTIVE] * OBJECTIVE_COUNT
         measured: dict[tuple[str, str], float] = {}
         values: dict[tuple[str, str], float] = {}
         try:
             if screen and rest:
-                first, _, n = evaluation.evaluate(netlist, rows, screen, folder, workers,
-                                                  samples=False)
-                runs += n
-                values.update(first)
+                first = evaluation.evaluate(netlist, rows, screen, folder, workers)
+                runs += first.runs
+                values.update(first.values)
                 measured = dict(zip(constraint_keys(rows, screen),
-                                    constraints(rows, screen, first, guard, required)))
+                                    constraints(rows, screen, first.values, guard, required)))
                 screened = max(measured.values()) > 0
             if screened:
                 cons = screened_constraints(keys, measured)
             else:
-                more, samples, n = evaluation.evaluate(netlist, rows, rest, folder, workers,
-                                                       samples=score == "front")
-                runs += n
-                values.update(more)
+                more = evaluation.evaluate(netlist, rows, rest, folder, workers, samples_run)
+                runs += more.runs
+                values.update(more.values)
                 cons = constraints(rows, points, values, guard, required)
-                if samples:
-                    spreads = {f: spread(s) for f, s in samples.items()}
+                if samples_run:
+                    spreads = {f: spread(s) for f, s in more.spread.items()}
                     trial.set_user_attr("spread", spreads)
-                    value = [max(spread_miss(*spreads[f], ALPHA_WINDOW) for f in ALPHA_FIGURES),
-                             max(v for (n, _), v in values.items() if n == "idd")]
+                    value = [max(spread_miss(*spreads[f], block.spread.window)
+                                 for f in block.spread.figures),
+                             max(v for (n, _), v in values.items() if n == greatest.name)]
             trial.set_user_attr("values", {f"{n}|{w}": v for (n, w), v in values.items()})
         except (evaluation.TrialFailed, KeyError, ValueError) as e:
             seen = [c for t in trial.study.get_trials(deepcopy=False) for c in violations_of(t)]
@@ -80,9 +86,9 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
             trial.set_user_attr("failed", str(e))
         if score == "benchmark":
             trial.set_user_attr("violations", cons)
-            supply = max((v for (n, _), v in values.items() if n == "idd"), default=math.inf) \
-                if "failed" not in trial.user_attrs else math.inf
-            value = benchmark_score(cons, supply, supply_row.max)
+            supply = max((v for (n, _), v in values.items() if n == greatest.name),
+                         default=math.inf) if "failed" not in trial.user_attrs else math.inf
+            value = benchmark_score(cons, supply, greatest.max)
         else:
             for (row, where), v in zip(keys, cons):
                 trial.set_constraint(f"{row} at {where}", v)
@@ -128,7 +134,7 @@ def repeat(trial, earlier) -> float | list[float]:
 # ---- SAMPLERS AND STORAGE ----------------------------------------------------------------------
 
 def sampler_of(kind: str, seed: int, start: dict | None = None,
-               params: tuple[Param, ...] = PARAMS):
+               params: tuple[Param, ...] | None = None):
     import optuna
     if kind == "tpe":
         # the sampler reads each trial's constraints as set_constraint left them
@@ -150,13 +156,13 @@ SCHEMA_TRIES = 3
 
 
 def open_study(storage: str, name: str, sampler: str, seed: int, start: dict | None = None,
-               params: tuple[Param, ...] = PARAMS, score: str = "front"):
+               params: tuple[Param, ...] | None = None, score: str = "front"):
     """A study of the storage, created on first use; the front takes two objectives, the
     benchmark one."""
     import optuna
     import sqlalchemy.exc
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    count = len(OBJECTIVES) if score == "front" else 1
+    count = OBJECTIVE_COUNT if score == "front" else 1
     # Workers that start together on an empty PostgreSQL database race to create Optuna's tables
     # and types, and the loser's CREATE fails on a duplicate key. Try again: the tables are there
     # the second time.
@@ -198,7 +204,7 @@ def load_study(storage: str, name: str):
         raise KeyError(f"no study {name} in {storage}") from None
 
 
-def enqueue_starts(study, starts: list[dict], params: tuple[Param, ...] = PARAMS) -> None:
+def enqueue_starts(study, starts: list[dict], params: tuple[Param, ...] | None = None) -> None:
     """The start designs as the first trials, once: a second worker finds them there."""
     if study.get_trials(deepcopy=False):
         return
@@ -226,13 +232,14 @@ def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, wor
               starts: list[dict], base: dict, out: Path, log=print, config: Path = CONFIG,
               score: str = "front", screening: bool = True, near_start: bool = True,
               worker: str | None = None):
-    """Trials of one study. near_start searches around the first start (around()); otherwise, or
-    with no start, over the whole bounds of PARAMS. A named worker marks each of its trials
-    with its name and, on starting, fails the trial it was running when it was last stopped."""
-    rows = read_rows(config)
+    """Trials of one study of the block that base's design file describes. near_start searches
+    around the first start (around()); otherwise, or with no start, over the whole bounds of the
+    design file's parameters. A named worker marks each of its trials with its name and, on
+    starting, fails the trial it was running when it was last stopped."""
+    rows = block_rows(base, config)
     points = read_points(config, rows)
     screen = screen_points(base, points) if screening else []
-    params = around(starts[0]) if near_start and starts else PARAMS
+    params = around(starts[0]) if near_start and starts else parameters(base)
     study = open_study(storage, name, sampler, seed, starts[0] if starts else None, params,
                        score)
     if worker is not None:
@@ -241,21 +248,22 @@ def run_study(storage: str, name: str, sampler: str, seed: int, trials: int, wor
                 flush=True)
     enqueue_starts(study, starts, params)
     objective = make_objective(base, rows, points, out, workers, screen=screen, score=score,
-                               params=params)
+                               params=params, config=config)
+    greatest = block_of(base).greatest
 
     def named(trial):
         if worker is not None:
             trial.set_user_attr("worker", worker)
         return objective(trial)
     study.optimize(named, n_trials=trials, n_jobs=1,
-                   callbacks=[lambda s, t: log(progress(s, t), flush=True)])
+                   callbacks=[lambda s, t: log(progress(s, t, greatest), flush=True)])
     return study, rows, points
 
 
 def committed_trial(storage: str, base: dict, workers: int, out: Path, config: Path = CONFIG,
                     log=print):
     """The committed design run whole once in its own study of the storage, for comparison."""
-    name = "dccii-committed"
+    name = f"{block_of(base).cell}-committed"
     found = open_study(storage, name, "random", 0)
     if find_committed(found.get_trials(deepcopy=False), base) is None:
         found.enqueue_trial(params_of(base))

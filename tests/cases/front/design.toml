@@ -67,3 +67,46 @@ bw_n = {low = 0.4111, high = 0.4897}
 idd = {low = 0.9813, high = 0.9873}
 damp_p = {offset = 0.0093}
 damp_n = {offset = 0.0073}
+
+# The block as the sizer sees it: its cell, the row whose greatest value over the points is the
+# second objective, the matched groups whose one device's gate area (W L m) the proposal's tables
+# show, the parameters the front's table shows, and the rows whose worst value the trade-off
+# table shows.
+[study.block]
+cell = "dccii"
+name = "conveyor"
+greatest = "idd"
+areas = ["n_mirror", "p_mirror"]
+shown = ["follower_m"]
+worst = ["bw_p", "bw_n", "idd", "damp_p", "damp_n"]
+
+# The first objective: how far the worse of alpha_p's and alpha_n's mean -/+ 3 sigma reaches past
+# the window, over the study's own seeds at one corner point. signoff's samples use seeds 1 to 40
+# and stay a check on the result.
+[study.spread]
+bench = "itransfer"
+figures = ["alpha_p", "alpha_n"]
+window = [0.97, 1.02]
+corner = "tt"
+vdd = 1.8
+seeds = [1001, 1002, 1003, 1004, 1005, 1006, 1007, 1008, 1009, 1010, 1011, 1012, 1013, 1014, 1015, 1016]
+
+# The parameters: matched devices share one, and branch currents move through the finger counts
+# of sources and sinks. The bounds hold the gm/ID start and the committed design. The layout
+# generator draws a matched pair in common centroid from one finger or an even count (design review
+# DR25), so the four matched groups' counts are drawn on that grid only; a cascode count is drawn
+# as an index into its grid.
+[study.params]
+n_mirror_w = {devices = ["M19", "M20", "M12", "M24"], field = "w", low = 2.0, high = 8.0, step = 0.5}
+n_mirror_l = {devices = ["M19", "M20", "M12", "M24"], field = "l", low = 0.5, high = 10.0, step = 0.25}
+n_mirror_m = {devices = ["M19", "M20", "M12", "M24"], field = "m", low = 2, high = 24, step = 2}
+p_mirror_w = {devices = ["M21", "M18"], field = "w", low = 2.0, high = 8.0, step = 0.5}
+p_mirror_l = {devices = ["M21", "M18"], field = "l", low = 0.5, high = 8.0, step = 0.25}
+p_mirror_m = {devices = ["M21", "M18"], field = "m", low = 2, high = 32, step = 2}
+n_cascode_m = {devices = ["M31", "M32", "M33", "M26"], field = "m", low = 1, high = 8, step = 1, grid = [1, 2, 4, 6, 8]}
+p_cascode_m = {devices = ["M28", "M27"], field = "m", low = 1, high = 8, step = 1, grid = [1, 2, 4, 6, 8]}
+follower_m = {devices = ["M4", "M15"], field = "m", low = 16, high = 48, step = 2}
+source_m = {devices = ["M10", "M13"], field = "m", low = 10, high = 28, step = 1}
+sink_m = {devices = ["M7", "M16"], field = "m", low = 2, high = 6, step = 1}
+lead_m = {devices = ["M38", "M39"], field = "m", low = 1, high = 6, step = 1}
+lead_l = {devices = ["R38", "R39"], field = "l", low = 1.0, high = 4.0, step = 0.25}

@@ -35,9 +35,9 @@ TRIALS = [
 ]
 
 
-def distributions() -> dict:
+def distributions(base: dict) -> dict:
     out = {}
-    for p in block.PARAMS:
+    for p in block.parameters(base):
         if p.grid:
             out[p.name] = IntDistribution(0, len(p.grid) - 1)
         elif p.field == "m":
@@ -74,12 +74,13 @@ def record(base: dict, number: int, miss, idd, gain, mirror_l, followers, state)
         half = 0.025 + miss * 0.05
         spread = {"alpha_p": [0.995 - half, 0.995 + half],
                   "alpha_n": [0.995 - half + 0.002, 0.995 + half - 0.002]}
-        objectives = [constraints.spread_miss(*spread["alpha_p"], block.ALPHA_WINDOW), idd]
+        settings = block.block_of(base).spread
+        objectives = [constraints.spread_miss(*spread["alpha_p"], settings.window), idd]
         assert math.isclose(objectives[0], miss, abs_tol=1e-9)
-        attrs = {"screened": False, "runs": 4 + len(block.SEEDS), "spread": spread}
+        attrs = {"screened": False, "runs": 4 + len(settings.seeds), "spread": spread}
     attrs["values"] = {f"{n}|{w}": v for (n, w), v in values.items()}
     return optuna.trial.create_trial(
-        values=objectives, params=params, distributions=distributions(), user_attrs=attrs,
+        values=objectives, params=params, distributions=distributions(base), user_attrs=attrs,
         system_attrs={f"constraints:{r} at {w}": c for (r, w), c in zip(keys, cons)})
 
 
