@@ -34,16 +34,23 @@ XM45 z r2 vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={ln} m={mn} mult={mn}
 PARTNER_SIZES = {"wp": 5, "lp": 0.5, "mp": 4, "wn": 4.5, "ln": 0.75, "mn": 4}
 
 
-def partner(text: str, sizes: dict[str, float] = PARTNER_SIZES, own_body: bool = False) -> str:
+def partner(text: str, sizes: dict[str, float] = PARTNER_SIZES, own_body: bool = False,
+            body: str | None = None, fingers: int | None = None) -> str:
     """The conveyor's netlist with the class-AB partners' currents copied to z; with own_body,
-    M14 and M2 have their bodies at their sources, as M1's is at y."""
-    xp_body = "xp" if own_body else "vss"
-    xn_body = "xn" if own_body else "vss"
+    M14 and M2 have their bodies at their sources, as M1's is at y; body "y" puts both in the y
+    tub instead. fingers sets M14's and M2's finger count."""
+    xp_body = "xp" if own_body else (body or "vss")
+    xn_body = "xn" if own_body else (body or "vss")
     out, n = re.subn(r"^XM14\s+vdd\s+a\s+xp\s+vss\s", f"XM14 q14 a xp {xp_body} ", text,
                      flags=re.M)
     out, k = re.subn(r"^XM2\s+vdd\s+a\s+xn\s+vss\s", f"XM2 q2 a xn {xn_body} ", out, flags=re.M)
     if n != 1 or k != 1:
         raise ValueError("the netlist has no M14 and M2 with their drains at vdd")
+    if fingers is not None:
+        out, n = re.subn(r"^(XM(?:14|2) q\S+ a x[pn] \S+ \S+ .*) m=\d+ mult=\d+",
+                         rf"\1 m={fingers} mult={fingers}", out, flags=re.M)
+        if n != 2:
+            raise ValueError("M14 and M2 carry no finger count")
     if out.count(".ends dccii") != 1:
         raise ValueError("the netlist has no single .ends dccii")
     return out.replace(".ends dccii", PARTNER_DEVICES.format(**sizes) + ".ends dccii")
@@ -209,12 +216,179 @@ def rx(argv: list[str]) -> int:
     return 0
 
 
+# ---- CANDIDATES OF THE THIRD ATTEMPT (docs/design.md, section 13.4) -------------------------------
+
+# The N mirror degenerated: each feedback device and its z copy gets a res_high_po to vss, which
+# divides the copies' threshold mismatch by 1 + gm Rs. The loop gain gm12 Zd that sets Rx falls by
+# the same factor, so M7 and M16 get N cascodes at vcn and the followers M4, M15 (with M3, which
+# they copy) a longer channel, to raise Zd.
+MIRROR_LINE = r"^XM({dev}) (\S+) (d[np]) vss vss "
+DEGENERATED = ("12", "24", "19", "20")
+
+
+def degenerate(text: str, length: float, width: float = 1.0, cascode_sinks: bool = True,
+               follower_l: float | None = None) -> str:
+    out = text
+    extra = []
+    for dev in DEGENERATED:
+        out, n = re.subn(MIRROR_LINE.format(dev=dev), rf"XM{dev} \2 \3 s{dev} vss ", out,
+                         flags=re.M)
+        if n != 1:
+            raise ValueError(f"the netlist has no M{dev} with its source at vss")
+        extra.append(f"XRS{dev} s{dev} vss vss sky130_fd_pr__res_high_po w={width:g} l={length:g} m=1")
+    if cascode_sinks:
+        for dev, node in (("7", "dn"), ("16", "dp")):
+            out, n = re.subn(rf"^XM{dev} {node} ibias vss vss ", f"XM{dev} k{dev} ibias vss vss ",
+                             out, flags=re.M)
+            if n != 1:
+                raise ValueError(f"the netlist has no M{dev} sinking from {node}")
+            extra.append(f"XMC{dev} {node} vcn k{dev} vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 "
+                         "m=2 mult=2")
+    if follower_l is not None:
+        for dev in ("3", "4", "15"):
+            out, n = re.subn(rf"^(XM{dev} .*sky130_fd_pr__pfet_01v8_lvt w=\S+) l=\S+",
+                             rf"\1 l={follower_l:g}", out, flags=re.M)
+            if n != 1:
+                raise ValueError(f"the netlist has no P device M{dev}")
+    if out.count(".ends dccii") != 1:
+        raise ValueError("the netlist has no single .ends dccii")
+    return out.replace(".ends dccii", "\n".join(extra) + "\n.ends dccii")
+
+
+def mirror_size(text: str, w: float, l: float, m: int) -> str:
+    """The N mirror (M12, M24, M19, M20) at another W, L and finger count."""
+    out = text
+    for dev in DEGENERATED:
+        out, n = re.subn(rf"^(XM{dev} \S+ d[np] \S+ vss sky130_fd_pr__nfet_01v8_lvt) w=\S+ l=\S+ "
+                         rf"m=\d+ mult=\d+", rf"\1 w={w:g} l={l:g} m={m} mult={m}", out, flags=re.M)
+        if n != 1:
+            raise ValueError(f"the netlist has no N mirror device M{dev}")
+    return out
+
+
+def p_mirror_fingers(text: str, m: int) -> str:
+    """The xn path's P mirror (M21, M18) at another finger count."""
+    out = text
+    for dev in ("21", "18"):
+        out, n = re.subn(rf"^(XM{dev} \S+ m vdd vdd sky130_fd_pr__pfet_01v8 w=\S+ l=\S+) m=\d+ "
+                         rf"mult=\d+", rf"\1 m={m} mult={m}", out, flags=re.M)
+        if n != 1:
+            raise ValueError(f"the netlist has no P mirror device M{dev}")
+    return out
+
+
+CANDIDATES = {
+    "committed": lambda t: t,
+    "partner copied, M14 and M2 in the y tub, 8 fingers": lambda t: partner(t, body="y", fingers=8),
+    "partner copied, M14 and M2 in the y tub, 16 fingers": lambda t: partner(t, body="y", fingers=16),
+    "N mirror degenerated, l 2.5 um": lambda t: degenerate(t, 2.5, cascode_sinks=False),
+    "N mirror degenerated, l 10 um, sinks cascoded": lambda t: degenerate(t, 10.0),
+    "N mirror degenerated, l 10 um, sinks cascoded, followers l 2 um":
+        lambda t: degenerate(t, 10.0, follower_l=2.0),
+    "N mirror degenerated, l 20 um, sinks cascoded, followers l 2 um":
+        lambda t: degenerate(t, 20.0, follower_l=2.0),
+    "N mirror in stronger inversion, w 2 um, l 2 um, 4 fingers": lambda t: mirror_size(t, 2, 2, 4),
+    "N mirror in stronger inversion, w 1 um, l 3 um, 4 fingers": lambda t: mirror_size(t, 1, 3, 4),
+    "N mirror in stronger inversion, w 2 um, l 4 um, 8 fingers": lambda t: mirror_size(t, 2, 4, 8),
+    "P mirror at 4 fingers": lambda t: p_mirror_fingers(t, 4),
+    "P mirror at 8 fingers": lambda t: p_mirror_fingers(t, 8),
+}
+RX_SEEDS = range(1001, 1017)  # the study's 16 samples
+
+
+def spread3(values: list[float]) -> tuple[float, float]:
+    m, s = mean_sigma(values)
+    return m - 3 * s, m + 3 * s
+
+
+def candidate_runs(label: str, netlist: Path, rows, points, out: Path, kit: str, workers: int
+                   ) -> dict:
+    from tubas.study import evaluate
+    values, samples, _ = evaluate(netlist, rows, points, out / "rows", workers)
+    ss = next(p for p in corner_points() if p.corner.name == "ss_cold")
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        ab = [pool.submit(classab_point, p, netlist, out / "classab", kit) for p in corner_points()]
+        rx = [pool.submit(rx_sample, netlist, ss, s, out / "rx", kit) for s in RX_SEEDS]
+        ab = [f.result() for f in ab]
+        rx = [f.result() for f in rx]
+    return {"values": values, "samples": samples, "classab": ab, "rxn": [f["rxn"] for f in rx]}
+
+
+def judged(rows, values: dict) -> list[str]:
+    """Rows past their limit on the schematic, before the guard bands, with where."""
+    missed = []
+    for r in rows:
+        for (name, where), v in values.items():
+            if name == r.name and ((r.min is not None and v < r.min)
+                                   or (r.max is not None and v > r.max)):
+                missed.append(f"{name} {v:.4g} at {where}")
+    return missed
+
+
+def candidates(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="tubas.zpath candidates")
+    ap.add_argument("--netlist", type=Path, default=ROOT / "build" / "netlist" / "dccii.spice")
+    ap.add_argument("--out", type=Path, default=OUT / "candidates")
+    ap.add_argument("--only", nargs="+", default=None, help="labels of CANDIDATES to run")
+    ap.add_argument("--kit", default=KIT)
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    a = ap.parse_args(argv)
+    from tubas.study import read_points, read_rows
+    t0 = time.monotonic()
+    rows = read_rows()
+    points = read_points(rows=rows)
+    text = a.netlist.read_text()
+    failed = 0
+    lines = ["| candidate | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | least bw_p, bw_n MHz "
+             "| greatest idd uA | greatest damp | rxn mean + 3 sigma at ss_cold ohm "
+             "| greatest classab push_p, pull_p, push_n, pull_n % | rows past their limit |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    unknown = [label for label in a.only or [] if label not in CANDIDATES]
+    if unknown:
+        print(f"zpath: no candidate {unknown[0]!r}", file=sys.stderr)
+        return 2
+    for label, make in CANDIDATES.items():
+        if a.only and label not in a.only:
+            continue
+        folder = a.out / re.sub(r"[^a-z0-9]+", "_", label.lower()).strip("_")
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            net = folder / "dccii.spice"
+            net.write_text(make(text))
+            shutil.copy(a.netlist.parent / "bias.spice", folder / "bias.spice")
+            got = candidate_runs(label, net, rows, points, folder, a.kit, a.workers)
+        except Exception as e:
+            print(f"zpath: {label}: FAILED, could not run: {type(e).__name__}: "
+                  f"{str(e).splitlines()[0]}", file=sys.stderr)
+            lines.append(f"| {label} | failed | | | | | | | {type(e).__name__} |")
+            failed += 1
+            continue
+        v = got["values"]
+        ap_lo, ap_hi = spread3(got["samples"]["alpha_p"])
+        an_lo, an_hi = spread3(got["samples"]["alpha_n"])
+        least = lambda n: min(x for (k, _), x in v.items() if k == n)  # noqa: E731
+        most = lambda n: max(x for (k, _), x in v.items() if k == n)  # noqa: E731
+        ab = {k: max(f[k] for f in got["classab"]) for k in CLASSAB[:4]}
+        _, rx_hi = spread3(got["rxn"])
+        missed = judged(rows, v)
+        lines.append(f"| {label} | {ap_lo:.3f} to {ap_hi:.3f} | {an_lo:.3f} to {an_hi:.3f} | "
+                     f"{least('bw_p'):.0f}, {least('bw_n'):.0f} | {most('idd'):.1f} | "
+                     f"{max(most('damp_p'), most('damp_n')):.3f} | {rx_hi:.1f} | "
+                     + ", ".join(f"{ab[k]:.1f}" for k in CLASSAB[:4]) + " | "
+                     + (f"{len(missed)}: {'; '.join(missed[:3])}" if missed else "none") + " |")
+        print(lines[-1], flush=True)
+    print("\n".join(lines))
+    print(f"zpath: {time.monotonic() - t0:.0f} s" + (f", {failed} candidates FAILED to run"
+                                                     if failed else ""))
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
-    commands = {"classab": classab, "rx": rx}
+    commands = {"classab": classab, "rx": rx, "candidates": candidates}
     if args[:1] and args[0] in commands:
         return commands[args[0]](args[1:])
-    print("usage: python -m tubas.zpath {classab,rx} [options]", file=sys.stderr)
+    print("usage: python -m tubas.zpath {classab,rx,candidates} [options]", file=sys.stderr)
     return 2
 
 
