@@ -1143,3 +1143,64 @@ def test_a_spread_takes_one_limit_or_a_window_and_not_both_limits_bare():
     open_side["study"]["spread"]["min"] = 0
     with pytest.raises(ValueError, match="make a window"):
         block.block_of(open_side)
+
+
+# ---- A SECOND BLOCK: THE BIAS CELL ----
+
+BIAS_CASE = ROOT / "tests" / "cases" / "bias_study"
+
+
+def test_the_bias_cell_runs_a_short_study_through_the_same_modules(tmp_path):
+    """Its own parameter table and rows, two trials at tt and ss_cold on real ngspice."""
+    base = tomllib.loads((ROOT / "design" / "bias.toml").read_text())
+    config = BIAS_CASE / "config.toml"
+    found, rows, points = search.run_study(
+        f"sqlite:///{tmp_path / 'bias.db'}", "bias-short", "tpe", 7, 2, 4, [base], base,
+        tmp_path, log=lambda *a, **k: None, config=config, screening=False)
+    assert [r.name for r in rows] == ["bias_startup", "bias_startup_fast", "bias_line",
+                                      "bias_model_match"]
+    assert len(points) == 6
+    committed, drawn = sorted(found.get_trials(deepcopy=False), key=lambda t: t.number)
+    assert not any("failed" in t.user_attrs for t in (committed, drawn))
+    assert committed.params == block.params_of(base) == {"r1_l": 7.8, "source_m": 4, "load_m": 2}
+    assert drawn.params != committed.params
+    # bias_match at tt 1.8 V on the committed cell, and its spread over the 16 seeds
+    values = committed.user_attrs["values"]
+    assert values["bias_model_match|tt vdd=1.8"] == pytest.approx(0.2251, rel=1e-3)
+    assert committed.user_attrs["spread"]["iout_ua"] == pytest.approx([4.246, 5.300], abs=1e-3)
+    assert set(committed.constraints) == {f"{r.name} at {p.label}" for r in rows
+                                          for p in configuration.row_points(r, points)}
+    assert committed.values[1] == max(v for k, v in values.items() if k.startswith("bias_line|"))
+    path = proposal.write_proposal(found, base, rows, points, "bias", 7, tmp_path,
+                                   front.find_committed(found.trials, base),
+                                   command="python -m tubas.study run --block bias")
+    md = (tmp_path / "proposal.md").read_text()
+    assert "iout_ua mean -/+ 3 sigma" in md and "greatest bias_line" in md
+    assert path is not None  # the committed cell meets its rows, so there is a front
+    written = tomllib.loads(path.read_text())
+    assert written["flavour"] == base["flavour"] and written["dev"]["MS1"]["series"] == 8
+
+
+def test_a_block_that_has_no_design_file_or_takes_another_blocks_start_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        study.main(["run", "--block", "nokit", "--trials", "1",
+                    "--storage", f"sqlite:///{tmp_path}/s.db"])
+    conveyor_start = tmp_path / "start.toml"
+    conveyor_start.write_text("[dev]\nM19 = {w = 5, l = 0.5, m = 4}\n")
+    base = tomllib.loads((ROOT / "design" / "bias.toml").read_text())
+    with pytest.raises(ValueError, match="M19"):
+        block.start_design(conveyor_start, base)
+
+
+def test_the_z_paths_evaluate_runs_the_conveyors_spread_and_returns_three(monkeypatch, tmp_path):
+    seen = []
+
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
+        seen.append(spread)
+        return evaluation.Figures({("rxp", "tt vdd=1.8"): 60.0}, {"alpha_p": [1.0]}, 3)
+    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
+    values, samples, runs = study.evaluate(tmp_path / "dccii.spice", [], [], tmp_path, 1)
+    assert (values, samples, runs) == ({("rxp", "tt vdd=1.8"): 60.0}, {"alpha_p": [1.0]}, 3)
+    assert seen[0].bench == "itransfer" and seen[0].point.label == "tt vdd=1.8"
+    study.evaluate(tmp_path / "dccii.spice", [], [], tmp_path, 1, samples=False)
+    assert seen[1] is None

@@ -19,7 +19,7 @@ from tubas.sizer.front import find_committed
 from tubas.sizer.proposal import kept_misses, write_proposal
 from tubas.sizer.search import OUT, SAMPLERS, committed_trial, load_study, run_study
 
-# The block the Makefile sizes; any other block writes under build/size/BLOCK
+# The block the Makefile sizes; any other block writes under build/size/blocks/BLOCK
 BLOCK = "dccii"
 STUDY_TRIALS = 150  # `make`: within half an hour on 8 cores (docs/sizing.md)
 # the start and four CMA-ES generations of 11 over the conveyor's 13 parameters
@@ -140,7 +140,7 @@ def main(argv: list[str] | None = None) -> int:
         for name, entry in bands.items():
             print(f"{name} = {{" + ", ".join(f"{k} = {v:g}" for k, v in entry.items()) + "}")
         return 0
-    out = OUT if a.block == BLOCK else OUT / a.block
+    out = OUT if a.block == BLOCK else OUT / "blocks" / a.block
     out.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
     if a.command == "benchmark":
@@ -182,8 +182,9 @@ def main(argv: list[str] | None = None) -> int:
     print(f"{a.trials} trials in {time.time() - t0:.0f} s")
     committed = find_committed(study.get_trials(deepcopy=False), base) \
         or committed_trial(storage, base, a.workers, out, a.config)
+    command = "make" if a.block == BLOCK else f"python -m tubas.study run --block {a.block}"
     path = write_proposal(study, base, rows, points, storage, a.seed, out, committed,
-                          plot=out / "front.png",
+                          plot=out / "front.png", command=command,
                           misses=kept_misses(study, base, rows, points, a.config, out, a.workers))
     print((out / "proposal.md").read_text())
     if path is None:

@@ -306,11 +306,16 @@ def screened_first(points: list[Point], screen: list[Point]) -> tuple[list[Point
 
 
 def start_design(path: Path, base: dict) -> dict:
-    """The gm/ID start's sizes over the committed design (the start leaves some devices out)."""
+    """The gm/ID start's sizes over the committed design (the start leaves some devices out); a
+    start that sizes a device the design lacks is another block's and is refused."""
     if not path.is_file():
         raise FileNotFoundError(f"start {path} not found: run `tubas size --start` first")
     with path.open("rb") as f:
         start = tomllib.load(f)
+    foreign = [name for name in start.get("dev", {}) if name not in base["dev"]]
+    if foreign:
+        raise ValueError(f"start {path} sizes {foreign[0]}, a device the design lacks: the start "
+                         f"of another block")
     merged = {k: v for k, v in base.items() if k != "dev"}
     merged["dev"] = {n: dict(d) for n, d in base["dev"].items()}
     for name, dev in start.get("dev", {}).items():

@@ -68,7 +68,8 @@ def keep_misses(trials: list, base: dict, rows: list[Row], config: Path, out: Pa
 # ---- THE DESIGN FILE ---------------------------------------------------------------------------
 
 def table_notes(text: str) -> dict[str, list[str]]:
-    """The comment lines right above each table's header in a design file's text, by table."""
+    """The comment lines right above each table's header in a design file's text, by table. The
+    first table's are the file's head, which design_text writes anew, so they are left out."""
     notes: dict[str, list[str]] = {}
     above: list[str] = []
     for line in text.splitlines():
@@ -76,7 +77,7 @@ def table_notes(text: str) -> dict[str, list[str]]:
         if bare.startswith("#"):
             above.append(bare[1:].strip())
         elif bare.startswith("[") and bare.endswith("]"):
-            notes[bare.strip("[]").strip()] = above
+            notes[bare.strip("[]").strip()] = above if notes else []
             above = []
         else:
             above = []
@@ -248,7 +249,7 @@ def front_table(front: list, block: Block, params: tuple[Param, ...], committed=
         sp, (miss, greatest) = t.user_attrs["spread"], objectives(t)
         v = device_values(t.params, params)
         cells = ([name] + [f"{sp[f][0]:.3f} to {sp[f][1]:.3f}" for f in block.spread.figures]
-                 + [f"{miss:.3f}", f"{greatest:.1f}"]
+                 + [f"{miss:.3f}", f"{greatest:.4g}"]
                  + [f"{gate_area(v, g):.0f}" for g in block.areas]
                  + [f"{v[p]:g}" for p in block.shown])
         return "| " + " | ".join(cells) + " |"
