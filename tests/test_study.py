@@ -217,7 +217,7 @@ def test_a_trial_that_fails_to_run_is_worse_than_every_complete_one(tmp_path, mo
     points = [Point(CORNERS["tt"], 1.8)]
     calls = iter([{("gain", "tt vdd=1.8"): 20.0, ("idd", "tt vdd=1.8"): 900.0}, None])
 
-    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
         values = next(calls)
         if values is None:
             raise evaluation.TrialFailed("ngspice reported errors", 17)
@@ -250,7 +250,7 @@ def _screened_study(tmp_path, monkeypatch, trials: list[dict[str, float]], score
     draws = iter(trials)
     current = {}
 
-    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
         labels = [p.label for p in points]
         if labels == ["ss_cold vdd=1.62"]:
             current.clear()
@@ -781,7 +781,7 @@ def test_adoption_refuses_a_proposal_the_layout_generator_refuses(tmp_path):
 def test_a_repeated_draw_takes_the_earlier_figures_without_a_run(tmp_path, monkeypatch):
     runs = []
 
-    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
         runs.append([p.label for p in points])
         values = {(r.name, p.label): (41.0 if r.name == "gain" else 300.0) + len(runs)
                   for r in rows for p in points}
@@ -902,7 +902,7 @@ def test_a_kept_row_just_past_its_limit_is_a_miss(tmp_path, monkeypatch):
     rows = configuration.read_rows(CONFIG, ["classab_push_p"], cell="dccii")
     figure = {0: 5.01, 1: 4.99}  # % at every point, the limit 5 %
 
-    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
         number = int(folder.name)
         return evaluation.Figures({(r.name, p.label): figure[number] for r in rows for p in points},
                                   {}, len(points))
@@ -1000,12 +1000,21 @@ def _baseline_script():
 
 def test_a_short_study_of_the_committed_design_gives_the_baseline_figures(tmp_path):
     """The first trials of a fixed seed on real ngspice, equal to the printed digit to those
-    written by make_baseline.py on the code before the split (trials.json)."""
+    written by make_baseline.py on the code before the split (trials.json). The rows over
+    mismatch samples of [study.mismatch] came after the baseline; they add their own values and
+    constraints and leave every other figure as it was."""
     expected = json.loads((BASELINE / "trials.json").read_text())["trials"]
     got = _baseline_script().run(tmp_path)
     assert [t["number"] for t in got] == [t["number"] for t in expected]
+    later = {"rxp_mc", "rxn_mc"}
     for mine, theirs in zip(got, expected):
-        assert mine == theirs, f"trial {theirs['number']}"
+        where = f"trial {theirs['number']}"
+        for part in ("params", "objectives", "spread", "failed"):
+            assert mine[part] == theirs[part], (where, part)
+        for part in ("values", "constraints"):
+            assert {k: mine[part].get(k) for k in theirs[part]} == theirs[part], (where, part)
+            added = {k.split("|")[0].split(" at ")[0] for k in set(mine[part]) - set(theirs[part])}
+            assert added == later, (where, part, added)
 
 
 # ---- THE BLOCK'S TABLE IN ITS DESIGN FILE ----
@@ -1114,8 +1123,9 @@ def test_the_spread_corner_must_be_a_corner_of_the_configuration():
 
 def test_the_rows_a_design_file_names_must_be_rows_of_its_cell():
     design = _committed()
-    assert [r.name for r in block.block_rows(design)] == \
-        [r.name for r in configuration.read_rows(CONFIG, cell="dccii")]
+    plain = [r.name for r in configuration.read_rows(CONFIG, cell="dccii")]
+    assert [r.name for r in block.block_rows(design, sampled=False)] == plain
+    assert [r.name for r in block.block_rows(design)] == plain + ["rxp_mc", "rxn_mc"]
     design["study"]["rows"] = ["rxp", "nokit_row"]
     with pytest.raises(ValueError, match="nokit_row"):
         block.block_rows(design)
@@ -1133,7 +1143,7 @@ def test_an_area_sweep_needs_a_stepped_group():
 def test_the_conveyors_rows_stay_importable_for_the_z_path():
     rows = study.read_rows()
     assert len(study.read_points(rows=rows)) == 30
-    assert [r.name for r in rows] == [r.name for r in block.block_rows(_committed())]
+    assert [r.name for r in rows] == [r.name for r in block.block_rows(_committed(), sampled=False)]
 
 
 def test_a_spread_takes_one_limit_or_a_window_and_not_both_limits_bare():
@@ -1195,7 +1205,7 @@ def test_a_block_that_has_no_design_file_or_takes_another_blocks_start_fails(tmp
 def test_the_z_paths_evaluate_runs_the_conveyors_spread_and_returns_three(monkeypatch, tmp_path):
     seen = []
 
-    def fake_evaluate(netlist, rows, points, folder, workers, spread=None):
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
         seen.append(spread)
         return evaluation.Figures({("rxp", "tt vdd=1.8"): 60.0}, {"alpha_p": [1.0]}, 3)
     monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
@@ -1204,3 +1214,159 @@ def test_the_z_paths_evaluate_runs_the_conveyors_spread_and_returns_three(monkey
     assert seen[0].bench == "itransfer" and seen[0].point.label == "tt vdd=1.8"
     study.evaluate(tmp_path / "dccii.spice", [], [], tmp_path, 1, samples=False)
     assert seen[1] is None
+
+
+# ---- ROWS OVER MISMATCH SAMPLES ----
+
+SAMPLED_LIMITS = LIMITS + """
+[[spec]]
+name = "rx_mc"
+figure = "xport.rxn"
+max = 90
+samples = 40
+statistic = "3sigma"
+corners = ["ss_cold"]
+
+[[spec]]
+name = "beta_mc"
+figure = "vtransfer.beta_n"
+min = 0.95
+samples = 40
+statistic = "3sigma"
+
+[[spec]]
+name = "alpha_mc"
+figure = "itransfer.alpha_n"
+min = 0.97
+max = 1.02
+samples = 40
+statistic = "3sigma"
+
+[[spec]]
+name = "vos_mc"
+figure = "offset.vos_n"
+max = 3
+samples = 40
+statistic = "sigma"
+
+[[spec]]
+name = "cold_mc"
+figure = "xport.rxn"
+max = 90
+samples = 40
+statistic = "3sigma"
+corners = ["nokit"]
+"""
+RX_MC = Row("rxn_mc", "xport", "rxn", None, 100.0, None, "3sigma", ("ss_cold",), "rxn")
+BAND = {"rxn": {"low": 0.8593, "high": 1.1974}}
+
+
+def _samples(target: float, below: bool = False) -> list[float]:
+    """Two samples whose mean + 3 sigma (mean - 3 sigma with below) is target."""
+    half = 1.0
+    mean = target + (1 if below else -1) * 3 * statistics.stdev([0.0, 2 * half])
+    return [mean - half, mean + half]
+
+
+def test_a_rows_limit_and_corners_come_from_the_configuration(tmp_path):
+    path = config(tmp_path, limits=SAMPLED_LIMITS)
+    rx, beta = configuration.read_sampled_rows(path, ["rx_mc", "beta_mc"], cell="dccii")
+    assert (rx.bench, rx.figure, rx.min, rx.max, rx.corners) == ("xport", "rxn", None, 90.0,
+                                                                 ("ss_cold",))
+    assert beta.corners == ("tt", "ss_cold") and beta.min == 0.95  # no corners: every corner
+    labels = [p.label for p in configuration.read_points(path, [rx])]
+    assert labels == ["ss_cold vdd=1.62"]
+    for name, says in (("vos_mc", "3sigma rows only"), ("alpha_mc", "one side"),
+                       ("cold_mc", "nokit"), ("nokit_mc", "nokit_mc")):
+        with pytest.raises(ValueError, match=says):
+            configuration.read_sampled_rows(path, [name], cell="dccii")
+
+
+def test_the_committed_design_holds_rxp_mc_and_rxn_mc_with_their_bands():
+    rows = block.mismatch_rows(_committed())
+    assert [(r.name, r.max, r.corners, r.band) for r in rows] == \
+        [("rxp_mc", 100.0, ("ss_cold",), "rxp"), ("rxn_mc", 100.0, ("ss_cold",), "rxn")]
+    points = configuration.read_points(CONFIG, block.block_rows(_committed()))
+    assert [p.label for p in configuration.row_points(rows[1], points)] == ["ss_cold vdd=1.62"]
+    with pytest.raises(ValueError, match="nokit"):
+        block.mismatch_rows(_with(_committed(), "mismatch", "rxn_mc", {"guard": "nokit"}))
+    with pytest.raises(ValueError, match="nokit_mc"):
+        block.mismatch_rows(_with(_committed(), "mismatch", "nokit_mc", {"guard": "rxn"}))
+
+
+def test_mean_plus_3_sigma_just_past_the_limit_after_the_band_misses():
+    # the band's 1.1974 asks for 100 / 1.1974 = 83.51 ohm on the schematic
+    edge = 100.0 / 1.1974
+    past = constraints.sample_statistic(RX_MC, _samples(edge * 1.0001))
+    inside = constraints.sample_statistic(RX_MC, _samples(edge * 0.9999))
+    assert past == pytest.approx(edge * 1.0001)
+    assert constraints.violation(RX_MC, past, BAND, {}) > 0 >= \
+        constraints.violation(RX_MC, inside, BAND, {})
+    # without its band, 100 ohm is the edge
+    assert constraints.violation(RX_MC, 100.01, {}, {}) > 0 >= \
+        constraints.violation(RX_MC, 99.99, {}, {})
+    low_row = Row("beta_mc", "vtransfer", "beta_n", 0.95, None, None, "3sigma")
+    assert constraints.sample_statistic(low_row, _samples(0.9499, below=True)) == \
+        pytest.approx(0.9499)
+    assert constraints.violation(low_row, 0.9499, {}, {}) > 0 >= \
+        constraints.violation(low_row, 0.9501, {}, {})
+    with pytest.raises(ValueError):
+        constraints.sample_statistic(Row("alpha_mc", "itransfer", "alpha_n", 0.97, 1.02, None,
+                                         "3sigma"), [1.0, 0.99])
+    with pytest.raises(ValueError):
+        constraints.sample_statistic(RX_MC, [90.0])
+
+
+def _fake_runs(monkeypatch, rxn: dict[str, list[float]], missing: int | None = None):
+    """ngspice stood in for: rxn at each corner by seed order, alpha near 1, every other figure
+    50; the seed missing prints no rxn."""
+    seeds = list(range(1001, 1017))
+
+    def fake_job(netlist, folder, bench, names, corner, vdd, seed=None):
+        if seed is not None and seed == missing and "rxn" in names:
+            raise ValueError("figures not printed: ['rxn']")
+        out = {}
+        for n in names:
+            if n == "rxn" and seed is not None:
+                out[n] = rxn[corner.name][seeds.index(seed) % len(rxn[corner.name])]
+            else:
+                out[n] = 1.0 + 0.001 * (seed or 0) % 3 if n.startswith("alpha") else 50.0
+        return out
+    monkeypatch.setattr(evaluation, "job", fake_job)
+
+
+def test_the_worst_corner_of_a_sampled_row_is_taken_in_either_order(monkeypatch, tmp_path):
+    two = Row("rxn_mc", "xport", "rxn", None, 100.0, None, "3sigma", ("tt", "ss_cold"), "rxn")
+    tt, ss = Point(CORNERS["tt"], 1.8, 1.8), Point(CORNERS["ss_cold"], 1.62, 1.62)
+    _fake_runs(monkeypatch, {"tt": [70.0, 72.0], "ss_cold": [90.0, 94.0]})
+    for pairs in ([(two, tt), (two, ss)], [(two, ss), (two, tt)]):
+        got = evaluation.evaluate(tmp_path / "dccii.spice", [two], [tt, ss], tmp_path, 2,
+                                  sampled=pairs, seeds=tuple(range(1001, 1017)))
+        keys = constraints.constraint_keys([two], [tt, ss])
+        cons = constraints.constraints([two], [tt, ss], got.values, BAND, {})
+        assert constraints.binding(keys, cons)[:2] == ("rxn_mc", "ss_cold vdd=1.62")
+        assert got.values[("rxn_mc", "ss_cold vdd=1.62")] == \
+            pytest.approx(constraints.spread([90.0, 94.0] * 8)[1])
+        assert got.runs == 32
+
+
+def test_the_study_holds_rxn_mc_as_a_constraint_and_a_missing_sample_fails_the_trial(
+        monkeypatch, tmp_path):
+    base = _committed()
+    rows = [IDD, RX_MC]
+    points = [Point(CORNERS["tt"], 1.8, 1.8), Point(CORNERS["ss_cold"], 1.62, 1.62)]
+    outcomes = []
+    for missing in (None, 1005):
+        _fake_runs(monkeypatch, {"tt": [70.0], "ss_cold": [78.0, 80.0]}, missing)
+        s = optuna.create_study(directions=["minimize"] * 2, sampler=search.sampler_of("random", 1))
+        s.optimize(search.make_objective(base, rows, points, tmp_path, 2), n_trials=1)
+        outcomes.append(s.trials[0])
+    ran, failed = outcomes
+    statistic = constraints.spread([78.0, 80.0] * 8)[1]
+    assert ran.user_attrs["values"]["rxn_mc|ss_cold vdd=1.62"] == pytest.approx(statistic)
+    assert ran.constraints["rxn_mc at ss_cold vdd=1.62"] == \
+        pytest.approx((statistic * 1.1974 - 100) / 100)
+    assert "rxn_mc at tt vdd=1.8" not in ran.constraints
+    assert "failed" not in ran.user_attrs and ran.user_attrs["runs"] == 2 + 16 + 16
+    assert "rxn" in failed.user_attrs["failed"] and not front.feasible(failed)
+    assert min(failed.constraints.values()) >= constraints.FAILED_VIOLATION

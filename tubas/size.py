@@ -430,7 +430,7 @@ def ngspice_pass(base: dict, sized: dict[str, Fet], config: Path, out: Path,
     """The start on ngspice once, at the study's screening points ([study] screen of the design
     file), before it is enqueued (design review DR26): each binding row's worst value there,
     judged with its guard band and margin. (every row met, a line a row)"""
-    rows = block_rows(base, config)
+    rows = block_rows(base, config, sampled=False)
     points = read_points(config, rows)
     screen = screen_points(base, points)
     guard, required = design_settings(base)

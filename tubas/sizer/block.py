@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from tubas.ngspice import CONFIG, ROOT
-from tubas.sizer.configuration import Point, Row, corners, read_rows
+from tubas.sizer.configuration import Point, Row, corners, read_rows, read_sampled_rows
 
 FIELDS = ("w", "l", "m")
 
@@ -253,13 +253,38 @@ def spread_samples(block: Block, config: Path = CONFIG) -> Samples:
                    block.spread.seeds)
 
 
-def block_rows(design: dict, config: Path = CONFIG) -> list[Row]:
+def block_rows(design: dict, config: Path = CONFIG, sampled: bool = True) -> list[Row]:
     """The rows the block's study holds: those [study] rows names, else every binding row of the
-    block's cell in the configuration and its include."""
+    block's cell in the configuration and its include; then, with sampled, the rows over
+    mismatch samples that [study.mismatch] names."""
     wanted = study_table(design).get("rows")
     if wanted is not None and (not isinstance(wanted, list) or not wanted):
         raise ValueError("[study] rows is not a list of row names")
-    return read_rows(config, wanted, cell=block_of(design).cell)
+    cell = block_of(design).cell
+    rows = read_rows(config, wanted, cell=cell)
+    return rows + mismatch_rows(design, config) if sampled else rows
+
+
+def mismatch_rows(design: dict, config: Path = CONFIG) -> list[Row]:
+    """The rows over mismatch samples that [study.mismatch] names, as the configuration states
+    them (limit, statistic, corners), each with the guard band of the row its entry names. The
+    study runs them over the spread's seeds."""
+    named = study_table(design).get("mismatch")
+    if named is None:
+        return []
+    if not isinstance(named, dict) or not named:
+        raise ValueError("[study.mismatch] is not a table of rows")
+    guard = design_settings(design)[0]
+    out = []
+    for row in read_sampled_rows(config, list(named), cell=block_of(design).cell):
+        entry = named[row.name]
+        if not isinstance(entry, dict):
+            raise ValueError(f"[study.mismatch] {row.name} is not a table")
+        band = entry.get("guard")
+        if band is not None and (not isinstance(band, str) or band not in guard):
+            raise ValueError(f"[study.mismatch] {row.name}: no band {band!r} in [study.guard]")
+        out.append(replace(row, band=band))
+    return out
 
 
 def design_path(cell: str) -> Path:

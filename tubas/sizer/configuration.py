@@ -16,6 +16,10 @@ class Row:
     min: float | None
     max: float | None
     vdds: tuple[float, ...] | None  # None: the corner's own supply
+    # A row over mismatch samples ("3sigma"): its corners, and the row whose guard band it takes
+    statistic: str | None = None
+    corners: tuple[str, ...] | None = None  # None: every corner
+    band: str | None = None  # None: its own name's band
 
     @property
     def scale(self) -> float:
@@ -121,11 +125,53 @@ def corners(config: Path) -> list[tuple[Corner, float]]:
     return out
 
 
+def read_sampled_rows(config: Path, names: list[str], *, cell: str) -> list[Row]:
+    """Rows of one cell that signoff judges over mismatch samples, by name: the statistic
+    3sigma, one limit (mean + 3 sigma against a max, mean - 3 sigma against a min) and the
+    corners named, each a corner of the configuration, at its own supply. A name not found, another
+    statistic, a window or an unknown corner raises."""
+    found: dict[str, dict] = {}
+
+    def gather(path: Path) -> None:
+        data = load(path)
+        include = included(path, data)
+        if include:
+            gather(include)
+        for spec in data.get("spec", []):
+            if spec.get("cell", cell) == cell and "samples" in spec:
+                found[spec.get("name")] = spec
+
+    gather(config)
+    known = [c.name for c, _ in corners(config)]
+    rows = []
+    for name in names:
+        if name not in found:
+            raise ValueError(f"{config}: no row {name} over mismatch samples of cell {cell}")
+        spec = found[name]
+        if spec.get("statistic") != "3sigma":
+            raise ValueError(f"row {name}: statistic {spec.get('statistic')!r}; the study holds "
+                             f"3sigma rows only")
+        figure = spec.get("figure", "")
+        if figure.count(".") != 1:
+            raise ValueError(f"row {name!r}: figure {figure!r} is not BENCH.NAME")
+        low, high = number(spec, "min"), number(spec, "max")
+        if (low is None) == (high is None):
+            raise ValueError(f"row {name}: the study holds one side of a row over samples, a min "
+                             f"or a max")
+        named = spec.get("corners", known)
+        if not isinstance(named, list) or not named or any(c not in known for c in named):
+            raise ValueError(f"row {name}: corners {named!r} are not corners of {config}")
+        bench, fig = figure.split(".")
+        rows.append(Row(name, bench, fig, low, high, None, "3sigma", tuple(named)))
+    return rows
+
+
 def read_points(config: Path, rows: list[Row]) -> list[Point]:
-    """Every corner of the configuration at each supply that some row names."""
+    """Every corner of the configuration at each supply that some row names there."""
     points: list[Point] = []
     for corner, own in corners(config):
-        vdds = sorted({v for r in rows for v in (r.vdds or (own,))})
+        vdds = sorted({v for r in rows if r.corners is None or corner.name in r.corners
+                       for v in (r.vdds or (own,))})
         points += [Point(corner, v, own) for v in vdds]
     if not points:
         raise ValueError("the configuration names no corner")
@@ -133,6 +179,7 @@ def read_points(config: Path, rows: list[Row]) -> list[Point]:
 
 
 def row_points(row: Row, points: list[Point]) -> list[Point]:
+    points = [p for p in points if row.corners is None or p.corner.name in row.corners]
     if row.vdds is None:
         return [p for p in points if p.own_vdd is None or p.vdd == p.own_vdd]
     return [p for p in points if p.vdd in row.vdds]

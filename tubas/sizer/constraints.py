@@ -20,8 +20,9 @@ def guarded(row: Row, value: float, guard: dict) -> tuple[float, float]:
     A row's guard is a ratio pair (extracted over schematic, least and greatest over the points of
     the last extraction) or an offset (the greatest extracted minus schematic). A band only ever
     tightens: a ratio under 1 never lifts the max side and one over 1 never lowers the min side,
-    so the margins hold on the schematic value itself as well (design review DR24)."""
-    g = guard.get(row.name)
+    so the margins hold on the schematic value itself as well (design review DR24). A row over
+    mismatch samples takes the band of the row it names (Row.band)."""
+    g = guard.get(row.band or row.name)
     if g is None:
         return value, value
     if "offset" in g:
@@ -140,6 +141,17 @@ def spread(samples: list[float]) -> tuple[float, float]:
         raise ValueError("a spread needs two samples or more")
     mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
     return mean - 3 * sigma, mean + 3 * sigma
+
+
+def sample_statistic(row: Row, samples: list[float]) -> float:
+    """A row over mismatch samples as signoff's 3sigma takes it, on the side the row limits:
+    mean + 3 sigma against a max, mean - 3 sigma against a min."""
+    if row.statistic != "3sigma":
+        raise ValueError(f"row {row.name} is no 3sigma row over samples")
+    if (row.min is None) == (row.max is None):
+        raise ValueError(f"row {row.name}: a row over samples holds a min or a max")
+    low, high = spread(samples)
+    return high if row.max is not None else low
 
 
 def spread_miss(low: float, high: float, window: tuple[float | None, float | None]) -> float:

@@ -10,7 +10,7 @@ from tubas.sizer import evaluation
 from tubas.sizer.block import (Param, apply, around, block_of, block_rows, design_settings,
                                parameters, params_of, screen_points, screened_first,
                                spread_samples, suggest)
-from tubas.sizer.configuration import Point, Row, read_points
+from tubas.sizer.configuration import Point, Row, read_points, row_points
 from tubas.sizer.constraints import (benchmark_score, binding, constraint_keys, constraints,
                                      failed_violation, screened_constraints, spread, spread_miss)
 from tubas.sizer.front import OBJECTIVE_COUNT, find_committed, progress, violations_of
@@ -39,6 +39,9 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
     keys = constraint_keys(rows, points)
     screen, rest = screened_first(points, screen or [])
     samples_run = spread_samples(block, config) if score == "front" else None
+    # rows over mismatch samples run over the spread's seeds, and only in a trial that runs whole
+    plain = [r for r in rows if r.statistic is None]
+    sampled = [(r, p) for r in rows if r.statistic is not None for p in row_points(r, points)]
     greatest = next((r for r in rows if r.name == block.greatest), None)
     if greatest is None:
         raise ValueError(f"the second objective's row {block.greatest} is not a row of the study")
@@ -58,16 +61,17 @@ def make_objective(base: dict, rows: list[Row], points: list[Point], out: Path, 
         values: dict[tuple[str, str], float] = {}
         try:
             if screen and rest:
-                first = evaluation.evaluate(netlist, rows, screen, folder, workers)
+                first = evaluation.evaluate(netlist, plain, screen, folder, workers)
                 runs += first.runs
                 values.update(first.values)
-                measured = dict(zip(constraint_keys(rows, screen),
-                                    constraints(rows, screen, first.values, guard, required)))
+                measured = dict(zip(constraint_keys(plain, screen),
+                                    constraints(plain, screen, first.values, guard, required)))
                 screened = max(measured.values()) > 0
             if screened:
                 cons = screened_constraints(keys, measured)
             else:
-                more = evaluation.evaluate(netlist, rows, rest, folder, workers, samples_run)
+                more = evaluation.evaluate(netlist, plain, rest, folder, workers, samples_run,
+                                           sampled, block.spread.seeds)
                 runs += more.runs
                 values.update(more.values)
                 cons = constraints(rows, points, values, guard, required)
