@@ -301,6 +301,68 @@ committed together. Every command's output is kept in build/size/adopt-logs. A p
 layout generator refuses stops at the build and leaves design/dccii.toml as it was
 (tests/test_study.py). The clone holds HEAD, so the study's code must be committed before it.
 
+### Rx under mismatch
+
+The conveyor's own stretch rows rxp_mc and rxn_mc (design review DR32) are constraints of the
+study like any row's. [study.mismatch] of design/dccii.toml names them and the guard band each
+takes; their limit (100 ohm), statistic (3sigma) and corner (ss_cold at its own 1.62 V) come from
+signoff/dccii.toml. A trial that runs whole runs the xport bench at ss_cold 1.62 V over the 16
+seeds of [study.spread], one run a seed for both rows, and holds mean + 3 sigma, times the
+greater of 1 and the band's ratio (1.1246 for rxp, 1.1974 for rxn), to 100 ohm as a share of it.
+A screened-out trial leaves them unrun, and a sample that prints no figure fails the trial.
+signoff's 40 samples stay the check.
+
+- The committed design reads rxp_mc 92.49 ohm and rxn_mc 94.09 ohm on the schematic over the
+  study's 16 samples, past 100 ohm after the bands by 4.0 % and 12.7 % of the limit (trial 0 of
+  the baseline study of tests/cases/study_baseline, on the code of commit 0dd90d2).
+- Extraction had met rxn_mc narrowly (95.9 ohm over signoff's 40 samples after the larger R1 of
+  commit fccffbf); the study holds it behind the band of the nominal row, the only band it has
+  for Rx.
+- Tests in tests/test_study.py: a mean + 3 sigma just past and just inside 100 ohm after the band,
+  the worse of two corners taken in both orders, a missing sample failing the trial, and rows of
+  another statistic, a window or an unknown corner refused.
+
+## A second block: the bias cell
+
+The same modules size the bias cell from its own design file. design/bias.toml holds its [study]
+table: four of its rows of signoff/dccii.toml (bias_startup, bias_startup_fast, bias_line and
+bias_model_match, stretch rows there), the three points where they were worst after extraction,
+and these parameters:
+
+| parameter | devices | field | bounds | step |
+|---|---|---|---|---|
+| r1_l | R1 | l | 7.0 to 8.6 um | 0.2 |
+| source_m | MA, MB, MO | m | 2 to 8 | 2 |
+| load_m | M3, M4 | m | 1 to 4 | 1 |
+
+The first objective is the output current's mean -/+ 3 sigma over the 16 seeds at tt 1.8 V
+(bias_match's iout_ua) past the window 4.537 to 5.014 uA, 5 % either side of the bench model's
+4.775 uA there. We chose that window from design review DR1's 5 %; no row of the specification
+sets it. bias_match's model_error is no figure for the spread, for the bench model's own devices
+draw mismatch too. The second objective is the greatest line change, bias_line.
+
+`python -m tubas.study run --block bias --from-committed --trials 6 --seed 7 --workers 4` at commit
+d9876f6, under `taskset -c 4-7`, took 24 s and 328 ngspice runs and wrote build/size/blocks/bias:
+
+| trial | r1_l (um) | source_m | load_m | ran | iout_ua mean -/+ 3 sigma (uA) | past the window | greatest bias_line (%) | greatest bias_model_match (%) |
+|---|---|---|---|---|---|---|---|---|
+| 0, the committed cell | 7.8 | 4 | 2 | whole | 4.246 to 5.300 | 0.609 | 0.09148 | 1.508 |
+| 1 | 7.0 | 8 | 2 | screened out | | | | 13.75 at sf_cold_high 1.62 V |
+| 2 | 8.2 | 8 | 3 | screened out | | | | 7.745 at fs_hot_low 1.98 V |
+| 3 | 7.8 | 2 | 2 | whole | 4.228 to 5.293 | 0.648 | 0.1023 | 1.564 |
+| 4 | 7.8 | 6 | 4 | whole | 4.218 to 5.219 | 0.668 | 0.1244 | 4.381 |
+| 5 | 7.6 | 2 | 2 | whole | 4.343 to 5.427 | 0.866 | 0.1039 | 3.501 |
+
+- Every trial that ran whole meets its four rows; bias_startup_fast holds the least margin in
+  each, 4.7 to 5.0 %.
+- The front holds the committed cell alone, so the proposal is the committed design and adoption
+  would refuse it. Six trials prove the route through the modules, not a size.
+- bias_model_match screens R1 out at 7.0 and 8.2 um; at 7.6 um it reads 3.501 %.
+- Wider P sources (trial 4) narrow the spread, 1.001 uA wide against 1.054 uA, but lower its
+  middle, so it reaches further past the window.
+- A two-trial version at tt and ss_cold (tests/cases/bias_study) runs in
+  tests/test_study.py::test_the_bias_cell_runs_a_short_study_through_the_same_modules.
+
 ## The front at 240 trials
 
 `make size SIZE_TRIALS=240` runs this study: the start as trial 0, the committed design as trial 1,
