@@ -91,8 +91,11 @@ Other targets:
   or random (CMA-ES cannot sample the study's two objectives and is refused; it runs under
   `make size-benchmark`). `.venv/bin/python -m
   tubas.study run --config signoff/NAME.toml` (also `tubas size run`) takes its rows and corners
-  from another configuration; `--with-committed` enqueues the committed design as the second
-  trial (docs/sizing.md);
+  from another configuration, which must carry the rows over mismatch samples that
+  [study.mismatch] of the design file names; `--with-committed` enqueues the committed design as
+  the second trial (docs/sizing.md); `--block bias --from-committed` sizes the bias cell from the
+  [study] table of design/bias.toml, starting from its committed sizes, under
+  build/size/blocks/bias (Sizing, section A second block: the bias cell);
 - `make adopt`, which signs the proposal off whole in a scratch clone of HEAD (build/size/adopt) and
   only after SIGNOFF PASS writes design/dccii.toml, lef/dccii.lef and docs/rows.md, to be committed
   together; it refuses a proposal that the committed design dominates. The proposal keeps the
@@ -143,12 +146,14 @@ go into the design file's comments on adoption.
 
 tests/test_postgres.py runs this route against a server of its own: initdb and pg_ctl from
 Debian's postgresql package under the package's account (both refuse root), the socket in the
-data folder and no network address. Two workers share a study of tests/cases/postgres (tt only,
-the xport and supply benches, random sampling, two trials each); the second is stopped in the
+data folder and no network address. Two workers share a study of tests/cases/postgres (tt and
+ss_cold, the xport and supply benches with Rx over mismatch samples at ss_cold, random sampling,
+two trials each); the second is stopped in the
 middle of its first trial and started again. The study then holds five trials, four complete and
 the stopped one failed, and the four designs run again through SQLite give the same figures to
-four digits. The test took 24 s on four cores at commit 1271a98 (`pytest tests/test_postgres.py`); the server is stopped and its folder removed,
-pass or fail.
+four digits. The test took 24 s on four cores at commit 1271a98 (`pytest tests/test_postgres.py`),
+with tt alone, and 47 s under `taskset -c 4-7` at commit 0dd90d2; the server is stopped and its
+folder removed, pass or fail.
 
 ## Tools the project needs
 
@@ -166,7 +171,7 @@ pass or fail.
 
     templates/   jinja2 SPICE templates of each cell     design/   committed sizes (dccii.toml, apf.toml, bias.toml)
     benches/     ngspice decks, shared by study and sign-off
-    tubas/       netlist, header, topology study, layout generators, release
+    tubas/       netlist, header, topology study, the sizer (tubas/sizer), layout generators, release
     studies/     candidate netlists of the topology study
     signoff/     dccii.toml, the locked limits, pending
     va/          the Verilog-A model and its parameter table (dccii.va, dccii.lib)

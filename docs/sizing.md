@@ -2,8 +2,9 @@
 
 TUBAS sizes the conveyor in two steps. `tubas size --start` picks a gm/ID and a length for the
 z-path mirrors and the cascodes from the gm/ID tables and judges each choice with the equation
-model (docs/equations.md) at every corner point. The study (tubas/study.py, `make`, the same as
-`make size`) then refines the sizes with Optuna over ngspice, around the start. The study never
+model (docs/equations.md) at every corner point. The study (`python -m tubas.study`, the modules
+of tubas/sizer; `make`, the same as `make size`) then refines the sizes with Optuna over ngspice,
+around the start. The study never
 writes design/dccii.toml; it writes a proposal under build/size/, and `make adopt` turns the
 proposal into the committed design and rebuilds the LEF in the same commit (design review DR9).
 
@@ -39,7 +40,7 @@ configuration.
   vdd plus the bench model's.
 - Judgement: rxp, rxn, bw_p, bw_n and idd at every point where the row applies, with the guard
   bands and required margins of design/dccii.toml [study] applied as the study applies them
-  (tubas.study.violation). bw_n must show 243 MHz on the schematic (guard 0.4111), bw_p 277 MHz
+  (tubas.sizer.constraints.violation). bw_n must show 243 MHz on the schematic (guard 0.4111), bw_p 277 MHz
   (0.361), rxp 95.9 ohm (1.0432), idd 380 uA. alpha_p and alpha_n are printed and not judged
   (below). A candidate is judged first at the five points where the rows were worst on ngspice
   (sf_cold_high, ss_cold, fs_cold_high and sf_cold_low at 1.62 V, fs_hot_low at 1.98 V) and at
@@ -174,8 +175,10 @@ signoff/NAME.toml` on `tubas size run` (or `python -m tubas.study run`) takes th
 corners of another configuration and its include; a missing or garbled file stops the study with
 its path.
 
-Matched devices share a parameter. Branch currents move through the finger counts of the P sources
-and N sinks that fix the feedback devices' quiescent current. The layout generator draws a matched
+The parameters are [study.params] of design/dccii.toml, each with its devices, field, bounds,
+step and, for a cascode count, its grid; the sizer holds no table of its own. Matched devices
+share a parameter. Branch currents move through the finger counts of the P sources and N sinks
+that fix the feedback devices' quiescent current. The layout generator draws a matched
 pair in common centroid from one finger or an even count (design review DR25), so the four matched
 groups are drawn on that grid: the mirrors' counts in steps of 2, the cascodes' from the list
 1, 2, 4, 6, 8 (Optuna holds an index into the list). Every draw can be laid out
@@ -211,11 +214,13 @@ with `--with-committed` (as `make` does), and never in a benchmark.
 Constraints (design review DR16, DR17):
 
 - Every binding row of the configuration and its include, the project's own rows (damp, ring,
-  iy_ramp) among them, at every point: 17 rows, 510 constraints for signoff/dccii.toml. A row
-  added to the configuration is priced by the next study.
+  iy_ramp, the reference's ref_ rows) among them, at every point: 28 rows, 780 constraints for
+  signoff/dccii.toml. A row added to the configuration is priced by the next study.
+- The rows over mismatch samples that [study.mismatch] of the design file names, rxp_mc and
+  rxn_mc: two constraints more, 782 in all (section Rx under mismatch).
 - Each constraint is the row's miss as a share of its limit, or of its window for a two-sided
   row; 0 or less is met. A miss is capped at 100 times the limit, which bounds the summed
-  violation of a trial that ran whole (at most 51,000 here). Optuna's TPE sampler ranks infeasible
+  violation of a trial that ran whole (at most 78,200 here). Optuna's TPE sampler ranks infeasible
   trials by the sum of these.
 - idd must stay at 380 uA or less, for the real bias cell may draw 5 % more than the bench model.
 - The schematic value is moved by the extraction guard band before it is compared. The bands are
@@ -241,10 +246,10 @@ at commit 47640d6 and the start's rxn miss in the 60-trial study at commit b45c3
 | fs_hot_low vdd=1.98 | idd |
 | fs_hot_high vdd=1.98 | alpha_p (high side) |
 
-That is 49 ngspice runs. Only a trial that meets every constraint there runs the other 23 points
-(161 runs) and the 16 mismatch samples. A trial screened out is infeasible for certain; each
-constraint it never ran (391 of the 510) scores 2 x 100 x 510 / 391, about 261, so that together they pass twice the bound of
-a whole trial and the screened trial ranks behind every trial that ran whole, by its screening
+With the reference's rows that is 74 ngspice runs. Only a trial that meets every constraint
+there runs the other 23 points (196 runs), the 16 samples of alpha and the 16 of Rx. A trial
+screened out is infeasible for certain; each constraint it never ran (589 of the 782) scores
+2 x 100 x 782 / 589, about 266, so that together they pass twice the bound of a whole trial and the screened trial ranks behind every trial that ran whole, by its screening
 miss among its kind, and ahead of a failed trial. The progress line of each trial says whether it
 ran whole, was screened out or failed, how many ngspice runs it took and where it was worst.
 
@@ -256,8 +261,10 @@ Two objectives once the table is met (design review DR21), both minimised:
 - alpha's spread: mean -/+ 3 sigma of alpha_p and alpha_n over 16 mismatch samples at tt 1.8 V,
   with the study's own seeds 1001 to 1016 (signoff's samples use seeds 1 to 40 and stay a check).
   The figure is how far the worse of the two spreads reaches past the window 0.97 to 1.02, as a
-  share of the window; below 0 the spread lies inside.
-- the greatest supply current over the points, in uA.
+  share of the window; below 0 the spread lies inside. Bench, figures, window, point and seeds
+  are [study.spread] of the design file.
+- the greatest supply current over the points, in uA: the greatest value of the row that
+  [study.block] greatest names, idd.
 
 A trial that was screened out or failed scores 1000 on both and is infeasible all the same, so
 the sampler never learns from its objectives. TPE takes both objectives with the constraints.
@@ -321,6 +328,35 @@ signoff's 40 samples stay the check.
 - Tests in tests/test_study.py: a mean + 3 sigma just past and just inside 100 ohm after the band,
   the worse of two corners taken in both orders, a missing sample failing the trial, and rows of
   another statistic, a window or an unknown corner refused.
+
+## The sizer's modules
+
+`python -m tubas.study` (tubas/study.py) is the command. The sizer is the package tubas/sizer, a
+module a step, and holds no block's constants: the block's table is the [study] part of its
+design file.
+
+| module | holds |
+|---|---|
+| configuration | the configuration's rows, corners and points, and the rows over mismatch samples; read by every module that needs them, tubas/apf.py's corner points among them |
+| block | the block's table from its design file: parameters and their grid, the search around the start, screening points, the spread and the row of the second objective, the rows over mismatch samples with their bands, the start merged over the design |
+| constraints | violations after the guard bands and required margins, the binding row and point, the scores of screened-out and failed trials, guard bands from an extraction, the spread and the 3sigma statistic |
+| evaluation | a trial's ngspice runs: the rows at their points, the spread's samples and the rows over samples |
+| search | the Optuna study: the trial function, repeated draws, samplers, storage, starts, named workers and the committed design's own run |
+| front | feasibility, the Pareto front, the best trial and the progress line |
+| proposal | kept rows, the proposal's design file, tables and plot, and rescoring under the design file's bands |
+| adoption | the proposal signed off in a scratch clone and written back |
+| benchmark | the samplers' benchmark and the sweep of the matched groups' gate area |
+
+tubas/size.py, the conveyor's gm/ID start, takes its matched groups and finger counts from the
+parameters and judges with the binding row of constraints; its table lookup sits in tubas/model.py
+beside from_tables. tubas.study keeps read_rows, read_points and evaluate for tubas/zpath.py.
+
+A short study of the committed conveyor was written down before the split: six TPE trials at
+seed 7, the committed design first, at tt and ss_cold on the xport and supply benches with the
+alpha samples (tests/cases/study_baseline, trials.json). On the split code the same study gives
+every parameter, objective, constraint, value and spread to its printed digit, the rows over
+mismatch samples adding their own
+(tests/test_study.py::test_a_short_study_of_the_committed_design_gives_the_baseline_figures).
 
 ## A second block: the bias cell
 
