@@ -41,9 +41,9 @@ def check_dominance(summary: Path) -> dict:
     if figures["committed"]["trial"] == figures["trial"]:
         raise AdoptionRefused("the proposal is the committed design")
     if figures["committed"].get("feasible") and dominates(tuple(theirs), tuple(mine)):
-        raise AdoptionRefused(f"the committed design (spread {theirs[0]:.3f}, idd {theirs[1]:.1f} "
-                              f"uA) dominates the proposal (spread {mine[0]:.3f}, idd "
-                              f"{mine[1]:.1f} uA)")
+        raise AdoptionRefused(f"the committed design (spread {theirs[0]:.3f}, greatest "
+                              f"{theirs[1]:.4g}) dominates the proposal (spread {mine[0]:.3f}, "
+                              f"greatest {mine[1]:.4g})")
     return figures
 
 
@@ -83,7 +83,7 @@ def adopt(proposal: Path, root: Path = ROOT, scratch: Path = OUT / "adopt",
     share_venv(venv, scratch / ".venv")
     shutil.copyfile(proposal, scratch / design)
     step(["make", "netlist", "layout"], scratch, "netlist and layout", logs, log)
-    # the filter places the conveyor, so its abstract changes with it
+    # a cell that places the block, as the filter places the conveyor, changes its abstract too
     lefs = sorted((scratch / "build" / "lef").glob("*.lef"))
     for lef in lefs:
         shutil.copyfile(lef, scratch / "lef" / lef.name)
