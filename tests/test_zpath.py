@@ -135,3 +135,12 @@ def test_rows_just_past_their_limits_are_listed():
     missed = zpath.judged(rows, values)
     assert missed == ["rxn 100 at a", "bw_n 99.9 at a"]
     assert zpath.judged(rows, {("rxn", "a"): 99.0}) == []
+
+
+def test_the_sources_change_their_finger_count_only():
+    text = ("XM10 xn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=21 mult=21\n"
+            "XM13 xp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=21 mult=21\n")
+    out = zpath.source_fingers(text, 22)
+    assert out.count("w=10 l=2 m=22 mult=22") == 2
+    with pytest.raises(ValueError):
+        zpath.source_fingers(text.replace("XM13 xp", "XM13 xq"), 22)

@@ -277,6 +277,17 @@ def p_mirror_fingers(text: str, m: int) -> str:
     return out
 
 
+def source_fingers(text: str, m: int) -> str:
+    """The P sources into the x ports (M10, M13) at another finger count."""
+    out = text
+    for dev, port in (("10", "xn"), ("13", "xp")):
+        out, n = re.subn(rf"^(XM{dev} {port} pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=\S+ l=\S+) "
+                         rf"m=\d+ mult=\d+", rf"\1 m={m} mult={m}", out, flags=re.M)
+        if n != 1:
+            raise ValueError(f"the netlist has no P source M{dev}")
+    return out
+
+
 CANDIDATES = {
     "committed": lambda t: t,
     "partner copied, M14 and M2 in the y tub, 8 fingers": lambda t: partner(t, body="y", fingers=8),
@@ -292,6 +303,8 @@ CANDIDATES = {
     "N mirror in stronger inversion, w 2 um, l 4 um, 8 fingers": lambda t: mirror_size(t, 2, 4, 8),
     "P mirror at 4 fingers": lambda t: p_mirror_fingers(t, 4),
     "P mirror at 8 fingers": lambda t: p_mirror_fingers(t, 8),
+    "P mirror at 4 fingers, sources at 22 fingers": lambda t: source_fingers(p_mirror_fingers(t, 4), 22),
+    "P mirror at 4 fingers, sources at 23 fingers": lambda t: source_fingers(p_mirror_fingers(t, 4), 23),
 }
 RX_SEEDS = range(1001, 1017)  # the study's 16 samples
 

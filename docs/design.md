@@ -349,7 +349,8 @@ fingers in one orientation. A dummy has every terminal on its body net, so LVS d
 | pair | units | pattern |
 |---|---|---|
 | M19/M20, M32/M33, M12/M24, M31/M26 (tub 2) | two of 2 fingers each | ABBA |
-| M21/M18, M28/M27 (vdd n-well) | two of 2 fingers each | ABBA |
+| M21/M18 (vdd n-well) | two of 1 finger each | ABBA |
+| M28/M27 (vdd n-well) | two of half the fingers each | ABBA where the run fits a row, else AB over BA |
 | M4/M15 (y n-well) | two of 16 fingers each | AB over BA in two rows |
 | M2/M14 (tub 2) | one finger each | AB, all that the count allows |
 
@@ -964,11 +965,14 @@ names, as signoff does for its own runs.
   (section 12.6); a new array geometry wants its extraction run several times before it is
   trusted.
 
-## 13. The z path, third attempt (design review DR32, open)
+## 13. The z path, third attempt (design review DR32)
 
-Three limits of the drawn structure remain (docs/sizing.md): alpha's spread under mismatch, the
-pull side of each x port, which is class A, and Rx under mismatch at ss -40 C 1.62 V. This
-section records the third attempt as far as it has gone; nothing of it is drawn yet.
+Three limits of the drawn structure remain (Sizing, section Adoption): alpha's spread under
+mismatch, the pull side of each x port, which is class A, and Rx under mismatch at ss -40 C 1.62 V.
+This section records the third attempt. Rx under mismatch is met (section 13.1); no candidate of a
+new structure holds every binding row (section 13.4), so none is drawn, and alpha_p_mc, alpha_n_mc
+and the pull rows stand as out of reach (section 13.6). The sweep found one change of size that
+meets classab_push_n, which is not taken yet (section 13.5).
 
 ### 13.1 Rx under mismatch
 
@@ -1065,4 +1069,131 @@ by hand:
   degenerated copy of an undegenerated device is no mirror. A bypassed degeneration would need
   its capacitor's impedance well under 1/gm19 at 1 MHz, hundreds of pF.
 
-Neither has been simulated yet; the sweep of attempt 1 judges each before anything is drawn.
+The degenerated mirror is simulated in the next section; the gate driver stays a hand estimate.
+
+### 13.4 The candidates in the sweep
+
+`python -m tubas.zpath candidates` builds each candidate from the committed netlist and runs it
+on the schematic as the study runs a trial: every binding row at the 30 points of the
+configuration, alpha over the study's 16 samples at tt 1.8 V, rxn over the same 16 seeds at ss -40
+C 1.62 V high passives, and the classab bench at the ten corners. Figures before the guard bands,
+from one run of the command as committed in commit 1773563 on the tree of that commit (14 minutes
+on four cores):
+
+| candidate | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | least bw_p, bw_n (MHz) | greatest idd (uA) | rxn mean + 3 sigma at ss_cold (ohm) | pull_p, push_n, pull_n (%) | binding rows missed (of 30 points x rows) |
+|---|---|---|---|---|---|---|---|
+| committed | 0.938 to 1.059 | 0.902 to 1.064 | 410, 361 | 364.9 | 94.1 | 32.3, 7.1, 32.8 | none |
+| partner copied, M14 and M2 in the y tub, 8 fingers | 0.941 to 1.043 | 0.910 to 1.047 | 342, 289 | 480.1 | 81.6 | 22.6, 8.7, 18.6 | 6, idd at ff 125 C |
+| the same, 16 fingers | 0.944 to 1.032 | 0.916 to 1.030 | 236, 239 | 575.5 | 75.7 | 20.9, 9.6, 17.6 | 19, idd and alpha_n |
+| N mirror degenerated, res_high_po w 1 um l 2.5 um | 0.941 to 1.048 | 0.923 to 1.041 | 60, 57 | 364.0 | 142.5 | 32.6, 10.1, 33.0 | 93, rxp, rxn, bw |
+| N mirror degenerated, l 10 um, M7 and M16 cascoded | 0.943 to 1.047 | 0.912 to 1.033 | 17, 17 | 360.4 | 516.7 | 31.2, 5.7, 32.0 | 239 |
+| the same, followers M3, M4, M15 at l 2 um | 0.942 to 1.048 | 0.913 to 1.033 | 22, 22 | 358.8 | 514.4 | 30.2, 6.7, 31.1 | 240 |
+| the same, l 20 um | 0.694 to 0.955 | 0.693 to 0.881 | 2, 2 | 344.7 | 56,143 | 37.6, 22.1, 38.8 | 421 |
+| N mirror at w 2 um, l 2 um, 4 fingers | 0.967 to 1.017 | 0.924 to 1.024 | 38, 37 | 358.5 | 228.3 | 33.2, 8.5, 33.9 | 182, rxp, rxn, bw |
+| N mirror at w 1 um, l 3 um, 4 fingers | 0.901 to 0.972 | 0.865 to 0.964 | 7, 7 | 329.3 | 7,501 | 49.0, 42.2, 48.8 | 354 |
+| N mirror at w 2 um, l 4 um, 8 fingers | 0.965 to 1.017 | 0.924 to 1.022 | 25, 24 | 358.9 | 275.4 | 33.0, 8.8, 33.7 | 180, rxp, rxn, bw |
+| P mirror M21, M18 at 4 fingers | 0.938 to 1.059 | 0.901 to 1.068 | 402, 316 | 364.9 | 94.1 | 32.3, 2.8, 32.7 | none |
+| P mirror at 8 fingers | 0.938 to 1.059 | 0.903 to 1.068 | 389, 140 | 364.9 | 94.1 | 32.3, 2.0, 32.7 | none |
+
+push_p stays between 2.5 and 6.6 % in every candidate that holds its rows, and is left out of the
+table. The schematic must show about 243 MHz of bw for the row after the band (Sizing, section The study),
+so the last candidate's 140 MHz fails after extraction although no schematic row misses.
+
+The hand figures behind each, from one operating point of the schematic at tt and at ss -40 C
+1.62 V per candidate (the probe deck of M12's gm/Id and of Vxn - Vdn, run on the same tree):
+
+| candidate | M12's gm/Id at tt, ss_cold | 1 + gm Rs at tt | Vxn - Vdn at ss_cold (V) |
+|---|---|---|---|
+| committed | 15.6, 20.3 | 1 | 0.298 |
+| degenerated, l 2.5 um | 15.5, 20.2 | 1.7 | 0.267 |
+| degenerated, l 10 um | 14.3, 18.1 | 2.7 | 0.194 |
+| N mirror at w 2 um, l 2 um | 6.7, 9.8 | 1 | 0.207 |
+| N mirror at w 1 um, l 3 um | 3.0, 4.1 | 1 | 0.061 |
+
+- The copies' threshold mismatch reaches alpha as gm/Id sigma(Vt) / (1 + gm Rs), and sigma(Vt)
+  goes as one over the square root of the gate area, which is the capacitance on dn and dp. At the
+  same capacitance, the stronger inversion at w 2 um, l 2 um halves gm/Id, and alpha_p's spread
+  falls from 0.121 to 0.050 wide, into the window but for 0.003 at its low side. alpha_n keeps its
+  low side at 0.924, for its P mirror adds its own mismatch.
+- Every change that lowers the copies' gm/Id lowers the feedback device's with it, since the copy
+  must stay a replica: 1/Rx = gm2 + gm4 (1 + gm12 Zd) (section 3), and at 1 MHz Zd is the lead
+  capacitor's reactance, not a device's output resistance, so the cascoded sinks buy nothing. Rx
+  rises 2.4 to 5.5 times and bw falls with it, where the rows leave no room (rxn 77.8 ohm against
+  100 at fs -40 C 1.62 V after extraction). Holding gm12 at the lower gm/Id takes its current up by
+  the same factor in M12, M24, M19 and M20: each halving of gm/Id costs about 4 x 33 uA at tt,
+  past the 400 uA row, where the greatest idd already reads 364.9 uA on the schematic.
+- The headroom at ss -40 C 1.62 V bounds the same move from the other side: M4's drain dn sits at
+  M12's Vgs (plus Rs I), and M4 needs about 0.1 V under xn. At w 1 um, l 3 um only 61 mV is left,
+  M4 leaves saturation, and the port opens (Rx in kohm).
+- The partner copied at 8 and 16 fingers in the y tub (bodies at y, as M1's) carries a share of
+  the quiescent current that the loop sets through M1 and M9; pulling improves from 32 % to 18.6 to
+  22.6 %, not to 5 %, and the share raises the greatest idd by 115 and 211 uA. Section 13.2 gives the reason:
+  while M19 conducts, the SSF holds xp and M14's gate-source voltage does not move, so the partner
+  takes the pulled current only once M19 is off and xp has dropped.
+- The gate driver of section 13.3 stays a hand estimate, 555 uA against the 400 uA row.
+- Rx's margin under mismatch is bought the same way, with current. The P sources M10 and M13 at
+  22 fingers (21 committed), with the P mirror at four fingers, take rxn's mean + 3 sigma over the
+  16 samples from 94.1 to 89.1 ohm and the greatest idd from 364.9 to 381.1 uA; at 23 fingers 84.9
+  ohm and 397.2 uA (the same command with --only, on the working tree of commit 1ceffd8, 2
+  minutes on eight cores).
+
+No candidate holds every binding row with the alpha window or the pull rows met, so none is
+drawn.
+
+### 13.5 classab_push_n: the P mirror at four fingers, found and not taken
+
+Pushing 40 uA into xn is class AB, yet its error was 7.1 % at sf -40 C high passives 1.62 V. One
+operating point at that corner with 0 and 40 uA into xn shows where it goes: M12 takes 39.75 uA
+of it, M24 copies 37.79 uA and M18 gives z 35.66 uA. The N cascodes' gate vcn is set for the
+quiescent current, so at three times that current M12 and M24 sit at 101 and 92 mV of Vds and
+copy 5 % short; M21 with 2 fingers of 7.5 um needs more Vsg at 58 uA and pulls m down from 0.362
+to 0.256 V, which leaves M26, the cascode whose drain is m, 0.16 V, and the P mirror loses another
+5.6 %. Twice the P mirror's fingers lower its Vsg at the same current and take push_n to 2.8 %
+with no other row moving, and bw_n falls from 361 to 316 MHz on the schematic, against the 243 MHz
+the row needs before the band (section 13.4). Eight fingers take push_n to 2.0 % but bw_n to 140
+MHz.
+
+We drew M21 and M18 at four fingers (the study's p_mirror_m; the outline stays 69.88 um x 259.76
+um) and ran `make signoff` on the working tree of commit 1ceffd8 with that change. After
+extraction every binding row held at every point (bw_n at least 160.8 MHz, idd at most 356.3 uA)
+and classab_push_n read 3.53 % at sf_cold_high. The run still ended SIGNOFF FAIL, and we did not
+take the change:
+- The fault apf_r2_equals_r1 could not be judged, because its command, `make check-apf`, failed
+  on the clean design. The schematic filter at fs -40 C high passives 1.62 V settled at a second
+  DC solution: xn at 1.541 V, dn at 1.478 V and the output at 1.568 V, with M4's source and
+  drain above its n-well at y. It needs source stepping to get there (the deck skips gmin
+  stepping), and KLU or ngspice's own solver give the same point. With two fingers the same deck
+  settles at the intended point (xn 0.909 V).
+- A transient of the same deck from a 100 us supply ramp settles at the intended point with
+  either P mirror, and 2 mA pushed into xn for 5 us (xn to 1.52 V) recovers to it, so we have not
+  seen the circuit hold the second solution. We have not shown that it cannot, and a change that
+  moves the conveyor's DC solutions is not adopted on that evidence.
+- rxn_mc read 102.9 ohm in that run, past its 100 ohm, against 95.9 ohm for the committed design.
+  The study's 16 samples on the schematic read 94.1 ohm with either P mirror, for the schematic
+  keeps one mismatch draw per instance; the extracted netlist has a device per finger, and four
+  more devices give signoff's 40 samples another draw, as R1's change did in section 13.1.
+
+classab_push_n therefore stays open. The next step is to find where the second solution comes
+from (the N cascodes' bias and M4's junctions at that corner are the first suspects) before the P
+mirror grows.
+
+### 13.6 Outcome of the third attempt
+
+| attempt | what it tried | alpha_p_mc, alpha_n_mc | pull_p, pull_n | what stopped it |
+|---|---|---|---|---|
+| 1 | both z-path mirrors' gate area scaled at the same W/L (Sizing, section alpha's window under mismatch); a P diode sensing the partner's current (section 8) | 0.981 to 1.019 and 0.970 to 1.013 at 21 times the area, over the study's 16 samples | 28 % with the sensing diode | bw_n 19 MHz on the schematic; the partner carried 3.8 of the 40 uA |
+| 2 | the 240-trial study, trial 32 adopted (Sizing, section Adoption) | 0.948 to 1.052 and 0.900 to 1.071 over signoff's 40 samples | 32.3 and 32.9 % | every binding row kept; the sizes leave the structure's limits |
+| 3 | the partner's current copied to z (section 13.2) and the candidates of section 13.4: the partner at a share of the quiescent current, the N mirror degenerated or in stronger inversion, the gate driver by hand | best 0.967 to 1.017 and 0.924 to 1.024 (N mirror at w 2 um, l 2 um, 16 samples) | 31.8 and 31.9 % copied; best 20.9 and 17.6 % (partner at 16 fingers) | Rx 2.4 to 5.5 times over, bw under 60 MHz, or idd 480 to 576 uA |
+
+- alpha_p_mc and alpha_n_mc: out of reach at this supply. The window needs the copies' gm/Id
+  sigma(Vt) about three times smaller at the same capacitance on dn and dp; stronger inversion,
+  degeneration and area each trade it one for one against Rx, bw or idd, whose rows are binding.
+  The locked limits file holds both rows, so the project's configuration cannot give them the
+  out_of_reach key; the open items list says it, with the best figure.
+- classab_pull_p and classab_pull_n: out of reach at this supply. Pulling is class AB only if a
+  device besides M19 (M12) carries the pulled current while the SSF still holds the port; the
+  paper's P feedback devices M11 and M17 do that, and they need vdd above x + Vdsat + |Vth,p|
+  (section 1). The partner cannot, because its gate-source voltage does not move until the
+  feedback device is off. The own rows carry the out_of_reach key with the three records in
+  the sign-off configuration.
+- classab_push_n stays open (section 13.5); push_p was met before.
