@@ -213,3 +213,37 @@ def test_bench_on_the_ideal_conveyor_matches_the_closed_form(tmp_path):
     assert c.fp_error < 0.5
     assert c.gain_deviation == pytest.approx(-20 * math.log10(0.6885), abs=0.01)
     assert [m.split(",")[1] for m in c.misses()] == [" past the 1 dB limit"]
+
+
+# ---- THE FILTER'S SECOND DC SOLUTION (docs/design.md, section 13.5) ----
+
+SECOND_STATE = ROOT / "tests" / "cases" / "apf_second_state" / "state.ic"
+
+
+def _from_second_state(tmp_path: Path) -> dict[str, float]:
+    from tubas.ngspice import parse_figures, write_deck
+    from tubas.netlist import includes
+    built = ROOT / "build" / "netlist"
+    point = next(p for p in apf.corner_points() if p.corner.name == "fs_cold_high")
+    top = bench_body("apf").split(".control")[0]
+    body = (includes(built / "apf.spice") + top + SECOND_STATE.read_text()
+            + ".control\nset num_threads=1\ntran 0.05u 20u uic\n"
+            "meas tran xn_end find v(xdut.xn) at=19u\nmeas tran out_end find v(out) at=19u\n"
+            "print xn_end out_end\n.endc\n.end\n")
+    deck = write_deck(tmp_path, "apf from its second state", point.corner, point.vdd, body)
+    return parse_figures(run_ngspice(deck), ["xn_end", "out_end"])
+
+
+def test_the_second_state_case_starts_with_xn_high():
+    text = SECOND_STATE.read_text()
+    assert ".ic v(xdut.xn)=1.541" in text and text.startswith("* Written by make_state.py")
+
+
+# Listed miss: the committed filter at fs -40 C high passives 1.62 V holds the second DC solution
+# for 20 us once started in it. A 100 us supply ramp and kicks of up to 10 mA into xn return to
+# the operating point, so the hold is only seen from the state itself.
+@pytest.mark.xfail(strict=True, reason="the committed filter holds its second DC solution at "
+                   "fs_cold_high 1.62 V once started in it (docs/design.md, section 13.5)")
+def test_the_filter_leaves_its_second_state(tmp_path):
+    got = _from_second_state(tmp_path)
+    assert abs(got["xn_end"] - 0.9) < 0.05, f"xn stays at {got['xn_end']:.3f} V"

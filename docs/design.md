@@ -1164,10 +1164,18 @@ take the change:
   drain above its n-well at y. It needs source stepping to get there (the deck skips gmin
   stepping), and KLU or ngspice's own solver give the same point. With two fingers the same deck
   settles at the intended point (xn 0.909 V).
-- A transient of the same deck from a 100 us supply ramp settles at the intended point with
-  either P mirror, and 2 mA pushed into xn for 5 us (xn to 1.52 V) recovers to it, so we have not
-  seen the circuit hold the second solution. We have not shown that it cannot, and a change that
-  moves the conveyor's DC solutions is not adopted on that evidence.
+- The second solution is a property of the committed conveyor too. Started in it (every node of
+  the four-finger operating point set with .ic), the committed filter holds xn at 1.541 V for the
+  50 us of the transient. From the intended point nothing we tried reaches it: a 100 us supply
+  ramp settles at the intended point with either P mirror, and 0.5 mA pushed into xn for 50 us
+  (xn to 1.46 V), 2 mA for 5 us (1.52 V, four fingers) and 10 mA for 20 us (1.59 V, two fingers)
+  all return to it. These transients of the check's deck at that corner ran outside the
+  project's commands. tests/test_apf.py keeps the case as a listed miss
+  (test_the_filter_leaves_its_second_state, from the state that tests/cases/apf_second_state
+  writes), and the open items list it.
+- With four fingers the check's own operating point finds the second solution, so the change
+  moves which solution the project's schematic checks land on. We do not adopt it before we know
+  where the second solution comes from.
 - rxn_mc read 102.9 ohm in that run, past its 100 ohm, against 95.9 ohm for the committed design.
   The study's 16 samples on the schematic read 94.1 ohm with either P mirror, for the schematic
   keeps one mismatch draw per instance; the extracted netlist has a device per finger, and four
