@@ -31,8 +31,8 @@ Vsr r1 cm 0
 Vc c0 0 dc {vcm} ac 0
 Vsc c1 cm 0
 Xlone r0 r1 c0 c1 vss apf_lone
-* Skip gmin stepping: under KLU it landed the filter on false operating points at 2 of the 40
-* crossing points, with node c at -2.4e9 V, where res_xhigh_po's voltage coefficient has turned
+* Skip gmin stepping at first: under KLU it landed the filter on false operating points at 2 of
+* the 40 crossing points, with node c at -2.4e9 V, where res_xhigh_po's voltage coefficient has turned
 * the body's resistance negative (past about 90 V across it). Plain Newton iterations and source
 * stepping find the true point there and leave every other point's figures unchanged. Both
 * conveyors' references start from e1 and n2 near their operating point, as the bias cell's own
@@ -44,10 +44,25 @@ Xlone r0 r1 c0 c1 vss apf_lone
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* OPERATING POINT
+* Source stepping may also settle on res_xhigh_po's false point, in R2 at fs -40 C 1.62 V with the
+* P mirror at four fingers (docs/design.md, section 13.5), where milliamperes leave the filter at
+* vcm and y. Then find the point again with dynamic gmin stepping, which the sweeps keep; a false
+* point that stays fails the filter's rows.
+op
+set dcplot = $curplot
+let leak = abs(i(vcm)) + abs(i(vin))
+if leak > 1e-4
+  echo operating point: false point with $&leak A out of vcm and y, gmin stepping again
+  option gminsteps=1
+  op
+  set dcplot = $curplot
+end
 * FILTER SWEEP
 ac dec 50 10 1g
-* REFERENCE: the lesser of the two conveyors' M5 gates at the sweep's operating point
-setplot op1
+set sweepplot = $curplot
+* REFERENCE: the lesser of the two conveyors' M5 gates at the operating point
+setplot $dcplot
 let vbias = min(v(xdut.x1.ibias), v(xport.ibias))
 print vbias
 * DC PORTS: each x port's offset from y on its 10 kohm, and the current into z on its 1 kohm
@@ -56,7 +71,7 @@ let vos_n_mv = (v(xn) - v(y))*1e3
 let vz_mv = (v(z) - v(cm))*1e3
 let iz_dc_na = i(vsz)*1e9
 print vos_p_mv vos_n_mv vz_mv iz_dc_na
-setplot ac1
+setplot $sweepplot
 let hre = real(v(out))
 let him = imag(v(out))
 wrdata apf_sweep.txt hre him

@@ -215,35 +215,63 @@ def test_bench_on_the_ideal_conveyor_matches_the_closed_form(tmp_path):
     assert [m.split(",")[1] for m in c.misses()] == [" past the 1 dB limit"]
 
 
-# ---- THE FILTER'S SECOND DC SOLUTION (docs/design.md, section 13.5) ----
+# ---- RES_XHIGH_PO'S FALSE POINT IN THE FILTER (docs/design.md, section 13.5) ----
 
-SECOND_STATE = ROOT / "tests" / "cases" / "apf_second_state" / "state.ic"
+FALSE_POINT = ROOT / "tests" / "cases" / "apf_false_point" / "state.ic"
 
 
-def _from_second_state(tmp_path: Path) -> dict[str, float]:
+def _from_false_point(tmp_path: Path) -> dict[str, float]:
     from tubas.ngspice import parse_figures, write_deck
     from tubas.netlist import includes
     built = ROOT / "build" / "netlist"
     point = next(p for p in apf.corner_points() if p.corner.name == "fs_cold_high")
     top = bench_body("apf").split(".control")[0]
-    body = (includes(built / "apf.spice") + top + SECOND_STATE.read_text()
+    body = (includes(built / "apf.spice") + top + FALSE_POINT.read_text()
             + ".control\nset num_threads=1\ntran 0.05u 20u uic\n"
-            "meas tran xn_end find v(xdut.xn) at=19u\nmeas tran out_end find v(out) at=19u\n"
-            "print xn_end out_end\n.endc\n.end\n")
-    deck = write_deck(tmp_path, "apf from its second state", point.corner, point.vdd, body)
-    return parse_figures(run_ngspice(deck), ["xn_end", "out_end"])
+            "meas tran xn_end find v(xdut.xn) at=19u\nmeas tran r2_end find v(xdut.r2) at=19u\n"
+            "print xn_end r2_end\n.endc\n.end\n")
+    deck = write_deck(tmp_path, "apf from the false point", point.corner, point.vdd, body)
+    return parse_figures(run_ngspice(deck), ["xn_end", "r2_end"])
 
 
-def test_the_second_state_case_starts_with_xn_high():
-    text = SECOND_STATE.read_text()
-    assert ".ic v(xdut.xn)=1.541" in text and text.startswith("* Written by make_state.py")
+def test_the_false_point_case_starts_far_outside_the_rails():
+    text = FALSE_POINT.read_text()
+    assert text.startswith("* Written by make_state.py")
+    assert ".ic v(xdut.r2)=-2.36" in text and ".ic v(xdut.xn)=1.541" in text
 
 
-# Listed miss: the committed filter at fs -40 C high passives 1.62 V holds the second DC solution
-# for 20 us once started in it. A 100 us supply ramp and kicks of up to 10 mA into xn return to
-# the operating point, so the hold is only seen from the state itself.
-@pytest.mark.xfail(strict=True, reason="the committed filter holds its second DC solution at "
-                   "fs_cold_high 1.62 V once started in it (docs/design.md, section 13.5)")
-def test_the_filter_leaves_its_second_state(tmp_path):
-    got = _from_second_state(tmp_path)
+# Listed miss: a transient of the committed filter started at the false point keeps it, so only
+# the operating point's own method can keep a deck off it.
+@pytest.mark.xfail(strict=True, reason="a transient started at res_xhigh_po's false point at "
+                   "fs_cold_high 1.62 V keeps it (docs/design.md, section 13.5)")
+def test_the_filter_leaves_the_false_point(tmp_path):
+    got = _from_false_point(tmp_path)
     assert abs(got["xn_end"] - 0.9) < 0.05, f"xn stays at {got['xn_end']:.3f} V"
+
+
+def _bench_at(tmp_path: Path, corner: str, fingers: int) -> str:
+    from tubas.netlist import includes
+    from tubas.ngspice import write_deck
+    from tubas.zpath import p_mirror_fingers
+    built = ROOT / "build" / "netlist"
+    for name in ("apf", "bias"):
+        (tmp_path / f"{name}.spice").write_text((built / f"{name}.spice").read_text())
+    (tmp_path / "dccii.spice").write_text(p_mirror_fingers((built / "dccii.spice").read_text(),
+                                                           fingers))
+    point = next(p for p in apf.corner_points() if p.corner.name == corner)
+    deck = write_deck(tmp_path / "run", f"apf at {corner}", point.corner, point.vdd,
+                      includes(tmp_path / "apf.spice") + bench_body("apf"))
+    return run_ngspice(deck)
+
+
+def test_the_bench_leaves_the_false_point_by_gmin_stepping(tmp_path):
+    from tubas.ngspice import parse_figures
+    log = _bench_at(tmp_path, "fs_cold_high", 4)
+    assert "operating point: false point" in log
+    got = parse_figures(log, ["vos_n_mv", "vz_mv", "r1_kohm"])
+    assert abs(got["vos_n_mv"]) < 50 and abs(got["vz_mv"]) < 50
+
+
+def test_the_bench_keeps_a_true_point_as_found(tmp_path):
+    log = _bench_at(tmp_path, "tt", 4)
+    assert "operating point: false point" not in log

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # Writes state.ic beside this file: every node of the all-pass filter's deck at fs -40 C high
-# passives 1.62 V in the second DC solution, where xn sits near 1.54 V (docs/design.md, section
-# 13.5). The operating point of the deck with the P mirror M21, M18 at four fingers lands there;
-# tests/test_apf.py starts the committed filter from it. Run it again only to move the case on
-# purpose, and say so in the commit.
+# passives 1.62 V at res_xhigh_po's false point, R2's middle node near -2.4e9 V (docs/design.md,
+# section 13.5). The operating point of the deck with the P mirror M21, M18 at four fingers lands
+# there; tests/test_apf.py starts the committed filter from it. Run it again only to move the case
+# on purpose, and say so in the commit.
 import re
 import sys
 import tempfile
@@ -33,21 +33,22 @@ def main() -> int:
         top = top.replace(str(built / "apf_lone.spice"), str(folder / "apf_lone.spice"))
         body = (includes(folder / "apf.spice") + top
                 + ".control\nset num_threads=1\nop\nprint all\n.endc\n.end\n")
-        log = run_ngspice(write_deck(folder / "run", "apf second state", point.corner, point.vdd,
+        log = run_ngspice(write_deck(folder / "run", "apf false point", point.corner, point.vdd,
                                      body))
     nodes = {}
     for line in log.splitlines():
         m = NODE.match(line.strip())
         if m and "#" not in m.group(1) and "(" not in m.group(1) and not m.group(1).startswith("m."):
             nodes[m.group(1)] = float(m.group(2))
-    if abs(nodes.get("xdut.xn", 0.0) - 1.54) > 0.05:
-        print(f"make_state: xn reads {nodes.get('xdut.xn')} V, not the second solution",
+    if nodes.get("xdut.r2", 0.0) > -1e6:
+        print(f"make_state: R2's middle node reads {nodes.get('xdut.r2')} V, not the false point",
               file=sys.stderr)
         return 1
     lines = [f".ic v({k})={v:.6g}" for k, v in nodes.items()]
     (HERE / "state.ic").write_text("* Written by make_state.py beside this file; do not edit.\n"
                                    + "\n".join(lines) + "\n")
-    print(f"wrote {HERE / 'state.ic'}: {len(lines)} nodes, xn {nodes['xdut.xn']:.4f} V")
+    print(f"wrote {HERE / 'state.ic'}: {len(lines)} nodes, R2's middle node {nodes['xdut.r2']:.3g} V, "
+          f"xn {nodes['xdut.xn']:.4f} V")
     return 0
 
 

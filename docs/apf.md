@@ -77,6 +77,16 @@ carries a voltage coefficient that turns it negative past about 90 V across the 
 model has such solutions; the default solver and KLU without gmin stepping both find the true
 point, and the other 38 points read the same to the table's last digit.
 
+Source stepping has a false point of its own. With the P mirror M21, M18 at four fingers it
+settles the schematic filter at fs -40 C high passives 1.62 V with R2's middle node at -2.37e9 V,
+under KLU and the default solver alike (Topology study and design, section 13.5). There 7 mA
+leave the filter through vcm and the input, against nanoamperes at the true point, so the bench
+now runs an operating point first, and where more than 100 uA leave through vcm and y it finds
+the point again with dynamic gmin stepping, which the sweeps then keep. `python -m tubas.apf check
+--crossings` with the four-finger P mirror passes at all 40 points, and falls back at that one
+point only. A false point that stays fails the filter's rows (40 dB off at that point), and a
+reference left in its zero state fails ref_apf.
+
 Checks of the prediction itself (tests/test_apf.py):
 - the closed form against the hand calculation, 993,229 Hz for R1 = 20 kohm, C1 = 8 pF,
   Rxp = 50 ohm, Rxn = 60 ohm; a common far-pole lag on alpha lowers fp by fp over the pole;

@@ -6,21 +6,21 @@ Points: every process, -40 and 125 C, both passive sides, 1.62 and 1.98 V (40 po
 | row | unit | limit | side | worst value | at | met |
 |---|---|---|---|---|---|---|
 | rxp | ohm | <= 100 | max | 72.1 | fs_cold_high vdd=1.62 | yes |
-| rxn | ohm | <= 100 | max | 72.13 | fs_cold_high vdd=1.62 | yes |
-| alpha_p |  | >= 0.97 and <= 1.02 | min | 0.9961 | fs_hot_low vdd=1.62 | yes |
-| alpha_p |  | >= 0.97 and <= 1.02 | max | 0.997 | fs_hot_high vdd=1.98 | yes |
-| alpha_n |  | >= 0.97 and <= 1.02 | min | 0.9797 | sf_cold_high vdd=1.62 | yes |
-| alpha_n |  | >= 0.97 and <= 1.02 | max | 0.9972 | fs_hot_high vdd=1.98 | yes |
+| rxn | ohm | <= 100 | max | 72.12 | fs_cold_high vdd=1.62 | yes |
+| alpha_p |  | >= 0.97 and <= 1.02 | min | 0.9962 | fs_hot_low vdd=1.62 | yes |
+| alpha_p |  | >= 0.97 and <= 1.02 | max | 0.9971 | fs_hot_high vdd=1.98 | yes |
+| alpha_n |  | >= 0.97 and <= 1.02 | min | 0.9841 | sf_cold_high vdd=1.62 | yes |
+| alpha_n |  | >= 0.97 and <= 1.02 | max | 0.9981 | fs_hot_high vdd=1.98 | yes |
 | beta_p |  | >= 0.95 and <= 1.02 | min | 0.9605 | fs_hot_low vdd=1.98 | yes |
 | beta_p |  | >= 0.95 and <= 1.02 | max | 0.974 | sf_hot_high vdd=1.62 | yes |
 | beta_n |  | >= 0.95 and <= 1.02 | min | 0.9605 | fs_hot_low vdd=1.98 | yes |
 | beta_n |  | >= 0.95 and <= 1.02 | max | 0.974 | sf_hot_high vdd=1.62 | yes |
-| bw_p | MHz | >= 100 | min | 409.9 | ss_cold_high vdd=1.62 | yes |
-| bw_n | MHz | >= 100 | min | 361 | ss_cold_high vdd=1.62 | yes |
+| bw_p | MHz | >= 100 | min | 402 | ss_cold_high vdd=1.62 | yes |
+| bw_n | MHz | >= 100 | min | 315.7 | sf_cold_high vdd=1.62 | yes |
 | idd | uA | <= 400 | max | 364.9 | fs_hot_low vdd=1.98 | yes |
 | psrr_p | dB | >= 40 | min | 58.64 | fs_cold_high vdd=1.98 | yes |
 | psrr_n | dB | >= 40 | min | 58.64 | fs_cold_high vdd=1.98 | yes |
-| startup |  | >= 0.95 | min | 1 | ss_cold_high vdd=1.62 | yes |
+| startup |  | >= 0.95 | min | 1 | ff_cold_low vdd=1.62 | yes |
 | ref_xport | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
 | ref_itransfer | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
 | ref_vtransfer | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
@@ -32,12 +32,12 @@ Points: every process, -40 and 125 C, both passive sides, 1.62 and 1.98 V (40 po
 | ref_yport | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
 | ref_offset | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
 | ref_classab | V | >= 0.3 | min | 0.5041 | sf_hot_high vdd=1.62 | yes |
-| damp_p |  | <= 0.2 | max | 0.005596 | fs_hot_low vdd=1.62 | yes |
-| damp_n |  | <= 0.2 | max | 0.006012 | fs_hot_low vdd=1.62 | yes |
+| damp_p |  | <= 0.2 | max | 0.005586 | fs_hot_low vdd=1.62 | yes |
+| damp_n |  | <= 0.2 | max | 0.005967 | fs_hot_low vdd=1.62 | yes |
 | ring_p | mV | <= 1 | max | 0.0012 | ss_cold_high vdd=1.62 | yes |
 | ring_n | mV | <= 1 | max | 0.0013 | ss_cold_high vdd=1.62 | yes |
 | iy_ramp | uA | <= 100 | max | 14.93 | ff_hot_low vdd=1.98 | yes |
 
-Corners where some row is worst: ff_hot_low, fs_cold_high, fs_hot_high, fs_hot_low, sf_cold_high, sf_hot_high, ss_cold_high.
+Corners where some row is worst: ff_cold_low, ff_hot_low, fs_cold_high, fs_hot_high, fs_hot_low, sf_cold_high, sf_hot_high, ss_cold_high.
 
 No row misses its limit at any point.
