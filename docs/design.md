@@ -969,10 +969,10 @@ names, as signoff does for its own runs.
 
 Three limits of the drawn structure remain (Sizing, section Adoption): alpha's spread under
 mismatch, the pull side of each x port, which is class A, and Rx under mismatch at ss -40 C 1.62 V.
-This section records the third attempt. Rx under mismatch is met (section 13.1); no candidate of a
-new structure holds every binding row (section 13.4), so none is drawn, and alpha_p_mc, alpha_n_mc
+This section records the third attempt. Rx under mismatch sits at its limit (sections 13.1 and
+13.5); no candidate of a new structure holds every binding row (section 13.4), so none is drawn, and alpha_p_mc, alpha_n_mc
 and the pull rows stand as out of reach (section 13.6). The sweep found one change of size that
-meets classab_push_n, which is not taken yet (section 13.5).
+meets classab_push_n, and it is drawn (section 13.5).
 
 ### 13.1 Rx under mismatch
 
@@ -1140,7 +1140,7 @@ The hand figures behind each, from one operating point of the schematic at tt an
 No candidate holds every binding row with the alpha window or the pull rows met, so none is
 drawn.
 
-### 13.5 classab_push_n: the P mirror at four fingers, found and not taken
+### 13.5 classab_push_n: the P mirror at four fingers
 
 Pushing 40 uA into xn is class AB, yet its error was 7.1 % at sf -40 C high passives 1.62 V. One
 operating point at that corner with 0 and 40 uA into xn shows where it goes: M12 takes 39.75 uA
@@ -1154,36 +1154,48 @@ the row needs before the band (section 13.4). Eight fingers take push_n to 2.0 %
 MHz.
 
 We drew M21 and M18 at four fingers (the study's p_mirror_m; the outline stays 69.88 um x 259.76
-um) and ran `make signoff` on the working tree of commit 1ceffd8 with that change. After
-extraction every binding row held at every point (bw_n at least 160.8 MHz, idd at most 356.3 uA)
-and classab_push_n read 3.53 % at sf_cold_high. The run still ended SIGNOFF FAIL, and we did not
-take the change:
-- The fault apf_r2_equals_r1 could not be judged, because its command, `make check-apf`, failed
-  on the clean design. The schematic filter at fs -40 C high passives 1.62 V settled at a second
-  DC solution: xn at 1.541 V, dn at 1.478 V and the output at 1.568 V, with M4's source and
-  drain above its n-well at y. It needs source stepping to get there (the deck skips gmin
-  stepping), and KLU or ngspice's own solver give the same point. With two fingers the same deck
-  settles at the intended point (xn 0.909 V).
-- The second solution is a property of the committed conveyor too. Started in it (every node of
-  the four-finger operating point set with .ic), the committed filter holds xn at 1.541 V for the
-  50 us of the transient. From the intended point nothing we tried reaches it: a 100 us supply
-  ramp settles at the intended point with either P mirror, and 0.5 mA pushed into xn for 50 us
-  (xn to 1.46 V), 2 mA for 5 us (1.52 V, four fingers) and 10 mA for 20 us (1.59 V, two fingers)
-  all return to it. These transients of the check's deck at that corner ran outside the
-  project's commands. tests/test_apf.py keeps the case as a listed miss
-  (test_the_filter_leaves_its_second_state, from the state that tests/cases/apf_second_state
-  writes), and the open items list it.
-- With four fingers the check's own operating point finds the second solution, so the change
-  moves which solution the project's schematic checks land on. We do not adopt it before we know
-  where the second solution comes from.
-- rxn_mc read 102.9 ohm in that run, past its 100 ohm, against 95.9 ohm for the committed design.
-  The study's 16 samples on the schematic read 94.1 ohm with either P mirror, for the schematic
-  keeps one mismatch draw per instance; the extracted netlist has a device per finger, and four
-  more devices give signoff's 40 samples another draw, as R1's change did in section 13.1.
+um) and added classab_push_n to the rows a proposal must keep ([study] keep of the conveyor's
+design file).
 
-classab_push_n therefore stays open. The next step is to find where the second solution comes
-from (the N cascodes' bias and M4's junctions at that corner are the first suspects) before the P
-mirror grows.
+The first `make signoff` with the change (on the working tree of commit 1ceffd8) held every
+binding row after extraction but ended SIGNOFF FAIL: the fault apf_r2_equals_r1 could not be
+judged, because its command, `make check-apf`, failed on the clean design.
+- The schematic filter at fs -40 C high passives 1.62 V settled at a false operating point: R2's
+  middle node at -2.37e9 V, where res_xhigh_po's voltage coefficient has turned the body's
+  resistance negative, and with it xn at 1.541 V and the output at 1.568 V. The apf bench
+  skipped gmin stepping because under KLU it found the same kind of false point at node c
+  (All-pass filter); with four fingers source stepping lands on one too, under KLU and
+  under ngspice's own solver alike, and dynamic gmin stepping finds the true point.
+- The false point is the model's, not the circuit's. The rail shunts of rshunt carry the 7 mA by
+  which the sources' currents fail to add up there, and a 100 us supply ramp of the same deck
+  settles at the true point with either P mirror, as do 0.5 to 10 mA pushed into xn for 5 to 50 us
+  (xn up to 1.59 V). A transient started at the false point (every node set with .ic) stays
+  there, so a transient cannot tell a false point from a state. These transients of the check's
+  deck at that corner ran outside the project's commands; tests/test_apf.py keeps the last one as
+  a listed miss (test_the_filter_leaves_the_false_point, from the state that
+  tests/cases/apf_false_point writes).
+
+The apf bench now runs an operating point first and, where more than 100 uA leave the filter
+through vcm and y, finds it again with dynamic gmin stepping (All-pass filter). With the two
+fingers of before, `make check-apf` gives the same table to its last digit. With four it passes
+at the ten corners and at the 40 crossings (`python -m tubas.apf check --crossings`), and falls
+back at fs_cold_high 1.62 V only. `make screen` at the 40 crossings finds no miss (docs/screen.md):
+alpha_n's least value rises from 0.9797 to 0.9841 and bw_n's least falls from 361 to 315.7 MHz,
+both at sf or ss -40 C 1.62 V. Its one new worst corner, ff_cold_low, is startup's tie at 1.000
+and does not join the configuration.
+
+`make signoff` on the tree of commit 099768e ends SIGNOFF PASS. classab_push_n reads 3.53 % at
+sf_cold_high after extraction, met. Against the run of the two-finger design (the tree of commit
+ea58fe4) every binding row holds with its least margin moved little: bw_n at least 160.8 MHz at
+ss_cold 1.62 V (166.6 before), alpha_n at least 0.9854 at sf_cold_high 1.62 V (0.9806), idd at
+most 356.3 uA (356.2) and rxn at most 77.8 ohm (77.8), and apf_gain at most 0.537 dB (0.618).
+The mismatch rows read alpha_p_mc 0.941 to 1.058, alpha_n_mc 0.926 to 1.068, rxp_mc 92.3 ohm
+and rxn_mc 102.9 ohm, past its 100 ohm (95.9 before). The study's 16 samples on the schematic
+read rxn's mean + 3 sigma 94.1 ohm with either P mirror, for the schematic keeps one mismatch draw
+per instance; the extracted netlist has a device per finger, and four more devices give
+signoff's 40 samples another draw, as R1's change did in section 13.1. A 3 sigma figure of 40
+samples moves by about a tenth from one draw to another, and rxn_mc sits within that of its limit
+in both, so it stays open (design review DR32).
 
 ### 13.6 Outcome of the third attempt
 
@@ -1204,4 +1216,4 @@ mirror grows.
   (section 1). The partner cannot, because its gate-source voltage does not move until the
   feedback device is off. The own rows carry the out_of_reach key with the three records in
   the sign-off configuration.
-- classab_push_n stays open (section 13.5); push_p was met before.
+- classab_push_n is met by the change of section 13.5; push_p was met before.

@@ -44,7 +44,7 @@ R2-5), with the test or run that covers it now, or the later step that will.
 | DR29 | a conveyor whose reference rests in its zero state passes rows, and the guard could not see it under a layout fault | every conveyor bench and the apf bench print vbias, M5's gate, at their operating points, held by the own binding rows ref_xport to ref_apf (at least 0.3 V) in `signoff run`; the benches start the reference with gmin stepping off and nodesets on xbias.e1 and xbias.n2; the layout carries texts ibias, xbias_e1 and xbias_n2 in dccii's top cell (tubas/layout/dccii.py, NAMED), so that under the fault feedback_wire_open_rx the nodesets reach the nets (`signoff sim signoff/dccii.toml xport` on a patched copy: no 'Nodeset on non-existent node' warning, rxn 74 kohm) | covered; the first whole spec run caught a real case, ref_yport at 0.089 V at tt_cold_high, where the yport bench's sense source had sent the operating point to ngspice's transient fallback (docs/design.md section 12.6) |
 | DR30 | the start-up fault's conveyor twin as a spec fault breaks the CI budget | `make check-startup` (tubas/bias.py, check_startup): the locked startup row (rampup) on the conveyor's schematic at the five -40 C corners, in `make test`; [[fault]] startup_removed_dccii runs it on a copy without the start-up path; tests test_startup.py (just past 0.95 at the first and the last corner, garbled and missing figures, a crashed run, a missing netlist, the cold corners in either order); rampup keeps the default voltage tolerance | covered: without the path idd_ratio reads 2.7e-6 to 2.0e-5 at the five corners, with it 1.000 |
 | DR31 | the study offers a sampler that cannot run it | `python -m tubas.study run --sampler cmaes` refuses with one line before it opens a study or runs a trial; `run` takes TPE and random sampling, `benchmark` keeps CMA-ES on its one score; tests test_study.py::test_run_refuses_cmaes_before_it_runs_anything, test_benchmark_keeps_cmaes_among_its_samplers | covered |
-| DR32 | Rx has almost no margin under mismatch where it is worst | own stretch rows rxp_mc and rxn_mc in `signoff run` (the xport bench's 40 fixed-seed samples at ss_cold 1.62 V, mean + 3 sigma at most 100 ohm); the spread traced to the reference's current (`python -m tubas.zpath rx`, docs/design.md section 13.1) and the bias cell's R1 made 16 times larger; the study holds both rows as constraints with its own 16 samples at ss_cold 1.62 V after the bands of rxp and rxn ([study.mismatch] of design/dccii.toml); tests test_study.py::test_mean_plus_3_sigma_just_past_the_limit_after_the_band_misses, test_the_worst_corner_of_a_sampled_row_is_taken_in_either_order, test_the_study_holds_rxn_mc_as_a_constraint_and_a_missing_sample_fails_the_trial, test_a_rows_limit_and_corners_come_from_the_configuration | covered in sign-off: rxn_mc 95.9 ohm, rxp_mc 84.5 ohm (`make signoff` on the tree of commit ea58fe4); in the study the committed design misses both after the bands, rxp_mc 92.49 and rxn_mc 94.09 ohm on the schematic (Sizing, section Rx under mismatch), listed as own:sizer:rx_mc. The third attempt's candidates were judged by `python -m tubas.zpath candidates` (Topology study and design, section 13.4; tests test_zpath.py); alpha_p_mc, alpha_n_mc and the pull rows stand as out of reach (section 13.6) |
+| DR32 | Rx has almost no margin under mismatch where it is worst | own stretch rows rxp_mc and rxn_mc in `signoff run` (the xport bench's 40 fixed-seed samples at ss_cold 1.62 V, mean + 3 sigma at most 100 ohm); the spread traced to the reference's current (`python -m tubas.zpath rx`, docs/design.md section 13.1) and the bias cell's R1 made 16 times larger; the study holds both rows as constraints with its own 16 samples at ss_cold 1.62 V after the bands of rxp and rxn ([study.mismatch] of design/dccii.toml); tests test_study.py::test_mean_plus_3_sigma_just_past_the_limit_after_the_band_misses, test_the_worst_corner_of_a_sampled_row_is_taken_in_either_order, test_the_study_holds_rxn_mc_as_a_constraint_and_a_missing_sample_fails_the_trial, test_a_rows_limit_and_corners_come_from_the_configuration | open: rxp_mc 92.3 ohm met and rxn_mc 102.9 ohm missed (`make signoff` on the tree of commit 099768e), 95.9 ohm for the same Rx before the P mirror's four more extracted devices redrew the samples (Topology study and design, section 13.5); in the study the committed design misses both after the bands, rxp_mc 92.49 and rxn_mc 94.09 ohm on the schematic (Sizing, section Rx under mismatch), listed as own:sizer:rx_mc. The third attempt's candidates were judged by `python -m tubas.zpath candidates` (Topology study and design, section 13.4; tests test_zpath.py); alpha_p_mc, alpha_n_mc and the pull rows stand as out of reach (section 13.6) |
 | DR33 | the PostgreSQL test could not start its server | tests/test_postgres.py: initdb and pg_ctl of Debian's postgresql under its own account, socket in the data folder; two worker processes (`tubas.sizer.search.run_study` with a worker name) share one study of tests/cases/postgres; one is stopped mid-trial and started again, which marks that trial failed (fail_stopped); five trials, four complete, one failed, and the four designs through SQLite give the same figures; server stopped and folder removed in any case; .ci/run installs postgresql; test test_postgres.py::test_two_workers_share_one_study_and_a_stopped_trial_counts_once_as_failed | covered (24 s on four cores at commit 1271a98; 47 s under `taskset -c 4-7` at commit 0dd90d2, with the Rx rows over mismatch samples at ss_cold) |
-| DR34 | check-va could pass a wrong model and fail a right one | `make check-va` in `make test` (tubas/va.py): one filter deck run at every corner on the schematic with the transistors and with the model characterised from the same schematic, fp within 1 %, phase at fp within 1 deg, |H| within 0.2 dB from fp/100 to 10 fp; the x sources work about the characterised operating point (vcm + vos + beta (Vy - vcm)); the model's operating point and port set-ups at tt held to the committed card within 1 % and 1 deg (Vx - Vy, Zx, alpha, beta, Yy, Yz, idd); [[fault]] va_alpha_n_reversed; tests test_va.py (each limit just inside and just past, the worst point in both orders, a port figure of the wrong sense, the model in the ideal filter against the hand calculation, a missing osdi, the kit nokit, a crashed run) | covered: worst fp 0.349 % and phase 0.202 deg at sf_cold_high 1.62 V, |H| 0.142 dB at sf_cold_low 1.62 V (`make check-va` at commit 293f3f5, docs/va.md) |
+| DR34 | check-va could pass a wrong model and fail a right one | `make check-va` in `make test` (tubas/va.py): one filter deck run at every corner on the schematic with the transistors and with the model characterised from the same schematic, fp within 1 %, phase at fp within 1 deg, |H| within 0.2 dB from fp/100 to 10 fp; the x sources work about the characterised operating point (vcm + vos + beta (Vy - vcm)); the model's operating point and port set-ups at tt held to the committed card within 1 % and 1 deg (Vx - Vy, Zx, alpha, beta, Yy, Yz, idd); [[fault]] va_alpha_n_reversed; tests test_va.py (each limit just inside and just past, the worst point in both orders, a port figure of the wrong sense, the model in the ideal filter against the hand calculation, a missing osdi, the kit nokit, a crashed run) | covered: worst fp 0.225 % and phase 0.130 deg at sf_cold_high 1.62 V, |H| 0.175 dB at sf_cold_low 1.62 V (`make check-va` on the tree of commit 099768e, docs/va.md) |
 | DR35 | the model's parameters and the datasheet's plots would go stale | va/dccii.lib written from a whole run's report.json, values.csv and apf logs (`make va-table`), with its run and the sha256 of the design files; docs/datasheet.md and its plots written by `make datasheet` from the same run, its extracted netlists and own sweeps, each plot stamped with the design files' sha256; after `signoff run` in `make test`, `make check-va-table` and `make check-datasheet` fail where a figure lies further than 0.1 % or one count of its last digit from the run's, where the datasheet's open items differ from signoff/pending, or where a sha256 differs from the files as committed; tests test_va.py and test_datasheet.py (a stale figure, a changed design file, a plot of another design, a row missing, a missing or garbled report, a missing section, least and greatest in both orders) | covered (docs/va.md; docs/datasheet.md, Held to the run) |

@@ -575,6 +575,8 @@ of the sign-off configuration.
   165.0 from 142.4 MHz, the greatest idd to 347.0 from 334.3 uA, the greatest rxn to 78.2 from
   64.0 ohm and rxp falls to 66.5 from 69.3 ohm.
 - This is the second recorded attempt at alpha_p_mc and alpha_n_mc (signoff/pending).
+- Since the third attempt M21 and M18 carry four fingers, not two, for classab_push_n (Topology
+  study and design, section 13.5); the rest of trial 32 stands.
 
 ## `make` at commit 1778ddc: one objective
 

@@ -108,27 +108,29 @@ resistance negative, the same false point the apf bench met under gmin stepping 
 filter whose output or R2 middle sits more than 0.1 V from signal ground stops the check as a run
 that failed, so that such a point is never read as the model's miss.
 
-`make check-va` at commit fccffbf with the table of that commit's run:
+`make check-va` on the tree of commit 099768e with the table of that tree's run (the P mirror at
+four fingers, Topology study and design, section 13.5):
 
 | point | fp transistors MHz | fp model MHz | fp difference % | phase at fp deg | greatest |H| difference dB |
 |---|---|---|---|---|---|
-| tt 1.8 V | 0.9718 | 0.9723 | 0.060 | 0.035 | 0.0974 |
-| ss_cold 1.62 V | 0.7453 | 0.7474 | 0.285 | 0.165 | 0.0635 |
-| ff_hot 1.98 V | 1.2973 | 1.2973 | 0.002 | 0.001 | 0.1167 |
-| sf_cold_low 1.62 V | 1.2697 | 1.2729 | 0.252 | 0.147 | 0.1423 |
-| sf_cold_high 1.62 V | 0.7432 | 0.7458 | 0.348 | 0.202 | 0.0715 |
-| fs_cold_high 1.62 V | 0.7484 | 0.7499 | 0.198 | 0.115 | 0.0661 |
-| tt_cold_high 1.62 V | 0.7464 | 0.7483 | 0.260 | 0.151 | 0.0645 |
-| fs_hot_low 1.98 V | 1.2965 | 1.2964 | 0.008 | 0.005 | 0.1114 |
-| fs_hot_high 1.98 V | 0.7608 | 0.7608 | 0.004 | 0.002 | 0.0679 |
-| sf_hot_high 1.98 V | 0.7600 | 0.7600 | 0.002 | 0.001 | 0.0784 |
+| tt 1.8 V | 0.9737 | 0.9740 | 0.028 | 0.016 | 0.1006 |
+| ss_cold 1.62 V | 0.7488 | 0.7501 | 0.178 | 0.103 | 0.0776 |
+| ff_hot 1.98 V | 1.2989 | 1.2988 | 0.014 | 0.008 | 0.1164 |
+| sf_cold_low 1.62 V | 1.2774 | 1.2792 | 0.142 | 0.083 | 0.1750 |
+| sf_cold_high 1.62 V | 0.7474 | 0.7491 | 0.225 | 0.130 | 0.0931 |
+| fs_cold_high 1.62 V | 0.7505 | 0.7516 | 0.143 | 0.083 | 0.0720 |
+| tt_cold_high 1.62 V | 0.7493 | 0.7506 | 0.184 | 0.106 | 0.0736 |
+| fs_hot_low 1.98 V | 1.2980 | 1.2977 | 0.019 | 0.011 | 0.1102 |
+| fs_hot_high 1.98 V | 0.7615 | 0.7615 | 0.009 | 0.005 | 0.0679 |
+| sf_hot_high 1.98 V | 0.7610 | 0.7608 | 0.022 | 0.013 | 0.0804 |
 
-- The worst fp is 0.348 % and the worst phase 0.202 deg, both at sf_cold_high 1.62 V; the worst
-  gain 0.142 dB at sf_cold_low 1.62 V, 71 % of its limit. The gain difference grows towards 10 fp
-  (0.036 dB at 13 kHz, 0.007 dB at fp, 0.142 dB at 12.6 MHz there), where the current through C1
-  dominates and the model's R + L form of Zx and its single pole on alpha drift from the
-  transistors.
-- The cold corners read the model's fp 0.2 to 0.35 % high, the hot ones within 0.01 %.
+- The worst fp is 0.225 % and the worst phase 0.130 deg, both at sf_cold_high 1.62 V; the worst
+  gain 0.175 dB at sf_cold_low 1.62 V, 88 % of its limit, against 0.142 dB with the two-finger P
+  mirror (`make check-va` at commit fccffbf). The gain difference grows towards 10 fp (at commit
+  fccffbf 0.036 dB at 13 kHz, 0.007 dB at fp and 0.142 dB at 12.6 MHz there), where the current
+  through C1 dominates and the model's R + L form of Zx and its single pole on alpha drift from
+  the transistors.
+- The cold corners read the model's fp 0.14 to 0.23 % high, the hot ones within 0.03 %.
 - All 11 port figures at tt read within 0.01 % of the card; the model's Zxp, 31.10 + 34.88j ohm,
   is the extracted conveyor's 31.10 + 34.89j ohm in the sign-off run within the card's four
   digits.
