@@ -44,7 +44,10 @@ resistance and the bias cell with capacitance. With the bias cell inside the con
 spec 1,323 s and faults 432 s, every cell extracted as before; with all eight cores the run of
 commit 25f8e57 took 15 minutes. With the Verilog-A check, the datasheet, the shared-study test
 and the larger R1, `taskset -c 4,5 bash .ci/run` on a clean clone of commit d792629 took 35
-minutes and ended SIGNOFF PASS, with check-va-table and check-datasheet passing. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
+minutes and ended SIGNOFF PASS, with check-va-table and check-datasheet passing. With the sizer
+split by step, the third attempt at the z path and the P mirror at four fingers, `taskset -c 0,1
+bash .ci/run` on a clean clone of commit 7c9d123 took 43 minutes and ended SIGNOFF PASS: spec
+1,666 s and faults 600 s, 513 tests passed and one listed miss. The budget is 60 minutes; docs/design.md, section 9.1, gives what each bench costs.
 
 Other targets:
 

@@ -981,7 +981,8 @@ bench's 40 fixed-seed samples at ss_cold 1.62 V (signoff/dccii.toml). On the ext
 (`signoff sim signoff/dccii.toml xport --corner ss_cold --samples 40`, 85 s on four cores) rxp
 reads 48.0 to 82.6 ohm with sigma 8.5 ohm, mean + 3 sigma 93.2 ohm, and rxn 60.3 to 94.7 ohm with
 sigma 8.3 ohm, mean + 3 sigma 104.3 ohm, a miss. The nominal rxn there is 77.8 ohm, so the spread,
-not the mean, takes the row out: a sigma of 11 % of Rx.
+not the mean, takes the row out: a sigma of 11 % of Rx. The two rows share those 40 runs, which at that rate add
+about 170 s to CI's wall time on two cores.
 
 The spread is the reference's. Over 40 mismatch samples of the schematic at ss -40 C 1.62 V, M5's
 current (the reference's output) has a sigma of 8.35 %, and rxn follows it with a correlation of
@@ -1182,7 +1183,11 @@ at the ten corners and at the 40 crossings (`python -m tubas.apf check --crossin
 back at fs_cold_high 1.62 V only. `make screen` at the 40 crossings finds no miss (docs/screen.md):
 alpha_n's least value rises from 0.9797 to 0.9841 and bw_n's least falls from 361 to 315.7 MHz,
 both at sf or ss -40 C 1.62 V. Its one new worst corner, ff_cold_low, is startup's tie at 1.000
-and does not join the configuration.
+and does not join the configuration. `make screen-extracted` on the tree of commit 099768e (8 minutes
+on six cores) finds no miss either: bw_n at least 160.8 MHz and alpha_n at least 0.9854, both at
+sf or ss -40 C 1.62 V, rxn at most 77.76 ohm at fs_cold_high 1.62 V; its worst corners outside the
+configuration are ff_cold_low for alpha_p's upper side (1.003) and sf_hot_low for startup's tie,
+as before the change, and neither joins the configuration.
 
 `make signoff` on the tree of commit 099768e ends SIGNOFF PASS. classab_push_n reads 3.53 % at
 sf_cold_high after extraction, met. Against the run of the two-finger design (the tree of commit
