@@ -1140,12 +1140,6 @@ def test_an_area_sweep_needs_a_stepped_group():
         benchmark.scaled_groups(design, 2.0)
 
 
-def test_the_conveyors_rows_stay_importable_for_the_z_path():
-    rows = study.read_rows()
-    assert len(study.read_points(rows=rows)) == 30
-    assert [r.name for r in rows] == [r.name for r in block.block_rows(_committed(), sampled=False)]
-
-
 def test_a_spread_takes_one_limit_or_a_window_and_not_both_limits_bare():
     open_side = _with(_committed(), "spread", "window", None)
     open_side["study"]["spread"]["max"] = 5
@@ -1200,20 +1194,6 @@ def test_a_block_that_has_no_design_file_or_takes_another_blocks_start_fails(tmp
     base = tomllib.loads((ROOT / "design" / "bias.toml").read_text())
     with pytest.raises(ValueError, match="M19"):
         block.start_design(conveyor_start, base)
-
-
-def test_the_z_paths_evaluate_runs_the_conveyors_spread_and_returns_three(monkeypatch, tmp_path):
-    seen = []
-
-    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
-        seen.append(spread)
-        return evaluation.Figures({("rxp", "tt vdd=1.8"): 60.0}, {"alpha_p": [1.0]}, 3)
-    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
-    values, samples, runs = study.evaluate(tmp_path / "dccii.spice", [], [], tmp_path, 1)
-    assert (values, samples, runs) == ({("rxp", "tt vdd=1.8"): 60.0}, {"alpha_p": [1.0]}, 3)
-    assert seen[0].bench == "itransfer" and seen[0].point.label == "tt vdd=1.8"
-    study.evaluate(tmp_path / "dccii.spice", [], [], tmp_path, 1, samples=False)
-    assert seen[1] is None
 
 
 # ---- ROWS OVER MISMATCH SAMPLES ----

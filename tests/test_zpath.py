@@ -117,13 +117,6 @@ def test_partner_fingers_and_the_y_tub():
     assert "XM2 q2 a xn y sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 mult=8" in out
 
 
-def test_three_sigma_spread_by_hand():
-    # 1, 2, 3, 4: mean 2.5, sigma sqrt(5/3)
-    low, high = zpath.spread3([4.0, 1.0, 3.0, 2.0])
-    assert low == pytest.approx(2.5 - 3 * (5 / 3) ** 0.5)
-    assert high == pytest.approx(2.5 + 3 * (5 / 3) ** 0.5)
-
-
 class _Row:
     def __init__(self, name, low, high):
         self.name, self.min, self.max = name, low, high
@@ -144,3 +137,35 @@ def test_the_sources_change_their_finger_count_only():
     assert out.count("w=10 l=2 m=22 mult=22") == 2
     with pytest.raises(ValueError):
         zpath.source_fingers(text.replace("XM13 xp", "XM13 xq"), 22)
+
+
+def test_the_candidates_take_the_conveyors_rows_points_and_spread():
+    from tubas.netlist import load_design
+    from tubas.sizer import block
+    rows, points, spread = zpath.conveyor_study()
+    committed = load_design(block.design_path("dccii"))
+    assert [r.name for r in rows] == [r.name for r in block.block_rows(committed, sampled=False)]
+    assert len(points) == 30
+    assert spread.bench == "itransfer" and spread.point.label == "tt vdd=1.8"
+    assert len(spread.seeds) == 16
+
+
+def test_a_candidates_rows_run_with_the_conveyors_spread(monkeypatch, tmp_path):
+    from tubas.sizer import evaluation
+    seen = []
+
+    def fake_evaluate(netlist, rows, points, folder, workers, spread=None, sampled=(), seeds=()):
+        seen.append(spread)
+        return evaluation.Figures({("rxp", "tt vdd=1.8"): 60.0}, {"alpha_p": [1.0]}, 3)
+
+    def fake_classab(point, netlist, folder, kit):
+        return {k: 1.0 for k in zpath.CLASSAB}
+
+    monkeypatch.setattr(evaluation, "evaluate", fake_evaluate)
+    monkeypatch.setattr(zpath, "classab_point", fake_classab)
+    monkeypatch.setattr(zpath, "rx_sample", lambda *a: {"rxn": 80.0, "ib": 3.0, "voff": 0.0})
+    got = zpath.candidate_runs("probe", tmp_path / "dccii.spice", [], [], "the spread", tmp_path,
+                               zpath.KIT, 1)
+    assert seen == ["the spread"]
+    assert got["values"] == {("rxp", "tt vdd=1.8"): 60.0} and got["samples"] == {"alpha_p": [1.0]}
+    assert len(got["classab"]) == 10 and got["rxn"] == [80.0] * 16

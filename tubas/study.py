@@ -8,12 +8,10 @@ from pathlib import Path
 
 from tubas.netlist import load_design
 from tubas.ngspice import CONFIG, ROOT
-from tubas.sizer import configuration, evaluation
+from tubas.sizer import configuration
 from tubas.sizer.adoption import AdoptionRefused, adopt
 from tubas.sizer.benchmark import benchmark, sweep
-from tubas.sizer.block import (block_of, block_rows, design_path, design_settings, guard_kinds,
-                               spread_samples, start_design)
-from tubas.sizer.configuration import Point, Row
+from tubas.sizer.block import block_rows, design_path, design_settings, guard_kinds, start_design
 from tubas.sizer.constraints import guard_bands, merge_guards
 from tubas.sizer.front import find_committed
 from tubas.sizer.proposal import kept_misses, write_proposal
@@ -24,26 +22,6 @@ BLOCK = "dccii"
 STUDY_TRIALS = 150  # `make`: within half an hour on 8 cores (docs/sizing.md)
 # the start and four CMA-ES generations of 11 over the conveyor's 13 parameters
 BENCHMARK_TRIALS = 45
-
-
-# ---- FOR tubas/zpath.py ------------------------------------------------------------------------
-# The z path's candidates run the committed conveyor's rows as the study runs them.
-
-def read_rows(config: Path = CONFIG, names: list[str] | None = None) -> list[Row]:
-    return configuration.read_rows(config, names, cell=BLOCK)
-
-
-def read_points(config: Path = CONFIG, rows: list[Row] | None = None) -> list[Point]:
-    return configuration.read_points(config, read_rows(config) if rows is None else rows)
-
-
-def evaluate(netlist: Path, rows: list[Row], points: list[Point], folder: Path, workers: int,
-             samples: bool = True
-             ) -> tuple[dict[tuple[str, str], float], dict[str, list[float]], int]:
-    """The rows at the points and, with samples, the conveyor's spread figures over its seeds."""
-    spread = spread_samples(block_of(load_design(design_path(BLOCK))), CONFIG) if samples else None
-    figures = evaluation.evaluate(netlist, rows, points, folder, workers, spread)
-    return figures.values, figures.spread, figures.runs
 
 
 # ---- COMMAND -----------------------------------------------------------------------------------

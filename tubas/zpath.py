@@ -12,7 +12,7 @@ from pathlib import Path
 from tubas.apf import Point, corner_points
 from tubas.header import KIT
 from tubas.netlist import includes
-from tubas.ngspice import ROOT, bench_body, parse_figures, run_ngspice, write_deck
+from tubas.ngspice import CONFIG, ROOT, bench_body, parse_figures, run_ngspice, write_deck
 
 OUT = ROOT / "build" / "zpath"
 CLASSAB = ["push_p", "pull_p", "push_n", "pull_n", "vbias"]
@@ -266,27 +266,27 @@ def mirror_size(text: str, w: float, l: float, m: int) -> str:
     return out
 
 
+def fingers(text: str, heads: dict[str, str], m: int) -> str:
+    """Each named device's line, whose start matches its head up to w and l, at m fingers."""
+    out = text
+    for dev, head in heads.items():
+        out, n = re.subn(rf"^({head} w=\S+ l=\S+) m=\d+ mult=\d+", rf"\1 m={m} mult={m}", out,
+                         flags=re.M)
+        if n != 1:
+            raise ValueError(f"the netlist has no {dev} as {head!r}")
+    return out
+
+
 def p_mirror_fingers(text: str, m: int) -> str:
     """The xn path's P mirror (M21, M18) at another finger count."""
-    out = text
-    for dev in ("21", "18"):
-        out, n = re.subn(rf"^(XM{dev} \S+ m vdd vdd sky130_fd_pr__pfet_01v8 w=\S+ l=\S+) m=\d+ "
-                         rf"mult=\d+", rf"\1 m={m} mult={m}", out, flags=re.M)
-        if n != 1:
-            raise ValueError(f"the netlist has no P mirror device M{dev}")
-    return out
+    return fingers(text, {f"M{d}": rf"XM{d} \S+ m vdd vdd sky130_fd_pr__pfet_01v8"
+                          for d in ("21", "18")}, m)
 
 
 def source_fingers(text: str, m: int) -> str:
     """The P sources into the x ports (M10, M13) at another finger count."""
-    out = text
-    for dev, port in (("10", "xn"), ("13", "xp")):
-        out, n = re.subn(rf"^(XM{dev} {port} pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=\S+ l=\S+) "
-                         rf"m=\d+ mult=\d+", rf"\1 m={m} mult={m}", out, flags=re.M)
-        if n != 1:
-            raise ValueError(f"the netlist has no P source M{dev}")
-    return out
-
+    return fingers(text, {f"M{d}": rf"XM{d} {port} pb vdd vdd sky130_fd_pr__pfet_01v8_lvt"
+                          for d, port in (("10", "xn"), ("13", "xp"))}, m)
 
 CANDIDATES = {
     "committed": lambda t: t,
@@ -309,15 +309,22 @@ CANDIDATES = {
 RX_SEEDS = range(1001, 1017)  # the study's 16 samples
 
 
-def spread3(values: list[float]) -> tuple[float, float]:
-    m, s = mean_sigma(values)
-    return m - 3 * s, m + 3 * s
+def conveyor_study() -> tuple[list, list, object]:
+    """The conveyor's binding rows, their points and its spread's samples, as its study runs
+    them."""
+    from tubas.netlist import load_design
+    from tubas.sizer import configuration
+    from tubas.sizer.block import block_of, design_path, spread_samples
+    rows = configuration.read_rows(CONFIG, cell="dccii")
+    design = load_design(design_path("dccii"))
+    return rows, configuration.read_points(CONFIG, rows), spread_samples(block_of(design), CONFIG)
 
 
-def candidate_runs(label: str, netlist: Path, rows, points, out: Path, kit: str, workers: int
-                   ) -> dict:
-    from tubas.study import evaluate
-    values, samples, _ = evaluate(netlist, rows, points, out / "rows", workers)
+def candidate_runs(label: str, netlist: Path, rows, points, spread, out: Path, kit: str,
+                   workers: int) -> dict:
+    from tubas.sizer import evaluation
+    figures = evaluation.evaluate(netlist, rows, points, out / "rows", workers, spread)
+    values, samples = figures.values, figures.spread
     ss = next(p for p in corner_points() if p.corner.name == "ss_cold")
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         ab = [pool.submit(classab_point, p, netlist, out / "classab", kit) for p in corner_points()]
@@ -346,10 +353,9 @@ def candidates(argv: list[str]) -> int:
     ap.add_argument("--kit", default=KIT)
     ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
-    from tubas.study import read_points, read_rows
+    from tubas.sizer import constraints
     t0 = time.monotonic()
-    rows = read_rows()
-    points = read_points(rows=rows)
+    rows, points, spread = conveyor_study()
     text = a.netlist.read_text()
     failed = 0
     lines = ["| candidate | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | least bw_p, bw_n MHz "
@@ -369,7 +375,7 @@ def candidates(argv: list[str]) -> int:
             net = folder / "dccii.spice"
             net.write_text(make(text))
             shutil.copy(a.netlist.parent / "bias.spice", folder / "bias.spice")
-            got = candidate_runs(label, net, rows, points, folder, a.kit, a.workers)
+            got = candidate_runs(label, net, rows, points, spread, folder, a.kit, a.workers)
         except Exception as e:
             print(f"zpath: {label}: FAILED, could not run: {type(e).__name__}: "
                   f"{str(e).splitlines()[0]}", file=sys.stderr)
@@ -377,12 +383,12 @@ def candidates(argv: list[str]) -> int:
             failed += 1
             continue
         v = got["values"]
-        ap_lo, ap_hi = spread3(got["samples"]["alpha_p"])
-        an_lo, an_hi = spread3(got["samples"]["alpha_n"])
+        ap_lo, ap_hi = constraints.spread(got["samples"]["alpha_p"])
+        an_lo, an_hi = constraints.spread(got["samples"]["alpha_n"])
         least = lambda n: min(x for (k, _), x in v.items() if k == n)  # noqa: E731
         most = lambda n: max(x for (k, _), x in v.items() if k == n)  # noqa: E731
         ab = {k: max(f[k] for f in got["classab"]) for k in CLASSAB[:4]}
-        _, rx_hi = spread3(got["rxn"])
+        _, rx_hi = constraints.spread(got["rxn"])
         missed = judged(rows, v)
         lines.append(f"| {label} | {ap_lo:.3f} to {ap_hi:.3f} | {an_lo:.3f} to {an_hi:.3f} | "
                      f"{least('bw_p'):.0f}, {least('bw_n'):.0f} | {most('idd'):.1f} | "

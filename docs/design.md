@@ -1114,12 +1114,13 @@ The hand figures behind each, from one operating point of the schematic at tt an
 - The copies' threshold mismatch reaches alpha as gm/Id sigma(Vt) / (1 + gm Rs), and sigma(Vt)
   goes as one over the square root of the gate area, which is the capacitance on dn and dp. At the
   same capacitance, the stronger inversion at w 2 um, l 2 um halves gm/Id, and alpha_p's spread
-  falls from 0.121 to 0.050 wide, into the window but for 0.003 at its low side. alpha_n keeps its
-  low side at 0.924, for its P mirror adds its own mismatch.
+  falls from 0.121 to 0.050 wide, into the window but for 0.003 at its low side. alpha_n's low side
+  stays at 0.924; the P mirror, which only alpha_n's path has, is as committed in this candidate.
 - Every change that lowers the copies' gm/Id lowers the feedback device's with it, since the copy
-  must stay a replica: 1/Rx = gm2 + gm4 (1 + gm12 Zd) (section 3), and at 1 MHz Zd is the lead
-  capacitor's reactance, not a device's output resistance, so the cascoded sinks buy nothing. Rx
-  rises 2.4 to 5.5 times and bw falls with it, where the rows leave no room (rxn 77.8 ohm against
+  must stay a replica: 1/Rx = gm2 + gm4 (1 + gm12 Zd) (section 3). The cascoded sinks bought no
+  Rx back in the sweep, as a hand estimate expects: at 1 MHz the lead capacitor M38 (75 um2 of
+  gate, about 0.6 pF) is some 0.27 Mohm, which sets Zd rather than the devices' output
+  resistances. Rx rises 2.4 to 5.5 times and bw falls with it, where the rows leave no room (rxn 77.8 ohm against
   100 at fs -40 C 1.62 V after extraction). Holding gm12 at the lower gm/Id takes its current up by
   the same factor in M12, M24, M19 and M20: each halving of gm/Id costs about 4 x 33 uA at tt,
   past the 400 uA row, where the greatest idd already reads 364.9 uA on the schematic.

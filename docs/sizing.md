@@ -349,7 +349,8 @@ design file.
 
 tubas/size.py, the conveyor's gm/ID start, takes its matched groups and finger counts from the
 parameters and judges with the binding row of constraints; its table lookup sits in tubas/model.py
-beside from_tables. tubas.study keeps read_rows, read_points and evaluate for tubas/zpath.py.
+beside from_tables. tubas/zpath.py runs its candidates through configuration and evaluation
+as the study runs a trial.
 
 A short study of the committed conveyor was written down before the split: six TPE trials at
 seed 7, the committed design first, at tt and ss_cold on the xport and supply benches with the
