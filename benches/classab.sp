@@ -1,7 +1,9 @@
 classab: class-AB range of the current transfer (own stretch rows, percent)
 * A DC current of 40 uA, about twice the feedback device's quiescent current at ss -40 C, is
-* pushed into and pulled out of each x port in turn (the other port on its 10 kohm load); the
-* figures are the errors of Iz against the ideal Iz = Ixp - Ixn, in percent of the port current.
+* pushed into and pulled out of each x port in turn. The driven port carries the ideal source
+* alone and the other port its 10 kohm load. Each figure is the error of the change in Iz against
+* the change in the driven pin's current, both from the same port's rest, with Iz = Ixp - Ixn,
+* in percent of 40 uA.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm cm 0 {vcm}
@@ -22,34 +24,51 @@ Xdut y pxp pxn pz vdd vss dccii
 .nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
 .control
 set num_threads=1
+* XP DRIVEN
+* Open the driven port's load with 1 Tohm, the floor that rshunt gives every node anyway. At
+* rest a 10 kohm there carries (Vx - vcm) / 10 kohm, about 3 % of 40 uA, and while pulling it
+* would supply part of the port's current.
+alter rxp = 1e12
 op
 let iz0 = i(vsz)
 set iz0 = $&iz0
-* REFERENCE: the least of M5's gate over the five operating points
+let ix0 = i(vsxp)
+set ix0 = $&ix0
+* REFERENCE: the least of M5's gate over the six operating points
 let vb = v(xdut.ibias)
 set vbias = $&vb
 alter ixp dc=40u
 op
-let push_p = abs((i(vsz) - $iz0 - i(vsxp))/40u)*100
+let push_p = abs((i(vsz) - $iz0) - (i(vsxp) - $ix0))/40u*100
 let vb = min(v(xdut.ibias), $vbias)
 set vbias = $&vb
 print push_p
 alter ixp dc=-40u
 op
-let pull_p = abs((i(vsz) - $iz0 - i(vsxp))/40u)*100
+let pull_p = abs((i(vsz) - $iz0) - (i(vsxp) - $ix0))/40u*100
 let vb = min(v(xdut.ibias), $vbias)
 set vbias = $&vb
 print pull_p
+* XN DRIVEN
 alter ixp dc=0
+alter rxp = 10k
+alter rxn = 1e12
+op
+let iz0 = i(vsz)
+set iz0 = $&iz0
+let ix0 = i(vsxn)
+set ix0 = $&ix0
+let vb = min(v(xdut.ibias), $vbias)
+set vbias = $&vb
 alter ixn dc=40u
 op
-let push_n = abs((i(vsz) - $iz0 + i(vsxn))/40u)*100
+let push_n = abs((i(vsz) - $iz0) + (i(vsxn) - $ix0))/40u*100
 let vb = min(v(xdut.ibias), $vbias)
 set vbias = $&vb
 print push_n
 alter ixn dc=-40u
 op
-let pull_n = abs((i(vsz) - $iz0 + i(vsxn))/40u)*100
+let pull_n = abs((i(vsz) - $iz0) + (i(vsxn) - $ix0))/40u*100
 print pull_n
 let vb = min(v(xdut.ibias), $vbias)
 let vbias = vb

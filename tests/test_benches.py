@@ -72,6 +72,12 @@ def alpha_seen(alpha: float, fp: float) -> float:
     return alpha / (1 + (F_REF / fp) ** 2) * load(RZ_LOAD, RZ)
 
 
+def classab_error(alpha: float) -> float:
+    """Error of the DC change in Iz against the change in the driven pin's current, in percent:
+    alpha times the share of the z current that Rz leaves the 1 kohm load."""
+    return (1 - alpha * load(RZ_LOAD, RZ)) * 100
+
+
 def lag_after_ramp() -> float:
     """A first-order lag of tau on a 0-to-1 ramp of RAMP, SETTLE after the ramp's end."""
     at_end = 1 - TAU_LAG / RAMP * (1 - math.exp(-RAMP / TAU_LAG))
@@ -111,6 +117,8 @@ def expected(bench: str) -> dict[str, float]:
         "zport": {"rz": RZ / 1e3},
         "yport": {"ry": RY / 1e3},
         "offset": {"vos_p": VOS_P * 1e3 * load(RXP, RX_LOAD), "vos_n": VOS_N * 1e3 * load(RXN, RX_LOAD)},
+        "classab": {"push_p": classab_error(ALPHA_P), "pull_p": classab_error(ALPHA_P),
+                    "push_n": classab_error(ALPHA_N), "pull_n": classab_error(ALPHA_N)},
     }[bench]
     return {**figures, "vbias": VBIAS}
 
@@ -123,12 +131,26 @@ def test_bias_model_sources_its_current(bias):
 
 
 @pytest.mark.parametrize("bench", ["xport", "itransfer", "vtransfer", "supply", "psrr", "rampup",
-                                   "zport", "yport", "offset"])
+                                   "zport", "yport", "offset", "classab"])
 def test_bench_on_ideal_conveyor(bench, tmp_path):
     want = expected(bench)
     got = parse_figures(run_bench(bench, IDEAL, tmp_path), list(want))
     for name, value in want.items():
         assert got[name] == pytest.approx(value, rel=0.02), f"{bench}.{name}"
+
+
+@pytest.mark.parametrize("rest_p, rest_n", [(1.3e-6, -1.3e-6), (-1.3e-6, 1.3e-6)])
+def test_classab_subtracts_the_pins_current_at_rest(rest_p, rest_n, tmp_path):
+    """A standing 1.3 uA into each x node, about what a 10 kohm load on the driven port carried at
+    rest on the extracted conveyor, must leave every figure at its hand value; a pin current
+    left unsubtracted would move it by 3.25 points, with the sign of the port."""
+    lines = bench_body("classab").splitlines(keepends=True)
+    at = next(i for i, line in enumerate(lines) if line.startswith("Xdut "))
+    lines.insert(at, f"Irestp 0 xp dc {rest_p:g}\nIrestn 0 xn dc {rest_n:g}\n")
+    got = parse_figures(run_deck("".join(lines), IDEAL, tmp_path), list(expected("classab")))
+    for name, value in expected("classab").items():
+        if name != "vbias":
+            assert got[name] == pytest.approx(value, abs=0.01), name
 
 
 def test_rampup_catches_a_slow_start():
