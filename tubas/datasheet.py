@@ -272,7 +272,9 @@ def describe(lib: Path = va.LIB) -> list[str]:
         "| dccii | vdd | supply | 1.62 to 1.98 V |",
         "| dccii | vss | ground | 0 V |",
         "| apf | in | filter input, at y | signal ground 0.9 V |",
-        "| apf | out | filter output, at z, loaded inside by R3 | signal ground 0.9 V |",
+        "| apf | out | filter output, at z, loaded inside by R3; output impedance R3 in parallel "
+        "with Rz, about 40 kohm; the figures hold with no load beyond R3, so a following stage "
+        "needs a buffer | 0.9 V nominal; mismatch moves it by R3 times z's DC offset current |",
         "| apf | vcm | signal ground for R2, R3 and C1 | 0.9 V |",
         "| apf | vdd, vss | supply, ground | as dccii |",
         "| bias | iout | mirrored PTAT current, into an N diode | the diode's gate |",
@@ -283,6 +285,8 @@ def describe(lib: Path = va.LIB) -> list[str]:
         "| temperature | -40 to 125 C |",
         "| signal ground | 0.9 V at every supply |",
         "| x-port load | 0.2 pF rated on each x port |",
+        "| y input and x-port current range | characterised for small signals about 0.9 V only; "
+        "no input range is measured |",
         f"| bias current's law | I = Vt ln(N) / R1, N = {n:g} (Q2's pnp_05v5 emitter area over "
         "Q1's), R1 of res_xhigh_po |",
         "| process corners | tt, ss and ff with their passives, and the crossing corners of the "

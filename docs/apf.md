@@ -7,12 +7,12 @@ the circuit again from the conveyor's port relations and states the limit of its
 
 ## The cell
 
-| port | what |
-|---|---|
-| in | the input, at y (high impedance) |
-| out | the output, at z, loaded inside by R3 only |
-| vcm | signal ground: R2, R3 and the MiM's met3 plate return here |
-| vdd, vss | supply |
+| port | what | DC level |
+|---|---|---|
+| in | the input, at y (high impedance) | signal ground 0.9 V, driven |
+| out | the output, at z, loaded inside by R3 only; output impedance R3 in parallel with Rz, about 40 kohm; the figures hold with no load beyond R3, so a following stage needs a buffer | 0.9 V nominal; mismatch moves it by R3 times z's DC offset current |
+| vcm | signal ground: R2, R3 and the MiM's met3 plate return here | 0.9 V |
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V |
 
 | device | what | size (design/apf.toml) |
 |---|---|---|

@@ -322,14 +322,31 @@ fs 125 C high passives 1.98 V (`signoff sim signoff/dccii.toml xstep --schematic
 copy). After extraction the fault fails damp_p at all 30 points, 0.53 to 1.00 (`bash .ci/run` on
 a fresh clone at commit 691ca6a), so the damping row guards the compensation.
 
-Class AB. benches/classab.sp pushes and pulls 40 uA (about twice the feedback device's quiescent
-current at ss -40 C) at each port and prints the error of Iz (stretch rows classab_*). Pushing is
-class AB (M12 takes any current): 0.06 to 2.2 % at xp, up to 8.9 % at xn at sf -40 C high passives
-(`make rows` at commit 9907af6). Pulling is class A: once M12 is off, M2 holds Vx but its current
-does not reach z, so Iz clips at M12's quiescent current: 32.0 % at xp and 32.5 % at xn at sf -40 C
-high passives, under 1 % at the hot corners where that current is largest (the same run). Sensing M2's current with a P diode in its drain was tried (devices M44 to M49 in a trial
-netlist): at ss -40 C 1.62 V the diode leaves M14 77 mV of Vds and it carries 3.8 uA of the 40 uA, so
-the pull error stayed at 28 %; the trial was not kept. This stays open.
+Class AB. benches/classab.sp forces 40 uA DC (about twice the feedback device's quiescent current
+at ss -40 C) into and out of each x port in turn, from an ideal source with nothing else on that
+port, while the other port keeps its 10 kohm load. Each figure is the error of the change in Iz
+against the change in the driven pin's current, both from that port's rest, in percent of 40 uA
+(stretch rows classab_*). test_benches.py::test_classab_subtracts_the_pins_current_at_rest holds
+the deck to the ideal conveyor's hand figures with a standing 1.3 uA into each x node, which a
+pin current left unsubtracted would move by 3.25 points. After extraction, at the ten corners of
+the configuration (`make signoff` on the tree of commit c95405d):
+
+| row | greatest | at | at tt |
+|---|---|---|---|
+| classab_push_p | 0.26 % | ff_hot | 0.18 % |
+| classab_push_n | 7.32 % | sf_cold_high | 1.14 % |
+| classab_pull_p | 47.90 % | sf_cold_high | 17.76 % |
+| classab_pull_n | 48.05 % | sf_cold_high | 17.36 % |
+
+- Pushing is class AB: M12 and M19 take any current. At xn the pushed current reaches z through
+  the N copy M24 and the P mirror M21, M18, which copy it short at three times their rest current
+  (section 13.5); at xp it reaches z through M20 alone.
+- Pulling is class A: once the feedback device is off, the P source M13 or M10 gives the pulled
+  current and the partner M14 or M2 a little of it, and neither reaches z, so Iz moves by the
+  feedback device's rest current only (section 13.2). At 125 C, where that current is largest,
+  the pull rows read at most 3.7 % (sf_hot_high).
+- Sensing M2's current with a P diode in its drain was tried in a trial netlist (devices M44 to
+  M49). It was not kept, and its figures are not given here.
 
 Power-up. Section 5: the own row iy_ramp (rampup bench, with the kit's deep n-well to substrate
 diode added) limits the current into y while the supply ramps with y held at 0.9 V.
@@ -425,7 +442,7 @@ xstep for xp_compensation_removed.
 | bench | runs, spec | runs, faults | s a run, plain Newton first | s a run, noopiter | run-seconds, noopiter |
 |---|---|---|---|---|---|
 | apf | 10 |  | 72.2, 82.3 | 61.9, 72.0 | 670 |
-| classab | 10 |  | 28.9, 35.8 | 25.3, 24.6 | 250 |
+| classab | 10 |  | 21.8, 23.8 | 18.2, 22.2 | 202 |
 | itransfer | 70 |  | 14.2, 15.7 | 13.3, 14.3 | 966 |
 | offset | 40 |  | 8.9, 7.4 | 7.2, 6.5 | 275 |
 | psrr | 30 |  | 8.2, 10.2 | 6.2, 8.8 | 224 |
@@ -436,7 +453,10 @@ xstep for xp_compensation_removed.
 | xstep | 30 | 30 | 49.1, 63.8 | 43.6, 53.0 | 2,899 |
 | yport | 10 |  | 8.9, 12.4 | 7.8, 8.3 | 80 |
 | zport | 30 |  | 7.7, 8.2 | 6.2, 7.6 | 208 |
-| all | 350 | 90 | | | 7,927 |
+| all | 350 | 90 | | | 7,879 |
+
+The classab row is the deck of commit c95405d, timed the same way from the run folder of `make
+signoff` on that tree, with the other cores idle.
 
 The two passes agree on the printed figures of every bench to the last digit, but for rampup's
 iy_ramp at 1e-6. With `noopiter` nine benches of twelve run faster in both passes (xstep by 11 and
@@ -933,9 +953,8 @@ rows that move by more than 0.3 of a point):
 idd gains the cell's two extra branches, 364.7 uA on the schematic at fs_hot_low 1.98 V against
 the study's required 380 uA (`make schematic-rows` in the same run). The stretch rows move too:
 alpha_p_mc now reads 0.939 to 1.082 and alpha_n_mc 0.926 to 1.064 over signoff's 40 samples,
-where the bias cell's own devices draw mismatch as well and the seeds fall on other devices;
-classab_pull_p reads 32.3 %, classab_push_n 9.1 % and classab_pull_n 32.9 % at sf_cold_high, as
-before. The guard bands in design/dccii.toml are merged with this run's (`python -m tubas.study
+where the bias cell's own devices draw mismatch as well and the seeds fall on other devices.
+The guard bands in design/dccii.toml are merged with this run's (`python -m tubas.study
 guards ... --with design/dccii.toml`): rxp's extracted value now reads 0.81 to 0.93 of its
 schematic value, which leaves its band where it was, and alpha_p's high side rises from 1.003 to
 1.006.
@@ -972,7 +991,8 @@ mismatch, the pull side of each x port, which is class A, and Rx under mismatch 
 This section records the third attempt. Rx under mismatch sits at its limit (sections 13.1 and
 13.5); no candidate of a new structure holds every binding row (section 13.4), so none is drawn, and alpha_p_mc, alpha_n_mc
 and the pull rows stand as out of reach (section 13.6). The sweep found one change of size that
-meets classab_push_n, and it is drawn (section 13.5).
+lowers classab_push_n's error with no other row moving, and it is drawn (section 13.5); the row
+is still not met.
 
 ### 13.1 Rx under mismatch
 
@@ -1033,23 +1053,28 @@ xn) to z beside the feedback device's, so that Iz follows an x port's current wh
 `python -m tubas.zpath classab` builds the candidate from the committed netlist (P diodes M40,
 M42 in the partners' drains; M41 sources M14's copy into z; M43 turns M2's copy at the N mirror
 M44, M45, which sinks from z) and runs the classab bench at the ten corners of the configuration
-on the schematic. Greatest errors over the ten corners, in percent of 40 uA, at commit 1271a98
-(before R1 grew, section 13.1; 2.5 s on four cores):
+on the schematic. Greatest errors over the ten corners, in percent of 40 uA, on the tree of
+commit 1271a98 (before R1 grew, section 13.1) with the classab bench of commit c95405d (8 s on
+two cores):
 
 | design | push_p | pull_p | push_n | pull_n |
 |---|---|---|---|---|
-| committed | 3.10 | 32.32 | 7.12 | 32.78 |
-| partner copied | 3.10 | 31.83 | 7.12 | 31.92 |
-| partner copied, M14 and M2 with bodies at their sources | 3.01 | 29.24 | 7.36 | 26.66 |
+| committed | 0.51 | 46.35 | 11.28 | 46.88 |
+| partner copied | 0.51 | 34.34 | 11.28 | 29.03 |
+| partner copied, M14 and M2 with bodies at their sources | 0.61 | 31.21 | 11.53 | 25.65 |
 
-The copy hardly helps, because the partner hardly conducts. One operating point of the
-schematic at commit 1271a98 at each load shows it: at ss -40 C 1.62 V M14 rests at 6 nA
-against M19's 20.3 uA. With 40 uA pulled out of xp, M19 falls to nothing, M15 falls from 13.0 to
-2.0 uA as dp collapses to 8 mV and M16 leaves saturation, xp drops 83 mV and its 10 kohm load
-gives 7 uA; M14 carries 0.18 uA. Its threshold carries the body effect of Vsb = 0.9 V, which
-M1's does not (section 5), and it is one eighth of M1's width, so the translinear loop M1, M14 gives it no
-quiescent current to speak of. With its body at xp it rests at 0.44 uA against M1's 6.0 uA, its
-share of M1's width less the port's offset; still far too little to carry the pulled current.
+The copy leaves both pull rows far past their limit, because the partner carries little of the
+pulled current. One operating point of the same schematic at ss -40 C 1.62 V at rest and with 40 uA
+pulled out of xp, under the classab bench's loads (a probe deck run outside the project's
+commands), shows it. At rest M14 carries 6 nA against M19's 21.6 uA. Pulled, M19 falls to nothing
+and M15 from 13.0 to 0.08 uA as dp collapses to 0.3 mV, and xp drops 187 mV. M13, the P source into
+xp, then gives 35.3 uA of the 40 uA and M14 only 4.8 uA, so Iz moves by M19's rest current, 21.6
+uA. M14's threshold carries the body effect of Vsb = 0.9 V, which M1's does not (section 5), and it
+is one eighth of M1's width, so the translinear loop M1, M14 gives it no quiescent current to speak
+of. With its body at xp it rests at 0.44 uA against M1's 6.0 uA, its share of M1's width less the
+port's offset, and carries 6.2 uA when pulled, with xp 103 mV down; still far too little to carry
+the pulled current.
+
 Class AB both ways therefore needs a partner that carries a share of the port's quiescent current,
 which the translinear loop sets through M1 and M9, and a z copy that follows both; the supply
 current of that share is what the next step must price against the idd row.
@@ -1078,26 +1103,25 @@ The degenerated mirror is simulated in the next section; the gate driver stays a
 on the schematic as the study runs a trial: every binding row at the 30 points of the
 configuration, alpha over the study's 16 samples at tt 1.8 V, rxn over the same 16 seeds at ss -40
 C 1.62 V high passives, and the classab bench at the ten corners. Figures before the guard bands,
-from one run of the command as committed in commit 1773563 on the tree of that commit (14 minutes
-on four cores):
+from one run of the command as committed in commit 1773563 on the tree of that commit, with the
+classab bench of commit c95405d (1,081 s on three cores beside a sign-off run):
 
-| candidate | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | least bw_p, bw_n (MHz) | greatest idd (uA) | rxn mean + 3 sigma at ss_cold (ohm) | pull_p, push_n, pull_n (%) | binding rows missed (of 30 points x rows) |
+| candidate | alpha_p mean -/+ 3 sigma | alpha_n mean -/+ 3 sigma | least bw_p, bw_n (MHz) | greatest idd (uA) | rxn mean + 3 sigma at ss_cold (ohm) | push_p, pull_p, push_n, pull_n (%) | binding rows missed (of 30 points x rows) |
 |---|---|---|---|---|---|---|---|
-| committed | 0.938 to 1.059 | 0.902 to 1.064 | 410, 361 | 364.9 | 94.1 | 32.3, 7.1, 32.8 | none |
-| partner copied, M14 and M2 in the y tub, 8 fingers | 0.941 to 1.043 | 0.910 to 1.047 | 342, 289 | 480.1 | 81.6 | 22.6, 8.7, 18.6 | 6, idd at ff 125 C |
-| the same, 16 fingers | 0.944 to 1.032 | 0.916 to 1.030 | 236, 239 | 575.5 | 75.7 | 20.9, 9.6, 17.6 | 19, idd and alpha_n |
-| N mirror degenerated, res_high_po w 1 um l 2.5 um | 0.941 to 1.048 | 0.923 to 1.041 | 60, 57 | 364.0 | 142.5 | 32.6, 10.1, 33.0 | 93, rxp, rxn, bw |
-| N mirror degenerated, l 10 um, M7 and M16 cascoded | 0.943 to 1.047 | 0.912 to 1.033 | 17, 17 | 360.4 | 516.7 | 31.2, 5.7, 32.0 | 239 |
-| the same, followers M3, M4, M15 at l 2 um | 0.942 to 1.048 | 0.913 to 1.033 | 22, 22 | 358.8 | 514.4 | 30.2, 6.7, 31.1 | 240 |
-| the same, l 20 um | 0.694 to 0.955 | 0.693 to 0.881 | 2, 2 | 344.7 | 56,143 | 37.6, 22.1, 38.8 | 421 |
-| N mirror at w 2 um, l 2 um, 4 fingers | 0.967 to 1.017 | 0.924 to 1.024 | 38, 37 | 358.5 | 228.3 | 33.2, 8.5, 33.9 | 182, rxp, rxn, bw |
-| N mirror at w 1 um, l 3 um, 4 fingers | 0.901 to 0.972 | 0.865 to 0.964 | 7, 7 | 329.3 | 7,501 | 49.0, 42.2, 48.8 | 354 |
-| N mirror at w 2 um, l 4 um, 8 fingers | 0.965 to 1.017 | 0.924 to 1.022 | 25, 24 | 358.9 | 275.4 | 33.0, 8.8, 33.7 | 180, rxp, rxn, bw |
-| P mirror M21, M18 at 4 fingers | 0.938 to 1.059 | 0.901 to 1.068 | 402, 316 | 364.9 | 94.1 | 32.3, 2.8, 32.7 | none |
-| P mirror at 8 fingers | 0.938 to 1.059 | 0.903 to 1.068 | 389, 140 | 364.9 | 94.1 | 32.3, 2.0, 32.7 | none |
+| committed | 0.938 to 1.059 | 0.902 to 1.064 | 410, 361 | 364.9 | 94.1 | 0.5, 46.3, 11.3, 46.8 | none |
+| partner copied, M14 and M2 in the y tub, 8 fingers | 0.941 to 1.043 | 0.910 to 1.047 | 342, 289 | 480.1 | 81.6 | 1.2, 22.4, 12.9, 17.4 | 6, idd at ff 125 C |
+| the same, 16 fingers | 0.944 to 1.032 | 0.916 to 1.030 | 236, 239 | 575.5 | 75.7 | 1.7, 20.2, 13.9, 16.3 | 19, idd and alpha_n |
+| N mirror degenerated, res_high_po w 1 um l 2.5 um | 0.941 to 1.048 | 0.923 to 1.041 | 60, 57 | 364.0 | 142.5 | 5.3, 46.4, 16.1, 46.9 | 93, rxp, rxn, bw |
+| N mirror degenerated, l 10 um, M7 and M16 cascoded | 0.943 to 1.047 | 0.912 to 1.033 | 17, 17 | 360.4 | 516.7 | 80.4, 45.0, 81.9, 46.0 | 239 |
+| the same, followers M3, M4, M15 at l 2 um | 0.942 to 1.048 | 0.913 to 1.033 | 22, 22 | 358.8 | 514.4 | 80.4, 44.9, 82.0, 46.0 | 240 |
+| the same, l 20 um | 0.694 to 0.955 | 0.693 to 0.881 | 2, 2 | 344.7 | 56,143 | 99.9, 51.1, 99.9, 52.5 | 421 |
+| N mirror at w 2 um, l 2 um, 4 fingers | 0.967 to 1.017 | 0.924 to 1.024 | 38, 37 | 358.5 | 228.3 | 3.4, 46.6, 14.9, 47.5 | 182, rxp, rxn, bw |
+| N mirror at w 1 um, l 3 um, 4 fingers | 0.901 to 0.972 | 0.865 to 0.964 | 7, 7 | 329.3 | 7,501 | 53.1, 47.3, 55.7, 48.9 | 354 |
+| N mirror at w 2 um, l 4 um, 8 fingers | 0.965 to 1.017 | 0.924 to 1.022 | 25, 24 | 358.9 | 275.4 | 3.0, 46.5, 14.8, 47.4 | 180, rxp, rxn, bw |
+| P mirror M21, M18 at 4 fingers | 0.938 to 1.059 | 0.901 to 1.068 | 402, 316 | 364.9 | 94.1 | 0.5, 46.3, 6.6, 46.7 | none |
+| P mirror at 8 fingers | 0.938 to 1.059 | 0.903 to 1.068 | 389, 140 | 364.9 | 94.1 | 0.5, 46.3, 4.7, 46.7 | none |
 
-push_p stays between 2.5 and 6.6 % in every candidate that holds its rows, and is left out of the
-table. The schematic must show about 243 MHz of bw for the row after the band (Sizing, section The study),
+The schematic must show about 243 MHz of bw for the row after the band (Sizing, section The study),
 so the last candidate's 140 MHz fails after extraction although no schematic row misses.
 
 The hand figures behind each, from one operating point of the schematic at tt and at ss -40 C
@@ -1128,9 +1152,9 @@ The hand figures behind each, from one operating point of the schematic at tt an
   M12's Vgs (plus Rs I), and M4 needs about 0.1 V under xn. At w 1 um, l 3 um only 61 mV is left,
   M4 leaves saturation, and the port opens (Rx in kohm).
 - The partner copied at 8 and 16 fingers in the y tub (bodies at y, as M1's) carries a share of
-  the quiescent current that the loop sets through M1 and M9; pulling improves from 32 % to 18.6 to
-  22.6 %, not to 5 %, and the share raises the greatest idd by 115 and 211 uA. Section 13.2 gives the reason:
-  while M19 conducts, the SSF holds xp and M14's gate-source voltage does not move, so the partner
+  the quiescent current that the loop sets through M1 and M9; the pull errors fall from 46 % to
+  16.3 to 22.4 %, not to 5 %, and the share raises the greatest idd by 115 and 211 uA. Section
+  13.2 gives the reason: while M19 conducts, the SSF holds xp and M14's gate-source voltage does not move, so the partner
   takes the pulled current only once M19 is off and xp has dropped.
 - The gate driver of section 13.3 stays a hand estimate, 555 uA against the 400 uA row.
 - Rx's margin under mismatch is bought the same way, with current. The P sources M10 and M13 at
@@ -1144,20 +1168,30 @@ drawn.
 
 ### 13.5 classab_push_n: the P mirror at four fingers
 
-Pushing 40 uA into xn is class AB, yet its error was 7.1 % at sf -40 C high passives 1.62 V. One
-operating point at that corner with 0 and 40 uA into xn shows where it goes: M12 takes 39.75 uA
-of it, M24 copies 37.79 uA and M18 gives z 35.66 uA. The N cascodes' gate vcn is set for the
-quiescent current, so at three times that current M12 and M24 sit at 101 and 92 mV of Vds and
-copy 5 % short; M21 with 2 fingers of 7.5 um needs more Vsg at 58 uA and pulls m down from 0.362
-to 0.256 V, which leaves M26, the cascode whose drain is m, 0.16 V, and the P mirror loses another
-5.6 %. Twice the P mirror's fingers lower its Vsg at the same current and take push_n to 2.8 %
-with no other row moving, and bw_n falls from 361 to 316 MHz on the schematic, against the 243 MHz
-the row needs before the band (section 13.4). Eight fingers take push_n to 2.0 % but bw_n to 140
-MHz.
+Pushing 40 uA into xn is class AB, yet with the P mirror at two fingers its error was 11.3 % at
+sf -40 C high passives 1.62 V on the schematic (section 13.4). One operating point at that corner
+at rest and with 40 uA into xn, under the classab bench's loads (a probe deck run outside the
+project's commands, on the trees of commits 1773563 and c95405d), shows where it goes:
+
+| P mirror M21, M18 | M12 takes | M24 copies | M18 gives z | M24's Vds at rest, pushed | m at rest, pushed | M26's Vds pushed |
+|---|---|---|---|---|---|---|
+| 2 fingers | 39.92 uA | 37.78 uA | 35.50 uA | 146, 91 mV | 0.357, 0.253 V | 0.16 V |
+| 4 fingers (drawn) | 39.92 uA | 38.40 uA | 37.38 uA | 147, 93 mV | 0.403, 0.327 V | 0.23 V |
+
+- The N cascodes' gate vcn is set for the quiescent current, so at 61 uA, three times that
+  current, M12 sits at 100 mV of Vds and M24 a few mV lower, and M24 copies 3.8 to 5.4 % short.
+- M21 with two fingers of 7.5 um needs more Vsg at 59 uA and pulls m down by 0.10 V, which leaves
+  M26, the cascode whose drain is m, 0.16 V, and the P mirror loses another 6.0 %; it also takes
+  M24's drain down with M26's source.
+- Twice the P mirror's fingers lower its Vsg at the same current. The P mirror then loses 2.7 %
+  and the N copy 3.8 %, and push_n falls to 6.6 % on the schematic with no other row moving;
+  bw_n falls from 361 to 316 MHz, against the 243 MHz the row needs before the band (section
+  13.4). Eight fingers take push_n to 4.7 % but bw_n to 140 MHz.
 
 We drew M21 and M18 at four fingers (the study's p_mirror_m; the outline stays 69.88 um x 259.76
-um) and added classab_push_n to the rows a proposal must keep ([study] keep of the conveyor's
-design file).
+um). After extraction push_n stays past its 5 % limit at sf_cold_high (section 8), so the row
+stays open, and it is not among the rows a proposal must keep ([study] keep of the conveyor's
+design file). The N copy's loss is now the larger share.
 
 The first `make signoff` with the change (on the working tree of commit 1ceffd8) held every
 binding row after extraction but ended SIGNOFF FAIL: the fault apf_r2_equals_r1 could not be
@@ -1190,16 +1224,15 @@ sf or ss -40 C 1.62 V, rxn at most 77.76 ohm at fs_cold_high 1.62 V; its worst c
 configuration are ff_cold_low for alpha_p's upper side (1.003) and sf_hot_low for startup's tie,
 as before the change, and neither joins the configuration.
 
-`make signoff` on the tree of commit 099768e ends SIGNOFF PASS. classab_push_n reads 3.53 % at
-sf_cold_high after extraction, met. Against the run of the two-finger design (the tree of commit
-ea58fe4) every binding row holds with its least margin moved little: bw_n at least 160.8 MHz at
-ss_cold 1.62 V (166.6 before), alpha_n at least 0.9854 at sf_cold_high 1.62 V (0.9806), idd at
-most 356.3 uA (356.2) and rxn at most 77.8 ohm (77.8), and apf_gain at most 0.537 dB (0.618).
-The mismatch rows read alpha_p_mc 0.941 to 1.058, alpha_n_mc 0.926 to 1.068, rxp_mc 92.3 ohm
-and rxn_mc 102.9 ohm, past its 100 ohm (95.9 before). The study's 16 samples on the schematic
-read rxn's mean + 3 sigma 94.1 ohm with either P mirror, for the schematic keeps one mismatch draw
-per instance; the extracted netlist has a device per finger, and four more devices give
-signoff's 40 samples another draw, as R1's change did in section 13.1. A 3 sigma figure of 40
+`make signoff` on the tree of commit 099768e ends SIGNOFF PASS. Against the run of the two-finger
+design (the tree of commit ea58fe4) every binding row holds with its least margin moved little:
+bw_n at least 160.8 MHz at ss_cold 1.62 V (166.6 before), alpha_n at least 0.9854 at sf_cold_high
+1.62 V (0.9806), idd at most 356.3 uA (356.2) and rxn at most 77.8 ohm (77.8), and apf_gain at most
+0.537 dB (0.618). The mismatch rows read alpha_p_mc 0.941 to 1.058, alpha_n_mc 0.926 to 1.068,
+rxp_mc 92.3 ohm and rxn_mc 102.9 ohm, past its 100 ohm (95.9 before). The study's 16 samples on the
+schematic read rxn's mean + 3 sigma 94.1 ohm with either P mirror, for the schematic keeps one
+mismatch draw per instance; the extracted netlist has a device per finger, and four more devices
+give signoff's 40 samples another draw, as R1's change did in section 13.1. A 3 sigma figure of 40
 samples moves by about a tenth from one draw to another, and rxn_mc sits within that of its limit
 in both, so it stays open (design review DR32).
 
@@ -1207,9 +1240,9 @@ in both, so it stays open (design review DR32).
 
 | attempt | what it tried | alpha_p_mc, alpha_n_mc | pull_p, pull_n | what stopped it |
 |---|---|---|---|---|
-| 1 | both z-path mirrors' gate area scaled at the same W/L (Sizing, section alpha's window under mismatch); a P diode sensing the partner's current (section 8) | 0.981 to 1.019 and 0.970 to 1.013 at 21 times the area, over the study's 16 samples | 28 % with the sensing diode | bw_n 19 MHz on the schematic; the partner carried 3.8 of the 40 uA |
-| 2 | the 240-trial study, trial 32 adopted (Sizing, section Adoption) | 0.948 to 1.052 and 0.900 to 1.071 over signoff's 40 samples | 32.3 and 32.9 % | every binding row kept; the sizes leave the structure's limits |
-| 3 | the partner's current copied to z (section 13.2) and the candidates of section 13.4: the partner at a share of the quiescent current, the N mirror degenerated or in stronger inversion, the gate driver by hand | best 0.967 to 1.017 and 0.924 to 1.024 (N mirror at w 2 um, l 2 um, 16 samples) | 31.8 and 31.9 % copied; best 20.9 and 17.6 % (partner at 16 fingers) | Rx 2.4 to 5.5 times over, bw under 60 MHz, or idd 480 to 576 uA |
+| 1 | both z-path mirrors' gate area scaled at the same W/L (Sizing, section alpha's window under mismatch); a P diode sensing the partner's current (section 8) | 0.981 to 1.019 and 0.970 to 1.013 at 21 times the area, over the study's 16 samples | not given: the sensing diode's trial netlist was not kept | bw_n 19 MHz on the schematic |
+| 2 | the 240-trial study, trial 32 adopted (Sizing, section Adoption) | 0.948 to 1.052 and 0.900 to 1.071 over signoff's 40 samples | 48.5 and 48.8 % at sf_cold_high after extraction (`signoff sim signoff/dccii.toml classab` on the tree of commit 6eb27d4, with the drive and arithmetic of the classab bench of commit c95405d) | every binding row kept; the sizes leave the structure's limits |
+| 3 | the partner's current copied to z (section 13.2) and the candidates of section 13.4: the partner at a share of the quiescent current, the N mirror degenerated or in stronger inversion, the gate driver by hand | best 0.967 to 1.017 and 0.924 to 1.024 (N mirror at w 2 um, l 2 um, 16 samples) | 34.3 and 29.0 % copied; best 20.2 and 16.3 % (partner at 16 fingers) | Rx 2.4 to 5.5 times over, bw under 60 MHz, or idd 480 to 576 uA |
 
 - alpha_p_mc and alpha_n_mc: out of reach at this supply. The window needs the copies' gm/Id
   sigma(Vt) about three times smaller at the same capacitance on dn and dp; stronger inversion,
@@ -1222,4 +1255,6 @@ in both, so it stays open (design review DR32).
   (section 1). The partner cannot, because its gate-source voltage does not move until the
   feedback device is off. The own rows carry the out_of_reach key with the three records in
   the sign-off configuration.
-- classab_push_n is met by the change of section 13.5; push_p was met before.
+- classab_push_n is not met (section 8): the change of section 13.5 lowers its error, and the N
+  copy's cascodes still lose the larger share. One change is recorded against it, so it stands
+  as an open row, not as out of reach. push_p is met.

@@ -509,15 +509,20 @@ line's first two words.
 - After extraction: rxn 93.5 ohm at fs_cold_high 1.62 V, bw_n 146.8 MHz at ss_cold 1.62 V, idd
   368.9 uA at fs_hot_low 1.98 V, beta_n 0.9559 at fs_hot_low 1.98 V; alpha_p_mc 0.950 to 1.048
   and alpha_n_mc 0.929 to 1.063 over signoff's 40 samples; area 10,371 um2.
-- The own stretch row classab_push_p read 8.05 % at fs_hot_high (limit 5 %). The hand-sized
-  design meets it, signoff/pending has no row for it, and the locked open items let the project
-  add none. We took the adoption back.
+- The classab deck of that time read the own stretch row classab_push_p past its 5 % limit at
+  fs_hot_high, where the hand-sized design met it. signoff/pending had no row for it, and the
+  locked open items let the project add none. We took the adoption back.
 
 A study that prices only the binding rows can lose a stretch row the committed design meets. The
 design file now names such rows under [study] keep (classab_push_p). When the proposal is
 written, each feasible trial runs them on the schematic at every corner point, and a trial that
-misses one leaves the front. Trial 197 read 8.04 % there, against 8.05 % in signoff's extracted
-run. Of the 27 feasible trials, 18 miss it and 4 form the front.
+misses one leaves the front.
+
+The classab figures behind this decision, for trial 197 and for the kept row over the study's
+feasible trials, came from an earlier classab deck and are withdrawn (Topology study and design,
+section 8, gives the bench as it is now). Trial 197's sizes live only in the study's storage,
+which is not committed, so it has not been run again. The front below and docs/front.png were
+formed with the withdrawn figures, and the study has not been proposed again since.
 
 ### Trial 32, adopted
 
@@ -561,7 +566,7 @@ with wire resistance, the hand-sized design's beside the stretch rows:
 | damp_p, damp_n | 0.0070, 0.0083 | fs_hot_low 1.62 V |
 | alpha_p_mc (stretch) | 0.948 to 1.052 over 40 samples; hand-sized 0.903 to 1.101 (signoff run at commit afe1aca) | tt |
 | alpha_n_mc (stretch) | 0.900 to 1.071; hand-sized 0.897 to 1.110 | tt |
-| classab_push_p (stretch) | 3.38 % | sf_cold_low |
+| classab_push_p (stretch) | 0.26 % (`signoff sim signoff/dccii.toml classab` on the tree of commit 6eb27d4, with the drive and arithmetic of the classab bench of commit c95405d) | ff_hot |
 | area (stretch) | 10,910 um2; hand-sized 10,718 um2 | |
 
 Every binding row at every point, on the schematic and after extraction, is in docs/rows.md,
