@@ -21,6 +21,10 @@ Xdut y pxp pxn pz vdd vss dccii
 * Start the reference as the bias cell's own benches do (docs/design.md, section 12.3): no gmin
 * stepping, and e1 and n2 near their operating point.
 .option gminsteps=0
+* Solve each operating point to 1e-6. Each figure is a difference of currents some fifty times
+* larger, which the configuration's reltol of 1e-4 leaves a few nA loose: push_n at tt read 1.1432
+* and 1.1402 % on two extractions of one layout, and 1.14325 % on both at 1e-6.
+.option reltol=1e-6
 .nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
 .control
 set num_threads=1
