@@ -21,60 +21,49 @@ Xdut y pxp pxn pz vdd vss dccii
 * Start the reference as the bias cell's own benches do (docs/design.md, section 12.3): no gmin
 * stepping, and e1 and n2 near their operating point.
 .option gminsteps=0
-* Solve each operating point to 1e-6. Each figure is a difference of currents some fifty times
-* larger, which the configuration's reltol of 1e-4 leaves a few nA loose: push_n at tt read 1.1432
-* and 1.1402 % on two extractions of one layout, and 1.14325 % on both at 1e-6.
-.option reltol=1e-6
+* Solve to a reltol of 1e-5. Each figure is a difference of currents some fifty times larger, which
+* the configuration's 1e-4 leaves a few nA loose: push_n at tt read 1.1432 and 1.1402 % on two
+* extractions of one layout, and 1.14325 % on both at 1e-5.
+.option reltol=1e-5
 .nodeset v(xdut.xbias.e1)=0.6 v(xdut.xbias.n2)=0.6
 .control
 set num_threads=1
+* Sweep each drive from the port's rest to 40 uA either way in two steps. Each step starts from the
+* one before, which keeps the reference on its running branch: separate operating points start
+* afresh, and at a reltol of 1e-6 one of them settled in the reference's zero state (ss -40 C
+* 1.62 V, 40 uA pulled, on the schematic).
 * XP DRIVEN
 * Open the driven port's load with 1 Tohm, the floor that rshunt gives every node anyway. At
 * rest a 10 kohm there carries (Vx - vcm) / 10 kohm, about 3 % of 40 uA, and while pulling it
 * would supply part of the port's current.
 alter rxp = 1e12
-op
-let iz0 = i(vsz)
-set iz0 = $&iz0
-let ix0 = i(vsxp)
-set ix0 = $&ix0
-* REFERENCE: the least of M5's gate over the six operating points
-let vb = v(xdut.ibias)
-set vbias = $&vb
-alter ixp dc=40u
-op
-let push_p = abs((i(vsz) - $iz0) - (i(vsxp) - $ix0))/40u*100
-let vb = min(v(xdut.ibias), $vbias)
+dc ixp 0 40u 20u
+let last = length(i(vsz)) - 1
+let push_p = abs((i(vsz)[last] - i(vsz)[0]) - (i(vsxp)[last] - i(vsxp)[0]))/40u*100
+* REFERENCE: the least of M5's gate over every point of the four sweeps
+let vb = vecmin(v(xdut.ibias))
 set vbias = $&vb
 print push_p
-alter ixp dc=-40u
-op
-let pull_p = abs((i(vsz) - $iz0) - (i(vsxp) - $ix0))/40u*100
-let vb = min(v(xdut.ibias), $vbias)
+dc ixp 0 -40u -20u
+let last = length(i(vsz)) - 1
+let pull_p = abs((i(vsz)[last] - i(vsz)[0]) - (i(vsxp)[last] - i(vsxp)[0]))/40u*100
+let vb = min(vecmin(v(xdut.ibias)), $vbias)
 set vbias = $&vb
 print pull_p
 * XN DRIVEN
-alter ixp dc=0
 alter rxp = 10k
 alter rxn = 1e12
-op
-let iz0 = i(vsz)
-set iz0 = $&iz0
-let ix0 = i(vsxn)
-set ix0 = $&ix0
-let vb = min(v(xdut.ibias), $vbias)
-set vbias = $&vb
-alter ixn dc=40u
-op
-let push_n = abs((i(vsz) - $iz0) + (i(vsxn) - $ix0))/40u*100
-let vb = min(v(xdut.ibias), $vbias)
+dc ixn 0 40u 20u
+let last = length(i(vsz)) - 1
+let push_n = abs((i(vsz)[last] - i(vsz)[0]) + (i(vsxn)[last] - i(vsxn)[0]))/40u*100
+let vb = min(vecmin(v(xdut.ibias)), $vbias)
 set vbias = $&vb
 print push_n
-alter ixn dc=-40u
-op
-let pull_n = abs((i(vsz) - $iz0) + (i(vsxn) - $ix0))/40u*100
+dc ixn 0 -40u -20u
+let last = length(i(vsz)) - 1
+let pull_n = abs((i(vsz)[last] - i(vsz)[0]) + (i(vsxn)[last] - i(vsxn)[0]))/40u*100
 print pull_n
-let vb = min(v(xdut.ibias), $vbias)
+let vb = min(vecmin(v(xdut.ibias)), $vbias)
 let vbias = vb
 print vbias
 .endc
