@@ -326,10 +326,12 @@ Class AB. benches/classab.sp forces 40 uA DC (about twice the feedback device's 
 at ss -40 C) into and out of each x port in turn, from an ideal source with nothing else on that
 port, while the other port keeps its 10 kohm load. Each figure is the error of the change in Iz
 against the change in the driven pin's current, both from that port's rest, in percent of 40 uA
-(stretch rows classab_*). test_benches.py::test_classab_subtracts_the_pins_current_at_rest holds
+(stretch rows classab_*). The deck sweeps each drive from rest in two steps of 20 uA, so that
+each point starts from the one before and the reference stays on its running branch, and it
+solves to a reltol of 1e-5, since a figure is a difference of currents some fifty times larger. test_benches.py::test_classab_subtracts_the_pins_current_at_rest holds
 the deck to the ideal conveyor's hand figures with a standing 1.3 uA into each x node, which a
 pin current left unsubtracted would move by 3.25 points. After extraction, at the ten corners of
-the configuration (`make signoff` on the tree of commit c95405d):
+the configuration (`make signoff` on the tree of commit 16a5ac8):
 
 | row | greatest | at | at tt |
 |---|---|---|---|
@@ -442,7 +444,7 @@ xstep for xp_compensation_removed.
 | bench | runs, spec | runs, faults | s a run, plain Newton first | s a run, noopiter | run-seconds, noopiter |
 |---|---|---|---|---|---|
 | apf | 10 |  | 72.2, 82.3 | 61.9, 72.0 | 670 |
-| classab | 10 |  | 19.2, 20.4 | 12.2, 13.0 | 126 |
+| classab | 10 |  | 35.5, 27.9 | 34.1, 19.6 | 269 |
 | itransfer | 70 |  | 14.2, 15.7 | 13.3, 14.3 | 966 |
 | offset | 40 |  | 8.9, 7.4 | 7.2, 6.5 | 275 |
 | psrr | 30 |  | 8.2, 10.2 | 6.2, 8.8 | 224 |
@@ -453,15 +455,16 @@ xstep for xp_compensation_removed.
 | xstep | 30 | 30 | 49.1, 63.8 | 43.6, 53.0 | 2,899 |
 | yport | 10 |  | 8.9, 12.4 | 7.8, 8.3 | 80 |
 | zport | 30 |  | 7.7, 8.2 | 6.2, 7.6 | 208 |
-| all | 350 | 90 | | | 7,803 |
+| all | 350 | 90 | | | 7,946 |
 
-The classab row is the deck with its own reltol of 1e-6 (benches/classab.sp), timed the same way
-on the run folder of `make signoff` on the tree of commit c95405d, with the other cores idle.
+The classab row is the deck of commit 16a5ac8, which sweeps its drives and solves to a reltol of
+1e-5, timed the same way on the run folder of `make signoff` on that tree, with the other cores
+idle.
 
 The two passes agree on the printed figures of every bench to the last digit, but for rampup's
 iy_ramp at 1e-6. With `noopiter` nine benches of twelve run faster in both passes (xstep by 11 and
 17 %, apf by 14 and 13 %), rampup slower in both; the configuration keeps it. A whole run is some
-7,800 run-seconds at these loaded figures, against 7,200 core-seconds in CI's 60 minutes on two
+7,900 run-seconds at these loaded figures, against 7,200 core-seconds in CI's 60 minutes on two
 cores. The review's whole `signoff run` of the conveyor alone, before the filter, took 2,749 s under
 `taskset -c 0,1`; its benches add up to some 7,250 run-seconds at the figures here, which two cores
 cannot run in 2,749 s, so these loaded figures run long by a third at least. xstep was a third of

@@ -27,7 +27,7 @@ R2-5), with the test or run that covers it now, or the later step that will.
 | DR17 | trials that stop early look nearly feasible to TPE | every run of a trial goes ahead; each constraint is the miss as a share of the limit or window; a trial that fails to run scores ten times the worst violation seen on every constraint; the start is trial 0; tests test_study.py::test_a_trial_that_fails_to_run_is_worse_than_every_complete_one, test_a_failed_trial_scores_past_anything_seen, test_a_miss_is_a_share_of_the_limit_or_of_the_window | covered |
 | DR18 | the mixed corners were named without the passives that make them worst | `make screen` (tubas/screen.py: 40 crossing points on the schematic, the worst point of each row on each side), report docs/screen.md; the same on the extracted netlist, `make screen-extracted` (same eight corners, no miss); tests test_screen.py; the seven crossing corners in signoff/dccii.toml, judged after extraction in `signoff run` | covered |
 | R2-1 | the filter can lose half its gain through Rz in parallel with R3 | docs/design.md section 6: Rz 0.81 to 2.2 Mohm after extraction at the 30 corner points (stretch row rz, `make rows` at commit 9907af6), so Rz/(Rz + 40 kohm) is at least 0.953; the filter's own row apf_gain (greatest gain deviation from 10 kHz to 10 MHz, at most 1 dB) in `signoff run` and `make check-apf`; test test_apf.py::test_gain_just_inside_and_just_past_its_limit | covered (docs/apf.md) |
-| R2-2 | no check drives a signal current: class AB untested | benches/classab.sp (40 uA forced into and out of each x port, the other port on its 10 kohm), stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run`; tests test_benches.py::test_classab_subtracts_the_pins_current_at_rest (a standing 1.3 uA into each x node leaves the hand figures) and test_bench_on_ideal_conveyor[classab] | still open: pulling is class A, 47.9 % at xp and 48.0 % at xn at sf -40 C 1.62 V, and pushing into xn reads 7.32 % there, push_p 0.26 % at most (`make signoff` on the tree of commit c95405d); printed as missed stretch rows in every run |
+| R2-2 | no check drives a signal current: class AB untested | benches/classab.sp (40 uA forced into and out of each x port, the other port on its 10 kohm), stretch rows classab_push_p/_n, classab_pull_p/_n in `signoff run`; tests test_benches.py::test_classab_subtracts_the_pins_current_at_rest (a standing 1.3 uA into each x node leaves the hand figures) and test_bench_on_ideal_conveyor[classab] | still open: pulling is class A, 47.9 % at xp and 48.0 % at xn at sf -40 C 1.62 V, and pushing into xn reads 7.32 % there, push_p 0.26 % at most (`make signoff` on the tree of commit 16a5ac8); printed as missed stretch rows in every run |
 | R2-3 | the p-well tied to y is forward-biased into its deep n-well at power-up | deep n-well ring tied to y, M2 and M14 moved out of the tub (docs/design.md section 5); own binding row iy_ramp (rampup bench with the kit's deep n-well diode added) | fixed: 9.2 mA into y at ss -40 C before, 1.1 to 23 uA after extraction now |
 | R2-4 | nothing checks the x-port loops' stability | own binding rows ring_p, ring_n (benches/xstep.sp, rated 0.2 pF) at every corner after extraction; test test_benches.py::test_xstep_reports_an_oscillating_port | found unstable (302 mV peak-to-peak) and fixed: 3.1 uV at most at the 30 corner points after extraction, over 60 to 100 ns after each step (CI run of commit 31e1772) |
 | R2-5 | the feedback device restricted so that a fault gets caught | no gm/ID bound is written; M12 sized on performance (docs/design.md section 3.2); the fault still fails rxn (188 to 2853 ohm at the 30 corner points, `make rows` at commit 9907af6) | fixed |
