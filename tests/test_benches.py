@@ -74,7 +74,7 @@ def alpha_seen(alpha: float, fp: float) -> float:
 
 def classab_error(alpha: float) -> float:
     """Error of the DC change in Iz against the change in the driven pin's current, in percent:
-    alpha times the share of the z current that Rz leaves the 1 kohm load."""
+    the z load sees alpha times the pin's change, less the share that Rz takes."""
     return (1 - alpha * load(RZ_LOAD, RZ)) * 100
 
 

@@ -350,6 +350,14 @@ the configuration (`make signoff` on the tree of commit 16a5ac8):
 - Sensing M2's current with a P diode in its drain was tried in a trial netlist (devices M44 to
   M49). It was not kept, and its figures are not given here.
 
+At the 40 crossing points of section 10 the classab bench finds no corner worse than the
+configuration's for the three unmet rows: pull_p, push_n and pull_n are worst at sf_cold_high
+1.62 V on the schematic and after extraction. push_p is worst after extraction at sf_hot_low
+1.98 V, 0.2607 % against the configuration's 0.26 %, far inside its limit, so no corner joins the
+configuration. The run took tubas.screen's run_point with the classab bench alone, outside the
+project's commands, on the tree of commit 16a5ac8: on the schematic and on the netlist that `make
+screen-extracted` writes (3 s and 117 s on eight cores).
+
 Power-up. Section 5: the own row iy_ramp (rampup bench, with the kit's deep n-well to substrate
 diode added) limits the current into y while the supply ramps with y held at 0.9 V.
 
